@@ -1,0 +1,51 @@
+PYTHON_VENV := build/venv
+PYTHON := $(PYTHON_VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all venv rtl channel lane blocks test pytest signoff pending clean
+
+all: venv rtl channel
+
+venv: $(PYTHON_VENV)/.installed
+
+$(PYTHON_VENV)/.installed: requirements.txt
+	python3 -m venv $(PYTHON_VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+rtl: build/rtl/rx_cosim.vvp
+
+build/rtl/rx_cosim.vvp: benches/rx_cosim.sv $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/rx_cosim.sv $(RTL)
+
+channel: venv
+	$(PYTHON) channel/gen_channel.py --plot
+
+lane: all
+	signoff sim signoff/barso.toml lane --corner tt
+
+blocks: all
+	signoff sim signoff/barso.toml blocks --corner tt
+
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,237 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import farend  # noqa: E402
+from benches.measure import (compare_bits, energy_per_bit, eye,  # noqa: E402
+                             phase_steps, read_columns)
+
+UI = 1e-9
+TARGET_HZ = 250e6
+SEED = 0x5A
+RING_RESET_S = 2e-9
+LOGIC_RESET_S = 50e-9
+LANE_STOP_S = 360e-9
+SEARCH_STOP_S = 30e-9
+SETTLE_S = 10e-9
+VVP = ROOT / "build" / "rtl" / "rx_cosim.vvp"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run through signoff") from None
+
+
+def cells(where, stand_ins):
+    if stand_ins:
+        return [f".include {where['header']}", f".include {ROOT / 'benches' / 'stand_ins.spice'}"]
+    return [f".include {where['header']}", f".include {where['netlist']}"]
+
+
+def controls(code):
+    bits = [(code >> k) & 1 for k in range(5)]
+    return " ".join(f"c{k}" for k in range(5)), bits
+
+
+def slice_lines(vdd, band, code):
+    code_nodes, code_bits = controls(code)
+    samples = " ".join(f"s{k}" for k in range(20))
+    lines = [
+        f".include {ROOT / 'circuits' / 'rx_slice.spice'}",
+        f"vsup vdd 0 {vdd}",
+        f"xslice padp padn b0 b1 {code_nodes} rst {samples} ckl vdd 0 rx_slice",
+        f"vb0 b0 0 {vdd * (band & 1)}",
+        f"vb1 b1 0 {vdd * (band >> 1)}",
+    ]
+    lines += [f"vc{k} c{k} 0 {vdd * bit}" for k, bit in enumerate(code_bits)]
+    lines.append(f"vrst rst 0 pwl(0 {vdd} {RING_RESET_S} {vdd} {RING_RESET_S + 100e-12} 0)")
+    return lines
+
+
+def run_ngspice(folder, title, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(title + "\n" + "\n".join(body) + "\n.end\n")
+    log = folder / "ngspice.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    trouble = re.search(r"^.*(error|fatal|aborted|timestep too small|singular).*$",
+                        text, re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or trouble:
+        reason = trouble.group(0) if trouble else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed in {folder}: {reason}")
+    return folder
+
+
+def rising_edges(times, volts, level, after=0.0):
+    above = volts >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = volts[index], volts[index + 1]
+    edges = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return edges[edges > after]
+
+
+def ring_frequency(where, band, code, stand_ins, folder):
+    body = cells(where, stand_ins) + slice_lines(where["vdd"], band, code)
+    body += ["vpadp padp 0 1.2", "vpadn padn 0 1.2",
+             ".control", "set num_threads=1", "set wr_singlescale",
+             f"tran 5p {SEARCH_STOP_S} 0 20p",
+             "wrdata ring.txt v(xslice.ph0)", ".endc"]
+    run_ngspice(folder, f"ring search band {band} code {code}", body)
+    times, phase = read_columns(folder / "ring.txt", 2)
+    edges = rising_edges(times, phase, where["vdd"] / 2, after=SETTLE_S)
+    if edges.size < 3:
+        raise BenchError(f"ring does not run at band {band} code {code} ({edges.size} edges)")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def search(where, stand_ins, jobs):
+    """Band and code nearest 250 MHz, from short ring runs at this corner.
+
+    Stands in for frequency acquisition until the training logic drives it.
+    """
+    folder = where["dir"] / "search"
+
+    def measure(point):
+        band, code = point
+        return point, ring_frequency(where, band, code, stand_ins, folder / f"b{band}c{code}")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        ends = dict(pool.map(measure, [(b, c) for b in range(4) for c in (0, 31)]))
+
+    def miss(band):
+        low, high = ends[(band, 0)], ends[(band, 31)]
+        if low <= TARGET_HZ <= high:
+            return abs(math.log(math.sqrt(low * high) / TARGET_HZ))
+        return 1 + min(abs(math.log(low / TARGET_HZ)), abs(math.log(high / TARGET_HZ)))
+
+    band = min(range(4), key=miss)
+    low, high = ends[(band, 0)], ends[(band, 31)]
+    found = {0: low, 31: high}
+    if low < TARGET_HZ < high:
+        guess = round(31 * math.log(TARGET_HZ / low) / math.log(high / low))
+        guess = min(max(guess, 1), 30)
+        found[guess] = measure((band, guess))[1]
+        step = 1 if found[guess] < TARGET_HZ else -1
+        code = guess + step
+        while 0 < code < 31 and code not in found:
+            found[code] = measure((band, code))[1]
+            if (found[code] - TARGET_HZ) * step > 0:
+                break
+            code += step
+    code = min(found, key=lambda c: abs(found[c] - TARGET_HZ))
+    return {"band": band, "code": code, "ring_hz": found[code], "ends": ends}
+
+
+def lane(where, pick, stand_ins):
+    folder = where["dir"] / "lane"
+    vdd = where["vdd"]
+    bits = farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
+    far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
+    samples = " ".join(f"s{k}" for k in range(20))
+    bridged = " ".join(f"ds{k}" for k in range(20))
+    outputs = " ".join(f"o{k}" for k in range(16))
+    clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
+    if not VVP.exists():
+        raise BenchError(f"{VVP} is missing; run make rtl first")
+
+    body = cells(where, stand_ins) + slice_lines(vdd, pick["band"], pick["code"])
+    body += [f".include {ROOT / 'channel' / 'channel.spice'}"]
+    body += far_lines
+    body += [
+        "xchannel fp fn padp padn 0 channel",
+        f"vrstn rstn 0 pwl(0 0 {LOGIC_RESET_S} 0 {LOGIC_RESET_S + 100e-12} {vdd})",
+        f"abridge [{samples} ckl rstn] [{bridged} dckl drstn] lanebridge",
+        f".model lanebridge adc_bridge(in_low={vdd / 2 - 0.05} in_high={vdd / 2 + 0.05}"
+        " rise_delay=1e-12 fall_delay=1e-12)",
+        f"adecoder [{bridged} dckl drstn] [{outputs}] decoder",
+        f'.model decoder d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
+        ".control", "set num_threads=1", "set wr_singlescale",
+        f"tran 5p {LANE_STOP_S} 0 20p",
+        f"wrdata lane.txt v(xslice.outp)-v(xslice.outn) i(vsup) {clocks}",
+        ".endc",
+    ]
+    run_ngspice(folder, "barso lane", body)
+
+    decoded = read_words(folder / "words.txt")
+    result = compare_bits(bits, decoded)
+    columns = read_columns(folder / "lane.txt", 23)
+    times, difference, supply = columns[0], columns[1], columns[2]
+    opening = eye(times, difference, bit_edges, bits, UI)
+    energy = energy_per_bit(times, supply, vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
+    rises = [rising_edges(times, wave, vdd / 2, after=SETTLE_S) for wave in columns[3:]]
+    step_min, step_max = phase_steps(rises, 1 / pick["ring_hz"])
+    return {
+        "errors": result["errors"],
+        "bits": result["bits"],
+        "alignment": result["offset"],
+        "eye_height_mv": opening["height"] * 1e3,
+        "eye_width_ui": opening["width"],
+        "energy_pj_per_bit": energy * 1e12,
+        "clock_step_min_ps": step_min * 1e12,
+        "clock_step_max_ps": step_max * 1e12,
+    }
+
+
+def read_words(path):
+    if not path.exists():
+        raise BenchError(f"{path} is missing; the decoder wrote no words")
+    bits = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not re.fullmatch(r"[01]{8}", fields[1]):
+            raise BenchError(f"{path}:{number}: unreadable word line {line!r}")
+        bits += [int(bit) for bit in fields[1]]
+    return np.array(bits, dtype=np.int8)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["blocks", "lane"])
+    parser.add_argument("--stand-ins", action="store_true",
+                        help="behavioural blocks in place of the cells, for closing the bench")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    where = corner()
+    pick = search(where, args.stand_ins, args.jobs)
+    figures = {"band": pick["band"], "code": pick["code"], "ring_mhz": pick["ring_hz"] / 1e6}
+    for (band, code), frequency in sorted(pick["ends"].items()):
+        figures[f"band{band}_code{code}_mhz"] = frequency / 1e6
+    if args.mode == "lane":
+        figures.update(lane(where, pick, args.stand_ins))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

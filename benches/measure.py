@@ -1,0 +1,140 @@
+import numpy as np
+
+
+def _as_bits(values, name):
+    bits = np.asarray(values)
+    if bits.ndim != 1:
+        raise ValueError(f"{name}: expected a flat bit list")
+    if bits.size and not np.isin(bits, (0, 1)).all():
+        raise ValueError(f"{name}: holds values other than 0 and 1")
+    return bits.astype(np.int8)
+
+
+def compare_bits(sent, decoded, min_bits=127):
+    """Errors of the decoded bits at the one alignment that fits them best.
+
+    Every decoded bit is compared, so a dropped or repeated bit shows as
+    errors from there on instead of being realigned away.
+    """
+    sent = _as_bits(sent, "sent")
+    decoded = _as_bits(decoded, "decoded")
+    if decoded.size < min_bits:
+        raise ValueError(f"only {decoded.size} decoded bits, need {min_bits}")
+    if decoded.size > sent.size:
+        raise ValueError("more bits decoded than sent")
+
+    offsets = sent.size - decoded.size + 1
+    errors = np.array([np.count_nonzero(sent[o:o + decoded.size] != decoded)
+                       for o in range(offsets)])
+    best = int(np.argmin(errors))
+    return {"errors": int(errors[best]), "bits": int(decoded.size), "offset": best}
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file; a short, ragged or non-numeric file raises."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable simulator output ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != count:
+        raise ValueError(f"{path}: expected {count} columns, got shape {data.shape}")
+    if not np.isfinite(data).all():
+        raise ValueError(f"{path}: holds non-finite values")
+    return data.T
+
+
+def _nrz(bit_edges, bits, times):
+    index = np.searchsorted(bit_edges, times, side="right") - 1
+    level = np.where(index >= 0, 2.0 * bits[np.clip(index, 0, None)] - 1.0, 0.0)
+    return np.where(times < bit_edges[-1], level, 0.0)
+
+
+def eye(times, volts, bit_edges, bits, ui, skip_bits=8, steps=100, max_delay=60e-9):
+    """Eye height (V) and width (UI) of a differential waveform.
+
+    bit_edges are the launch times of bits. The channel delay is found by
+    correlating the waveform with the sent pattern, the waveform is folded on
+    the arrival time of each bit, and the opening is taken at every phase of
+    the unit interval. Width is the contiguous open span around the best phase.
+    """
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    bits = _as_bits(bits, "bits")
+    bit_edges = np.asarray(bit_edges, float)
+    if times.size < 10 or times.size != volts.size or np.any(np.diff(times) <= 0):
+        raise ValueError("waveform is empty, ragged or not monotonic in time")
+    if bit_edges.size != bits.size:
+        raise ValueError("bit edges and bits differ in length")
+
+    grid = np.arange(times[0], times[-1], ui / steps)
+    wave = np.interp(grid, times, volts)
+    delays = np.arange(0.0, max_delay, ui / steps)
+    score = [np.dot(wave, _nrz(bit_edges + delay, bits, grid)) for delay in delays]
+    delay = delays[int(np.argmax(score))]
+
+    arrival = bit_edges + delay
+    usable = (arrival >= times[0] + skip_bits * ui) & (arrival + ui <= times[-1])
+    if np.count_nonzero(usable) < 16 or len(set(bits[usable])) < 2:
+        raise ValueError("too few bits of both values inside the waveform")
+    phases = np.arange(steps) * ui / steps
+    samples = np.interp(arrival[usable][None, :] + phases[:, None], times, volts)
+    ones = bits[usable] == 1
+    opening = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+
+    best = int(np.argmax(opening))
+    height = float(opening[best])
+    if height <= 0:
+        return {"height": height, "width": 0.0, "delay": float(delay), "phase": best / steps}
+    is_open = np.roll(opening > 0, -best)
+    closed = np.flatnonzero(~is_open)
+    if closed.size == 0:
+        width = 1.0
+    else:
+        width = (closed[0] + (steps - closed[-1] - 1)) / steps
+    return {"height": height, "width": float(width), "delay": float(delay), "phase": best / steps}
+
+
+def phase_steps(rise_times, period):
+    """Smallest and largest step between adjacent phases, in seconds.
+
+    rise_times[k] holds the rising crossings of phase k. Each crossing of
+    phase k is paired with the next crossing of phase k+1 (phase 0 of the
+    next cycle after the last phase); a pair further apart than half a period
+    means a phase is missing or out of order.
+    """
+    count = len(rise_times)
+    if count < 2:
+        raise ValueError("need at least two phases")
+    steps = []
+    for k in range(count):
+        here = np.asarray(rise_times[k], float)
+        there = np.asarray(rise_times[(k + 1) % count], float)
+        if here.size == 0 or there.size == 0:
+            raise ValueError(f"phase {k} or its neighbour has no edge")
+        for edge in here:
+            later = there[there > edge]
+            if later.size == 0:
+                continue
+            steps.append(later[0] - edge)
+    steps = np.array(steps)
+    if steps.size == 0 or steps.max() > period / 2:
+        raise ValueError("phases are missing or out of order")
+    return float(steps.min()), float(steps.max())
+
+
+def energy_per_bit(times, supply_current, vdd, bit_rate, start, stop):
+    """Energy per bit from the current of a supply source, ngspice's sign.
+
+    ngspice reports a source's current flowing into its positive node, so a
+    supply that delivers power reads negative.
+    """
+    times = np.asarray(times, float)
+    current = np.asarray(supply_current, float)
+    window = (times >= start) & (times <= stop)
+    if np.count_nonzero(window) < 2 or stop <= start:
+        raise ValueError("no samples in the energy window")
+    charge = np.trapezoid(current[window], times[window])
+    power = -charge / (times[window][-1] - times[window][0]) * vdd
+    if power <= 0:
+        raise ValueError("supply delivers no power; current sign or node is wrong")
+    return power / bit_rate

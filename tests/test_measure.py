@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from benches.farend import prbs7
+from benches.measure import compare_bits, energy_per_bit, eye, phase_steps, read_columns
+
+UI = 1e-9
+
+
+def sent_bits(count=300):
+    return prbs7(0x5A, count)
+
+
+# bit comparison
+
+def test_clean_record_has_no_errors_at_its_offset():
+    sent = sent_bits()
+    result = compare_bits(sent, sent[37:237])
+    assert result == {"errors": 0, "bits": 200, "offset": 37}
+
+
+def test_swapped_pair_counts_two_errors():
+    sent = sent_bits()
+    decoded = sent[10:210].copy()
+    k = np.flatnonzero(decoded[50:] != decoded[51:])[0] + 50
+    decoded[[k, k + 1]] = decoded[[k + 1, k]]
+    assert compare_bits(sent, decoded)["errors"] == 2
+
+
+def test_missing_bit_is_not_realigned_away():
+    sent = sent_bits()
+    decoded = np.delete(sent[10:210], 100)
+    assert compare_bits(sent, decoded)["errors"] >= 20
+
+
+def test_reset_words_ahead_of_data_count_as_errors():
+    sent = sent_bits()
+    decoded = np.concatenate([np.zeros(16, int), sent[40:200]])
+    assert compare_bits(sent, decoded)["errors"] >= 4
+
+
+@pytest.mark.parametrize("decoded", [[], [0, 1, 2] * 60, np.zeros((2, 100))])
+def test_garbled_decoded_bits_raise(decoded):
+    with pytest.raises(ValueError):
+        compare_bits(sent_bits(), decoded)
+
+
+def test_too_few_bits_raise():
+    sent = sent_bits()
+    with pytest.raises(ValueError):
+        compare_bits(sent, sent[:126])
+
+
+# eye
+
+def nrz_wave(bits, amplitude, rise, delay, jitter=0.0, points=40):
+    edges = np.arange(bits.size) * UI
+    times = np.arange(0, bits.size * UI + 20e-9, UI / points)
+    volts = np.full(times.size, amplitude * (2 * bits[0] - 1), float)
+    for k in range(1, bits.size):
+        if bits[k] == bits[k - 1]:
+            continue
+        shift = jitter if k % 2 else -jitter
+        start = edges[k] + delay + shift
+        step = amplitude * (2 * bits[k] - 1) - amplitude * (2 * bits[k - 1] - 1)
+        volts += step * np.clip((times - start) / rise, 0, 1)
+    return times, volts, edges
+
+
+def test_eye_of_clean_nrz_is_its_swing():
+    bits = sent_bits(200)
+    times, volts, edges = nrz_wave(bits, 0.15, 100e-12, 13.3e-9)
+    result = eye(times, volts, edges, bits, UI)
+    assert result["height"] == pytest.approx(0.30, rel=0.02)
+    assert result["width"] >= 0.9
+    assert result["delay"] == pytest.approx(13.3e-9, abs=0.1e-9)
+
+
+def test_eye_width_shrinks_with_edge_spread():
+    bits = sent_bits(200)
+    times, volts, edges = nrz_wave(bits, 0.2, 100e-12, 5e-9, jitter=150e-12)
+    result = eye(times, volts, edges, bits, UI)
+    assert result["width"] == pytest.approx(0.7, abs=0.04)
+    assert result["height"] == pytest.approx(0.4, rel=0.02)
+
+
+def test_inverted_waveform_has_a_closed_eye():
+    bits = sent_bits(200)
+    times, volts, edges = nrz_wave(bits, 0.2, 100e-12, 5e-9)
+    result = eye(times, -volts, edges, bits, UI, max_delay=4e-9)
+    assert result["height"] < 0
+    assert result["width"] == 0
+
+
+def test_eye_rejects_a_ragged_waveform():
+    bits = sent_bits(200)
+    times, volts, edges = nrz_wave(bits, 0.2, 100e-12, 5e-9)
+    with pytest.raises(ValueError):
+        eye(times, volts[:-3], edges, bits, UI)
+    with pytest.raises(ValueError):
+        eye(times[::-1], volts, edges, bits, UI)
+
+
+# phase steps
+
+def ring_edges(skew=None, cycles=3, period=4e-9):
+    edges = []
+    for k in range(20):
+        shift = 0.0 if skew is None or k != skew[0] else skew[1]
+        edges.append(np.arange(cycles) * period + k * period / 20 + shift)
+    return edges
+
+
+def test_even_phases_step_by_a_twentieth():
+    low, high = phase_steps(ring_edges(), 4e-9)
+    assert low == pytest.approx(200e-12)
+    assert high == pytest.approx(200e-12)
+
+
+@pytest.mark.parametrize("shift", [30e-12, -30e-12])
+def test_one_late_or_early_phase_shows_both_ways(shift):
+    low, high = phase_steps(ring_edges(skew=(7, shift)), 4e-9)
+    assert low == pytest.approx(170e-12)
+    assert high == pytest.approx(230e-12)
+
+
+def test_phases_in_reverse_order_raise():
+    with pytest.raises(ValueError):
+        phase_steps(ring_edges()[::-1], 4e-9)
+
+
+def test_missing_phase_raises():
+    edges = ring_edges()
+    edges[4] = np.array([])
+    with pytest.raises(ValueError):
+        phase_steps(edges, 4e-9)
+
+
+# energy
+
+def test_energy_of_a_steady_supply():
+    times = np.linspace(0, 100e-9, 101)
+    current = np.full(times.size, -5e-3)
+    assert energy_per_bit(times, current, 1.8, 1e9, 10e-9, 90e-9) == pytest.approx(9e-12)
+
+
+def test_energy_with_the_wrong_current_sign_raises():
+    times = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        energy_per_bit(times, np.full(times.size, 5e-3), 1.8, 1e9, 10e-9, 90e-9)
+
+
+def test_energy_outside_the_record_raises():
+    times = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        energy_per_bit(times, np.full(times.size, -5e-3), 1.8, 1e9, 200e-9, 300e-9)
+
+
+# simulator output
+
+def test_simulator_columns_are_read(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("0 1 2\n1 3 4\n")
+    t, a, b = read_columns(path, 3)
+    assert list(b) == [2, 4]
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n1 3\n", "0 1 nan\n1 2 3\n", "time v\n0 1\n"])
+def test_garbled_simulator_output_raises(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_columns(path, 3)
+
+
+def test_missing_simulator_output_raises(tmp_path):
+    with pytest.raises(ValueError):
+        read_columns(tmp_path / "none.txt", 3)
