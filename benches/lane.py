@@ -153,8 +153,9 @@ def lane(where, pick, stand_ins):
     vdd = where["vdd"]
     bits = farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
     far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
-    samples = " ".join(f"s{k}" for k in range(20))
-    bridged = " ".join(f"ds{k}" for k in range(20))
+    # d_cosim takes vector bits most significant first: din = {rst_n, ckl, s[19:0]}
+    samples = " ".join(f"s{k}" for k in reversed(range(20)))
+    bridged = " ".join(f"ds{k}" for k in reversed(range(20)))
     outputs = " ".join(f"o{k}" for k in range(16))
     clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
     if not VVP.exists():
@@ -166,10 +167,11 @@ def lane(where, pick, stand_ins):
     body += [
         "xchannel fp fn padp padn 0 channel",
         f"vrstn rstn 0 pwl(0 0 {LOGIC_RESET_S} 0 {LOGIC_RESET_S + 100e-12} {vdd})",
-        f"abridge [{samples} ckl rstn] [{bridged} dckl drstn] lanebridge",
-        f".model lanebridge adc_bridge(in_low={vdd / 2 - 0.05} in_high={vdd / 2 + 0.05}"
+        f"abridge [rstn ckl {samples}] [drstn dckl {bridged}] lanebridge",
+        # one threshold: a band between in_low and in_high gives x, and 0-x-1 is two posedges
+        f".model lanebridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2}"
         " rise_delay=1e-12 fall_delay=1e-12)",
-        f"adecoder [{bridged} dckl drstn] [{outputs}] decoder",
+        f"adecoder [drstn dckl {bridged}] [{outputs}] decoder",
         f'.model decoder d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
         ".control", "set num_threads=1", "set wr_singlescale",
         f"tran 5p {LANE_STOP_S} 0 20p",
@@ -181,21 +183,26 @@ def lane(where, pick, stand_ins):
     decoded = read_words(folder / "words.txt")
     result = compare_bits(bits, decoded)
     columns = read_columns(folder / "lane.txt", 23)
+    # event-driven steps repeat time points; keep the first of each
+    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
     times, difference, supply = columns[0], columns[1], columns[2]
     opening = eye(times, difference, bit_edges, bits, UI)
-    energy = energy_per_bit(times, supply, vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
     rises = [rising_edges(times, wave, vdd / 2, after=SETTLE_S) for wave in columns[3:]]
     step_min, step_max = phase_steps(rises, 1 / pick["ring_hz"])
-    return {
+    figures = {
         "errors": result["errors"],
         "bits": result["bits"],
         "alignment": result["offset"],
         "eye_height_mv": opening["height"] * 1e3,
         "eye_width_ui": opening["width"],
-        "energy_pj_per_bit": energy * 1e12,
         "clock_step_min_ps": step_min * 1e12,
         "clock_step_max_ps": step_max * 1e12,
     }
+    # stand-ins draw nothing from vsup
+    if not stand_ins:
+        energy = energy_per_bit(times, supply, vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
+        figures["energy_pj_per_bit"] = energy * 1e12
+    return figures
 
 
 def read_words(path):

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy import signal
 
 
 def _as_bits(values, name):
@@ -66,11 +67,14 @@ def eye(times, volts, bit_edges, bits, ui, skip_bits=8, steps=100, max_delay=60e
     if bit_edges.size != bits.size:
         raise ValueError("bit edges and bits differ in length")
 
-    grid = np.arange(times[0], times[-1], ui / steps)
+    step = ui / steps
+    grid = np.arange(times[0], times[-1], step)
     wave = np.interp(grid, times, volts)
-    delays = np.arange(0.0, max_delay, ui / steps)
-    score = [np.dot(wave, _nrz(bit_edges + delay, bits, grid)) for delay in delays]
-    delay = delays[int(np.argmax(score))]
+    pattern = _nrz(bit_edges, bits, grid)
+    score = signal.correlate(wave, pattern, mode="full", method="fft")
+    lags = signal.correlation_lags(wave.size, pattern.size, mode="full")
+    allowed = (lags >= 0) & (lags * step < max_delay)
+    delay = lags[allowed][int(np.argmax(score[allowed]))] * step
 
     arrival = bit_edges + delay
     usable = (arrival >= times[0] + skip_bits * ui) & (arrival + ui <= times[-1])

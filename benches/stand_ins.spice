@@ -12,9 +12,8 @@ c1 ctap vss 10p
 ein vin vss inp inn 1
 actle vin vout ctlefilter
 .model ctlefilter s_xfer(gain=1 num_coeff=[1.326e-9 1] den_coeff=[2.11e-20 3.449e-10 1] denormalized_freq=1)
-ep outp vss vcm_node vout 0.5
-en outn vss vcm_node vout -0.5
-vcm vcm_node vss 1.2
+bp outp vss v = 1.2 + 0.5 * v(vout)
+bn outn vss v = 1.2 - 0.5 * v(vout)
 rib ibias vss 10k
 .ends
 
@@ -25,7 +24,7 @@ aff ddiff dclk zero zero dq dqb samplerff
 azero zero samplerzero
 adac [dq dqb] [q qb] samplerdac
 .model samplerbridge adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
-.model samplerff d_dff(clk_delay=50e-12 set_delay=1e-12 reset_delay=1e-12)
+.model samplerff d_dff(clk_delay=50e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model samplerzero d_pulldown(load=1e-12)
 .model samplerdac dac_bridge(out_low=0 out_high=1.8 t_rise=50e-12 t_fall=50e-12)
 .ends
@@ -98,7 +97,7 @@ alatch19 dd19 dckb zero zero dq19 dqb19 retimerlatch
 azero zero retimerzero
 adac [dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 dq16 dq17 dq18 dq19] [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19] retimerdac
 .model retimerbridge adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
-.model retimerlatch d_dlatch(data_delay=100e-12 enable_delay=100e-12 set_delay=1e-12 reset_delay=1e-12)
+.model retimerlatch d_dlatch(data_delay=100e-12 enable_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model retimerzero d_pulldown(load=1e-12)
 .model retimerdac dac_bridge(out_low=0 out_high=1.8 t_rise=50e-12 t_fall=50e-12)
 .ends

@@ -22,7 +22,7 @@ def test_clean_record_has_no_errors_at_its_offset():
 def test_swapped_pair_counts_two_errors():
     sent = sent_bits()
     decoded = sent[10:210].copy()
-    k = np.flatnonzero(decoded[50:] != decoded[51:])[0] + 50
+    k = np.flatnonzero(decoded[50:-1] != decoded[51:])[0] + 50
     decoded[[k, k + 1]] = decoded[[k + 1, k]]
     assert compare_bits(sent, decoded)["errors"] == 2
 

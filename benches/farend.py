@@ -1,0 +1,77 @@
+"""The far-end transmitter of the lane benches (bench code, not IP).
+
+Each side is an ideal PWL source, open circuit 1.2 V +/- 0.4 V (1.6 Vppd
+differential, 800 mVppd into a matched 100 ohm load), through 50 ohm into the
+channel input.  Edges are 80 ps, 0 to 100 %, centred on the bit edges.  The
+unit interval is 1 ns divided by (1 + ppm 1e-6): positive ppm is a faster far
+end.
+"""
+
+import numpy as np
+
+UI = 1e-9               # s, nominal unit interval
+EDGE = 80e-12           # s, 0-100 %
+VCM = 1.2               # V, open-circuit common mode
+VSWING = 0.4            # V, open-circuit swing of each side about VCM
+RSOURCE = 50.0          # ohm, each side
+
+
+def prbs7(seed, count):
+    """`count` bits of PRBS7, x^7 + x^6 + 1: b[n] = b[n-6] xor b[n-7].
+
+    `seed` is the 7-bit initial state, nonzero: its bit 0 is b[-1] (the
+    newest), its bit 6 is b[-7].  The first bit returned is b[0].  The
+    sequence repeats every 127 bits, with 64 ones in each period.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
+        raise TypeError(f"seed must be an integer, not {seed!r}")
+    if not 1 <= seed <= 0x7F:
+        raise ValueError(f"PRBS7 seed must be 1..127, not {seed}")
+    if count < 0:
+        raise ValueError(f"count must be >= 0, not {count}")
+    state = int(seed)
+    bits = np.empty(int(count), dtype=np.int8)
+    for n in range(int(count)):
+        bit = ((state >> 6) ^ (state >> 5)) & 1       # b[n-7] xor b[n-6]
+        state = ((state << 1) | bit) & 0x7F
+        bits[n] = bit
+    return bits
+
+
+def unit_interval(ppm=0.0, ui=UI):
+    """The far end's unit interval at a frequency offset of `ppm`."""
+    return ui / (1 + ppm * 1e-6)
+
+
+def spice_lines(bits, ppm=0.0, start=0.0, nodes=("inp", "inn"), name="fe",
+                ui=UI, edge=EDGE):
+    """SPICE lines of the far end driving `nodes` (the channel inputs).
+
+    Bit k is launched at edges[k] = start + k UI' (UI' = unit_interval(ppm));
+    a change of level is a ramp of `edge` centred on that time.  Before
+    bit 1's edge the sources sit at bit 0's level (also the DC point).
+    Returns (lines, edges), edges a numpy array with one time per bit.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    if start < 0:
+        raise ValueError("start must be >= 0")
+    step = unit_interval(ppm, ui)
+    if not edge < step:
+        raise ValueError("the edge must be shorter than the unit interval")
+    edges = start + step * np.arange(bits.size)
+    lines = [f"* far end: {bits.size} bits, UI {step * 1e12:.6f} ps ({ppm:+g} ppm),"
+             f" first bit at {start * 1e9:.6g} ns"]
+    for side, node, sign in (("p", nodes[0], 1), ("n", nodes[1], -1)):
+        level = VCM + sign * VSWING * (2 * bits - 1)
+        points = [(0.0, level[0])]
+        for k in np.flatnonzero(np.diff(bits)) + 1:
+            points += [(edges[k] - edge / 2, level[k - 1]), (edges[k] + edge / 2, level[k])]
+        src = f"{name}s{side}"
+        lines.append(f"v{name}{side} {src} 0 pwl(")
+        for i in range(0, len(points), 4):
+            lines.append("+ " + " ".join(f"{t:.12g} {v:.6g}" for t, v in points[i:i + 4]))
+        lines.append("+ )")
+        lines.append(f"r{name}{side} {src} {node} {RSOURCE:g}")
+    return lines, edges

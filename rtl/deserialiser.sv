@@ -1,0 +1,35 @@
+module deserialiser (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [19:0] samples,
+    output logic        clk_half,
+    output logic [39:0] window,
+    output logic        window_valid
+);
+
+    logic [19:0] early;
+    logic        primed;
+
+    // the window is loaded on the edge where clk_half falls, so it is stable
+    // for a full ckl period on either side of the clk_half rising edge
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            clk_half     <= 1'b0;
+            early        <= '0;
+            window       <= '0;
+            primed       <= 1'b0;
+            window_valid <= 1'b0;
+        end else begin
+            clk_half <= ~clk_half;
+            if (!clk_half) begin
+                early <= samples;
+            end else begin
+                window       <= {samples, early};
+
+                // the first window after reset carries the capture's reset value
+                primed       <= 1'b1;
+                window_valid <= primed;
+            end
+        end
+
+endmodule

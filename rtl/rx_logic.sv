@@ -1,0 +1,99 @@
+module rx_logic (
+    input  logic        ckl,
+    input  logic        rst_n,
+    input  logic [19:0] s,
+    output logic [7:0]  word,
+    output logic        word_valid,
+    output logic [5:0]  fill,
+    output logic        overflow,
+    output logic        underflow,
+    output logic        prbs_locked,
+    output logic [7:0]  prbs_errors,
+    output logic [4:0]  phase
+);
+
+    // reset release synchronised to ckl
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge ckl or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // 250 MHz
+    logic [19:0] samples;
+    logic        clk_half;
+    logic [39:0] window;
+    logic        window_valid;
+
+    capture capture (
+        .clk        (ckl),
+        .rst_n      (reset_n),
+        .samples_in (s),
+        .samples    (samples)
+    );
+
+    deserialiser deserialiser (
+        .clk          (ckl),
+        .rst_n        (reset_n),
+        .samples      (samples),
+        .clk_half     (clk_half),
+        .window       (window),
+        .window_valid (window_valid)
+    );
+
+    // 125 MHz
+    logic [39:0] phased_window;
+    logic        phased_valid;
+    logic [8:0]  picked_bits;
+    logic [3:0]  picked_count;
+
+    fine_phase fine_phase (
+        .clk              (clk_half),
+        .rst_n            (reset_n),
+        .window           (window),
+        .window_valid     (window_valid),
+        .phase            (phase),
+        .window_out       (phased_window),
+        .window_out_valid (phased_valid)
+    );
+
+    downsampler downsampler (
+        .clk          (clk_half),
+        .rst_n        (reset_n),
+        .window       (phased_window),
+        .window_valid (phased_valid),
+        .phase        (phase),
+        .bits         (picked_bits),
+        .count        (picked_count)
+    );
+
+    elastic_fifo elastic_fifo (
+        .clk        (clk_half),
+        .rst_n      (reset_n),
+        .bits       (picked_bits),
+        .count      (picked_count),
+        .word       (word),
+        .word_valid (word_valid),
+        .fill       (fill),
+        .overflow   (overflow),
+        .underflow  (underflow)
+    );
+
+    logic [31:0] prbs_bits;
+
+    prbs7_check prbs7_check (
+        .clk         (clk_half),
+        .rst_n       (reset_n),
+        .word        (word),
+        .word_valid  (word_valid),
+        .locked      (prbs_locked),
+        .bit_count   (prbs_bits),
+        .error_count (prbs_errors)
+    );
+
+endmodule
