@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +19,12 @@ UI = 1e-9
 TARGET_HZ = 250e6
 SEED = 0x5A
 RING_RESET_S = 2e-9
-LOGIC_RESET_S = 50e-9
-LANE_STOP_S = 360e-9
-SEARCH_STOP_S = 30e-9
-SETTLE_S = 10e-9
+LOGIC_RESET_S = 24e-9
+LANE_STOP_S = 290e-9
+SEARCH_STOP_S = 18e-9
+SETTLE_S = 6e-9
+BAND_RATIO = 1.2
+CODE_RATIO = 1.55
 VVP = ROOT / "build" / "rtl" / "rx_cosim.vvp"
 
 
@@ -44,10 +45,26 @@ def corner():
         raise BenchError(f"{missing} is not set; run through signoff") from None
 
 
+def subcircuits(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        blocks[match.group(1).lower()] = match.group(0)
+    return blocks
+
+
 def cells(where, stand_ins):
-    if stand_ins:
-        return [f".include {where['header']}", f".include {ROOT / 'benches' / 'stand_ins.spice'}"]
-    return [f".include {where['header']}", f".include {where['netlist']}"]
+    """Include lines for the models and the cells, with the named blocks as stand-ins."""
+    if not stand_ins:
+        return [f".include {where['header']}", f".include {where['netlist']}"]
+    blocks = subcircuits(Path(where["netlist"]).read_text())
+    spare = subcircuits((ROOT / "benches" / "stand_ins.spice").read_text())
+    for name in stand_ins:
+        if name not in spare:
+            raise BenchError(f"no stand-in for {name}")
+        blocks[name] = spare[name]
+    mixed = where["dir"] / "cells_mixed.spice"
+    mixed.write_text("\n\n".join(blocks.values()) + "\n")
+    return [f".include {where['header']}", f".include {mixed}"]
 
 
 def controls(code):
@@ -96,8 +113,8 @@ def rising_edges(times, volts, level, after=0.0):
     return edges[edges > after]
 
 
-def ring_frequency(where, band, code, stand_ins, folder):
-    body = cells(where, stand_ins) + slice_lines(where["vdd"], band, code)
+def ring_frequency(where, include, band, code, folder):
+    body = include + slice_lines(where["vdd"], band, code)
     body += ["vpadp padp 0 1.2", "vpadn padn 0 1.2",
              ".control", "set num_threads=1", "set wr_singlescale",
              f"tran 5p {SEARCH_STOP_S} 0 20p",
@@ -110,45 +127,55 @@ def ring_frequency(where, band, code, stand_ins, folder):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def search(where, stand_ins, jobs):
+def search(where, include):
     """Band and code nearest 250 MHz, from short ring runs at this corner.
 
     Stands in for frequency acquisition until the training logic drives it.
+    The band is the one whose mid code runs nearest 250 MHz; the code is found
+    by secant steps on log frequency and rounded to the nearest measured code.
     """
     folder = where["dir"] / "search"
+    measured = {}
 
-    def measure(point):
-        band, code = point
-        return point, ring_frequency(where, band, code, stand_ins, folder / f"b{band}c{code}")
+    def frequency(band, code):
+        if (band, code) not in measured:
+            measured[(band, code)] = ring_frequency(where, include, band, code,
+                                                    folder / f"b{band}c{code}")
+        return measured[(band, code)]
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        ends = dict(pool.map(measure, [(b, c) for b in range(4) for c in (0, 31)]))
+    band = 2
+    for _ in range(4):
+        guess = frequency(band, 16)
+        nearest = min(range(4), key=lambda b: abs(math.log(guess * BAND_RATIO ** (b - band) / TARGET_HZ)))
+        if nearest == band or (nearest, 16) in measured:
+            break
+        band = nearest
+    mids = {b: f for (b, c), f in measured.items() if c == 16}
+    band = min(mids, key=lambda b: abs(math.log(mids[b] / TARGET_HZ)))
 
-    def miss(band):
-        low, high = ends[(band, 0)], ends[(band, 31)]
-        if low <= TARGET_HZ <= high:
-            return abs(math.log(math.sqrt(low * high) / TARGET_HZ))
-        return 1 + min(abs(math.log(low / TARGET_HZ)), abs(math.log(high / TARGET_HZ)))
+    slope = math.log(CODE_RATIO) / 31
+    code = 16
+    for _ in range(5):
+        here = frequency(band, code)
+        step = round(math.log(TARGET_HZ / here) / slope)
+        target = min(max(code + step, 0), 31)
+        if target == code or (band, target) in measured:
+            break
+        there = frequency(band, target)
+        if (there - here) * (target - code) > 0:
+            slope = math.log(there / here) / (target - code)
+        code = target
 
-    band = min(range(4), key=miss)
-    low, high = ends[(band, 0)], ends[(band, 31)]
-    found = {0: low, 31: high}
-    if low < TARGET_HZ < high:
-        guess = round(31 * math.log(TARGET_HZ / low) / math.log(high / low))
-        guess = min(max(guess, 1), 30)
-        found[guess] = measure((band, guess))[1]
-        step = 1 if found[guess] < TARGET_HZ else -1
-        code = guess + step
-        while 0 < code < 31 and code not in found:
-            found[code] = measure((band, code))[1]
-            if (found[code] - TARGET_HZ) * step > 0:
-                break
-            code += step
-    code = min(found, key=lambda c: abs(found[c] - TARGET_HZ))
-    return {"band": band, "code": code, "ring_hz": found[code], "ends": ends}
+    codes = {c: f for (b, c), f in measured.items() if b == band}
+    code = min(codes, key=lambda c: abs(codes[c] - TARGET_HZ))
+    beside = code + (1 if codes[code] < TARGET_HZ else -1)
+    if 0 <= beside <= 31:
+        codes[beside] = frequency(band, beside)
+        code = min(codes, key=lambda c: abs(codes[c] - TARGET_HZ))
+    return {"band": band, "code": code, "ring_hz": codes[code], "measured": measured}
 
 
-def lane(where, pick, stand_ins):
+def lane(where, include, pick, whole):
     folder = where["dir"] / "lane"
     vdd = where["vdd"]
     bits = farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
@@ -161,7 +188,7 @@ def lane(where, pick, stand_ins):
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing; run make rtl first")
 
-    body = cells(where, stand_ins) + slice_lines(vdd, pick["band"], pick["code"])
+    body = include + slice_lines(vdd, pick["band"], pick["code"])
     body += [f".include {ROOT / 'channel' / 'channel.spice'}"]
     body += far_lines
     body += [
@@ -199,7 +226,7 @@ def lane(where, pick, stand_ins):
         "clock_step_max_ps": step_max * 1e12,
     }
     # stand-ins draw nothing from vsup
-    if not stand_ins:
+    if whole:
         energy = energy_per_bit(times, supply, vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
         figures["energy_pj_per_bit"] = energy * 1e12
     return figures
@@ -220,18 +247,21 @@ def read_words(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["blocks", "lane"])
-    parser.add_argument("--stand-ins", action="store_true",
-                        help="behavioural blocks in place of the cells, for closing the bench")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--stand-ins", default="",
+                        help="comma-separated blocks to replace by behavioural stand-ins, or all")
     args = parser.parse_args()
 
     where = corner()
-    pick = search(where, args.stand_ins, args.jobs)
+    stand_ins = [name for name in args.stand_ins.lower().split(",") if name]
+    if stand_ins == ["all"]:
+        stand_ins = list(subcircuits((ROOT / "benches" / "stand_ins.spice").read_text()))
+    include = cells(where, stand_ins)
+    pick = search(where, include)
     figures = {"band": pick["band"], "code": pick["code"], "ring_mhz": pick["ring_hz"] / 1e6}
-    for (band, code), frequency in sorted(pick["ends"].items()):
-        figures[f"band{band}_code{code}_mhz"] = frequency / 1e6
+    for (band, code), frequency in sorted(pick["measured"].items()):
+        figures[f"ring_band{band}_code{code}_mhz"] = frequency / 1e6
     if args.mode == "lane":
-        figures.update(lane(where, pick, args.stand_ins))
+        figures.update(lane(where, include, pick, whole=not stand_ins))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

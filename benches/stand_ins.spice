@@ -12,8 +12,10 @@ c1 ctap vss 10p
 ein vin vss inp inn 1
 actle vin vout ctlefilter
 .model ctlefilter s_xfer(gain=1 num_coeff=[1.326e-9 1] den_coeff=[2.11e-20 3.449e-10 1] denormalized_freq=1)
-bp outp vss v = 1.2 + 0.5 * v(vout)
-bn outn vss v = 1.2 - 0.5 * v(vout)
+bp drivep vss v = 1.2 + 0.5 * v(vout)
+bn driven vss v = 1.2 - 0.5 * v(vout)
+rp drivep outp 100
+rn driven outn 100
 rib ibias vss 10k
 .ends
 

@@ -1,0 +1,164 @@
+.subckt ring_stage ina inb outa outb vbp vbn rstn rstp vdd vss
+* starved rails
+xmps top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmns bot vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* inverters
+xmpa outa ina top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb outb inb bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cross-coupled keepers
+xmkpa outa outb top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmkna outa outb bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkpb outb outa top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmknb outb outa bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset devices, driven on stage 0 only
+* every stage carries them so that all twenty nodes see the same load
+xmrna outa rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrpb outb rstp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmrnb outb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrpa outa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* estimated wire loads, 25 um of met1 to the next stage and buffers
+cw_outa outa vss 4f
+cw_outb outb vss 4f
+.ends
+
+.subckt ring_clkbuf in out vdd vss
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+
+* estimated wire load, 60 um of met2 to the sampler
+cw_out out vss 9f
+.ends
+
+.subckt ring_tapbuf in out vdd vss
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+.ends
+
+.subckt ring_inv in out vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends
+
+.subckt ring_bias vctrl band0 band1 iring vbp vbn vdd vss
+* reference diode
+xmref iring iring vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* fixed part of the control current
+xmfix sum iring vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+
+* reference level, a copy of iring into a resistor of the filter's type, so
+* vctrl - vref depends on resistor and current ratios only
+xmrefc refp iring vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmrefp refp refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrefo vref refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrref vref vss vss sky130_fd_pr__res_high_po w=0.69 l=30.5
+
+* degenerated pair, vctrl against vref
+* lvt devices keep the tail sources out of triode at the low codes
+xmv sum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmr vdd vref srcb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=12
+xmtaila srca iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtailb srcb iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* band legs
+* band0 adds 0.21 and band1 0.51 of the base leg, and both together a further 0.14,
+* so the bands step by about 1.2 in frequency
+xinv0 band0 band0b vdd vss ring_inv
+xinv1 band1 band1b vdd vss ring_inv
+xmleg leg sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmsw vbn vss leg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmleg0 leg0 sum vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsw0 vbn band0b leg0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmleg1 leg1 sum vdd vdd sky130_fd_pr__pfet_01v8 w=12.2 l=0.5 ad=3.538 as=3.538 pd=24.98 ps=24.98
+xmsw1 vbn band1b leg1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmleg2 leg2 sum vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xmsw2a leg2s band0b leg2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsw2b vbn band1b leg2s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage bias diodes
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmbm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+.ends
+
+.subckt ring vctrl band0 band1 iring rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 cka ckb ckl vdd vss
+xbias vctrl band0 band1 iring vbp vbn vdd vss ring_bias
+xrstinv rst rstb vdd vss ring_inv
+
+* ten stages, loop closed with one crossing
+xs0 b9 a9 a0 b0 vbp vbn rst rstb vdd vss ring_stage
+xs1 a0 b0 a1 b1 vbp vbn vss vdd vdd vss ring_stage
+xs2 a1 b1 a2 b2 vbp vbn vss vdd vdd vss ring_stage
+xs3 a2 b2 a3 b3 vbp vbn vss vdd vdd vss ring_stage
+xs4 a3 b3 a4 b4 vbp vbn vss vdd vdd vss ring_stage
+xs5 a4 b4 a5 b5 vbp vbn vss vdd vdd vss ring_stage
+xs6 a5 b5 a6 b6 vbp vbn vss vdd vdd vss ring_stage
+xs7 a6 b6 a7 b7 vbp vbn vss vdd vdd vss ring_stage
+xs8 a7 b7 a8 b8 vbp vbn vss vdd vdd vss ring_stage
+xs9 a8 b8 a9 b9 vbp vbn vss vdd vdd vss ring_stage
+
+* sampler clock buffers
+* ph[k] for even k comes from side a, for odd k from side b, so ph[k] rises k x 200 ps after ph0
+xck0 a0 ph0 vdd vss ring_clkbuf
+xck1 b1 ph1 vdd vss ring_clkbuf
+xck2 a2 ph2 vdd vss ring_clkbuf
+xck3 b3 ph3 vdd vss ring_clkbuf
+xck4 a4 ph4 vdd vss ring_clkbuf
+xck5 b5 ph5 vdd vss ring_clkbuf
+xck6 a6 ph6 vdd vss ring_clkbuf
+xck7 b7 ph7 vdd vss ring_clkbuf
+xck8 a8 ph8 vdd vss ring_clkbuf
+xck9 b9 ph9 vdd vss ring_clkbuf
+xck10 b0 ph10 vdd vss ring_clkbuf
+xck11 a1 ph11 vdd vss ring_clkbuf
+xck12 b2 ph12 vdd vss ring_clkbuf
+xck13 a3 ph13 vdd vss ring_clkbuf
+xck14 b4 ph14 vdd vss ring_clkbuf
+xck15 a5 ph15 vdd vss ring_clkbuf
+xck16 b6 ph16 vdd vss ring_clkbuf
+xck17 a7 ph17 vdd vss ring_clkbuf
+xck18 b8 ph18 vdd vss ring_clkbuf
+xck19 a9 ph19 vdd vss ring_clkbuf
+
+* tap buffers, ckl from ph6
+* the unused taps are dummies that keep the stage loads equal
+xtap0 a0 tap0 vdd vss ring_tapbuf
+xtap1 b1 tap1 vdd vss ring_tapbuf
+xtap2 a2 tap2 vdd vss ring_tapbuf
+xtap3 b3 tap3 vdd vss ring_tapbuf
+xtap4 a4 tap4 vdd vss ring_tapbuf
+xtap5 b5 tap5 vdd vss ring_tapbuf
+xtap6 a6 ckl vdd vss ring_tapbuf
+xtap7 b7 tap7 vdd vss ring_tapbuf
+xtap8 a8 tap8 vdd vss ring_tapbuf
+xtap9 b9 cka vdd vss ring_tapbuf
+xtap10 b0 tap10 vdd vss ring_tapbuf
+xtap11 a1 tap11 vdd vss ring_tapbuf
+xtap12 b2 tap12 vdd vss ring_tapbuf
+xtap13 a3 tap13 vdd vss ring_tapbuf
+xtap14 b4 tap14 vdd vss ring_tapbuf
+xtap15 a5 tap15 vdd vss ring_tapbuf
+xtap16 b6 tap16 vdd vss ring_tapbuf
+xtap17 a7 tap17 vdd vss ring_tapbuf
+xtap18 b8 tap18 vdd vss ring_tapbuf
+xtap19 a9 ckb vdd vss ring_tapbuf
+
+* estimated wire loads, 150 um of met2 from the ring to the retimer
+cw_cka cka vss 22f
+cw_ckb ckb vss 22f
+
+* estimated wire load, 100 um of met2 to the logic clock root
+cw_ckl ckl vss 15f
+.ends

@@ -1,0 +1,9 @@
+.subckt term inp inn vss
+* 50 ohm legs
+* l = 4.09 gives 50 ohm at tt, because the model takes 0.056 um off the drawn width and has no head term
+xrp inp ctap sky130_fd_pr__res_generic_po w=4 l=4.09
+xrn inn ctap sky130_fd_pr__res_generic_po w=4 l=4.09
+
+* centre tap decoupling, 3.2 pF
+xcct ctap vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+.ends
