@@ -1,10 +1,7 @@
-"""The far-end transmitter of the lane benches (bench code, not IP).
+"""Far-end transmitter of the lane benches.
 
-Each side is an ideal PWL source, open circuit 1.2 V +/- 0.4 V (1.6 Vppd
-differential, 800 mVppd into a matched 100 ohm load), through 50 ohm into the
-channel input.  Edges are 80 ps, 0 to 100 %, centred on the bit edges.  The
-unit interval is 1 ns divided by (1 + ppm 1e-6): positive ppm is a faster far
-end.
+The levels are open-circuit values, so a matched 100 ohm load sees 800 mVppd.
+A positive ppm is a faster far end, whose unit interval is 1 ns / (1 + ppm 1e-6).
 """
 
 import numpy as np
@@ -17,12 +14,8 @@ RSOURCE = 50.0          # ohm, each side
 
 
 def prbs7(seed, count):
-    """`count` bits of PRBS7, x^7 + x^6 + 1: b[n] = b[n-6] xor b[n-7].
-
-    `seed` is the 7-bit initial state, nonzero: its bit 0 is b[-1] (the
-    newest), its bit 6 is b[-7].  The first bit returned is b[0].  The
-    sequence repeats every 127 bits, with 64 ones in each period.
-    """
+    """`count` bits of PRBS7 (x^7 + x^6 + 1) from a nonzero 7-bit `seed`, whose
+    bit 0 is the newest bit b[-1] and bit 6 is b[-7]."""
     if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
         raise TypeError(f"seed must be an integer, not {seed!r}")
     if not 1 <= seed <= 0x7F:
@@ -45,13 +38,9 @@ def unit_interval(ppm=0.0, ui=UI):
 
 def spice_lines(bits, ppm=0.0, start=0.0, nodes=("inp", "inn"), name="fe",
                 ui=UI, edge=EDGE):
-    """SPICE lines of the far end driving `nodes` (the channel inputs).
-
-    Bit k is launched at edges[k] = start + k UI' (UI' = unit_interval(ppm));
-    a change of level is a ramp of `edge` centred on that time.  Before
-    bit 1's edge the sources sit at bit 0's level (also the DC point).
-    Returns (lines, edges), edges a numpy array with one time per bit.
-    """
+    """SPICE lines of the far end driving `nodes`, and the launch time of every
+    bit.  A change of level is a ramp of `edge` centred on the launch time, and
+    the sources start (and take their DC point) at the level of bit 0."""
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty sequence of 0 and 1")

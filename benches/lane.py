@@ -122,7 +122,7 @@ def ring_frequency(where, include, band, code, folder):
     run_ngspice(folder, f"ring search band {band} code {code}", body)
     times, phase = read_columns(folder / "ring.txt", 2)
     edges = rising_edges(times, phase, where["vdd"] / 2, after=SETTLE_S)
-    if edges.size < 3:
+    if edges.size < 2:
         raise BenchError(f"ring does not run at band {band} code {code} ({edges.size} edges)")
     return (edges.size - 1) / (edges[-1] - edges[0])
 

@@ -9,11 +9,16 @@ c1 ctap vss 10p
 
 * ctle as a zero at 120 MHz and poles at 600 MHz and 2 GHz, 0 dB at dc
 .subckt ctle inp inn outp outn ibias vdd vss
-ein vin vss inp inn 1
-actle vin vout ctlefilter
-.model ctlefilter s_xfer(gain=1 num_coeff=[1.326e-9 1] den_coeff=[2.11e-20 3.449e-10 1] denormalized_freq=1)
-bp drivep vss v = 1.2 + 0.5 * v(vout)
-bn driven vss v = 1.2 - 0.5 * v(vout)
+ein n1 vss inp inn 1
+rzero n1 n2 4k
+czero n1 n2 331.6f
+rpole n2 vss 1k
+egain n3 vss n2 vss 5
+rout n3 n4 1k
+cout n4 vss 79.6f
+vcm cm vss 1.2
+ep drivep cm n4 vss 0.5
+en driven cm n4 vss -0.5
 rp drivep outp 100
 rn driven outn 100
 rib ibias vss 10k
@@ -66,9 +71,9 @@ ridac idac vdd 10k
 .ends
 
 .subckt filter in vctrl vss
-rload in vss 10k
-rseries in vctrl 100k
-cfilter vctrl vss 3p
+rload in vss 12.8k
+rseries in vctrl 59k
+cfilter vctrl vss 4.1p
 .ends
 
 .subckt bias ictle idac iring vdd vss

@@ -7,52 +7,45 @@
 Each side is a single-ended 50 ohm line to ground (100 ohm differential, the
 two sides uncoupled), with 200 fF of pad and ESD at each end.
 
-The physics: each segment is a transmission line with, per metre,
+Each segment is a transmission line with, per metre,
 
     Z'(f) = j w L + Zint(f)        Zint(f) = Rdc sqrt(1 + j f / fd)
     Y'(f) = j w Cinf eps(f) / eps_inf
 
-Zint is the skin effect: Rdc at DC, (1 + j) Rdc sqrt(f / 2 fd) above the skin
-corner fd, which is set so that Re Zint(F_REF) = r_ac.  eps(f) is the wideband
-Debye (Djordjevic-Sarkar) permittivity with eps_r and tan_d at F_REF: a loss
-tangent nearly flat across the band, and causal.  L and Cinf are set so that
-the lossless part of the line, sqrt(L / Cinf), is Z0 = 50 ohm and its delay is
-tau = length sqrt(eps_inf) / c.  s21_line() gives the S21 of these lines (with
-the pads) from scikit-rf.
+Zint is the skin effect.  It is Rdc at DC and (1 + j) Rdc sqrt(f / 2 fd) above
+the skin corner fd, which is set so that Re Zint(F_REF) = r_ac.  eps(f) is the
+causal wideband Debye (Djordjevic-Sarkar) permittivity, with eps_r and tan_d
+at F_REF and a loss tangent nearly flat across the band.  L and Cinf are set
+so that the lossless part of the line, sqrt(L / Cinf), is Z0 = 50 ohm and its
+delay is tau = length sqrt(eps_inf) / c.
 
-The circuit: the line is exp(-gamma length), which is the pure delay
-exp(-j w tau) times the loss exp(-Lam / Z0), with
+The line is exp(-gamma length), which is the pure delay exp(-j w tau) times the
+loss exp(-Lam / Z0), with
 
     Lam(f) = Z0 (gamma(f) length - j w tau).
 
-The delay goes into lossless T lines (ngspice T, rel=10).  The loss goes into
-N lumped sections spaced along them.  Lfit = Lam - Rdc length / 2 is fitted
-by a Foster sum of parallel R-L branches (R_k, L_k).  A section is a
-symmetric T: a series arm Zs / 2, a shunt arm Ys, a series arm Zs / 2, with
+The delay goes into lossless T lines (ngspice T, rel=10), and the loss into N
+lumped sections spaced along them.  Lfit = Lam - Rdc length / 2 is fitted by a
+Foster sum of parallel R-L branches (R_k, L_k).  A section is a symmetric T of
+a series arm Zs / 2, a shunt arm Ys and a series arm Zs / 2, with
 
     Zs = (Rdc length + Lfit) / N        (R0 and the R-L branches in series)
     Ys = (Lfit / N) / Z0**2             (series R-C branches in parallel,
                                          R' = Z0**2 / R_k, C' = L_k / Z0**2)
 
-so the skin and dielectric loss is split evenly between the series and the
-shunt arm.  That is Heaviside's distortionless condition (R / L = G / C): each
-section is matched to Z0, its reflection is third order in its loss, and a
-few sections along the T lines give the loss of the line without the ripple
-of a short RLGC ladder; only the small DC resistance sits in series alone.
-A section passes exp(-Lam / (N Z0)) with an error of third order in its loss.
-s21_model() gives the S21 of exactly the elements written to channel.spice
-(network_model() the same as a scikit-rf Network).
+The skin and dielectric loss is thus split evenly between the series and the
+shunt arm.  That is Heaviside's distortionless condition (R / L = G / C), so
+each section is matched to Z0 and passes exp(-Lam / (N Z0)) with an error of
+third order in its loss.  A few sections along the T lines give the loss of
+the line without the ripple of a short RLGC ladder.  Only the small DC
+resistance sits in series alone.
 
-With rel=10 the T lines set no breakpoints of their own: a bench must bound
+With rel=10 the T lines set no breakpoints of their own, so a bench must bound
 the time step (20 ps or less keeps the pulse response within 0.3 %).
 
-The specification sets the channel at LOSS_DB = 14.0 dB at F_NYQ = 500 MHz.
-The package and the trace are new parts; the rest of the budget is put into
-the cable's skin loss (connectors, ageing, margin), as a factor on a new
-30 AWG cable's skin resistance that is solved for here.
-
-Usage:  python channel/gen_channel.py [--plot]
-writes channel/channel.spice (and doc/channel_loss.png with --plot).
+The channel loss is LOSS_DB = 14.0 dB at F_NYQ = 500 MHz.  The package and the
+trace are new parts, and the rest of the loss (connectors, ageing, margin) is
+put into the cable as a factor on the skin resistance of a new 30 AWG cable.
 """
 
 import argparse
@@ -175,7 +168,7 @@ def segments(cable_factor):
     ]
 
 
-# --- abcd matrices, vectorised over frequency -------------------------------
+# abcd matrices, vectorised over frequency
 
 def _abcd(a, b, c, d):
     m = np.empty((len(a), 2, 2), dtype=complex)
@@ -210,16 +203,15 @@ def s21_of_abcd(m):
     return 2 / (m[:, 0, 0] + m[:, 0, 1] / Z0 + m[:, 1, 0] * Z0 + m[:, 1, 1])
 
 
-# --- the ladder -------------------------------------------------------------
+# the ladder
 
 def _round(x):
     return float(f"{x:.{SIG_DIGITS}g}")
 
 
 def foster_fit(target_of_f):
-    """R_k >= 0 such that sum_k R_k (j f / f_k) / (1 + j f / f_k) matches the
-    target over F_FIT (least squares on real and imaginary parts, relative
-    to |target|).  Returns [(R_k, L_k)] with L_k = R_k / (2 pi f_k)."""
+    """Non-negative R-L branches [(R_k, L_k)] at the corners F_CORNERS, fitted
+    to the target over F_FIT relative to |target|."""
     target = target_of_f(F_FIT)
     basis = np.array([(1j * F_FIT / fk) / (1 + 1j * F_FIT / fk)
                       for fk in F_CORNERS]).T
@@ -232,11 +224,9 @@ def foster_fit(target_of_f):
 
 
 def stages(cable_factor):
-    """The two-port stages of one side, in order, far-end pad first:
-    ('cap', C) | ('tline', td) | ('section', R0, [(R, L)], [(R, C)]).
-    A section is a symmetric T: series arm (R0 and the R-L branches), shunt
-    arm (the R-C branches), series arm again.  Values are rounded, so the
-    netlist and s21_model() use the same numbers."""
+    """Two-port stages of one side, far-end pad first, as ('cap', C),
+    ('tline', td) or ('section', R0, [(R, L)], [(R, C)]).  Values are rounded
+    so that the netlist and s21_model() use the same numbers."""
     out = [("cap", C_PAD)]
     for seg in segments(cable_factor):
         n = seg.sections
@@ -278,7 +268,7 @@ def abcd_stages(f, sts):
     return m
 
 
-# --- S21 ------------------------------------------------------------------
+# S21
 
 def _frequency(f):
     return skrf.Frequency.from_f(np.asarray(f, dtype=float), unit="Hz")
@@ -335,12 +325,11 @@ STAGES = stages(CABLE_FACTOR)
 DELAY = sum(st[1] for st in STAGES if st[0] == "tline")
 
 
-# --- pulse response by FFT ------------------------------------------------
+# pulse response by FFT
 
 def trapezoid_spectrum(f, width, edge, t0):
-    """Spectrum of a unit pulse that starts rising at t0, edges 0-100 % in
-    `edge`, 50 % width `width`: a rectangle of `width` convolved with a box
-    of `edge` normalised to unit area."""
+    """Spectrum of a unit trapezoid pulse that starts rising at t0, with 0-100 %
+    edges of `edge` and a 50 % width of `width`."""
     f = np.asarray(f, dtype=float)
     centre = t0 + edge / 2 + width / 2
     return width * np.sinc(f * width) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * centre)
@@ -348,10 +337,9 @@ def trapezoid_spectrum(f, width, edge, t0):
 
 def pulse_response(s21_of_f, amplitude=1.0, width=1e-9, edge=80e-12, t0=1e-9,
                    dt=10e-12, n=2 ** 15):
-    """Voltage across the Z0 load when a Thevenin source of `amplitude` (the
-    pulse above) drives the channel through Z0: v = IFFT(S21 P amplitude / 2).
-    The record is n dt long (periodic), so it must outlast the response's
-    tail.  s21_of_f must take 0 Hz."""
+    """Voltage across the Z0 load when a Thevenin source of `amplitude` drives
+    the channel through Z0.  The record of n dt is periodic, so it must outlast
+    the tail of the response, and s21_of_f must accept 0 Hz."""
     f = np.fft.rfftfreq(n, dt)
     h = s21_of_f(f)
     if not np.all(np.isfinite(h)):
@@ -360,7 +348,7 @@ def pulse_response(s21_of_f, amplitude=1.0, width=1e-9, edge=80e-12, t0=1e-9,
     return np.arange(n) * dt, np.fft.irfft(spectrum, n) / dt
 
 
-# --- netlist ----------------------------------------------------------------
+# netlist
 
 def _g(x):
     return f"{x:.{SIG_DIGITS}g}"
@@ -430,7 +418,7 @@ def netlist(sts=None):
     return "\n".join(lines)
 
 
-# --- plot -----------------------------------------------------------------
+# plot
 
 def plot(path=PLOT_PATH):
     import matplotlib

@@ -4,9 +4,9 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 .ends
 
 .subckt dac d0 d1 d2 d3 d4 out idac vdd vss
-* input diode, one unit per finger
 * every source is built from the same 1 um fingers, because a single wide device
-* carries up to 30 % less current per um than narrow fingers at the same bias
+* carries about 28 % less current per um than narrow fingers at the same bias
+* input diode, 50 fingers for 1 uA a unit
 xmdiode0 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdiode1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdiode2 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,8 +114,9 @@ xmsrc4_15 n4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xmout4 out d4b n4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmdump4 vss d4 n4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* pedestal of 40 units, always on, so that code 0 already sits at the low end
-* of the ring's tuning range
+* the pedestal is always on, so that code 0 already sits at the low end of the
+* ring's tuning range
+* pedestal, 40 units, vctrl 0.51 V at code 0
 xmsrcp0 np idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsrcp1 np idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsrcp2 np idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

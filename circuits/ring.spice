@@ -1,5 +1,5 @@
 .subckt ring_stage ina inb outa outb vbp vbn rstn rstp vdd vss
-* starved rails
+* starved rails, 4 to 3 of the bias diodes
 xmps top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmns bot vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -9,7 +9,7 @@ xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb outb inb bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cross-coupled keepers
+* cross-coupled keepers, weaker than the inverters
 xmkpa outa outb top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmkna outa outb bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkpb outb outa top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -17,6 +17,7 @@ xmknb outb outa bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * reset devices, driven on stage 0 only
 * every stage carries them so that all twenty nodes see the same load
+* reset pmos 1.68 um, strong enough at band 3
 xmrna outa rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmrpb outb rstp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmrnb outb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -28,8 +29,10 @@ cw_outb outb vss 4f
 .ends
 
 .subckt ring_clkbuf in out vdd vss
+* input inverter, minimum load on the stage
 xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* output inverter, drives one sampler clock
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
@@ -38,8 +41,10 @@ cw_out out vss 9f
 .ends
 
 .subckt ring_tapbuf in out vdd vss
+* input inverter, as in the clock buffer
 xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* output inverter, drives the retimer or logic clock
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 .ends
@@ -53,23 +58,27 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 * reference diode
 xmref iring iring vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* fixed part of the control current
+* fixed part of the control current, about 20 uA
 xmfix sum iring vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * reference level, a copy of iring into a resistor of the filter's type, so
 * vctrl - vref depends on resistor and current ratios only
+* 1 to 1 copies of iring into xrref
 xmrefc refp iring vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmrefp refp refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrefo vref refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the filter's resistor width
 xrref vref vss vss sky130_fd_pr__res_high_po w=0.69 l=30.5
 
 * degenerated pair, vctrl against vref
-* lvt devices keep the tail sources out of triode at the low codes
+* lvt keeps the tails out of triode at low codes
 xmv sum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmr vdd vref srcb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=12
+* tails half of iring, 25 uA each
 xmtaila srca iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtailb srcb iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* summing diode, 24 um keeps xmv out of triode
 xmsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * band legs
@@ -77,17 +86,21 @@ xmsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.5
 * so the bands step by about 1.2 in frequency
 xinv0 band0 band0b vdd vss ring_inv
 xinv1 band1 band1b vdd vss ring_inv
+* base leg, 1 to 1 with the summing diode
 xmleg leg sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmsw vbn vss leg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band0 leg, 5 / 24 = 0.21
 xmleg0 leg0 sum vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmsw0 vbn band0b leg0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band1 leg, 12.2 / 24 = 0.51
 xmleg1 leg1 sum vdd vdd sky130_fd_pr__pfet_01v8 w=12.2 l=0.5 ad=3.538 as=3.538 pd=24.98 ps=24.98
 xmsw1 vbn band1b leg1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* both bands, 3.4 / 24 = 0.14
 xmleg2 leg2 sum vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xmsw2a leg2s band0b leg2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsw2b vbn band1b leg2s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage bias diodes
+* stage bias diodes, l = 0.3 like the rails
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58

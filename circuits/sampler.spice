@@ -2,7 +2,7 @@
 * clocked tail
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* input pair
+* input pair, area for offset sigma below 10 mV
 xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.3 ad=1.59 as=1.59 pd=11.58 ps=11.58
 xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.3 ad=1.59 as=1.59 pd=11.58 ps=11.58
 
@@ -18,13 +18,15 @@ xmr2 outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xmr3 xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr4 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* nand sr latch, outn low sets q
-* outn and outp drive the bottom device of each stack, so their load does not
-* change with the held state. On the top device it did and gave a memory offset.
+* nand sr latch
+* outn and outp drive the bottom device of each stack, because the gate load of
+* the top device changes with the held state and gave a memory offset
+* set side, outn low sets q
 xmsp1 q outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsn1 q qb sq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn2 sq outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset side, outp low sets qb
 xmrp1 qb outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmrn1 qb q sqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
 .subckt term inp inn vss
-* 50 ohm legs
-* l = 4.09 gives 50 ohm at tt, because the model takes 0.056 um off the drawn width and has no head term
+* the model takes 0.056 um off the drawn width and has no head term
+* 50 ohm legs, l = 4.09 at tt
 xrp inp ctap sky130_fd_pr__res_generic_po w=4 l=4.09
 xrn inn ctap sky130_fd_pr__res_generic_po w=4 l=4.09
 

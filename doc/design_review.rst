@@ -92,4 +92,4 @@ Second review
      - A ring of 20 inversions has a latched state with equal outputs in every stage, held by the main devices against the keepers, so a supply ramp can leave the ring stopped with no logic clock.
      - no clock, no failure flagged
      - A reset-driven device forces one stage differential, and the ring starts when reset is released.
-     - Ring start-up deck from the latched state at tt (see Ring start-up below). The ring bench at every corner: not yet run.
+     - Row ring_startup of signoff/barso.toml (benches/ring_startup.sp, the ring started from its latched state at band 3, code 31) at tt, slow and fast in CI, and the fault tests/faults/ring_reset_unwired.patch, which leaves stage 0 without its reset device and must fail that row. The ring bench with the lane's loads: not yet run.

@@ -1,9 +1,3 @@
-"""The channel model: channel/channel.spice against the S21 it is built from.
-
-ngspice runs as `ngspice -b` in a temporary folder with num_threads=1; the
-channel needs no transistor models.
-"""
-
 import importlib.util
 import os
 import shutil
@@ -30,9 +24,9 @@ gen = _load_generator()
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
                                    reason="ngspice is not on PATH")
 
-# Pulse test: a 1 ns pulse (50 % width), 80 ps edges 0-100 %, rising from T0;
-# the p side is driven +1 V and the n side -0.5 V (Thevenin, 50 ohm each), so
-# that a swapped side or sign shows; each side is loaded with 50 ohm.
+# pulse test
+# the p side is driven with +1 V and the n side with -0.5 V so that a swapped
+# side or sign shows
 T0, WIDTH, EDGE = 1e-9, 1e-9, 80e-12
 AMP_P, AMP_N = 1.0, -0.5
 T_STOP, T_MAX_STEP = 42e-9, 10e-12
@@ -61,10 +55,9 @@ class NgspiceError(RuntimeError):
 
 
 def run_ngspice(sources, analyses, outputs, spice=SPICE):
-    """Run the bench in a temporary folder; return {output file: text}.
-    Raises NgspiceError if ngspice fails, reports an error or a warning (it
-    skips a bad element line with only a warning), or leaves an output file
-    missing or empty."""
+    """Run the bench in a temporary folder and return {output file: text}.  A
+    warning counts as a failure, because ngspice skips an element line it
+    cannot read with only a warning."""
     with tempfile.TemporaryDirectory(prefix="channel_") as tmp:
         deck = os.path.join(tmp, "bench.cir")
         with open(deck, "w") as fh:
@@ -85,11 +78,8 @@ def run_ngspice(sources, analyses, outputs, spice=SPICE):
 
 
 def parse_wrdata(text, names, complex_values=False, min_rows=2):
-    """Parse ngspice wrdata output (wr_singlescale, wr_vecnames): a header
-    `scale name [name] ...` then numeric rows.  Returns (scale, {name: array}).
-    Raises ValueError on anything else: a wrong header, a short or
-    non-numeric row, a non-finite value, too few rows, a scale that does not
-    increase."""
+    """(scale, {name: array}) from wrdata output written with wr_singlescale
+    and wr_vecnames.  Anything malformed raises ValueError."""
     lines = [ln for ln in text.splitlines() if ln.strip()]
     if not lines:
         raise ValueError("empty ngspice output")
@@ -134,10 +124,8 @@ def _peak(t, v):
 
 
 def compare_pulse(t_sim, v_sim, t_ref, v_ref, window=30e-9):
-    """Compare a simulated pulse response with the reference on the
-    reference's grid: relative peak error, peak-time error, and the rms
-    difference over `window` from 5 ns before the peak, relative to the peak.
-    Raises ValueError if the simulation does not cover the window."""
+    """Peak error, peak-time error and rms difference of a simulated pulse
+    response against the reference, over `window` from 5 ns before the peak."""
     t_sim, v_sim = np.asarray(t_sim, float), np.asarray(v_sim, float)
     if len(t_sim) < 10 or not np.all(np.isfinite(v_sim)):
         raise ValueError("no usable simulation")
@@ -193,7 +181,7 @@ def twice_the_loss(f):
     return gen.s21_line(f) ** 2 * np.exp(2j * np.pi * f * gen.DELAY)
 
 
-# --- (a) the committed netlist is what the generator writes -------------------
+# the committed netlist is what the generator writes
 
 def test_netlist_is_regenerated_exactly(tmp_path):
     out = tmp_path / "channel.spice"
@@ -208,7 +196,7 @@ def test_netlist_is_regenerated_exactly(tmp_path):
         assert f" {banned}" not in committed.lower()
 
 
-# --- (b) loss at 500 MHz ----------------------------------------------------
+# loss at 500 MHz
 
 def test_loss_at_nyquist_from_s21():
     f = np.array([gen.F_NYQ])
@@ -223,7 +211,7 @@ def test_loss_at_nyquist_from_s21():
 
 
 def test_ladder_follows_the_lines():
-    # The ladder against the RLGC lines it stands for, 20 MHz to 1.5 GHz.
+    # the ladder against the RLGC lines it stands for, 20 MHz to 1.5 GHz
     f = np.geomspace(20e6, 1.5e9, 200)
     diff = gen.loss_db(gen.s21_model(f)) - gen.loss_db(gen.s21_line(f))
     assert np.max(np.abs(diff)) < 0.5
@@ -243,11 +231,11 @@ def check_ac(spice=SPICE):
     f, v = parse_wrdata(texts["nyq.txt"], ["v(outp)", "v(outn)"], True, min_rows=1)
     assert f[0] == pytest.approx(500e6)
     line = gen.loss_db(gen.s21_line(f))[0]
-    # S21 = 2 V(out) / V(source); the n side is driven with -0.5 V.
+    # S21 is 2 V(out) / V(source), and the n side is driven with -0.5 V
     for s21 in (2 * v["v(outp)"], 2 * v["v(outn)"] / -0.5):
         assert abs(gen.loss_db(s21)[0] - line) < 0.3
         assert abs(gen.loss_db(s21)[0] - 14.0) < 0.3
-    # The netlist is the ladder: magnitude and phase (so delay and sign too).
+    # magnitude and phase, so delay and sign too
     f, v = parse_wrdata(texts["sweep.txt"], ["v(outp)", "v(outn)"], True, min_rows=10)
     model = gen.s21_model(f)
     for s21 in (2 * v["v(outp)"], 2 * v["v(outn)"] / -0.5):
@@ -277,7 +265,7 @@ def test_ac_check_catches_wrong_channels(tmp_path):
             check_ac(str(path))
 
 
-# --- (c) pulse response -----------------------------------------------------
+# pulse response
 
 @pytest.fixture(scope="module")
 def pulse_sim():
@@ -297,8 +285,8 @@ def test_pulse_response_matches_fft(pulse_sim, unit_pulse):
     }
     for m in results.values():
         check_pulse(m)
-    # The peak arrives after the delay of the lines and is well below the
-    # drive (0.75 V differential at the load if there were no loss).
+    # the peak arrives after the delay of the lines, well below the 0.75 V
+    # that a lossless channel would give
     m = results["diff"]
     assert gen.DELAY < m["peak_time"] - T0 < gen.DELAY + 1.5e-9
     assert 0.15 < m["peak"] < 0.6
@@ -318,7 +306,7 @@ def test_pulse_check_catches_wrong_channels(pulse_sim, unit_pulse):
         check_pulse(compare_pulse(t, v["v(outn)"], t_ref, v_p))
 
 
-# --- (d) a broken ngspice output raises ------------------------------------
+# a broken ngspice output raises
 
 GOOD = """ time            v(outp)         v(outn)
  0.00000000e+00  0.00000000e+00  0.00000000e+00

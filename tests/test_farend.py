@@ -1,5 +1,3 @@
-"""The far-end bench model: PRBS7 and the PWL sources."""
-
 import os
 import re
 import shutil
@@ -23,7 +21,7 @@ def test_prbs7_period_and_ones():
 
 
 def test_prbs7_first_bits_seed_7f():
-    # By hand from b[n] = b[n-6] xor b[n-7], with b[-7..-1] = 1 (seed 0x7F):
+    # by hand from b[n] = b[n-6] xor b[n-7], with b[-7..-1] = 1 (seed 0x7F):
     # b0..b5 = 1^1 = 0; b6 = b0^b-1 = 1; b7..b11 = 0; b12 = b6^b5 = 1;
     # b13 = b7^b6 = 1; b14..b17 = 0; b18 = b12^b11 = 1; b19 = b13^b12 = 0;
     # b20 = b14^b13 = 1.
