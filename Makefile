@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv rtl channel lane blocks test pytest signoff pending clean
+.PHONY: all venv rtl channel channel-commit lane blocks eye test pytest signoff pending clean
 
 all: venv rtl channel
 
@@ -21,7 +21,14 @@ build/rtl/rx_cosim.vvp: benches/rx_cosim.sv $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ benches/rx_cosim.sv $(RTL)
 
-channel: venv
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: channel/gen_channel.py $(PYTHON_VENV)/.installed
+	mkdir -p build/channel
+	$(PYTHON) channel/gen_channel.py --out $@
+
+# the committed netlist and loss plot, after a change to the generator
+channel-commit: venv
 	$(PYTHON) channel/gen_channel.py --plot
 
 lane: all
@@ -29,6 +36,11 @@ lane: all
 
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt
+
+# eye plot of the last make lane run
+eye: venv
+	$(PYTHON) scripts/plot_eye.py build/signoff/barso.sim.lane/spec/lane/tt/lane doc/eye_tt.png \
+		--title "lane, tt, schematic"
 
 test: all
 	@status=0; \

@@ -19,13 +19,16 @@ UI = 1e-9
 TARGET_HZ = 250e6
 SEED = 0x5A
 RING_RESET_S = 2e-9
-LOGIC_RESET_S = 24e-9
-LANE_STOP_S = 290e-9
+LOGIC_RESET_S = 20e-9
+LANE_STOP_S = 250e-9
 SEARCH_STOP_S = 18e-9
 SETTLE_S = 6e-9
+# reltol of 3e-3 and KLU take a lane corner from about 7 to 3.5 CPU seconds a ns
+SPEED = ".option reltol=3e-3 klu"
 BAND_RATIO = 1.2
 CODE_RATIO = 1.55
 VVP = ROOT / "build" / "rtl" / "rx_cosim.vvp"
+CHANNEL = ROOT / "build" / "channel" / "channel.spice"
 
 
 class BenchError(RuntimeError):
@@ -96,7 +99,8 @@ def run_ngspice(folder, title, body):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    trouble = re.search(r"^.*(error|fatal|aborted|timestep too small|singular).*$",
+    # ngspice skips an element line it cannot read with only a warning
+    trouble = re.search(r"^.*(error|warning|fatal|aborted|timestep too small|singular).*$",
                         text, re.IGNORECASE | re.MULTILINE)
     if result.returncode != 0 or trouble:
         reason = trouble.group(0) if trouble else f"exit {result.returncode}"
@@ -115,7 +119,7 @@ def rising_edges(times, volts, level, after=0.0):
 
 def ring_frequency(where, include, band, code, folder):
     body = include + slice_lines(where["vdd"], band, code)
-    body += ["vpadp padp 0 1.2", "vpadn padn 0 1.2",
+    body += ["vpadp padp 0 1.2", "vpadn padn 0 1.2", SPEED,
              ".control", "set num_threads=1", "set wr_singlescale",
              f"tran 5p {SEARCH_STOP_S} 0 20p",
              "wrdata ring.txt v(xslice.ph0)", ".endc"]
@@ -127,20 +131,18 @@ def ring_frequency(where, include, band, code, folder):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def search(where, include):
-    """Band and code nearest 250 MHz, from short ring runs at this corner.
+def search(ring):
+    """Band and code nearest 250 MHz, ring(band, code) giving the frequency.
 
     Stands in for frequency acquisition until the training logic drives it.
     The band is the one whose mid code runs nearest 250 MHz; the code is found
     by secant steps on log frequency and rounded to the nearest measured code.
     """
-    folder = where["dir"] / "search"
     measured = {}
 
     def frequency(band, code):
         if (band, code) not in measured:
-            measured[(band, code)] = ring_frequency(where, include, band, code,
-                                                    folder / f"b{band}c{code}")
+            measured[(band, code)] = ring(band, code)
         return measured[(band, code)]
 
     band = 2
@@ -185,11 +187,12 @@ def lane(where, include, pick, whole):
     bridged = " ".join(f"ds{k}" for k in reversed(range(20)))
     outputs = " ".join(f"o{k}" for k in range(16))
     clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
-    if not VVP.exists():
-        raise BenchError(f"{VVP} is missing; run make rtl first")
+    for built in (VVP, CHANNEL):
+        if not built.exists():
+            raise BenchError(f"{built} is missing; run make first")
 
     body = include + slice_lines(vdd, pick["band"], pick["code"])
-    body += [f".include {ROOT / 'channel' / 'channel.spice'}"]
+    body += [f".include {CHANNEL}"]
     body += far_lines
     body += [
         "xchannel fp fn padp padn 0 channel",
@@ -200,7 +203,7 @@ def lane(where, include, pick, whole):
         " rise_delay=1e-12 fall_delay=1e-12)",
         f"adecoder [drstn dckl {bridged}] [{outputs}] decoder",
         f'.model decoder d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
-        ".control", "set num_threads=1", "set wr_singlescale",
+        SPEED, ".control", "set num_threads=1", "set wr_singlescale",
         f"tran 5p {LANE_STOP_S} 0 20p",
         f"wrdata lane.txt v(xslice.outp)-v(xslice.outn) i(vsup) {clocks}",
         ".endc",
@@ -256,7 +259,9 @@ def main():
     if stand_ins == ["all"]:
         stand_ins = list(subcircuits((ROOT / "benches" / "stand_ins.spice").read_text()))
     include = cells(where, stand_ins)
-    pick = search(where, include)
+    folder = where["dir"] / "search"
+    pick = search(lambda band, code: ring_frequency(where, include, band, code,
+                                                    folder / f"b{band}c{code}"))
     figures = {"band": pick["band"], "code": pick["code"], "ring_mhz": pick["ring_hz"] / 1e6}
     for (band, code), frequency in sorted(pick["measured"].items()):
         figures[f"ring_band{band}_code{code}_mhz"] = frequency / 1e6

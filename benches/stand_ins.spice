@@ -66,7 +66,7 @@ riring iring vss 10k
 .ends
 
 .subckt dac d0 d1 d2 d3 d4 out idac vdd vss
-gout vss out value = {10u * (v(d0)/1.8 + 2*v(d1)/1.8 + 4*v(d2)/1.8 + 8*v(d3)/1.8 + 16*v(d4)/1.8) + 20u}
+gout vss out value = {40u + 1u * (v(d0)/v(vdd) + 2*v(d1)/v(vdd) + 4*v(d2)/v(vdd) + 8*v(d3)/v(vdd) + 16*v(d4)/v(vdd))}
 ridac idac vdd 10k
 .ends
 
@@ -77,6 +77,9 @@ cfilter vctrl vss 4.1p
 .ends
 
 .subckt bias ictle idac iring vdd vss
+ictle vdd ictle 50u
+iiring vdd iring 50u
+iidac idac vss 50u
 .ends
 
 .subckt retimer d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 cka ckb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 vdd vss

@@ -1,0 +1,56 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import farend, lane  # noqa: E402
+from benches.measure import eye, read_columns  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="lane run folder holding lane.txt")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--title", default="")
+    args = parser.parse_args()
+
+    columns = read_columns(args.run / "lane.txt", 23)
+    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    times, difference = columns[0], columns[1]
+    bits = farend.prbs7(lane.SEED, int(lane.LANE_STOP_S / lane.UI) + 8)
+    edges = lane.UI * np.arange(bits.size)
+    opening = eye(times, difference, edges, bits, lane.UI)
+
+    # two unit intervals per trace, centred on the best phase
+    start = opening["delay"] + (opening["phase"] - 1.0) * lane.UI
+    first = int(np.ceil((times[0] + 8 * lane.UI - start) / lane.UI))
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for k in range(first, bits.size):
+        left = start + k * lane.UI
+        if left + 2 * lane.UI > times[-1]:
+            break
+        window = (times >= left) & (times <= left + 2 * lane.UI)
+        axes.plot((times[window] - left) / lane.UI, difference[window] * 1e3,
+                  color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(f"{args.title}  height {opening['height'] * 1e3:.0f} mV, "
+                   f"width {opening['width']:.2f} UI", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(args.output)
+
+    # a 64-colour palette keeps the committed plot small
+    Image.open(args.output).convert("RGB").quantize(64).save(args.output, optimize=True)
+
+
+if __name__ == "__main__":
+    main()
