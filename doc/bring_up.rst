@@ -38,12 +38,35 @@ Every run below is at tt, from the schematic, with the far end at 0 ppm (PRBS7, 
      - 430
      - 0.88
      - reltol 1e-3
+   * - sampler, retimer, term, ctle
+     - 0
+     - 152
+     - 490
+     - 0.88
+     - bias stood in as ideal 50 uA sources
    * - sampler, retimer, term, ctle, bias
      - 0
      - 184
      - 490
      - 0.88
      - reltol 1e-3
-   * - SWAP_ROWS
+   * - and ring (band 2, code 19, 252.4 MHz, clock steps 196.9 to 198.7 ps)
+     - 0
+     - 176
+     - 490
+     - 0.88
+     - reltol 1e-3, DAC and filter stood in
+   * - and dac (band 2, code 19, 249.0 MHz, clock steps 199.6 to 201.5 ps)
+     - 0
+     - 184
+     - 490
+     - 0.88
+     - reltol 1e-3, filter stood in
+   * - all eight (band 2, code 19, 248.4 MHz, clock steps 200.2 to 202.3 ps)
+     - 0
+     - 144
+     - 491
+     - 0.88
+     - signoff run, lane at tt
 
 Faults met on the way are in the notes beside this file. Three belonged to the bench and not to the design: a bridge threshold band that doubled the decoder clock, XSPICE's default 1 ns output delays in the stand-in sampler and latch, and stand-ins for the bias and DAC that did not match the real blocks' currents (an empty bias left the transistor CTLE without tail current and closed the eye, and a DAC stand-in without the pedestal ran the transistor ring below its band).

@@ -19,7 +19,7 @@ First review
      - Four ring bands 1.2 apart with f(31)/f(0) of only 1.4 leave a quarter of possible ring speeds in a gap between bands, so no band spans 225 to 275 MHz at an unlucky corner.
      - breaks tune_low and tune_high
      - f(31)/f(0) of at least 1.55 in every band with 1.2 spacing, about 1.4 % of frequency per DAC code.
-     - The blocks and lane benches print f(0) and f(31) of every band at every corner (CI). Ring bench with mismatch: not yet run.
+     - The ring's band ratio and spacing were sized for it (ring f(31)/f(0) of 1.92 to 2.17 at tt and 1.59 to 1.83 at slow in the ring designer's deck). In CI the lane and blocks benches print the ring frequencies their search measured at every corner. Ring bench printing every band's f(0) and f(31), with mismatch: not yet run.
    * - 2
      - Constant or idle input reaches LOCKED, because acquisition uses only the reference, the FIFO stays centred and a self-synchronising PRBS7 checker predicts zeros without error. Reset words could also lock the checker in the lane.
      - breaks logic_no_transitions

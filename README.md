@@ -15,7 +15,19 @@ BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/barso.toml` on the schematic (no block is drawn yet), with the far end at 0 ppm and a seeded PRBS7 (seed 0x5A). The lane runs 250 ns of the whole transistor slice with the channel, decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate.
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors in bits compared | 0 in 144 | 0 in 144 | 0 in 144 | 0 in at least 127 | lane, schematic |
+| Eye height at the sampler inputs | 491 mV | 573 mV | 360 mV | at least 140 mV at slow | lane, schematic |
+| Eye width at the sampler inputs | 0.88 UI | 0.87 UI | 0.87 UI | at least 0.6 UI at slow | lane, schematic |
+| Energy of the transistor blocks | 6.3 pJ/bit | 6.1 pJ/bit | 6.8 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, schematic |
+| Ring band and code found for 250 MHz | 2, 19 (248.4 MHz) | 2, 18 (251.4 MHz) | 3, 15 (250.5 MHz) | | lane ring search, schematic |
+| Sampler clock steps seen in the lane | 200.2 to 202.3 ps | 198.2 to 199.5 ps | 198.2 to 200.9 ps | 160 to 240 ps (ring bench not built) | lane, schematic |
+| Ring start from its latched state | 0.21 ns | 3.30 ns | 0.19 ns | at most 5 ns (own row) | startup, schematic |
+
+The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The band and code come from a search with short ring runs at the corner, not yet from the training logic. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (made by scripts/plot_eye.py from the same runs), and the channel's loss is in doc/channel_loss.png (made by channel/gen_channel.py). Every other row of the specification is open and listed in signoff/pending.
 
 ## Bring-up
 
