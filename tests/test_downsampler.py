@@ -1,7 +1,8 @@
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.icarus import compile_bench, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "downsampler.sv"
@@ -44,20 +45,14 @@ def phase_of(centre):
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
     build = tmp_path_factory.mktemp("downsampler")
-    program = build / "tb.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(BENCH), str(RTL)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    program = compile_bench(build, BENCH, [RTL])
 
     def run(lines):
         stimulus = build / "stimulus.txt"
         stimulus.write_text("".join(
             f"{valid} {1 << phase_of(centre):05b} {window:010x}\n"
             for valid, centre, window in lines))
-        result = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}"],
-                                capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, result.stderr
-        output = result.stdout.splitlines()
+        output = run_bench(program, f"+stimulus={stimulus}")
         assert output and output[-1] == "end", "testbench output is truncated"
         picks = []
         for line in output[:-1]:

@@ -1,7 +1,8 @@
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.icarus import compile_bench, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "fine_phase.sv"
@@ -86,19 +87,13 @@ def build_stream(cases):
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
     build = tmp_path_factory.mktemp("fine_phase")
-    program = build / "tb.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(BENCH), str(RTL)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    program = compile_bench(build, BENCH, [RTL])
 
     def run(windows):
         stimulus = build / "windows.txt"
         stimulus.write_text("".join(
             f"{sum(bit << j for j, bit in enumerate(window)):010x}\n" for window in windows))
-        result = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}"],
-                                capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, result.stderr
-        lines = result.stdout.splitlines()
+        lines = run_bench(program, f"+stimulus={stimulus}")
         assert lines and lines[-1] == "end", "testbench output is truncated"
         phases = []
         for line in lines:

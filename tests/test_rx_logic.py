@@ -1,25 +1,16 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches.farend import prbs7
 from benches.measure import compare_bits
+from tests.icarus import compile_bench, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "tb" / "tb_rx_logic.sv"
 RING_WINDOWS = 400
 RESET_CYCLES = 4
-
-
-def prbs7(count, seed=0x5A):
-    history = [(seed >> i) & 1 for i in range(7)]
-    bits = []
-    for _ in range(count):
-        bit = history[5] ^ history[6]
-        bits.append(bit)
-        history = [bit] + history[:6]
-    return np.array(bits, dtype=np.int8)
 
 
 def oversample(bits, offset, delay_ps, jitter_uipp=0.0, jitter_period_bits=20.0):
@@ -38,21 +29,14 @@ def oversample(bits, offset, delay_ps, jitter_uipp=0.0, jitter_period_bits=20.0)
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
     build = tmp_path_factory.mktemp("rx_logic")
-    program = build / "tb.vvp"
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(BENCH), *sources],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    program = compile_bench(build, BENCH, sorted((ROOT / "rtl").glob("*.sv")))
 
     def run(samples, name):
         stimulus = build / f"{name}.txt"
         stimulus.write_text("".join(
             f"{sum(int(bit) << j for j, bit in enumerate(window)):05x}\n" for window in samples))
-        result = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}",
-                                 f"+reset_cycles={RESET_CYCLES}"],
-                                capture_output=True, text=True, timeout=120)
-        assert result.returncode == 0, result.stderr
-        lines = result.stdout.splitlines()
+        lines = run_bench(program, f"+stimulus={stimulus}", f"+reset_cycles={RESET_CYCLES}",
+                          timeout=120)
         assert lines and lines[-1] == f"end {len(samples)}", "testbench output is truncated"
         cycles = []
         for line in lines[:-1]:
@@ -101,7 +85,7 @@ STREAMS = {
 
 @pytest.mark.parametrize("stream", STREAMS.values(), ids=STREAMS.keys())
 def test_prbs_stream(simulator, stream):
-    sent = prbs7(RING_WINDOWS * 4 + 64)
+    sent = prbs7(0x5A, RING_WINDOWS * 4 + 64)
     samples = oversample(sent, **stream)
     cycles = simulator(samples, "stream")
 
@@ -123,7 +107,7 @@ def test_prbs_stream(simulator, stream):
 
 def test_phase_steps_of_two_in_jitter_case(simulator):
     """The jitter stream must step the phase by two, where a wrong gap rule slips."""
-    sent = prbs7(RING_WINDOWS * 4 + 64)
+    sent = prbs7(0x5A, RING_WINDOWS * 4 + 64)
     cycles = simulator(oversample(sent, **STREAMS["jitter_0p3_uipp_plus_0p5_percent"]), "steps")
     steps = phase_steps(cycles)
     assert steps.count(2) + steps.count(-2) >= 3
