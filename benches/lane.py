@@ -98,14 +98,25 @@ def run_ngspice(folder, title, body):
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    # ngspice skips an element line it cannot read with only a warning
-    trouble = re.search(r"^.*(error|warning|fatal|aborted|timestep too small|singular).*$",
-                        text, re.IGNORECASE | re.MULTILINE)
+    trouble = log_trouble(log.read_text(errors="replace"))
     if result.returncode != 0 or trouble:
-        reason = trouble.group(0) if trouble else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {reason}")
+        raise BenchError(f"ngspice failed in {folder}: {trouble or f'exit {result.returncode}'}")
     return folder
+
+
+def log_trouble(text):
+    """The first line of an ngspice log that voids the run, or None.
+
+    ngspice skips an element line it cannot read with only a warning, so
+    warnings fail a run. A failed gmin step is the exception: ngspice goes on
+    to source stepping, and an operating point that still fails is an error.
+    """
+    for line in text.splitlines():
+        if re.search(r"gmin stepping failed", line, re.IGNORECASE):
+            continue
+        if re.search(r"error|warning|fatal|aborted|timestep too small|singular", line, re.IGNORECASE):
+            return line.strip()
+    return None
 
 
 def rising_edges(times, volts, level, after=0.0):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.lane import BenchError, read_words, rising_edges, search, subcircuits
+from benches.lane import BenchError, log_trouble, read_words, rising_edges, search, subcircuits
 
 
 def synthetic_ring(base, band_ratio, code_ratio, bend=0.0):
@@ -76,3 +76,19 @@ def test_subcircuits_are_split_by_name():
     blocks = subcircuits(text)
     assert sorted(blocks) == ["a", "b"]
     assert blocks["b"].endswith(".ends b")
+
+
+def test_clean_log_passes():
+    log = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+          "Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 1015\n"
+    assert log_trouble(log) is None
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: unknown subckt: xfoo a b nothing",
+    "Error: no such vector v(ph0)",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.3e-08",
+    "Fatal: Pclm = -0.001 is not positive",
+])
+def test_log_lines_that_void_a_run(line):
+    assert log_trouble(f"Note: fine\n{line}\nNo. of Data Rows : 10\n") == line
