@@ -188,10 +188,21 @@ def search(ring):
     return {"band": band, "code": code, "ring_hz": codes[code], "measured": measured}
 
 
+def sent_bits():
+    return farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
+
+
+def read_lane(path):
+    """Columns of the lane's waveform file: time, eye, supply current, 20 clocks."""
+    columns = read_columns(path, 23)
+    # event-driven steps repeat time points; keep the first of each
+    return columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+
+
 def lane(where, include, pick, whole):
     folder = where["dir"] / "lane"
     vdd = where["vdd"]
-    bits = farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
+    bits = sent_bits()
     far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
     # d_cosim takes vector bits most significant first: din = {rst_n, ckl, s[19:0]}
     samples = " ".join(f"s{k}" for k in reversed(range(20)))
@@ -223,9 +234,7 @@ def lane(where, include, pick, whole):
 
     decoded = read_words(folder / "words.txt")
     result = compare_bits(bits, decoded)
-    columns = read_columns(folder / "lane.txt", 23)
-    # event-driven steps repeat time points; keep the first of each
-    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    columns = read_lane(folder / "lane.txt")
     times, difference, supply = columns[0], columns[1], columns[2]
     opening = eye(times, difference, bit_edges, bits, UI)
     rises = [rising_edges(times, wave, vdd / 2, after=SETTLE_S) for wave in columns[3:]]

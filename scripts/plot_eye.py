@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import farend, lane  # noqa: E402
-from benches.measure import eye, read_columns  # noqa: E402
+from benches.measure import eye  # noqa: E402
 
 
 def main():
@@ -22,11 +22,10 @@ def main():
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    columns = read_columns(args.run / "lane.txt", 23)
-    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    columns = lane.read_lane(args.run / "lane.txt")
     times, difference = columns[0], columns[1]
-    bits = farend.prbs7(lane.SEED, int(lane.LANE_STOP_S / lane.UI) + 8)
-    edges = lane.UI * np.arange(bits.size)
+    bits = lane.sent_bits()
+    _, edges = farend.spice_lines(bits, ppm=0.0, start=0.0)
     opening = eye(times, difference, edges, bits, lane.UI)
 
     # two unit intervals per trace, centred on the best phase
