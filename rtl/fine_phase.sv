@@ -73,21 +73,28 @@ module fine_phase (
                     centred[m] = counts_q[(m + p + 3) % 5];
         end
 
-    // partial sums from both sides, weights 2^n
+    // partial sums from both sides, weight 2^(d-1) up to distance 2 and 2 beyond
     logic signed [8:0] left  [5];
     logic signed [8:0] right [5];
     logic signed [8:0] balance [5];
 
-    always_comb begin
-        left[0]  = '0;
-        right[4] = '0;
-        for (int k = 1; k < 5; k++)
-            left[k] = 9'(left[k - 1] <<< 1) + 9'(centred[k - 1]);
-        for (int k = 3; k >= 0; k--)
-            right[k] = 9'(right[k + 1] <<< 1) + 9'(centred[k + 1]);
-        for (int k = 0; k < 5; k++)
+    always_comb
+        for (int k = 0; k < 5; k++) begin
+            left[k]  = '0;
+            right[k] = '0;
+            for (int j = 0; j < 5; j++)
+                if (j == k - 1 || j == k + 1) begin
+                    if (j < k)
+                        left[k] = left[k] + 9'(centred[j]);
+                    else
+                        right[k] = right[k] + 9'(centred[j]);
+                end else if (j < k) begin
+                    left[k] = left[k] + 9'({centred[j], 1'b0});
+                end else if (j > k) begin
+                    right[k] = right[k] + 9'({centred[j], 1'b0});
+                end
             balance[k] = left[k] - right[k];
-    end
+        end
 
     // stage where the sign flips, nearer side wins, ties go to the centre
     logic [4:0] chosen;
