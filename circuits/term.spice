@@ -5,5 +5,5 @@ xrp inp ctap sky130_fd_pr__res_generic_po w=4 l=4.09
 xrn inn ctap sky130_fd_pr__res_generic_po w=4 l=4.09
 
 * centre tap decoupling, 3.2 pF
-xcct ctap vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcct ctap vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 .ends
