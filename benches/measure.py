@@ -44,6 +44,47 @@ def read_columns(path, count):
     return data.T
 
 
+def sampling_margin(samples, bits, threshold=0.0):
+    """Sampling margin (V): the smallest distance of any sample from the
+    decision threshold, positive on the side of its own bit.
+
+    Ones and zeros at v1 and v0 around a zero threshold give min(v1, -v0),
+    half the opening of a symmetric eye. A sample on the wrong side makes the
+    margin negative. The last axis of samples runs over the bits.
+    """
+    samples = np.asarray(samples, float)
+    bits = _as_bits(bits, "bits")
+    if samples.shape[-1] != bits.size or bits.size == 0:
+        raise ValueError("samples and bits differ in length or are empty")
+    if not np.isfinite(samples).all():
+        raise ValueError("samples hold non-finite values")
+    sign = 2.0 * bits - 1.0
+    return np.min(sign * (samples - threshold), axis=-1)
+
+
+def margin_at(times, volts, bit_edges, bits, offset, skip_bits=8):
+    """Sampling margin of a waveform sampled at bit_edges + offset.
+
+    offset is the time from each bit's launch to its sampling instant, one
+    value for every bit or an array of them. Bits whose instant lies in the
+    first skip_bits unit intervals of the record or beyond its end are left out.
+    """
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    bits = _as_bits(bits, "bits")
+    bit_edges = np.asarray(bit_edges, float)
+    if times.size < 10 or times.size != volts.size or np.any(np.diff(times) <= 0):
+        raise ValueError("waveform is empty, ragged or not monotonic in time")
+    if bit_edges.size != bits.size or bits.size < 2:
+        raise ValueError("bit edges and bits differ in length")
+    instants = bit_edges + np.broadcast_to(np.asarray(offset, float), bit_edges.shape)
+    ui = float(np.median(np.diff(bit_edges)))
+    usable = (instants >= times[0] + skip_bits * ui) & (instants <= times[-1])
+    if np.count_nonzero(usable) < 16 or len(set(bits[usable])) < 2:
+        raise ValueError("too few bits of both values inside the waveform")
+    return float(sampling_margin(np.interp(instants[usable], times, volts), bits[usable]))
+
+
 def _nrz(bit_edges, bits, times):
     index = np.searchsorted(bit_edges, times, side="right") - 1
     level = np.where(index >= 0, 2.0 * bits[np.clip(index, 0, None)] - 1.0, 0.0)
@@ -57,6 +98,8 @@ def eye(times, volts, bit_edges, bits, ui, skip_bits=8, steps=100, max_delay=60e
     correlating the waveform with the sent pattern, the waveform is folded on
     the arrival time of each bit, and the opening is taken at every phase of
     the unit interval. Width is the contiguous open span around the best phase.
+    margins holds the sampling margin at every phase, phase k sampled at
+    delay + k ui / steps after each launch.
     """
     times = np.asarray(times, float)
     volts = np.asarray(volts, float)
@@ -84,18 +127,20 @@ def eye(times, volts, bit_edges, bits, ui, skip_bits=8, steps=100, max_delay=60e
     samples = np.interp(arrival[usable][None, :] + phases[:, None], times, volts)
     ones = bits[usable] == 1
     opening = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+    margins = sampling_margin(samples, bits[usable])
 
     best = int(np.argmax(opening))
     height = float(opening[best])
+    found = {"delay": float(delay), "phase": best / steps, "margins": margins}
     if height <= 0:
-        return {"height": height, "width": 0.0, "delay": float(delay), "phase": best / steps}
+        return {"height": height, "width": 0.0, **found}
     is_open = np.roll(opening > 0, -best)
     closed = np.flatnonzero(~is_open)
     if closed.size == 0:
         width = 1.0
     else:
         width = (closed[0] + (steps - closed[-1] - 1)) / steps
-    return {"height": height, "width": float(width), "delay": float(delay), "phase": best / steps}
+    return {"height": height, "width": float(width), **found}
 
 
 def phase_steps(rise_times, period):
