@@ -4,20 +4,22 @@
 xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2 vp vn sr vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * res_high_po, so ctle gain is a resistor ratio
-xrb sr vss vss sky130_fd_pr__res_high_po w=1 l=19.7
+* l = 28.2 at the kit width of 1.41 um gives the same 12.5 uA a branch at tt
+xrb sr vss vss sky130_fd_pr__res_high_po w=1.41 l=28.2
 * pmos mirror 1 to 1
 xmp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
-* the core is also stable at zero current, so xms3 pulls vp towards vn until vn turns xms2 on
-* at l = 20 um the slow corner selects a pmos bin that ngspice rejects (pclm not positive)
-* weak pull-up, l = 10 um for a valid bin
+* the core also rests at zero current, so st stays high and xms3 draws current
+* from vp until the copy in xms2 pulls st to about 10 mV and turns xms3 fully off.
+* A start-up that stays partly on can hold the core at a few microamperes at ss and -40 C.
+* weak pull-up, l = 10 um because l = 20 um selects a pmos bin that ngspice rejects at ss
 xms1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* core current sense
-xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* injection into the core
-xms3 vp st vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of one branch, well above the pull-up at every corner
+xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* injection into the pmos mirror
+xms3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * outputs, 4 times a branch, 50 uA each
 xmpc ictle vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
