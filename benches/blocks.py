@@ -1,0 +1,364 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import farend  # noqa: E402
+from benches.lane import SPEED, BenchError, cells, corner, rising_edges, run_ngspice  # noqa: E402
+from benches.measure import read_columns  # noqa: E402
+from model import eye, loop  # noqa: E402
+from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
+
+UI = 1e-9
+CHANNEL = ROOT / "build" / "channel" / "channel.spice"
+SLICE = ROOT / "circuits" / "rx_slice.spice"
+SOURCE_OHMS = 1e3
+PAD_OHMS = 50.0
+PAD_CM = 1.2
+EDGE_S = 100e-12
+
+PULSE_BIT = 1
+PULSE_BITS = 64
+
+RELEASE_S = 0.3e-9
+MID_CODE = 16
+# first guess of the band 2 mid-code period, a third longer than at tt
+RING_GUESS = 5.7e-9
+RING_BAND_STEP = 1.2
+RING_CODE0_SLOWER = 1.6
+
+DAC_FROM = 8
+DAC_TO = 24
+DAC_STEP_AT = 50e-9
+DAC_STOP_S = 3.2e-6
+
+APERTURE_SAMPLERS = 16
+APERTURE_CLOCK_S = 0.6e-9
+APERTURE_STOP_S = 1.6e-9
+APERTURE_SLOPE = 1e9        # V/s, differential
+APERTURE_LIMIT = 0.1        # V, differential
+
+# not simulated: offset is the specification's bound on the worst of 20
+# samplers, noise is assumed for the sampler and ctle together
+OFFSET_V = 45e-3
+NOISE_V = 1e-3
+JITTER_UI = 0.02
+JITTER_HZ = 10e3
+
+
+def held(node, level, source_ohms=SOURCE_OHMS):
+    return [f"v{node} {node}s 0 {level:.6g}", f"r{node} {node}s {node} {source_ohms:g}"]
+
+
+def stepped(node, before, after, at, source_ohms=SOURCE_OHMS):
+    return [f"v{node} {node}s 0 pwl(0 {before:.6g} {at:.6g} {before:.6g} {at + EDGE_S:.6g} {after:.6g})",
+            f"r{node} {node}s {node} {source_ohms:g}"]
+
+
+def code_levels(code, vdd):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is outside 0 to 31")
+    return {f"d{k}": vdd * ((code >> k) & 1) for k in range(5)}
+
+
+def band_levels(band, vdd):
+    if not 0 <= band <= 3:
+        raise BenchError(f"band {band} is outside 0 to 3")
+    return {"band0": vdd * (band & 1), "band1": vdd * (band >> 1)}
+
+
+def front_end(vdd):
+    """Term, CTLE and bias loaded by the 20 samplers, their clocks held as a stopped ring holds them.
+
+    Half the clocks are high, so half the samplers present an evaluating input
+    pair and half a precharged one, as in a ring held in reset.
+    """
+    lines = [f"vsup vdd 0 {vdd}", "xterm padp padn 0 term", "xctle padp padn outp outn ictle vdd 0 ctle",
+             "xbias ictle idac iring vdd 0 bias"]
+    # idac and iring feed diode-connected mirrors in the slice; 10 kohm keeps their sources in saturation
+    lines += ["ridac idac vdd 10k", "riring iring 0 10k"]
+    lines += held("clkhigh", vdd, SOURCE_OHMS / 10) + held("clklow", 0.0, SOURCE_OHMS / 10)
+    for k in range(20):
+        clock = "clkhigh" if k < 10 else "clklow"
+        lines.append(f"xsampler{k} outp outn {clock} q{k} qb{k} vdd 0 sampler")
+    return lines
+
+
+def whole_slice(vdd, band, code, reset):
+    """The slice top with quiet pads, band and code held, and the ring reset or released."""
+    samples = " ".join(f"s{k}" for k in range(20))
+    codes = " ".join(f"d{k}" for k in range(5))
+    lines = [f".include {SLICE}", f"vsup vdd 0 {vdd}",
+             f"xslice padp padn band0 band1 {codes} rst {samples} ckl vdd 0 rx_slice"]
+    lines += held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
+    for node, level in {**band_levels(band, vdd), **code_levels(code, vdd)}.items():
+        lines += held(node, level)
+    lines += held("rst", vdd) if reset else stepped("rst", vdd, 0.0, RELEASE_S)
+    return lines
+
+
+def pulse_response(where, include, folder):
+    """Differential CTLE output for one isolated bit, as h(t) after the bit's launch.
+
+    h is half the step from the all-zero level, so a pattern of symbols
+    a = 2 b - 1 gives sum a_k h(t - t_k).
+    """
+    if not CHANNEL.exists():
+        raise BenchError(f"{CHANNEL} is missing; run make first")
+    bits = np.zeros(PULSE_BITS, dtype=np.int8)
+    bits[PULSE_BIT] = 1
+    far, edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
+    body = include + front_end(where["vdd"])
+    body += [f".include {CHANNEL}", "xchannel fp fn padp padn 0 channel"] + far
+    body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale",
+             f"tran 5p {PULSE_BITS * UI:.4g} 0 20p",
+             "wrdata pulse.txt v(outp)-v(outn) v(outp)+v(outn)", ".endc"]
+    run_ngspice(folder, "pulse response of channel, term and ctle", body)
+
+    times, difference, total = read_columns(folder / "pulse.txt", 3)
+    launch = edges[PULSE_BIT]
+    before = times < launch + 8 * UI
+    if np.count_nonzero(before) < 10:
+        raise BenchError("pulse record holds no baseline ahead of the pulse")
+    if np.ptp(difference[before]) > 1e-3:
+        raise BenchError("ctle output moves before the pulse can arrive")
+    base = float(np.median(difference[before]))
+    grid = np.arange(0.0, times[-1] - launch, UI / eye.STEPS)
+    pulse = (np.interp(launch + grid, times, difference) - base) / 2
+    return {"step": UI / eye.STEPS, "pulse": pulse, "common_mode": float(np.median(total[before]) / 2)}
+
+
+def ring_runs(where, include, settings, stops, folder):
+    """Ring frequency (Hz) at each (band, code), all settings in one ngspice run.
+
+    Each transient starts from the operating point of its own band and code
+    and releases the reset. A phase's first period after the release gives
+    its frequency, and at least two phases must show one and agree on it.
+    Settings without two such phases come back as None.
+    """
+    vdd = where["vdd"]
+    waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
+    body = include + whole_slice(vdd, *settings[0], reset=False)
+    body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale"]
+    for index, ((band, code), stop) in enumerate(zip(settings, stops)):
+        levels = {**band_levels(band, vdd), **code_levels(code, vdd)}
+        body += [f"alter v{node} dc = {level:.6g}" for node, level in levels.items()]
+        body += [f"tran 5p {stop:.4g} 0 20p", f"wrdata ring{index}.txt {waves}", "destroy all"]
+    body.append(".endc")
+    run_ngspice(folder, f"ring frequency at {len(settings)} settings", body)
+
+    found = {}
+    for index, setting in enumerate(settings):
+        columns = read_columns(folder / f"ring{index}.txt", 21)
+        edges = [rising_edges(columns[0], phase, vdd / 2, after=RELEASE_S + EDGE_S) for phase in columns[1:]]
+        periods = [rises[1] - rises[0] for rises in edges if rises.size >= 2]
+        if len(periods) < 2:
+            found[setting] = None
+            continue
+        if min(rises.size for rises in edges) == 0:
+            raise BenchError(f"band {setting[0]} code {setting[1]}: a phase never rises in a full period")
+        periods = np.array(periods)
+        # the start-up edge moves the first period of the early phases by about 1 %
+        if periods.max() > 1.03 * periods.min():
+            raise BenchError(f"band {setting[0]} code {setting[1]}: phases disagree on the period")
+        found[setting] = 1 / periods.mean()
+    return found
+
+
+def ring_settings(where, include, settings, periods, folder):
+    """ring_runs with a run of 1.1 guessed periods, and once more at twice that for any setting left short."""
+    def stop(period):
+        return RELEASE_S + EDGE_S + 1.1 * period
+
+    found = ring_runs(where, include, settings, [stop(period) for period in periods], folder)
+    short = [index for index, setting in enumerate(settings) if found[setting] is None]
+    if short:
+        again = ring_runs(where, include, [settings[k] for k in short],
+                          [stop(2 * periods[k]) for k in short], folder / "again")
+        found.update(again)
+    missing = [setting for setting, hz in found.items() if hz is None]
+    if missing:
+        raise BenchError(f"ring shows no full period at band and code {missing}")
+    return found
+
+
+def ring_points(where, include, folder):
+    """Codes 0, 16 and 31 of every band; the mid codes first, to size the other runs."""
+    mids = [(band, MID_CODE) for band in range(4)]
+    guesses = [RING_GUESS / RING_BAND_STEP ** (band - 2) for band in range(4)]
+    found = ring_settings(where, include, mids, guesses, folder / "mids")
+    ends = [(band, code) for band in range(4) for code in (0, 31)]
+    guesses = [(RING_CODE0_SLOWER if code == 0 else 1.0) / found[(band, MID_CODE)] for band, code in ends]
+    found.update(ring_settings(where, include, ends, guesses, folder / "ends"))
+    return found
+
+
+def dac_filter(where, include, folder):
+    """DAC step (V per code at vctrl) and filter time constant, from a code step.
+
+    The ring is held in reset, so vctrl carries its own load while the ring
+    stays quiet. The settled levels give the step, and the time constant is
+    the slope of log |v - v_end| between 90 % and 10 % of the change.
+    """
+    vdd = where["vdd"]
+    phases = " ".join(f"ph{k}" for k in range(20))
+    body = include + [f"vsup vdd 0 {vdd}", "xbias ictle idac iring vdd 0 bias", "rictle ictle 0 10k",
+                      "xdac d0 d1 d2 d3 d4 dacout idac vdd 0 dac", "xfilter dacout vctrl 0 filter",
+                      f"xring vctrl band0 band1 iring rst {phases} cka ckb ckl vdd 0 ring"]
+    for node, level in band_levels(2, vdd).items():
+        body += held(node, level)
+    body += held("rst", vdd)
+    before, after = code_levels(DAC_FROM, vdd), code_levels(DAC_TO, vdd)
+    for node in before:
+        body += stepped(node, before[node], after[node], DAC_STEP_AT)
+    body += [".control", "set num_threads=1", "set wr_singlescale",
+             f"tran 1n {DAC_STOP_S:.4g} 0 5n", "wrdata filter.txt v(vctrl)", ".endc"]
+    run_ngspice(folder, "dac code step into the filter", body)
+
+    times, vctrl = read_columns(folder / "filter.txt", 2)
+    start = float(np.interp(DAC_STEP_AT, times, vctrl))
+    end = float(vctrl[-1])
+    change = end - start
+    if change <= 0:
+        raise BenchError("vctrl does not rise with the code")
+    late = times > times[-1] - 0.1 * (times[-1] - DAC_STEP_AT)
+    if np.ptp(vctrl[late]) > 0.01 * change:
+        raise BenchError("vctrl has not settled by the end of the step run")
+    rest = np.abs(end - vctrl)
+    window = (times > DAC_STEP_AT + EDGE_S) & (rest < 0.9 * change) & (rest > 0.1 * change)
+    if np.count_nonzero(window) < 10:
+        raise BenchError("too few points on the filter's settling")
+    slope = np.polyfit(times[window], np.log(rest[window]), 1)[0]
+    return {"dac_step_v": change / (DAC_TO - DAC_FROM), "tau": -1 / slope}
+
+
+def aperture_round(where, include, offsets, common_mode, folder):
+    """Decision of samplers fed ramps crossing zero at `offsets` from the source clock edge."""
+    vdd = where["vdd"]
+    body = include + [f"vsup vdd 0 {vdd}"]
+    body += stepped("clk", 0.0, vdd, APERTURE_CLOCK_S - EDGE_S / 2)
+    reach = APERTURE_LIMIT / APERTURE_SLOPE
+    for index, offset in enumerate(offsets):
+        cross = APERTURE_CLOCK_S + offset
+        for side, sign in (("p", 1), ("n", -1)):
+            low = common_mode - sign * APERTURE_LIMIT / 2
+            high = common_mode + sign * APERTURE_LIMIT / 2
+            body += [f"vin{side}{index} in{side}{index}s 0 pwl(0 {low:.6g} {cross - reach:.6g} {low:.6g}"
+                     f" {cross + reach:.6g} {high:.6g})",
+                     f"rin{side}{index} in{side}{index}s in{side}{index} 200"]
+        body += [f"xbuf{index} clk ck{index} vdd 0 ring_clkbuf",
+                 f"xsampler{index} inp{index} inn{index} ck{index} q{index} qb{index} vdd 0 sampler"]
+    outputs = " ".join(f"v(q{index})" for index in range(len(offsets)))
+    body += [".control", "set num_threads=1", "set wr_singlescale",
+             f"tran 2p {APERTURE_STOP_S:.4g}", f"wrdata aperture.txt v(ck0) {outputs}", ".endc"]
+    run_ngspice(folder, "sampler aperture", body)
+
+    columns = read_columns(folder / "aperture.txt", len(offsets) + 2)
+    edge = rising_edges(columns[0], columns[1], vdd / 2)
+    if edge.size != 1:
+        raise BenchError(f"sampler clock shows {edge.size} rising edges, expected one")
+    final = columns[2:, -1]
+    if np.any(np.abs(final - vdd / 2) < 0.3 * vdd):
+        raise BenchError("a sampler output is left undecided")
+    return edge[0], final > vdd / 2
+
+
+def aperture(where, include, common_mode, folder):
+    """Time from the sampler clock pin's mid-swing to the instant the sampler decides on.
+
+    A ramp that crosses zero before that instant reads as a one. A coarse
+    round brackets the instant, a fine round places it.
+    """
+    coarse = np.linspace(-100e-12, 200e-12, APERTURE_SAMPLERS)
+    clock, ones = aperture_round(where, include, coarse, common_mode, folder / "coarse")
+    last = np.flatnonzero(ones)
+    if last.size == 0 or last[-1] == coarse.size - 1 or not ones[:last[-1] + 1].all():
+        raise BenchError("the coarse aperture round does not bracket one decision flip")
+    fine = np.linspace(coarse[last[-1]], coarse[last[-1] + 1], APERTURE_SAMPLERS)
+    _, ones = aperture_round(where, include, fine, common_mode, folder / "fine")
+    last = np.flatnonzero(ones)
+    if last.size == 0 or not ones[:last[-1] + 1].all() or ones[last[-1] + 1:].any():
+        raise BenchError("the fine aperture round does not show one decision flip")
+    if last[-1] == fine.size - 1:
+        instant = fine[-1]
+    else:
+        instant = (fine[last[-1]] + fine[last[-1] + 1]) / 2
+    return APERTURE_CLOCK_S + instant - clock
+
+
+def measure_blocks(where, include, folder):
+    """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture."""
+    found = pulse_response(where, include, folder / "pulse")
+    found["ring"] = ring_points(where, include, folder / "ring")
+    found.update(dac_filter(where, include, folder / "filter"))
+    found["aperture"] = aperture(where, include, found["common_mode"], folder / "aperture")
+    return found
+
+
+def run_model(found):
+    """The statistical eye and the loop on the measured blocks; figures and what the plots need."""
+    table = ring_model(found["ring"])
+    band, code = acquire(table)
+    stat = eye.statistical_eye(found["pulse"], found["step"], UI, OFFSET_V, NOISE_V, JITTER_UI)
+    span = eye.open_span(stat["phases"], stat["margins"])
+    gain = hz_per_code(table, band, code)
+    unity, margin = loop.phase_margin(gain, found["tau"])
+
+    figures = {"pulse_peak_mv": stat["peak"] * 1e3}
+    for slot, value in enumerate(eye.fine_phase_margins(stat["phases"], stat["margins"])):
+        figures[f"margin_phase{slot}_mv"] = value * 1e3
+    figures["margin_best_mv"] = stat["margins"].max() * 1e3
+    figures["eye_open_ui"] = 0.0 if span is None else span[1] - span[0]
+    figures.update({f"band{b}_mid_mhz": table[b, 16] / 1e6 for b in range(4)})
+    figures.update({f"ring_band{b}_code{c}_mhz": hz / 1e6 for (b, c), hz in sorted(found["ring"].items())})
+    figures.update({"band": band, "code": code, "ring_mhz": table[band, code] / 1e6,
+                    "hz_per_code": gain, "dac_step_mv": found["dac_step_v"] * 1e3,
+                    "filter_tau_ns": found["tau"] * 1e9, "aperture_ps": found["aperture"] * 1e12,
+                    "loop_unity_khz": unity / 1e3, "loop_phase_margin_deg": margin})
+
+    settled = None
+    if span is None:
+        figures["jtol_uipp"] = 0.0
+    else:
+        model = loop.Loop(table, band, code, found["tau"], span=span)
+        figures["jtol_uipp"] = loop.tolerance(model, JITTER_HZ)
+        settled = loop.settled_fill(model)
+        figures["fill_min"] = settled["fill_min"]
+        figures["fill_max"] = settled["fill_max"]
+    kept = {"table": table.tolist(), "band": band, "code": code, "tau": found["tau"],
+            "span": span, "phases": stat["phases"].tolist(), "margins": stat["margins"].tolist(),
+            "clean": stat["clean"].tolist(), "crossing": stat["crossing"]}
+    return figures, kept
+
+
+def retiming(where, include, folder):
+    try:
+        from benches.retiming import retiming_margins
+    except ImportError as missing:
+        raise BenchError(f"no retiming margins: {missing}") from None
+    return retiming_margins(where, include, folder)
+
+
+def main():
+    where = corner()
+    include = cells(where, [])
+    found = measure_blocks(where, include, where["dir"])
+    figures, kept = run_model(found)
+    (where["dir"] / "model.json").write_text(json.dumps(kept))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in retiming(where, include, where["dir"] / "retiming").items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as failure:
+        print(f"blocks bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,176 @@
+import re
+
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.lane import BenchError
+
+VDD = 1.8
+
+
+@pytest.fixture
+def where(tmp_path):
+    return {"vdd": VDD, "dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "name": "tt"}
+
+
+def fake_ngspice(monkeypatch, write):
+    """Replace ngspice by write(folder, body), which leaves the files a run would."""
+    def run(folder, title, body):
+        folder.mkdir(parents=True, exist_ok=True)
+        write(folder, body)
+        return folder
+    monkeypatch.setattr(blocks, "run_ngspice", run)
+
+
+def save(path, columns):
+    np.savetxt(path, np.column_stack(columns))
+
+
+# ring frequency
+
+def ring_waves(frequencies, dead=None):
+    def write(folder, body):
+        stops = [float(m.group(1)) for line in body if (m := re.match(r"tran 5p (\S+)", line))]
+        for index, stop in enumerate(stops):
+            times = np.arange(0, stop, 5e-12)
+            phases = []
+            for k in range(20):
+                wave = VDD / 2 * (1 + np.sin(2 * np.pi * (frequencies[index] * (times - 0.5e-9) - k / 20)))
+                phases.append(np.zeros_like(times) if (index, k) == dead else wave)
+            save(folder / f"ring{index}.txt", [times] + phases)
+    return write
+
+
+def test_ring_frequency_of_known_waves(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves([180e6, 310e6]))
+    found = blocks.ring_runs(where, [], [(0, 16), (3, 16)], [14e-9, 14e-9], where["dir"] / "ring")
+    assert found[(0, 16)] == pytest.approx(180e6, rel=1e-4)
+    assert found[(3, 16)] == pytest.approx(310e6, rel=1e-4)
+
+
+def test_a_dead_phase_fails_the_ring_run(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves([250e6, 250e6], dead=(1, 7)))
+    with pytest.raises(BenchError):
+        blocks.ring_runs(where, [], [(2, 0), (2, 31)], [14e-9, 14e-9], where["dir"] / "ring")
+
+
+def test_a_short_guess_is_run_again_at_twice_the_length(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves([150e6, 300e6]))
+    found = blocks.ring_settings(where, [], [(0, 0), (3, 31)], [4.5e-9, 4e-9], where["dir"] / "ring")
+    assert found[(0, 0)] == pytest.approx(150e6, rel=1e-4)
+    assert (where["dir"] / "ring" / "again").is_dir()
+
+
+def test_too_short_a_run_fails_instead_of_guessing(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves([150e6]))
+    with pytest.raises(BenchError):
+        blocks.ring_settings(where, [], [(0, 0)], [2e-9], where["dir"] / "ring")
+
+
+# dac and filter
+
+def filter_step(tau, step_v, ragged=False):
+    def write(folder, body):
+        times = np.arange(0, blocks.DAC_STOP_S, 2e-9)
+        rise = (blocks.DAC_TO - blocks.DAC_FROM) * step_v
+        after = np.clip(times - blocks.DAC_STEP_AT, 0, None)
+        vctrl = 0.6 + rise * (1 - np.exp(-after / tau))
+        if ragged:
+            (folder / "filter.txt").write_text("0 0.6\n1e-9 0.6 0.7\n")
+        else:
+            save(folder / "filter.txt", [times, vctrl])
+    return write
+
+
+@pytest.mark.parametrize("tau, step_v", [(300e-9, 12e-3), (150e-9, -0.5e-3), (250e-9, 5e-3)])
+def test_filter_constant_and_dac_step_of_a_known_step(monkeypatch, where, tau, step_v):
+    fake_ngspice(monkeypatch, filter_step(tau, step_v))
+    if step_v < 0:
+        with pytest.raises(BenchError):
+            blocks.dac_filter(where, [], where["dir"] / "filter")
+        return
+    found = blocks.dac_filter(where, [], where["dir"] / "filter")
+    assert found["tau"] == pytest.approx(tau, rel=0.02)
+    assert found["dac_step_v"] == pytest.approx(step_v, rel=1e-3)
+
+
+def test_unsettled_filter_fails(monkeypatch, where):
+    fake_ngspice(monkeypatch, filter_step(2e-6, 12e-3))
+    with pytest.raises(BenchError):
+        blocks.dac_filter(where, [], where["dir"] / "filter")
+
+
+def test_ragged_filter_output_fails(monkeypatch, where):
+    fake_ngspice(monkeypatch, filter_step(300e-9, 12e-3, ragged=True))
+    with pytest.raises(ValueError):
+        blocks.dac_filter(where, [], where["dir"] / "filter")
+
+
+# pulse
+
+def pulse_wave(moving=False):
+    def write(folder, body):
+        times = np.arange(0, blocks.PULSE_BITS * blocks.UI, 5e-12)
+        launch = blocks.PULSE_BIT * blocks.UI
+        arrival = launch + 14e-9
+        difference = np.where((times >= arrival) & (times < arrival + 1e-9), 0.3, -0.3)
+        if moving:
+            difference = difference + 0.01 * (times < 5e-9) * times / 5e-9
+        save(folder / "pulse.txt", [times, difference, np.full_like(times, 2.4)])
+    return write
+
+
+def test_pulse_is_half_the_step_from_the_zero_level(monkeypatch, where, tmp_path):
+    monkeypatch.setattr(blocks, "CHANNEL", tmp_path / "channel.spice")
+    (tmp_path / "channel.spice").write_text("")
+    fake_ngspice(monkeypatch, pulse_wave())
+    found = blocks.pulse_response(where, [], where["dir"] / "pulse")
+    assert found["pulse"].max() == pytest.approx(0.3)
+    assert np.argmax(found["pulse"]) * found["step"] == pytest.approx(14e-9, abs=found["step"])
+    assert found["common_mode"] == pytest.approx(1.2)
+
+
+def test_pulse_with_a_moving_baseline_fails(monkeypatch, where, tmp_path):
+    monkeypatch.setattr(blocks, "CHANNEL", tmp_path / "channel.spice")
+    (tmp_path / "channel.spice").write_text("")
+    fake_ngspice(monkeypatch, pulse_wave(moving=True))
+    with pytest.raises(BenchError):
+        blocks.pulse_response(where, [], where["dir"] / "pulse")
+
+
+def test_missing_channel_fails(monkeypatch, where, tmp_path):
+    monkeypatch.setattr(blocks, "CHANNEL", tmp_path / "absent.spice")
+    with pytest.raises(BenchError):
+        blocks.pulse_response(where, [], where["dir"] / "pulse")
+
+
+# aperture
+
+def decisions(instant, shuffled=False):
+    """A sampler round whose ramps read one when they cross before `instant` after the source clock."""
+    def fake(where, include, offsets, common_mode, folder):
+        ones = np.asarray(offsets) < instant
+        if shuffled:
+            ones = ones[::-1]
+        return blocks.APERTURE_CLOCK_S + 40e-12, ones
+    return fake
+
+
+@pytest.mark.parametrize("instant", [60e-12, 95e-12])
+def test_aperture_of_a_known_decision_instant(monkeypatch, where, instant):
+    monkeypatch.setattr(blocks, "aperture_round", decisions(instant))
+    found = blocks.aperture(where, [], 1.2, where["dir"])
+    assert found == pytest.approx(instant - 40e-12, abs=1.5e-12)
+
+
+def test_aperture_with_decisions_out_of_order_fails(monkeypatch, where):
+    monkeypatch.setattr(blocks, "aperture_round", decisions(60e-12, shuffled=True))
+    with pytest.raises(BenchError):
+        blocks.aperture(where, [], 1.2, where["dir"])
+
+
+def test_aperture_outside_the_coarse_range_fails(monkeypatch, where):
+    monkeypatch.setattr(blocks, "aperture_round", decisions(500e-12))
+    with pytest.raises(BenchError):
+        blocks.aperture(where, [], 1.2, where["dir"])
