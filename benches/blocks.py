@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.lane import SPEED, BenchError, cells, corner, rising_edges, run_ngspice  # noqa: E402
-from benches.measure import read_columns  # noqa: E402
+from benches.measure import margin_at, read_columns  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
 
@@ -30,7 +30,7 @@ MID_CODE = 16
 # first guess of the band 2 mid-code period, a third longer than at tt
 RING_GUESS = 5.7e-9
 RING_BAND_STEP = 1.2
-RING_CODE0_SLOWER = 1.6
+RING_CODE0_SLOWER = 1.8
 
 DAC_FROM = 8
 DAC_TO = 24
@@ -274,7 +274,7 @@ def aperture(where, include, common_mode, folder):
     A ramp that crosses zero before that instant reads as a one. A coarse
     round brackets the instant, a fine round places it.
     """
-    coarse = np.linspace(-100e-12, 200e-12, APERTURE_SAMPLERS)
+    coarse = np.linspace(-100e-12, 400e-12, APERTURE_SAMPLERS)
     clock, ones = aperture_round(where, include, coarse, common_mode, folder / "coarse")
     last = np.flatnonzero(ones)
     if last.size == 0 or last[-1] == coarse.size - 1 or not ones[:last[-1] + 1].all():
@@ -336,12 +336,29 @@ def run_model(found):
     return figures, kept
 
 
-def retiming(where, include, folder):
+def margin_comparison(found, times, volts, bits, bit_edges, offset=None):
+    """Sampling margin of the lane's waveform and of the model for the same bits and instants.
+
+    offset is the time from each bit's launch to its sampling instant. By
+    default it is the model's median crossing plus half a UI, where the picker
+    samples when the crossing falls midway between two samples.
+    """
+    if offset is None:
+        offset = eye.crossing_index(found["pulse"]) * found["step"] + UI / 2
+    model = eye.pattern_margin(found["pulse"], found["step"], bits, bit_edges, offset, UI)
+    lane = margin_at(times, volts, bit_edges, bits, offset)
+    if model <= 0:
+        raise BenchError(f"the model's margin is {model * 1e3:.3g} mV, so no agreement can be stated")
+    return {"margin_lane_mv": lane * 1e3, "margin_model_mv": model * 1e3,
+            "margin_error_pct": 100 * abs(lane - model) / model}
+
+
+def retiming(where, include, band, code, folder):
     try:
         from benches.retiming import retiming_margins
     except ImportError as missing:
         raise BenchError(f"no retiming margins: {missing}") from None
-    return retiming_margins(where, include, folder)
+    return retiming_margins(where, include, band, code, folder)
 
 
 def main():
@@ -352,7 +369,7 @@ def main():
     (where["dir"] / "model.json").write_text(json.dumps(kept))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for name, value in retiming(where, include, where["dir"] / "retiming").items():
+    for name, value in retiming(where, include, figures["band"], figures["code"], where["dir"] / "retiming").items():
         print(f"{name} = {value:.6g}")
 
 

@@ -34,7 +34,7 @@ def margin_scan(kept, output, title):
 
 def tolerance_curve(kept, output, title):
     model = loop.Loop(np.asarray(kept["table"]), kept["band"], kept["code"], kept["tau"], span=tuple(kept["span"]))
-    values = [loop.tolerance(model, frequency) for frequency in CURVE_HZ]
+    values = [loop.tolerance(model, frequency, high=1e5, points=44) for frequency in CURVE_HZ]
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.loglog(CURVE_HZ, values, marker="o", markersize=3, label="model")
     axes.loglog([10e3], [4], marker="x", color="red", linestyle="none", label="specification, 4 UIpp")

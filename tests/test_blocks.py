@@ -174,3 +174,25 @@ def test_aperture_outside_the_coarse_range_fails(monkeypatch, where):
     monkeypatch.setattr(blocks, "aperture_round", decisions(500e-12))
     with pytest.raises(BenchError):
         blocks.aperture(where, [], 1.2, where["dir"])
+
+
+# lane against model
+
+def test_margin_comparison_of_a_waveform_the_model_made(monkeypatch):
+    from benches.farend import prbs7
+    from model import eye
+    step = blocks.UI / eye.STEPS
+    times = np.arange(0, 40e-9, step)
+    pulse = np.where((times >= 14e-9) & (times < 15e-9), 0.2, 0.0) + np.where(
+        (times >= 15e-9) & (times < 16e-9), 0.03, 0.0)
+    found = {"pulse": pulse, "step": step}
+    bits = prbs7(0x5A, 200)
+    edges = np.arange(bits.size) * blocks.UI
+    wave_times, volts = eye.superpose(pulse, step, bits, edges)
+    same = blocks.margin_comparison(found, wave_times, volts, bits, edges)
+    assert same["margin_model_mv"] == pytest.approx(170)
+    assert same["margin_error_pct"] == pytest.approx(0, abs=1e-9)
+    smaller = blocks.margin_comparison(found, wave_times, 0.8 * volts, bits, edges)
+    assert smaller["margin_error_pct"] == pytest.approx(20)
+    larger = blocks.margin_comparison(found, wave_times, 1.2 * volts, bits, edges)
+    assert larger["margin_error_pct"] == pytest.approx(20)
