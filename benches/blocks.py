@@ -24,6 +24,7 @@ EDGE_S = 100e-12
 
 PULSE_BIT = 1
 PULSE_BITS = 64
+PULSE_QUIET_S = 2e-9
 
 RELEASE_S = 0.3e-9
 MID_CODE = 16
@@ -31,6 +32,7 @@ MID_CODE = 16
 RING_GUESS = 5.7e-9
 RING_BAND_STEP = 1.2
 RING_CODE0_SLOWER = 1.8
+RING_PHASES_NEEDED = 4
 
 DAC_FROM = 8
 DAC_TO = 24
@@ -122,7 +124,8 @@ def pulse_response(where, include, folder):
 
     times, difference, total = read_columns(folder / "pulse.txt", 3)
     launch = edges[PULSE_BIT]
-    before = times < launch + 8 * UI
+    # the first nanosecond carries the settling of the operating point into the transient
+    before = (times > PULSE_QUIET_S) & (times < launch + 10 * UI)
     if np.count_nonzero(before) < 10:
         raise BenchError("pulse record holds no baseline ahead of the pulse")
     if np.ptp(difference[before]) > 1e-3:
@@ -137,9 +140,9 @@ def ring_runs(where, include, settings, stops, folder):
     """Ring frequency (Hz) at each (band, code), all settings in one ngspice run.
 
     Each transient starts from the operating point of its own band and code
-    and releases the reset. A phase's first period after the release gives
-    its frequency, and at least two phases must show one and agree on it.
-    Settings without two such phases come back as None.
+    and releases the reset. The median of the phases' first periods after
+    the release gives its frequency. Settings where fewer than
+    RING_PHASES_NEEDED phases complete a period come back as None.
     """
     vdd = where["vdd"]
     waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
@@ -156,24 +159,25 @@ def ring_runs(where, include, settings, stops, folder):
     for index, setting in enumerate(settings):
         columns = read_columns(folder / f"ring{index}.txt", 21)
         edges = [rising_edges(columns[0], phase, vdd / 2, after=RELEASE_S + EDGE_S) for phase in columns[1:]]
-        periods = [rises[1] - rises[0] for rises in edges if rises.size >= 2]
-        if len(periods) < 2:
+        periods = np.array([rises[1] - rises[0] for rises in edges if rises.size >= 2])
+        if periods.size < RING_PHASES_NEEDED:
             found[setting] = None
             continue
         if min(rises.size for rises in edges) == 0:
             raise BenchError(f"band {setting[0]} code {setting[1]}: a phase never rises in a full period")
-        periods = np.array(periods)
-        # the start-up edge moves the first period of the early phases by about 1 %
-        if periods.max() > 1.03 * periods.min():
+        # the phases that start the ring run up to 3 % off in their first period, so the median is kept
+        middle = np.median(periods)
+        inner = np.percentile(periods, [25, 75])
+        if inner[0] < 0.99 * middle or inner[1] > 1.01 * middle:
             raise BenchError(f"band {setting[0]} code {setting[1]}: phases disagree on the period")
-        found[setting] = 1 / periods.mean()
+        found[setting] = 1 / middle
     return found
 
 
 def ring_settings(where, include, settings, periods, folder):
-    """ring_runs with a run of 1.1 guessed periods, and once more at twice that for any setting left short."""
+    """ring_runs with a run of 1.25 guessed periods, and once more at twice that for any setting left short."""
     def stop(period):
-        return RELEASE_S + EDGE_S + 1.1 * period
+        return RELEASE_S + EDGE_S + 1.25 * period
 
     found = ring_runs(where, include, settings, [stop(period) for period in periods], folder)
     short = [index for index, setting in enumerate(settings) if found[setting] is None]

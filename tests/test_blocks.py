@@ -29,14 +29,16 @@ def save(path, columns):
 
 # ring frequency
 
-def ring_waves(frequencies, dead=None):
+def ring_waves(frequencies, dead=None, skew=None):
+    """Ring phases at known frequencies; skew maps a phase to a factor on its own frequency."""
     def write(folder, body):
         stops = [float(m.group(1)) for line in body if (m := re.match(r"tran 5p (\S+)", line))]
         for index, stop in enumerate(stops):
             times = np.arange(0, stop, 5e-12)
             phases = []
             for k in range(20):
-                wave = VDD / 2 * (1 + np.sin(2 * np.pi * (frequencies[index] * (times - 0.5e-9) - k / 20)))
+                frequency = frequencies[index] * (skew or {}).get(k, 1.0)
+                wave = VDD / 2 * (1 + np.sin(2 * np.pi * (frequency * (times - 0.5e-9) - k / 20)))
                 phases.append(np.zeros_like(times) if (index, k) == dead else wave)
             save(folder / f"ring{index}.txt", [times] + phases)
     return write
@@ -47,6 +49,19 @@ def test_ring_frequency_of_known_waves(monkeypatch, where):
     found = blocks.ring_runs(where, [], [(0, 16), (3, 16)], [14e-9, 14e-9], where["dir"] / "ring")
     assert found[(0, 16)] == pytest.approx(180e6, rel=1e-4)
     assert found[(3, 16)] == pytest.approx(310e6, rel=1e-4)
+
+
+def test_phases_that_start_the_ring_do_not_move_its_frequency(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves([250e6], skew={0: 1.03, 1: 0.97}))
+    found = blocks.ring_runs(where, [], [(2, 16)], [14e-9], where["dir"] / "ring")
+    assert found[(2, 16)] == pytest.approx(250e6, rel=1e-4)
+
+
+def test_phases_that_disagree_fail_the_ring_run(monkeypatch, where):
+    skew = {k: (1.05 if k % 2 else 0.95) for k in range(20)}
+    fake_ngspice(monkeypatch, ring_waves([250e6], skew=skew))
+    with pytest.raises(BenchError):
+        blocks.ring_runs(where, [], [(2, 16)], [14e-9], where["dir"] / "ring")
 
 
 def test_a_dead_phase_fails_the_ring_run(monkeypatch, where):
