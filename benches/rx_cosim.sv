@@ -15,17 +15,23 @@ module rx_cosim (
     wire [4:0] phase;
 
     rx_logic core (
-        .ckl         (din[20]),
-        .rst_n       (din[21]),
-        .s           (din[19:0]),
-        .word        (word),
-        .word_valid  (word_valid),
-        .fill        (fill),
-        .overflow    (overflow),
-        .underflow   (underflow),
-        .prbs_locked (prbs_locked),
-        .prbs_errors (prbs_errors),
-        .phase       (phase)
+        .ckl          (din[20]),
+        .rst_n        (din[21]),
+        .s            (din[19:0]),
+        .recentre     (1'b0),
+        .prbs_restart (1'b0),
+        .clk_half     (),
+        .reset_n      (),
+        .window       (),
+        .window_valid (),
+        .word         (word),
+        .word_valid   (word_valid),
+        .fill         (fill),
+        .overflow     (overflow),
+        .underflow    (underflow),
+        .prbs_locked  (prbs_locked),
+        .prbs_errors  (prbs_errors),
+        .phase        (phase)
     );
 
     assign dout = {fill, prbs_locked, word_valid, word};

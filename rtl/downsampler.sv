@@ -13,30 +13,28 @@ module downsampler (
     logic [2:0] centre_index;
 
     always_comb begin
-        centre       = {phase[2:0], phase[4:3]};
-        centre_index = '0;
-        for (int c = 0; c < 5; c++)
-            if (centre[c])
-                centre_index = 3'(c);
+        centre = {phase[2:0], phase[4:3]};
+        case (centre)
+            5'b00010: centre_index = 3'd1;
+            5'b00100: centre_index = 3'd2;
+            5'b01000: centre_index = 3'd3;
+            5'b10000: centre_index = 3'd4;
+            default:  centre_index = 3'd0;
+        endcase
     end
 
     // picks c, c+5, ..., c+35 and the extra sample at the old centre
-    logic [4:0] centre_old;
-    logic [2:0] centre_old_index;
-    logic       valid_old;
-    logic [7:0] picks;
-    logic       extra;
+    logic [2:0]  centre_old_index;
+    logic        valid_old;
+    logic [39:0] shifted;
+    logic [7:0]  picks;
+    logic        extra;
 
     always_comb begin
-        picks = '0;
-        extra = 1'b0;
-        for (int c = 0; c < 5; c++) begin
-            if (centre[c])
-                for (int m = 0; m < 8; m++)
-                    picks[m] = window[c + 5 * m];
-            if (centre_old[c])
-                extra = window[c];
-        end
+        shifted = window >> centre_index;
+        picks   = {shifted[35], shifted[30], shifted[25], shifted[20],
+                   shifted[15], shifted[10], shifted[5], shifted[0]};
+        extra   = window[centre_old_index];
     end
 
     // gap rule, gap = 5 + c_new - c_old
@@ -52,7 +50,6 @@ module downsampler (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            centre_old       <= 5'b00100;
             centre_old_index <= 3'd2;
             valid_old        <= 1'b0;
             bits             <= '0;
@@ -63,7 +60,6 @@ module downsampler (
                 bits  <= '0;
                 count <= 4'd0;
             end else begin
-                centre_old       <= centre;
                 centre_old_index <= centre_index;
                 if (drop) begin
                     bits  <= {2'b00, picks[7:1]};

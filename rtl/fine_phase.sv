@@ -8,101 +8,69 @@ module fine_phase (
     output logic        window_out_valid
 );
 
-    // transition counts
-    logic        last_sample;
-    logic [39:0] transitions;
-    logic [3:0]  counts [5];
-
-    always_comb begin
-        transitions = window ^ {window[38:0], last_sample};
-        for (int n = 0; n < 5; n++) begin
-            counts[n] = '0;
-            for (int j = 0; j < 40; j++)
-                if (j % 5 == n)
-                    counts[n] = counts[n] + 4'(transitions[j]);
-        end
-    end
-
-    logic [3:0]  counts_q [5];
-    logic [39:0] window_q;
-    logic        valid_q;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            last_sample <= 1'b0;
-            for (int n = 0; n < 5; n++)
-                counts_q[n] <= '0;
-            window_q <= '0;
-            valid_q  <= 1'b0;
-        end else begin
-            last_sample <= window[39];
-            for (int n = 0; n < 5; n++)
-                counts_q[n] <= window_valid ? counts[n] : 4'd0;
-            window_q <= window;
-            valid_q  <= window_valid;
-        end
-
-    // frame centre, the previous phase once acquired
-    logic       acquired;
-    logic [4:0] largest;
-    logic [4:0] frame;
+    // transition counts, four bits for each of the five phases. The masked
+    // vectors are variables because Icarus 13 miscounts $countones of an expression.
+    function automatic logic [19:0] count_transitions(input logic [39:0] samples, input logic last);
+        logic [39:0] transitions;
+        logic [39:0] phase_transitions [5];
+        transitions = samples ^ {samples[38:0], last};
+        for (int n = 0; n < 5; n++)
+            phase_transitions[n] = transitions & (40'h08421_08421 << n);
+        return {4'($countones(phase_transitions[4])), 4'($countones(phase_transitions[3])),
+                4'($countones(phase_transitions[2])), 4'($countones(phase_transitions[1])),
+                4'($countones(phase_transitions[0]))};
+    endfunction
 
     // the first window after reset has no previous phase, and a frame that
     // happens to sit opposite the edges would balance there, so the largest
     // count is the centre instead
-    always_comb begin
+    function automatic logic [4:0] largest_count(input logic [19:0] counts);
+        logic [4:0] largest;
         for (int n = 0; n < 5; n++) begin
             largest[n] = 1'b1;
             for (int m = 0; m < 5; m++)
-                if (m < n && counts_q[m] >= counts_q[n])
+                if (m < n && counts[4 * m +: 4] >= counts[4 * n +: 4])
                     largest[n] = 1'b0;
-                else if (m > n && counts_q[m] > counts_q[n])
+                else if (m > n && counts[4 * m +: 4] > counts[4 * n +: 4])
                     largest[n] = 1'b0;
         end
-        frame = acquired ? phase : largest;
-    end
+        return largest;
+    endfunction
 
-    // counts in the frame
-    logic [3:0] centred [5];
+    function automatic logic [4:0] estimate(input logic [19:0] counts, input logic [4:0] frame);
+        logic [39:0]       doubled;
+        logic [19:0]       centred;
+        logic [8:0]        c0, c1, c2, c3, c4;
+        logic signed [8:0] balance [5];
+        logic [4:0]        chosen;
+        logic [2:0]        rotation;
 
-    always_comb
-        for (int m = 0; m < 5; m++) begin
-            centred[m] = '0;
-            for (int p = 0; p < 5; p++)
-                if (frame[p])
-                    centred[m] = counts_q[(m + p + 3) % 5];
-        end
+        // counts in the frame, the previous phase at the centre
+        doubled = {counts, counts};
+        case (frame)
+            5'b00001: rotation = 3'd3;
+            5'b00010: rotation = 3'd4;
+            5'b00100: rotation = 3'd0;
+            5'b01000: rotation = 3'd1;
+            default:  rotation = 3'd2;
+        endcase
+        centred = 20'(doubled >> (4 * rotation));
+        c0 = 9'(centred[3:0]);
+        c1 = 9'(centred[7:4]);
+        c2 = 9'(centred[11:8]);
+        c3 = 9'(centred[15:12]);
+        c4 = 9'(centred[19:16]);
 
-    // partial sums from both sides, weight 2^(d-1) up to distance 2 and 2 beyond
-    logic signed [8:0] left  [5];
-    logic signed [8:0] right [5];
-    logic signed [8:0] balance [5];
+        // partial sums from both sides, weight 2^(d-1) up to distance 2 and 2 beyond
+        balance[0] = -$signed(c1 + 2 * (c2 + c3 + c4));
+        balance[1] = $signed(c0) - $signed(c2 + 2 * (c3 + c4));
+        balance[2] = $signed(c1 + 2 * c0) - $signed(c3 + 2 * c4);
+        balance[3] = $signed(c2 + 2 * (c0 + c1)) - $signed(c4);
+        balance[4] = $signed(c3 + 2 * (c0 + c1 + c2));
 
-    always_comb
-        for (int k = 0; k < 5; k++) begin
-            left[k]  = '0;
-            right[k] = '0;
-            for (int j = 0; j < 5; j++)
-                if (j == k - 1 || j == k + 1) begin
-                    if (j < k)
-                        left[k] = left[k] + 9'(centred[j]);
-                    else
-                        right[k] = right[k] + 9'(centred[j]);
-                end else if (j < k) begin
-                    left[k] = left[k] + 9'({centred[j], 1'b0});
-                end else if (j > k) begin
-                    right[k] = right[k] + 9'({centred[j], 1'b0});
-                end
-            balance[k] = left[k] - right[k];
-        end
-
-    // stage where the sign flips, nearer side wins, ties go to the centre
-    logic [4:0] chosen;
-    logic       any_transition;
-
-    always_comb begin
+        // stage where the sign flips, nearer side wins, ties go to the centre
         chosen = '0;
-        for (int k = 0; k < 5; k++) begin
+        for (int k = 0; k < 5; k++)
             if (!balance[k][8] && (k == 0 || balance[k - 1][8])) begin
                 if (k == 0)
                     chosen[k] = 1'b1;
@@ -115,21 +83,46 @@ module fine_phase (
                 else
                     chosen[k - 1] = 1'b1;
             end
+
+        // back to absolute phase, (k + previous - 2) mod 5
+        return 5'(({5'b00000, chosen, chosen} << rotation) >> 5);
+    endfunction
+
+    logic [19:0] counts;
+    logic [19:0] counts_q;
+    logic        last_sample;
+    logic [39:0] window_q;
+    logic        valid_q;
+
+    assign counts = count_transitions(window, last_sample);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            last_sample <= 1'b0;
+            counts_q    <= '0;
+            window_q    <= '0;
+            valid_q     <= 1'b0;
+        end else begin
+            last_sample <= window[39];
+            counts_q    <= window_valid ? counts : '0;
+            window_q    <= window;
+            valid_q     <= window_valid;
         end
-        any_transition = |{counts_q[0], counts_q[1], counts_q[2], counts_q[3], counts_q[4]};
-    end
 
-    // back to absolute phase, (k + previous - 2) mod 5
+    // frame centre, the previous phase once acquired
+    logic       acquired;
+    logic [4:0] frame;
     logic [4:0] next_phase;
+    logic       any_transition;
 
-    always_comb begin
-        next_phase = '0;
-        for (int p = 0; p < 5; p++)
-            if (frame[p])
-                for (int k = 0; k < 5; k++)
-                    if (chosen[k])
-                        next_phase[(k + p + 3) % 5] = 1'b1;
-    end
+    always_comb
+        if (acquired)
+            frame = phase;
+        else
+            frame = largest_count(counts_q);
+
+    assign next_phase     = estimate(counts_q, frame);
+    assign any_transition = counts_q != '0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

@@ -1,6 +1,7 @@
 module prbs7_check (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        restart,
     input  logic [7:0]  word,
     input  logic        word_valid,
     output logic        locked,
@@ -70,6 +71,13 @@ module prbs7_check (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             history        <= '0;
+            segment_length <= '0;
+            segment_ones   <= '0;
+            run_length     <= '0;
+            locked         <= 1'b0;
+            bit_count      <= '0;
+            error_count    <= '0;
+        end else if (restart) begin
             segment_length <= '0;
             segment_ones   <= '0;
             run_length     <= '0;

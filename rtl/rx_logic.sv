@@ -2,6 +2,12 @@ module rx_logic (
     input  logic        ckl,
     input  logic        rst_n,
     input  logic [19:0] s,
+    input  logic        recentre,
+    input  logic        prbs_restart,
+    output logic        clk_half,
+    output logic        reset_n,
+    output logic [39:0] window,
+    output logic        window_valid,
     output logic [7:0]  word,
     output logic        word_valid,
     output logic [5:0]  fill,
@@ -14,7 +20,6 @@ module rx_logic (
 
     // reset release synchronised to ckl
     logic [1:0] reset_sync;
-    logic       reset_n;
 
     always_ff @(posedge ckl or negedge rst_n)
         if (!rst_n)
@@ -26,9 +31,6 @@ module rx_logic (
 
     // 250 MHz
     logic [19:0] samples;
-    logic        clk_half;
-    logic [39:0] window;
-    logic        window_valid;
 
     capture capture (
         .clk        (ckl),
@@ -77,6 +79,7 @@ module rx_logic (
         .rst_n      (reset_n),
         .bits       (picked_bits),
         .count      (picked_count),
+        .recentre   (recentre),
         .word       (word),
         .word_valid (word_valid),
         .fill       (fill),
@@ -89,6 +92,7 @@ module rx_logic (
     prbs7_check prbs7_check (
         .clk         (clk_half),
         .rst_n       (reset_n),
+        .restart     (prbs_restart),
         .word        (word),
         .word_valid  (word_valid),
         .locked      (prbs_locked),

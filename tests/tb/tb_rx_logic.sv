@@ -15,17 +15,23 @@ module tb_rx_logic;
     logic [4:0]  phase;
 
     rx_logic dut (
-        .ckl         (ckl),
-        .rst_n       (rst_n),
-        .s           (s),
-        .word        (word),
-        .word_valid  (word_valid),
-        .fill        (fill),
-        .overflow    (overflow),
-        .underflow   (underflow),
-        .prbs_locked (prbs_locked),
-        .prbs_errors (prbs_errors),
-        .phase       (phase)
+        .ckl          (ckl),
+        .rst_n        (rst_n),
+        .s            (s),
+        .recentre     (1'b0),
+        .prbs_restart (1'b0),
+        .clk_half     (),
+        .reset_n      (),
+        .window       (),
+        .window_valid (),
+        .word         (word),
+        .word_valid   (word_valid),
+        .fill         (fill),
+        .overflow     (overflow),
+        .underflow    (underflow),
+        .prbs_locked  (prbs_locked),
+        .prbs_errors  (prbs_errors),
+        .phase        (phase)
     );
 
     always #2 ckl = ~ckl;

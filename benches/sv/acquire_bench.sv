@@ -1,0 +1,57 @@
+`timescale 1ns/1ps
+
+module acquire_bench;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n;
+    logic        start = 1'b0;
+    logic        ckl;
+    logic [1:0]  band;
+    logic [4:0]  code;
+    logic        done;
+    logic        failed;
+    logic [11:0] count;
+    logic        count_valid;
+
+    ring_model ring (
+        .band       (band),
+        .code       (code),
+        .ring_reset (!rst_n),
+        .ckl        (ckl)
+    );
+
+    freq_acq dut (
+        .ckl         (ckl),
+        .rst_n       (rst_n),
+        .ref_clk     (ref_clk),
+        .start       (start),
+        .band        (band),
+        .code        (code),
+        .done        (done),
+        .failed      (failed),
+        .count       (count),
+        .count_valid (count_valid)
+    );
+
+    initial begin
+        #7.3;
+        forever #20 ref_clk = ~ref_clk;
+    end
+
+    always @(posedge count_valid)
+        $display("count %0d %0d %0d", band, code, count);
+
+    // at most 11 steps of 160 reference cycles
+    initial begin
+        #1 rst_n = 1'b0;
+        #100 rst_n = 1'b1;
+        #100 start = 1'b1;
+        fork
+            wait (done || failed);
+            #100000;
+        join_any
+        $display("result %0d %0d %0d %0d", done, failed, band, code);
+        $finish(0);
+    end
+
+endmodule

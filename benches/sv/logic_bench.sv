@@ -1,0 +1,342 @@
+`timescale 1ns/1ps
+
+module logic_bench;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n;
+    logic        enable  = 1'b1;
+    logic        restart = 1'b0;
+    logic [2:0]  shift   = 3'd3;
+    logic [19:0] s       = '0;
+    logic        ckl;
+    logic        ring_reset;
+    logic [1:0]  band;
+    logic [4:0]  dac_code;
+    logic [7:0]  word;
+    logic        word_valid;
+    logic [2:0]  state;
+    logic [2:0]  cause;
+    logic [5:0]  fill;
+    logic        locked;
+    logic [7:0]  error_count;
+    logic [7:0]  fifo_events;
+
+    ring_model ring (
+        .band       (band),
+        .code       (dac_code),
+        .ring_reset (ring_reset),
+        .ckl        (ckl)
+    );
+
+    rx_top dut (
+        .ckl         (ckl),
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .s           (s),
+        .enable      (enable),
+        .restart     (restart),
+        .shift       (shift),
+        .ring_reset  (ring_reset),
+        .band        (band),
+        .dac_code    (dac_code),
+        .word        (word),
+        .word_valid  (word_valid),
+        .state       (state),
+        .cause       (cause),
+        .fill        (fill),
+        .locked      (locked),
+        .error_count (error_count),
+        .fifo_events (fifo_events)
+    );
+
+    // 25 MHz reference, not aligned with the ring
+    initial begin
+        #7.3;
+        forever #20 ref_clk = ~ref_clk;
+    end
+
+    // case parameters, every one given by the caller
+    localparam int Prbs7 = 0, Alternating = 1, Zeros = 2, Ones = 3, Idle = 4;
+
+    logic         jittered;
+    real          ppm, spread_khz, spread_ppm, sj_uipp, sj_mhz, rj_ui, bj_ui, idle_noise;
+    real          event_us, step_ppm, drift_total, drift_us, duration_us;
+    int           pattern, event_pattern, seed;
+    string        event_name, log_path;
+    logic [126:0] prbs;
+
+    function automatic real real_argument(input string name);
+        real value;
+        if (!$value$plusargs($sformatf("%s=%%f", name), value))
+            $fatal(1, "no +%s", name);
+        return value;
+    endfunction
+
+    function automatic int integer_argument(input string name);
+        int value;
+        if (!$value$plusargs($sformatf("%s=%%d", name), value))
+            $fatal(1, "no +%s", name);
+        return value;
+    endfunction
+
+    // seeded noise, the same on every run
+    function automatic longint unsigned mix(input longint unsigned x);
+        x = x + 64'h9E3779B97F4A7C15;
+        x = (x ^ (x >> 30)) * 64'hBF58476D1CE4E5B9;
+        x = (x ^ (x >> 27)) * 64'h94D049BB133111EB;
+        return x ^ (x >> 31);
+    endfunction
+
+    function automatic real uniform(input longint unsigned key);
+        longint unsigned bits;
+        bits = mix(key) >> 11;
+        return (real'(bits) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gauss(input longint unsigned key);
+        return $sqrt(-2.0 * $ln(uniform(key)))
+             * $cos(6.283185307179586 * uniform(key ^ 64'h5555_5555_5555_5555));
+    endfunction
+
+    function automatic longint unsigned key_of(input int tag, input longint index);
+        return (longint'(seed) << 48) ^ (longint'(tag) << 40) ^ index;
+    endfunction
+
+    // far end, phase in UI
+    real far_phase = 1000.25;
+    real far_time  = 0.0;
+    real step_rate = 0.0;
+
+    function automatic real far_rate(input real at);
+        real position;
+        real spread;
+        spread = 0.0;
+        if (spread_khz > 0.0) begin
+            position = at * spread_khz * 1.0e-6;
+            position = position - $floor(position);
+            spread   = spread_ppm * 1.0e-6 * (position < 0.5 ? 2.0 * position : 2.0 - 2.0 * position);
+        end
+        return (1.0 + ppm * 1.0e-6 + step_rate) * (1.0 - spread);
+    endfunction
+
+    function automatic real far_phase_at(input real at);
+        return far_phase + far_rate(far_time) * (at - far_time);
+    endfunction
+
+    // random and bimodal jitter move each edge on its own, kept for the few
+    // edges that one ring cycle reads
+    real shift_cache [16];
+    int  shift_index [16];
+
+    initial
+        for (int k = 0; k < 16; k++)
+            shift_index[k] = -1;
+
+    function automatic real edge_shift(input int index);
+        real value;
+        if (shift_index[index & 15] == index)
+            return shift_cache[index & 15];
+        value = 0.0;
+        if (rj_ui > 0.0)
+            value = rj_ui * gauss(key_of(1, index));
+        if (bj_ui > 0.0)
+            value = value + (uniform(key_of(2, index)) < 0.5 ? -0.5 : 0.5) * bj_ui;
+        if (value > 0.45)
+            value = 0.45;
+        if (value < -0.45)
+            value = -0.45;
+        shift_index[index & 15] = index;
+        shift_cache[index & 15] = value;
+        return value;
+    endfunction
+
+    function automatic logic data_bit(input int index);
+        case (pattern)
+            Prbs7:       return prbs[index % 127];
+            Alternating: return index[0];
+            Ones:        return 1'b1;
+            default:     return 1'b0;
+        endcase
+    endfunction
+
+    // samplers, presented one ring cycle later as the retimer does
+    real         offsets [20];
+    logic [19:0] pending = '0;
+    longint      ring_cycles = 0;
+
+    always @(ring.cycle) begin
+        real         instant;
+        real         rate;
+        real         position;
+        real         boundary [10];
+        logic [9:0]  values;
+        int          lowest;
+        int          reached;
+
+        far_phase = far_phase + far_rate(0.5 * (ring.cycle_start + far_time)) * (ring.cycle_start - far_time);
+        far_time  = ring.cycle_start;
+        rate      = far_rate(far_time);
+        s         = pending;
+
+        if (pattern == Idle) begin
+            for (int k = 0; k < 20; k++)
+                pending[k] = offsets[k] + idle_noise * gauss(key_of(3, ring_cycles * 20 + k)) > 0.0;
+        end else begin
+            // the bits that one cycle can reach, then a walk along the samples
+            lowest = $rtoi(far_phase) - 2;
+            for (int j = 0; j < 10; j++) begin
+                boundary[j] = lowest + j;
+                if (jittered)
+                    boundary[j] = boundary[j] + edge_shift(lowest + j);
+                values[j] = pattern == Prbs7 ? prbs[(lowest + j) % 127] : data_bit(lowest + j);
+            end
+            reached = 0;
+            for (int k = 0; k < 20; k++) begin
+                instant  = ring.cycle_start + k * ring.period / 20.0;
+                position = far_phase + rate * (instant - far_time);
+                if (sj_uipp > 0.0)
+                    position = position - 0.5 * sj_uipp * $sin(6.283185307179586 * sj_mhz * 1.0e-3 * instant);
+                while (reached < 9 && position >= boundary[reached + 1])
+                    reached++;
+                pending[k] = values[reached];
+            end
+        end
+        ring_cycles++;
+    end
+
+    // logs
+    int log_file;
+    int half_cycles = 0;
+
+    always @(state or cause)
+        if (log_file != 0)
+            $fdisplay(log_file, "S %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, band,
+                      dac_code, fill, dut.base_code);
+
+    always @(posedge dut.acquire_count_valid)
+        $fdisplay(log_file, "A %0.3f %0d %0d %0d", $realtime, band, dut.acquire_code, dut.acquire_count);
+
+    always @(negedge dut.clk_half) begin
+        half_cycles++;
+        if (half_cycles % 32 == 0)
+            $fdisplay(log_file, "T %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, band,
+                      dac_code, fill, dut.base_code);
+        if (word_valid && locked)
+            $fdisplay(log_file, "W %0.3f %b %0d %0.4f", $realtime, word, fill, far_phase_at($realtime));
+    end
+
+    // reset test, every output bit must be known
+    function automatic int unknown_bits();
+        logic [49:0] outputs;
+        int          count;
+        outputs = {ring_reset, band, dac_code, word, word_valid, state, cause, fill, locked,
+                   error_count, fifo_events};
+        count = 0;
+        for (int k = 0; k < 50; k++)
+            if (outputs[k] === 1'bx || outputs[k] === 1'bz)
+                count++;
+        return count;
+    endfunction
+
+    task automatic reset_test();
+        int worst;
+        #200;
+        worst = unknown_bits();
+        $display("reset_check held %0d", worst);
+        rst_n = 1'b1;
+        repeat (3) begin
+            #1000;
+            $display("reset_check released %0d", unknown_bits());
+            if (unknown_bits() > worst)
+                worst = unknown_bits();
+        end
+        $display("reset_unknowns %0d", worst);
+    endtask
+
+    task automatic apply_event();
+        $fdisplay(log_file, "E %0.3f %s", $realtime, event_name);
+        if (event_name == "restart") begin
+            restart = 1'b1;
+            #200 restart = 1'b0;
+        end else if (event_name == "pattern") begin
+            pattern = event_pattern;
+        end else if (event_name == "step") begin
+            step_rate = step_ppm * 1.0e-6;
+        end else if (event_name == "drift") begin
+            for (int k = 1; k <= 1000; k++) begin
+                ring.drift = drift_total * k / 1000.0;
+                #(drift_us * 1.0);
+            end
+        end else if (event_name != "none") begin
+            $fatal(1, "unknown event %s", event_name);
+        end
+    endtask
+
+    // the power-on reset needs an edge to reach the asynchronous resets
+    initial
+        #1 rst_n = 1'b0;
+
+    initial begin
+        if (!$value$plusargs("ring_table=%s", log_path))
+            $fatal(1, "no +ring_table");
+        if ($test$plusargs("reset_test")) begin
+            log_file   = 0;
+            pattern    = Prbs7;
+            prbs       = '1;
+            ppm        = 0.0;
+            spread_khz = 0.0;
+            sj_uipp    = 0.0;
+            sj_mhz     = 1.0;
+            rj_ui      = 0.0;
+            bj_ui      = 0.0;
+            seed       = 1;
+            reset_test();
+            $finish(0);
+        end
+
+        if (!$value$plusargs("log=%s", log_path))
+            $fatal(1, "no +log");
+        if (!$value$plusargs("event=%s", event_name))
+            $fatal(1, "no +event");
+        if (!$value$plusargs("prbs=%h", prbs))
+            $fatal(1, "no +prbs");
+        ppm           = real_argument("ppm");
+        spread_khz    = real_argument("spread_khz");
+        spread_ppm    = real_argument("spread_ppm");
+        sj_uipp       = real_argument("sj_uipp");
+        sj_mhz        = real_argument("sj_mhz");
+        rj_ui         = real_argument("rj_ui");
+        bj_ui         = real_argument("bj_ui");
+        idle_noise    = real_argument("idle_noise");
+        event_us      = real_argument("event_us");
+        step_ppm      = real_argument("step_ppm");
+        drift_total   = real_argument("drift");
+        drift_us      = real_argument("drift_us");
+        duration_us   = real_argument("duration_us");
+        pattern       = integer_argument("pattern");
+        event_pattern = integer_argument("event_pattern");
+        seed          = integer_argument("seed");
+        jittered = rj_ui > 0.0 || bj_ui > 0.0;
+        for (int k = 0; k < 20; k++)
+            offsets[k] = gauss(key_of(4, k));
+
+        log_file = $fopen(log_path, "w");
+        if (log_file == 0)
+            $fatal(1, "cannot open %s", log_path);
+
+        fork
+            begin
+                wait (locked);
+                #(event_us * 1000.0);
+                apply_event();
+            end
+        join_none
+        #100 rst_n = 1'b1;
+        #(duration_us * 1000.0);
+        $fdisplay(log_file, "R %0.3f %0d %0d %0d %0d", $realtime, state, cause, fifo_events, error_count);
+        $fclose(log_file);
+        $display("done");
+        $finish(0);
+    end
+
+endmodule

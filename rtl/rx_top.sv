@@ -1,0 +1,170 @@
+module rx_top (
+    input  logic        ckl,
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic [19:0] s,
+    input  logic        enable,
+    input  logic        restart,
+    input  logic [2:0]  shift,
+    output logic        ring_reset,
+    output logic [1:0]  band,
+    output logic [4:0]  dac_code,
+    output logic [7:0]  word,
+    output logic        word_valid,
+    output logic [2:0]  state,
+    output logic [2:0]  cause,
+    output logic [5:0]  fill,
+    output logic        locked,
+    output logic [7:0]  error_count,
+    output logic [7:0]  fifo_events
+);
+
+    localparam logic [2:0] Locked    = 3'd5;
+    localparam logic [2:0] Fail      = 3'd6;
+    localparam logic [2:0] CauseRing = 3'd2;
+
+    // reference domain
+    logic logic_rst_n;
+    logic ring_dead;
+    logic heartbeat;
+
+    ring_control ring_control (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .enable      (enable),
+        .restart     (restart),
+        .heartbeat   (heartbeat),
+        .ring_reset  (ring_reset),
+        .logic_rst_n (logic_rst_n),
+        .ring_dead   (ring_dead)
+    );
+
+    // datapath
+    logic        clk_half;
+    logic        reset_n;
+    logic [39:0] window;
+    logic        window_valid;
+    logic        recentre;
+    logic        prbs_restart;
+    logic        overflow;
+    logic        underflow;
+    logic        prbs_locked;
+    logic [4:0]  phase;
+
+    rx_logic rx_logic (
+        .ckl          (ckl),
+        .rst_n        (logic_rst_n),
+        .s            (s),
+        .recentre     (recentre),
+        .prbs_restart (prbs_restart),
+        .clk_half     (clk_half),
+        .reset_n      (reset_n),
+        .window       (window),
+        .window_valid (window_valid),
+        .word         (word),
+        .word_valid   (word_valid),
+        .fill         (fill),
+        .overflow     (overflow),
+        .underflow    (underflow),
+        .prbs_locked  (prbs_locked),
+        .prbs_errors  (error_count),
+        .phase        (phase)
+    );
+
+    // ckl divided by 64 shows the reference domain that the ring runs
+    logic [5:0] heartbeat_count;
+
+    always_ff @(posedge ckl or negedge reset_n)
+        if (!reset_n)
+            heartbeat_count <= '0;
+        else
+            heartbeat_count <= heartbeat_count + 6'd1;
+
+    assign heartbeat = heartbeat_count[5];
+
+    // acquisition runs on ckl
+    logic        acquire_start;
+    logic        acquire_done;
+    logic        acquire_failed;
+    logic [4:0]  acquire_code;
+    logic [11:0] acquire_count;
+    logic        acquire_count_valid;
+
+    freq_acq freq_acq (
+        .ckl         (ckl),
+        .rst_n       (reset_n),
+        .ref_clk     (ref_clk),
+        .start       (acquire_start),
+        .band        (band),
+        .code        (acquire_code),
+        .done        (acquire_done),
+        .failed      (acquire_failed),
+        .count       (acquire_count),
+        .count_valid (acquire_count_valid)
+    );
+
+    // training, loop and watchdog at 125 MHz
+    logic [2:0] training_state;
+    logic [2:0] training_cause;
+    logic       load;
+    logic       track;
+    logic       fold;
+    logic       follow;
+    logic       watch;
+    logic       idle_expired;
+    logic [4:0] base_code;
+    logic [6:0] correction;
+
+    training training (
+        .clk            (clk_half),
+        .rst_n          (reset_n),
+        .acquire_done   (acquire_done),
+        .acquire_failed (acquire_failed),
+        .overflow       (overflow),
+        .underflow      (underflow),
+        .prbs_locked    (prbs_locked),
+        .idle_expired   (idle_expired),
+        .state          (training_state),
+        .cause          (training_cause),
+        .acquire_start  (acquire_start),
+        .recentre       (recentre),
+        .prbs_restart   (prbs_restart),
+        .load           (load),
+        .track          (track),
+        .fold           (fold),
+        .follow         (follow),
+        .watch          (watch),
+        .fifo_events    (fifo_events)
+    );
+
+    loop_dac loop_dac (
+        .clk        (clk_half),
+        .rst_n      (reset_n),
+        .fill       (fill),
+        .shift      (shift),
+        .load       (load),
+        .load_code  (acquire_code),
+        .track      (track),
+        .fold       (fold),
+        .follow     (follow),
+        .dac_code   (dac_code),
+        .base_code  (base_code),
+        .correction (correction)
+    );
+
+    watchdog watchdog (
+        .clk          (clk_half),
+        .rst_n        (reset_n),
+        .enable       (watch),
+        .window       (window),
+        .window_valid (window_valid),
+        .expired      (idle_expired)
+    );
+
+    // a dead ring leaves the 125 MHz domain without a clock, so its failure
+    // is reported from the reference domain
+    assign state  = ring_dead ? Fail : training_state;
+    assign cause  = ring_dead ? CauseRing : training_cause;
+    assign locked = !ring_dead && training_state == Locked;
+
+endmodule
