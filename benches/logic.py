@@ -281,7 +281,7 @@ def reset_unknowns(program, folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cases = read_cases()
     program = compile_model(folder, "logic_bench", MODEL + sorted((ROOT / "rtl").glob("*.sv")))

@@ -149,7 +149,7 @@ module freq_acq #(
                     if (count > Target || band == 2'd3) begin
                         phase     <= SearchBits;
                         trial_bit <= 3'd3;
-                        step      <= Search;
+                        step      <= Settle;
                         if (band != 2'd0 && count > Target
                             && 24'(previous_count) * 24'(count) >= TargetSquared) begin
                             band        <= band - 2'd1;

@@ -43,12 +43,14 @@ module loop_dac #(
     // correction averaged over one spread period, in units of one code
     logic [12:0]        period_cycles;
     logic signed [19:0] correction_sum;
+    logic signed [19:0] period_sum;
     logic               step_up;
     logic               step_down;
 
     always_comb begin
-        step_up   = correction_sum >= 20'(SpreadCycles) && base_code != 5'd31;
-        step_down = correction_sum <= -20'(SpreadCycles) && base_code != 5'd0;
+        period_sum = correction_sum + 20'(correction);
+        step_up    = period_sum >= 20'(SpreadCycles) && base_code != 5'd31;
+        step_down  = period_sum <= -20'(SpreadCycles) && base_code != 5'd0;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -77,7 +79,7 @@ module loop_dac #(
                 correction_sum <= '0;
             end else begin
                 period_cycles  <= period_cycles + 13'd1;
-                correction_sum <= correction_sum + 20'(correction);
+                correction_sum <= period_sum;
             end
         end
 

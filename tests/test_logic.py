@@ -1,0 +1,192 @@
+import numpy as np
+import pytest
+
+from benches import logic
+from benches.farend import prbs7
+from benches.logic import BenchError
+
+PERIOD = prbs7(logic.PRBS_SEED, 127)
+
+
+def prbs_bits(start, count):
+    return [int(PERIOD[(start + k) % 127]) for k in range(count)]
+
+
+# slips
+
+def test_clean_stream_has_no_slip():
+    assert logic.count_slips(prbs_bits(40, 2000)) == 0
+
+
+@pytest.mark.parametrize("edit", ["insert", "drop"])
+def test_one_slip(edit):
+    bits = prbs_bits(0, 2000)
+    if edit == "insert":
+        bits.insert(700, bits[700])
+    else:
+        del bits[700]
+    assert logic.count_slips(bits) == 1
+
+
+@pytest.mark.parametrize("first", ["insert", "drop"])
+def test_two_slips_in_either_order(first):
+    bits = prbs_bits(0, 3000)
+    for position, edit in ((1200, "drop" if first == "insert" else "insert"), (500, first)):
+        if edit == "insert":
+            bits.insert(position, 1 - bits[position])
+        else:
+            del bits[position]
+    assert logic.count_slips(bits) == 2
+
+
+def test_bit_error_is_no_slip():
+    bits = prbs_bits(0, 2000)
+    bits[800] ^= 1
+    assert logic.count_slips(bits) == 0
+
+
+@pytest.mark.parametrize("bits", [prbs_bits(0, 100), [0] * 2000, [0, 1] * 1000],
+                         ids=["short", "zeros", "alternating"])
+def test_slips_need_a_prbs_stream(bits):
+    with pytest.raises(BenchError):
+        logic.count_slips(bits)
+
+
+# latency
+
+def words_with_delay(first_bit, delay_ui, count=4, fill=32):
+    """Words of eight PRBS bits whose first bit left the far end delay_ui before the word."""
+    words = []
+    for index in range(count):
+        start = first_bit + 8 * index
+        word = "".join(str(bit) for bit in prbs_bits(start, 8))
+        words.append((1000.0 + index * 8, word, fill, start + delay_ui))
+    return words
+
+
+def test_latency_of_known_delay():
+    assert logic.latency(words_with_delay(5000, 60.3)) == pytest.approx(60.3 + 5.0)
+
+
+@pytest.mark.parametrize("later_first", [False, True])
+def test_latency_takes_the_worst_centred_word(later_first):
+    quick, slow = words_with_delay(5000, 60.3), words_with_delay(9000, 70.1)
+    far = words_with_delay(12000, 90.0, fill=50)
+    words = (slow + quick if later_first else quick + slow) + far
+    assert logic.latency(words) == pytest.approx(70.1 + 5.0)
+
+
+def test_latency_needs_a_centred_word():
+    with pytest.raises(BenchError):
+        logic.latency(words_with_delay(5000, 60.3, fill=50))
+
+
+# fill
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_fill_range(order):
+    fills = [30, 36, 33, 34][::order]
+    words = [(5000.0 + 100 * k, "0" * 8, fill, 0.0) for k, fill in enumerate(fills)]
+    words.insert(0, (1500.0, "0" * 8, 60, 0.0))
+    result = {"states": [(1000.0, logic.LOCKED, 0, 2, 17, 32, 17)], "words": words}
+    assert logic.settled_fill(result) == (30, 36)
+
+
+# logs
+
+GOOD_LOG = """S 1.000 0 0 0 16 0 16
+A 6925.396 0 16 741
+T 7000.000 1 0 0 16 33 16
+S 53699.176 5 0 2 18 31 18
+W 53700.000 10110010 31 54600.2500
+E 53800.000 none
+R 80100.000 5 0 0 0
+"""
+
+
+def test_log_reads(tmp_path):
+    path = tmp_path / "case.log"
+    path.write_text(GOOD_LOG)
+    result = logic.parse_log(path)
+    assert result["final"] == {"time_ns": 80100.0, "state": 5, "cause": 0, "fifo_events": 0,
+                               "errors": 0}
+    assert result["words"] == [(53700.0, "01001101", 31, 54600.25)]
+    assert logic.first_lock(result) == 53699.176
+    assert result["counts"] == [(0, 16, 741)]
+
+
+@pytest.mark.parametrize("text", [GOOD_LOG.replace("R 80100.000 5 0 0 0\n", ""),
+                                  GOOD_LOG.replace("10110010", "1011001x"),
+                                  GOOD_LOG.replace("T 7000.000 1 0 0 16 33 16", "T 7000.000 1 0"),
+                                  GOOD_LOG + "Q 1 2 3\n", ""],
+                         ids=["no_final", "bad_word", "short", "unknown_tag", "empty"])
+def test_garbled_log_fails(tmp_path, text):
+    path = tmp_path / "case.log"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        logic.parse_log(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.parse_log(tmp_path / "absent.log")
+
+
+# cases and judging
+
+def test_project_cases_read():
+    cases = logic.read_cases()
+    assert {"nominal", "no_band", "bimodal_0p4ui"} <= set(cases)
+    assert {"constant_zero", "constant_one", "idle_start", "idle_after_lock"} == {
+        name for name, case in cases.items() if case["expect"] == "no_transitions"}
+    assert [name for name, case in cases.items() if case["miss"]] == ["bimodal_0p4ui"]
+    assert any(case["spread_khz"] > 0 and case["ppm"] == 300 for case in cases.values())
+
+
+@pytest.mark.parametrize("line", ["nominal expect=locked", "nominal duration_us=80",
+                                  "nominal expect=locked duration_us=eighty",
+                                  "nominal expect=locked duration_us=80 colour=red",
+                                  "nominal expect=sometimes duration_us=80",
+                                  "nominal expect=locked duration_us=80\nnominal expect=locked duration_us=80"])
+def test_garbled_cases_fail(tmp_path, line):
+    path = tmp_path / "cases.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(BenchError):
+        logic.read_cases(path)
+
+
+def result_of(states, final_state, cause=0, fifo_events=0):
+    return {"states": [(time_ns, state, 0, 2, 17, 32, 17) for time_ns, state in states],
+            "final": {"state": final_state, "cause": cause, "fifo_events": fifo_events}}
+
+
+LOCKED_CASE = dict(logic.DEFAULTS, expect="locked", duration_us=80.0)
+
+
+def test_judge_locked():
+    assert logic.judge(LOCKED_CASE, result_of([(0, 0), (1, 1), (50, 5)], 5))
+    assert not logic.judge(LOCKED_CASE, result_of([(0, 0), (50, 5), (60, 3), (61, 4), (62, 5)], 5))
+    assert not logic.judge(LOCKED_CASE, result_of([(0, 0), (1, 1)], 1))
+
+
+def test_judge_relock_and_failures():
+    relock = dict(LOCKED_CASE, expect="relock")
+    assert logic.judge(relock, result_of([(0, 0), (50, 5), (60, 0), (110, 5)], 5))
+    assert not logic.judge(relock, result_of([(0, 0), (50, 5)], 5))
+    idle = dict(LOCKED_CASE, expect="no_transitions")
+    assert logic.judge(idle, result_of([(0, 0), (50, 6)], 6, cause=3))
+    assert not logic.judge(idle, result_of([(0, 0), (50, 6)], 6, cause=1))
+
+
+def test_ring_table_grid():
+    table = logic.ring_table(1.3, 1.6, 245e6)
+    assert table.shape == (4, 32)
+    assert table[2, 16] == pytest.approx(245e6)
+    assert table[3, 16] / table[2, 16] == pytest.approx(1.3)
+    assert table[1, 31] / table[1, 0] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("table", [np.ones((4, 31)), np.zeros((4, 32))])
+def test_bad_table_fails(tmp_path, table):
+    with pytest.raises(BenchError):
+        logic.write_table(table, tmp_path / "ring.txt")
