@@ -16,12 +16,17 @@ xmkpb outb outa top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xmknb outb outa bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reset devices, driven on stage 0 only
-* every stage carries them so that all twenty nodes see the same load
+* every stage carries them so that all twenty nodes and both rails see the same load
 * reset pmos 1.68 um, strong enough at band 3
 xmrna outa rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmrpb outb rstp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmrnb outb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmrpa outa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* rail clamps, source followers that pull top down to about a pmos threshold and
+* bot up to about an nmos threshold below vdd while rst is high. They take most of
+* the rail currents, because xmrna alone lost to the starved pmos at band 3 (ss, 125 C).
+xmrt top rstp vss vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb bot rstn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads, 25 um of met1 to the next stage and buffers
 cw_outa outa vss 4f
