@@ -28,11 +28,16 @@ PULSE_QUIET_S = 2e-9
 
 RELEASE_S = 0.3e-9
 MID_CODE = 16
-# first guess of the band 2 mid-code period, a third longer than at tt
-RING_GUESS = 5.7e-9
+# band 2 mid-code period guess, with a tenth to spare over tt; other bands
+# scale by the band step, and codes 0 and 31 run slower and faster than the mid code
+RING_GUESS = 4.7e-9
 RING_BAND_STEP = 1.2
-RING_CODE0_SLOWER = 1.8
+RING_CODES = {0: 1.6, MID_CODE: 1.0, 31: 0.8}
+RING_START_S = 0.5e-9
+RING_PERIODS = 2.3
 RING_PHASES_NEEDED = 4
+# no channel in this deck, so the step is bounded by the ring's edges alone
+RING_MAX_STEP_S = 50e-12
 
 DAC_FROM = 8
 DAC_TO = 24
@@ -140,9 +145,10 @@ def ring_runs(where, include, settings, stops, folder):
     """Ring frequency (Hz) at each (band, code), all settings in one ngspice run.
 
     Each transient starts from the operating point of its own band and code
-    and releases the reset. The median of the phases' first periods after
-    the release gives its frequency. Settings where fewer than
-    RING_PHASES_NEEDED phases complete a period come back as None.
+    and releases the reset. The first cycle after the release is left out,
+    because at the slow corner its steps run 15 % apart, and the frequency is
+    the median period of the phases from there on. Settings where fewer than
+    RING_PHASES_NEEDED phases complete a later period come back as None.
     """
     vdd = where["vdd"]
     waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
@@ -151,7 +157,7 @@ def ring_runs(where, include, settings, stops, folder):
     for index, ((band, code), stop) in enumerate(zip(settings, stops)):
         levels = {**band_levels(band, vdd), **code_levels(code, vdd)}
         body += [f"alter v{node} dc = {level:.6g}" for node, level in levels.items()]
-        body += [f"tran 5p {stop:.4g} 0 20p", f"wrdata ring{index}.txt {waves}", "destroy all"]
+        body += [f"tran 5p {stop:.4g} 0 {RING_MAX_STEP_S:.3g}", f"wrdata ring{index}.txt {waves}", "destroy all"]
     body.append(".endc")
     run_ngspice(folder, f"ring frequency at {len(settings)} settings", body)
 
@@ -159,13 +165,14 @@ def ring_runs(where, include, settings, stops, folder):
     for index, setting in enumerate(settings):
         columns = read_columns(folder / f"ring{index}.txt", 21)
         edges = [rising_edges(columns[0], phase, vdd / 2, after=RELEASE_S + EDGE_S) for phase in columns[1:]]
-        periods = np.array([rises[1] - rises[0] for rises in edges if rises.size >= 2])
+        if min(rises.size for rises in edges) == 0:
+            found[setting] = None
+            continue
+        started = max(rises[0] for rises in edges)
+        periods = np.concatenate([np.diff(rises)[rises[:-1] >= started] for rises in edges])
         if periods.size < RING_PHASES_NEEDED:
             found[setting] = None
             continue
-        if min(rises.size for rises in edges) == 0:
-            raise BenchError(f"band {setting[0]} code {setting[1]}: a phase never rises in a full period")
-        # the phases that start the ring run up to 3 % off in their first period, so the median is kept
         middle = np.median(periods)
         inner = np.percentile(periods, [25, 75])
         if inner[0] < 0.99 * middle or inner[1] > 1.01 * middle:
@@ -175,9 +182,9 @@ def ring_runs(where, include, settings, stops, folder):
 
 
 def ring_settings(where, include, settings, periods, folder):
-    """ring_runs with a run of 1.25 guessed periods, and once more at twice that for any setting left short."""
+    """ring_runs sized on guessed periods, and once more at twice the length for any setting left short."""
     def stop(period):
-        return RELEASE_S + EDGE_S + 1.25 * period
+        return RELEASE_S + RING_START_S + RING_PERIODS * period
 
     found = ring_runs(where, include, settings, [stop(period) for period in periods], folder)
     short = [index for index, setting in enumerate(settings) if found[setting] is None]
@@ -187,19 +194,15 @@ def ring_settings(where, include, settings, periods, folder):
         found.update(again)
     missing = [setting for setting, hz in found.items() if hz is None]
     if missing:
-        raise BenchError(f"ring shows no full period at band and code {missing}")
+        raise BenchError(f"ring shows no settled period at band and code {missing}")
     return found
 
 
 def ring_points(where, include, folder):
-    """Codes 0, 16 and 31 of every band; the mid codes first, to size the other runs."""
-    mids = [(band, MID_CODE) for band in range(4)]
-    guesses = [RING_GUESS / RING_BAND_STEP ** (band - 2) for band in range(4)]
-    found = ring_settings(where, include, mids, guesses, folder / "mids")
-    ends = [(band, code) for band in range(4) for code in (0, 31)]
-    guesses = [(RING_CODE0_SLOWER if code == 0 else 1.0) / found[(band, MID_CODE)] for band, code in ends]
-    found.update(ring_settings(where, include, ends, guesses, folder / "ends"))
-    return found
+    """Codes 0, 16 and 31 of every band, in one run."""
+    settings = [(band, code) for band in range(4) for code in RING_CODES]
+    guesses = [RING_GUESS * RING_BAND_STEP ** (2 - band) * RING_CODES[code] for band, code in settings]
+    return ring_settings(where, include, settings, guesses, folder)
 
 
 def dac_filter(where, include, folder):

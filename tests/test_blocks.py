@@ -30,7 +30,7 @@ def save(path, columns):
 # ring frequency
 
 def ring_waves(frequencies, dead=None, skew=None):
-    """Ring phases at known frequencies; skew maps a phase to a factor on its own frequency."""
+    """Ring phases at known frequencies; dead is a phase held low, skew maps a phase to a factor on its frequency."""
     def write(folder, body):
         stops = [float(m.group(1)) for line in body if (m := re.match(r"tran 5p (\S+)", line))]
         for index, stop in enumerate(stops):
@@ -39,7 +39,7 @@ def ring_waves(frequencies, dead=None, skew=None):
             for k in range(20):
                 frequency = frequencies[index] * (skew or {}).get(k, 1.0)
                 wave = VDD / 2 * (1 + np.sin(2 * np.pi * (frequency * (times - 0.5e-9) - k / 20)))
-                phases.append(np.zeros_like(times) if (index, k) == dead else wave)
+                phases.append(np.zeros_like(times) if k == dead else wave)
             save(folder / f"ring{index}.txt", [times] + phases)
     return write
 
@@ -65,9 +65,9 @@ def test_phases_that_disagree_fail_the_ring_run(monkeypatch, where):
 
 
 def test_a_dead_phase_fails_the_ring_run(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves([250e6, 250e6], dead=(1, 7)))
+    fake_ngspice(monkeypatch, ring_waves([250e6, 250e6], dead=7))
     with pytest.raises(BenchError):
-        blocks.ring_runs(where, [], [(2, 0), (2, 31)], [14e-9, 14e-9], where["dir"] / "ring")
+        blocks.ring_settings(where, [], [(2, 0), (2, 31)], [5e-9, 5e-9], where["dir"] / "ring")
 
 
 def test_a_short_guess_is_run_again_at_twice_the_length(monkeypatch, where):
