@@ -63,52 +63,47 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 * reference diode
 xmref iring iring vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* fixed part of the control current, about 20 uA
-xmfix sum iring vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
-
-* reference level, a copy of iring into a resistor of the filter's type, so
-* vctrl - vref depends on resistor and current ratios only
-* 1 to 1 copies of iring into xrref
+* pmos copy of iring for the tails
 xmrefc refp iring vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmrefp refp refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrefo vref refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the filter's resistor width
-xrref vref vss vss sky130_fd_pr__res_high_po w=0.69 l=30.5
 
-* degenerated pair, vctrl against vref
-* lvt keeps the tails out of triode at low codes
-xmv sum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmr vdd vref srcb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=12
-* tails half of iring, 25 uA each
-xmtaila srca iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtailb srcb iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* summing diode, 24 um keeps xmv out of triode
-xmsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* reference level, half of iring in the filter's resistor type, so vctrl - vref
+* scales with the same current and sheet resistance as vctrl
+* xrref puts vref at vctrl of code 15.5
+xmrefo vref refp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrref vref vss vss sky130_fd_pr__res_high_po w=0.69 l=18.3
+
+* degenerated pmos pair, vctrl against vref
+* vctrl stays below 0.5 V, because an nmos pair has no headroom there at ss and -40 C
+* and a pmos pair needs about 1.1 V of source above its gate
+* 60 um keeps 2/gm small beside xrdeg, so the tuning current tracks iring
+xmv dump vctrl srca vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmr ctl vref srcb vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=5
+* tails 0.81 of iring each
+xmtaila srca refp vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xmtailb srcb refp vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* xmdump matches the drain of xmv to that of xmr
+xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * band legs
-* band0 adds 0.21 and band1 0.51 of the base leg, and both together a further 0.14,
-* so the bands step by about 1.2 in frequency
-xinv0 band0 band0b vdd vss ring_inv
-xinv1 band1 band1b vdd vss ring_inv
-* base leg, 1 to 1 with the summing diode
-xmleg leg sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsw vbn vss leg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* band0 leg, 5 / 24 = 0.21
-xmleg0 leg0 sum vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmsw0 vbn band0b leg0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* band1 leg, 12.2 / 24 = 0.51
-xmleg1 leg1 sum vdd vdd sky130_fd_pr__pfet_01v8 w=12.2 l=0.5 ad=3.538 as=3.538 pd=24.98 ps=24.98
-xmsw1 vbn band1b leg1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* both bands, 3.4 / 24 = 0.14
-xmleg2 leg2 sum vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xmsw2a leg2s band0b leg2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsw2b vbn band1b leg2s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band0 adds 0.38 of the base leg, band1 0.90 and both together a further 0.35,
+* so the bands step by about 1.38 in current and 1.25 in frequency
+xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.16 l=0.5 ad=2.656 as=2.656 pd=18.9 ps=18.9
+xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.5 ad=1.009 as=1.009 pd=7.54 ps=7.54
+xmsw0 vbp band0 leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=0.5 ad=2.39 as=2.39 pd=17.06 ps=17.06
+xmsw1 vbp band1 leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmsw2a leg2s band0 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsw2b vbp band1 leg2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage bias diodes, l = 0.3 like the rails
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmbm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbm vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
 
 .subckt ring vctrl band0 band1 iring rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 cka ckb ckl vdd vss
