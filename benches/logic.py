@@ -40,10 +40,10 @@ DEFAULTS = {
     "grid": "designed", "pattern": 0, "ppm": 0.0, "spread_khz": 0.0, "spread_ppm": 5000.0,
     "sj_uipp": 0.0, "sj_mhz": 1.0, "rj_ui": 0.0, "bj_ui": 0.0, "idle_noise": 0.0, "seed": 1,
     "event": "none", "event_us": 0.0, "event_pattern": 0, "step_ppm": 0.0, "drift": 0.0,
-    "drift_us": 0.0, "slips": 0, "miss": 0,
+    "drift_us": 0.0, "dead_ring": 0, "slips": 0, "miss": 0,
 }
 REQUIRED = ("expect", "duration_us")
-EXPECTS = ("locked", "relock", "no_transitions", "acquisition")
+EXPECTS = ("locked", "relock", "no_transitions", "acquisition", "ring")
 
 
 class BenchError(Exception):
@@ -331,6 +331,7 @@ def main():
         "lock_failures": lock_failures,
         "no_transition_flagged": flagged,
         "acquisition_flagged": int(judge(cases["no_band"], results["no_band"])),
+        "ring_flagged": int(judge(cases["dead_ring"], results["dead_ring"])),
         "latency_ns": latency(nominal["words"]),
         "reset_unknowns": unknowns,
         "fill_min": min(low for low, _ in fills),

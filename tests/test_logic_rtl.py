@@ -225,3 +225,74 @@ def test_fifo_error_is_held_until_recentre(fifo, count, flag):
     assert not any(cycle["overflow"] or cycle["underflow"] for cycle in after)
     assert [cycle["fill"] for cycle in after] == [32] * len(after)
     assert all(cycle["valid"] for cycle in after[1:])
+
+
+# training
+
+RESET, ACQUIRE, TRACK, CENTRE, PRBS_LOCK, LOCKED, FAIL = range(7)
+
+
+@pytest.fixture(scope="module")
+def training(tmp_path_factory):
+    run = simulator(tmp_path_factory, "training", "training")
+
+    def cycles(rows):
+        """rows of (acquire done, acquire failed, overflow, PRBS lock, idle)"""
+        output = run([" ".join(str(value) for value in row) for row in rows])
+        assert len(output) == len(rows), "missing output lines"
+        result = []
+        for line in output:
+            tag, state, cause, events, controls = line.split()
+            assert tag == "state" and len(controls) == 3, line
+            result.append((int(state), int(cause), int(events), controls))
+        return result
+
+    return cycles
+
+
+def to_locked():
+    """Reset for 16 cycles, acquisition done after 3, then TRACK, CENTRE and PRBS_LOCK."""
+    return [(0, 0, 0, 0, 0)] * 18 + [(1, 0, 0, 0, 0)] * 14 + [(1, 0, 0, 1, 0)] * 3
+
+
+def test_training_reaches_locked(training):
+    result = training(to_locked())
+    states = [state for state, *_ in result]
+    assert states[-1] == LOCKED
+    visited = [state for index, state in enumerate(states) if index == 0 or states[index - 1] != state]
+    assert visited == [RESET, ACQUIRE, TRACK, CENTRE, PRBS_LOCK, LOCKED]
+
+    # TRACK re-centres on its first cycle, CENTRE folds and re-centres on its first
+    first_track = states.index(TRACK)
+    first_centre = states.index(CENTRE)
+    assert result[first_track][3] == "100"
+    assert result[first_centre][3] == "111"
+
+
+@pytest.mark.parametrize("gaps, cause", [((10, 10), 4), ((10, 70), 0), ((70, 10), 0)],
+                         ids=["three_in_a_period", "late_third", "late_second"])
+def test_three_fifo_errors_in_a_period_fail(training, gaps, cause):
+    rows = to_locked() + [(1, 0, 0, 1, 0)] * 4
+    for gap in (0,) + gaps:
+        rows += [(1, 0, 0, 1, 0)] * gap + [(1, 0, 1, 1, 0)]
+    rows += [(1, 0, 0, 1, 0)] * 10
+    result = training(rows)
+    state, final_cause, events, _ = result[-1]
+    assert events == 3
+    assert (state, final_cause) == ((FAIL, 4) if cause else (LOCKED, 0))
+
+
+def test_idle_fails_after_acquire_only(training):
+    rows = [(0, 0, 0, 0, 0)] * 18 + [(0, 0, 0, 0, 1)] * 10
+    assert training(rows)[-1][:2] == (ACQUIRE, 0)
+    rows = to_locked() + [(1, 0, 0, 1, 1)] * 2
+    assert training(rows)[-1][:2] == (FAIL, 3)
+
+
+def test_acquisition_and_lock_failures(training):
+    rows = [(0, 0, 0, 0, 0)] * 18 + [(0, 1, 0, 0, 0)] * 2
+    assert training(rows)[-1][:2] == (FAIL, 1)
+    rows = [(0, 0, 0, 0, 0)] * 18 + [(1, 0, 0, 0, 0)] * 100
+    assert training(rows)[-1][:2] == (FAIL, 6)
+    rows = [(0, 0, 0, 0, 0)] * 230
+    assert training(rows)[-1][:2] == (FAIL, 5)

@@ -313,6 +313,7 @@ module logic_bench;
         drift_total   = real_argument("drift");
         drift_us      = real_argument("drift_us");
         duration_us   = real_argument("duration_us");
+        ring.dead     = integer_argument("dead_ring");
         pattern       = integer_argument("pattern");
         event_pattern = integer_argument("event_pattern");
         seed          = integer_argument("seed");

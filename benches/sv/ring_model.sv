@@ -14,6 +14,7 @@ module ring_model #(
     // frequencies in MHz, band-major, 32 codes a band
     real  table_mhz [0:127];
     real  drift = 0.0;
+    logic dead = 1'b0;
     real  control;
     real  period;
     real  cycle_start;
@@ -58,10 +59,10 @@ module ring_model #(
         control = 16.0;
         #2;
         forever begin
-            if (ring_reset) begin
+            if (ring_reset || dead) begin
                 ckl        = 1'b0;
                 stopped_at = $realtime;
-                wait (!ring_reset);
+                wait (!ring_reset && !dead);
                 #(StartDelay);
                 control = settle(control, $realtime - stopped_at);
             end
