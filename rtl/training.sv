@@ -53,7 +53,8 @@ module training #(
         acquire_start = state == Acquire;
         load          = state == Reset || state == Acquire;
         track         = state == Track || state == Centre || state == PrbsLock || state == Locked;
-        fold          = (state == Centre && step_cycles == '0) || (state == Track && fifo_error && step_cycles != '0);
+        fold          = (state == Centre && step_cycles == '0)
+                     || (state == Track && fifo_error && step_cycles != '0);
         recentre      = fold || (state == Track && step_cycles == '0);
         prbs_restart  = state == Centre;
         follow        = state == Locked;
