@@ -296,3 +296,24 @@ def test_acquisition_and_lock_failures(training):
     assert training(rows)[-1][:2] == (FAIL, 6)
     rows = [(0, 0, 0, 0, 0)] * 230
     assert training(rows)[-1][:2] == (FAIL, 5)
+
+
+def test_idle_line_draws_expire(tmp_path_factory):
+    """An idle line reads each sampler's own offset plus a little noise. Over 100
+    seeded draws of the 20 offsets (noise a tenth of the offset spread), nearly
+    every draw must expire within 40 windows."""
+    run = simulator(tmp_path_factory, "watchdog_draws", "watchdog")
+    generator = np.random.default_rng(19)
+    lines, draws = [], 100
+    for _ in range(draws):
+        offsets = generator.normal(0.0, 1.0, 20)
+        lines.append(f"0 {0:010x}")
+        for _ in range(40):
+            early, late = ((offsets + generator.normal(0.0, 0.1, 20) > 0).astype(int).tolist()
+                           for _ in range(2))
+            lines.append(f"1 {window_hex(early, late)}")
+    output = run(lines)
+    assert len(output) == len(lines)
+    flags = [line.split()[1] for line in output]
+    expired = sum("1" in flags[41 * draw:41 * (draw + 1)] for draw in range(draws))
+    assert expired >= 95, f"{expired} of {draws} draws expired"
