@@ -82,7 +82,8 @@ module rx_top (
 
     assign heartbeat = heartbeat_count[5];
 
-    // acquisition runs on ckl
+    // acquisition runs on ckl rather than at 125 MHz, so the 25 MHz reference
+    // is still sampled twice a period with the ring at its slowest
     logic        acquire_start;
     logic        acquire_done;
     logic        acquire_failed;
