@@ -341,6 +341,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
+    # the committed plot is refreshed only on request, so that a run leaves doc/ alone
+    plot_trace(nominal, folder / PLOT.name)
     if "--plot" in sys.argv:
         plot_trace(nominal, PLOT)
 
