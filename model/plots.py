@@ -59,7 +59,7 @@ def main():
         raise SystemExit("the 1e-12 eye is closed at every phase; no tolerance curve")
     margin_scan(kept, ROOT / "doc" / "margin_scan.png", f"Sampling margin, {args.corner}, schematic")
     curve = tolerance_curve(kept, ROOT / "doc" / "jitter_tolerance.png",
-                            f"Jitter tolerance with down-spread and +300 ppm, {args.corner}, schematic")
+                            f"Jitter tolerance, spread and +300 ppm, {args.corner}, schematic")
     for frequency, value in curve.items():
         print(f"jtol_{frequency:.3g}_hz_uipp = {value:.4g}")
 
