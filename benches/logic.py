@@ -308,9 +308,9 @@ def main():
             outcome += f" ({CAUSES[final['cause']]})"
         if locked_at is not None:
             outcome += f", first lock at {locked_at / 1000:.1f} us"
-        outcome += f", {final['fifo_events']} FIFO events"
+        outcome += f", FIFO events {final['fifo_events']}"
         if "slips" in result:
-            outcome += f", {result['slips']} slips"
+            outcome += f", slips {result['slips']}"
         verdict = "met" if good else ("listed miss" if case["miss"] else "MISSED")
         print(f"case {name}: {outcome}: {verdict}")
         if case["expect"] == "no_transitions":
