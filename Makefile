@@ -19,7 +19,7 @@ rtl: build/rtl/rx_cosim.vvp
 
 build/rtl/rx_cosim.vvp: benches/rx_cosim.sv $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ benches/rx_cosim.sv $(RTL)
+	iverilog -g2012 -s rx_cosim -o $@ benches/rx_cosim.sv $(RTL)
 
 channel: build/channel/channel.spice
 
