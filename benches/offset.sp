@@ -9,7 +9,7 @@ iref vdd ictle 50u
 bcm cm 0 v = (v(refp) + v(refn)) / 2
 
 * differential ramp of 3.2 mV a clock cycle, from -48 mV up to +48 mV and back down
-* a sampler beyond the ramp never switches and voids the run, which is a fail since 48 mV lies past the limit
+* a sampler whose threshold lies beyond the ramp never switches and voids the run, and its offset is past the 45 mV limit anyway
 vrampp dp cm pwl(0 -24m 8n -24m 128n 24m 248n -24m)
 vrampn dn cm pwl(0 24m 8n 24m 128n -24m 248n 24m)
 rsrcp dp inp 330
