@@ -3,7 +3,7 @@ Sampler input pair device
 
 The first sampler used nfet_01v8_lvt for its input pair. The kit's mismatch coefficient for that device is about 1.6 times that of nfet_01v8, and the CTLE's output level of 1.0 to 1.4 V leaves room for regular devices, so lvt was kept only if a slow and cold run showed the need.
 
-The pair is now nfet_01v8 at the same size (w = 5.5 um, l = 0.3 um). The slow and cold point (ss, 1.71 V, -40 C) was run on the schematic in a single-sampler testbench. The input is driven through 330 ohm and 50 fF per side at the CTLE's output level there (1.06 V), the clock through 100 ohm with 80 ps edges, and q is loaded by a retimer latch and 4.5 fF of wire. The input changes sign every cycle, and the figure is the longest time from the clock edge to q settling over eight cycles.
+The pair is now nfet_01v8 at the same size (w = 5.5 um, l = 0.3 um). The slow and cold point (ss, 1.71 V, -40 C) was run on the schematic in a single-sampler testbench. The input is driven through 330 ohm and 50 fF per side at 1.06 V, the CTLE's output level there with a fixed 50 uA reference. The bias block raises it to 1.27 V, which leaves more headroom. The clock is fed through 100 ohm with 80 ps edges, and q is loaded by a retimer latch and 4.5 fF of wire. The input changes sign every cycle, and the figure is the longest time from the clock edge to q settling over eight cycles.
 
 +----------------+---------------------------------+--------+-------+-------------+
 | Input pair     | Corner                          | Level  | Input | Clock to q  |
@@ -21,6 +21,6 @@ The pair is now nfet_01v8 at the same size (w = 5.5 um, l = 0.3 um). The slow an
 | regular        | ff, 1.71 V, 125 C               | 0.99 V | 5 mV  | 291 ps      |
 +----------------+---------------------------------+--------+-------+-------------+
 
-Every decision was correct, and the slowest one used less than a quarter of the 2 ns half period. The SR latch and its memory-offset fix are unchanged.
+Every decision was correct, and the slowest one used less than a quarter of the 2 ns half period. The other corners and crossings, with the CTLE's level from the bias block, are in the front-end crossing note. The SR latch and its memory-offset fix are unchanged.
 
 With mismatch at the typical corner the offset bench gave a worst offset of 11.2 to 19.2 mV over ten samples of twenty samplers, with a standard deviation of 5.0 to 8.6 mV within a sample.
