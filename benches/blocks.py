@@ -33,7 +33,7 @@ MID_CODE = 16
 RING_GUESS = 4.7e-9
 RING_BAND_STEP = 1.2
 RING_CODES = {0: 1.6, MID_CODE: 1.0, 31: 0.8}
-RING_START_S = 0.5e-9
+RING_START_S = 0.3e-9
 RING_PERIODS = 2.3
 RING_PHASES_NEEDED = 4
 # no channel in this deck, so the step is bounded by the ring's edges alone
@@ -96,16 +96,30 @@ def front_end(vdd):
     return lines
 
 
-def whole_slice(vdd, band, code, reset):
-    """The slice top with quiet pads, band and code held, and the ring reset or released."""
+def steps(node, levels, times, source_ohms=SOURCE_OHMS):
+    """A control input that takes levels[k] from times[k] on, through a source resistance."""
+    points = [(0.0, levels[0])]
+    for at, before, after in zip(times[1:], levels, levels[1:]):
+        points += [(at, before), (at + EDGE_S, after)]
+    text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return [f"v{node} {node}s 0 pwl({text})", f"r{node} {node}s {node} {source_ohms:g}"]
+
+
+def whole_slice(vdd, code, bands, starts):
+    """The slice top with quiet pads and a held code, the ring released from reset in bands[0].
+
+    bands[k] is applied from starts[k] on.
+    """
     samples = " ".join(f"s{k}" for k in range(20))
     codes = " ".join(f"d{k}" for k in range(5))
     lines = [f".include {SLICE}", f"vsup vdd 0 {vdd}",
              f"xslice padp padn band0 band1 {codes} rst {samples} ckl vdd 0 rx_slice"]
     lines += held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
-    for node, level in {**band_levels(band, vdd), **code_levels(code, vdd)}.items():
+    for node, level in code_levels(code, vdd).items():
         lines += held(node, level)
-    lines += held("rst", vdd) if reset else stepped("rst", vdd, 0.0, RELEASE_S)
+    for bit, node in enumerate(("band0", "band1")):
+        lines += steps(node, [vdd * ((band >> bit) & 1) for band in bands], [0.0] + list(starts[1:]))
+    lines += stepped("rst", vdd, 0.0, RELEASE_S)
     return lines
 
 
@@ -141,68 +155,73 @@ def pulse_response(where, include, folder):
     return {"step": UI / eye.STEPS, "pulse": pulse, "common_mode": float(np.median(total[before]) / 2)}
 
 
-def ring_runs(where, include, settings, stops, folder):
-    """Ring frequency (Hz) at each (band, code), all settings in one ngspice run.
+def ring_run(where, include, code, segments, folder):
+    """Ring frequency (Hz) at one code over bands in turn, from one transient.
 
-    Each transient starts from the operating point of its own band and code
-    and releases the reset. The first cycle after the release is left out,
-    because at the slow corner its steps run 15 % apart, and the frequency is
-    the median period of the phases from there on. Settings where fewer than
-    RING_PHASES_NEEDED phases complete a later period come back as None.
+    segments holds (band, duration) pairs. The reset is released in the first
+    band, and each later band is switched in at the end of the one before.
+    Within a segment the first cycle is left out, because after the release at
+    the slow corner its steps run 15 % apart, and the frequency is the median
+    period of the phases from there on. A band where fewer than
+    RING_PHASES_NEEDED phases complete such a period comes back as None.
     """
     vdd = where["vdd"]
+    bands = [band for band, _ in segments]
+    starts = RELEASE_S + np.concatenate([[0.0], np.cumsum([length for _, length in segments])])
     waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
-    body = include + whole_slice(vdd, *settings[0], reset=False)
-    body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale"]
-    for index, ((band, code), stop) in enumerate(zip(settings, stops)):
-        levels = {**band_levels(band, vdd), **code_levels(code, vdd)}
-        body += [f"alter v{node} dc = {level:.6g}" for node, level in levels.items()]
-        body += [f"tran 5p {stop:.4g} 0 {RING_MAX_STEP_S:.3g}", f"wrdata ring{index}.txt {waves}", "destroy all"]
-    body.append(".endc")
-    run_ngspice(folder, f"ring frequency at {len(settings)} settings", body)
+    body = include + whole_slice(vdd, code, bands, starts)
+    body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale",
+             f"tran 5p {starts[-1]:.4g} 0 {RING_MAX_STEP_S:.3g}", f"wrdata ring.txt {waves}", ".endc"]
+    run_ngspice(folder, f"ring frequency at code {code}, bands {bands}", body)
 
+    columns = read_columns(folder / "ring.txt", 21)
     found = {}
-    for index, setting in enumerate(settings):
-        columns = read_columns(folder / f"ring{index}.txt", 21)
-        edges = [rising_edges(columns[0], phase, vdd / 2, after=RELEASE_S + EDGE_S) for phase in columns[1:]]
+    for band, begin, end in zip(bands, starts, starts[1:]):
+        window = (columns[0] >= begin + EDGE_S) & (columns[0] <= end)
+        edges = [rising_edges(columns[0][window], phase[window], vdd / 2) for phase in columns[1:]]
         if min(rises.size for rises in edges) == 0:
-            found[setting] = None
+            found[band] = None
             continue
         started = max(rises[0] for rises in edges)
         periods = np.concatenate([np.diff(rises)[rises[:-1] >= started] for rises in edges])
         if periods.size < RING_PHASES_NEEDED:
-            found[setting] = None
+            found[band] = None
             continue
         middle = np.median(periods)
         inner = np.percentile(periods, [25, 75])
         if inner[0] < 0.99 * middle or inner[1] > 1.01 * middle:
-            raise BenchError(f"band {setting[0]} code {setting[1]}: phases disagree on the period")
-        found[setting] = 1 / middle
+            raise BenchError(f"band {band} code {code}: phases disagree on the period")
+        found[band] = 1 / middle
     return found
 
 
-def ring_settings(where, include, settings, periods, folder):
-    """ring_runs sized on guessed periods, and once more at twice the length for any setting left short."""
-    def stop(period):
-        return RELEASE_S + RING_START_S + RING_PERIODS * period
+def ring_code(where, include, code, guesses, folder):
+    """Every band at one code, with each band given RING_PERIODS guessed periods.
 
-    found = ring_runs(where, include, settings, [stop(period) for period in periods], folder)
-    short = [index for index, setting in enumerate(settings) if found[setting] is None]
+    Bands left short run once more, alone, at twice the length.
+    """
+    def length(period):
+        return RING_START_S + RING_PERIODS * period
+
+    found = ring_run(where, include, code, [(band, length(guess)) for band, guess in guesses.items()], folder)
+    short = [band for band, hz in found.items() if hz is None]
     if short:
-        again = ring_runs(where, include, [settings[k] for k in short],
-                          [stop(2 * periods[k]) for k in short], folder / "again")
-        found.update(again)
-    missing = [setting for setting, hz in found.items() if hz is None]
+        found.update(ring_run(where, include, code, [(band, length(2 * guesses[band])) for band in short],
+                              folder / "again"))
+    missing = [band for band, hz in found.items() if hz is None]
     if missing:
-        raise BenchError(f"ring shows no settled period at band and code {missing}")
+        raise BenchError(f"ring shows no settled period at code {code} in bands {missing}")
     return found
 
 
 def ring_points(where, include, folder):
-    """Codes 0, 16 and 31 of every band, in one run."""
-    settings = [(band, code) for band in range(4) for code in RING_CODES]
-    guesses = [RING_GUESS * RING_BAND_STEP ** (2 - band) * RING_CODES[code] for band, code in settings]
-    return ring_settings(where, include, settings, guesses, folder)
+    """Codes 0, 16 and 31 of every band, one transient a code."""
+    found = {}
+    for code, slower in RING_CODES.items():
+        guesses = {band: RING_GUESS * RING_BAND_STEP ** (2 - band) * slower for band in range(4)}
+        for band, hz in ring_code(where, include, code, guesses, folder / f"code{code}").items():
+            found[(band, code)] = hz
+    return found
 
 
 def dac_filter(where, include, folder):

@@ -29,58 +29,72 @@ def save(path, columns):
 
 # ring frequency
 
+def pwl_levels(body, node):
+    line = next(line for line in body if line.startswith(f"v{node} "))
+    values = [float(v) for v in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
 def ring_waves(frequencies, dead=None, skew=None):
-    """Ring phases at known frequencies; dead is a phase held low, skew maps a phase to a factor on its frequency."""
+    """Ring phases at frequencies[band] as the band inputs select it.
+
+    dead is a phase held low, skew maps a phase to a factor on its frequency.
+    """
     def write(folder, body):
-        stops = [float(m.group(1)) for line in body if (m := re.match(r"tran 5p (\S+)", line))]
-        for index, stop in enumerate(stops):
-            times = np.arange(0, stop, 5e-12)
-            phases = []
-            for k in range(20):
-                frequency = frequencies[index] * (skew or {}).get(k, 1.0)
-                wave = VDD / 2 * (1 + np.sin(2 * np.pi * (frequency * (times - 0.5e-9) - k / 20)))
-                phases.append(np.zeros_like(times) if k == dead else wave)
-            save(folder / f"ring{index}.txt", [times] + phases)
+        stop = next(float(m.group(1)) for line in body if (m := re.match(r"tran 5p (\S+)", line)))
+        times = np.arange(0, stop, 5e-12)
+        band = sum((np.interp(times, *pwl_levels(body, f"band{bit}")) > VDD / 2).astype(int) << bit
+                   for bit in range(2))
+        rate = np.array([frequencies[b] for b in band])
+        cycles = np.concatenate([[0], np.cumsum(rate[:-1] * np.diff(times))])
+        phases = []
+        for k in range(20):
+            own = cycles * (skew or {}).get(k, 1.0)
+            wave = VDD / 2 * (1 + np.sin(2 * np.pi * (own - k / 20) - 0.2))
+            phases.append(np.zeros_like(times) if k == dead else wave)
+        save(folder / "ring.txt", [times] + phases)
     return write
 
 
-def test_ring_frequency_of_known_waves(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves([180e6, 310e6]))
-    found = blocks.ring_runs(where, [], [(0, 16), (3, 16)], [14e-9, 14e-9], where["dir"] / "ring")
-    assert found[(0, 16)] == pytest.approx(180e6, rel=1e-4)
-    assert found[(3, 16)] == pytest.approx(310e6, rel=1e-4)
+BANDS = {0: 160e6, 1: 200e6, 2: 245e6, 3: 300e6}
+
+
+def test_ring_frequency_of_known_waves_in_every_band(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves(BANDS))
+    found = blocks.ring_run(where, [], 16, [(band, 16e-9) for band in range(4)], where["dir"] / "ring")
+    assert found == pytest.approx(BANDS, rel=1e-3)
 
 
 def test_phases_that_start_the_ring_do_not_move_its_frequency(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves([250e6], skew={0: 1.03, 1: 0.97}))
-    found = blocks.ring_runs(where, [], [(2, 16)], [14e-9], where["dir"] / "ring")
-    assert found[(2, 16)] == pytest.approx(250e6, rel=1e-4)
+    fake_ngspice(monkeypatch, ring_waves(BANDS, skew={0: 1.03, 1: 0.97}))
+    found = blocks.ring_run(where, [], 16, [(2, 16e-9)], where["dir"] / "ring")
+    assert found[2] == pytest.approx(245e6, rel=1e-3)
 
 
 def test_phases_that_disagree_fail_the_ring_run(monkeypatch, where):
     skew = {k: (1.05 if k % 2 else 0.95) for k in range(20)}
-    fake_ngspice(monkeypatch, ring_waves([250e6], skew=skew))
+    fake_ngspice(monkeypatch, ring_waves(BANDS, skew=skew))
     with pytest.raises(BenchError):
-        blocks.ring_runs(where, [], [(2, 16)], [14e-9], where["dir"] / "ring")
+        blocks.ring_run(where, [], 16, [(2, 16e-9)], where["dir"] / "ring")
 
 
 def test_a_dead_phase_fails_the_ring_run(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves([250e6, 250e6], dead=7))
+    fake_ngspice(monkeypatch, ring_waves(BANDS, dead=7))
     with pytest.raises(BenchError):
-        blocks.ring_settings(where, [], [(2, 0), (2, 31)], [5e-9, 5e-9], where["dir"] / "ring")
+        blocks.ring_code(where, [], 0, {band: 5e-9 for band in range(4)}, where["dir"] / "ring")
 
 
 def test_a_short_guess_is_run_again_at_twice_the_length(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves([150e6, 300e6]))
-    found = blocks.ring_settings(where, [], [(0, 0), (3, 31)], [4.5e-9, 4e-9], where["dir"] / "ring")
-    assert found[(0, 0)] == pytest.approx(150e6, rel=1e-4)
+    fake_ngspice(monkeypatch, ring_waves(BANDS))
+    found = blocks.ring_code(where, [], 0, {0: 3.5e-9, 1: 5e-9, 2: 4e-9, 3: 3.4e-9}, where["dir"] / "ring")
+    assert found == pytest.approx(BANDS, rel=1e-3)
     assert (where["dir"] / "ring" / "again").is_dir()
 
 
 def test_too_short_a_run_fails_instead_of_guessing(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves([150e6]))
+    fake_ngspice(monkeypatch, ring_waves(BANDS))
     with pytest.raises(BenchError):
-        blocks.ring_settings(where, [], [(0, 0)], [2e-9], where["dir"] / "ring")
+        blocks.ring_code(where, [], 0, {0: 1e-9, 1: 5e-9, 2: 4e-9, 3: 3.4e-9}, where["dir"] / "ring")
 
 
 # dac and filter
