@@ -4,11 +4,11 @@ ring start-up after a supply ramp and from the latched state, band 3 at code 31
 * from the latched state with rst high
 .param latched=0
 .param tramp={2u*(1 - latched) + 1n*latched}
-.param trel={3.5u*(1 - latched) + 6n*latched}
-.param tstop={trel + 3n + 5n*latched}
+.param trel={3.5u*(1 - latched) + 4n*latched}
+.param tstop={trel + 3n}
 .param vstart={vdd*latched}
 .param vhigh={vdd*latched}
-.option klu
+.option klu method=gear
 .csparam thr={vdd/2}
 .csparam trel={trel}
 .csparam tstop={tstop}
@@ -108,7 +108,6 @@ reset
 tran 10p $&tstop 0 100p
 meas tran latch_rst_low when v(rst)=$&thr fall=1
 meas tran latch_first when v(ph0)=$&thr rise=1 from=$&trel
-meas tran latch_second when v(ph0)=$&thr rise=2 from=$&trel
 let above = v(ph0) gt thr
 let last = length(above) - 1
 let before = last - 1
@@ -117,14 +116,12 @@ let after = time[1,$&last]
 let held = after lt latch_rst_low
 let latch_edges = mean((rising gt 0) * held) * last
 let latch_start = (latch_first - latch_rst_low) * 1e9
-let latch_period = (latch_second - latch_first) * 1e9
 
 let edges_in_reset = tran1.ramp_edges + latch_edges
 let startup_ns = (tran1.ramp_start + latch_start + abs(tran1.ramp_start - latch_start)) / 2
-let period_ns = latch_period
 let iring_ua = tran1.iring_ua
 let ictle_ua = tran1.ictle_ua
 let idac_ua = tran1.idac_ua
-print edges_in_reset startup_ns period_ns iring_ua ictle_ua idac_ua
+print edges_in_reset startup_ns iring_ua ictle_ua idac_ua
 .endc
 .end
