@@ -1,5 +1,4 @@
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -28,8 +27,8 @@ PULSE_QUIET_S = 2e-9
 
 RELEASE_S = 0.3e-9
 MID_CODE = 16
-# band 2 mid-code period guess, with a tenth to spare over tt; other bands
-# scale by the band step, and codes 0 and 31 run slower and faster than the mid code
+# band 2 mid-code period guess, a third longer than the slow corner's 3.46 ns;
+# other bands scale by the band step, codes 0 and 31 run slower and faster
 RING_GUESS = 4.7e-9
 RING_BAND_STEP = 1.2
 RING_CODES = {0: 1.6, MID_CODE: 1.0, 31: 0.8}
@@ -143,7 +142,7 @@ def pulse_response(where, include, folder):
 
     times, difference, total = read_columns(folder / "pulse.txt", 3)
     launch = edges[PULSE_BIT]
-    # the first nanosecond carries the settling of the operating point into the transient
+    # the start of the record carries the settling of the operating point into the transient
     before = (times > PULSE_QUIET_S) & (times < launch + 10 * UI)
     if np.count_nonzero(before) < 10:
         raise BenchError("pulse record holds no baseline ahead of the pulse")
@@ -347,15 +346,12 @@ def run_model(found):
                     "filter_tau_ns": found["tau"] * 1e9, "aperture_ps": found["aperture"] * 1e12,
                     "loop_unity_khz": unity / 1e3, "loop_phase_margin_deg": margin})
 
-    settled = None
-    if span is None:
-        figures["jtol_uipp"] = 0.0
-    else:
-        model = loop.Loop(table, band, code, found["tau"], span=span)
-        figures["jtol_uipp"] = loop.tolerance(model, JITTER_HZ)
-        settled = loop.settled_fill(model)
-        figures["fill_min"] = settled["fill_min"]
-        figures["fill_max"] = settled["fill_max"]
+    # a closed eye leaves no phase to sample, so nothing passes and the tolerance is zero
+    model = loop.Loop(table, band, code, found["tau"], span=span or (0.5, 0.5))
+    figures["jtol_uipp"] = 0.0 if span is None else loop.tolerance(model, JITTER_HZ)
+    settled = loop.settled_fill(model)
+    figures["fill_min"] = settled["fill_min"]
+    figures["fill_max"] = settled["fill_max"]
     kept = {"table": table.tolist(), "band": band, "code": code, "tau": found["tau"],
             "span": span, "phases": stat["phases"].tolist(), "margins": stat["margins"].tolist(),
             "clean": stat["clean"].tolist(), "crossing": stat["crossing"]}

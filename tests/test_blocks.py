@@ -225,3 +225,30 @@ def test_margin_comparison_of_a_waveform_the_model_made(monkeypatch):
     assert smaller["margin_error_pct"] == pytest.approx(20)
     larger = blocks.margin_comparison(found, wave_times, 1.2 * volts, bits, edges)
     assert larger["margin_error_pct"] == pytest.approx(20)
+
+
+# model on the measured blocks
+
+def measured(pulse_volts):
+    from model import eye
+    step = blocks.UI / eye.STEPS
+    times = np.arange(0, 40e-9, step)
+    ring = {(band, code): 250e6 * 1.2 ** (band - 2) * 1.014 ** (code - 16) for band in range(4) for code in (0, 16, 31)}
+    return {"pulse": np.where((times >= 14e-9) & (times < 15e-9), pulse_volts, 0.0), "step": step,
+            "ring": ring, "tau": 300e-9, "dac_step_v": 12e-3, "aperture": 40e-12}
+
+
+def test_a_closed_eye_gives_no_tolerance_but_a_fill():
+    figures, kept = blocks.run_model(measured(0.04))
+    assert figures["margin_best_mv"] < 0
+    assert figures["jtol_uipp"] == 0
+    assert kept["span"] is None
+    assert 8 <= figures["fill_min"] <= figures["fill_max"] <= 55
+    assert (figures["band"], figures["code"]) == (2, 16)
+
+
+def test_missing_ring_points_fail_the_model():
+    found = measured(0.3)
+    del found["ring"][(1, 31)]
+    with pytest.raises(ValueError):
+        blocks.run_model(found)

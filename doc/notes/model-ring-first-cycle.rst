@@ -12,8 +12,8 @@ the first periods spread from 2.98 to 3.08 ns, while phases 5 to 13 agreed on
 3.02 to 3.03 ns. The bench stopped on its own agreement check, so no wrong
 frequency reached the model.
 
-The bench now leaves out the first cycle. Each run lasts 2.3 guessed periods,
-the periods are taken only from edges after every phase has risen once, and
-the median of those periods gives the frequency. A run that is too short for
-four such periods is repeated at twice the length. All four bands at codes 0,
-16 and 31 then measured cleanly at tt, slow and fast (blocks bench, schematic).
+The bench now leaves out the first cycle. It runs one transient for each of
+the codes 0, 16 and 31 and steps the band from 0 to 3 within it, each band
+lasting 2.3 guessed periods. Periods are taken only from edges after every
+phase has risen once in that band, and their median gives the frequency. A
+band with fewer than four such periods runs again at twice the length.
