@@ -112,7 +112,7 @@ def pad_lines(vdd):
 
 
 def read_run(path):
-    columns = read_columns(path, 1 + 2 * BANK + 3 + 2 * 2 * BANK)
+    columns = read_columns(path, 1 + 2 * BANK + 4 + 2 * 2 * BANK)
     # event-driven steps repeat time points; keep the first of each
     return columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
 
@@ -121,7 +121,7 @@ def retiming_margins(where, include, band, code, folder):
     """Worst retimer setup and hold (ps) and the window of the retimed bits (ns after ph0)."""
     vdd = where["vdd"]
     probes = [f"v(xslice.ph{k})" for k in range(2 * BANK)]
-    probes += ["v(xslice.cka)", "v(xslice.ckb)", "v(xslice.outp)-v(xslice.outn)"]
+    probes += ["v(xslice.cka)", "v(xslice.ckb)", "v(ckl)", "v(xslice.outp)-v(xslice.outn)"]
     probes += [f"v(xslice.q{k})" for k in range(2 * BANK)]
     probes += [f"v(s{k})" for k in range(2 * BANK)]
     body = include + slice_lines(vdd, band, code) + pad_lines(vdd)
@@ -139,8 +139,9 @@ def retiming_margins(where, include, band, code, folder):
     period = float(np.median(np.diff(phase0)))
     phases = columns[1:1 + 2 * BANK]
     clocks = columns[1 + 2 * BANK:3 + 2 * BANK]
-    difference = columns[3 + 2 * BANK]
-    outputs = columns[4 + 2 * BANK:]
+    capture = columns[3 + 2 * BANK]
+    difference = columns[4 + 2 * BANK]
+    outputs = columns[5 + 2 * BANK:]
     samples = [changes(times, wave, level, after=MEASURE_FROM_S - period) for wave in outputs[:2 * BANK]]
     retimed = [changes(times, wave, level, after=MEASURE_FROM_S) for wave in outputs[2 * BANK:]]
 
@@ -153,6 +154,13 @@ def retiming_margins(where, include, band, code, folder):
     cycle_starts = phase0[(phase0 >= MEASURE_FROM_S) & (phase0 < times[-1] - 2 * period)]
     start, end = stable_window(cycle_starts, openings,
                                [retimed[:BANK], retimed[BANK:]])
+
+    # logic capture of each measured cycle, on the ckl edge of the next ring cycle
+    captures = rising_edges(times, capture, level, after=MEASURE_FROM_S)
+    delays = [captures[captures > origin + period][0] - origin for origin in cycle_starts
+              if np.any(captures > origin + period)]
+    if not delays:
+        raise BenchError("ckl has no edge after a measured cycle")
 
     # distance from each data crossing at the sampler inputs to the nearest sampler clock edge
     crossings = changes(times, difference, 0.0, after=MEASURE_FROM_S)
@@ -169,6 +177,8 @@ def retiming_margins(where, include, band, code, folder):
         "retiming_hold_b_ps": each[1][1] * 1e12,
         "retiming_window_start_ns": start * 1e9,
         "retiming_window_end_ns": end * 1e9,
+        "retiming_capture_early_ns": min(delays) * 1e9,
+        "retiming_capture_late_ns": max(delays) * 1e9,
         "retiming_ring_mhz": 1e-6 / period,
         "retiming_data_clearance_ps": clearance * 1e12,
     }

@@ -5,17 +5,17 @@ The retiming run simulates the whole slice on the schematic at a given band and 
 
 For each bank the setup margin is the closing edge of the latch (cka or ckb falling, at the latch gates) minus the last change of a sampler output of that bank before it. The hold margin is the first change of a sampler output of the bank after the closing edge minus that edge. The window is the span, in ns after the ph0 edge of a cycle, in which all twenty retimed bits of that cycle are stable together. Every crossing is taken at half the supply.
 
-+--------+------------+----------+--------+--------+------------------+----------+
-| Corner | Band, code | Ring     | Setup  | Hold   | Window           | Data     |
-|        |            |          |        |        |                  | clearance|
-+========+============+==========+========+========+==================+==========+
-| tt     | 1, 20      | 252.7 MHz| 1925 ps| 225 ps | 4.10 to 6.01 ns  | 89 ps    |
-+--------+------------+----------+--------+--------+------------------+----------+
-| slow   | 1, 19      | 251.2 MHz| 1871 ps| 276 ps | 4.26 to 6.15 ns  | 97 ps    |
-+--------+------------+----------+--------+--------+------------------+----------+
-| fast   | 1, 17      | 248.7 MHz| 2002 ps| 191 ps | 4.07 to 6.03 ns  | 86 ps    |
-+--------+------------+----------+--------+--------+------------------+----------+
++--------+------------+----------+--------+--------+------------------+---------+----------+
+| Corner | Band, code | Ring     | Setup  | Hold   | Window           | ckl     | Data     |
+|        |            |          |        |        |                  | capture | clearance|
++========+============+==========+========+========+==================+=========+==========+
+| tt     | 1, 19      | 248.7 MHz| 1957 ps| 227 ps | 4.16 to 6.10 ns  | 5.23 ns | 97 ps    |
++--------+------------+----------+--------+--------+------------------+---------+----------+
+| slow   | 1, 19      | 251.2 MHz| 1871 ps| 276 ps | 4.26 to 6.15 ns  | 5.18 ns | 97 ps    |
++--------+------------+----------+--------+--------+------------------+---------+----------+
+| fast   | 1, 17      | 248.7 MHz| 2002 ps| 191 ps | 4.07 to 6.03 ns  | 5.23 ns | 86 ps    |
++--------+------------+----------+--------+--------+------------------+---------+----------+
 
-The band and code are the ones nearest 250 MHz from the lane's ring search at each corner. At tt they came from a search on an earlier ring netlist, so the ring ran at 252.7 MHz. The window common to the three corners runs from 4.26 to 6.01 ns. A ckl capture on a tap of ph6 or ph7 (5.2 or 5.4 ns after ph0, plus a tap delay of 60 to 90 ps) lies inside it, at least 0.5 ns from either end before the logic's clock insertion delay.
+The band and code are the ones nearest 250 MHz from the lane's ring search at each corner. The ckl capture is the rising edge of ckl in the next ring cycle, at the slice port, in ns after the ph0 edge of the cycle whose bits it takes. The window common to the three corners runs from 4.26 to 6.03 ns, and the capture lies at least 0.80 ns inside either end of its own corner's window, before the logic's clock insertion delay is added.
 
 The hold margin is smaller than the sampler clock-to-q plus the 200 ps phase step. The cka tap buffer falls 60 to 88 ps after ph9, and at the fast corner ph9 also stays high 50 ps longer than half a period. Each latch therefore closes only 90 to 95 ps before the next ph0 edge at every corner, and the hold margin is the sampler clock-to-q (104 to 120 ps at fast, 188 to 225 ps at slow) plus that remainder. The latch's own setup and hold requirements are not subtracted from the margins.
