@@ -130,12 +130,16 @@ def retiming_margins(where, include, band, code, folder):
              f"wrdata retiming.txt {' '.join(probes)}", ".endc"]
     run_ngspice(Path(folder), f"retiming band {band} code {code}", body)
 
-    columns = read_run(Path(folder) / "retiming.txt")
+    return analyse(read_run(Path(folder) / "retiming.txt"), vdd)
+
+
+def analyse(columns, vdd):
+    """Figures of a retiming run from its columns: time, ph0 to ph19, cka, ckb, ckl, input, q0 to q19, s0 to s19."""
     times = columns[0]
     level = vdd / 2
     phase0 = rising_edges(times, columns[1], level, after=RING_RESET_S)
     if phase0.size < 3:
-        raise BenchError(f"ring gives {phase0.size} ph0 edges at band {band} code {code}")
+        raise BenchError(f"the ring gives only {phase0.size} ph0 edges")
     period = float(np.median(np.diff(phase0)))
     phases = columns[1:1 + 2 * BANK]
     clocks = columns[1 + 2 * BANK:3 + 2 * BANK]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.lane import BenchError
-from benches.retiming import bank_margins, changes, falling_edges, stable_window, worst_margins
+from benches.retiming import analyse, bank_margins, changes, falling_edges, stable_window, worst_margins
 
 NS = 1e-9
 PERIOD = 4 * NS
@@ -147,3 +147,80 @@ def test_window_without_a_complete_cycle_fails():
     openings, retimed = retimed_banks()
     with pytest.raises(BenchError):
         stable_window([20 * NS], openings, retimed)
+
+
+# whole analysis on known waveforms
+
+VDD = 1.8
+EDGE = 40e-12
+STEP = 0.2 * NS
+
+
+def levels(times, changes_at, start=0.0):
+    """Rail-to-rail wave that starts at start and flips at each change, crossing half the supply there."""
+    points_t, points_v = [0.0], [start]
+    value = start
+    for moment in sorted(changes_at):
+        points_t += [moment - EDGE / 2, moment + EDGE / 2]
+        points_v += [value, VDD - value]
+        value = VDD - value
+    points_t.append(times[-1] + 1e-9)
+    points_v.append(value)
+    return np.interp(times, points_t, points_v)
+
+
+def clock(times, rise, high=PERIOD / 2):
+    starts = rise + np.arange(0, 9) * PERIOD
+    return levels(times, np.concatenate([starts, starts + high]))
+
+
+def slice_waves(late_q19=0.0, early_q0=0.0):
+    """Columns as a retiming run writes them, for an ideal ring with 250 MHz phases."""
+    times = np.arange(0, 34 * NS, 2e-12)
+    cycles = np.arange(0, 9) * PERIOD
+    phases = [clock(times, k * STEP) for k in range(20)]
+    cka = clock(times, 9 * STEP + 70e-12)
+    ckb = clock(times, 19 * STEP + 70e-12)
+    ckl = clock(times, 6 * STEP + 80e-12)
+    # input sign changes midway between ph5 and ph6
+    difference = np.where(levels(times, 5.5 * STEP + cycles) > VDD / 2, 0.2, -0.2)
+
+    settle = [k * STEP + 0.25 * NS + cycles for k in range(20)]
+    settle[19] = settle[19] + late_q19
+    settle[0] = settle[0] - early_q0
+    outputs = [levels(times, moments) for moments in settle]
+
+    # each retimed bit follows its sample 0.1 ns after the later of its sample and the latch opening
+    retimed = []
+    for k in range(20):
+        opening = (9 * STEP if k < 10 else 19 * STEP) + 70e-12 + cycles
+        retimed.append(levels(times, np.maximum(settle[k], opening) + 0.1 * NS))
+    return np.vstack([times, *phases, cka, ckb, ckl, difference, *outputs, *retimed])
+
+
+def test_analysis_of_ideal_slice():
+    figures = analyse(slice_waves(), VDD)
+    # latches close 70 ps after ph9 and ph19 fall, 2.05 ns after the last sample settles
+    assert figures["retiming_setup_ps"] == pytest.approx(1820, abs=2)
+    assert figures["retiming_hold_ps"] == pytest.approx(380, abs=2)
+    assert figures["retiming_window_start_ns"] == pytest.approx(4.15, abs=0.002)
+    assert figures["retiming_window_end_ns"] == pytest.approx(5.97, abs=0.002)
+    assert figures["retiming_capture_early_ns"] == pytest.approx(5.28, abs=0.002)
+    assert figures["retiming_data_clearance_ps"] == pytest.approx(100, abs=2)
+    assert figures["retiming_ring_mhz"] == pytest.approx(250, abs=0.1)
+
+
+def test_analysis_finds_late_sample_in_bank_b_and_early_one_in_bank_a():
+    figures = analyse(slice_waves(late_q19=0.3 * NS, early_q0=0.2 * NS), VDD)
+    assert figures["retiming_setup_b_ps"] == pytest.approx(1520, abs=2)
+    assert figures["retiming_setup_a_ps"] == pytest.approx(1820, abs=2)
+    assert figures["retiming_hold_a_ps"] == pytest.approx(180, abs=2)
+    assert figures["retiming_setup_ps"] == pytest.approx(1520, abs=2)
+    assert figures["retiming_hold_ps"] == pytest.approx(180, abs=2)
+
+
+def test_analysis_fails_when_a_sample_stops_toggling():
+    waves = slice_waves()
+    waves[1 + 20 + 4 + 7] = 0.0
+    with pytest.raises(BenchError):
+        analyse(waves, VDD)
