@@ -74,7 +74,7 @@ xmrefo vref refp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xrref vref vss vss sky130_fd_pr__res_high_po w=0.69 l=18.3
 
 * degenerated pmos pair, vctrl against vref
-* vctrl stays below 0.5 V, because an nmos pair has no headroom there at ss and -40 C
+* vctrl stays at or below 0.5 V, because an nmos pair has no headroom there at ss and -40 C
 * and a pmos pair needs about 1.1 V of source above its gate
 * 60 um keeps 2/gm small beside xrdeg, so the tuning current tracks iring
 xmv dump vctrl srca vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
