@@ -27,11 +27,12 @@ PULSE_QUIET_S = 2e-9
 
 RELEASE_S = 0.3e-9
 MID_CODE = 16
-# band 2 mid-code period guess, a third longer than the slow corner's 3.46 ns;
-# other bands scale by the band step, codes 0 and 31 run slower and faster
-RING_GUESS = 4.7e-9
+# band 2 mid-code period guess, a sixth longer than the slow corner's 3.46 ns;
+# other bands scale by the band step
+RING_GUESS = 4.0e-9
 RING_BAND_STEP = 1.2
-RING_CODES = {0: 1.6, MID_CODE: 1.0, 31: 0.8}
+# periods of codes 0 and 31 against the measured mid code, with some to spare
+RING_CODE_SLOWER = {0: 1.7, 31: 1.0}
 RING_START_S = 0.3e-9
 RING_PERIODS = 2.3
 RING_PHASES_NEEDED = 4
@@ -214,10 +215,12 @@ def ring_code(where, include, code, guesses, folder):
 
 
 def ring_points(where, include, folder):
-    """Codes 0, 16 and 31 of every band, one transient a code."""
-    found = {}
-    for code, slower in RING_CODES.items():
-        guesses = {band: RING_GUESS * RING_BAND_STEP ** (2 - band) * slower for band in range(4)}
+    """Codes 0, 16 and 31 of every band, one transient a code, the mid code first to size the others."""
+    mids = {band: RING_GUESS * RING_BAND_STEP ** (2 - band) for band in range(4)}
+    found = {(band, MID_CODE): hz for band, hz in ring_code(where, include, MID_CODE, mids,
+                                                           folder / f"code{MID_CODE}").items()}
+    for code, slower in RING_CODE_SLOWER.items():
+        guesses = {band: slower / found[(band, MID_CODE)] for band in range(4)}
         for band, hz in ring_code(where, include, code, guesses, folder / f"code{code}").items():
             found[(band, code)] = hz
     return found

@@ -97,6 +97,13 @@ def test_too_short_a_run_fails_instead_of_guessing(monkeypatch, where):
         blocks.ring_code(where, [], 0, {0: 1e-9, 1: 5e-9, 2: 4e-9, 3: 3.4e-9}, where["dir"] / "ring")
 
 
+def test_ring_points_cover_three_codes_of_every_band(monkeypatch, where):
+    fake_ngspice(monkeypatch, ring_waves(BANDS))
+    found = blocks.ring_points(where, [], where["dir"] / "ring")
+    assert sorted(found) == [(band, code) for band in range(4) for code in (0, 16, 31)]
+    assert found[(3, 31)] == pytest.approx(BANDS[3], rel=1e-3)
+
+
 # dac and filter
 
 def filter_step(tau, step_v, ragged=False):
