@@ -83,19 +83,22 @@ cckl ckl 0 10f
 set num_threads=1
 
 * supply ramp
+* a ph0 edge while rst is high ends the pass, because a ring that runs through
+* the reset would take many minutes to reach the release
+stop when v(ph0) > $&thr when v(rst) > $&thr
 tran 100p $&tstop 0 20n
-meas tran ramp_rst_high when v(rst)=$&thr rise=1
+delete all
 meas tran ramp_rst_low when v(rst)=$&thr fall=1
 meas tran ramp_first when v(ph0)=$&thr rise=1 from=$&trel
 meas tran iring_a find i(vsense_ring) at=$&trel
 meas tran ictle_a find i(vsense_ctle) at=$&trel
 meas tran idac_a find i(vsense_dac) at=$&trel
 let above = v(ph0) gt thr
+let high = v(rst) gt thr
 let last = length(above) - 1
 let before = last - 1
 let rising = above[1,$&last] - above[0,$&before]
-let after = time[1,$&last]
-let held = (after gt ramp_rst_high) * (after lt ramp_rst_low)
+let held = high[1,$&last]
 let ramp_edges = mean((rising gt 0) * held) * last
 let ramp_start = (ramp_first - ramp_rst_low) * 1e9
 let iring_ua = iring_a * 1e6
@@ -109,11 +112,11 @@ tran 10p $&tstop 0 100p
 meas tran latch_rst_low when v(rst)=$&thr fall=1
 meas tran latch_first when v(ph0)=$&thr rise=1 from=$&trel
 let above = v(ph0) gt thr
+let high = v(rst) gt thr
 let last = length(above) - 1
 let before = last - 1
 let rising = above[1,$&last] - above[0,$&before]
-let after = time[1,$&last]
-let held = after lt latch_rst_low
+let held = high[1,$&last]
 let latch_edges = mean((rising gt 0) * held) * last
 let latch_start = (latch_first - latch_rst_low) * 1e9
 
