@@ -9,13 +9,13 @@ For each bank the setup margin is the closing edge of the latch (cka or ckb fall
 | Corner | Band, code | Ring     | Setup  | Hold   | Window           | ckl     | Data     |
 |        |            |          |        |        |                  | capture | clearance|
 +========+============+==========+========+========+==================+=========+==========+
-| tt     | 1, 19      | 248.7 MHz| 1957 ps| 227 ps | 4.16 to 6.10 ns  | 5.23 ns | 97 ps    |
+| tt     | 1, 19      | 248.7 MHz| 1917 ps| 264 ps | 4.22 to 6.10 ns  | 5.23 ns | 92 ps    |
 +--------+------------+----------+--------+--------+------------------+---------+----------+
-| slow   | 1, 19      | 251.2 MHz| 1871 ps| 276 ps | 4.26 to 6.15 ns  | 5.18 ns | 97 ps    |
+| slow   | 1, 19      | 251.2 MHz| 1808 ps| 320 ps | 4.33 to 6.15 ns  | 5.18 ns | 97 ps    |
 +--------+------------+----------+--------+--------+------------------+---------+----------+
-| fast   | 1, 17      | 248.7 MHz| 2002 ps| 191 ps | 4.07 to 6.03 ns  | 5.23 ns | 86 ps    |
+| fast   | 1, 17      | 248.8 MHz| 1977 ps| 218 ps | 4.11 to 6.03 ns  | 5.23 ns | 84 ps    |
 +--------+------------+----------+--------+--------+------------------+---------+----------+
 
-The band and code are the ones nearest 250 MHz from the lane's ring search at each corner. The ckl capture is the rising edge of ckl in the next ring cycle, at the slice port, in ns after the ph0 edge of the cycle whose bits it takes. The window common to the three corners runs from 4.26 to 6.03 ns, and the capture lies at least 0.80 ns inside either end of its own corner's window, before the logic's clock insertion delay is added.
+The band and code are the ones nearest 250 MHz from the lane's ring search at each corner. The ckl capture is the rising edge of ckl in the next ring cycle, at the slice port, in ns after the ph0 edge of the cycle whose bits it takes. The window common to the three corners runs from 4.33 to 6.03 ns, and the capture lies at least 0.80 ns inside either end of its own corner's window, before the logic's clock insertion delay is added.
 
-The hold margin is smaller than the sampler clock-to-q plus the 200 ps phase step. The cka tap buffer falls 60 to 88 ps after ph9, and at the fast corner ph9 also stays high 50 ps longer than half a period. Each latch therefore closes only 90 to 95 ps before the next ph0 edge at every corner, and the hold margin is the sampler clock-to-q (104 to 120 ps at fast, 188 to 225 ps at slow) plus that remainder. The latch's own setup and hold requirements are not subtracted from the margins.
+The hold margin is smaller than the sampler clock-to-q plus the 200 ps phase step. The cka tap buffer falls 60 to 88 ps after ph9, and at the fast corner ph9 also stays high 50 ps longer than half a period. Each latch therefore closes only 90 to 95 ps before the next ph0 edge at every corner, and the hold margin is the sampler clock-to-q plus that remainder. The clock timings in this paragraph were read from runs with the earlier sampler (2 um SR latch), which gave 191 ps of hold at fast and 276 ps at slow. The latch's own setup and hold requirements are not subtracted from the margins.
