@@ -18,15 +18,15 @@ PHASES = 20
 SOURCE_OHMS = 1e3
 EDGE_S = 100e-12
 RELEASE_S = 0.2e-9
-# the first cycle after release runs up to 1.5 % short at ph0, so edges in
+# the first cycle after release runs about 1.4 % short at ph0, so edges in
 # the first 2 ns are dropped and every phase keeps its last two
 SETTLE_S = 2e-9
 EDGE_PERIODS = 2.05
 # period of the slowest mid code that the bench accepts, band 0 at ss and -40 C
-SLOWEST_MID_S = 7.8e-9
+SLOWEST_MID_S = 10.5e-9
 BAND_STEP_MIN = 1.22
 # code 0 runs up to this many times slower than the mid code
-LOW_CODE_PERIODS = 1.5
+LOW_CODE_PERIODS = 1.6
 # frequency per code relative to the mid code, only to place the codes measured near 250 MHz
 CODE_SLOPE = 0.016
 NEAR_CODES = 1
@@ -50,7 +50,7 @@ def loads(vdd):
     lines = [
         f"vsup vdd 0 {vdd}",
         "xbias ictle idac iring vdd 0 bias",
-        # ictle would feed the ctle tail diode; 10 kohm keeps its mirror in saturation
+        # ictle feeds the ctle in the lane, here a resistor
         "rictle ictle 0 10k",
         f"xring vctrl band0 band1 iring rst {phases} cka ckb ckl vdd 0 ring",
         "xdac d0 d1 d2 d3 d4 dacout idac vdd 0 dac",
@@ -84,8 +84,9 @@ def controls(vdd, band, code):
     return held(vdd, levels) + reset(vdd)
 
 
-def setting_commands(vdd, index, band, code, stop):
+def setting_commands(vdd, index, setting, stop):
     """Control lines for one transient: held sources altered, run, phases written to ring{index}.txt."""
+    band, code = setting
     levels = {"band0": band & 1, "band1": band >> 1}
     levels.update({f"d{k}": bit for k, bit in enumerate(code_bits(code))})
     waves = " ".join(f"v(ph{k})" for k in range(PHASES))
@@ -99,10 +100,15 @@ def settings_deck(where, include, settings, stops):
     band, code = settings[0]
     body = include + loads(vdd) + controls(vdd, band, code)
     body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale"]
-    for index, ((band, code), stop) in enumerate(zip(settings, stops)):
-        body += setting_commands(vdd, index, band, code, stop)
+    for index, (setting, stop) in enumerate(zip(settings, stops)):
+        body += setting_commands(vdd, index, setting, stop)
     body.append(".endc")
     return body
+
+
+def session_body(where, include):
+    body = include + loads(where["vdd"]) + controls(where["vdd"], 0, MID_CODE)
+    return body + [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
 
 
 class Session:
@@ -113,13 +119,12 @@ class Session:
     The log is checked after every batch, as run_ngspice checks a whole run.
     """
 
-    def __init__(self, where, include, folder):
+    def __init__(self, where, body, folder, commands=setting_commands):
         self.where = where
         self.folder = folder
+        self.commands = commands
         self.count = 0
         folder.mkdir(parents=True, exist_ok=True)
-        body = include + loads(where["vdd"]) + controls(where["vdd"], 0, MID_CODE)
-        body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
         (folder / "deck.sp").write_text("ring bench session\n" + "\n".join(body) + "\n.end\n")
         self.log = open(folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, text=True, bufsize=1,
@@ -145,11 +150,11 @@ class Session:
             raise BenchError(f"ngspice failed in {self.folder}: {trouble}")
 
     def run(self, settings, periods):
-        """Frequency and settled phase edges for each (band, code)."""
+        """Frequency and settled phase edges for each setting."""
         first = self.count * 100
         commands = []
-        for index, ((band, code), period) in enumerate(zip(settings, periods)):
-            commands += setting_commands(self.where["vdd"], first + index, band, code, stop_time(period))
+        for index, (setting, period) in enumerate(zip(settings, periods)):
+            commands += self.commands(self.where["vdd"], first + index, setting, stop_time(period))
         self.batch(commands)
         results = []
         for index in range(len(settings)):
@@ -321,7 +326,7 @@ def measure_band(run):
 def main():
     where = corner()
     include = [f".include {where['header']}", f".include {where['netlist']}"]
-    session = Session(where, include, where["dir"] / "session")
+    session = Session(where, session_body(where, include), where["dir"] / "session")
     try:
         found = measure_band(session.run)
     finally:

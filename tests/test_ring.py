@@ -208,3 +208,32 @@ def test_deck_holds_each_setting_and_one_thread():
 def test_code_outside_the_dac_fails():
     with pytest.raises(BenchError):
         ring.code_bits(32)
+
+
+# ring alone, tuned to 250 MHz
+
+def test_tuning_point_interpolates_in_either_order():
+    from benches import ring_phases
+    volts = [0.14, 0.19, 0.24, 0.29, 0.34]
+    hz = [200e6, 225e6, 240e6, 260e6, 280e6]
+    assert ring_phases.tuning_point(volts, hz) == pytest.approx(0.265)
+    assert ring_phases.tuning_point(volts[::-1], hz[::-1]) == pytest.approx(0.265)
+
+
+def test_tuning_point_refuses_a_flat_or_short_sweep():
+    from benches import ring_phases
+    with pytest.raises(BenchError):
+        ring_phases.tuning_point([0.1, 0.2, 0.3], [200e6, 200e6, 230e6])
+    with pytest.raises(BenchError):
+        ring_phases.tuning_point([0.1, 0.2, 0.3], [200e6, 220e6, 240e6])
+
+
+@pytest.mark.parametrize("long, short, error", [(230e-12, 190e-12, 30e-12), (210e-12, 165e-12, 35e-12)])
+def test_step_error_is_the_worst_side(tmp_path, long, short, error):
+    from benches import ring_phases
+    steps = [200e-12] * 20
+    steps[3] = long
+    steps[11] = short
+    steps[0] += 4e-9 - sum(steps)
+    rises = ring.read_phases(phase_waves(tmp_path / "ring0.txt", 4e-9, steps), VDD)
+    assert ring_phases.step_error(rises, 250e6) == pytest.approx(error, abs=0.5e-12)
