@@ -1,7 +1,7 @@
 ring start-up after a supply ramp and from the latched state, band 3 at code 31
 
-* pass 0 ramps the supply from zero with rst high; pass 1 starts at full supply
-* from the latched state with rst high
+* the first pass ramps the supply from zero with rst high, and the second starts
+* at full supply from the latched state
 .param latched=0
 .param tramp={2u*(1 - latched) + 1n*latched}
 .param trel={3.5u*(1 - latched) + 4n*latched}

@@ -1,7 +1,7 @@
 Start-up across corners and crossings
 =====================================
 
-The startup testbench ramps the supply from 0 to vdd in 2 µs through 1 Ω with rst high, releases rst at 3.5 µs and reads the bias currents through sense sources in series with their own loads. A second pass starts at full supply from the latched state of the ring and releases rst after 4 ns. Both passes run at band 3, code 31 with the DAC, filter, CTLE, twenty samplers and the retimer of the lane, and band, code and rst are driven through 1 kΩ. The figures below are the worse of the two passes for edges_in_reset and startup_ns, and those of the ramp pass for iring_ua.
+The startup testbench ramps the supply from 0 to vdd in 2 µs through 1 Ω with rst high, releases rst at 3.5 µs and reads the bias currents through sense sources in series with their own loads. A second pass starts at full supply from the latched state of the ring and releases rst after 4 ns. Both passes run at band 3, code 31 with the DAC, filter, CTLE, twenty samplers and the retimer of the lane, and band, code and rst are driven through 1 kΩ. edges_in_reset counts the edges of both passes, startup_ns is the later of the two starts, and iring_ua is read at the end of the ramp pass.
 
 Every point below was run on the schematic with the retuned ring. The locked corners and their crossings of temperature and supply were run with signoff sim.
 
