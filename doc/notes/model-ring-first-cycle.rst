@@ -17,3 +17,7 @@ the codes 0, 16 and 31 and steps the band from 0 to 3 within it, each band
 lasting 2.3 guessed periods. Periods are taken only from edges after every
 phase has risen once in that band, and their median gives the frequency. A
 band with fewer than four such periods runs again at twice the length.
+The code 0 and code 31 runs are sized on the measured mid codes. In the
+blocks bench at tt, slow and fast (schematic) every band and code measured
+without a repeat, and a band switch settled to within 0.2 % of its final
+period after one period at the slow corner.
