@@ -28,4 +28,4 @@ The SR latch devices were later reduced from 2 to 0.64 um to cut the latch memor
 
 Every decision was correct, and the slowest one used less than a quarter of the 2 ns half period. The other corners and crossings, with the CTLE's level from the bias block, are in the front-end crossing note. The SR latch keeps its memory-offset fix, with the outputs on the bottom device of each stack.
 
-With mismatch at the typical corner the offset bench gave a worst offset of 11.2 to 19.2 mV over ten samples of twenty samplers, with a standard deviation of 5.0 to 8.6 mV within a sample.
+With mismatch at the typical corner the offset bench gave a worst offset of 11.2 to 20.8 mV over ten samples of twenty samplers, with a standard deviation of 5.5 to 9.3 mV within a sample.

@@ -20,3 +20,5 @@ The memory was measured on the schematic with one sampler on a ramp of 0.4 mV a 
 +------------------+-----------------------------+-----------------------------+
 
 With 0.64 um devices the slowest 5 mV decision, at ss, 125 C, 1.71 V with low passives and a 0.88 V input level, went from 443 to 463 ps.
+
+In the offset bench, with twenty samplers on one input, the fast corner at 1.89 V now shows no memory within the 3.2 mV grid, but slow devices at 125 C and 1.71 V switch 2.8 to 6.0 mV early in both directions. The offset note gives these figures.
