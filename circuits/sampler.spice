@@ -3,7 +3,7 @@
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, area for offset sigma below 10 mV
-* regular vt: at ss, 1.71 V, -40 C and a 1.06 V input level it still settles a 5 mV decision in 335 ps
+* regular vt: at ss, 1.71 V, -40 C and a 1.06 V input level it still settles a 5 mV decision in 365 ps
 xmin1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 ad=1.59 as=1.59 pd=11.58 ps=11.58
 xmin2 xn inn tail vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.3 ad=1.59 as=1.59 pd=11.58 ps=11.58
 
