@@ -89,14 +89,15 @@ xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 
 * band legs
 * band0 adds 0.38 of the base leg, band1 0.90 and both together a further 0.35,
-* so the bands step by about 1.38 in current and 1.25 in frequency
-xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.16 l=0.5 ad=2.656 as=2.656 pd=18.9 ps=18.9
+* so the bands step by about 1.38 in current and 1.13 to 1.34 in frequency
+* the base leg is 1.18 of xmctl, which lifts band 3 at ss, 1.71 V, -40 C past 275 MHz
+xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.43 l=0.5 ad=2.735 as=2.735 pd=19.44 ps=19.44
 xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.5 ad=1.009 as=1.009 pd=7.54 ps=7.54
+xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 ad=1.038 as=1.038 pd=7.74 ps=7.74
 xmsw0 vbp band0 leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=0.5 ad=2.39 as=2.39 pd=17.06 ps=17.06
+xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.49 l=0.5 ad=2.462 as=2.462 pd=17.56 ps=17.56
 xmsw1 vbp band1 leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmsw2a leg2s band0 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsw2b vbp band1 leg2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
