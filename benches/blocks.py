@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
-from benches.lane import SPEED, BenchError, cells, corner, rising_edges, run_ngspice  # noqa: E402
+from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
+                           corner, held, rising_edges, run_ngspice, stepped)
 from benches.measure import margin_at, read_columns  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
@@ -16,10 +17,8 @@ from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
 UI = 1e-9
 CHANNEL = ROOT / "build" / "channel" / "channel.spice"
 SLICE = ROOT / "circuits" / "rx_slice.spice"
-SOURCE_OHMS = 1e3
 PAD_OHMS = 50.0
 PAD_CM = 1.2
-EDGE_S = 100e-12
 
 PULSE_BIT = 1
 PULSE_BITS = 64
@@ -56,27 +55,6 @@ OFFSET_V = 45e-3
 NOISE_V = 1e-3
 JITTER_UI = 0.02
 JITTER_HZ = 10e3
-
-
-def held(node, level, source_ohms=SOURCE_OHMS):
-    return [f"v{node} {node}s 0 {level:.6g}", f"r{node} {node}s {node} {source_ohms:g}"]
-
-
-def stepped(node, before, after, at, source_ohms=SOURCE_OHMS):
-    return [f"v{node} {node}s 0 pwl(0 {before:.6g} {at:.6g} {before:.6g} {at + EDGE_S:.6g} {after:.6g})",
-            f"r{node} {node}s {node} {source_ohms:g}"]
-
-
-def code_levels(code, vdd):
-    if not 0 <= code <= 31:
-        raise BenchError(f"code {code} is outside 0 to 31")
-    return {f"d{k}": vdd * ((code >> k) & 1) for k in range(5)}
-
-
-def band_levels(band, vdd):
-    if not 0 <= band <= 3:
-        raise BenchError(f"band {band} is outside 0 to 3")
-    return {"band0": vdd * (band & 1), "band1": vdd * (band >> 1)}
 
 
 def front_end(vdd):

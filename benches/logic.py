@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.farend import prbs7  # noqa: E402
+from benches.spice import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic.txt"
 MODEL = [ROOT / "benches" / "sv" / "logic_bench.sv", ROOT / "benches" / "sv" / "ring_model.sv"]
@@ -45,9 +46,6 @@ DEFAULTS = {
 REQUIRED = ("expect", "duration_us")
 EXPECTS = ("locked", "relock", "no_transitions", "acquisition", "ring")
 
-
-class BenchError(Exception):
-    pass
 
 
 def ring_table(band_step, code_ratio, mid_hz):

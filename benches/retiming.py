@@ -6,7 +6,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import (RING_RESET_S, SPEED, BenchError, rising_edges,  # noqa: E402
+from benches.spice import (RING_RESET_S, SPEED, BenchError, rising_edges,  # noqa: E402
                           run_ngspice, slice_lines)
 from benches.measure import read_columns  # noqa: E402
 

@@ -88,11 +88,6 @@ set num_threads=1
 stop when v(ph0) > $&thr when v(rst) > $&thr
 tran 100p $&tstop 0 20n
 delete all
-meas tran ramp_rst_low when v(rst)=$&thr fall=1
-meas tran ramp_first when v(ph0)=$&thr rise=1 from=$&trel
-meas tran iring_a find i(vsense_ring) at=$&trel
-meas tran ictle_a find i(vsense_ctle) at=$&trel
-meas tran idac_a find i(vsense_dac) at=$&trel
 let above = v(ph0) gt thr
 let high = v(rst) gt thr
 let last = length(above) - 1
@@ -100,31 +95,43 @@ let before = last - 1
 let rising = above[1,$&last] - above[0,$&before]
 let held = high[1,$&last]
 let ramp_edges = mean((rising gt 0) * held) * last
-let ramp_start = (ramp_first - ramp_rst_low) * 1e9
-let iring_ua = iring_a * 1e6
-let ictle_ua = ictle_a * 1e6
-let idac_ua = idac_a * 1e6
 
-* latched state at full supply
-alterparam latched=1
-reset
-tran 10p $&tstop 0 100p
-meas tran latch_rst_low when v(rst)=$&thr fall=1
-meas tran latch_first when v(ph0)=$&thr rise=1 from=$&trel
-let above = v(ph0) gt thr
-let high = v(rst) gt thr
-let last = length(above) - 1
-let before = last - 1
-let rising = above[1,$&last] - above[0,$&before]
-let held = high[1,$&last]
-let latch_edges = mean((rising gt 0) * held) * last
-let latch_start = (latch_first - latch_rst_low) * 1e9
+* a pass that ended under reset has no release to measure, so only its edges are printed
+if ramp_edges > 0
+  let edges_in_reset = ramp_edges
+  print edges_in_reset
+else
+  meas tran ramp_rst_low when v(rst)=$&thr fall=1
+  meas tran ramp_first when v(ph0)=$&thr rise=1 from=$&trel
+  meas tran iring_a find i(vsense_ring) at=$&trel
+  meas tran ictle_a find i(vsense_ctle) at=$&trel
+  meas tran idac_a find i(vsense_dac) at=$&trel
+  let ramp_start = (ramp_first - ramp_rst_low) * 1e9
+  let iring_ua = iring_a * 1e6
+  let ictle_ua = ictle_a * 1e6
+  let idac_ua = idac_a * 1e6
 
-let edges_in_reset = tran1.ramp_edges + latch_edges
-let startup_ns = (tran1.ramp_start + latch_start + abs(tran1.ramp_start - latch_start)) / 2
-let iring_ua = tran1.iring_ua
-let ictle_ua = tran1.ictle_ua
-let idac_ua = tran1.idac_ua
-print edges_in_reset startup_ns iring_ua ictle_ua idac_ua
+  * latched state at full supply
+  alterparam latched=1
+  reset
+  tran 10p $&tstop 0 100p
+  let above = v(ph0) gt thr
+  let high = v(rst) gt thr
+  let last = length(above) - 1
+  let before = last - 1
+  let rising = above[1,$&last] - above[0,$&before]
+  let held = high[1,$&last]
+  let latch_edges = mean((rising gt 0) * held) * last
+  meas tran latch_rst_low when v(rst)=$&thr fall=1
+  meas tran latch_first when v(ph0)=$&thr rise=1 from=$&trel
+  let latch_start = (latch_first - latch_rst_low) * 1e9
+
+  let edges_in_reset = tran1.ramp_edges + latch_edges
+  let startup_ns = (tran1.ramp_start + latch_start + abs(tran1.ramp_start - latch_start)) / 2
+  let iring_ua = tran1.iring_ua
+  let ictle_ua = tran1.ictle_ua
+  let idac_ua = tran1.idac_ua
+  print edges_in_reset startup_ns iring_ua ictle_ua idac_ua
+end
 .endc
 .end

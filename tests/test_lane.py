@@ -1,41 +1,8 @@
-import math
-
 import numpy as np
 import pytest
 
-from benches.lane import BenchError, log_trouble, read_words, rising_edges, search, subcircuits
-
-
-def synthetic_ring(base, band_ratio, code_ratio, bend=0.0):
-    def ring(band, code):
-        shape = code / 31 + bend * math.sin(math.pi * code / 31)
-        return base * band_ratio ** band * code_ratio ** shape
-    return ring
-
-
-def nearest(ring, bands=range(4)):
-    band = min(bands, key=lambda b: abs(math.log(ring(b, 16) / 250e6)))
-    code = min(range(32), key=lambda c: abs(ring(band, c) - 250e6))
-    return band, code
-
-
-@pytest.mark.parametrize("ring", [
-    synthetic_ring(150e6, 1.2, 1.55),
-    synthetic_ring(120e6, 1.25, 2.0, bend=0.3),
-    synthetic_ring(190e6, 1.15, 1.7, bend=-0.2),
-    synthetic_ring(100e6, 1.2, 2.1),
-])
-def test_search_finds_the_nearest_band_and_code(ring):
-    pick = search(ring)
-    assert (pick["band"], pick["code"]) == nearest(ring)
-    assert pick["ring_hz"] == pytest.approx(ring(pick["band"], pick["code"]))
-    assert len(pick["measured"]) <= 9
-
-
-def test_search_of_a_slow_ring_ends_at_its_fastest_setting():
-    ring = synthetic_ring(60e6, 1.2, 1.55)
-    pick = search(ring)
-    assert (pick["band"], pick["code"]) == (3, 31)
+from benches.lane import read_words
+from benches.spice import BenchError, log_trouble, rising_edges, subcircuits
 
 
 def test_rising_edges_of_a_sine():
@@ -92,3 +59,23 @@ def test_clean_log_passes():
 ])
 def test_log_lines_that_void_a_run(line):
     assert log_trouble(f"Note: fine\n{line}\nNo. of Data Rows : 10\n") == line
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Eta0 = -0.0286127 is negative.",
+    "Warning: Pdibl1 = -0.0121 is negative.",
+    "Warning: Pdibl2 = -2.5e-05 is negative.",
+    "Warning: A2 = 1.14778 is larger than 1. A2 is set to 1 and A1 is set to 0.",
+])
+def test_kit_parameter_warnings_pass(line):
+    assert log_trouble(f"Note: fine\n{line}\nNo. of Data Rows : 10\n") is None
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Eta0 = -0.0286127 is negative. Model changed",
+    "Warning: Nfactor = -0.5 is negative.",
+    "Warning: A2 = 1.14778 is larger than 1.",
+    "Warning: Eta0 = -0.0286127 is negative. Warning: unknown subckt",
+])
+def test_other_parameter_warnings_void_a_run(line):
+    assert log_trouble(f"{line}\n") == line

@@ -1,0 +1,136 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# reltol of 3e-3 and KLU take a lane corner from about 7 to 3.5 CPU seconds a ns
+SPEED = ".option reltol=3e-3 klu"
+SOURCE_OHMS = 1e3
+EDGE_S = 100e-12
+RING_RESET_S = 2e-9
+
+# the kit's binned models fail BSIM's parameter check at ss and ff for some
+# standard-cell and DAC devices; ngspice clamps the value and goes on
+KIT_PARAMETER_WARNINGS = (
+    r"Warning: (Eta0|Pdibl1|Pdibl2) = \S+ is negative\.",
+    r"Warning: A2 = \S+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.",
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run through signoff") from None
+
+
+def subcircuits(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        blocks[match.group(1).lower()] = match.group(0)
+    return blocks
+
+
+def cells(where, stand_ins=()):
+    """Include lines for the models and the cells, with the named blocks as stand-ins."""
+    if not stand_ins:
+        return [f".include {where['header']}", f".include {where['netlist']}"]
+    blocks = subcircuits(Path(where["netlist"]).read_text())
+    spare = subcircuits((ROOT / "benches" / "stand_ins.spice").read_text())
+    for name in stand_ins:
+        if name not in spare:
+            raise BenchError(f"no stand-in for {name}")
+        blocks[name] = spare[name]
+    mixed = where["dir"] / "cells_mixed.spice"
+    mixed.write_text("\n\n".join(blocks.values()) + "\n")
+    return [f".include {where['header']}", f".include {mixed}"]
+
+
+def held(node, level, source_ohms=SOURCE_OHMS):
+    return [f"v{node} {node}s 0 {level:.6g}", f"r{node} {node}s {node} {source_ohms:g}"]
+
+
+def stepped(node, before, after, at, source_ohms=SOURCE_OHMS):
+    return [f"v{node} {node}s 0 pwl(0 {before:.6g} {at:.6g} {before:.6g} {at + EDGE_S:.6g} {after:.6g})",
+            f"r{node} {node}s {node} {source_ohms:g}"]
+
+
+def code_levels(code, vdd):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is outside 0 to 31")
+    return {f"d{k}": vdd * ((code >> k) & 1) for k in range(5)}
+
+
+def band_levels(band, vdd):
+    if not 0 <= band <= 3:
+        raise BenchError(f"band {band} is outside 0 to 3")
+    return {"band0": vdd * (band & 1), "band1": vdd * (band >> 1)}
+
+
+def slice_lines(vdd, band, code, release=RING_RESET_S):
+    """The slice top with band and code held and rst released at `release` (None holds it),
+    every control through a source resistance. The pads are the caller's."""
+    samples = " ".join(f"s{k}" for k in range(20))
+    codes = " ".join(f"d{k}" for k in range(5))
+    lines = [f".include {ROOT / 'circuits' / 'rx_slice.spice'}", f"vsup vdd 0 {vdd}",
+             f"xslice padp padn band0 band1 {codes} rst {samples} ckl vdd 0 rx_slice"]
+    for node, level in {**band_levels(band, vdd), **code_levels(code, vdd)}.items():
+        lines += held(node, level)
+    lines += held("rst", vdd) if release is None else stepped("rst", vdd, 0.0, release)
+    return lines
+
+
+def run_ngspice(folder, title, body):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(title + "\n" + "\n".join(body) + "\n.end\n")
+    log = folder / "ngspice.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    trouble = log_trouble(log.read_text(errors="replace"))
+    if result.returncode != 0 or trouble:
+        raise BenchError(f"ngspice failed in {folder}: {trouble or f'exit {result.returncode}'}")
+    return folder
+
+
+def log_trouble(text):
+    """The first line of an ngspice log that voids the run, or None.
+
+    ngspice skips an element line it cannot read with only a warning, so
+    warnings fail a run. Two kinds pass: a failed gmin step, after which
+    ngspice goes on to source stepping (an operating point that still fails is
+    an error), and the kit's parameter-check warnings, exactly as printed.
+    """
+    for line in text.splitlines():
+        line = line.strip()
+        if re.search(r"gmin stepping failed", line, re.IGNORECASE):
+            continue
+        if any(re.fullmatch(pattern, line) for pattern in KIT_PARAMETER_WARNINGS):
+            continue
+        if re.search(r"error|warning|fatal|aborted|timestep too small|singular", line, re.IGNORECASE):
+            return line
+    return None
+
+
+def rising_edges(times, volts, level, after=0.0):
+    above = volts >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = volts[index], volts[index + 1]
+    edges = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return edges[edges > after]
