@@ -89,7 +89,7 @@ xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 
 * band legs
 * band0 adds 0.38 of the base leg, band1 0.90 and both together a further 0.35,
-* so the bands step by about 1.38 in current and 1.13 to 1.34 in frequency
+* so the bands step by about 1.38 in current and 1.08 to 1.36 in frequency
 * the base leg is 1.18 of xmctl, which lifts band 3 at ss, 1.71 V, -40 C past 275 MHz
 xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.43 l=0.5 ad=2.735 as=2.735 pd=19.44 ps=19.44
 xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
