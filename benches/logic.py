@@ -18,13 +18,16 @@ PLOT = ROOT / "doc" / "training_trace.png"
 PRBS_SEED = 0x5A
 PROCESSES = 4
 
-# the ring is being retuned, so its designed grid lives here alone: band step,
-# f(31)/f(0) within a band, and the frequency of band 2 at code 16
-DESIGNED_GRID = {"band_step": 1.3, "code_ratio": 1.6, "mid_hz": 245e6}
+# band step, f(31)/f(0) within a band and band 2 at code 16, of the schematic ring at tt
+DESIGNED_GRID = {"band_step": 1.23, "code_ratio": 1.8, "mid_hz": 298e6}
 GRIDS = {
     "designed": DESIGNED_GRID,
     "step12": dict(DESIGNED_GRID, band_step=1.2),
-    "slow": dict(DESIGNED_GRID, mid_hz=DESIGNED_GRID["mid_hz"] * 0.55),
+    # a wide grid whose code 0 lies above 250 MHz in the first band past the target
+    "step13": {"band_step": 1.3, "code_ratio": 1.6, "mid_hz": 245e6},
+    # band 3 at code 31 runs at 85 % of 250 MHz, so no band reaches the target
+    "slow": dict(DESIGNED_GRID, mid_hz=0.85 * 250e6 / (DESIGNED_GRID["band_step"]
+                                                     * DESIGNED_GRID["code_ratio"] ** (15 / 31))),
 }
 
 # the model samples the pad directly, so the pad-to-sampler path and the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The slice plan was reviewed against the specification before design work, and a second set of cases was worked through the plan afterwards. No circuit was simulated in either review. Each finding below changed the plan or the design. The last column names the test or run that covers the finding, or says that it has not been run because its part is not built yet. Parts not built yet are listed in signoff/pending with the rule that they must follow.
+The slice plan was reviewed against the specification before design work, and a second set of cases was worked through the plan afterwards. No circuit was simulated in either review. The first lane was then reviewed with simulations of single blocks, of the lane at ss, 1.71 V, -40 °C and of the receive logic. Each finding below changed the plan or the design. The last column names the test or run that covers the finding, or says that it has not been run because its part is not built yet. Parts not built yet are listed in signoff/pending with the rule that they must follow. Rows, benches and faults are those of signoff/barso.toml, and the logic bench cases are the lines of tests/cases/logic.txt.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - Four ring bands 1.2 apart with f(31)/f(0) of only 1.4 leave a quarter of possible ring speeds in a gap between bands, so no band spans 225 to 275 MHz at an unlucky corner.
      - breaks tune_low and tune_high
      - f(31)/f(0) of at least 1.55 in every band with 1.2 spacing, about 1.4 % of frequency per DAC code.
-     - The ring's band ratio and spacing were sized for it (ring f(31)/f(0) of 1.92 to 2.17 at tt and 1.59 to 1.83 at slow in the ring designer's deck). In CI the lane and blocks benches print the ring frequencies their search measured at every corner. Ring bench printing every band's f(0) and f(31), with mismatch: not yet run.
+     - Ring bench (benches/ring.py) at every corner, at both ends of temperature and supply, and with five mismatch samples at tt: rows tune_low, tune_high and their crossing rows. It prints every band's mid code, band_step and band_ratio of the band that acquisition keeps. The blocks bench prints codes 0, 16 and 31 of every band.
    * - 2
      - Constant or idle input reaches LOCKED, because acquisition uses only the reference, the FIFO stays centred and a self-synchronising PRBS7 checker predicts zeros without error. Reset words could also lock the checker in the lane.
      - breaks logic_no_transitions
      - Transition watchdog after ACQUIRE, PRBS lock only with at least 48 ones in 127 bits and no run over 7, and the lane compares with the sent bits at one alignment over the whole record.
-     - tests/test_rx_logic.py (all-zero input never locks), tests/test_measure.py (reset words ahead of data count as errors). Logic bench cases: not yet run.
+     - tests/test_rx_logic.py (all-zero input never locks), tests/test_measure.py (reset words ahead of data count as errors), logic bench cases constant_zero, constant_one, idle_start and idle_after_lock (row logic_no_transitions).
    * - 3
      - A fine-phase detector with absolute indices balances an edge between samples 4 and 5 at phase 2 and samples on the edge.
      - breaks the PRBS rows
      - Counts rotated so the previous phase is the centre, result mapped back as (k + previous - 2) mod 5.
-     - tests/test_fine_phase.py (cases across the 4/0 boundary), tests/test_rx_logic.py (held offsets). Logic bench: not yet run.
+     - tests/test_fine_phase.py (cases across the 4/0 boundary), tests/test_rx_logic.py (held offsets), logic bench cases offset_plus_0p5 to offset_minus_2 (slips printed, row logic_lock).
    * - 4
      - A down-sampler that adds or drops a bit only on a 4/0 wrap duplicates a bit when the estimate steps by +2 without a wrap.
      - breaks the PRBS rows at slow
@@ -39,17 +39,17 @@ First review
      - Retimer and logic clocks hung on three sampler phases skew those phases by about 77 ps at slow.
      - breaks the phase-step rows
      - Separate tap buffer on every stage, used or dummy, and phase steps measured at the sampler clock pins.
-     - Lane bench prints the sampler clock steps it saw (CI). Ring bench with the lane's loads: not yet run.
+     - Lane bench prints the sampler clock steps it saw. Ring bench with the lane's loads at every corner and crossing: rows phase_step_min and phase_step_max, their mismatch and crossing rows.
    * - 6
      - Retiming on ph10 and ph0 left the bare sampler clock-to-q as hold margin, and no constraint covered the capture at slow.
      - eats the timing margins
      - Retime on ph9 and ph19, capture on a tap of ph6 or ph7, window written as the input delay of s[19:0].
-     - Lane bench at every corner (CI). Retiming margins in the blocks bench and the flow's slack rows: not yet run.
+     - Lane bench at every corner. Blocks bench rows retiming_setup and retiming_hold at every corner. The flow's slack rows: not yet run (flow not built).
    * - 7
      - Truncated loop shift and code search park the fill 16 UI from centre with +300 ppm, outside a usable fill of 8 to 55.
      - eats the FIFO margin
      - Rounding in loop_dac and in the acquisition search.
-     - Not yet run (loop and acquisition not built).
+     - Logic bench prints the settled fill with the spread and +300 ppm (fill_min, fill_max); the model's settled fill is held by rows settled_fill_low and settled_fill_high at every corner.
    * - 8
      - The plan did not say how the extracted ring reaches the ring, mismatch and lane rows.
      - rows could pass on the schematic
@@ -77,19 +77,99 @@ Second review
      - After lock, a ring drift of 6 % at a fixed code needs more than the three or four codes of correction that the usable fill allows, because the base code is updated only in CENTRE. The FIFO overflows although the DAC has range left.
      - breaks reception over temperature and supply drift
      - In LOCKED, step the base code by one towards the correction whenever its average over a full spread period reaches one code.
-     - Not yet run (loop and training not built). Rule and a slow-drift case are listed with the loop in signoff/pending.
+     - Logic bench case ring_drift (6 % drift after lock, row logic_lock).
    * - R2
      - Frequency acquisition measures the mid code of every band, so at a slow corner the logic clock, taken from the ring, reaches 300 to 430 MHz while the logic is timed at 250 MHz.
      - wrong band or bad state during acquisition
      - Measure bands from the slowest upwards and stop at the first whose mid code exceeds 250 MHz, and time ckl in the flow at about 300 MHz.
-     - Not yet run (acquisition and flow not built). Rule listed with acquisition in signoff/pending.
+     - tests/test_acquire.py and the logic bench (acquisition from band 0 upwards). Timing ckl in the flow: not yet run (flow not built, listed in signoff/pending).
    * - R3
      - The watchdog's repeat test fails valid 1010 data when the spread holds the edges still for a microsecond, and misses an idle line whose samplers toggle at random.
      - false FAIL on good data, missed idle line
      - Count a cycle as idle when it has no transition or holds a run of only one or two samples.
-     - Not yet run (training not built). Rule and both cases listed with training in signoff/pending.
+     - Logic bench cases alternating (1010 data held still by the spread stays LOCKED) and idle_start, idle_after_lock (seeded random offsets and noise end in FAIL with cause no_transitions).
    * - R4
      - A ring of 20 inversions has a latched state with equal outputs in every stage, held by the main devices against the keepers, so a supply ramp can leave the ring stopped with no logic clock.
      - no clock, no failure flagged
      - A reset-driven device forces one stage differential, and the ring starts when reset is released.
-     - Row ring_startup of signoff/barso.toml (benches/ring_startup.sp, the ring started from its latched state at band 3, code 31) at tt, slow and fast in CI, and the fault tests/faults/ring_reset_unwired.patch, which leaves stage 0 without its reset device and must fail that row. The ring bench with the lane's loads: not yet run.
+     - Rows ring_startup and startup_reset_edges (benches/ring_startup.sp, the ring started after a supply ramp and from its latched state at band 3, code 31) at every corner, their crossing rows, and the fault reset_unwired_edges (tests/faults/ring_reset_unwired.patch), which leaves stage 0 without its reset device and must fail startup_reset_edges.
+
+Review of the first lane
+------------------------
+
+The first lane (schematic, three locked corners) was read as at a design review and run outside CI: the netlists and benches were read, single blocks were simulated at the locked corners and at their crossings, the whole lane was run at ss, 1.71 V, -40 °C, and the receive logic was fed sample streams with offsets and jitter that the earlier tests did not contain. Findings 19 to 22 came from a further reading of the changes with bit-true scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At ss, 1.71 V, -40 °C the bias start-up node stays high and holds the core at 2.9 µA against 50 µA at tt, so the ring does not run.
+     - slice dead inside the specified range
+     - Start-up that releases once the core carries current, checked on a supply ramp.
+     - Rows bias_alive and bias_alive_crossings (ring reference current after a supply ramp) at every corner and at both ends of temperature and supply. The crossings of passives against transistors were run once by hand (doc/notes/startup-crossings.rst).
+   * - 11
+     - The ring's reference current spreads from 34 µA (ss, 1.89 V, -40 °C) to 83 µA (ff, 125 °C), and at ss and -40 °C band 3 at code 31 reaches only 204 MHz, so no band spans 225 to 275 MHz.
+     - breaks tune_high inside the specified range
+     - The vctrl-to-current converter became a degenerated PMOS pair with headroom at every corner, and the band legs step the stage current by about 1.38, so the bands step by about 1.25 in frequency with a per-band ratio of 1.56 to 1.97.
+     - Rows tune_low, tune_high, tune_low_crossings and tune_high_crossings of the ring bench. The crossings of passives against transistors were run once by hand (doc/notes/ring-crossings.rst).
+   * - 12
+     - At slow, band 3, code 31, the 0.42 µm reset NMOS does not hold stage 0, so ph0 rises while rst is high and the start-up row passes without testing the reset.
+     - start-up row and its fault prove nothing at slow
+     - Stage 0's starved rails are clamped while rst is high, so its reset devices hold it at band 3, code 31.
+     - Rows startup_reset_edges and ring_startup (at most 1 ns) with their crossing rows, and the fault reset_unwired_edges.
+   * - 13
+     - Weights of 4 and 8 at distances 3 and 4 in the fine-phase detector let one or two far transitions balance the majority, so a steady offset of 1 to 2 % with deterministic jitter inserts a bit.
+     - breaks the PRBS rows under drift with jitter
+     - Weights 2^(d-1) for d of 1 and 2, and 2 beyond.
+     - tests/cases/fine_phase.txt (cases where one far transition used to win) and logic bench cases offset_plus_0p5 to offset_minus_2 with deterministic and random jitter, each printing its slips.
+   * - 14
+     - After the first FIFO overflow or underflow the pointers wrap, the flags repeat, nothing re-centres the FIFO and the checker stays locked while its error count saturates.
+     - loses data for good after one slip
+     - Flag once and hold. Training re-centres and returns to PRBS_LOCK, and three slips in a row end in FAIL with cause fifo.
+     - tests/test_logic_rtl.py (FIFO and training testbenches) and logic bench case ring_step (a ring step of -6 % overflows the FIFO, which is re-centred and relocks).
+   * - 15
+     - The vctrl-to-current converter is outside its linear range at code 0, so the first code moves the current by 0.11 µA at fast against 1.2 µA in mid range, and the DAC's pedestal switch leaves its source out of saturation at slow, code 31.
+     - margin of the tuning rows and the loop gain
+     - The converter is linear over the whole DAC range (doc/notes/ring-converter-headroom.rst), and the DAC's switches are sized for their currents. The sources are one instance each with m and mult (doc/notes/dac-source-instances.rst).
+     - Ring bench figures dac_step_min_pct, dac_step_max_pct and mhz_per_code at every corner and crossing.
+   * - 16
+     - The sampler's input pair is lvt with no shown need, although lvt matches about 1.6 times worse.
+     - offset margin
+     - Regular nfet_01v8 input pair; a slow and cold run showed no need for lvt (doc/notes/sampler-input-pair.rst).
+     - Offset bench with ten mismatch samples (row sampler_offset) and without mismatch at both ends of temperature and supply (row sampler_offset_crossings).
+   * - 17
+     - Several passives have sizes that the kit's generators cannot draw, and one resistor is mostly head resistance.
+     - no layout could match the schematic
+     - Kit widths of res_high_po and arrayed MIM units of at most 30 µm.
+     - The changed netlists (term, ctle, bias, filter and ring) were read against the kit's widths; no automatic check covers it until the ring is drawn (doc/notes/ctle-passive-sizes.rst, doc/notes/filter-mim-array.rst).
+   * - 18
+     - The start-up bench loads the phases with 10 fF, and band, code and reset are ideal sources in every bench.
+     - bench loads differ from the lane
+     - Lane loads on every phase, and control inputs through a source resistance with real edges.
+     - Start-up, ring, offset, blocks and lane benches drive band, code, reset and clocks through 1 kΩ with real edges, and load every phase with the 20 samplers and the retimer.
+   * - 19
+     - An idle line reads a fixed pattern of sampler offsets that repeats every ring cycle, and its runs of three and four samples make no window idle under a rule of runs of one or two samples only, so a line that drops in LOCKED stays LOCKED.
+     - breaks logic_no_transitions
+     - Idle means no transition, or two or more interior runs of one or two samples.
+     - tests/test_logic_rtl.py (watchdog over 100 seeded idle-line draws) and logic bench cases idle_start, idle_after_lock, alternating and prbs_jitter (rows logic_no_transitions and logic_lock).
+   * - 20
+     - The reset device stops the ring and ckl is a ring tap, so training on ckl that raises rst stops its own clock.
+     - the slice never leaves RESET
+     - The reset pulse is timed by a counter on the reference clock, and a ring with no ckl after release ends in FAIL with cause ring.
+     - Logic bench cases dead_ring (row logic_ring_fail) and restart.
+   * - 21
+     - Acquisition that stops at the first band whose mid code exceeds 250 MHz keeps a band whose code 0 can lie above 248.7 MHz once the band step exceeds about 1.22.
+     - false FAIL acquisition or FIFO underflow with a wider band grid
+     - Keep band b or b-1 by comparing count(b-1) x count(b) with the target count squared.
+     - tests/test_acquire.py, logic bench cases with band steps of 1.2 (grid_step_1p2), of 1.3 with code 0 of the first band past the target at 250 MHz (grid_step_1p3) and of the designed grid, and the fault acquisition_band_rule, which reverses the rule and must fail logic_lock.
+   * - 22
+     - Bimodal jitter two phases apart, closing the eye by 0.4 UI, leaves only the centre sample safe, and the picker slips 300 to 1000 times in 8000 bits.
+     - the picker needs more eye than the specification's row
+     - The design target of 0.7 UI at slow is the detector's requirement.
+     - Logic bench case bimodal_0p4ui, a listed miss: it stays LOCKED but slips 27 times in its run of 100 µs.

@@ -20,9 +20,12 @@ def nearest_code(table, band):
 def test_designed_grid(tmp_path):
     table = ring_table(**DESIGNED_GRID)
     found = acquire(table, tmp_path)
-    assert found["band"] == 2
-    assert found["code"] == nearest_code(table, 2)
-    assert [count[:2] for count in found["counts"][:4]] == [(band, 16) for band in range(4)]
+    # mids of 242 and 298 MHz in bands 1 and 2: band 2 is the first above the
+    # target, and 242 x 298 exceeds 250 squared, so band 1 lies nearer
+    assert found["band"] == 1
+    assert found["code"] == nearest_code(table, 1)
+    assert [count[:2] for count in found["counts"][:3]] == [(band, 16) for band in range(3)]
+    assert found["counts"][3][:2] != (3, 16)
 
     # 128 reference cycles of 40 ns hold 5.12 us of ring cycles
     for band, code, count in found["counts"]:
@@ -55,7 +58,7 @@ def test_code_rounds_to_the_nearest(tmp_path, code_zero_mhz, code):
     assert (found["band"], found["code"]) == (2, code)
 
 
-@pytest.mark.parametrize("scale", [0.55, 2.4])
+@pytest.mark.parametrize("scale", [0.45, 2.4])
 def test_out_of_range_ring_fails(tmp_path, scale):
     table = ring_table(**DESIGNED_GRID) * scale
     with pytest.raises(AcquisitionError):

@@ -139,7 +139,7 @@ def test_project_cases_read():
     assert {"nominal", "no_band", "bimodal_0p4ui"} <= set(cases)
     assert {"constant_zero", "constant_one", "idle_start", "idle_after_lock"} == {
         name for name, case in cases.items() if case["expect"] == "no_transitions"}
-    assert [name for name, case in cases.items() if case["miss"]] == ["bimodal_0p4ui"]
+    assert [name for name, case in cases.items() if case["miss"]] == ["far_end_step", "bimodal_0p4ui"]
     assert any(case["spread_khz"] > 0 and case["ppm"] == 300 for case in cases.values())
 
 
