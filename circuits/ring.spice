@@ -33,25 +33,29 @@ cw_outa outa vss 4f
 cw_outb outb vss 4f
 .ends
 
-.subckt ring_clkbuf in out vdd vss
-* input inverter, minimum load on the stage
-xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* output inverter, drives one sampler clock
+.subckt ring_phasebuf in out tap vdd vss
+* input inverter, twice the minimum width
+* its threshold mismatch sets most of the phase step spread, and the width
+* comes from the tap buffer input that this inverter replaces, so the ring
+* node sees the same gate area as before
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* clock output, drives one sampler clock
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+
+* tap output, drives the retimer or logic clock, or is a dummy
+xmn3 tap mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp3 tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * estimated wire load, 60 um of met2 to the sampler
 cw_out out vss 9f
 .ends
 
-.subckt ring_tapbuf in out vdd vss
-* input inverter, as in the clock buffer
-xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* output inverter, drives the retimer or logic clock
-xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+.subckt ring_clkbuf in out vdd vss
+* one phase buffer with its tap unloaded, for benches that clock a lone sampler
+xbuf in out tap vdd vss ring_phasebuf
 .ends
 
 .subckt ring_inv in out vdd vss
@@ -123,51 +127,29 @@ xs7 a6 b6 a7 b7 vbp vbn vss vdd vdd vss ring_stage
 xs8 a7 b7 a8 b8 vbp vbn vss vdd vdd vss ring_stage
 xs9 a8 b8 a9 b9 vbp vbn vss vdd vdd vss ring_stage
 
-* sampler clock buffers
+* phase buffers, sampler clock and tap
 * ph[k] for even k comes from side a, for odd k from side b, so ph[k] rises k x 200 ps after ph0
-xck0 a0 ph0 vdd vss ring_clkbuf
-xck1 b1 ph1 vdd vss ring_clkbuf
-xck2 a2 ph2 vdd vss ring_clkbuf
-xck3 b3 ph3 vdd vss ring_clkbuf
-xck4 a4 ph4 vdd vss ring_clkbuf
-xck5 b5 ph5 vdd vss ring_clkbuf
-xck6 a6 ph6 vdd vss ring_clkbuf
-xck7 b7 ph7 vdd vss ring_clkbuf
-xck8 a8 ph8 vdd vss ring_clkbuf
-xck9 b9 ph9 vdd vss ring_clkbuf
-xck10 b0 ph10 vdd vss ring_clkbuf
-xck11 a1 ph11 vdd vss ring_clkbuf
-xck12 b2 ph12 vdd vss ring_clkbuf
-xck13 a3 ph13 vdd vss ring_clkbuf
-xck14 b4 ph14 vdd vss ring_clkbuf
-xck15 a5 ph15 vdd vss ring_clkbuf
-xck16 b6 ph16 vdd vss ring_clkbuf
-xck17 a7 ph17 vdd vss ring_clkbuf
-xck18 b8 ph18 vdd vss ring_clkbuf
-xck19 a9 ph19 vdd vss ring_clkbuf
-
-* tap buffers, ckl from ph6
-* the unused taps are dummies that keep the stage loads equal
-xtap0 a0 tap0 vdd vss ring_tapbuf
-xtap1 b1 tap1 vdd vss ring_tapbuf
-xtap2 a2 tap2 vdd vss ring_tapbuf
-xtap3 b3 tap3 vdd vss ring_tapbuf
-xtap4 a4 tap4 vdd vss ring_tapbuf
-xtap5 b5 tap5 vdd vss ring_tapbuf
-xtap6 a6 ckl vdd vss ring_tapbuf
-xtap7 b7 tap7 vdd vss ring_tapbuf
-xtap8 a8 tap8 vdd vss ring_tapbuf
-xtap9 b9 cka vdd vss ring_tapbuf
-xtap10 b0 tap10 vdd vss ring_tapbuf
-xtap11 a1 tap11 vdd vss ring_tapbuf
-xtap12 b2 tap12 vdd vss ring_tapbuf
-xtap13 a3 tap13 vdd vss ring_tapbuf
-xtap14 b4 tap14 vdd vss ring_tapbuf
-xtap15 a5 tap15 vdd vss ring_tapbuf
-xtap16 b6 tap16 vdd vss ring_tapbuf
-xtap17 a7 tap17 vdd vss ring_tapbuf
-xtap18 b8 tap18 vdd vss ring_tapbuf
-xtap19 a9 ckb vdd vss ring_tapbuf
+* taps 6, 9 and 19 give ckl, cka and ckb, and the other taps are dummies that keep the loads equal
+xbuf0 a0 ph0 tap0 vdd vss ring_phasebuf
+xbuf1 b1 ph1 tap1 vdd vss ring_phasebuf
+xbuf2 a2 ph2 tap2 vdd vss ring_phasebuf
+xbuf3 b3 ph3 tap3 vdd vss ring_phasebuf
+xbuf4 a4 ph4 tap4 vdd vss ring_phasebuf
+xbuf5 b5 ph5 tap5 vdd vss ring_phasebuf
+xbuf6 a6 ph6 ckl vdd vss ring_phasebuf
+xbuf7 b7 ph7 tap7 vdd vss ring_phasebuf
+xbuf8 a8 ph8 tap8 vdd vss ring_phasebuf
+xbuf9 b9 ph9 cka vdd vss ring_phasebuf
+xbuf10 b0 ph10 tap10 vdd vss ring_phasebuf
+xbuf11 a1 ph11 tap11 vdd vss ring_phasebuf
+xbuf12 b2 ph12 tap12 vdd vss ring_phasebuf
+xbuf13 a3 ph13 tap13 vdd vss ring_phasebuf
+xbuf14 b4 ph14 tap14 vdd vss ring_phasebuf
+xbuf15 a5 ph15 tap15 vdd vss ring_phasebuf
+xbuf16 b6 ph16 tap16 vdd vss ring_phasebuf
+xbuf17 a7 ph17 tap17 vdd vss ring_phasebuf
+xbuf18 b8 ph18 tap18 vdd vss ring_phasebuf
+xbuf19 a9 ph19 ckb vdd vss ring_phasebuf
 
 * estimated wire loads, 150 um of met2 from the ring to the retimer
 cw_cka cka vss 22f
