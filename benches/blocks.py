@@ -257,7 +257,8 @@ def aperture_round(where, include, offsets, common_mode, folder):
             body += [f"vin{side}{index} in{side}{index}s 0 pwl(0 {low:.6g} {cross - reach:.6g} {low:.6g}"
                      f" {cross + reach:.6g} {high:.6g})",
                      f"rin{side}{index} in{side}{index}s in{side}{index} 200"]
-        body += [f"xbuf{index} clk ck{index} vdd 0 ring_clkbuf",
+        # the ring's own phase buffer, its tap output unloaded
+        body += [f"xbuf{index} clk ck{index} tap{index} vdd 0 ring_phasebuf",
                  f"xsampler{index} inp{index} inn{index} ck{index} q{index} qb{index} vdd 0 sampler"]
     outputs = " ".join(f"v(q{index})" for index in range(len(offsets)))
     body += [".control", "set num_threads=1", "set wr_singlescale",

@@ -53,11 +53,6 @@ xmp3 tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=
 cw_out out vss 9f
 .ends
 
-.subckt ring_clkbuf in out vdd vss
-* one phase buffer with its tap unloaded, for benches that clock a lone sampler
-xbuf in out tap vdd vss ring_phasebuf
-.ends
-
 .subckt ring_inv in out vdd vss
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

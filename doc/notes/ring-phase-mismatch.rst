@@ -13,7 +13,7 @@ Two runs on samples 1 and 2 at tt, schematic, separated the causes. Keepers as w
 Fix
 ---
 
-Each ring node drove the input inverters of a clock buffer and a tap buffer, both of minimum size, and the tap buffers on 17 of the 20 nodes were dummies. The two are now one phase buffer (ring_phasebuf) with one input inverter of 0.84 um and 1.68 um, which drives both the sampler clock inverter and the tap inverter. The ring node sees the same gate width and length as before, and the input inverter has twice the area of the old clock buffer input. The clock and tap output inverters keep their sizes. ring_clkbuf remains as a phase buffer with its tap unloaded, for benches that clock a single sampler.
+Each ring node drove the input inverters of a clock buffer and a tap buffer, both of minimum size, and the tap buffers on 17 of the 20 nodes were dummies. The two are now one phase buffer (ring_phasebuf) with one input inverter of 0.84 um and 1.68 um, which drives both the sampler clock inverter and the tap inverter. The ring node sees the same gate width and length as before, and the input inverter has twice the area of the old clock buffer input. The clock and tap output inverters keep their sizes. The blocks bench measures the sampler's aperture through the same phase buffer with its tap unloaded. The first version kept a wrapper subcircuit for that bench, which the sign-off netlist of the ring leaves out because the ring does not use it, so the blocks bench failed at every corner with an unknown subcircuit until the bench instantiated ring_phasebuf itself.
 
 Results
 -------
