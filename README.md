@@ -1,6 +1,6 @@
 # BARSO receiver slice
 
-BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port. It takes a differential pad pair through a 100 Ω termination and a one-stage CTLE to twenty StrongARM samplers, each clocked by one phase of a 20-phase, 250 MHz current-starved ring, so every bit is sampled five times. A bank of twenty latches retimes the samples, and the receive logic finds the transition phase in each 8 UI window, picks the bits, and writes them into an elastic FIFO that delivers 8-bit words at 125 MHz. The FIFO fill steers the ring through a 5-bit DAC and an RC filter of about 300 ns (semi-blind oversampling clock and data recovery).
+BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port. It takes a differential pad pair through a 100 Ω termination and a one-stage CTLE to twenty StrongARM samplers, each clocked by one phase of a 20-phase, 250 MHz current-starved ring, so every bit is sampled five times. A bank of twenty latches retimes the samples, and the receive logic finds the transition phase in each 8 UI window, picks the bits, and writes them into an elastic FIFO that delivers 8-bit words at 125 MHz. The FIFO fill steers the ring through a 5-bit DAC and an RC filter of about 300 ns (semi-blind oversampling clock and data recovery), after the logic has chosen the ring's band and DAC code by counting ring cycles against a reference clock.
 
 ```
  far end --- channel ---+ padp/padn
@@ -11,23 +11,58 @@ BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port.
                                      ring (10 stages, ph[19:0], cka, ckb, ckl) <--- vctrl --- filter <--- dac <--- code[4:0]
                                        ^ band[1:0], rst
   logic: capture, 1:2 deserialiser -> fine phase -> down-sampler -> elastic FIFO -> word[7:0] at 125 MHz
+         frequency acquisition (ref_clk), FIFO-to-DAC loop, training, watchdog -> band[1:0], code[4:0], rst
 ```
+
+## Training
+
+The receive logic (rtl/rx_top.sv) trains the slice from power-on. The ring's reset pulse is timed on the 25 MHz reference clock, because the reset stops the ring and with it ckl, the clock of the rest of the logic. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the one below it, whichever lies nearer in ratio, and searches the code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code as the FIFO is centred (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK, then LOCKED). A transition watchdog runs in every state after acquisition, and every step has a time-out, so training ends in LOCKED or in FAIL with one of the causes below.
+
+| Port | Direction | Function |
+|---|---|---|
+| ckl | in | logic clock, a ring tap near ph6 |
+| ref_clk | in | 25 MHz reference for acquisition and the ring reset |
+| rst_n | in | asynchronous reset |
+| s[19:0] | in | retimed samples, one ring cycle |
+| enable, restart | in | start training, and start it again from any state |
+| shift[2:0] | in | loop shift of the FIFO-to-DAC loop (3) |
+| ring_reset | out | reset of the ring's stage 0 |
+| band[1:0], dac_code[4:0] | out | ring band and DAC code |
+| word[7:0], word_valid | out | parallel word at 125 MHz |
+| state[2:0] | out | 0 RESET, 1 ACQUIRE, 2 TRACK, 3 CENTRE, 4 PRBS_LOCK, 5 LOCKED, 6 FAIL |
+| cause[2:0] | out | 1 acquisition, 2 ring, 3 no_transitions, 4 fifo, 5 acquisition time-out, 6 PRBS lock time-out |
+| fill[5:0], locked, error_count[7:0], fifo_events[7:0] | out | status |
+
+The control inputs are ports until the register block is built.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/barso.toml` on the schematic (no block is drawn yet), with the far end at 0 ppm and a seeded PRBS7 (seed 0x5A). The lane runs 250 ns of the whole transistor slice with the channel, decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate.
+Every figure below comes from one run of `.ci/run` (that is, `make test`) in a fresh clone of commit 72776c0, on the schematic (no block is drawn yet), except the rows of the blocks bench (jitter tolerance, settled fill, loop phase margin, retiming). In that run the blocks bench failed at every corner on a wrapper subcircuit that the ring's sign-off netlist leaves out, so those rows come from `signoff sim signoff/barso.toml blocks` on commit 21be32f, which mends the bench and changes nothing else. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors in bits compared | 0 in 144 | 0 in 144 | 0 in 144 | 0 in at least 127 | lane, schematic |
-| Eye height at the sampler inputs | 491 mV | 573 mV | 360 mV | at least 140 mV at slow | lane, schematic |
+| Band and code from the logic's acquisition on the ring model | 1, 18 (250.4 MHz in the lane) | 1, 18 (251.4 MHz in the lane) | 1, 15 (245.4 MHz in the lane) |  | lane, schematic and RTL |
+| Eye height at the sampler inputs | 493 mV | 572 mV | 364 mV | at least 140 mV at slow | lane, schematic |
 | Eye width at the sampler inputs | 0.88 UI | 0.87 UI | 0.87 UI | at least 0.6 UI at slow | lane, schematic |
-| Energy of the transistor blocks | 6.3 pJ/bit | 6.1 pJ/bit | 6.8 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, schematic |
-| Ring band and code found for 250 MHz | 2, 19 (248.4 MHz) | 2, 18 (251.4 MHz) | 3, 15 (250.5 MHz) | | lane ring search, schematic |
-| Sampler clock steps seen in the lane | 200.2 to 202.3 ps | 198.2 to 199.5 ps | 198.2 to 200.9 ps | 160 to 240 ps (ring bench not built) | lane, schematic |
-| Ring start from its latched state | 0.21 ns | 3.30 ns | 0.19 ns | at most 5 ns (own row) | startup, schematic |
+| Sampling margin, lane against model | 215 against 236 mV (8.5 %) | 244 against 272 mV (10.4 %) | 139 against 156 mV (10.8 %) | within 20 % | lane, schematic and model |
+| Energy of the transistor blocks | 6.1 pJ/bit | 5.9 pJ/bit | 6.6 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, schematic |
+| Ring at code 0 and 31 of the band acquisition keeps | 166.0, 298.2 MHz | 178.6, 288.2 MHz | 162.8, 318.7 MHz | at most 225, at least 275 MHz | ring, schematic |
+| Ring tuning, crossings (worst of 12) | 220.1, 280.2 MHz |  |  | at most 225, at least 275 MHz | ring, schematic |
+| Adjacent phase steps at 250 MHz | 195.9 to 203.4 ps | 193.7 to 204.0 ps | 196.5 to 203.0 ps | 160 to 240 ps | ring, schematic |
+| Adjacent phase steps, 5 mismatch samples | 180.1 to 235.3 ps |  |  | 160 to 240 ps | ring, schematic |
+| Adjacent phase steps, crossings (worst of 12) | 193.7 to 204.6 ps |  |  | 160 to 240 ps | ring, schematic |
+| Sampler offset, worst of 20, 10 mismatch samples | 20.8 mV |  |  | at most 45 mV | offset, schematic |
+| Ring start after a supply ramp and from the latched state | 0.25 ns | 0.29 ns | 0.22 ns | at most 1 ns (own row) | startup, schematic |
+| Start-up crossings: ring start, ph0 edges in reset, ring reference | 0.37 ns, 0 edges, 33.2 uA |  |  | 1 ns, 0 edges, 25 uA (own rows) | startup, schematic |
+| Jitter tolerance at 10 kHz with down-spread and +300 ppm | 1052 UIpp | 903 UIpp | 1312 UIpp | at least 4 UIpp (16 stretch) | blocks, model estimate at 1e-12 |
+| Settled FIFO fill with down-spread and +300 ppm | 27 to 36 | 27 to 28 | 27 to 29 | 8 to 55 (own rows) | blocks, model |
+| Loop phase margin | 55 deg | 54 deg | 56 deg | at least 45 deg (own row) | blocks, model |
+| Retiming setup and hold margin | 1889, 280 ps | 1802, 329 ps | 1948, 234 ps | at least 0 (own rows) | blocks, schematic |
 
-The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The band and code come from a search with short ring runs at the corner, not yet from the training logic. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (made by scripts/plot_eye.py from the same runs), and the channel's loss is in doc/channel_loss.png (made by channel/gen_channel.py). Every other row of the specification is open and listed in signoff/pending.
+Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event). The ring alone (signoff/ring.toml) gives a worst phase step error of 3.7, 4.7 and 3.5 ps at tt, slow and fast on the schematic (limit 40 ps); its row stays open until the ring is drawn.
+
+The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), and the nominal training trace in doc/training_trace.png (benches/logic.py), all from the same runs. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
 
 ## Bring-up
 
@@ -39,7 +74,7 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment, the channel and the logic for d_cosim, and runs the whole transistor lane at the typical corner, printing its figures |
+| `make lane` | builds the Python environment, the channel and the logic for d_cosim, and runs the lane bench at the typical corner: the ring measured at the corner, the logic's acquisition on its model, and the whole transistor lane, printing its figures |
 | `make test` | builds the same, runs the tests (pytest), runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 `make test` is the command that CI runs (`.ci/run`, which also installs what it uses).
@@ -53,7 +88,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | circuits/ | one hand-written SPICE subcircuit for each block, and the slice top rx_slice.spice that only connects them |
 | rtl/ | receive logic in SystemVerilog, one module a file |
 | channel/ | the channel generator (scikit-rf) and the subcircuit it writes |
-| benches/ | the lane and blocks bench, the far end, the d_cosim wrapper, behavioural stand-ins for closing the bench, and the measurements |
-| signoff/ | the locked limits, the configuration and the pending list |
+| benches/ | the lane, blocks, ring, start-up, offset, retiming and logic benches, the far end, the d_cosim wrapper, SystemVerilog models of the analog side for the logic bench (benches/sv/), behavioural stand-ins for closing the lane, and the measurements |
+| model/ | the statistical eye and the phase-domain loop model, with its manual (model/README.rst) |
+| signoff/ | the locked limits, the configurations of the slice (barso.toml) and of the ring alone (ring.toml), and the pending list |
 | tests/ | pytest tests, Icarus testbenches, and the cases the project writes (tests/cases/) |
 | doc/ | design review table, notes on each design failure met, plots |
