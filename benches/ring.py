@@ -7,7 +7,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import SPEED, BenchError, corner, log_trouble, rising_edges, run_ngspice  # noqa: E402
+from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, log_trouble,  # noqa: E402
+                           rising_edges, run_ngspice)
 from benches.measure import phase_steps, read_columns  # noqa: E402
 
 TARGET_HZ = 250e6
@@ -15,8 +16,6 @@ MID_CODE = 16
 CODES = range(32)
 BANDS = range(4)
 PHASES = 20
-SOURCE_OHMS = 1e3
-EDGE_S = 100e-12
 RELEASE_S = 0.2e-9
 # the first cycle after release runs about 1.4 % short at ph0, so edges in
 # the first 2 ns are dropped and every phase keeps its last two
@@ -77,20 +76,21 @@ def reset(vdd):
             f"rrst rsts rst {SOURCE_OHMS:g}"]
 
 
+def setting_bits(band, code):
+    bits = {"band0": band & 1, "band1": band >> 1}
+    bits.update({f"d{k}": bit for k, bit in enumerate(code_bits(code))})
+    return bits
+
+
 def controls(vdd, band, code):
     """Band and code held from the operating point, reset released early, all through a resistance."""
-    levels = {"band0": band & 1, "band1": band >> 1}
-    levels.update({f"d{k}": bit for k, bit in enumerate(code_bits(code))})
-    return held(vdd, levels) + reset(vdd)
+    return held(vdd, setting_bits(band, code)) + reset(vdd)
 
 
 def setting_commands(vdd, index, setting, stop):
     """Control lines for one transient: held sources altered, run, phases written to ring{index}.txt."""
-    band, code = setting
-    levels = {"band0": band & 1, "band1": band >> 1}
-    levels.update({f"d{k}": bit for k, bit in enumerate(code_bits(code))})
     waves = " ".join(f"v(ph{k})" for k in range(PHASES))
-    lines = [f"alter v{node} dc = {vdd * bit}" for node, bit in levels.items()]
+    lines = [f"alter v{node} dc = {vdd * bit}" for node, bit in setting_bits(*setting).items()]
     return lines + [f"tran 5p {stop:.4g} 0 {MAX_STEP_S:g}", f"wrdata ring{index}.txt {waves}", "destroy all"]
 
 

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ring  # noqa: E402
-from benches.lane import SPEED, BenchError, corner  # noqa: E402
+from benches.spice import SPEED, BenchError, corner  # noqa: E402
 
 TARGET_HZ = 250e6
 IDEAL_STEP_S = 1 / TARGET_HZ / ring.PHASES
