@@ -37,7 +37,7 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`) in a fresh clone of commit 72776c0, on the schematic (no block is drawn yet), except the rows of the blocks bench (jitter tolerance, settled fill, loop phase margin, retiming). In that run the blocks bench failed at every corner on a wrapper subcircuit that the ring's sign-off netlist leaves out, so those rows come from `signoff sim signoff/barso.toml blocks` on commit 21be32f, which mends the bench and changes nothing else. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+Every figure below comes from one run of `.ci/run` (that is, `make test`) in a fresh clone of commit 81bcad5, on the schematic (no block is drawn yet). The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
