@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
-                           corner, held, rising_edges, run_ngspice, stepped)
+                           corner, held, ring_wires, rising_edges, run_ngspice, stepped)
 from benches.measure import margin_at, read_columns  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
@@ -215,7 +215,7 @@ def dac_filter(where, include, folder):
     phases = " ".join(f"ph{k}" for k in range(20))
     body = include + [f"vsup vdd 0 {vdd}", "xbias ictle idac iring vdd 0 bias", "rictle ictle 0 10k",
                       "xdac d0 d1 d2 d3 d4 dacout idac vdd 0 dac", "xfilter dacout vctrl 0 filter",
-                      f"xring vctrl band0 band1 iring rst {phases} cka ckb ckl vdd 0 ring"]
+                      f"xring vctrl band0 band1 iring rst {phases} cka ckb ckl vdd 0 ring"] + ring_wires()
     for node, level in band_levels(2, vdd).items():
         body += held(node, level)
     body += held("rst", vdd)
@@ -258,7 +258,7 @@ def aperture_round(where, include, offsets, common_mode, folder):
                      f" {cross + reach:.6g} {high:.6g})",
                      f"rin{side}{index} in{side}{index}s in{side}{index} 200"]
         # the ring's own phase buffer, its tap output unloaded
-        body += [f"xbuf{index} clk ck{index} tap{index} vdd 0 ring_phasebuf",
+        body += [f"xbuf{index} clk ck{index} tap{index} vdd 0 ring_phasebuf", f"cw_ck{index} ck{index} 0 9f",
                  f"xsampler{index} inp{index} inn{index} ck{index} q{index} qb{index} vdd 0 sampler"]
     outputs = " ".join(f"v(q{index})" for index in range(len(offsets)))
     body += [".control", "set num_threads=1", "set wr_singlescale",

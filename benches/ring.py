@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, log_trouble,  # noqa: E402
-                           rising_edges, run_ngspice)
+                           ring_wires, rising_edges, run_ngspice)
 from benches.measure import phase_steps, read_columns  # noqa: E402
 
 TARGET_HZ = 250e6
@@ -61,7 +61,7 @@ def loads(vdd):
     ]
     lines += [f"xsampler{k} inp inn ph{k} q{k} qb{k} vdd 0 sampler" for k in range(PHASES)]
     lines.append(f"xretimer {samples} cka ckb {retimed} vdd 0 retimer")
-    return lines
+    return lines + ring_wires()
 
 
 def held(vdd, levels):

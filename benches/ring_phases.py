@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ring  # noqa: E402
-from benches.spice import SPEED, BenchError, corner  # noqa: E402
+from benches.spice import SPEED, BenchError, corner, ring_wires  # noqa: E402
 
 TARGET_HZ = 250e6
 IDEAL_STEP_S = 1 / TARGET_HZ / ring.PHASES
@@ -36,6 +36,7 @@ def body(where, include):
         f"vinn inn 0 {ring.SAMPLER_CM - ring.SAMPLER_DIFFERENCE / 2}",
     ]
     lines += [f"xsampler{k} inp inn ph{k} q{k} qb{k} vdd 0 sampler" for k in range(ring.PHASES)]
+    lines += ring_wires()
     lines += ring.held(vdd, {"band0": 0, "band1": 0}) + ring.reset(vdd)
     return lines + [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
 

@@ -72,6 +72,31 @@ xsampler18 outp outn ph18 q18 qb18 vdd 0 sampler
 xsampler19 outp outn ph19 q19 qb19 vdd 0 sampler
 xretimer q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 cka ckb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 vdd 0 retimer
 
+* wires outside the ring as in the slice top
+cw_ph0 ph0 0 9f
+cw_ph1 ph1 0 9f
+cw_ph2 ph2 0 9f
+cw_ph3 ph3 0 9f
+cw_ph4 ph4 0 9f
+cw_ph5 ph5 0 9f
+cw_ph6 ph6 0 9f
+cw_ph7 ph7 0 9f
+cw_ph8 ph8 0 9f
+cw_ph9 ph9 0 9f
+cw_ph10 ph10 0 9f
+cw_ph11 ph11 0 9f
+cw_ph12 ph12 0 9f
+cw_ph13 ph13 0 9f
+cw_ph14 ph14 0 9f
+cw_ph15 ph15 0 9f
+cw_ph16 ph16 0 9f
+cw_ph17 ph17 0 9f
+cw_ph18 ph18 0 9f
+cw_ph19 ph19 0 9f
+cw_cka cka 0 22f
+cw_ckb ckb 0 22f
+cw_ckl ckl 0 15f
+
 * logic clock root, estimated
 cckl ckl 0 10f
 

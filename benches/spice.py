@@ -24,6 +24,12 @@ class BenchError(RuntimeError):
     pass
 
 
+def ring_wires():
+    """The slice top's estimated wires outside the ring, for benches that place the ring themselves."""
+    lines = [f"cw_ph{k} ph{k} 0 9f" for k in range(20)]
+    return lines + ["cw_cka cka 0 22f", "cw_ckb ckb 0 22f", "cw_ckl ckl 0 15f"]
+
+
 def corner():
     try:
         return {

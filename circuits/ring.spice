@@ -49,8 +49,6 @@ xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=
 xmn3 tap mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmp3 tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
-* estimated wire load, 60 um of met2 to the sampler
-cw_out out vss 9f
 .ends
 
 .subckt ring_inv in out vdd vss
@@ -145,11 +143,4 @@ xbuf16 b6 ph16 tap16 vdd vss ring_phasebuf
 xbuf17 a7 ph17 tap17 vdd vss ring_phasebuf
 xbuf18 b8 ph18 tap18 vdd vss ring_phasebuf
 xbuf19 a9 ph19 ckb vdd vss ring_phasebuf
-
-* estimated wire loads, 150 um of met2 from the ring to the retimer
-cw_cka cka vss 22f
-cw_ckb ckb vss 22f
-
-* estimated wire load, 100 um of met2 to the logic clock root
-cw_ckl ckl vss 15f
 .ends

@@ -30,5 +30,31 @@ xring vctrl band0 band1 iring rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 p
 xdac d0 d1 d2 d3 d4 dacout idac vdd vss dac
 xfilter dacout vctrl vss filter
 
+* estimated wires outside the ring, 60 um of met2 to each sampler,
+* 150 um to the retimer and 100 um to the logic clock root
+cw_ph0 ph0 vss 9f
+cw_ph1 ph1 vss 9f
+cw_ph2 ph2 vss 9f
+cw_ph3 ph3 vss 9f
+cw_ph4 ph4 vss 9f
+cw_ph5 ph5 vss 9f
+cw_ph6 ph6 vss 9f
+cw_ph7 ph7 vss 9f
+cw_ph8 ph8 vss 9f
+cw_ph9 ph9 vss 9f
+cw_ph10 ph10 vss 9f
+cw_ph11 ph11 vss 9f
+cw_ph12 ph12 vss 9f
+cw_ph13 ph13 vss 9f
+cw_ph14 ph14 vss 9f
+cw_ph15 ph15 vss 9f
+cw_ph16 ph16 vss 9f
+cw_ph17 ph17 vss 9f
+cw_ph18 ph18 vss 9f
+cw_ph19 ph19 vss 9f
+cw_cka cka vss 22f
+cw_ckb ckb vss 22f
+cw_ckl ckl vss 15f
+
 xretimer q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 cka ckb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 vdd vss retimer
 .ends
