@@ -1,0 +1,350 @@
+drc off
+snap internal
+set outdir [file normalize build/layout]
+file mkdir $outdir
+cd $outdir
+
+proc um {v} { return [expr {round($v * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc label_at {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+}
+
+proc port_at {name layer x y} {
+    label_at $name $layer $x $y
+    port make
+}
+
+# vias, centred on (x, y)
+proc via1 {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    rect metal3 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal3 [expr {$x-0.18}] [expr {$y-0.2}] [expr {$x+0.18}] [expr {$y+0.2}]
+    rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+# wires: met2 and met4 run along x, met1 and met3 along y
+proc m1v {x y1 y2} { rect metal1 [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2 }
+proc m2h {y x1 x2} { rect metal2 $x1 [expr {$y-0.13}] $x2 [expr {$y+0.13}] }
+proc m3v {x y1 y2} { rect metal3 [expr {$x-0.18}] $y1 [expr {$x+0.18}] $y2 }
+proc m4h {y x1 x2} { rect metal4 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}] }
+
+# substrate and well tap strip with its met1 rail, one edge on y0
+proc tapstrip {kind x1 x2 y0 dir} {
+    if {$kind eq "p"} {
+        set diff psubdiff
+        set cont psubdiffcont
+    } else {
+        set diff nsubdiff
+        set cont nsubdiffcont
+    }
+    set c1 [expr {$y0 + $dir * 0.12}]
+    set c2 [expr {$y0 + $dir * 0.29}]
+    rect $diff $x1 $y0 $x2 [expr {$y0 + $dir * 0.41}]
+    rect locali [expr {$x1 + 0.1}] $y0 [expr {$x2 - 0.1}] $c2
+    rect $cont [expr {$x1 + 0.2}] $c1 [expr {$x2 - 0.2}] $c2
+    rect viali [expr {$x1 + 0.2}] $c1 [expr {$x2 - 0.2}] $c2
+    rect metal1 $x1 $y0 $x2 [expr {$y0 + $dir * 0.48}]
+}
+
+# kit device with its origin at (x, y); returns its met1 stripes and gate pads
+proc device {parent inst type x y params} {
+    box 0 0 0 0
+    magic::gencell sky130::$type $inst {*}$params guard 0
+    set def [instance list celldef $inst]
+    load $def
+    select top cell
+    set bbox [box values]
+    save $def
+    load $parent
+    select cell $inst
+    set llx [expr {$x + [lindex $bbox 0] / 200.0}]
+    set lly [expr {$y + [lindex $bbox 1] / 200.0}]
+    move to [format %.3fum $llx] [format %.3fum $lly]
+    select clear
+
+    set stripes {}
+    set pads {}
+    set section ""
+    set handle [open $def.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {$section ne "viali" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        set xc [expr {$x + ($x1 + $x2) / 400.0}]
+        if {$y2 - $y1 > 40} {
+            lappend stripes [list $xc [expr {$y + ($y1 - 12) / 200.0}] [expr {$y + ($y2 + 12) / 200.0}]]
+        } else {
+            lappend pads [list $xc [expr {$y + ($y1 - 6) / 200.0}] [expr {$y + ($y2 + 6) / 200.0}]]
+        }
+    }
+    close $handle
+    return [list [lsort -real -index 0 $stripes] [lsort -real -index 0 $pads]]
+}
+
+# stripe and pad hookups
+proc stripe_up {stripe y} {
+    lassign $stripe x y1 y2
+    m1v $x $y2 [expr {$y + 0.16}]
+    via1 $x $y
+}
+
+proc stripe_down {stripe y} {
+    lassign $stripe x y1 y2
+    m1v $x [expr {$y - 0.16}] $y1
+    via1 $x $y
+}
+
+proc stripe_rail {stripe y} {
+    lassign $stripe x y1 y2
+    if {$y > $y2} { m1v $x $y2 $y } else { m1v $x $y $y1 }
+}
+
+proc pad_to {pad y} {
+    lassign $pad x y1 y2
+    if {$y < $y1} { m1v $x [expr {$y - 0.16}] $y2 } else { m1v $x $y1 [expr {$y + 0.16}] }
+    via1 $x $y
+}
+
+# gate tied to the neighbouring source stripe; the bridge keeps clear of the drain
+proc pad_bridge {pad stripe} {
+    lassign $pad px py1 py2
+    lassign $stripe sx sy1 sy2
+    if {$sx < $px} {
+        set x1 [expr {$sx - 0.115}]
+        set x2 [expr {$px - 0.05}]
+    } else {
+        set x1 [expr {$px + 0.05}]
+        set x2 [expr {$sx + 0.115}]
+    }
+    if {$py1 > $sy2} {
+        rect metal1 $x1 [expr {$sy2 - 0.1}] $x2 $py2
+    } else {
+        rect metal1 $x1 $py1 $x2 [expr {$sy1 + 0.1}]
+    }
+}
+
+# a bar over every finger's gate pad
+proc pad_bar {pads} {
+    set first [lindex $pads 0]
+    set last [lindex $pads end]
+    rect metal1 [expr {[lindex $first 0] - 0.145}] [lindex $first 1] \
+        [expr {[lindex $last 0] + 0.145}] [lindex $first 2]
+}
+
+set pfet sky130_fd_pr__pfet_01v8
+set nfet sky130_fd_pr__nfet_01v8
+set pgate {topc 0 botc 1}
+set ngate {topc 1 botc 0}
+
+# ring stage
+set stage_width 15.2
+set stage_height 16.8
+proc draw_ring_stage {} {
+    global pfet nfet pgate ngate stage_width stage_height
+    set W $stage_width
+    set H $stage_height
+    load ring_stage -silent
+    cellname list self
+
+    # device columns, a side mirrored into b side around the rail devices
+    set xa1 0.9;  set xa2 2.2;  set xa3 3.5
+    set xc1 6.92; set xc2 10.34
+    set xb3 11.64; set xb2 12.94; set xb1 14.24
+
+    # rows: pfet diffusion from yp upwards, nfet diffusion down from yn
+    set yp 10.0
+    set yn 4.6
+
+    # buses over the pfets and under the nfets, gate tracks between
+    set t_top 14.6; set t_out 15.2; set t_vss 15.8
+    set b_bot 2.15; set b_out 1.55; set b_vdd 0.95
+    set c_vbp 9.1; set c_rstp 8.5; set c_outb 7.9; set c_outa 7.3
+    set c_in 6.7; set c_rstn 6.1; set c_vbn 5.5
+
+    # pin columns on met3
+    set x_ina 1.6; set x_outa 3.8; set x_rstn 5.2; set x_vss 9.0
+    set x_vdd 9.7; set x_outb 11.4; set x_rstp 12.5; set x_inb 13.6
+
+    # pfets
+    set rp 0.3
+    set d [device ring_stage xmps $pfet $xc1 [expr {$yp + 2}] [concat {w 4 l 0.3 nf 8} $pgate]]
+    set ps_stripes [lindex $d 0]; set ps_pads [lindex $d 1]
+    set d [device ring_stage xmpa $pfet $xa3 [expr {$yp + 1}] [concat {w 2 l 0.15 nf 1} $pgate]]
+    set pa [lindex $d 0]; set pa_pad [lindex $d 1 0]
+    set d [device ring_stage xmkpa $pfet $xa2 [expr {$yp + 0.42}] [concat {w 0.84 l 0.15 nf 1} $pgate]]
+    set kpa [lindex $d 0]; set kpa_pad [lindex $d 1 0]
+    set d [device ring_stage xmrpa $pfet $xa1 [expr {$yp + 0.84}] [concat {w 1.68 l 0.15 nf 1} $pgate]]
+    set rpa [lindex $d 0]; set rpa_pad [lindex $d 1 0]
+    set d [device ring_stage xmrt $pfet $xc2 [expr {$yp + 2}] [concat {w 4 l 0.15 nf 1} $pgate]]
+    set rt [lindex $d 0]; set rt_pad [lindex $d 1 0]
+    set d [device ring_stage xmpb $pfet $xb3 [expr {$yp + 1}] [concat {w 2 l 0.15 nf 1} $pgate]]
+    set pb [lindex $d 0]; set pb_pad [lindex $d 1 0]
+    set d [device ring_stage xmkpb $pfet $xb2 [expr {$yp + 0.42}] [concat {w 0.84 l 0.15 nf 1} $pgate]]
+    set kpb [lindex $d 0]; set kpb_pad [lindex $d 1 0]
+    set d [device ring_stage xmrpb $pfet $xb1 [expr {$yp + 0.84}] [concat {w 1.68 l 0.15 nf 1} $pgate]]
+    set rpb [lindex $d 0]; set rpb_pad [lindex $d 1 0]
+
+    # nfets
+    set d [device ring_stage xmns $nfet $xc1 [expr {$yn - 1}] [concat {w 2 l 0.3 nf 4} $ngate]]
+    set ns_stripes [lindex $d 0]; set ns_pads [lindex $d 1]
+    set d [device ring_stage xmna $nfet $xa3 [expr {$yn - 0.5}] [concat {w 1 l 0.15 nf 1} $ngate]]
+    set na [lindex $d 0]; set na_pad [lindex $d 1 0]
+    set d [device ring_stage xmkna $nfet $xa2 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
+    set kna [lindex $d 0]; set kna_pad [lindex $d 1 0]
+    set d [device ring_stage xmrna $nfet $xa1 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
+    set rna [lindex $d 0]; set rna_pad [lindex $d 1 0]
+    set d [device ring_stage xmrb $nfet $xc2 [expr {$yn - 1}] [concat {w 2 l 0.15 nf 1} $ngate]]
+    set rb [lindex $d 0]; set rb_pad [lindex $d 1 0]
+    set d [device ring_stage xmnb $nfet $xb3 [expr {$yn - 0.5}] [concat {w 1 l 0.15 nf 1} $ngate]]
+    set nb [lindex $d 0]; set nb_pad [lindex $d 1 0]
+    set d [device ring_stage xmknb $nfet $xb2 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
+    set knb [lindex $d 0]; set knb_pad [lindex $d 1 0]
+    set d [device ring_stage xmrnb $nfet $xb1 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
+    set rnb [lindex $d 0]; set rnb_pad [lindex $d 1 0]
+
+    # rails, well and taps
+    tapstrip p 0 $W 0 1
+    tapstrip n 0 $W $H -1
+    rect nwell -0.18 [expr {$yp - 0.9}] [expr {$W + 0.18}] [expr {$H + 0.18}]
+    set rail_vdd [expr {$H - 0.3}]
+    set rail_vss 0.3
+
+    # starved pmos rail: sources to vdd, drains to top
+    set i 0
+    foreach s $ps_stripes {
+        if {$i % 2 == 0} { stripe_rail $s $rail_vdd } else { stripe_up $s $t_top }
+        incr i
+    }
+    pad_bar $ps_pads
+    pad_to [list $xc1 [lindex $ps_pads 0 1] [lindex $ps_pads 0 2]] $c_vbp
+
+    # starved nmos rail
+    set i 0
+    foreach s $ns_stripes {
+        if {$i % 2 == 0} { stripe_rail $s $rail_vss } else { stripe_down $s $b_bot }
+        incr i
+    }
+    pad_bar $ns_pads
+    pad_to [list $xc1 [lindex $ns_pads 0 1] [lindex $ns_pads 0 2]] $c_vbn
+
+    # a side
+    stripe_up [lindex $pa 0] $t_out
+    stripe_up [lindex $pa 1] $t_top
+    stripe_up [lindex $kpa 0] $t_out
+    stripe_up [lindex $kpa 1] $t_top
+    stripe_rail [lindex $rpa 0] $rail_vdd
+    stripe_up [lindex $rpa 1] $t_out
+    pad_bridge $rpa_pad [lindex $rpa 0]
+    stripe_down [lindex $na 0] $b_out
+    stripe_down [lindex $na 1] $b_bot
+    stripe_down [lindex $kna 0] $b_out
+    stripe_down [lindex $kna 1] $b_bot
+    stripe_rail [lindex $rna 0] $rail_vss
+    stripe_down [lindex $rna 1] $b_out
+
+    # b side
+    stripe_up [lindex $pb 1] $t_out
+    stripe_up [lindex $pb 0] $t_top
+    stripe_up [lindex $kpb 1] $t_out
+    stripe_up [lindex $kpb 0] $t_top
+    stripe_rail [lindex $rpb 1] $rail_vdd
+    stripe_up [lindex $rpb 0] $t_out
+    stripe_down [lindex $nb 1] $b_out
+    stripe_down [lindex $nb 0] $b_bot
+    stripe_down [lindex $knb 1] $b_out
+    stripe_down [lindex $knb 0] $b_bot
+    stripe_rail [lindex $rnb 1] $rail_vss
+    stripe_down [lindex $rnb 0] $b_out
+    pad_bridge $rnb_pad [lindex $rnb 1]
+
+    # rail clamps
+    stripe_up [lindex $rt 0] $t_vss
+    stripe_up [lindex $rt 1] $t_top
+    stripe_down [lindex $rb 0] $b_vdd
+    stripe_down [lindex $rb 1] $b_bot
+
+    # bus wires
+    m2h $t_top [expr {[lindex $kpa 1 0] - 0.16}] [expr {[lindex $kpb 0 0] + 0.16}]
+    m2h $t_out [expr {[lindex $rpa 1 0] - 0.16}] [expr {$x_outa + 0.185}]
+    m2h $t_out [expr {$x_outb - 0.185}] [expr {[lindex $rpb 0 0] + 0.16}]
+    m2h $t_vss [expr {$x_vss - 0.185}] [expr {[lindex $rt 0 0] + 0.16}]
+    m2h $b_bot [expr {[lindex $kna 1 0] - 0.16}] [expr {[lindex $knb 0 0] + 0.16}]
+    m2h $b_out [expr {[lindex $rna 1 0] - 0.16}] [expr {$x_outa + 0.185}]
+    m2h $b_out [expr {$x_outb - 0.185}] [expr {[lindex $rnb 0 0] + 0.16}]
+    m2h $b_vdd [expr {$x_vdd - 0.185}] [expr {[lindex $rb 0 0] + 0.16}]
+
+    # gate columns and tracks
+    foreach {ppad npad} [list $pa_pad $na_pad $kpa_pad $kna_pad $pb_pad $nb_pad $kpb_pad $knb_pad] {
+        m1v [lindex $ppad 0] [lindex $npad 1] [lindex $ppad 2]
+    }
+    m2h $c_vbp 0 $W
+    m2h $c_vbn 0 $W
+    via1 $xa2 $c_outb
+    m2h $c_outb [expr {$xa2 - 0.16}] [expr {$x_outb + 0.185}]
+    via1 $xb2 $c_outa
+    m2h $c_outa [expr {$x_outa - 0.185}] [expr {$xb2 + 0.16}]
+    via1 $xa3 $c_in
+    m2h $c_in [expr {$x_ina - 0.185}] [expr {$xa3 + 0.16}]
+    via1 $xb3 $c_in
+    m2h $c_in [expr {$xb3 - 0.16}] [expr {$x_inb + 0.185}]
+    pad_to $rt_pad $c_rstp
+    pad_to $rpb_pad $c_rstp
+    m2h $c_rstp [expr {$xc2 - 0.16}] [expr {$xb1 + 0.16}]
+    pad_to $rna_pad $c_rstn
+    pad_to $rb_pad $c_rstn
+    m2h $c_rstn [expr {$xa1 - 0.16}] [expr {$xc2 + 0.16}]
+
+    # met3 pins and local supply drops
+    m3v $x_ina 0.3 [expr {$H - 0.3}]
+    via2 $x_ina $c_in
+    m3v $x_inb 0.3 [expr {$H - 0.3}]
+    via2 $x_inb $c_in
+    m3v $x_outa 0 [expr {$H - 0.3}]
+    foreach y [list $t_out $b_out $c_outa] { via2 $x_outa $y }
+    m3v $x_outb 0 [expr {$H - 0.3}]
+    foreach y [list $t_out $b_out $c_outb] { via2 $x_outb $y }
+    m3v $x_rstn [expr {$c_rstn - 0.2}] $H
+    via2 $x_rstn $c_rstn
+    m3v $x_rstp [expr {$c_rstp - 0.2}] $H
+    via2 $x_rstp $c_rstp
+    m3v $x_vss 0.1 [expr {$t_vss + 0.2}]
+    via2 $x_vss $t_vss
+    via2 $x_vss 0.24
+    via1 $x_vss 0.24
+    m3v $x_vdd [expr {$b_vdd - 0.2}] [expr {$H - 0.1}]
+    via2 $x_vdd $b_vdd
+    via2 $x_vdd [expr {$H - 0.24}]
+    via1 $x_vdd [expr {$H - 0.24}]
+
+    # ports
+    set n 1
+    foreach {name layer x y} [list ina metal3 $x_ina [expr {$H/2}] inb metal3 $x_inb [expr {$H/2}] \
+            outa metal3 $x_outa [expr {$H/2}] outb metal3 $x_outb [expr {$H/2}] \
+            vbp metal2 0.5 $c_vbp vbn metal2 0.5 $c_vbn \
+            rstn metal3 $x_rstn [expr {$H - 0.5}] rstp metal3 $x_rstp [expr {$H - 0.5}] \
+            vdd metal1 0.1 [expr {$H - 0.24}] vss metal1 0.1 0.24] {
+        port_at $name $layer $x $y
+        port index $n
+        incr n
+    }
+    property FIXED_BBOX "0 0 [um $W] [um $H]"
+    save ring_stage
+}
