@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv rtl channel channel-commit lane blocks eye test pytest signoff pending clean
+.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean
 
 all: venv rtl channel
 
@@ -41,6 +41,11 @@ blocks: all
 eye: venv
 	$(PYTHON) scripts/plot_eye.py build/signoff/barso.sim.lane/spec/lane/tt/lane doc/eye_tt.png \
 		--title "lane, tt, schematic"
+
+# blocks bench at every corner, then the model's spread rate and offset sweeps on its runs
+sweeps: all
+	signoff sim signoff/barso.toml blocks
+	$(PYTHON) model/sweeps.py build/signoff/barso.sim.blocks/spec/blocks
 
 test: all
 	@status=0; \

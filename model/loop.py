@@ -223,7 +223,7 @@ def run_length(jitter_hz, spread_hz):
 
 
 def tolerance(loop, jitter_hz, spread_rates=(30e3, 33e3), phases=(0.0, np.pi / 2),
-              low=0.05, high=5000.0, points=36, refine=12):
+              low=0.05, high=5000.0, points=36, refine=12, offset_ppm=300.0):
     """Largest sinusoidal jitter (UIpp) that passes at every spread rate and jitter phase.
 
     A geometric grid from low to high is run first, then a linear grid between
@@ -231,34 +231,36 @@ def tolerance(loop, jitter_hz, spread_rates=(30e3, 33e3), phases=(0.0, np.pi / 2
     the smallest amplitude fails.
     """
     grid = np.geomspace(low, high, points)
-    found = _last_pass(loop, jitter_hz, spread_rates, phases, grid)
+    found = _last_pass(loop, jitter_hz, spread_rates, phases, grid, offset_ppm)
     if found is None:
         return 0.0
     if found == grid.size - 1:
         return float(grid[-1])
     fine = np.linspace(grid[found], grid[found + 1], refine + 2)
-    return float(fine[_last_pass(loop, jitter_hz, spread_rates, phases, fine)])
+    return float(fine[_last_pass(loop, jitter_hz, spread_rates, phases, fine, offset_ppm)])
 
 
-def _last_pass(loop, jitter_hz, spread_rates, phases, amplitudes):
+def _last_pass(loop, jitter_hz, spread_rates, phases, amplitudes, offset_ppm):
     ok = np.ones(amplitudes.size, dtype=bool)
     for rate in spread_rates:
         settle, duration = run_length(jitter_hz, rate)
         lanes = np.repeat(amplitudes, len(phases))
         starts = np.tile(np.asarray(phases, float), amplitudes.size)
-        result = simulate(loop, Stimulus(lanes, jitter_hz, starts, spread_hz=rate), duration, settle)
+        stimulus = Stimulus(lanes, jitter_hz, starts, spread_hz=rate, offset_ppm=offset_ppm)
+        result = simulate(loop, stimulus, duration, settle)
         ok &= passes(loop, result).reshape(amplitudes.size, len(phases)).all(axis=1)
     failed = np.flatnonzero(~ok)
     last = (failed[0] if failed.size else amplitudes.size) - 1
     return None if last < 0 else int(last)
 
 
-def settled_fill(loop, spread_rates=(30e3, 33e3)):
+def settled_fill(loop, spread_rates=(30e3, 33e3), offset_ppm=300.0):
     """Fill range (bits) with the down-spread and offset alone, after settling."""
     lows, highs, phases = [], [], []
     for rate in spread_rates:
         settle, duration = run_length(rate, rate)
-        result = simulate(loop, Stimulus(np.zeros(1), 10e3, np.zeros(1), spread_hz=rate), duration, settle)
+        stimulus = Stimulus(np.zeros(1), 10e3, np.zeros(1), spread_hz=rate, offset_ppm=offset_ppm)
+        result = simulate(loop, stimulus, duration, settle)
         lows.append(result["fill_min"][0])
         highs.append(result["fill_max"][0])
         phases += [result["phase_min"][0], result["phase_max"][0]]
