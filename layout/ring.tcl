@@ -3,6 +3,7 @@ snap internal
 set outdir [file normalize build/layout]
 file mkdir $outdir
 cd $outdir
+foreach old [glob -nocomplain *.mag *.ext ring.gds] { file delete $old }
 
 proc um {v} { return [expr {round($v * 200.0)}] }
 
@@ -347,4 +348,128 @@ proc draw_ring_stage {} {
     }
     property FIXED_BBOX "0 0 [um $W] [um $H]"
     save ring_stage
+}
+
+# phase buffer, nfets under the vss rail that it shares with the stage above
+set buffer_width 7.6
+set buffer_height 12.5
+proc draw_ring_phasebuf {} {
+    global pfet nfet buffer_width buffer_height
+    set W $buffer_width
+    set H $buffer_height
+    load ring_phasebuf -silent
+    set pg {topc 1 botc 0}
+    set ng {topc 0 botc 1}
+
+    set x1 1.0; set x2 2.4; set x3 3.8
+    set yp 2.6
+    set yn 8.4
+    set p_out 0.95; set p_tap 1.55; set p_mid 2.15
+    set c_in 7.0; set c_mid 7.6
+    set n_mid 10.45; set n_tap 11.0; set n_out 11.55
+    set x_in 0.5; set x_mid 5.0; set x_out 5.8; set x_tap 6.6
+
+    set d [device ring_phasebuf xmp1 $pfet $x1 [expr {$yp + 0.84}] [concat {w 1.68 l 0.15 nf 1} $pg]]
+    set p1 [lindex $d 0]; set p1_pad [lindex $d 1 0]
+    set d [device ring_phasebuf xmp2 $pfet $x2 [expr {$yp + 1.26}] [concat {w 2.52 l 0.15 nf 1} $pg]]
+    set p2 [lindex $d 0]; set p2_pad [lindex $d 1 0]
+    set d [device ring_phasebuf xmp3 $pfet $x3 [expr {$yp + 1.68}] [concat {w 3.36 l 0.15 nf 1} $pg]]
+    set p3 [lindex $d 0]; set p3_pad [lindex $d 1 0]
+    set d [device ring_phasebuf xmn1 $nfet $x1 [expr {$yn + 0.42}] [concat {w 0.84 l 0.15 nf 1} $ng]]
+    set n1 [lindex $d 0]; set n1_pad [lindex $d 1 0]
+    set d [device ring_phasebuf xmn2 $nfet $x2 [expr {$yn + 0.63}] [concat {w 1.26 l 0.15 nf 1} $ng]]
+    set n2 [lindex $d 0]; set n2_pad [lindex $d 1 0]
+    set d [device ring_phasebuf xmn3 $nfet $x3 [expr {$yn + 0.84}] [concat {w 1.68 l 0.15 nf 1} $ng]]
+    set n3 [lindex $d 0]; set n3_pad [lindex $d 1 0]
+
+    tapstrip n 0 $W 0 1
+    tapstrip p 0 $W $H -1
+    rect nwell -0.18 -0.18 [expr {$W + 0.18}] [expr {$yp + 3.36 + 0.9}]
+
+    # sources to the rails, drains to the buses
+    foreach s [list $p1 $p2 $p3] bus [list $p_mid $p_out $p_tap] {
+        stripe_rail [lindex $s 0] 0.3
+        stripe_down [lindex $s 1] $bus
+    }
+    foreach s [list $n1 $n2 $n3] bus [list $n_mid $n_out $n_tap] {
+        stripe_rail [lindex $s 0] [expr {$H - 0.3}]
+        stripe_up [lindex $s 1] $bus
+    }
+    m2h $p_mid [expr {[lindex $p1 1 0] - 0.16}] [expr {$x_mid + 0.185}]
+    m2h $p_out [expr {[lindex $p2 1 0] - 0.16}] [expr {$x_out + 0.185}]
+    m2h $p_tap [expr {[lindex $p3 1 0] - 0.16}] [expr {$x_tap + 0.185}]
+    m2h $n_mid [expr {[lindex $n1 1 0] - 0.16}] [expr {$x_mid + 0.185}]
+    m2h $n_out [expr {[lindex $n2 1 0] - 0.16}] [expr {$x_out + 0.185}]
+    m2h $n_tap [expr {[lindex $n3 1 0] - 0.16}] [expr {$x_tap + 0.185}]
+
+    # gates
+    foreach ppad [list $p1_pad $p2_pad $p3_pad] npad [list $n1_pad $n2_pad $n3_pad] {
+        m1v [lindex $ppad 0] [lindex $ppad 1] [lindex $npad 2]
+    }
+    via1 $x1 $c_in
+    m2h $c_in [expr {$x_in - 0.185}] [expr {$x1 + 0.16}]
+    via1 $x2 $c_mid
+    via1 $x3 $c_mid
+    m2h $c_mid [expr {$x2 - 0.16}] [expr {$x_mid + 0.185}]
+
+    # met3 pins
+    m3v $x_in [expr {$c_in - 0.2}] $H
+    via2 $x_in $c_in
+    m3v $x_mid [expr {$p_mid - 0.2}] [expr {$n_mid + 0.2}]
+    foreach y [list $p_mid $c_mid $n_mid] { via2 $x_mid $y }
+    m3v $x_out 0 [expr {$n_out + 0.2}]
+    foreach y [list $p_out $n_out] { via2 $x_out $y }
+    m3v $x_tap 0 [expr {$n_tap + 0.2}]
+    foreach y [list $p_tap $n_tap] { via2 $x_tap $y }
+
+    set n 1
+    foreach {name layer x y} [list in metal3 $x_in [expr {$H - 0.8}] out metal3 $x_out 0.5 \
+            tap metal3 $x_tap 0.5 vdd metal1 0.1 0.24 vss metal1 0.1 [expr {$H - 0.24}]] {
+        port_at $name $layer $x $y
+        port index $n
+        incr n
+    }
+    property FIXED_BBOX "0 0 [um $W] [um $H]"
+    save ring_phasebuf
+}
+
+# reset inverter
+set inv_width 3.0
+set inv_height 5.6
+proc draw_ring_inv {} {
+    global pfet nfet inv_width inv_height
+    set W $inv_width
+    set H $inv_height
+    load ring_inv -silent
+    set x 1.2
+    set x_out 2.3
+    set n_out 0.9; set c_in 2.45; set p_out 4.6
+    set d [device ring_inv xmn $nfet $x 1.51 {w 0.42 l 0.15 nf 1 topc 1 botc 0}]
+    set n [lindex $d 0]; set n_pad [lindex $d 1 0]
+    set d [device ring_inv xmp $pfet $x 3.62 {w 0.84 l 0.15 nf 1 topc 0 botc 1}]
+    set p [lindex $d 0]; set p_pad [lindex $d 1 0]
+    tapstrip p 0 $W 0 1
+    tapstrip n 0 $W $H -1
+    rect nwell -0.18 2.6 [expr {$W + 0.18}] [expr {$H + 0.18}]
+    stripe_rail [lindex $n 0] 0.3
+    stripe_down [lindex $n 1] $n_out
+    stripe_rail [lindex $p 0] [expr {$H - 0.3}]
+    stripe_up [lindex $p 1] $p_out
+    m2h $n_out [expr {[lindex $n 1 0] - 0.16}] [expr {$x_out + 0.185}]
+    m2h $p_out [expr {[lindex $p 1 0] - 0.16}] [expr {$x_out + 0.185}]
+    m1v $x [lindex $n_pad 1] [lindex $p_pad 2]
+    via1 $x $c_in
+    m2h $c_in 0 [expr {$x + 0.16}]
+    m3v $x_out [expr {$n_out - 0.2}] [expr {$p_out + 0.2}]
+    via2 $x_out $n_out
+    via2 $x_out $p_out
+    set i 1
+    foreach {name layer px py} [list in metal2 0.1 $c_in out metal3 $x_out 2.7 \
+            vdd metal1 0.1 [expr {$H - 0.24}] vss metal1 0.1 0.24] {
+        port_at $name $layer $px $py
+        port index $i
+        incr i
+    }
+    property FIXED_BBOX "0 0 [um $W] [um $H]"
+    save ring_inv
 }
