@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean
+.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png
 
 all: venv rtl channel
 
@@ -36,6 +36,12 @@ lane: all
 
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/ring.gds doc/ring_layout.png
 
 # eye plot of the last make lane run
 eye: venv

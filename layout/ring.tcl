@@ -473,3 +473,189 @@ proc draw_ring_inv {} {
     property FIXED_BBOX "0 0 [um $W] [um $H]"
     save ring_inv
 }
+
+# top cell
+proc draw_ring {} {
+    global stage_width stage_height buffer_width buffer_height inv_height
+    set P $stage_width
+    set H $stage_height
+    load ring -silent
+
+    set y_buffer 20.0
+    set y_stage [expr {$y_buffer + $buffer_height}]
+    set y_top [expr {$y_stage + $H}]
+    set x_buffer 3.3
+    set row_end [expr {10 * $P}]
+
+    # the ring is folded, slice i holding stage order(i), so that every hop spans
+    # two slices; the hop sets each node's wire load and with it the phase step
+    set order {0 9 1 8 2 7 3 6 4 5}
+    foreach stage $order slice {0 1 2 3 4 5 6 7 8 9} { set position($stage) $slice }
+
+    for {set k 0} {$k < 10} {incr k} {
+        set x [expr {$position($k) * $P}]
+        box values [um $x] [um $y_stage] [um $x] [um $y_stage]
+        getcell ring_stage
+        identify xs$k
+    }
+
+    # a and b buffers of each slice sit under the stage's outa and outb pins
+    set phases {}
+    for {set slice 0} {$slice < 10} {incr slice} {
+        set k [lindex $order $slice]
+        if {$k % 2 == 0} {
+            set pair [list $k [expr {$k + 10}]]
+        } else {
+            set pair [list [expr {$k + 10}] $k]
+        }
+        foreach phase $pair side {0 1} {
+            set x [expr {$x_buffer + (2 * $slice + $side) * $buffer_width}]
+            box values [um $x] [um $y_buffer] [um $x] [um $y_buffer]
+            getcell ring_phasebuf
+            identify xbuf$phase
+            set buffer_x($phase) $x
+        }
+    }
+
+    # ring nodes on met4 over the stages, padded to the longest hop
+    set in_a 1.6; set in_b 13.6; set out_a 3.8; set out_b 11.4
+    set routes {}
+    for {set k 0} {$k < 10} {incr k} {
+        set from [expr {$position($k) * $P}]
+        if {$k < 9} {
+            set to [expr {$position([expr {$k + 1}]) * $P}]
+            lappend routes a$k [expr {$from + $out_a}] [expr {$to + $in_a}]
+            lappend routes b$k [expr {$from + $out_b}] [expr {$to + $in_b}]
+        } else {
+            set to [expr {$position(0) * $P}]
+            lappend routes a$k [expr {$from + $out_a}] [expr {$to + $in_b}]
+            lappend routes b$k [expr {$from + $out_b}] [expr {$to + $in_a}]
+        }
+    }
+    set longest 0
+    foreach {net x1 x2} $routes { set longest [expr {max($longest, abs($x2 - $x1))}] }
+    set track 0
+    foreach {net x1 x2} $routes {
+        set y [expr {$y_stage + 0.6 + $track * 0.8}]
+        set left [expr {min($x1, $x2)}]
+        set right [expr {max($x1, $x2)}]
+        set extra [expr {$longest - ($right - $left)}]
+        if {$right + $extra <= $row_end} {
+            set right [expr {$right + $extra}]
+        } else {
+            set left [expr {$left - $extra}]
+        }
+        m4h $y [expr {$left - 0.2}] [expr {$right + 0.2}]
+        via3 $x1 $y
+        via3 $x2 $y
+        label_at $net metal4 [expr {($x1 + $x2) / 2.0}] $y
+        incr track
+    }
+
+    # phase outputs, reordered below the buffers; every route is padded to the
+    # longest so that all twenty phases carry the same wire
+    set pitch $buffer_width
+    set pin_x0 5.0
+    set longest 0
+    for {set j 0} {$j < 20} {incr j} {
+        set longest [expr {max($longest, abs($buffer_x($j) + 5.8 - ($pin_x0 + $j * $pitch)))}]
+    }
+    set channel_start [expr {$pin_x0 - 2.0}]
+    set channel_end [expr {$pin_x0 + 22 * $pitch + 2.0}]
+    for {set j 0} {$j < 23} {incr j} {
+        set y [expr {1.0 + $j * 0.8}]
+        set pin [expr {$pin_x0 + $j * $pitch}]
+        if {$j < 20} {
+            set name ph$j
+            set from [expr {$buffer_x($j) + 5.8}]
+        } else {
+            set name [lindex {ckl cka ckb} [expr {$j - 20}]]
+            set from [expr {$buffer_x([lindex {6 9 19} [expr {$j - 20}]]) + 6.6}]
+        }
+        m3v $from $y $y_buffer
+        m3v $pin 0 $y
+        via3 $from $y
+        via3 $pin $y
+        set left [expr {min($from, $pin)}]
+        set right [expr {max($from, $pin)}]
+        if {$j < 20} {
+            set extra [expr {$longest - ($right - $left)}]
+            if {$right + $extra <= $channel_end} {
+                set right [expr {$right + $extra}]
+            } else {
+                set left [expr {$left - $extra}]
+            }
+        }
+        m4h $y [expr {$left - 0.2}] [expr {$right + 0.2}]
+        port_at $name metal3 $pin 0.2
+    }
+
+    # reset: stage 0 takes rst and rstb, every other stage is tied off
+    set y_tie [expr {$y_top + 0.6}]
+    m2h $y_tie -3.0 $row_end
+    for {set k 0} {$k < 10} {incr k} {
+        set x [expr {$position($k) * $P}]
+        if {$k == 0} continue
+        m3v [expr {$x + 5.2}] [expr {$y_top - 0.5}] [expr {$y_tie + 0.2}]
+        via2 [expr {$x + 5.2}] $y_tie
+        via2 [expr {$x + 12.5}] [expr {$y_top - 0.24}]
+        via1 [expr {$x + 12.5}] [expr {$y_top - 0.24}]
+    }
+    set x_inv 6.0
+    set y_inv [expr {$y_tie - 0.15}]
+    box values [um $x_inv] [um $y_inv] [um $x_inv] [um $y_inv]
+    getcell ring_inv
+    identify xrstinv
+    via1 [expr {$x_inv + 0.5}] [expr {$y_inv + 0.24}]
+    set x0 [expr {$position(0) * $P}]
+    set y_rst [expr {$y_inv + 2.45}]
+    set y_rstb [expr {$y_inv + 1.6}]
+    m3v [expr {$x0 + 5.2}] [expr {$y_top - 0.5}] [expr {$y_inv + $inv_height + 2.0}]
+    via2 [expr {$x0 + 5.2}] $y_rst
+    m2h $y_rst [expr {$x0 + 5.2}] [expr {$x_inv + 0.3}]
+    via2 [expr {$x_inv + 2.3}] $y_rstb
+    m2h $y_rstb [expr {$x_inv + 2.3}] [expr {$x0 + 12.5}]
+    via2 [expr {$x0 + 12.5}] $y_rstb
+    m3v [expr {$x0 + 12.5}] [expr {$y_top - 0.5}] [expr {$y_rstb + 0.2}]
+    port_at rst metal3 [expr {$x0 + 5.2}] [expr {$y_inv + $inv_height + 1.8}]
+    label_at rstb metal2 [expr {$x0 + 11.0}] $y_rstb
+
+    # supplies: met3 straps at both ends of the rows
+    set y_vdd_top [expr {$y_top - 0.24}]
+    set y_vss [expr {$y_stage}]
+    set y_vdd_bottom [expr {$y_buffer + 0.24}]
+    set y_inv_vdd [expr {$y_inv + $inv_height - 0.24}]
+    foreach {x_vss x_vdd x_end} [list -1.5 -2.5 0.0 [expr {$row_end + 4.0}] [expr {$row_end + 5.0}] $row_end] {
+        m3v $x_vss [expr {$y_vss - 0.5}] [expr {$y_tie + 0.2}]
+        m3v $x_vdd [expr {$y_vdd_bottom - 0.2}] [expr {$y_inv_vdd + 0.2}]
+        set x1 [expr {min($x_vdd, $x_end) - 0.2}]
+        set x2 [expr {max($x_vdd, $x_end) + 0.2}]
+        rect metal1 $x1 [expr {$y_vdd_top - 0.24}] $x2 [expr {$y_vdd_top + 0.24}]
+        rect metal1 $x1 [expr {$y_vdd_bottom - 0.24}] [expr {max($x2, $x_buffer + 20 * $buffer_width)}] [expr {$y_vdd_bottom + 0.24}]
+        rect metal1 [expr {min($x_vss, $x_end) - 0.2}] [expr {$y_vss - 0.48}] [expr {max($x_vss, $x_end) + 0.2}] [expr {$y_vss + 0.48}]
+        foreach y [list $y_vdd_top $y_vdd_bottom] {
+            via1 $x_vdd $y
+            via2 $x_vdd $y
+        }
+        via1 $x_vss $y_vss
+        via2 $x_vss $y_vss
+        via2 $x_vss $y_tie
+    }
+    m2h $y_inv_vdd -2.7 [expr {$x_inv + 0.5}]
+    via2 -2.5 $y_inv_vdd
+    via1 [expr {$x_inv + 0.5}] $y_inv_vdd
+    port_at vdd metal3 -2.5 [expr {$y_stage + 2.0}]
+    port_at vss metal3 -1.5 [expr {$y_stage + 2.0}]
+    label_at vbp metal2 [expr {$P * 0.5}] [expr {$y_stage + 9.1}]
+    label_at vbn metal2 [expr {$P * 0.5}] [expr {$y_stage + 5.5}]
+    save ring
+}
+
+draw_ring_stage
+draw_ring_phasebuf
+draw_ring_inv
+draw_ring
+load ring
+writeall force
+gds write ring.gds
+quit -noprompt
