@@ -48,6 +48,18 @@ APERTURE_CLOCK_S = 0.6e-9
 APERTURE_STOP_S = 1.6e-9
 APERTURE_SLOPE = 1e9        # V/s, differential
 APERTURE_LIMIT = 0.1        # V, differential
+# an extracted ring is flat and keeps no phase buffer of its own, so each
+# sampler clock is driven through a copy of the ring's phase buffer
+CLOCK_BUFFER = [
+    ".subckt clock_buffer in out vdd vss",
+    "xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
+    "xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
+    "xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1",
+    "xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62",
+    "xmn3 tap mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
+    "xmp3 tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3",
+    ".ends",
+]
 
 # not simulated: offset is the specification's bound on the worst of 20
 # samplers, noise is assumed for the sampler and ctle together
@@ -246,7 +258,7 @@ def dac_filter(where, include, folder):
 def aperture_round(where, include, offsets, common_mode, folder):
     """Decision of samplers fed ramps crossing zero at `offsets` from the source clock edge."""
     vdd = where["vdd"]
-    body = include + [f"vsup vdd 0 {vdd}"]
+    body = include + CLOCK_BUFFER + [f"vsup vdd 0 {vdd}"]
     body += stepped("clk", 0.0, vdd, APERTURE_CLOCK_S - EDGE_S / 2)
     reach = APERTURE_LIMIT / APERTURE_SLOPE
     for index, offset in enumerate(offsets):
@@ -257,8 +269,7 @@ def aperture_round(where, include, offsets, common_mode, folder):
             body += [f"vin{side}{index} in{side}{index}s 0 pwl(0 {low:.6g} {cross - reach:.6g} {low:.6g}"
                      f" {cross + reach:.6g} {high:.6g})",
                      f"rin{side}{index} in{side}{index}s in{side}{index} 200"]
-        # the ring's own phase buffer, its tap output unloaded
-        body += [f"xbuf{index} clk ck{index} tap{index} vdd 0 ring_phasebuf", f"cw_ck{index} ck{index} 0 9f",
+        body += [f"xbuf{index} clk ck{index} vdd 0 clock_buffer", f"cw_ck{index} ck{index} 0 9f",
                  f"xsampler{index} inp{index} inn{index} ck{index} q{index} qb{index} vdd 0 sampler"]
     outputs = " ".join(f"v(q{index})" for index in range(len(offsets)))
     body += [".control", "set num_threads=1", "set wr_singlescale",
