@@ -474,6 +474,233 @@ proc draw_ring_inv {} {
     save ring_inv
 }
 
+proc ring_bias_box {x0 y0 x1 y1} {
+    box values {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {round($value * 200)}}]
+}
+
+proc ring_bias_rect {layer x0 y0 x1 y1} {
+    ring_bias_box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+proc ring_bias_via {x y} {
+    ring_bias_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    ring_bias_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    ring_bias_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+# met1 column from a pin to the track of its net
+proc ring_bias_column {net x y} {
+    upvar 1 tracks tracks spans spans
+    set track [dict get $tracks $net]
+    ring_bias_rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track
+    ring_bias_via $x $track
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] left right
+        dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+
+# one finger, gate contact facing the tracks
+proc ring_bias_mos {type name w l cx edge left gate right} {
+    upvar 1 tracks tracks spans spans rails rails
+    set strip [expr {$l / 2.0 + 0.145}]
+    if {$type eq "nfet"} {
+        set bottom [expr {$edge - 0.13}]
+        set rail [lindex $rails 0]
+        set sign 1
+        set pad [expr {$edge + $w + 0.16}]
+        set jog [expr {$edge + $w - 0.26}]
+        set other $edge
+        set half [expr {$l / 2.0 + 0.29}]
+    } else {
+        set bottom [expr {$edge - 0.5}]
+        set rail [lindex $rails 1]
+        set sign -1
+        set pad [expr {$edge - 0.16}]
+        set jog $edge
+        set other [expr {$edge + $w}]
+        set half [expr {$l / 2.0 + 0.47}]
+    }
+    ring_bias_box [expr {$cx - $half}] $bottom [expr {$cx - $half}] $bottom
+    set parameters [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
+        [list w $w l $l nf 1 guard 0 topc [expr {$sign > 0}] botc [expr {$sign < 0}]]]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$parameters
+    ring_bias_column $gate $cx $pad
+
+    # a pin bound for a track jogs outward first, since the gate contact sits 0.05 um from the strip
+    foreach net [list $left $right] side {-1 1} {
+        set x [expr {$cx + $side * $strip}]
+        if {$net eq [lindex $rail 0]} {
+            ring_bias_rect metal1 [expr {$x - 0.115}] $other [expr {$x + 0.115}] [lindex $rail 1]
+        } else {
+            set column [expr {$x + $side * 0.4}]
+            ring_bias_rect metal1 [expr {$x - $side * 0.115}] $jog [expr {$column + $side * 0.13}] [expr {$jog + 0.26}]
+            ring_bias_column $net $column [expr {$jog + 0.13}]
+        }
+    }
+}
+
+# upright res_high_po
+proc ring_bias_res {name l cx bottom low high} {
+    upvar 1 tracks tracks spans spans rails rails
+    ring_bias_box [expr {$cx - 0.345}] $bottom [expr {$cx - 0.345}] $bottom
+    set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] [list l $l guard 0]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name {*}$parameters
+    set top [expr {$bottom + $l + 4.16}]
+
+    foreach net [list $low $high] y [list [expr {$bottom + 1.08}] [expr {$top - 1.08}]] side {-1 1} {
+        if {$net eq [lindex $rails 0 0]} {
+            ring_bias_rect metal1 [expr {$cx - 0.115}] [lindex $rails 0 1] [expr {$cx + 0.115}] $y
+        } else {
+            set column [expr {$cx + $side * 0.8}]
+            ring_bias_rect metal1 $cx [expr {$y - 0.13}] $column [expr {$y + 0.13}]
+            ring_bias_column $net $column $y
+        }
+    }
+}
+
+proc draw_ring_bias {} {
+    load ring_bias
+    set units [units]
+    set snap [snap]
+    units internal
+    snap internal
+
+    # clear an earlier drawing
+    ring_bias_box -1000 -1000 1000 1000
+    select area
+    delete
+
+    set height 32.6
+    set rails [list {vss 0.4} [list vdd [expr {$height - 0.4}]]]
+    set nmos 1.6
+    set pmos 23.4
+
+    # tracks, bottom up
+    set order {vdd band1 band0 vbn vbp iring vctrl leg2s leg2 leg1 leg0 leg ctl dump refp vref srca srcb}
+    set tracks [dict create]
+    set y 12.1
+    foreach net $order {
+        dict set tracks $net $y
+        set y [expr {$y + 0.6}]
+    }
+    set spans [dict create]
+
+    # resistors
+    ring_bias_res xrref 18.3 1.2 $nmos vss vref
+    ring_bias_res xrdeg 5 3.6 $nmos srca srcb
+
+    # pmos row under the vdd rail
+    # fingers of 7 um or more stay in the model bin of the whole device
+    # tails side by side next to their diode
+    set devices {
+        xmrefp 8 0.5 {vdd refp refp} xmrefo 4 0.5 {vdd refp vref}
+        xmtaila 6.5 0.5 {vdd refp srca} xmtailb 6.5 0.5 {vdd refp srcb}
+    }
+    # pair fingers in abba order with the second half swapped, so both halves share one centroid and each side ends on one edge
+    foreach finger {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} device {v r r v v r r v r v v r r v v r} {
+        if {$device eq "v"} {
+            lappend devices xmv_$finger 7.5 0.5 {srca vctrl dump}
+        } else {
+            lappend devices xmr_$finger 7.5 0.5 {srcb vref ctl}
+        }
+    }
+    # stage bias diodes interleaved
+    foreach finger {0 1 2} {
+        lappend devices xmbp_$finger 8 0.3 {vdd vbp vbp} xmbm_$finger 8 0.3 {vdd vbp vbn}
+    }
+    set left 5.7
+    set x $left
+    set previous 0
+    foreach {name w l nets} $devices {
+        set x [expr {$x + ($previous + $l) / 2.0 + 0.9}]
+        ring_bias_mos pfet $name $w $l $x $pmos {*}$nets
+        set x [expr {$x + 0.7}]
+        set previous $l
+    }
+    set right [expr {$x + $previous / 2.0 + 0.9}]
+
+    # n-well and its tap under the vdd rail
+    ring_bias_rect nwell [expr {$left - 0.3}] [expr {$pmos - 0.5}] [expr {$right + 0.3}] [expr {$height - 0.09}]
+    ring_bias_rect nsubdiff $left [expr {$height - 0.8}] $right [expr {$height - 0.27}]
+    ring_bias_rect locali $left [expr {$height - 0.7}] $right [expr {$height - 0.37}]
+    ring_bias_rect nsubdiffcont [expr {$left + 0.1}] [expr {$height - 0.62}] [expr {$right - 0.1}] [expr {$height - 0.45}]
+    ring_bias_rect viali [expr {$left + 0.1}] [expr {$height - 0.62}] [expr {$right - 0.1}] [expr {$height - 0.45}]
+
+    # nmos row over the vss rail
+    # reference pair in abba order, mirror legs beside xmctl in the same orientation
+    set devices {
+        xmref_0 8 0.5 {vss iring iring} xmrefc_0 8 0.5 {vss iring refp}
+        xmrefc_1 8 0.5 {vss iring refp} xmref_1 8 0.5 {vss iring iring}
+        xmdump 8 0.5 {vss dump dump} xmctl 8 0.5 {vss ctl ctl}
+        xmleg 9.43 0.5 {vss ctl leg} xmleg0 3.58 0.5 {vss ctl leg0}
+        xmleg1 8.49 0.5 {vss ctl leg1} xmleg2 3.3 0.5 {vss ctl leg2}
+        xmsw 2 0.15 {leg vdd vbp} xmsw0 2 0.15 {leg0 band0 vbp}
+        xmsw1 2 0.15 {leg1 band1 vbp} xmsw2a 2 0.15 {leg2 band0 leg2s}
+        xmsw2b 2 0.15 {leg2s band1 vbp} xmbn 6 0.3 {vss vbn vbn}
+    }
+    set x [expr {$right + 1.5}]
+    set previous 0
+    foreach {name w l nets} $devices {
+        set x [expr {$x + ($previous + $l) / 2.0 + 0.9}]
+        ring_bias_mos nfet $name $w $l $x $nmos {*}$nets
+        set x [expr {$x + 0.7}]
+        set previous $l
+    }
+    set width [expr {$x + $previous / 2.0 + 2.0}]
+
+    # vdd track up to the rail, at the far end
+    set column [expr {$width - 0.6}]
+    ring_bias_column vdd $column [lindex $rails 1 1]
+
+    # substrate tap under the vss rail
+    ring_bias_rect psubdiff 0.2 0.27 [expr {$width - 0.2}] 0.8
+    ring_bias_rect locali 0.2 0.37 [expr {$width - 0.2}] 0.7
+    ring_bias_rect psubdiffcont 0.3 0.45 [expr {$width - 0.3}] 0.62
+    ring_bias_rect viali 0.3 0.45 [expr {$width - 0.3}] 0.62
+
+    # rails
+    ring_bias_rect metal1 0 0 $width 0.8
+    ring_bias_rect metal1 0 [expr {$height - 0.8}] $width $height
+
+    # tracks, ports out to the stage side
+    set ports {vctrl band0 band1 iring vbp vbn}
+    dict for {net span} $spans {
+        lassign $span x0 x1
+        if {$net in $ports} {
+            set x1 $width
+        } else {
+            set x1 [expr {$x1 + 0.16}]
+        }
+        set y [dict get $tracks $net]
+        ring_bias_rect metal2 [expr {$x0 - 0.16}] [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    }
+
+    # port labels
+    set index 1
+    foreach net $ports {
+        set y [dict get $tracks $net]
+        ring_bias_rect metal2 [expr {$width - 0.4}] [expr {$y - 0.13}] $width [expr {$y + 0.13}]
+        label $net c metal2
+        port make $index
+        incr index
+    }
+    ring_bias_rect metal1 0 [expr {$height - 0.8}] $width $height
+    label vdd c metal1
+    port make $index
+    ring_bias_rect metal1 0 0 $width 0.8
+    label vss c metal1
+    port make [incr index]
+
+    select clear
+    snap $snap
+    units {*}$units
+    save ring_bias
+}
+
 # top cell
 proc draw_ring {} {
     global stage_width stage_height buffer_width buffer_height inv_height
@@ -481,7 +708,7 @@ proc draw_ring {} {
     set H $stage_height
     load ring -silent
 
-    set y_buffer 20.0
+    set y_buffer 22.5
     set y_stage [expr {$y_buffer + $buffer_height}]
     set y_top [expr {$y_stage + $H}]
     set x_buffer 3.3
@@ -540,11 +767,9 @@ proc draw_ring {} {
         set left [expr {min($x1, $x2)}]
         set right [expr {max($x1, $x2)}]
         set extra [expr {$longest - ($right - $left)}]
-        if {$right + $extra <= $row_end} {
-            set right [expr {$right + $extra}]
-        } else {
-            set left [expr {$left - $extra}]
-        }
+        set grow [expr {min($extra, $row_end - $right)}]
+        set right [expr {$right + $grow}]
+        set left [expr {$left - ($extra - $grow)}]
         m4h $y [expr {$left - 0.2}] [expr {$right + 0.2}]
         via3 $x1 $y
         via3 $x2 $y
@@ -560,10 +785,9 @@ proc draw_ring {} {
     for {set j 0} {$j < 20} {incr j} {
         set longest [expr {max($longest, abs($buffer_x($j) + 5.8 - ($pin_x0 + $j * $pitch)))}]
     }
-    set channel_start [expr {$pin_x0 - 2.0}]
-    set channel_end [expr {$pin_x0 + 22 * $pitch + 2.0}]
+        set channel_end [expr {$pin_x0 + 22 * $pitch + 2.0}]
     for {set j 0} {$j < 23} {incr j} {
-        set y [expr {1.0 + $j * 0.8}]
+        set y [expr {1.0 + $j * 0.9}]
         set pin [expr {$pin_x0 + $j * $pitch}]
         if {$j < 20} {
             set name ph$j
@@ -580,11 +804,9 @@ proc draw_ring {} {
         set right [expr {max($from, $pin)}]
         if {$j < 20} {
             set extra [expr {$longest - ($right - $left)}]
-            if {$right + $extra <= $channel_end} {
-                set right [expr {$right + $extra}]
-            } else {
-                set left [expr {$left - $extra}]
-            }
+            set grow [expr {min($extra, $channel_end - $right)}]
+            set right [expr {$right + $grow}]
+            set left [expr {$left - ($extra - $grow)}]
         }
         m4h $y [expr {$left - 0.2}] [expr {$right + 0.2}]
         port_at $name metal3 $pin 0.2
@@ -620,6 +842,42 @@ proc draw_ring {} {
     port_at rst metal3 [expr {$x0 + 5.2}] [expr {$y_inv + $inv_height + 1.8}]
     label_at rstb metal2 [expr {$x0 + 11.0}] $y_rstb
 
+    # stage bias above the row, its vss rail on the tie strap
+    set x_bias 14.0
+    set y_bias [expr {$y_tie - 0.3}]
+    set bias_width 95.15
+    set bias_height 32.6
+    box values [um $x_bias] [um $y_bias] [um $x_bias] [um $y_bias]
+    getcell ring_bias
+    identify xbias
+    for {set x [expr {$x_bias + 1.0}]} {$x < $x_bias + $bias_width - 1.0} {set x [expr {$x + 4.0}]} {
+        via1 $x $y_tie
+    }
+    set bias_edge [expr {$x_bias + $bias_width}]
+    set y_pins [expr {$y_bias + $bias_height + 1.5}]
+    set column [expr {$bias_edge + 1.0}]
+    foreach {net y} {vctrl 15.7 iring 15.1 band0 13.3 band1 12.7} {
+        set y [expr {$y_bias + $y}]
+        m2h $y [expr {$bias_edge - 0.2}] [expr {$column + 0.185}]
+        via2 $column $y
+        m3v $column [expr {$y - 0.2}] $y_pins
+        port_at $net metal3 $column [expr {$y_pins - 0.2}]
+        set column [expr {$column + 0.8}]
+    }
+    foreach {net y y_row} [list vbp 14.5 9.1 vbn 13.9 5.5] x [list [expr {$row_end + 1.0}] [expr {$row_end + 1.8}]] {
+        set y [expr {$y_bias + $y}]
+        set y_row [expr {$y_stage + $y_row}]
+        m2h $y [expr {$bias_edge - 0.2}] [expr {$x + 0.185}]
+        via2 $x $y
+        m3v $x [expr {$y_row - 0.2}] [expr {$y + 0.2}]
+        via2 $x $y_row
+        m2h $y_row [expr {$row_end - 0.2}] [expr {$x + 0.185}]
+    }
+    set y_bias_vdd [expr {$y_bias + $bias_height - 0.4}]
+    m2h $y_bias_vdd -2.7 [expr {$x_bias + 1.0}]
+    via1 [expr {$x_bias + 1.0}] $y_bias_vdd
+    via2 -2.5 $y_bias_vdd
+
     # supplies: met3 straps at both ends of the rows
     set y_vdd_top [expr {$y_top - 0.24}]
     set y_vss [expr {$y_stage}]
@@ -627,7 +885,7 @@ proc draw_ring {} {
     set y_inv_vdd [expr {$y_inv + $inv_height - 0.24}]
     foreach {x_vss x_vdd x_end} [list -1.5 -2.5 0.0 [expr {$row_end + 4.0}] [expr {$row_end + 5.0}] $row_end] {
         m3v $x_vss [expr {$y_vss - 0.5}] [expr {$y_tie + 0.2}]
-        m3v $x_vdd [expr {$y_vdd_bottom - 0.2}] [expr {$y_inv_vdd + 0.2}]
+        m3v $x_vdd [expr {$y_vdd_bottom - 0.2}] [expr {max($y_inv_vdd, $x_vdd < 0 ? $y_bias_vdd : 0) + 0.2}]
         set x1 [expr {min($x_vdd, $x_end) - 0.2}]
         set x2 [expr {max($x_vdd, $x_end) + 0.2}]
         rect metal1 $x1 [expr {$y_vdd_top - 0.24}] $x2 [expr {$y_vdd_top + 0.24}]
@@ -654,6 +912,7 @@ proc draw_ring {} {
 draw_ring_stage
 draw_ring_phasebuf
 draw_ring_inv
+draw_ring_bias
 draw_ring
 load ring
 writeall force
