@@ -1,0 +1,112 @@
+Spread-spectrum sweeps
+======================
+
+The phase-domain loop model (model/loop.py) was swept over the far end's spread rate and frequency offset at the tt, slow and fast corners. Every point carries the 5000 ppm triangular down-spread. The spread rate was swept from 20 to 40 kHz at +300 ppm, and the offset from -2000 to +2000 ppm at spread rates of 30 and 33 kHz, of which the worse is kept. The specification's operating range (30 to 33 kHz, up to ±300 ppm) lies inside both sweeps, so the points beyond it show the margin that is left.
+
+Each point gives three figures:
+
+- the settled fill range, the lowest and highest FIFO fill with the spread and offset alone, over two spread periods after two periods of settling,
+- the FIFO margin, the distance in bits from the settled fill range to the nearer end of the usable fill (8 to 55), which is negative when the fill leaves it (model.sweeps.fifo_margin),
+- the sinusoidal jitter tolerance at 10 kHz, a 1e-12 estimate with the assumptions of the lane model manual (section Parameters), which are 45 mV of sampler offset, 1 mV rms of noise and 0.02 UI rms of random jitter.
+
+A point fails when its FIFO margin is negative or its tolerance is below the specification's 4 UIpp. The tolerance is the largest amplitude that passes at both jitter starting phases (0 and 90°), judged over 200 µs (200 000 UI) after the settling. It is searched on a geometric grid from 0.05 to 5000 UIpp and refined on a linear one, which resolves it to about 3 %.
+
+Results
+-------
+
+All 66 points pass. The settled fill never leaves 27 to 36, so every FIFO margin is 19 bits. These are the first fills on either side at which the rounded correction with a shift of 3 is not zero (it is zero from 28 to 35). The least jitter tolerance is 820 UIpp, at the slow corner and +2000 ppm. At +300 ppm with both spread rates the sweeps give the same fill ranges and tolerances as the blocks bench.
+
+Spread rate at +300 ppm:
+
+======  ======  ==========  ===========  ================  ======
+Corner  Point   Fill range  FIFO margin  Jitter tolerance  Result
+======  ======  ==========  ===========  ================  ======
+tt      20 kHz  27 to 36    19 bits      1139 UIpp         pass
+tt      22 kHz  27 to 36    19 bits      994 UIpp          pass
+tt      24 kHz  27 to 36    19 bits      1052 UIpp         pass
+tt      26 kHz  27 to 36    19 bits      994 UIpp          pass
+tt      28 kHz  27 to 36    19 bits      1023 UIpp         pass
+tt      30 kHz  27 to 36    19 bits      1052 UIpp         pass
+tt      32 kHz  27 to 36    19 bits      1052 UIpp         pass
+tt      33 kHz  27 to 36    19 bits      1052 UIpp         pass
+tt      34 kHz  27 to 36    19 bits      994 UIpp          pass
+tt      36 kHz  27 to 36    19 bits      1052 UIpp         pass
+tt      38 kHz  27 to 36    19 bits      1023 UIpp         pass
+tt      40 kHz  27 to 36    19 bits      994 UIpp          pass
+slow    20 kHz  27 to 28    19 bits      903 UIpp          pass
+slow    22 kHz  27 to 28    19 bits      903 UIpp          pass
+slow    24 kHz  27 to 28    19 bits      882 UIpp          pass
+slow    26 kHz  27 to 28    19 bits      924 UIpp          pass
+slow    28 kHz  27 to 28    19 bits      903 UIpp          pass
+slow    30 kHz  27 to 28    19 bits      903 UIpp          pass
+slow    32 kHz  27 to 28    19 bits      924 UIpp          pass
+slow    33 kHz  27 to 28    19 bits      924 UIpp          pass
+slow    34 kHz  27 to 28    19 bits      903 UIpp          pass
+slow    36 kHz  27 to 28    19 bits      903 UIpp          pass
+slow    38 kHz  27 to 28    19 bits      924 UIpp          pass
+slow    40 kHz  27 to 28    19 bits      882 UIpp          pass
+fast    20 kHz  27 to 29    19 bits      1341 UIpp         pass
+fast    22 kHz  27 to 29    19 bits      1312 UIpp         pass
+fast    24 kHz  27 to 29    19 bits      1341 UIpp         pass
+fast    26 kHz  27 to 29    19 bits      1312 UIpp         pass
+fast    28 kHz  27 to 29    19 bits      1341 UIpp         pass
+fast    30 kHz  27 to 29    19 bits      1312 UIpp         pass
+fast    32 kHz  27 to 29    19 bits      1341 UIpp         pass
+fast    33 kHz  27 to 29    19 bits      1312 UIpp         pass
+fast    34 kHz  27 to 29    19 bits      1284 UIpp         pass
+fast    36 kHz  27 to 29    19 bits      1341 UIpp         pass
+fast    38 kHz  27 to 29    19 bits      1312 UIpp         pass
+fast    40 kHz  27 to 29    19 bits      1341 UIpp         pass
+======  ======  ==========  ===========  ================  ======
+
+Offset, worse of 30 and 33 kHz:
+
+======  =========  ==========  ===========  ================  ======
+Corner  Point      Fill range  FIFO margin  Jitter tolerance  Result
+======  =========  ==========  ===========  ================  ======
+tt      -2000 ppm  27 to 30    19 bits      1023 UIpp         pass
+tt      -1500 ppm  27 to 32    19 bits      994 UIpp          pass
+tt      -1000 ppm  27 to 36    19 bits      1023 UIpp         pass
+tt      -500 ppm   27 to 36    19 bits      1023 UIpp         pass
+tt      +0 ppm     27 to 36    19 bits      1052 UIpp         pass
+tt      +300 ppm   27 to 36    19 bits      1052 UIpp         pass
+tt      +500 ppm   27 to 36    19 bits      1023 UIpp         pass
+tt      +1000 ppm  28 to 36    19 bits      1023 UIpp         pass
+tt      +1500 ppm  32 to 36    19 bits      1023 UIpp         pass
+tt      +2000 ppm  34 to 36    19 bits      994 UIpp          pass
+slow    -2000 ppm  27 to 28    19 bits      1023 UIpp         pass
+slow    -1500 ppm  27 to 28    19 bits      994 UIpp          pass
+slow    -1000 ppm  27 to 28    19 bits      965 UIpp          pass
+slow    -500 ppm   27 to 28    19 bits      965 UIpp          pass
+slow    +0 ppm     27 to 28    19 bits      924 UIpp          pass
+slow    +300 ppm   27 to 28    19 bits      903 UIpp          pass
+slow    +500 ppm   27 to 28    19 bits      903 UIpp          pass
+slow    +1000 ppm  27 to 29    19 bits      861 UIpp          pass
+slow    +1500 ppm  27 to 30    19 bits      840 UIpp          pass
+slow    +2000 ppm  27 to 32    19 bits      820 UIpp          pass
+fast    -2000 ppm  27 to 29    19 bits      1422 UIpp         pass
+fast    -1500 ppm  27 to 29    19 bits      1382 UIpp         pass
+fast    -1000 ppm  27 to 29    19 bits      1382 UIpp         pass
+fast    -500 ppm   27 to 29    19 bits      1341 UIpp         pass
+fast    +0 ppm     27 to 29    19 bits      1312 UIpp         pass
+fast    +300 ppm   27 to 29    19 bits      1312 UIpp         pass
+fast    +500 ppm   27 to 29    19 bits      1284 UIpp         pass
+fast    +1000 ppm  27 to 29    19 bits      1255 UIpp         pass
+fast    +1500 ppm  27 to 29    19 bits      1255 UIpp         pass
+fast    +2000 ppm  27 to 33    19 bits      1255 UIpp         pass
+======  =========  ==========  ===========  ================  ======
+
+.. figure:: sweeps.png
+
+   Settled fill range (top) and jitter tolerance at 10 kHz (bottom) against spread rate and offset at three corners, from the model on the schematic blocks runs named below. The dashed lines are the usable fill and the specification's 4 UIpp.
+
+Run
+---
+
+The tables and doc/sweeps.png were made by the model step of `make sweeps` alone::
+
+    build/venv/bin/python model/sweeps.py build/work/sweeps/blocks --out build/work/sweeps/out
+
+The folder build/work/sweeps/blocks holds copies of the model.json files of three blocks bench runs (build/signoff/barso.sim.blocks/spec/blocks/CORNER), one at each corner, made on the schematic at commit 21be32f. No file that the blocks bench uses changed between that commit and 81bcad5. They printed the same blocks figures as the CI run of commit 81bcad5 (jitter tolerance 1052, 903 and 1312 UIpp, settled fill 27 to 36, 27 to 28 and 27 to 29 at tt, slow and fast). The blocks bench was not run again for these tables, and no block is drawn, so nothing here comes from an extracted layout.
+
+`make sweeps` runs `signoff sim signoff/barso.toml blocks` at every corner first and then the same script on build/signoff/barso.sim.blocks/spec/blocks. The script runs the 66 points in two processes and took 12.4 CPU minutes (6.5 minutes) in the run above.
