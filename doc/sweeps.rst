@@ -107,6 +107,6 @@ The tables and doc/sweeps.png were made by the model step of `make sweeps` alone
 
     build/venv/bin/python model/sweeps.py build/work/sweeps/blocks --out build/work/sweeps/out
 
-The folder build/work/sweeps/blocks holds copies of the model.json files of three blocks bench runs (build/signoff/barso.sim.blocks/spec/blocks/CORNER), one at each corner, made on the schematic just after commit 21be32f landed. No file that the blocks bench uses changed between that commit and 81bcad5, and the runs printed the same blocks figures as the CI run of commit 81bcad5 (jitter tolerance 1052, 903 and 1312 UIpp, settled fill 27 to 36, 27 to 28 and 27 to 29 at tt, slow and fast). The blocks bench was not run again for these tables, and no block is drawn, so nothing here comes from an extracted layout.
+The folder build/work/sweeps/blocks holds copies of the model.json files of three blocks bench runs (build/signoff/barso.sim.blocks/spec/blocks/CORNER), one at each corner, made on the schematic before commit 81bcad5. No file that the blocks bench uses changed between commits 21be32f and 81bcad5, and the runs printed the same blocks figures as the CI run of commit 81bcad5 (jitter tolerance 1052, 903 and 1312 UIpp, settled fill 27 to 36, 27 to 28 and 27 to 29 at tt, slow and fast). The blocks bench was not run again for these tables, and no block is drawn, so nothing here comes from an extracted layout.
 
 `make sweeps` runs `signoff sim signoff/barso.toml blocks` at every corner first and then the same script on build/signoff/barso.sim.blocks/spec/blocks. The script runs the 66 points in two processes and took 12.4 CPU minutes (6.5 minutes) in the run above.
