@@ -1,0 +1,269 @@
+BARSO receiver slice
+====================
+
+BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port. The differential pad pair is terminated in 100 Ω and equalised by a one-stage CTLE, and twenty StrongARM samplers, each clocked by one phase of a 20-phase current-starved ring at 250 MHz, sample every bit five times. A bank of twenty latches retimes the samples on two opposite ring phases. The receive logic finds the transition phase of each 8 UI window, picks the bits and writes them into an elastic FIFO, which delivers 8-bit words at 125 MHz (the ring frequency divided by two). The FIFO fill steers the ring through a 5-bit DAC and an RC filter of about 300 ns, so the ring follows the far end's average frequency, down-spread included, while the FIFO and the blind picker absorb fast jitter. The slice trains itself from a 25 MHz reference clock and needs no external bias.
+
+Operating conditions
+--------------------
+
+=============================  ==========================================================
+Condition                      Value
+=============================  ==========================================================
+Supply (vdd)                   1.71 to 1.89 V, 1.8 V nominal
+Temperature                    -40 to 125 °C
+Data                           1.0 Gb/s NRZ
+Far-end clock                  5000 ppm triangular down-spread at 30 to 33 kHz, offset
+                               up to ±300 ppm
+Far-end launch                 800 mVppd into 100 Ω, 80 ps edges
+Input common mode              set by the far end (1.2 V in every testbench), because the
+                               termination's centre tap is decoupled to vss
+Channel                        the project's RLGC model of package, 20 cm of FR-4 and 3 m
+                               of 30 AWG twinax, 14 dB loss at 500 MHz, 200 fF per pad
+Reference clock (ref_clk)      25 MHz
+=============================  ==========================================================
+
+The figures below are given at three corners. Rows marked as crossings were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner.
+
+======  =======  ======  ===========  ===================
+Corner  Process  vdd     Temperature  Resistor, capacitor
+======  =======  ======  ===========  ===================
+tt      tt       1.8 V   27 °C        typical
+slow    ss       1.71 V  125 °C       high
+fast    ff       1.89 V  -40 °C       low
+======  =======  ======  ===========  ===================
+
+Ports
+-----
+
+The analog slice (circuits/rx_slice.spice) has these ports.
+
+=================  =========  ================================================================
+Port               Direction  Function
+=================  =========  ================================================================
+padp, padn         in         pad pair, 50 Ω each to the decoupled centre tap
+band0, band1       in         ring band, from band[1:0] of the logic
+d0 to d4           in         DAC code, from dac_code[4:0] of the logic
+rst                in         ring reset, holds stage 0 while high, from ring_reset
+s0 to s19          out        retimed samples of one ring cycle, to s[19:0] of the logic
+ckl                out        logic clock, a ring tap near ph6
+vdd, vss           supply     1.8 V supply and ground
+=================  =========  ================================================================
+
+The bias currents (ictle, idac, iring), the ring phases (ph0 to ph19), the retimer clocks (cka, ckb) and the control voltage (vctrl) are internal nets of the slice and have no pins. The bias is a beta-multiplier with its own start-up branch.
+
+The receive logic (rtl/rx_top.sv) has these ports.
+
+==========================  =========  ===============================================================
+Port                        Direction  Function
+==========================  =========  ===============================================================
+ckl                         in         logic clock from the slice
+ref_clk                     in         25 MHz reference for acquisition and the ring reset
+rst_n                       in         asynchronous reset, active low
+s[19:0]                     in         retimed samples from the slice
+enable                      in         starts training
+restart                     in         starts training again from any state
+shift[2:0]                  in         shift of the FIFO-to-DAC loop (3)
+ring_reset                  out        reset of the ring's stage 0, to rst
+band[1:0]                   out        ring band, to band0 and band1
+dac_code[4:0]               out        DAC code, to d0 to d4
+word[7:0], word_valid       out        parallel word at 125 MHz
+state[2:0]                  out        0 RESET, 1 ACQUIRE, 2 TRACK, 3 CENTRE, 4 PRBS_LOCK, 5 LOCKED,
+                                       6 FAIL
+cause[2:0]                  out        1 acquisition, 2 ring, 3 no_transitions, 4 fifo,
+                                       5 acquisition time-out, 6 PRBS lock time-out
+fill[5:0]                   out        FIFO fill, centred at 32
+locked                      out        asserted in LOCKED
+error_count[7:0]            out        PRBS7 errors counted in LOCKED
+fifo_events[7:0]            out        FIFO overflows and underflows counted
+==========================  =========  ===============================================================
+
+The control inputs are ports of rx_top until the register block is built.
+
+Training
+--------
+
+After rst_n is released and enable is asserted, the logic pulses ring_reset from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
+
+Every step has a time-out. A transition watchdog runs in every state after acquisition and ends in FAIL with cause no_transitions when the input stays idle for 32 cycles. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
+
+Results
+-------
+
+Every figure below comes from one run of the project's CI (`make test`) in a fresh clone of commit 81bcad5, which ended with rc 0: pytest gave 394 passed and 1 listed miss, the slice configuration ended SIGNOFF OPEN with every failing row on the pending list, and all 3 of its faults were caught. No block is drawn in that commit, so every transistor figure comes from the schematic. A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
+
+The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 16 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source, bench
+   * - PRBS7 errors in bits compared
+     - 0 in 144
+     - 0 in 144
+     - 0 in 144
+     - 0 in at least 127
+     - schematic, lane
+   * - Band and code from acquisition on the ring model
+     - 1, 18
+     - 1, 18
+     - 1, 15
+     -
+     - schematic and RTL, lane
+   * - Ring frequency at that code in the lane
+     - 250.4 MHz
+     - 251.4 MHz
+     - 245.4 MHz
+     -
+     - schematic, lane
+   * - Eye height at the sampler inputs
+     - 493 mV
+     - 572 mV
+     - 364 mV
+     - at least 140 mV at slow
+     - schematic, lane
+   * - Eye width at the sampler inputs
+     - 0.88 UI
+     - 0.87 UI
+     - 0.87 UI
+     - at least 0.6 UI at slow
+     - schematic, lane
+   * - Sampling margin, lane against model
+     - 215, 236 mV (8.5 %)
+     - 244, 272 mV (10.4 %)
+     - 139, 156 mV (10.8 %)
+     - within 20 %
+     - schematic and model, lane
+   * - Energy of the transistor blocks
+     - 6.1 pJ/bit
+     - 5.9 pJ/bit
+     - 6.6 pJ/bit
+     - at most 20 pJ/bit at tt (stretch)
+     - schematic, lane
+   * - Ring at code 0 and 31 of the band acquisition keeps
+     - 166.0, 298.2 MHz
+     - 178.6, 288.2 MHz
+     - 162.8, 318.7 MHz
+     - at most 225, at least 275 MHz
+     - schematic, ring
+   * - Ring at code 0 and 31, crossings (worst of 12)
+     - 220.1, 280.2 MHz
+     -
+     -
+     - at most 225, at least 275 MHz (own row)
+     - schematic, ring
+   * - Adjacent phase steps at 250 MHz
+     - 195.9 to 203.4 ps
+     - 193.7 to 204.0 ps
+     - 196.5 to 203.0 ps
+     - 160 to 240 ps
+     - schematic, ring
+   * - Adjacent phase steps, 5 mismatch samples
+     - 180.1 to 235.3 ps
+     -
+     -
+     - 160 to 240 ps
+     - schematic, ring
+   * - Adjacent phase steps, crossings (worst of 12)
+     - 193.7 to 204.6 ps
+     -
+     -
+     - 160 to 240 ps (own row)
+     - schematic, ring
+   * - Sampler offset, worst of 20, 10 mismatch samples
+     - 20.8 mV
+     -
+     -
+     - at most 45 mV
+     - schematic, offset
+   * - Ring start after a supply ramp and from the latched state
+     - 0.25 ns
+     - 0.29 ns
+     - 0.22 ns
+     - at most 1 ns (own row)
+     - schematic, startup
+   * - Start-up crossings: ring start, ph0 edges in reset, ring reference current
+     - 0.37 ns, 0 edges, 33.2 µA
+     -
+     -
+     - 1 ns, 0 edges, 25 µA (own row)
+     - schematic, startup
+   * - Retiming setup and hold margin
+     - 1889, 280 ps
+     - 1802, 329 ps
+     - 1948, 234 ps
+     - at least 0 (own row)
+     - schematic, blocks
+   * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
+     - 1052 UIpp
+     - 903 UIpp
+     - 1312 UIpp
+     - at least 4 UIpp (16 stretch)
+     - model, blocks (1e-12 estimate)
+   * - Settled FIFO fill with down-spread and +300 ppm
+     - 27 to 36
+     - 27 to 28
+     - 27 to 29
+     - 8 to 55 (own row)
+     - model, blocks
+   * - Loop phase margin
+     - 55 deg
+     - 54 deg
+     - 56 deg
+     - at least 45 deg (own row)
+     - model, blocks
+
+In the crossing rows the worst value of the twelve points is given in the tt column. A limit marked own row belongs to the project's configuration, and the others are the specification's.
+
+The logic bench runs the RTL in Icarus with the model of the analog side in the loop, so no transistor corner bears on it. Its figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Result
+     - Limit
+   * - Training cases that must lock and did not
+     - 0
+     - 0
+   * - Input with no transitions ends in FAIL with cause no_transitions
+     - flagged
+     - flagged
+   * - A ring that no band brings to 250 MHz ends in FAIL with cause acquisition
+     - flagged
+     - flagged (own row)
+   * - A ring that never starts ends in FAIL with cause ring
+     - flagged
+     - flagged (own row)
+   * - Latency from pad to word with the FIFO centred
+     - 87.3 ns
+     - at most 100 ns
+   * - Output bits unknown after reset (Icarus)
+     - 0
+     - 0
+   * - Power-on to LOCKED, nominal case
+     - 53.5 µs
+     - at most 100 µs (own row)
+
+Spread-spectrum tracking
+------------------------
+
+The model was swept over the far end's spread rate (20 to 40 kHz) and offset (-2000 to +2000 ppm) with the 5000 ppm down-spread applied at every point. At every corner the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 820 UIpp (slow, +2000 ppm). The tables, the plot and the run that made them are in doc/sweeps.rst.
+
+Not met or not built
+--------------------
+
+The following parts are not built yet, and their rows stand in signoff/pending.
+
+- The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
+- The register block and the register map are not built. The control inputs are ports of rx_top.
+- No block is drawn in the run quoted here. The rows that the specification holds on the extracted ring (the PRBS rows at every corner, the ring tuning range and the phase steps) are met on the schematic only, and the layout fault waits for the drawn ring.
+- The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
+
+The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed miss of pytest is a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip.
