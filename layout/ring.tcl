@@ -67,7 +67,7 @@ proc tapstrip {kind x1 x2 y0 dir} {
 }
 
 # kit device with its origin at (x, y); returns its met1 stripes and gate pads
-proc device {parent inst type x y params} {
+proc device {parent inst type x y params {align centre}} {
     box 0 0 0 0
     magic::gencell sky130::$type $inst {*}$params guard 0
     set def [instance list celldef $inst]
@@ -97,6 +97,21 @@ proc device {parent inst type x y params} {
         }
     }
     close $handle
+
+    # put the diffusion edge, not the cell origin, on y
+    set shift 0.0
+    if {$align eq "bottom"} {
+        set shift [expr {$y - [lindex [lsort -real -index 1 $stripes] 0 1]}]
+    } elseif {$align eq "top"} {
+        set shift [expr {$y - [lindex [lsort -real -index 2 $stripes] end 2]}]
+    }
+    if {$shift != 0.0} {
+        select cell $inst
+        move to [format %.3fum $llx] [format %.3fum [expr {$lly + $shift}]]
+        select clear
+        set stripes [lmap item $stripes {lassign $item a b c; list $a [expr {$b + $shift}] [expr {$c + $shift}]}]
+        set pads [lmap item $pads {lassign $item a b c; list $a [expr {$b + $shift}] [expr {$c + $shift}]}]
+    }
     return [list [lsort -real -index 0 $stripes] [lsort -real -index 0 $pads]]
 }
 
@@ -156,70 +171,53 @@ set pgate {topc 0 botc 1}
 set ngate {topc 1 botc 0}
 
 # ring stage
-set stage_width 15.2
-set stage_height 16.8
+# pfet and nfet of each column face each other across the gate tracks, their drains
+# joined by one met1 column beside the gate, to keep the ring nodes short; the column
+# keeps 0.35 um from the gate column, because their coupling is a miller load on the node
+set stage_width 14.6
+set stage_height 11.8
+set stage_pins {in_a 1.5 out_a 3.65 rstn 5.0 out_b 10.95 in_b 13.1 rstp 12.0 vbn 3.75 vbp 6.15}
 proc draw_ring_stage {} {
-    global pfet nfet pgate ngate stage_width stage_height
+    global pfet nfet pgate ngate stage_width stage_height stage_pins
     set W $stage_width
     set H $stage_height
+    dict with stage_pins {}
     load ring_stage -silent
-    cellname list self
 
-    # device columns, a side mirrored into b side around the rail devices
-    set xa1 0.9;  set xa2 2.2;  set xa3 3.5
-    set xc1 6.92; set xc2 10.34
-    set xb3 11.64; set xb2 12.94; set xb1 14.24
+    set xa1 0.9;  set xa2 2.1;  set xa3 3.3
+    set xc1 6.86; set xc2 10.3
+    set xb3 11.5; set xb2 12.7; set xb1 13.9
+    set yp 6.9
+    set yn 2.9
 
-    # rows: pfet diffusion from yp upwards, nfet diffusion down from yn
-    set yp 10.0
-    set yn 4.6
+    # gate tracks, bottom up
+    set c_vbn $vbn; set c_outb 4.23; set c_rstn 4.71
+    set c_rstp 5.19; set c_outa 5.67; set c_vbp $vbp
+    set top_bus [expr {$yp + 0.25}]
+    set bot_bus [expr {$yn - 0.25}]
+    set x_vdd 8.6; set x_vss 9.3
 
-    # buses over the pfets and under the nfets, gate tracks between
-    set t_top 14.6; set t_out 15.2; set t_vss 15.8
-    set b_bot 2.15; set b_out 1.55; set b_vdd 0.95
-    set c_vbp 9.1; set c_rstp 8.5; set c_outb 7.9; set c_outa 7.3
-    set c_in 6.7; set c_rstn 6.1; set c_vbn 5.5
-
-    # pin columns on met3
-    set x_ina 1.6; set x_outa 3.8; set x_rstn 5.2; set x_vss 9.0
-    set x_vdd 9.7; set x_outb 11.4; set x_rstp 12.5; set x_inb 13.6
-
-    # pfets
-    set rp 0.3
-    set d [device ring_stage xmps $pfet $xc1 [expr {$yp + 2}] [concat {w 4 l 0.3 nf 8} $pgate]]
-    set ps_stripes [lindex $d 0]; set ps_pads [lindex $d 1]
-    set d [device ring_stage xmpa $pfet $xa3 [expr {$yp + 1}] [concat {w 2 l 0.15 nf 1} $pgate]]
-    set pa [lindex $d 0]; set pa_pad [lindex $d 1 0]
-    set d [device ring_stage xmkpa $pfet $xa2 [expr {$yp + 0.42}] [concat {w 0.84 l 0.15 nf 1} $pgate]]
-    set kpa [lindex $d 0]; set kpa_pad [lindex $d 1 0]
-    set d [device ring_stage xmrpa $pfet $xa1 [expr {$yp + 0.84}] [concat {w 1.68 l 0.15 nf 1} $pgate]]
-    set rpa [lindex $d 0]; set rpa_pad [lindex $d 1 0]
-    set d [device ring_stage xmrt $pfet $xc2 [expr {$yp + 2}] [concat {w 4 l 0.15 nf 1} $pgate]]
+    # pfets, bottoms on yp
+    set d [device ring_stage xmps $pfet $xc1 $yp [concat {w 4 l 0.3 nf 8} $pgate] bottom]
+    set ps [lindex $d 0]; set ps_pads [lindex $d 1]
+    set d [device ring_stage xmrt $pfet $xc2 $yp [concat {w 4 l 0.15 nf 1} $pgate] bottom]
     set rt [lindex $d 0]; set rt_pad [lindex $d 1 0]
-    set d [device ring_stage xmpb $pfet $xb3 [expr {$yp + 1}] [concat {w 2 l 0.15 nf 1} $pgate]]
-    set pb [lindex $d 0]; set pb_pad [lindex $d 1 0]
-    set d [device ring_stage xmkpb $pfet $xb2 [expr {$yp + 0.42}] [concat {w 0.84 l 0.15 nf 1} $pgate]]
-    set kpb [lindex $d 0]; set kpb_pad [lindex $d 1 0]
-    set d [device ring_stage xmrpb $pfet $xb1 [expr {$yp + 0.84}] [concat {w 1.68 l 0.15 nf 1} $pgate]]
-    set rpb [lindex $d 0]; set rpb_pad [lindex $d 1 0]
+    foreach {name x w} [list xmrpa $xa1 1.68 xmkpa $xa2 0.84 xmpa $xa3 2 xmpb $xb3 2 xmkpb $xb2 0.84 xmrpb $xb1 1.68] {
+        set d [device ring_stage $name $pfet $x $yp [concat [list w $w l 0.15 nf 1] $pgate] bottom]
+        set stripes($name) [lindex $d 0]
+        set pad($name) [lindex $d 1 0]
+    }
 
-    # nfets
-    set d [device ring_stage xmns $nfet $xc1 [expr {$yn - 1}] [concat {w 2 l 0.3 nf 4} $ngate]]
-    set ns_stripes [lindex $d 0]; set ns_pads [lindex $d 1]
-    set d [device ring_stage xmna $nfet $xa3 [expr {$yn - 0.5}] [concat {w 1 l 0.15 nf 1} $ngate]]
-    set na [lindex $d 0]; set na_pad [lindex $d 1 0]
-    set d [device ring_stage xmkna $nfet $xa2 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
-    set kna [lindex $d 0]; set kna_pad [lindex $d 1 0]
-    set d [device ring_stage xmrna $nfet $xa1 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
-    set rna [lindex $d 0]; set rna_pad [lindex $d 1 0]
-    set d [device ring_stage xmrb $nfet $xc2 [expr {$yn - 1}] [concat {w 2 l 0.15 nf 1} $ngate]]
+    # nfets, tops on yn
+    set d [device ring_stage xmns $nfet $xc1 $yn [concat {w 2 l 0.3 nf 4} $ngate] top]
+    set ns [lindex $d 0]; set ns_pads [lindex $d 1]
+    set d [device ring_stage xmrb $nfet $xc2 $yn [concat {w 2 l 0.15 nf 1} $ngate] top]
     set rb [lindex $d 0]; set rb_pad [lindex $d 1 0]
-    set d [device ring_stage xmnb $nfet $xb3 [expr {$yn - 0.5}] [concat {w 1 l 0.15 nf 1} $ngate]]
-    set nb [lindex $d 0]; set nb_pad [lindex $d 1 0]
-    set d [device ring_stage xmknb $nfet $xb2 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
-    set knb [lindex $d 0]; set knb_pad [lindex $d 1 0]
-    set d [device ring_stage xmrnb $nfet $xb1 [expr {$yn - 0.21}] [concat {w 0.42 l 0.15 nf 1} $ngate]]
-    set rnb [lindex $d 0]; set rnb_pad [lindex $d 1 0]
+    foreach {name x w} [list xmrna $xa1 0.42 xmkna $xa2 0.42 xmna $xa3 1 xmnb $xb3 1 xmknb $xb2 0.42 xmrnb $xb1 0.42] {
+        set d [device ring_stage $name $nfet $x $yn [concat [list w $w l 0.15 nf 1] $ngate] top]
+        set stripes($name) [lindex $d 0]
+        set pad($name) [lindex $d 1 0]
+    }
 
     # rails, well and taps
     tapstrip p 0 $W 0 1
@@ -228,119 +226,109 @@ proc draw_ring_stage {} {
     set rail_vdd [expr {$H - 0.3}]
     set rail_vss 0.3
 
-    # starved pmos rail: sources to vdd, drains to top
+    # starved rails
     set i 0
-    foreach s $ps_stripes {
-        if {$i % 2 == 0} { stripe_rail $s $rail_vdd } else { stripe_up $s $t_top }
+    foreach stripe $ps {
+        if {$i % 2 == 0} { stripe_rail $stripe $rail_vdd } else { via1 [lindex $stripe 0] $top_bus }
         incr i
     }
     pad_bar $ps_pads
     pad_to [list $xc1 [lindex $ps_pads 0 1] [lindex $ps_pads 0 2]] $c_vbp
-
-    # starved nmos rail
     set i 0
-    foreach s $ns_stripes {
-        if {$i % 2 == 0} { stripe_rail $s $rail_vss } else { stripe_down $s $b_bot }
+    foreach stripe $ns {
+        if {$i % 2 == 0} { stripe_rail $stripe $rail_vss } else { via1 [lindex $stripe 0] $bot_bus }
         incr i
     }
     pad_bar $ns_pads
     pad_to [list $xc1 [lindex $ns_pads 0 1] [lindex $ns_pads 0 2]] $c_vbn
 
-    # a side
-    stripe_up [lindex $pa 0] $t_out
-    stripe_up [lindex $pa 1] $t_top
-    stripe_up [lindex $kpa 0] $t_out
-    stripe_up [lindex $kpa 1] $t_top
-    stripe_rail [lindex $rpa 0] $rail_vdd
-    stripe_up [lindex $rpa 1] $t_out
-    pad_bridge $rpa_pad [lindex $rpa 0]
-    stripe_down [lindex $na 0] $b_out
-    stripe_down [lindex $na 1] $b_bot
-    stripe_down [lindex $kna 0] $b_out
-    stripe_down [lindex $kna 1] $b_bot
-    stripe_rail [lindex $rna 0] $rail_vss
-    stripe_down [lindex $rna 1] $b_out
-
-    # b side
-    stripe_up [lindex $pb 1] $t_out
-    stripe_up [lindex $pb 0] $t_top
-    stripe_up [lindex $kpb 1] $t_out
-    stripe_up [lindex $kpb 0] $t_top
-    stripe_rail [lindex $rpb 1] $rail_vdd
-    stripe_up [lindex $rpb 0] $t_out
-    stripe_down [lindex $nb 1] $b_out
-    stripe_down [lindex $nb 0] $b_bot
-    stripe_down [lindex $knb 1] $b_out
-    stripe_down [lindex $knb 0] $b_bot
-    stripe_rail [lindex $rnb 1] $rail_vss
-    stripe_down [lindex $rnb 0] $b_out
-    pad_bridge $rnb_pad [lindex $rnb 1]
+    # a side drains on the right stripe, b side on the left
+    foreach {p n side} {xmrpa xmrna 1 xmkpa xmkna 1 xmpa xmna 1 xmpb xmnb -1 xmkpb xmknb -1 xmrpb xmrnb -1} {
+        set drain [expr {$side > 0 ? 1 : 0}]
+        set source [expr {1 - $drain}]
+        set x [expr {[lindex $pad($p) 0] + $side * 0.58}]
+        set column($p) $x
+        set top [expr {[lindex $stripes($p) $drain 1] + 0.3}]
+        set bottom [expr {[lindex $stripes($n) $drain 2] - 0.3}]
+        m1v $x $bottom $top
+        foreach stripe [list [lindex $stripes($p) $drain] [lindex $stripes($n) $drain]] y [list $top $bottom] {
+            set sx [lindex $stripe 0]
+            rect metal1 [expr {min($sx, $x) - 0.115}] [expr {min($y, $y + ($y == $top ? -0.3 : 0.3))}] \
+                [expr {max($sx, $x) + 0.115}] [expr {max($y, $y + ($y == $top ? -0.3 : 0.3))}]
+        }
+        if {$p in {xmrpa xmrpb}} {
+            stripe_rail [lindex $stripes($p) $source] $rail_vdd
+            stripe_rail [lindex $stripes($n) $source] $rail_vss
+        } else {
+            via1 [lindex $stripes($p) $source 0] $top_bus
+            via1 [lindex $stripes($n) $source 0] $bot_bus
+        }
+    }
+    pad_bridge $pad(xmrpa) [lindex $stripes(xmrpa) 0]
+    pad_bridge $pad(xmrnb) [lindex $stripes(xmrnb) 1]
 
     # rail clamps
-    stripe_up [lindex $rt 0] $t_vss
-    stripe_up [lindex $rt 1] $t_top
-    stripe_down [lindex $rb 0] $b_vdd
-    stripe_down [lindex $rb 1] $b_bot
+    via1 [lindex $rt 1 0] $top_bus
+    via1 [lindex $rt 0 0] [expr {$yp + 2.0}]
+    m2h [expr {$yp + 2.0}] [expr {$x_vss - 0.185}] [expr {[lindex $rt 0 0] + 0.16}]
+    via1 [lindex $rb 1 0] $bot_bus
+    via1 [lindex $rb 0 0] [expr {$yn - 1.0}]
+    m2h [expr {$yn - 1.0}] [expr {$x_vdd - 0.185}] [expr {[lindex $rb 0 0] + 0.16}]
+    m2h $top_bus [expr {[lindex $stripes(xmkpa) 0 0] - 0.16}] [expr {[lindex $stripes(xmkpb) 1 0] + 0.16}]
+    m2h $bot_bus [expr {[lindex $stripes(xmkna) 0 0] - 0.16}] [expr {[lindex $stripes(xmknb) 1 0] + 0.16}]
 
-    # bus wires
-    m2h $t_top [expr {[lindex $kpa 1 0] - 0.16}] [expr {[lindex $kpb 0 0] + 0.16}]
-    m2h $t_out [expr {[lindex $rpa 1 0] - 0.16}] [expr {$x_outa + 0.185}]
-    m2h $t_out [expr {$x_outb - 0.185}] [expr {[lindex $rpb 0 0] + 0.16}]
-    m2h $t_vss [expr {$x_vss - 0.185}] [expr {[lindex $rt 0 0] + 0.16}]
-    m2h $b_bot [expr {[lindex $kna 1 0] - 0.16}] [expr {[lindex $knb 0 0] + 0.16}]
-    m2h $b_out [expr {[lindex $rna 1 0] - 0.16}] [expr {$x_outa + 0.185}]
-    m2h $b_out [expr {$x_outb - 0.185}] [expr {[lindex $rnb 0 0] + 0.16}]
-    m2h $b_vdd [expr {$x_vdd - 0.185}] [expr {[lindex $rb 0 0] + 0.16}]
-
-    # gate columns and tracks
-    foreach {ppad npad} [list $pa_pad $na_pad $kpa_pad $kna_pad $pb_pad $nb_pad $kpb_pad $knb_pad] {
-        m1v [lindex $ppad 0] [lindex $npad 1] [lindex $ppad 2]
+    # gates of the inverters and keepers
+    foreach {p n} {xmkpa xmkna xmpa xmna xmpb xmnb xmkpb xmknb} {
+        m1v [lindex $pad($p) 0] [lindex $pad($n) 1] [lindex $pad($p) 2]
     }
+
+    # gate tracks
     m2h $c_vbp 0 $W
     m2h $c_vbn 0 $W
-    via1 $xa2 $c_outb
-    m2h $c_outb [expr {$xa2 - 0.16}] [expr {$x_outb + 0.185}]
+    foreach p {xmrpa xmkpa xmpa} { via1 $column($p) $c_outa }
     via1 $xb2 $c_outa
-    m2h $c_outa [expr {$x_outa - 0.185}] [expr {$xb2 + 0.16}]
-    via1 $xa3 $c_in
-    m2h $c_in [expr {$x_ina - 0.185}] [expr {$xa3 + 0.16}]
-    via1 $xb3 $c_in
-    m2h $c_in [expr {$xb3 - 0.16}] [expr {$x_inb + 0.185}]
+    m2h $c_outa [expr {$column(xmrpa) - 0.16}] [expr {$xb2 + 0.16}]
+    foreach p {xmrpb xmkpb xmpb} { via1 $column($p) $c_outb }
+    via1 $xa2 $c_outb
+    m2h $c_outb [expr {$xa2 - 0.16}] [expr {$column(xmrpb) + 0.16}]
     pad_to $rt_pad $c_rstp
-    pad_to $rpb_pad $c_rstp
+    pad_to $pad(xmrpb) $c_rstp
     m2h $c_rstp [expr {$xc2 - 0.16}] [expr {$xb1 + 0.16}]
-    pad_to $rna_pad $c_rstn
+    pad_to $pad(xmrna) $c_rstn
     pad_to $rb_pad $c_rstn
     m2h $c_rstn [expr {$xa1 - 0.16}] [expr {$xc2 + 0.16}]
+    via1 $xa3 $c_rstp
+    m2h $c_rstp [expr {$in_a - 0.185}] [expr {$xa3 + 0.16}]
+    via1 $xb3 $c_rstn
+    m2h $c_rstn [expr {$xb3 - 0.16}] [expr {$in_b + 0.185}]
 
-    # met3 pins and local supply drops
-    m3v $x_ina 0.3 [expr {$H - 0.3}]
-    via2 $x_ina $c_in
-    m3v $x_inb 0.3 [expr {$H - 0.3}]
-    via2 $x_inb $c_in
-    m3v $x_outa 0 [expr {$H - 0.3}]
-    foreach y [list $t_out $b_out $c_outa] { via2 $x_outa $y }
-    m3v $x_outb 0 [expr {$H - 0.3}]
-    foreach y [list $t_out $b_out $c_outb] { via2 $x_outb $y }
-    m3v $x_rstn [expr {$c_rstn - 0.2}] $H
-    via2 $x_rstn $c_rstn
-    m3v $x_rstp [expr {$c_rstp - 0.2}] $H
-    via2 $x_rstp $c_rstp
-    m3v $x_vss 0.1 [expr {$t_vss + 0.2}]
-    via2 $x_vss $t_vss
+    # met3 pins and supply drops
+    m3v $in_a 0.3 [expr {$H - 0.3}]
+    via2 $in_a $c_rstp
+    m3v $in_b 0.3 [expr {$H - 0.3}]
+    via2 $in_b $c_rstn
+    m3v $out_a 0 [expr {$H - 0.3}]
+    via2 $out_a $c_outa
+    m3v $out_b 0 [expr {$H - 0.3}]
+    via2 $out_b $c_outb
+    m3v $rstn [expr {$c_rstn - 0.2}] $H
+    via2 $rstn $c_rstn
+    m3v $rstp [expr {$c_rstp - 0.2}] $H
+    via2 $rstp $c_rstp
+    m3v $x_vss 0.1 [expr {$yp + 2.2}]
+    via2 $x_vss [expr {$yp + 2.0}]
     via2 $x_vss 0.24
     via1 $x_vss 0.24
-    m3v $x_vdd [expr {$b_vdd - 0.2}] [expr {$H - 0.1}]
-    via2 $x_vdd $b_vdd
+    m3v $x_vdd [expr {$yn - 1.2}] [expr {$H - 0.1}]
+    via2 $x_vdd [expr {$yn - 1.0}]
     via2 $x_vdd [expr {$H - 0.24}]
     via1 $x_vdd [expr {$H - 0.24}]
 
-    # ports
     set n 1
-    foreach {name layer x y} [list ina metal3 $x_ina [expr {$H/2}] inb metal3 $x_inb [expr {$H/2}] \
-            outa metal3 $x_outa [expr {$H/2}] outb metal3 $x_outb [expr {$H/2}] \
+    foreach {name layer x y} [list ina metal3 $in_a [expr {$H/2}] inb metal3 $in_b [expr {$H/2}] \
+            outa metal3 $out_a [expr {$H/2}] outb metal3 $out_b [expr {$H/2}] \
             vbp metal2 0.5 $c_vbp vbn metal2 0.5 $c_vbn \
-            rstn metal3 $x_rstn [expr {$H - 0.5}] rstp metal3 $x_rstp [expr {$H - 0.5}] \
+            rstn metal3 $rstn [expr {$H - 0.5}] rstp metal3 $rstp [expr {$H - 0.5}] \
             vdd metal1 0.1 [expr {$H - 0.24}] vss metal1 0.1 0.24] {
         port_at $name $layer $x $y
         port index $n
@@ -351,7 +339,7 @@ proc draw_ring_stage {} {
 }
 
 # phase buffer, nfets under the vss rail that it shares with the stage above
-set buffer_width 7.6
+set buffer_width 7.3
 set buffer_height 12.5
 proc draw_ring_phasebuf {} {
     global pfet nfet buffer_width buffer_height
@@ -703,15 +691,15 @@ proc draw_ring_bias {} {
 
 # top cell
 proc draw_ring {} {
-    global stage_width stage_height buffer_width buffer_height inv_height
+    global stage_width stage_height buffer_width buffer_height inv_height stage_pins
     set P $stage_width
     set H $stage_height
     load ring -silent
 
-    set y_buffer 22.5
+    set y_buffer 36.0
     set y_stage [expr {$y_buffer + $buffer_height}]
     set y_top [expr {$y_stage + $H}]
-    set x_buffer 3.3
+    set x_buffer [expr {[dict get $stage_pins out_a] - 0.5}]
     set row_end [expr {10 * $P}]
 
     # the ring is folded, slice i holding stage order(i), so that every hop spans
@@ -745,7 +733,7 @@ proc draw_ring {} {
     }
 
     # ring nodes on met4 over the stages, padded to the longest hop
-    set in_a 1.6; set in_b 13.6; set out_a 3.8; set out_b 11.4
+    dict with stage_pins {}
     set routes {}
     for {set k 0} {$k < 10} {incr k} {
         set from [expr {$position($k) * $P}]
@@ -761,20 +749,34 @@ proc draw_ring {} {
     }
     set longest 0
     foreach {net x1 x2} $routes { set longest [expr {max($longest, abs($x2 - $x1))}] }
-    set track 0
+    set spans {}
     foreach {net x1 x2} $routes {
-        set y [expr {$y_stage + 0.6 + $track * 0.8}]
         set left [expr {min($x1, $x2)}]
         set right [expr {max($x1, $x2)}]
         set extra [expr {$longest - ($right - $left)}]
         set grow [expr {min($extra, $row_end - $right)}]
-        set right [expr {$right + $grow}]
-        set left [expr {$left - ($extra - $grow)}]
+        lappend spans [list [expr {$left - ($extra - $grow)}] [expr {$right + $grow}] $net $x1 $x2]
+    }
+
+    # hops share lanes end to end; the lanes are spread over the stage height because
+    # the coupling between neighbouring nodes, complementary ones above all, slows the ring
+    set lane_ends {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span left right net x1 x2
+        set lane 0
+        while {$lane < [llength $lane_ends] && [lindex $lane_ends $lane] + 1.5 > $left} { incr lane }
+        if {$lane == [llength $lane_ends]} { lappend lane_ends $right } else { lset lane_ends $lane $right }
+        set node_lane($net) [list $lane $left $right $x1 $x2]
+    }
+    set lanes [llength $lane_ends]
+    set lane_pitch [expr {($H - 1.2) / ($lanes - 1)}]
+    foreach net [array names node_lane] {
+        lassign $node_lane($net) lane left right x1 x2
+        set y [expr {$y_stage + 0.6 + $lane * $lane_pitch}]
         m4h $y [expr {$left - 0.2}] [expr {$right + 0.2}]
         via3 $x1 $y
         via3 $x2 $y
         label_at $net metal4 [expr {($x1 + $x2) / 2.0}] $y
-        incr track
     }
 
     # phase outputs, reordered below the buffers; every route is padded to the
@@ -785,9 +787,16 @@ proc draw_ring {} {
     for {set j 0} {$j < 20} {incr j} {
         set longest [expr {max($longest, abs($buffer_x($j) + 5.8 - ($pin_x0 + $j * $pitch)))}]
     }
-        set channel_end [expr {$pin_x0 + 22 * $pitch + 2.0}]
+    set channel_end [expr {$pin_x0 + 22 * $pitch + 2.0}]
+
+    # vss shields on both sides of the twenty, so the end phases see the same neighbours
+    foreach slot {0 21} {
+        set y [expr {1.0 + $slot * 1.4}]
+        m4h $y -1.7 $channel_end
+        via3 -1.5 $y
+    }
     for {set j 0} {$j < 23} {incr j} {
-        set y [expr {1.0 + $j * 0.9}]
+        set y [expr {1.0 + ($j < 20 ? $j + 1 : $j + 2) * 1.4}]
         set pin [expr {$pin_x0 + $j * $pitch}]
         if {$j < 20} {
             set name ph$j
@@ -818,10 +827,10 @@ proc draw_ring {} {
     for {set k 0} {$k < 10} {incr k} {
         set x [expr {$position($k) * $P}]
         if {$k == 0} continue
-        m3v [expr {$x + 5.2}] [expr {$y_top - 0.5}] [expr {$y_tie + 0.2}]
-        via2 [expr {$x + 5.2}] $y_tie
-        via2 [expr {$x + 12.5}] [expr {$y_top - 0.24}]
-        via1 [expr {$x + 12.5}] [expr {$y_top - 0.24}]
+        m3v [expr {$x + $rstn}] [expr {$y_top - 0.5}] [expr {$y_tie + 0.2}]
+        via2 [expr {$x + $rstn}] $y_tie
+        via2 [expr {$x + $rstp}] [expr {$y_top - 0.24}]
+        via1 [expr {$x + $rstp}] [expr {$y_top - 0.24}]
     }
     set x_inv 6.0
     set y_inv [expr {$y_tie - 0.15}]
@@ -832,14 +841,14 @@ proc draw_ring {} {
     set x0 [expr {$position(0) * $P}]
     set y_rst [expr {$y_inv + 2.45}]
     set y_rstb [expr {$y_inv + 1.6}]
-    m3v [expr {$x0 + 5.2}] [expr {$y_top - 0.5}] [expr {$y_inv + $inv_height + 2.0}]
-    via2 [expr {$x0 + 5.2}] $y_rst
-    m2h $y_rst [expr {$x0 + 5.2}] [expr {$x_inv + 0.3}]
+    m3v [expr {$x0 + $rstn}] [expr {$y_top - 0.5}] [expr {$y_inv + $inv_height + 2.0}]
+    via2 [expr {$x0 + $rstn}] $y_rst
+    m2h $y_rst [expr {$x0 + $rstn}] [expr {$x_inv + 0.3}]
     via2 [expr {$x_inv + 2.3}] $y_rstb
-    m2h $y_rstb [expr {$x_inv + 2.3}] [expr {$x0 + 12.5}]
-    via2 [expr {$x0 + 12.5}] $y_rstb
-    m3v [expr {$x0 + 12.5}] [expr {$y_top - 0.5}] [expr {$y_rstb + 0.2}]
-    port_at rst metal3 [expr {$x0 + 5.2}] [expr {$y_inv + $inv_height + 1.8}]
+    m2h $y_rstb [expr {$x_inv + 2.3}] [expr {$x0 + $rstp}]
+    via2 [expr {$x0 + $rstp}] $y_rstb
+    m3v [expr {$x0 + $rstp}] [expr {$y_top - 0.5}] [expr {$y_rstb + 0.2}]
+    port_at rst metal3 [expr {$x0 + $rstn}] [expr {$y_inv + $inv_height + 1.8}]
     label_at rstb metal2 [expr {$x0 + 11.0}] $y_rstb
 
     # stage bias above the row, its vss rail on the tie strap
@@ -864,7 +873,7 @@ proc draw_ring {} {
         port_at $net metal3 $column [expr {$y_pins - 0.2}]
         set column [expr {$column + 0.8}]
     }
-    foreach {net y y_row} [list vbp 14.5 9.1 vbn 13.9 5.5] x [list [expr {$row_end + 1.0}] [expr {$row_end + 1.8}]] {
+    foreach {net y y_row} [list vbp 14.5 $vbp vbn 13.9 $vbn] x [list [expr {$row_end + 1.0}] [expr {$row_end + 1.8}]] {
         set y [expr {$y_bias + $y}]
         set y_row [expr {$y_stage + $y_row}]
         m2h $y [expr {$bias_edge - 0.2}] [expr {$x + 0.185}]
@@ -884,7 +893,7 @@ proc draw_ring {} {
     set y_vdd_bottom [expr {$y_buffer + 0.24}]
     set y_inv_vdd [expr {$y_inv + $inv_height - 0.24}]
     foreach {x_vss x_vdd x_end} [list -1.5 -2.5 0.0 [expr {$row_end + 4.0}] [expr {$row_end + 5.0}] $row_end] {
-        m3v $x_vss [expr {$y_vss - 0.5}] [expr {$y_tie + 0.2}]
+        m3v $x_vss [expr {$x_vss < 0 ? 0.6 : $y_vss - 0.5}] [expr {$y_tie + 0.2}]
         m3v $x_vdd [expr {$y_vdd_bottom - 0.2}] [expr {max($y_inv_vdd, $x_vdd < 0 ? $y_bias_vdd : 0) + 0.2}]
         set x1 [expr {min($x_vdd, $x_end) - 0.2}]
         set x2 [expr {max($x_vdd, $x_end) + 0.2}]
@@ -904,8 +913,8 @@ proc draw_ring {} {
     via1 [expr {$x_inv + 0.5}] $y_inv_vdd
     port_at vdd metal3 -2.5 [expr {$y_stage + 2.0}]
     port_at vss metal3 -1.5 [expr {$y_stage + 2.0}]
-    label_at vbp metal2 [expr {$P * 0.5}] [expr {$y_stage + 9.1}]
-    label_at vbn metal2 [expr {$P * 0.5}] [expr {$y_stage + 5.5}]
+    label_at vbp metal2 [expr {$P * 0.5}] [expr {$y_stage + $vbp}]
+    label_at vbn metal2 [expr {$P * 0.5}] [expr {$y_stage + $vbn}]
     save ring
 }
 
