@@ -1,0 +1,46 @@
+Ring node load after extraction
+===============================
+
+The drawn ring matches its schematic and is clean in both DRC decks, but the
+extracted ring runs far slower than the schematic, because each ring node
+carries about five times the wire load that the schematic assumes. The sum of
+every extracted capacitor on a node, couplings included, is 19.0 to 21.1 fF on
+a0 to b9, against the 4 fF estimate (cw_outa) of the schematic stage.
+
+The frequencies below are from ngspice runs of the phases bench deck at tt,
+with the sampler loads of that bench and the ring held out of reset.
+
+============================================  =========  =========
+Netlist                                       band 0,    band 3,
+                                              0.24 V     0.40 V
+============================================  =========  =========
+schematic, 4 fF per node                      195 MHz
+schematic, 20 fF per node                     87 MHz     223 MHz
+extracted                                     74 MHz     192 MHz
+extracted, every extracted capacitor removed  243 MHz
+============================================  =========  =========
+
+The extracted ring never reaches 250 MHz, so the phases bench stops at its
+first point with "ph0 has 1 settled rising edges" and gives no step error.
+The extracted ring is slower than the schematic with 20 fF lumped on each
+node, because part of its load couples complementary and adjacent nodes.
+
+In the stage cell alone the outa net carries about 10 fF, most of it in
+couplings of about 1.3 fF each to vbp, ina and outb. The rest comes from the
+next stage's input, the phase buffer input and the met4 lane between slices.
+Five layouts were extracted: full-height pins with twenty node tracks at
+0.8 um pitch (20.5 to 22 fF), node lanes shared end to end and spread to
+1.8 um (about 20 fF), the stage with facing pfet and nfet columns (19.8 fF on
+a0), its gate tracks at 0.8 um pitch (20.6 fF) and its drain columns moved
+0.35 um from the gate columns (19.0 to 21.1 fF). None moved the load by more
+than a tenth, so the load is set by the stage's size (14.6 um wide, with a
+32 um starved pmos) rather than by the spacing of its wires.
+
+The matching of the drawn ring was measured at band 3 and 0.40 V (192 MHz),
+where the adjacent steps of the extracted ring lie between 232 and 286 ps
+against 261 ps, a worst error of 29 ps. The steps alternate between a and b
+nodes, because the b nodes carry on average 0.6 fF more than the a nodes.
+
+The fix is open. Either the stage is redrawn much more densely, or the ring is
+resized for about 20 fF of wire on each node and its schematic estimate raised
+to match.
