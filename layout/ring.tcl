@@ -588,7 +588,7 @@ proc draw_ring_bias {} {
         xmrefp 8 0.5 {vdd refp refp} xmrefo 4 0.5 {vdd refp vref}
         xmtaila 6.5 0.5 {vdd refp srca} xmtailb 6.5 0.5 {vdd refp srcb}
     }
-    # pair fingers in abba order with the second half swapped, so both halves share one centroid and each side ends on one edge
+    # pair fingers as abba abba baab baab, one centroid and one edge finger for each side
     foreach finger {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} device {v r r v v r r v r v v r r v v r} {
         if {$device eq "v"} {
             lappend devices xmv_$finger 7.5 0.5 {srca vctrl dump}

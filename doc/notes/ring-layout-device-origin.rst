@@ -1,10 +1,10 @@
 Device origin in the ring layout
 ================================
 
-The kit's MOS generator centres its cell on the device only when gate contacts
-are drawn at both ends. With the contact at one end (topc 0 or botc 0) the
-diffusion sits off the cell origin by a distance that depends on w, so devices
-placed by their origin did not line up with the buses drawn at fixed heights.
+With the gate contact at one end only (topc 0 or botc 0), the kit's MOS
+generator puts the diffusion off the cell origin by a distance that depends on
+w, so devices placed by their origin did not line up with the buses drawn at
+fixed heights.
 Magic's full rules then reported 38 met1.2 spacings in ring_stage, where via
 landings on the source stripes came within 0.115 um of the gate contacts.
 
