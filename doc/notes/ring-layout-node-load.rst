@@ -10,15 +10,17 @@ a0 to b9, against the 4 fF estimate (cw_outa) of the schematic stage.
 The frequencies below are from ngspice runs of the phases bench deck at tt,
 with the sampler loads of that bench and the ring held out of reset.
 
-============================================  =========  =========
-Netlist                                       band 0,    band 3,
-                                              0.24 V     0.40 V
-============================================  =========  =========
+============================================  =========  =========  =========
+Netlist                                       band 0,    band 3,    band 3,
+                                              0.24 V     0.34 V     0.40 V
+============================================  =========  =========  =========
 schematic, 4 fF per node                      195 MHz
-schematic, 20 fF per node                     87 MHz     223 MHz
-extracted                                     74 MHz     192 MHz
+schematic, 8 fF per node                                 339 MHz
+schematic, 12 fF per node                                281 MHz
+schematic, 20 fF per node                     87 MHz                223 MHz
+extracted                                     74 MHz     179 MHz    192 MHz
 extracted, every extracted capacitor removed  243 MHz
-============================================  =========  =========
+============================================  =========  =========  =========
 
 The extracted ring never reaches 250 MHz, so the phases bench stops at its
 first point with "ph0 has 1 settled rising edges" and gives no step error.
@@ -41,6 +43,8 @@ where the adjacent steps of the extracted ring lie between 232 and 286 ps
 against 261 ps, a worst error of 29 ps. The steps alternate between a and b
 nodes, because the b nodes carry on average 0.6 fF more than the a nodes.
 
-The fix is open. Either the stage is redrawn much more densely, or the ring is
-resized for about 20 fF of wire on each node and its schematic estimate raised
-to match.
+The fix is open. With the present sizes the ring reaches 250 MHz at the top of
+the bench's control range (band 3, 0.34 V) only while each node carries less
+than about 12 fF, lumped. Either the stage is redrawn much more densely, or the
+ring is resized for about 20 fF of wire on each node and its schematic estimate
+raised to match.
