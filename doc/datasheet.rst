@@ -82,7 +82,7 @@ The control inputs are ports of rx_top until the register block is built.
 Training
 --------
 
-After rst_n is released and enable is asserted, the logic pulses ring_reset from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
+The logic holds ring_reset until enable is asserted and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
 
 Every step has a time-out. A transition watchdog runs in every state after acquisition and ends in FAIL with cause no_transitions when the input stays idle for 32 cycles. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
 
@@ -254,7 +254,7 @@ The logic bench runs the RTL in Icarus with the model of the analog side in the 
 Spread-spectrum tracking
 ------------------------
 
-The model was swept over the far end's spread rate (20 to 40 kHz) and offset (-2000 to +2000 ppm) with the 5000 ppm down-spread applied at every point. At every corner the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 820 UIpp (slow, +2000 ppm). The tables, the plot and the run that made them are in doc/sweeps.rst.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on blocks bench runs of commit c8cdd9b at tt, slow and fast (schematic). Those runs gave the model exactly the same parameters as the design quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 820 UIpp (slow, +2000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
 
 Not met or not built
 --------------------

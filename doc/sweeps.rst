@@ -103,10 +103,12 @@ fast    +2000 ppm  27 to 33    19 bits      1255 UIpp         pass
 Run
 ---
 
-The tables and doc/sweeps.png were made by the model step of `make sweeps` alone::
+The blocks bench was run on the schematic in a fresh clone of commit c8cdd9b, one corner at a time::
 
-    build/venv/bin/python model/sweeps.py build/work/sweeps/blocks --out build/work/sweeps/out
+    signoff sim signoff/barso.toml blocks --corner CORNER
 
-The folder build/work/sweeps/blocks holds copies of the model.json files of three blocks bench runs (build/signoff/barso.sim.blocks/spec/blocks/CORNER), one at each corner, made on the schematic before commit 81bcad5. No file that the blocks bench uses changed between commits 21be32f and 81bcad5, and the runs printed the same blocks figures as the CI run of commit 81bcad5 (jitter tolerance 1052, 903 and 1312 UIpp, settled fill 27 to 36, 27 to 28 and 27 to 29 at tt, slow and fast). The blocks bench was not run again for these tables, and no block is drawn, so nothing here comes from an extracted layout.
+and the model.json of each corner was kept in build/work/sweeps/blocks_head. The tables and doc/sweeps.png were then made by the model step of `make sweeps`::
 
-`make sweeps` runs `signoff sim signoff/barso.toml blocks` at every corner first and then the same script on build/signoff/barso.sim.blocks/spec/blocks. The script runs the 66 points in two processes and took 12.4 CPU minutes (6.5 minutes) in the run above.
+    build/venv/bin/python model/sweeps.py build/work/sweeps/blocks_head --out build/work/sweeps/out_head
+
+The three model.json files are identical, byte for byte, to those of blocks runs made on the schematic before commit 81bcad5, which printed the same blocks figures as the CI run of that commit (jitter tolerance 1052, 903 and 1312 UIpp, settled fill 27 to 36, 27 to 28 and 27 to 29 at tt, slow and fast). The sweeps therefore hold for the design that the datasheet quotes as well. No block is drawn, so nothing here comes from an extracted layout. `make sweeps` as a whole, which runs the three corners in one `signoff sim`, was not run. Its model step runs the 66 points in two processes and took 12.3 CPU minutes (6.5 minutes).
