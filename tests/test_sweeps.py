@@ -121,3 +121,16 @@ def test_offset_moves_the_settled_fill_the_right_way():
     slow = loop.settled_fill(model, spread_rates=(30e3,), offset_ppm=-20000.0)
     assert fast["fill_min"] > 36
     assert slow["fill_max"] < 28
+
+
+@pytest.mark.parametrize("fills", [{30e3: (25.0, 33.0), 33e3: (29.0, 38.0)}, {30e3: (29.0, 38.0), 33e3: (25.0, 33.0)}])
+def test_settled_fill_keeps_the_wider_reach_of_either_rate(monkeypatch, fills):
+    def simulate(model, stimulus, duration, settle):
+        low, high = fills[stimulus.spread_hz]
+        return {"fill_min": np.array([low]), "fill_max": np.array([high]),
+                "phase_min": np.array([0.45]), "phase_max": np.array([0.55])}
+    monkeypatch.setattr(loop, "simulate", simulate)
+    model, _ = sweeps.load_corner(CASES / "exponential")
+    settled = loop.settled_fill(model, spread_rates=(30e3, 33e3), offset_ppm=-1500.0)
+    assert (settled["fill_min"], settled["fill_max"]) == (25.0, 38.0)
+    assert sweeps.fifo_margin(settled["fill_min"], settled["fill_max"]) == 17
