@@ -48,3 +48,31 @@ the bench's control range (band 3, 0.34 V) only while each node carries less
 than about 12 fF, lumped. Either the stage is redrawn much more densely, or the
 ring is resized for about 20 fF of wire on each node and its schematic estimate
 raised to match.
+
+Resizing for the drawn load
+---------------------------
+
+The ring bench (benches/ring.py, every phase loaded as in the lane, band and
+code as acquisition picks them) was run at tt on the schematic with the wire
+estimate raised to 24 fF on each node, which matches the frequency of the
+extracted ring better than 20 fF lumped, and the stage scaled by a factor k.
+
+========================================  ==========  ==================  ==========  ============
+Stage scaled by k                         Band, code  f(0) to f(31) MHz   f(31)/f(0)  Band step
+========================================  ==========  ==================  ==========  ============
+starved devices and rail clamps, k = 2    3, 29       187.7 to 252.2      1.34
+starved devices and rail clamps, k = 2.5  3, 14       215.0 to 266.1      1.24        1.09 to 1.18
+starved devices and rail clamps, k = 3    2, 16       209.3 to 265.0      1.27
+every stage device, k = 2                 3, 13       188.9 to 307.9      1.63        1.20 to 1.29
+every stage device, k = 3                 no result, the phases disagree on the period by more than 1 %
+========================================  ==========  ==================  ==========  ============
+
+Widening the starved devices alone does not work, because the inverters then
+set the current and the tuning range collapses to a ratio of 1.24 to 1.34,
+short of the 1.55 that the ring budget needs. Scaling the whole stage by 2
+keeps the ratio (1.63) and the band steps, but leaves the ring on band 3 at tt,
+so the slow corner and the ss, 1.71 V, -40 C crossing would need more than the
+grid has. The next attempt is the whole stage at about 2.5 with the band legs
+retuned, drawn with the larger devices stacked in height so that the node
+wires do not grow with the stage, and checked on the ring bench at every
+corner and crossing before the layout key is set.
