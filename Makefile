@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png
 
-all: venv rtl channel
+all: venv rtl channel layout
 
 venv: $(PYTHON_VENV)/.installed
 
@@ -37,8 +37,10 @@ lane: all
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt
 
+# the ring's LVS schematic leaves out the wire estimates, which the extraction replaces
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
+	grep -v '^cw_' circuits/ring.spice > build/layout/ring.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/ring.gds doc/ring_layout.png

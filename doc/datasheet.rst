@@ -263,7 +263,7 @@ The following parts are not built yet, and their rows stand in signoff/pending.
 
 - The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
 - The register block and the register map are not built. The control inputs are ports of rx_top.
-- No block is drawn in the run quoted here. The rows that the specification holds on the extracted ring (the PRBS rows at every corner, the ring tuning range and the phase steps) are met on the schematic only, and the layout fault waits for the drawn ring.
+- The ring is drawn (layout/ring.tcl), clean in DRC and LVS, but its extraction carries 19 to 21 fF of wire on each ring node against the schematic's 4 fF estimate, and the extracted ring stays below 250 MHz. The rows that the specification holds on the extracted ring (the PRBS rows at every corner, the ring tuning range and the phase steps) are therefore met on the schematic only, with the 4 fF estimate, and the ring is to be resized for its drawn load.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
 The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed miss of pytest is a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip.

@@ -173,3 +173,8 @@ The first lane (schematic, three locked corners) was read as at a design review 
      - the picker needs more eye than the specification's row
      - The design target of 0.7 UI at slow is the detector's requirement.
      - Logic bench case bimodal_0p4ui, a listed miss: it stays LOCKED but slips 27 times in its run of 100 µs.
+   * - 23
+     - The ring's schematic estimates 4 fF of wire on each ring node, and the drawn ring carries 19 to 21 fF, couplings to the complementary and next nodes included, so the extracted ring reaches only 192 MHz at band 3 at tt.
+     - the drawn ring cannot be tuned to 250 MHz, and every ring and lane figure on the schematic is optimistic
+     - Open. Widening the starved devices alone collapses the tuning ratio to 1.24 to 1.34; scaling the whole stage by 2 keeps a ratio of 1.63 but leaves tt on band 3. The ring is to be resized as a whole for its drawn load and redrawn with the larger devices stacked in height (doc/notes/ring-layout-node-load.rst).
+     - Row phase_step_error of signoff/ring.toml on the extracted ring, pending until the resized ring is drawn.

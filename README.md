@@ -37,7 +37,7 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`) in a fresh clone of commit 81bcad5, on the schematic (no block is drawn yet). The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+Every figure below comes from one run of `.ci/run` (that is, `make test`) in a fresh clone of commit 81bcad5, on the schematic. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -60,7 +60,9 @@ Every figure below comes from one run of `.ci/run` (that is, `make test`) in a f
 | Loop phase margin | 55 deg | 54 deg | 56 deg | at least 45 deg (own row) | blocks, model |
 | Retiming setup and hold margin | 1889, 280 ps | 1802, 329 ps | 1948, 234 ps | at least 0 (own rows) | blocks, schematic |
 
-Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event). The ring alone (signoff/ring.toml) gives a worst phase step error of 3.7, 4.7 and 3.5 ps at tt, slow and fast on the schematic (limit 40 ps); its row stays open until the ring is drawn.
+Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event). The ring alone (signoff/ring.toml) gives a worst phase step error of 3.7, 4.7 and 3.5 ps at tt, slow and fast on the schematic (limit 40 ps); its row stays open, because the drawn ring does not yet run at 250 MHz.
+
+The ring is drawn in Magic from the kit's device generators (layout/ring.tcl, `make layout`, plot in doc/ring_layout.png). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/ring.toml), and a slip in the script that leaves the reset ties of nine stages open is caught by LVS. Its extraction gives 19 to 21 fF of wire on each ring node against the 4 fF that the schematic estimates, and the extracted ring stays below 250 MHz at tt (192 MHz at band 3 in a hand run of the phases deck), so the ring must be resized for its drawn load before it goes back into the slice (doc/notes/ring-layout-node-load.rst). Until then the slice configuration simulates the schematic ring, and every ring and lane figure above rests on the 4 fF estimate.
 
 The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), and the nominal training trace in doc/training_trace.png (benches/logic.py), all from the same runs. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
 
