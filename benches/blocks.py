@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
-                           corner, held, ring_wires, rising_edges, run_ngspice, stepped)
+                           corner, held, ring_wires, rising_edges, run_ngspice, stepped, subcircuits)
 from benches.measure import margin_at, read_columns  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
@@ -48,18 +49,6 @@ APERTURE_CLOCK_S = 0.6e-9
 APERTURE_STOP_S = 1.6e-9
 APERTURE_SLOPE = 1e9        # V/s, differential
 APERTURE_LIMIT = 0.1        # V, differential
-# an extracted ring is flat and keeps no phase buffer of its own, so each
-# sampler clock is driven through a copy of the ring's phase buffer
-CLOCK_BUFFER = [
-    ".subckt clock_buffer in out vdd vss",
-    "xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
-    "xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
-    "xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1",
-    "xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62",
-    "xmn3 tap mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
-    "xmp3 tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3",
-    ".ends",
-]
 
 # not simulated: offset is the specification's bound on the worst of 20
 # samplers, noise is assumed for the sampler and ctle together
@@ -255,10 +244,16 @@ def dac_filter(where, include, folder):
     return {"dac_step_v": change / (DAC_TO - DAC_FROM), "tau": -1 / slope}
 
 
+def clock_buffer():
+    """The ring's phase buffer from its schematic, renamed, since an extracted ring is flat and keeps none."""
+    text = subcircuits((ROOT / "circuits" / "ring.spice").read_text())["ring_phasebuf"]
+    return re.sub(r"^\.subckt\s+ring_phasebuf\b", ".subckt clock_buffer", text, flags=re.IGNORECASE)
+
+
 def aperture_round(where, include, offsets, common_mode, folder):
     """Decision of samplers fed ramps crossing zero at `offsets` from the source clock edge."""
     vdd = where["vdd"]
-    body = include + CLOCK_BUFFER + [f"vsup vdd 0 {vdd}"]
+    body = include + [clock_buffer(), f"vsup vdd 0 {vdd}"]
     body += stepped("clk", 0.0, vdd, APERTURE_CLOCK_S - EDGE_S / 2)
     reach = APERTURE_LIMIT / APERTURE_SLOPE
     for index, offset in enumerate(offsets):
@@ -269,7 +264,7 @@ def aperture_round(where, include, offsets, common_mode, folder):
             body += [f"vin{side}{index} in{side}{index}s 0 pwl(0 {low:.6g} {cross - reach:.6g} {low:.6g}"
                      f" {cross + reach:.6g} {high:.6g})",
                      f"rin{side}{index} in{side}{index}s in{side}{index} 200"]
-        body += [f"xbuf{index} clk ck{index} vdd 0 clock_buffer", f"cw_ck{index} ck{index} 0 9f",
+        body += [f"xbuf{index} clk ck{index} tap{index} vdd 0 clock_buffer", f"cw_ck{index} ck{index} 0 9f",
                  f"xsampler{index} inp{index} inn{index} ck{index} q{index} qb{index} vdd 0 sampler"]
     outputs = " ".join(f"v(q{index})" for index in range(len(offsets)))
     body += [".control", "set num_threads=1", "set wr_singlescale",
