@@ -1,9 +1,9 @@
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from tests.ngspice import control_block, run_control
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "offset.sp"
 VDD = 1.8
@@ -36,8 +36,6 @@ def sampler_output(offset, memory):
 
 
 def measure(tmp_path, offsets_mv, memory_mv=0.0):
-    text = DECK.read_text()
-    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     lines = ["offset arithmetic with known sampler outputs", f"vsup vdd 0 {VDD}"]
     for k, offset in enumerate(offsets_mv):
         if offset is None:
@@ -45,15 +43,7 @@ def measure(tmp_path, offsets_mv, memory_mv=0.0):
         else:
             lines.append(f"vq{k} q{k} 0 pwl({sampler_output(offset * 1e-3, memory_mv * 1e-3)})")
         lines.append(f"rq{k} q{k} 0 1k")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n" + control + "\n.end\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for line in (run.stdout + run.stderr).splitlines():
-        match = re.match(r"\s*(worst_mv|mean_mv|sigma_mv)\s*=\s*(\S+)", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, run.stdout
+    return run_control(tmp_path, lines, control_block(DECK), ("worst_mv", "mean_mv", "sigma_mv"))
 
 
 def spread(worst_index, worst, other_index, other):

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.ngspice import control_block, run_control
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_startup.sp"
 VDD = 1.8
@@ -27,7 +27,6 @@ def measure(tmp_path, ramp_pulses, latch_pulses):
     text = DECK.read_text()
     keep = [line for line in text.splitlines()
             if line.startswith((".param", ".option", ".csparam", "vrst ", "rrst "))]
-    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     lines = ["start-up measurements with known edges", f".param vdd={VDD}"] + keep
     lines += [f"vph0a pha 0 pwl({pulses(ramp_pulses)})", f"vph0b phb 0 pwl({pulses(latch_pulses)})",
               "bph0 ph0 0 v = v(pha) * (1 - latched) + v(phb) * latched",
@@ -35,14 +34,7 @@ def measure(tmp_path, ramp_pulses, latch_pulses):
     for name, microamps in (("ring", 50), ("ctle", 200), ("dac", 20)):
         lines += [f"vb{name} b{name} 0 1", f"vsense_{name} b{name} c{name} 0",
                   f"rl{name} c{name} 0 {1 / (microamps * 1e-6):g}"]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n" + control + "\n.end\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for line in (run.stdout + run.stderr).splitlines():
-        match = re.match(rf"\s*({'|'.join(FIGURES)})\s*=\s*(\S+)", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures, _ = run_control(tmp_path, lines, control_block(DECK), FIGURES)
     return figures
 
 
