@@ -1,36 +1,37 @@
 .subckt ring_stage ina inb outa outb vbp vbn rstn rstp vdd vss
-* starved rails, 4 to 3 of the bias diodes
-xmps top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmns bot vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* starved rails, 4.4 times the band leg current on each side
+xmps top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmns bot vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * inverters
-xmpa outa ina top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb outb inb bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpa outa ina top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnb outb inb bot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * cross-coupled keepers, weaker than the inverters
-xmkpa outa outb top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmkna outa outb bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkpb outb outa top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmknb outb outa bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkpa outa outb top vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmkna outa outb bot vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xmkpb outb outa top vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmknb outb outa bot vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
 
 * reset devices, driven on stage 0 only
 * every stage carries them so that all twenty nodes and both rails see the same load
-* reset pmos 1.68 um, strong enough at band 3
-xmrna outa rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrpb outb rstp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmrnb outb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrpa outa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* node reset devices scale with the inverters
+xmrna outa rstn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xmrpb outb rstp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmrnb outb vss vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xmrpa outa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * rail clamps, source followers that pull top down to about a pmos threshold and
 * bot up to about an nmos threshold below vdd while rst is high. They take most of
 * the rail currents, because xmrna alone lost to the starved pmos at band 3 (ss, 125 C).
-xmrt top rstp vss vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb bot rstn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt top rstp vss vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrb bot rstn vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* estimated wire loads, 25 um of met1 to the next stage and buffers
-cw_outa outa vss 4f
-cw_outb outb vss 4f
+* wire load of the drawn ring, 19 to 21 fF a node with its couplings
+* 24 fF lumped matches the extracted ring's frequency better than 20 fF
+cw_outa outa vss 24f
+cw_outb outb vss 24f
 .ends
 
 .subckt ring_phasebuf in out tap vdd vss
@@ -85,8 +86,9 @@ xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * band legs
-* band0 adds 0.38 of the base leg, band1 0.90 and both together a further 0.35,
-* so the bands step by about 1.38 in current and 1.08 to 1.36 in frequency
+* band0 adds 0.38 of the base leg, band1 0.90 and both together a further 0.875
+* band 3 takes the larger current step because the stage gains less frequency
+* for its current at the top of the grid
 * the base leg is 1.18 of xmctl, which lifts band 3 at ss, 1.71 V, -40 C past 275 MHz
 xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.43 l=0.5 ad=2.735 as=2.735 pd=19.44 ps=19.44
 xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,12 +96,12 @@ xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 ad=1.038 as=1.038 p
 xmsw0 vbp band0 leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.49 l=0.5 ad=2.462 as=2.462 pd=17.56 ps=17.56
 xmsw1 vbp band1 leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.5 ad=2.392 as=2.392 pd=17.08 ps=17.08
 xmsw2a leg2s band0 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsw2b vbp band1 leg2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage bias diodes, l = 0.3 like the rails
-xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.3 ad=3.132 as=3.132 pd=22.18 ps=22.18
 xmbm vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
