@@ -175,8 +175,9 @@ set ngate {topc 1 botc 0}
 # joined by one met1 column beside the gate, to keep the ring nodes short; the column
 # keeps 0.35 um from the gate column, because their coupling is a miller load on the node
 set stage_width 14.6
-set stage_height 11.8
-set stage_pins {in_a 1.5 out_a 3.65 rstn 5.0 out_b 10.95 in_b 13.1 rstp 12.0 vbn 3.75 vbp 6.15}
+set stage_height 14.8
+set stage_pins {in_a 1.5 out_a 3.65 rstn 5.0 out_b 10.95 in_b 13.1 rstp 12.0
+    vbn 4.75 y_outb 5.23 y_rstn 5.71 y_rstp 6.19 y_outa 6.67 vbp 7.15}
 proc draw_ring_stage {} {
     global pfet nfet pgate ngate stage_width stage_height stage_pins
     set W $stage_width
@@ -187,33 +188,34 @@ proc draw_ring_stage {} {
     set xa1 0.9;  set xa2 2.1;  set xa3 3.3
     set xc1 6.86; set xc2 10.3
     set xb3 11.5; set xb2 12.7; set xb1 13.9
-    set yp 6.9
-    set yn 2.9
+    set yp 7.9
+    set yn 3.9
 
     # gate tracks, bottom up
-    set c_vbn $vbn; set c_outb 4.23; set c_rstn 4.71
-    set c_rstp 5.19; set c_outa 5.67; set c_vbp $vbp
+    set c_vbn $vbn; set c_outb $y_outb; set c_rstn $y_rstn
+    set c_rstp $y_rstp; set c_outa $y_outa; set c_vbp $vbp
     set top_bus [expr {$yp + 0.25}]
     set bot_bus [expr {$yn - 0.25}]
     set x_vdd 8.6; set x_vss 9.3
 
     # pfets, bottoms on yp
-    set d [device ring_stage xmps $pfet $xc1 $yp [concat {w 4 l 0.3 nf 8} $pgate] bottom]
+    # wide devices grow in height, so the stage keeps its width and the hops their length
+    set d [device ring_stage xmps $pfet $xc1 $yp [concat {w 6 l 0.3 nf 8} $pgate] bottom]
     set ps [lindex $d 0]; set ps_pads [lindex $d 1]
-    set d [device ring_stage xmrt $pfet $xc2 $yp [concat {w 4 l 0.15 nf 1} $pgate] bottom]
+    set d [device ring_stage xmrt $pfet $xc2 $yp [concat {w 6 l 0.15 nf 1} $pgate] bottom]
     set rt [lindex $d 0]; set rt_pad [lindex $d 1 0]
-    foreach {name x w} [list xmrpa $xa1 1.68 xmkpa $xa2 0.84 xmpa $xa3 2 xmpb $xb3 2 xmkpb $xb2 0.84 xmrpb $xb1 1.68] {
+    foreach {name x w} [list xmrpa $xa1 4.2 xmkpa $xa2 2.1 xmpa $xa3 5 xmpb $xb3 5 xmkpb $xb2 2.1 xmrpb $xb1 4.2] {
         set d [device ring_stage $name $pfet $x $yp [concat [list w $w l 0.15 nf 1] $pgate] bottom]
         set stripes($name) [lindex $d 0]
         set pad($name) [lindex $d 1 0]
     }
 
     # nfets, tops on yn
-    set d [device ring_stage xmns $nfet $xc1 $yn [concat {w 2 l 0.3 nf 4} $ngate] top]
+    set d [device ring_stage xmns $nfet $xc1 $yn [concat {w 3 l 0.3 nf 4} $ngate] top]
     set ns [lindex $d 0]; set ns_pads [lindex $d 1]
-    set d [device ring_stage xmrb $nfet $xc2 $yn [concat {w 2 l 0.15 nf 1} $ngate] top]
+    set d [device ring_stage xmrb $nfet $xc2 $yn [concat {w 3 l 0.15 nf 1} $ngate] top]
     set rb [lindex $d 0]; set rb_pad [lindex $d 1 0]
-    foreach {name x w} [list xmrna $xa1 0.42 xmkna $xa2 0.42 xmna $xa3 1 xmnb $xb3 1 xmknb $xb2 0.42 xmrnb $xb1 0.42] {
+    foreach {name x w} [list xmrna $xa1 1.05 xmkna $xa2 1.05 xmna $xa3 2.5 xmnb $xb3 2.5 xmknb $xb2 1.05 xmrnb $xb1 1.05] {
         set d [device ring_stage $name $nfet $x $yn [concat [list w $w l 0.15 nf 1] $ngate] top]
         set stripes($name) [lindex $d 0]
         set pad($name) [lindex $d 1 0]
@@ -303,13 +305,14 @@ proc draw_ring_stage {} {
     m2h $c_rstn [expr {$xb3 - 0.16}] [expr {$in_b + 0.185}]
 
     # met3 pins and supply drops
-    m3v $in_a 0.3 [expr {$H - 0.3}]
+    # node pins stop at their tracks; the top cell runs each one only up to its own lane
+    m3v $in_a [expr {$c_rstp - 0.4}] [expr {$c_rstp + 0.4}]
     via2 $in_a $c_rstp
-    m3v $in_b 0.3 [expr {$H - 0.3}]
+    m3v $in_b [expr {$c_rstn - 0.4}] [expr {$c_rstn + 0.4}]
     via2 $in_b $c_rstn
-    m3v $out_a 0 [expr {$H - 0.3}]
+    m3v $out_a 0 [expr {$c_outa + 0.2}]
     via2 $out_a $c_outa
-    m3v $out_b 0 [expr {$H - 0.3}]
+    m3v $out_b 0 [expr {$c_outb + 0.2}]
     via2 $out_b $c_outb
     m3v $rstn [expr {$c_rstn - 0.2}] $H
     via2 $rstn $c_rstn
@@ -325,8 +328,8 @@ proc draw_ring_stage {} {
     via1 $x_vdd [expr {$H - 0.24}]
 
     set n 1
-    foreach {name layer x y} [list ina metal3 $in_a [expr {$H/2}] inb metal3 $in_b [expr {$H/2}] \
-            outa metal3 $out_a [expr {$H/2}] outb metal3 $out_b [expr {$H/2}] \
+    foreach {name layer x y} [list ina metal3 $in_a $c_rstp inb metal3 $in_b $c_rstn \
+            outa metal3 $out_a $c_outa outb metal3 $out_b $c_outb \
             vbp metal2 0.5 $c_vbp vbn metal2 0.5 $c_vbn \
             rstn metal3 $rstn [expr {$H - 0.5}] rstp metal3 $rstp [expr {$H - 0.5}] \
             vdd metal1 0.1 [expr {$H - 0.24}] vss metal1 0.1 0.24] {
@@ -550,7 +553,12 @@ proc ring_bias_res {name l cx bottom low high} {
     }
 }
 
+# band legs and stage bias diodes, total width in um as in the schematic
+set bias_widths {xmleg 9.43 xmleg0 3.58 xmleg1 8.49 xmleg2 8.25 xmbp 10.8 xmbm 24 xmbn 6}
+
 proc draw_ring_bias {} {
+    global bias_widths
+    dict with bias_widths {}
     load ring_bias
     set units [units]
     set snap [snap]
@@ -596,9 +604,11 @@ proc draw_ring_bias {} {
             lappend devices xmr_$finger 7.5 0.5 {srcb vref ctl}
         }
     }
-    # stage bias diodes interleaved
+    # stage bias diodes interleaved, three fingers each
+    # xmbp fingers fall below 7 um, so their model bin is not that of the whole device
     foreach finger {0 1 2} {
-        lappend devices xmbp_$finger 8 0.3 {vdd vbp vbp} xmbm_$finger 8 0.3 {vdd vbp vbn}
+        lappend devices xmbp_$finger [expr {$xmbp / 3.0}] 0.3 {vdd vbp vbp} \
+            xmbm_$finger [expr {$xmbm / 3.0}] 0.3 {vdd vbp vbn}
     }
     set left 5.7
     set x $left
@@ -620,16 +630,15 @@ proc draw_ring_bias {} {
 
     # nmos row over the vss rail
     # reference pair in abba order, mirror legs beside xmctl in the same orientation
-    set devices {
-        xmref_0 8 0.5 {vss iring iring} xmrefc_0 8 0.5 {vss iring refp}
-        xmrefc_1 8 0.5 {vss iring refp} xmref_1 8 0.5 {vss iring iring}
-        xmdump 8 0.5 {vss dump dump} xmctl 8 0.5 {vss ctl ctl}
-        xmleg 9.43 0.5 {vss ctl leg} xmleg0 3.58 0.5 {vss ctl leg0}
-        xmleg1 8.49 0.5 {vss ctl leg1} xmleg2 3.3 0.5 {vss ctl leg2}
-        xmsw 2 0.15 {leg vdd vbp} xmsw0 2 0.15 {leg0 band0 vbp}
-        xmsw1 2 0.15 {leg1 band1 vbp} xmsw2a 2 0.15 {leg2 band0 leg2s}
-        xmsw2b 2 0.15 {leg2s band1 vbp} xmbn 6 0.3 {vss vbn vbn}
-    }
+    set devices [list \
+        xmref_0 8 0.5 {vss iring iring} xmrefc_0 8 0.5 {vss iring refp} \
+        xmrefc_1 8 0.5 {vss iring refp} xmref_1 8 0.5 {vss iring iring} \
+        xmdump 8 0.5 {vss dump dump} xmctl 8 0.5 {vss ctl ctl} \
+        xmleg $xmleg 0.5 {vss ctl leg} xmleg0 $xmleg0 0.5 {vss ctl leg0} \
+        xmleg1 $xmleg1 0.5 {vss ctl leg1} xmleg2 $xmleg2 0.5 {vss ctl leg2} \
+        xmsw 2 0.15 {leg vdd vbp} xmsw0 2 0.15 {leg0 band0 vbp} \
+        xmsw1 2 0.15 {leg1 band1 vbp} xmsw2a 2 0.15 {leg2 band0 leg2s} \
+        xmsw2b 2 0.15 {leg2s band1 vbp} xmbn $xmbn 0.3 {vss vbn vbn}]
     set x [expr {$right + 1.5}]
     set previous 0
     foreach {name w l nets} $devices {
@@ -739,18 +748,21 @@ proc draw_ring {} {
         set from [expr {$position($k) * $P}]
         if {$k < 9} {
             set to [expr {$position([expr {$k + 1}]) * $P}]
-            lappend routes a$k [expr {$from + $out_a}] [expr {$to + $in_a}]
-            lappend routes b$k [expr {$from + $out_b}] [expr {$to + $in_b}]
+            lappend routes a$k [expr {$from + $out_a}] [expr {$to + $in_a}] $y_outa $y_rstp
+            lappend routes b$k [expr {$from + $out_b}] [expr {$to + $in_b}] $y_outb $y_rstn
         } else {
             set to [expr {$position(0) * $P}]
-            lappend routes a$k [expr {$from + $out_a}] [expr {$to + $in_b}]
-            lappend routes b$k [expr {$from + $out_b}] [expr {$to + $in_a}]
+            lappend routes a$k [expr {$from + $out_a}] [expr {$to + $in_b}] $y_outa $y_rstn
+            lappend routes b$k [expr {$from + $out_b}] [expr {$to + $in_a}] $y_outb $y_rstp
         }
     }
     set longest 0
-    foreach {net x1 x2} $routes { set longest [expr {max($longest, abs($x2 - $x1))}] }
+    foreach {net x1 x2 y1 y2} $routes {
+        set longest [expr {max($longest, abs($x2 - $x1))}]
+        set pin_y($net) [list [expr {$y_stage + $y1}] [expr {$y_stage + $y2}]]
+    }
     set spans {}
-    foreach {net x1 x2} $routes {
+    foreach {net x1 x2 y1 y2} $routes {
         set left [expr {min($x1, $x2)}]
         set right [expr {max($x1, $x2)}]
         set extra [expr {$longest - ($right - $left)}]
@@ -769,11 +781,18 @@ proc draw_ring {} {
         set node_lane($net) [list $lane $left $right $x1 $x2]
     }
     set lanes [llength $lane_ends]
-    set lane_pitch [expr {($H - 1.2) / ($lanes - 1)}]
+    set lane_pitch [expr {($H - 3.2) / ($lanes - 1)}]
+    # lanes are stacked in this order so that hops that run side by side for their whole
+    # length are never neighbours
+    set lane_slot {0 6 1 3 5 2 4}
+    if {$lanes != [llength $lane_slot]} { error "ring nodes need $lanes lanes" }
     foreach net [array names node_lane] {
         lassign $node_lane($net) lane left right x1 x2
-        set y [expr {$y_stage + 0.6 + $lane * $lane_pitch}]
+        set y [expr {$y_stage + 0.6 + [lindex $lane_slot $lane] * $lane_pitch}]
         m4h $y [expr {$left - 0.2}] [expr {$right + 0.2}]
+        lassign $pin_y($net) y1 y2
+        m3v $x1 [expr {min($y, $y1) - 0.2}] [expr {max($y, $y1) + 0.2}]
+        m3v $x2 [expr {min($y, $y2) - 0.2}] [expr {max($y, $y2) + 0.2}]
         via3 $x1 $y
         via3 $x2 $y
         label_at $net metal4 [expr {($x1 + $x2) / 2.0}] $y
