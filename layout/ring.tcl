@@ -781,7 +781,9 @@ proc draw_ring {} {
         set node_lane($net) [list $lane $left $right $x1 $x2]
     }
     set lanes [llength $lane_ends]
-    set lane_pitch [expr {($H - 3.2) / ($lanes - 1)}]
+    # lanes stay off the upper part of the tall pfets, whose vdd stripes load a node more
+    # than a closer lane pitch does
+    set lane_pitch [expr {($H - 5.2) / ($lanes - 1)}]
     # lanes are stacked in this order so that hops that run side by side for their whole
     # length are never neighbours
     set lane_slot {0 6 1 3 5 2 4}
