@@ -175,9 +175,9 @@ set ngate {topc 1 botc 0}
 # joined by one met1 column beside the gate, to keep the ring nodes short; the column
 # keeps 0.35 um from the gate column, because their coupling is a miller load on the node
 set stage_width 14.6
-set stage_height 14.8
+set stage_height 15.8
 set stage_pins {in_a 1.5 out_a 3.65 rstn 5.0 out_b 10.95 in_b 13.1 rstp 12.0
-    vbn 4.75 y_outb 5.23 y_rstn 5.71 y_rstp 6.19 y_outa 6.67 vbp 7.15}
+    vbn 5.75 y_outb 6.23 y_rstn 6.71 y_rstp 7.19 y_outa 7.67 vbp 8.15}
 proc draw_ring_stage {} {
     global pfet nfet pgate ngate stage_width stage_height stage_pins
     set W $stage_width
@@ -188,8 +188,8 @@ proc draw_ring_stage {} {
     set xa1 0.9;  set xa2 2.1;  set xa3 3.3
     set xc1 6.86; set xc2 10.3
     set xb3 11.5; set xb2 12.7; set xb1 13.9
-    set yp 7.9
-    set yn 3.9
+    set yp 8.9
+    set yn 4.9
 
     # gate tracks, bottom up
     set c_vbn $vbn; set c_outb $y_outb; set c_rstn $y_rstn
@@ -211,7 +211,9 @@ proc draw_ring_stage {} {
     }
 
     # nfets, tops on yn
-    set d [device ring_stage xmns $nfet $xc1 $yn [concat {w 3 l 0.3 nf 4} $ngate] top]
+    # three fingers of 4 um carry 3 to 5 % less than the schematic's single 12 um device,
+    # four of 3 um carried 5 to 9 % less
+    set d [device ring_stage xmns $nfet $xc1 $yn [concat {w 4 l 0.3 nf 3} $ngate] top]
     set ns [lindex $d 0]; set ns_pads [lindex $d 1]
     set d [device ring_stage xmrb $nfet $xc2 $yn [concat {w 3 l 0.15 nf 1} $ngate] top]
     set rb [lindex $d 0]; set rb_pad [lindex $d 1 0]
