@@ -307,7 +307,7 @@ proc draw_ring_stage {} {
     m2h $c_rstn [expr {$xb3 - 0.16}] [expr {$in_b + 0.185}]
 
     # met3 pins and supply drops
-    # node pins stop at their tracks; the top cell runs each one only up to its own lane
+    # node pins stop at their tracks, and the top cell runs each one up to its own lane only
     m3v $in_a [expr {$c_rstp - 0.4}] [expr {$c_rstp + 0.4}]
     via2 $in_a $c_rstp
     m3v $in_b [expr {$c_rstn - 0.4}] [expr {$c_rstn + 0.4}]
@@ -607,8 +607,8 @@ proc draw_ring_bias {} {
         }
     }
     # stage bias diodes interleaved, xmbm in three fingers and xmbp in two
-    # xmbp fingers of 5.4 um keep the rail to diode current ratio within 7 % of the schematic,
-    # with the rails in fingers of 6 um, where fingers of 3.6 um lost up to 13 %
+    # two xmbp fingers of 5.4 um keep the ratio of rail to diode current within 7 % of the
+    # schematic's, where three of 3.6 um lost up to 13 % against the 6 um rail fingers
     foreach device {xmbm xmbp xmbm xmbp xmbm} finger {0 0 1 1 2} {
         if {$device eq "xmbp"} {
             lappend devices xmbp_$finger [expr {$xmbp / 2.0}] 0.3 {vdd vbp vbp}
