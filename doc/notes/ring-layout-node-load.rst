@@ -43,11 +43,11 @@ where the adjacent steps of the extracted ring lie between 232 and 286 ps
 against 261 ps, a worst error of 29 ps. The steps alternate between a and b
 nodes, because the b nodes carry on average 0.6 fF more than the a nodes.
 
-The fix is open. With the present sizes the ring reaches 250 MHz at the top of
-the bench's control range (band 3, 0.34 V) only while each node carries less
-than about 12 fF, lumped. Either the stage is redrawn much more densely, or the
-ring is resized for about 20 fF of wire on each node and its schematic estimate
-raised to match.
+With those sizes the ring reaches 250 MHz at the top of the bench's control
+range (band 3, 0.34 V) only while each node carries less than about 12 fF,
+lumped. The ring was therefore resized for about 20 fF of wire on each node,
+with its schematic estimate raised to 24 fF, and redrawn (see Ring layout after
+the resize).
 
 Resizing for the drawn load
 ---------------------------
