@@ -78,10 +78,24 @@ block. The phases bench gives the ring alone, extracted, tuned to 250 MHz.
 Point                  Band, code  f(0), f(31)     f(31)/f(0)  Band steps    Phase steps
 =====================  ==========  ==============  ==========  ============  ==============
 tt                     2, 10       198.9, 327.7    1.65        1.24 to 1.29  187.8 to 210.1
+tt, -40 C, 1.71 V      3, 7        212.2, 333.2    1.57        1.25 to 1.35  191.7 to 211.4
+tt, -40 C, 1.89 V      2, 18       162.4, 297.4    1.83        1.26 to 1.38  189.9 to 212.8
+tt, 125 C, 1.71 V      1, 13       190.6, 302.3    1.59        1.18 to 1.21  188.5 to 209.3
+slow                   2, 14       197.9, 289.5    1.46        1.19 to 1.22  182.6 to 208.8
 ss, -40 C, 1.71 V      3, 20       173.3, 276.0    1.59        1.25 to 1.37  184.3 to 210.0
+ss, -40 C, 1.89 V      3, 11       194.2, 325.5    1.68        1.25 to 1.40  190.1 to 210.2
+ss, 125 C, 1.89 V      1, 21       166.8, 280.1    1.68        1.22 to 1.23  186.2 to 207.3
 =====================  ==========  ==============  ==========  ============  ==============
 
-Frequencies are in MHz and phase steps in ps. tune_high at ss, -40 C, 1.71 V is
-met by 1.0 MHz, against 3.3 MHz on the schematic. The phases bench at tt tuned
-the extracted ring to 250.9 MHz on band 2, with adjacent steps of 187.2 to
-209.6 ps and a step error of 12.8 ps.
+Frequencies are in MHz and phase steps in ps. Every point is within 4 MHz of the
+schematic with 24 fF on each node. tune_high at ss, -40 C, 1.71 V is met by
+1.0 MHz, against 3.3 MHz on the schematic.
+
+At tt, 125 C, 1.89 V the bench stopped at band 0, code 0, where the ring ran at
+161 to 163 MHz and the phases disagreed on the period by 1.1 %. Each phase had
+two settled rising edges, so the period was read while the stage rails were
+still settling, as described for the schematic under Bench settling in the note
+on the ring resized for its drawn node load.
+
+The phases bench at tt tuned the extracted ring to 250.9 MHz on band 2, with
+adjacent steps of 187.2 to 209.6 ps and a step error of 12.8 ps.
