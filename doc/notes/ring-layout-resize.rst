@@ -87,8 +87,9 @@ ss, -40 C, 1.89 V      3, 11       194.2, 325.5    1.68        1.25 to 1.40  190
 ss, 125 C, 1.89 V      1, 21       166.8, 280.1    1.68        1.22 to 1.23  186.2 to 207.3
 =====================  ==========  ==============  ==========  ============  ==============
 
-Frequencies are in MHz and phase steps in ps. Every point is within 4 MHz of the
-schematic with 24 fF on each node. tune_high at ss, -40 C, 1.71 V is met by
+Frequencies are in MHz and phase steps in ps. Every point picks the band that it
+picked on the schematic with 24 fF on each node, and every frequency is within
+3.1 % of the schematic's. tune_high at ss, -40 C, 1.71 V is met by
 1.0 MHz, against 3.3 MHz on the schematic.
 
 At tt, 125 C, 1.89 V the bench stopped at band 0, code 0, where the ring ran at
