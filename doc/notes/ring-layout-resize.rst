@@ -41,8 +41,8 @@ gate tracks at 0.72 um pitch, stage 16.0 um high     20.19      22.41      21.04
 starved nmos in fingers of 4 um (present drawing)    19.89      21.74      20.66
 ===================================================  =========  =========  =========
 
-The b nodes carry about 0.5 fF more than the a nodes, most of it in the coupling
-to the stage's top rail (2.4 fF against 1.9 fF). The most loaded node is b6
+The b nodes carry 0.4 fF more than the a nodes on average, and their coupling
+to the stage's top rail is 2.4 fF against 1.9 fF. The most loaded node is b6
 (21.74 fF), whose lane runs highest over the pfets.
 
 Finger widths
