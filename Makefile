@@ -37,10 +37,8 @@ lane: all
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt
 
-# the ring's LVS schematic leaves out the wire estimates, which the extraction replaces
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
-	grep -v '^cw_' circuits/ring.spice > build/layout/ring.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/ring.gds doc/ring_layout.png

@@ -17,9 +17,11 @@ CODES = range(32)
 BANDS = range(4)
 PHASES = 20
 RELEASE_S = 0.2e-9
-# the first cycle after release runs about 1.4 % short at ph0, so edges in
-# the first 2 ns are dropped and every phase keeps its last two
-SETTLE_S = 2e-9
+# the stage rails settle over the first cycles after release (3.5 % and 1 %
+# short at ff, 125 C, 1.89 V), so the first rising edges of every phase are
+# dropped by count and the run is long enough to keep two more
+SETTLE_EDGES = 2
+START_S = 2e-9
 EDGE_PERIODS = 2.05
 # period of the slowest mid code that the bench accepts, band 0 at ss and -40 C
 SLOWEST_MID_S = 10.5e-9
@@ -173,7 +175,7 @@ class Session:
 def read_phases(path, vdd):
     """Rising edges of ph0..ph19 after settling, from one wrdata file."""
     columns = read_columns(path, PHASES + 1)
-    return [rising_edges(columns[0], wave, vdd / 2, after=RELEASE_S + SETTLE_S) for wave in columns[1:]]
+    return [rising_edges(columns[0], wave, vdd / 2, after=RELEASE_S)[SETTLE_EDGES:] for wave in columns[1:]]
 
 
 def ring_hz(rises):
@@ -194,7 +196,7 @@ def ring_hz(rises):
 
 
 def stop_time(period):
-    return RELEASE_S + SETTLE_S + EDGE_PERIODS * period
+    return RELEASE_S + START_S + (SETTLE_EDGES + EDGE_PERIODS) * period
 
 
 def last_steps(rises, hz):

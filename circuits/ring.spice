@@ -27,11 +27,6 @@ xmrpa outa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd
 * the rail currents, because xmrna alone lost to the starved pmos at band 3 (ss, 125 C).
 xmrt top rstp vss vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrb bot rstn vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* wire load of the drawn ring, 19 to 21 fF a node with its couplings
-* 24 fF lumped matches the extracted ring's frequency better than 20 fF
-cw_outa outa vss 24f
-cw_outb outb vss 24f
 .ends
 
 .subckt ring_phasebuf in out tap vdd vss

@@ -27,7 +27,7 @@ def nearer_in_ratio(mids):
     return band - 1 if below < abs(math.log(mids[band] / 250e6)) else band
 
 
-def phase_waves(path, period, steps, start=0.5e-9, stop=12e-9, edge=60e-12, dt=5e-12):
+def phase_waves(path, period, steps, start=0.5e-9, stop=20e-9, edge=60e-12, dt=5e-12):
     """wrdata file of 20 square phases, phase k rising at start + sum(steps[:k]) + n x period."""
     times = np.arange(0, stop, dt)
     offsets = np.concatenate([[0], np.cumsum(steps[:-1])])
@@ -157,9 +157,46 @@ def test_one_long_step_shows_as_the_largest(tmp_path):
 
 
 def test_a_slow_ring_with_one_settled_edge_fails(tmp_path):
-    path = phase_waves(tmp_path / "ring0.txt", 8e-9, [400e-12] * 20, stop=11e-9)
+    path = phase_waves(tmp_path / "ring0.txt", 8e-9, [400e-12] * 20, stop=26e-9)
     with pytest.raises(BenchError):
         ring.ring_hz(ring.read_phases(path, VDD))
+
+
+def drifting_waves(path, periods, step, start=0.5e-9, edge=60e-12, dt=5e-12):
+    """wrdata file of 20 phases whose ring periods after release are the given list."""
+    rises = start + np.concatenate([[0], np.cumsum(periods)])
+    times = np.arange(0, rises[-1] + periods[-1], dt)
+    columns = [times]
+    for k in range(20):
+        wave = np.zeros_like(times)
+        for rise, period in zip(rises + k * step, list(periods) + [periods[-1]]):
+            up = np.clip((times - rise) / edge, 0, 1)
+            down = np.clip((times - rise - period / 2) / edge, 0, 1)
+            wave += VDD * (up - down)
+        columns.append(wave)
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_the_first_short_periods_after_release_are_dropped(tmp_path):
+    periods = [4.543e-9, 4.659e-9, 4.698e-9, 4.706e-9, 4.706e-9]
+    rises = ring.read_phases(drifting_waves(tmp_path / "ring0.txt", periods, 0.2353e-9), VDD)
+    assert ring.ring_hz(rises) == pytest.approx(1 / 4.706e-9, rel=2e-3)
+    assert all(len(edges) == len(periods) + 1 - ring.SETTLE_EDGES for edges in rises)
+
+
+def test_three_edges_are_too_few_to_settle(tmp_path):
+    path = drifting_waves(tmp_path / "ring0.txt", [4e-9, 4e-9], 0.2e-9)
+    with pytest.raises(BenchError):
+        ring.ring_hz(ring.read_phases(path, VDD))
+
+
+def test_run_keeps_two_edges_after_the_dropped_ones():
+    period = 4e-9
+    latest_first_edge = ring.RELEASE_S + ring.START_S + period
+    last_kept = latest_first_edge + (ring.SETTLE_EDGES + 1) * period
+    assert ring.stop_time(period) > last_kept
+    assert ring.stop_time(period) < last_kept + 0.5 * period
 
 
 def test_phases_that_disagree_on_the_period_fail():
