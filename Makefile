@@ -46,7 +46,7 @@ layout-png: layout
 # eye plot of the last make lane run
 eye: venv
 	$(PYTHON) scripts/plot_eye.py build/signoff/barso.sim.lane/spec/lane/tt/lane doc/eye_tt.png \
-		--title "lane, tt, schematic"
+		--title "lane, tt, extracted ring"
 
 # blocks bench at every corner, then the model's spread rate and offset sweeps on its runs
 sweeps: all

@@ -76,7 +76,8 @@ def stable_window(cycle_starts, openings, retimed):
         for edges, outputs in zip(openings, retimed):
             edges = np.asarray(edges, float)
             following = edges[edges > origin]
-            if following.size < 2:
+            # a cycle counts only when the record runs a whole period past its reopening
+            if following.size < 3:
                 complete = False
                 break
             opening, reopening = following[0], following[1]

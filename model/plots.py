@@ -57,9 +57,9 @@ def main():
     kept = json.loads((args.run / "model.json").read_text())
     if kept["span"] is None:
         raise SystemExit("the 1e-12 eye is closed at every phase; no tolerance curve")
-    margin_scan(kept, ROOT / "doc" / "margin_scan.png", f"Sampling margin, {args.corner}, schematic")
+    margin_scan(kept, ROOT / "doc" / "margin_scan.png", f"Sampling margin, {args.corner}, model, extracted ring")
     curve = tolerance_curve(kept, ROOT / "doc" / "jitter_tolerance.png",
-                            f"Jitter tolerance, spread and +300 ppm, {args.corner}, schematic")
+                            f"Jitter tolerance, spread and +300 ppm, {args.corner}, model, extracted ring")
     for frequency, value in curve.items():
         print(f"jtol_{frequency:.3g}_hz_uipp = {value:.4g}")
 

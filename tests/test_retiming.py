@@ -143,6 +143,15 @@ def test_retimed_bit_that_never_changes_fails():
         stable_window([0.0], openings, retimed)
 
 
+def test_cycle_whose_reopening_ends_the_record_is_left_out():
+    openings, retimed = retimed_banks()
+    last = [bits[:3] for bits in retimed[1]]
+    start, end = stable_window([0.0, 2 * PERIOD], openings, [retimed[0], last])
+    assert (start, end) == pytest.approx((4.45 * NS, 6.0 * NS))
+    with pytest.raises(BenchError):
+        stable_window([2 * PERIOD], openings, [retimed[0], last])
+
+
 def test_window_without_a_complete_cycle_fails():
     openings, retimed = retimed_banks()
     with pytest.raises(BenchError):
