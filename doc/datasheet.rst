@@ -89,7 +89,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-Every figure below comes from one run of the project's CI (`make test`) in a fresh clone of commit 81bcad5, which ended with rc 0: pytest gave 394 passed and 1 listed miss, the slice configuration ended SIGNOFF OPEN with every failing row on the pending list, and all 3 of its faults were caught. No block is drawn in that commit, so every transistor figure comes from the schematic. A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
+The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 063c618, which mends only the blocks bench's retiming window. The sampler offset and the logic bench figures come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
 
 The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
 
@@ -108,73 +108,79 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - 0 in 144
      - 0 in 144
      - 0 in at least 127
-     - schematic, lane
+     - extracted ring, lane
    * - Band and code from acquisition on the ring model
-     - 1, 18
-     - 1, 18
-     - 1, 15
+     - 2, 11
+     - 2, 15
+     - 1, 20
      -
-     - schematic and RTL, lane
+     - extracted ring and RTL, lane
    * - Ring frequency at that code in the lane
-     - 250.4 MHz
-     - 251.4 MHz
-     - 245.4 MHz
+     - 254.6 MHz
+     - 254.8 MHz
+     - 254.1 MHz
      -
-     - schematic, lane
+     - extracted ring, lane
    * - Eye height at the sampler inputs
-     - 493 mV
+     - 492 mV
      - 572 mV
-     - 364 mV
+     - 361 mV
      - at least 140 mV at slow
-     - schematic, lane
+     - schematic front end, lane
    * - Eye width at the sampler inputs
      - 0.88 UI
      - 0.87 UI
      - 0.87 UI
      - at least 0.6 UI at slow
-     - schematic, lane
+     - schematic front end, lane
    * - Sampling margin, lane against model
-     - 215, 236 mV (8.5 %)
-     - 244, 272 mV (10.4 %)
-     - 139, 156 mV (10.8 %)
+     - 214, 236 mV (9.1 %)
+     - 245, 272 mV (9.9 %)
+     - 140, 156 mV (10.2 %)
      - within 20 %
-     - schematic and model, lane
+     - extracted ring and model, lane
    * - Energy of the transistor blocks
-     - 6.1 pJ/bit
-     - 5.9 pJ/bit
-     - 6.6 pJ/bit
+     - 7.5 pJ/bit
+     - 7.2 pJ/bit
+     - 8.1 pJ/bit
      - at most 20 pJ/bit at tt (stretch)
-     - schematic, lane
+     - extracted ring, lane
    * - Ring at code 0 and 31 of the band acquisition keeps
-     - 166.0, 298.2 MHz
-     - 178.6, 288.2 MHz
-     - 162.8, 318.7 MHz
+     - 198.3, 327.4 MHz
+     - 197.5, 289.3 MHz
+     - 154.8, 298.1 MHz
      - at most 225, at least 275 MHz
-     - schematic, ring
+     - extracted, ring
    * - Ring at code 0 and 31, crossings (worst of 12)
-     - 220.1, 280.2 MHz
+     - 206.9, 276.0 MHz
      -
      -
      - at most 225, at least 275 MHz (own row)
-     - schematic, ring
+     - extracted, ring
    * - Adjacent phase steps at 250 MHz
-     - 195.9 to 203.4 ps
-     - 193.7 to 204.0 ps
-     - 196.5 to 203.0 ps
+     - 188.3 to 210.2 ps
+     - 182.7 to 208.8 ps
+     - 189.2 to 211.3 ps
      - 160 to 240 ps
-     - schematic, ring
+     - extracted, ring
    * - Adjacent phase steps, 5 mismatch samples
-     - 180.1 to 235.3 ps
+     - 156.0 to 239.4 ps (missed)
      -
      -
      - 160 to 240 ps
-     - schematic, ring
+     - extracted, ring
    * - Adjacent phase steps, crossings (worst of 12)
-     - 193.7 to 204.6 ps
+     - 182.7 to 212.2 ps
      -
      -
      - 160 to 240 ps (own row)
-     - schematic, ring
+     - extracted, ring
+   * - Phase step error, ring alone at 250 MHz
+     - 12.4 ps
+     - 16.4 ps
+     - 12.7 ps
+     - at most 40 ps
+     - extracted, phases
    * - Sampler offset, worst of 20, 10 mismatch samples
      - 20.8 mV
      -
@@ -182,39 +188,39 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - at most 45 mV
      - schematic, offset
    * - Ring start after a supply ramp and from the latched state
-     - 0.25 ns
-     - 0.29 ns
-     - 0.22 ns
+     - 0.32 ns
+     - 0.36 ns
+     - 0.28 ns
      - at most 1 ns (own row)
-     - schematic, startup
+     - extracted ring, startup
    * - Start-up crossings: ring start, ph0 edges in reset, ring reference current
-     - 0.37 ns, 0 edges, 33.2 µA
+     - 0.45 ns, 0 edges, 33.2 µA
      -
      -
      - 1 ns, 0 edges, 25 µA (own row)
-     - schematic, startup
+     - extracted ring, startup
    * - Retiming setup and hold margin
-     - 1889, 280 ps
-     - 1802, 329 ps
-     - 1948, 234 ps
+     - 1818, 296 ps
+     - 1745, 342 ps
+     - 1883, 244 ps
      - at least 0 (own row)
-     - schematic, blocks
+     - extracted ring, blocks
    * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
-     - 1052 UIpp
+     - 1110 UIpp
      - 903 UIpp
-     - 1312 UIpp
+     - 1382 UIpp
      - at least 4 UIpp (16 stretch)
      - model, blocks (1e-12 estimate)
    * - Settled FIFO fill with down-spread and +300 ppm
      - 27 to 36
      - 27 to 28
-     - 27 to 29
+     - 27 to 28
      - 8 to 55 (own row)
      - model, blocks
    * - Loop phase margin
-     - 55 deg
-     - 54 deg
-     - 56 deg
+     - 53 deg
+     - 57 deg
+     - 59 deg
      - at least 45 deg (own row)
      - model, blocks
 
@@ -254,7 +260,7 @@ The logic bench runs the RTL in Icarus with the model of the analog side in the 
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on blocks bench runs of commit c8cdd9b at tt, slow and fast (schematic). Those runs gave the model exactly the same parameters as the design quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 820 UIpp (slow, +2000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks bench runs of commit 063c618 at tt, slow and fast quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 799 UIpp (slow, +2000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
 
 Not met or not built
 --------------------
@@ -263,7 +269,8 @@ The following parts are not built yet, and their rows stand in signoff/pending.
 
 - The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
 - The register block and the register map are not built. The control inputs are ports of rx_top.
-- The ring is drawn (layout/ring.tcl), clean in DRC and LVS, but its extraction carries 19 to 21 fF of wire on each ring node against the schematic's 4 fF estimate, and the extracted ring stays below 250 MHz. The rows that the specification holds on the extracted ring (the PRBS rows at every corner, the ring tuning range and the phase steps) are therefore met on the schematic only, with the 4 fF estimate, and the ring is to be resized for its drawn load.
+- On the extracted ring the smallest adjacent phase step under mismatch is 156.0 ps in the worst of five samples at tt, against 160 ps. The drawn ring skews the a and b nodes of a stage by up to 16 ps, so its steps spread from 188.3 to 210.2 ps before mismatch, against 195.1 to 201.7 ps on the schematic (doc/notes/ring-layout-phase-skew.rst). The layout is to be balanced.
+- The ring meets every tuning row, with 1.0 MHz left on tune_high at ss, -40 °C, 1.71 V, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.47 at slow against 1.55, and 1.16 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
 The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed miss of pytest is a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip.

@@ -176,5 +176,5 @@ The first lane (schematic, three locked corners) was read as at a design review 
    * - 23
      - The ring's schematic estimates 4 fF of wire on each ring node, and the drawn ring carries 19 to 21 fF, couplings to the complementary and next nodes included, so the extracted ring reaches only 192 MHz at band 3 at tt.
      - the drawn ring cannot be tuned to 250 MHz, and every ring and lane figure on the schematic is optimistic
-     - Open. Widening the starved devices alone collapses the tuning ratio to 1.24 to 1.34; scaling the whole stage by 2 keeps a ratio of 1.63 but leaves tt on band 3. The ring is to be resized as a whole for its drawn load and redrawn with the larger devices stacked in height (doc/notes/ring-layout-node-load.rst).
-     - Row phase_step_error of signoff/ring.toml on the extracted ring, pending until the resized ring is drawn.
+     - The stage was resized for a lumped 24 fF a node: inverters, keepers and node reset devices 2.5 times wider, starved devices and clamps 1.5 times, the rails at 4.4 times the band leg current and the band 3 leg widened (doc/notes/ring-resize.rst). The wider devices were drawn in height at the old stage width, so the extracted nodes carry 19.9 to 21.7 fF (doc/notes/ring-layout-resize.rst). The ring's schematic lost its wire estimates and the slice simulates the extraction. Two rules of the ring budget are missed (f(31)/f(0) of 1.47 at slow against 1.55, and 1.16 times the largest band step at ss, -40 °C, 1.71 V against 1.22), and under mismatch the smallest phase step is 156.0 ps against 160 ps, because the drawn ring skews the a and b nodes of a stage by up to 16 ps (doc/notes/ring-layout-phase-skew.rst); both are listed in signoff/pending.
+     - Rows phase_step_error of signoff/ring.toml and tune_low, tune_high, the phase-step rows, their crossing and mismatch rows and the lane rows of signoff/barso.toml, all on the extracted ring.

@@ -5,9 +5,9 @@ The drawn ring carries 19 to 21 fF of wire on each ring node, which a lumped
 24 fF reproduces, and the present stage cannot reach 250 MHz with it (see the
 note on the ring node load after extraction). Variants of the stage and bias
 were run on the schematic with cw_outa and cw_outb at 24 fF, one point of the
-ring bench (benches/ring.py) at a time. None is in circuits/ring.spice yet,
-because the start-up, mismatch and lane benches and the redraw are still to be
-run on it.
+ring bench (benches/ring.py) at a time. The best variant below is the ring of
+circuits/ring.spice, drawn again for its sizes (see the note on the ring layout
+after the resize), and the slice now simulates its extraction.
 
 Best variant
 ------------
@@ -71,10 +71,13 @@ Bench settling
 
 After the reset is released, the period grows for a few cycles while the
 stage rails settle (4.543, 4.659, 4.698 and 4.706 ns at ff, 125 C, 1.89 V,
-band 0, code 0, in one variant). The bench drops only the first 2 ns, so at
-code 0 some phases report their first settled period and others their second,
-which decided whether the bench stopped on phases that disagree by more than
-1 %. The same drift reads code 0 slightly fast, which is the unsafe side of
-tune_low. The present ring drifts by 1.5 % at tt, band 1, code 0. The bench's
-settling window should be counted in periods of the ring before the resized
-ring is signed off.
+band 0, code 0, in one variant). The bench dropped only the first 2 ns, so at
+code 0 some phases reported their first settled period and others their
+second, and the extracted ring at tt, 125 C, 1.89 V stopped the bench because
+its phases disagreed on the period by 1.1 %. The same drift read code 0
+slightly fast, which is the unsafe side of tune_low.
+
+The bench now drops the first two rising edges of every phase, counted from
+the release, and runs two ring periods longer. On the extracted ring at
+tt, 125 C, 1.89 V it then gave band 0, code 21, with f(0) 160.7 MHz and
+f(31) 283.6 MHz.

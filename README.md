@@ -37,34 +37,35 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`) in a fresh clone of commit 81bcad5, on the schematic. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 063c618, which mends only the blocks bench's retiming window; the sampler offset and the logic bench come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors in bits compared | 0 in 144 | 0 in 144 | 0 in 144 | 0 in at least 127 | lane, schematic |
-| Band and code from the logic's acquisition on the ring model | 1, 18 (250.4 MHz in the lane) | 1, 18 (251.4 MHz in the lane) | 1, 15 (245.4 MHz in the lane) |  | lane, schematic and RTL |
-| Eye height at the sampler inputs | 493 mV | 572 mV | 364 mV | at least 140 mV at slow | lane, schematic |
-| Eye width at the sampler inputs | 0.88 UI | 0.87 UI | 0.87 UI | at least 0.6 UI at slow | lane, schematic |
-| Sampling margin, lane against model | 215 against 236 mV (8.5 %) | 244 against 272 mV (10.4 %) | 139 against 156 mV (10.8 %) | within 20 % | lane, schematic and model |
-| Energy of the transistor blocks | 6.1 pJ/bit | 5.9 pJ/bit | 6.6 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, schematic |
-| Ring at code 0 and 31 of the band acquisition keeps | 166.0, 298.2 MHz | 178.6, 288.2 MHz | 162.8, 318.7 MHz | at most 225, at least 275 MHz | ring, schematic |
-| Ring tuning, crossings (worst of 12) | 220.1, 280.2 MHz |  |  | at most 225, at least 275 MHz | ring, schematic |
-| Adjacent phase steps at 250 MHz | 195.9 to 203.4 ps | 193.7 to 204.0 ps | 196.5 to 203.0 ps | 160 to 240 ps | ring, schematic |
-| Adjacent phase steps, 5 mismatch samples | 180.1 to 235.3 ps |  |  | 160 to 240 ps | ring, schematic |
-| Adjacent phase steps, crossings (worst of 12) | 193.7 to 204.6 ps |  |  | 160 to 240 ps | ring, schematic |
+| PRBS7 errors in bits compared | 0 in 144 | 0 in 144 | 0 in 144 | 0 in at least 127 | lane, extracted ring |
+| Band and code from the logic's acquisition on the ring model | 2, 11 (254.6 MHz in the lane) | 2, 15 (254.8 MHz in the lane) | 1, 20 (254.1 MHz in the lane) |  | lane, extracted ring and RTL |
+| Eye height at the sampler inputs | 492 mV | 572 mV | 361 mV | at least 140 mV at slow | lane, schematic front end |
+| Eye width at the sampler inputs | 0.88 UI | 0.87 UI | 0.87 UI | at least 0.6 UI at slow | lane, schematic front end |
+| Sampling margin, lane against model | 214 against 236 mV (9.1 %) | 245 against 272 mV (9.9 %) | 140 against 156 mV (10.2 %) | within 20 % | lane, extracted ring, and model |
+| Energy of the transistor blocks | 7.5 pJ/bit | 7.2 pJ/bit | 8.1 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, extracted ring |
+| Ring at code 0 and 31 of the band acquisition keeps | 198.3, 327.4 MHz | 197.5, 289.3 MHz | 154.8, 298.1 MHz | at most 225, at least 275 MHz | ring, extracted |
+| Ring tuning, crossings (worst of 12) | 206.9, 276.0 MHz |  |  | at most 225, at least 275 MHz | ring, extracted |
+| Adjacent phase steps at 250 MHz | 188.3 to 210.2 ps | 182.7 to 208.8 ps | 189.2 to 211.3 ps | 160 to 240 ps | ring, extracted |
+| Adjacent phase steps, 5 mismatch samples | 156.0 to 239.4 ps (missed) |  |  | 160 to 240 ps | ring, extracted |
+| Adjacent phase steps, crossings (worst of 12) | 182.7 to 212.2 ps |  |  | 160 to 240 ps | ring, extracted |
+| Phase step error, ring alone at 250 MHz | 12.4 ps | 16.4 ps | 12.7 ps | at most 40 ps | phases, extracted |
 | Sampler offset, worst of 20, 10 mismatch samples | 20.8 mV |  |  | at most 45 mV | offset, schematic |
-| Ring start after a supply ramp and from the latched state | 0.25 ns | 0.29 ns | 0.22 ns | at most 1 ns (own row) | startup, schematic |
-| Start-up crossings: ring start, ph0 edges in reset, ring reference | 0.37 ns, 0 edges, 33.2 uA |  |  | 1 ns, 0 edges, 25 uA (own rows) | startup, schematic |
-| Jitter tolerance at 10 kHz with down-spread and +300 ppm | 1052 UIpp | 903 UIpp | 1312 UIpp | at least 4 UIpp (16 stretch) | blocks, model estimate at 1e-12 |
-| Settled FIFO fill with down-spread and +300 ppm | 27 to 36 | 27 to 28 | 27 to 29 | 8 to 55 (own rows) | blocks, model |
-| Loop phase margin | 55 deg | 54 deg | 56 deg | at least 45 deg (own row) | blocks, model |
-| Retiming setup and hold margin | 1889, 280 ps | 1802, 329 ps | 1948, 234 ps | at least 0 (own rows) | blocks, schematic |
+| Ring start after a supply ramp and from the latched state | 0.32 ns | 0.36 ns | 0.28 ns | at most 1 ns (own row) | startup, extracted ring |
+| Start-up crossings: ring start, ph0 edges in reset, ring reference | 0.45 ns, 0 edges, 33.2 uA |  |  | 1 ns, 0 edges, 25 uA (own rows) | startup, extracted ring |
+| Jitter tolerance at 10 kHz with down-spread and +300 ppm | 1110 UIpp | 903 UIpp | 1382 UIpp | at least 4 UIpp (16 stretch) | blocks, model estimate at 1e-12 |
+| Settled FIFO fill with down-spread and +300 ppm | 27 to 36 | 27 to 28 | 27 to 28 | 8 to 55 (own rows) | blocks, model |
+| Loop phase margin | 53 deg | 57 deg | 59 deg | at least 45 deg (own row) | blocks, model |
+| Retiming setup and hold margin | 1818, 296 ps | 1745, 342 ps | 1883, 244 ps | at least 0 (own rows) | blocks, extracted ring |
 
-Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event). The ring alone (signoff/ring.toml) gives a worst phase step error of 3.7, 4.7 and 3.5 ps at tt, slow and fast on the schematic (limit 40 ps); its row stays open, because the drawn ring does not yet run at 250 MHz.
+Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event).
 
-The ring is drawn in Magic from the kit's device generators (layout/ring.tcl, `make layout`, plot in doc/ring_layout.png). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/ring.toml), and a slip in the script that leaves the reset ties of nine stages open is caught by LVS. Its extraction gives 19 to 21 fF of wire on each ring node against the 4 fF that the schematic estimates, and the extracted ring stays below 250 MHz at tt (192 MHz at band 3 in a hand run of the phases deck), so the ring must be resized for its drawn load before it goes back into the slice (doc/notes/ring-layout-node-load.rst). Until then the slice configuration simulates the schematic ring, and every ring and lane figure above rests on the 4 fF estimate.
+The ring is drawn in Magic from the kit's device generators (layout/ring.tcl, `make layout`, plot in doc/ring_layout.png). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/ring.toml, 306 devices), and a slip in the script that leaves the reset ties of nine stages open is caught by LVS. Its stage was resized for the drawn load (doc/notes/ring-resize.rst), and its extraction carries 19.9 to 21.7 fF on each ring node. One row is missed on the extracted ring: under mismatch the smallest phase step is 156.0 ps against 160 ps, because the drawn ring skews the a and b nodes of a stage by up to 16 ps before mismatch (doc/notes/ring-layout-phase-skew.rst). The tune_high margin at ss, -40 °C, 1.71 V is 1.0 MHz, and two rules of the plan's ring budget are missed; both are listed in signoff/pending.
 
-The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), and the nominal training trace in doc/training_trace.png (benches/logic.py), all from the same runs. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
+The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the runs above, and the nominal training trace in doc/training_trace.png (benches/logic.py) from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
 
 ## Bring-up
 
