@@ -37,3 +37,68 @@ routes, and from the buffer inputs. The ring is not mended yet. The row
 phase_step_min_mismatch is listed as pending with its best figure, and the
 layout is to be balanced so that the a and b nodes of each stage see the same
 coupled load.
+
+Balancing the a and b nodes
+---------------------------
+
+The skew between the a and b nodes of a stage passes almost whole to the next
+stage, and the crossing between stages 9 and 0 returns it with its sign turned.
+A small difference between the two sides of every stage therefore builds up
+along the ring. On the hand-run deck (extracted ring, tt, band 2, vctrl
+0.1997 V, 250.5 MHz), the skew averaged over both edges runs from +3.1 ps at
+stage 0 to -6.3 ps at stage 9, with +7.8 ps at stage 2, whose b node (lane
+above that of a2) carries 21.47 fF against 19.89 fF on a2. The vss shield
+below ph0 makes its buffer the slowest (255.3 ps against 241.9 to 248.1 ps for
+the others), because ph0 has no earlier phase beside it.
+
+Three changes to the drawing were tried:
+
+- The bottom rail clamp (xmrb), or the top one (xmrt), of each stage turns its
+  supply stripe, rather than its stage rail stripe, towards the b drain column.
+  With xmrb turned, the coupling of the b nodes to the bottom stage rail falls
+  from 1.37 to 1.47 fF to 1.09 to 1.19 fF.
+- The lanes of a2, b3 and a9 and those of b2, a5 and a8 trade slots, so that
+  b2 runs at mid height and a2 in the second slot from the top.
+- The vss shield below ph0 is removed.
+
+Every figure in the table is from the same deck, with node loads summed as in
+Ring layout after the resize. Steps are between adjacent rising edges, and
+each pair gives the least and the most value.
+
+=========================================  ============  ============  ============  ============
+Drawing                                    Node steps    Phase steps   Buffers       Node loads
+=========================================  ============  ============  ============  ============
+present                                    192.6, 208.9  187.6, 209.4  241.9, 255.3  19.89, 21.74
+xmrt and xmrb turned                       191.7, 212.8  186.7, 214.4  242.4, 254.1  19.89, 21.76
+shield below ph0 removed                   192.6, 208.9  187.6, 209.5  241.8, 248.0  19.89, 21.74
+shield removed, xmrt turned                193.1, 210.1  190.3, 211.5  242.1, 248.6  19.89, 21.75
+shield removed, xmrb turned                192.6, 210.4  190.9, 210.6  241.8, 248.0  19.89, 21.75
+shield removed, xmrb turned, lanes traded  191.7, 207.3  192.8, 207.5  241.6, 248.6  20.11, 21.73
+=========================================  ============  ============  ============  ============
+
+Steps and buffer delays are in ps and node loads in fF. Turning both clamps
+reverses the build-up (skew from -3.4 ps at stage 0 to +9.1 ps at stage 6), and
+turning only xmrb, with the shield removed, leaves a skew of -3.1 to +7.9 ps.
+Four other orders of the lane stack were tried with xmrb turned, and each gave
+a wider range of phase steps (188.5 to 213.8 ps at worst). The traded lanes
+without the turned clamp gave 191.3 to 207.2 ps.
+
+With all three changes the skew lies between -2.9 and +6.1 ps and the ring runs
+at the same 250.5 MHz. The drawing is clean in DRC and matches in LVS. The
+lane trade adds load to a2 (0.73 fF), a9 (0.68 fF) and b3 (1.13 fF, to
+21.58 fF), although no node exceeds 21.74 fF.
+
+=======================================  ==========================================================
+Run (extracted ring)                     Result
+=======================================  ==========================================================
+phases bench, tt                         steps 192.7 to 207.5 ps, step error 7.5 ps
+ring bench, tt                           band 2, code 10, 249.7 MHz, steps 192.6 to 208.2 ps
+ring bench, ss, -40 C, 1.71 V            tune_high 276.0 MHz, steps 191.1 to 207.0 ps
+ring bench, tt, five mismatch samples    least steps 158.1 to 174.8 ps, most steps 225.1 to 235.8 ps
+=======================================  ==========================================================
+
+The ring bench used the schematic of every other block. The drawing is not
+adopted, because phase_step_min_mismatch is still missed (158.1 ps in sample 1
+against 160 ps), and the lane trade adds load to three nodes. Sample 1 loses
+34.5 ps against the nominal least step, so the nominal least step would have to
+reach about 194.5 ps.
