@@ -17,7 +17,10 @@ MEASURE_FROM_S = 12e-9
 PAD_LOW = 0.8
 PAD_HIGH = 1.6
 PAD_EDGE_S = 80e-12
-TOGGLE_DELAY_S = 220e-12
+# puts the data crossing at the sampler inputs midway between ph7 and ph8; at
+# 220 ps the extracted ring left it 42 to 65 ps after ph7, and 15 ps at fast
+# with a slower CTLE, where sampler 7 no longer toggled every cycle
+TOGGLE_DELAY_S = 265e-12
 
 
 def falling_edges(times, volts, level, after=0.0):
