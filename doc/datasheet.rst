@@ -89,7 +89,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 063c618, which mends only the blocks bench's retiming window. The sampler offset and the logic bench figures come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
+The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 2d12446, which changes only the blocks bench's retiming window and data timing. The sampler offset and the logic bench figures come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
 
 The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
 
@@ -201,8 +201,8 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - extracted ring, startup
    * - Retiming setup and hold margin
      - 1818, 296 ps
-     - 1745, 342 ps
-     - 1883, 244 ps
+     - 1744, 342 ps
+     - 1883, 243 ps
      - at least 0 (own row)
      - extracted ring, blocks
    * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
@@ -260,7 +260,7 @@ The logic bench runs the RTL in Icarus with the model of the analog side in the 
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks bench runs of commit 063c618 at tt, slow and fast quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 799 UIpp (slow, +2000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on blocks bench runs of commit 063c618 at tt, slow and fast, whose model figures equal those quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 799 UIpp (slow, +2000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
 
 Not met or not built
 --------------------

@@ -37,7 +37,7 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 063c618, which mends only the blocks bench's retiming window; the sampler offset and the logic bench come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 2d12446, which changes only the blocks bench's retiming window and data timing; the sampler offset and the logic bench come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and
 | Jitter tolerance at 10 kHz with down-spread and +300 ppm | 1110 UIpp | 903 UIpp | 1382 UIpp | at least 4 UIpp (16 stretch) | blocks, model estimate at 1e-12 |
 | Settled FIFO fill with down-spread and +300 ppm | 27 to 36 | 27 to 28 | 27 to 28 | 8 to 55 (own rows) | blocks, model |
 | Loop phase margin | 53 deg | 57 deg | 59 deg | at least 45 deg (own row) | blocks, model |
-| Retiming setup and hold margin | 1818, 296 ps | 1745, 342 ps | 1883, 244 ps | at least 0 (own rows) | blocks, extracted ring |
+| Retiming setup and hold margin | 1818, 296 ps | 1744, 342 ps | 1883, 243 ps | at least 0 (own rows) | blocks, extracted ring |
 
 Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event).
 
