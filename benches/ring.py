@@ -1,5 +1,8 @@
+import os
+import queue
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -7,8 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, log_trouble,  # noqa: E402
-                           ring_wires, rising_edges, run_ngspice)
+from benches import spice  # noqa: E402
+from benches.spice import EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, log_trouble, ring_wires  # noqa: E402
 from benches.measure import phase_steps, read_columns  # noqa: E402
 
 TARGET_HZ = 250e6
@@ -17,24 +20,33 @@ CODES = range(32)
 BANDS = range(4)
 PHASES = 20
 RELEASE_S = 0.2e-9
-# the stage rails settle over the first cycles after release (3.5 % and 1 %
-# short at ff, 125 C, 1.89 V), so the first rising edges of every phase are
-# dropped by count and the run is long enough to keep two more
+# the stage rails, sampler clock loads and retimer settle over the first two
+# cycles after release (0.3 % short at tt), so the first two rising edges of
+# every phase are dropped by count
 SETTLE_EDGES = 2
-START_S = 2e-9
-EDGE_PERIODS = 2.05
-# period of the slowest mid code that the bench accepts, band 0 at ss and -40 C
-SLOWEST_MID_S = 10.5e-9
-BAND_STEP_MIN = 1.22
+# a frequency is read only where two successive periods agree this closely
+SETTLED = 2e-3
+# a run that has not settled this many periods after release fails
+MOST_PERIODS = 14
+# first guess of the mid-code period of band 2; other bands scale by the band step
+MID_GUESS_S = 3.6e-9
+BAND_STEP_GUESS = 1.25
 # code 0 runs up to this many times slower than the mid code
-LOW_CODE_PERIODS = 1.6
-# frequency per code relative to the mid code, only to place the codes measured near 250 MHz
+LOW_CODE_SLOWER = 1.6
+# frequency per code relative to the mid code, only for a first guess of a period
 CODE_SLOPE = 0.016
-NEAR_CODES = 1
+# a stop lands this far past the edge it waits for, in periods
+STOP_MARGIN = 0.1
+# longest period the bench waits for, band 0 at code 0 at ss and -40 C with room
+LONGEST_S = 18e-9
 MAX_STEP_S = 30e-12
 SAMPLER_CM = 1.2
 # a small difference lets every sampler decide, as it would on data
 SAMPLER_DIFFERENCE = 0.02
+PAD_CM = 1.2
+PAD_OHMS = 50.0
+# ngspice processes run at once for one point; each holds the kit's models (about 1 GB)
+JOBS = int(os.environ.get("RING_BENCH_JOBS", "2"))
 
 
 def code_bits(code):
@@ -43,17 +55,29 @@ def code_bits(code):
     return [(code >> k) & 1 for k in range(5)]
 
 
+def setting_bits(band, code):
+    if not 0 <= band <= 3:
+        raise BenchError(f"band {band} is outside 0 to 3")
+    bits = {"band0": band & 1, "band1": band >> 1}
+    bits.update({f"d{k}": bit for k, bit in enumerate(code_bits(code))})
+    return bits
+
+
 def loads(vdd):
-    """Every phase loaded as in the lane: samplers, retimer and the ring's own taps."""
+    """Every phase loaded as in the lane: samplers, retimer and the ring's own taps.
+
+    The ring takes its supply through a zero-volt source, whose current is the ring's own.
+    """
     phases = " ".join(f"ph{k}" for k in range(PHASES))
     samples = " ".join(f"q{k}" for k in range(PHASES))
     retimed = " ".join(f"s{k}" for k in range(PHASES))
     lines = [
         f"vsup vdd 0 {vdd}",
+        "vring vdd vddring 0",
         "xbias ictle idac iring vdd 0 bias",
         # ictle feeds the ctle in the lane, here a resistor
         "rictle ictle 0 10k",
-        f"xring vctrl band0 band1 iring rst {phases} cka ckb ckl vdd 0 ring",
+        f"xring vctrl band0 band1 iring rst {phases} cka ckb ckl vddring 0 ring",
         "xdac d0 d1 d2 d3 d4 dacout idac vdd 0 dac",
         "xfilter dacout vctrl 0 filter",
         f"vinp inps 0 {SAMPLER_CM + SAMPLER_DIFFERENCE / 2}",
@@ -78,62 +102,139 @@ def reset(vdd):
             f"rrst rsts rst {SOURCE_OHMS:g}"]
 
 
-def setting_bits(band, code):
-    bits = {"band0": band & 1, "band1": band >> 1}
-    bits.update({f"d{k}": bit for k, bit in enumerate(code_bits(code))})
-    return bits
+def control():
+    return [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
 
 
-def controls(vdd, band, code):
-    """Band and code held from the operating point, reset released early, all through a resistance."""
-    return held(vdd, setting_bits(band, code)) + reset(vdd)
-
-
-def setting_commands(vdd, index, setting, stop):
-    """Control lines for one transient: held sources altered, run, phases written to ring{index}.txt."""
-    waves = " ".join(f"v(ph{k})" for k in range(PHASES))
-    lines = [f"alter v{node} dc = {vdd * bit}" for node, bit in setting_bits(*setting).items()]
-    return lines + [f"tran 5p {stop:.4g} 0 {MAX_STEP_S:g}", f"wrdata ring{index}.txt {waves}", "destroy all"]
-
-
-def settings_deck(where, include, settings, stops):
-    """Deck that runs one transient for each (band, code), altering the held sources between runs."""
+def bench_body(where, include):
+    """Ring, DAC, filter and bias with the lane's loads; band, code and rst through a source resistance."""
     vdd = where["vdd"]
-    band, code = settings[0]
-    body = include + loads(vdd) + controls(vdd, band, code)
-    body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale"]
-    for index, (setting, stop) in enumerate(zip(settings, stops)):
-        body += setting_commands(vdd, index, setting, stop)
-    body.append(".endc")
-    return body
+    return include + loads(vdd) + held(vdd, setting_bits(0, MID_CODE)) + reset(vdd) + control()
 
 
-def session_body(where, include):
-    body = include + loads(where["vdd"]) + controls(where["vdd"], 0, MID_CODE)
-    return body + [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
+def slice_body(where, include):
+    """The whole slice with its pads held at the common mode, so the ring sees its real neighbours."""
+    vdd = where["vdd"]
+    lines = spice.slice_lines(vdd, 0, MID_CODE, release=RELEASE_S)
+    lines += spice.held("padp", PAD_CM, PAD_OHMS) + spice.held("padn", PAD_CM, PAD_OHMS)
+    return include + lines + control()
+
+
+BENCH_WAVES = [f"v(ph{k})" for k in range(PHASES)] + ["i(vring)"]
+SLICE_WAVES = [f"v(xslice.ph{k})" for k in range(PHASES)]
+
+
+def setting_alters(vdd, band, code):
+    return [f"alter v{node} dc = {vdd * bit}" for node, bit in setting_bits(band, code).items()]
+
+
+def raw_edges(times, columns, vdd):
+    """Rising edges of every phase after release."""
+    return [spice.rising_edges(times, wave, vdd / 2, after=RELEASE_S) for wave in columns[:PHASES]]
+
+
+def unsettled(raw):
+    """Why the record does not yet give a frequency, or None.
+
+    Each phase must hold a period after its dropped edges, the phases must
+    agree on their last period, and every phase that holds two successive
+    periods must have them agree within SETTLED.
+    """
+    rises = [edges[SETTLE_EDGES:] for edges in raw]
+    short = [k for k, edges in enumerate(rises) if len(edges) < 2]
+    if short:
+        return f"ph{short[0]} has no settled period"
+    last = np.array([edges[-1] - edges[-2] for edges in rises])
+    if last.max() > (1 + SETTLED) * last.min():
+        return f"the phases' last periods spread {(last.max() / last.min() - 1) * 100:.2f} %"
+    pairs = [(edges[-2] - edges[-3], edges[-1] - edges[-2]) for edges in rises if len(edges) >= 3]
+    if not pairs:
+        return "no phase holds two settled periods"
+    worst = max(abs(later / earlier - 1) for earlier, later in pairs)
+    if worst > SETTLED:
+        return f"successive periods differ by {worst * 100:.2f} %"
+    return None
+
+
+def ring_hz(raw):
+    """Frequency from the last settled period of every phase; a record that has not settled fails."""
+    reason = unsettled(raw)
+    if reason:
+        raise BenchError(reason)
+    return 1 / np.mean([edges[-1] - edges[-2] for edges in raw])
+
+
+def period_of(raw, guess):
+    """Median of the phases' latest periods, or the guess before any phase has one."""
+    intervals = [edges[-1] - edges[-2] for edges in raw if len(edges) >= 2]
+    return float(np.median(intervals)) if intervals else guess
+
+
+def next_stop(raw, now, guess):
+    """Time by which the record should give a frequency, from the edges seen up to now."""
+    period = period_of(raw, guess)
+    wanted = [SETTLE_EDGES + 3] + [SETTLE_EDGES + 2] * (len(raw) - 1)
+    arrivals = []
+    for edges, count in zip(raw, wanted):
+        if len(edges) >= count:
+            continue
+        last = edges[-1] if len(edges) else now
+        arrivals.append(last + (count - len(edges)) * period)
+    # with every edge there but no agreement, one more period is waited for
+    later = max(arrivals) if arrivals else max(edges[-1] for edges in raw) + period
+    return max(later, now + 0.25 * period) + STOP_MARGIN * period
+
+
+def read_record(path, count, stop):
+    """Columns of a wrdata record, which must reach the stop it was written at."""
+    data = read_columns(path, count)
+    if data[0][-1] < stop - 1e-12:
+        raise BenchError(f"{path} ends at {data[0][-1] * 1e9:.3f} ns, before the stop at {stop * 1e9:.3f} ns")
+    return data
+
+
+def ring_current(times, current, rises):
+    """Mean current (A) over the last two whole periods of ph0."""
+    if len(rises[0]) < 3:
+        raise BenchError("ph0 holds fewer than two settled periods for the ring current")
+    start, stop = rises[0][-3], rises[0][-1]
+    inside = (times > start) & (times < stop)
+    window = np.concatenate([[start], times[inside], [stop]])
+    values = np.interp(window, times, current)
+    mean = np.trapezoid(values, window) / (stop - start)
+    if not mean > 0:
+        raise BenchError(f"the ring draws {mean * 1e3:.3g} mA from its supply")
+    return float(mean)
+
+
+# a stop set while the last run is still paused at a later time draws this
+# warning, yet the condition holds for the new run
+PAST_STOP = "Warning: command 'stop' would set breakpoint in the past, ignored!"
 
 
 class Session:
-    """One ngspice process fed batches of commands through a pipe.
+    """One ngspice process fed commands through a pipe.
 
-    Expanding the kit's models for this netlist costs most of a run, so the
-    bench keeps one process and chooses each batch from the last results.
-    The log is checked after every batch, as run_ngspice checks a whole run.
+    A transient is stopped at the time by which the record should give a
+    frequency, read, and resumed while it has not settled. The stop is a
+    condition on time that is deleted before the next, since it stays true.
+    ngspice has no upper bound on the step that could be changed at a stop,
+    so the 30 ps bound holds over the whole run.
     """
 
-    def __init__(self, where, body, folder, commands=setting_commands):
-        self.where = where
+    def __init__(self, folder, title, body, waves, vdd):
         self.folder = folder
-        self.commands = commands
+        self.waves = waves
+        self.vdd = vdd
         self.count = 0
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text("ring bench session\n" + "\n".join(body) + "\n.end\n")
+        (folder / "deck.sp").write_text(title + "\n" + "\n".join(body) + "\n.end\n")
         self.log = open(folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
 
-    def batch(self, commands):
+    def batch(self, commands, allowed=()):
         marker = f"batch {self.count} done"
         self.count += 1
         self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
@@ -147,88 +248,100 @@ class Session:
         else:
             raise BenchError(f"ngspice ended in {self.folder} before {marker!r}")
         self.log.flush()
-        trouble = log_trouble("".join(text))
+        trouble = log_trouble("".join(line for line in text if line.strip() not in allowed))
         if trouble:
             raise BenchError(f"ngspice failed in {self.folder}: {trouble}")
 
-    def run(self, settings, periods):
-        """Frequency and settled phase edges for each setting."""
-        first = self.count * 100
-        commands = []
-        for index, (setting, period) in enumerate(zip(settings, periods)):
-            commands += self.commands(self.where["vdd"], first + index, setting, stop_time(period))
-        self.batch(commands)
-        results = []
-        for index in range(len(settings)):
-            rises = read_phases(self.folder / f"ring{first + index}.txt", self.where["vdd"])
-            results.append({"hz": ring_hz(rises), "rises": rises})
-        return results
+    def settle(self, alters, guess, label):
+        """Run one setting until two successive periods agree; frequency, settled edges and record."""
+        path = f"ring{self.count}.txt"
+        waves = " ".join(self.waves)
+        limit = RELEASE_S + (SETTLE_EDGES + MOST_PERIODS) * LONGEST_S
+        stop = RELEASE_S + EDGE_S + (SETTLE_EDGES + 2 + STOP_MARGIN) * guess
+        self.batch(["delete all"] + alters + [f"stop when time > {stop:.6g}",
+                                              f"tran 5p {limit:.6g} 0 {MAX_STEP_S:g}", f"wrdata {path} {waves}"],
+                   allowed=(PAST_STOP,))
+        while True:
+            data = read_record(self.folder / path, len(self.waves) + 1, stop)
+            now = data[0][-1]
+            raw = raw_edges(data[0], data[1:], self.vdd)
+            reason = unsettled(raw)
+            if reason is None:
+                break
+            if len(raw[0]) < 2 and now > RELEASE_S + 3 * LONGEST_S:
+                raise BenchError(f"{label}: the ring does not run")
+            if now > RELEASE_S + (SETTLE_EDGES + MOST_PERIODS) * period_of(raw, guess):
+                raise BenchError(f"{label}: {reason} after {MOST_PERIODS} periods")
+            stop = next_stop(raw, now, guess)
+            self.batch(["delete all", f"stop when time > {stop:.6g}", "resume", f"wrdata {path} {waves}"])
+        return {"hz": ring_hz(raw), "rises": [edges[SETTLE_EDGES:] for edges in raw],
+                "times": data[0], "columns": data[1:]}
 
     def close(self):
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
         self.log.close()
 
 
-def read_phases(path, vdd):
-    """Rising edges of ph0..ph19 after settling, from one wrdata file."""
-    columns = read_columns(path, PHASES + 1)
-    return [rising_edges(columns[0], wave, vdd / 2, after=RELEASE_S)[SETTLE_EDGES:] for wave in columns[1:]]
+class Runner:
+    """Settings run in parallel, each deck in sessions kept between batches.
 
-
-def ring_hz(rises):
-    """Frequency from the last period of every phase.
-
-    A phase with fewer than two settled edges voids the run, and so do
-    phases that disagree on the period by more than 1 %.
+    The sessions of one deck are closed before another deck starts, so no
+    more than `jobs` processes hold the models at once.
     """
-    periods = []
-    for k, edges in enumerate(rises):
-        if len(edges) < 2:
-            raise BenchError(f"ph{k} has {len(edges)} settled rising edges; the ring does not run or runs too slow")
-        periods.append(edges[-1] - edges[-2])
-    periods = np.array(periods)
-    if periods.min() <= 0 or periods.max() > 1.01 * periods.min():
-        raise BenchError("phases disagree on the period by more than 1 %")
-    return 1 / periods.mean()
 
+    def __init__(self, where, decks, alters, jobs=JOBS):
+        self.where = where
+        self.decks = decks
+        self.alters = alters
+        self.jobs = max(1, jobs)
+        self.deck = None
+        self.sessions = []
+        self.started = 0
 
-def stop_time(period):
-    return RELEASE_S + START_S + (SETTLE_EDGES + EDGE_PERIODS) * period
+    def use(self, deck, count):
+        if deck != self.deck:
+            self.close()
+            self.deck = deck
+        body, waves = self.decks[deck]
+        while len(self.sessions) < min(self.jobs, count):
+            folder = self.where["dir"] / f"{deck}{self.started}"
+            self.sessions.append(Session(folder, f"ring bench, {deck} deck", body, waves, self.where["vdd"]))
+            self.started += 1
 
+    def __call__(self, deck, jobs):
+        """Results of jobs [(setting..., period guess)] in one deck, in order."""
+        self.use(deck, len(jobs))
+        results = [None] * len(jobs)
+        waiting = queue.SimpleQueue()
+        for index, job in enumerate(jobs):
+            waiting.put((index, job))
 
-def last_steps(rises, hz):
-    """Smallest and largest adjacent phase step (s) in the last cycle."""
-    return phase_steps([edges[-2:] for edges in rises], 1 / hz)
+        def work(session):
+            while True:
+                try:
+                    index, (*setting, guess) = waiting.get_nowait()
+                except queue.Empty:
+                    return
+                label = f"{deck} deck, " + ", ".join(str(value) for value in setting)
+                results[index] = session.settle(self.alters(self.where["vdd"], *setting), guess, label)
 
+        busy = self.sessions[:len(jobs)]
+        with ThreadPoolExecutor(len(busy)) as pool:
+            for done in [pool.submit(work, session) for session in busy]:
+                done.result()
+        return results
 
-def run_settings(where, include, settings, folder, periods):
-    """Frequency and settled phase edges for each (band, code), in one ngspice run.
-
-    periods gives the longest period expected at each setting and sets its
-    transient length.
-    """
-    stops = [stop_time(period) for period in periods]
-    run_ngspice(folder, f"ring bench {len(settings)} settings",
-                settings_deck(where, include, settings, stops))
-    results = []
-    for index in range(len(settings)):
-        rises = read_phases(folder / f"ring{index}.txt", where["vdd"])
-        results.append({"hz": ring_hz(rises), "rises": rises})
-    return results
-
-
-def frequency(where, include, band, code, folder, period=SLOWEST_MID_S):
-    return run_settings(where, include, [(band, code)], folder, [period])[0]["hz"]
-
-
-def phases(where, include, band, code, folder, period=SLOWEST_MID_S):
-    """Ring frequency (Hz) and the smallest and largest adjacent phase step (s)."""
-    result = run_settings(where, include, [(band, code)], folder, [period])[0]
-    low, high = last_steps(result["rises"], result["hz"])
-    return {"hz": result["hz"], "step_min": low, "step_max": high}
+    def close(self):
+        for session in self.sessions:
+            session.close()
+        self.sessions = []
 
 
 def choose_band(mids, target=TARGET_HZ):
@@ -259,10 +372,18 @@ def nearest_code(codes, target=TARGET_HZ):
     return code, not 0 <= beside <= max(CODES) or beside in codes
 
 
-def codes_near(mid_hz, target=TARGET_HZ):
-    guess = MID_CODE + (target / mid_hz - 1) / CODE_SLOPE
-    centre = int(min(max(round(guess), NEAR_CODES), max(CODES) - NEAR_CODES))
-    return list(range(centre - NEAR_CODES, centre + NEAR_CODES + 1))
+def codes_near(codes, target=TARGET_HZ):
+    """The two codes around the target on a quadratic in log f through the measured codes, less those measured."""
+    if len(codes) < 3:
+        raise ValueError("three measured codes are needed to place the target")
+    measured = sorted(codes)
+    fit = np.polyfit(measured, np.log([codes[c] for c in measured]), 2)
+    grid = np.arange(len(CODES))
+    curve = np.polyval(fit, grid)
+    below = np.flatnonzero(curve < np.log(target))
+    low = int(below.max()) if below.size else 0
+    low = min(max(low, 0), max(CODES) - 1)
+    return [c for c in (low, low + 1) if c not in codes]
 
 
 def code_steps(codes):
@@ -296,54 +417,78 @@ def slope_at(codes, code):
     return (codes[high] - codes[low]) / (high - low)
 
 
-def measure_band(run):
-    """Band and codes as acquisition finds them, run(settings, periods) giving the results.
+def worst_low(bench, whole):
+    """tune_low of the two decks; its row has a maximum, so the higher frequency."""
+    return max(bench, whole)
 
-    Every band's mid code is measured, each band with the period of the one
-    below as its longest. Codes 0, 1 and 31 and the codes predicted near
-    250 MHz follow, and more codes only while the nearest is not bracketed.
+
+def worst_high(bench, whole):
+    """tune_high of the two decks; its row has a minimum, so the lower frequency."""
+    return min(bench, whole)
+
+
+def last_steps(rises, hz):
+    """Smallest and largest adjacent phase step (s) in the last cycle."""
+    return phase_steps([edges[-2:] for edges in rises], 1 / hz)
+
+
+def code_guess(mid_hz, code):
+    return 1 / (mid_hz * (1 + CODE_SLOPE * (code - MID_CODE)))
+
+
+def search(run):
+    """Band and codes as acquisition finds them, in both decks; run(deck, jobs) gives the results.
+
+    Every band's mid code is measured, then codes 0 and 31 of the band kept,
+    then the two codes around 250 MHz on a fit through those three, and more
+    only while the nearest is not bracketed. The slice deck runs codes 0 and
+    31 of the same band last.
     """
-    mids = {}
-    period = SLOWEST_MID_S
-    for band in BANDS:
-        mids[band] = run([(band, MID_CODE)], [period])[0]
-        period = 1 / mids[band]["hz"]
-    mid_hz = {band: result["hz"] for band, result in mids.items()}
+    mids = run("bench", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
+    mid_hz = {band: result["hz"] for band, result in zip(BANDS, mids)}
     band = choose_band(mid_hz)
+    ends = [(band, 0, LOW_CODE_SLOWER / mid_hz[band]), (band, max(CODES), code_guess(mid_hz[band], max(CODES)))]
 
     runs = {MID_CODE: mids[band]}
-    wanted = sorted({0, 1, max(CODES), *codes_near(mid_hz[band])} - {MID_CODE})
+    runs.update(zip((0, max(CODES)), run("bench", ends)))
+    codes = {code: result["hz"] for code, result in runs.items()}
+    pick, bracketed = nearest_code(codes)
     for attempt in range(3):
-        periods = [(LOW_CODE_PERIODS if code < MID_CODE else 1) / mid_hz[band] for code in wanted]
-        runs.update(zip(wanted, run([(band, code) for code in wanted], periods)))
+        if bracketed:
+            break
+        wanted = codes_near(codes)
+        if not wanted:
+            step = 1 if codes[pick] < TARGET_HZ else -1
+            wanted = [pick + step]
+        runs.update(zip(wanted, run("bench", [(band, code, code_guess(mid_hz[band], code)) for code in wanted])))
         codes = {code: result["hz"] for code, result in runs.items()}
         pick, bracketed = nearest_code(codes)
-        if bracketed:
-            return {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "rises": runs[pick]["rises"]}
-        step = 1 if codes[pick] < TARGET_HZ else -1
-        wanted = [c for c in range(pick + step, pick + step * (NEAR_CODES + 2), step) if c in CODES and c not in runs]
-    raise BenchError("no code brackets 250 MHz after three batches")
+    if not bracketed:
+        raise BenchError("no code brackets 250 MHz after three batches")
+
+    whole = run("slice", ends)
+    return {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "picked": runs[pick],
+            "slice": {0: whole[0]["hz"], max(CODES): whole[1]["hz"]}}
 
 
-def main():
-    where = corner()
-    include = [f".include {where['header']}", f".include {where['netlist']}"]
-    session = Session(where, session_body(where, include), where["dir"] / "session")
-    try:
-        found = measure_band(session.run)
-    finally:
-        session.close()
-    codes, pick = found["codes"], found["pick"]
-    step_low, step_high = last_steps(found["rises"], codes[pick])
+def figures(found):
+    codes, pick, picked = found["codes"], found["pick"], found["picked"]
+    step_low, step_high = last_steps(picked["rises"], codes[pick])
     dac_low, dac_high = code_steps(codes)
     band_low, band_high = band_steps(found["mids"])
+    low, high = codes[0], codes[max(CODES)]
+    whole_low, whole_high = found["slice"][0], found["slice"][max(CODES)]
 
-    figures = {"band": found["band"], "code": pick, "ring_mhz": codes[pick] / 1e6}
-    figures.update({f"band{b}_mid_mhz": hz / 1e6 for b, hz in found["mids"].items()})
-    figures.update({
-        "tune_low_mhz": codes[0] / 1e6,
-        "tune_high_mhz": codes[max(CODES)] / 1e6,
-        "band_ratio": codes[max(CODES)] / codes[0],
+    result = {"band": found["band"], "code": pick, "ring_mhz": codes[pick] / 1e6}
+    result.update({f"band{b}_mid_mhz": hz / 1e6 for b, hz in found["mids"].items()})
+    result.update({
+        "tune_low_bench_mhz": low / 1e6,
+        "tune_low_slice_mhz": whole_low / 1e6,
+        "tune_low_mhz": worst_low(low, whole_low) / 1e6,
+        "tune_high_bench_mhz": high / 1e6,
+        "tune_high_slice_mhz": whole_high / 1e6,
+        "tune_high_mhz": worst_high(high, whole_high) / 1e6,
+        "band_ratio": high / low,
         "band_step": band_high,
         "band_step_min": band_low,
         "dac_step_min_pct": dac_low,
@@ -351,9 +496,22 @@ def main():
         "mhz_per_code": slope_at(codes, pick) / 1e6,
         "phase_step_min_ps": step_low * 1e12,
         "phase_step_max_ps": step_high * 1e12,
+        "ring_current_ma": ring_current(picked["times"], picked["columns"][PHASES], picked["rises"]) * 1e3,
     })
-    figures.update({f"ring_code{code}_mhz": hz / 1e6 for code, hz in sorted(codes.items())})
-    for name, value in figures.items():
+    result.update({f"ring_code{code}_mhz": hz / 1e6 for code, hz in sorted(codes.items())})
+    return result
+
+
+def main():
+    where = corner()
+    include = [f".include {where['header']}", f".include {where['netlist']}"]
+    decks = {"bench": (bench_body(where, include), BENCH_WAVES), "slice": (slice_body(where, include), SLICE_WAVES)}
+    runner = Runner(where, decks, setting_alters)
+    try:
+        found = search(runner)
+    finally:
+        runner.close()
+    for name, value in figures(found).items():
         print(f"{name} = {value:.6g}")
 
 

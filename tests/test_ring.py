@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from benches import ring
-from benches.lane import BenchError
+from benches.measure import read_columns
+from benches.spice import BenchError
 
 VDD = 1.8
 
@@ -27,7 +28,7 @@ def nearer_in_ratio(mids):
     return band - 1 if below < abs(math.log(mids[band] / 250e6)) else band
 
 
-def phase_waves(path, period, steps, start=0.5e-9, stop=20e-9, edge=60e-12, dt=5e-12):
+def phase_waves(path, period, steps, start=0.5e-9, stop=24e-9, edge=60e-12, dt=5e-12):
     """wrdata file of 20 square phases, phase k rising at start + sum(steps[:k]) + n x period."""
     times = np.arange(0, stop, dt)
     offsets = np.concatenate([[0], np.cumsum(steps[:-1])])
@@ -108,58 +109,9 @@ def test_slope_from_both_neighbours():
         ring.slope_at({10: 244e6}, 10)
 
 
-# search on a synthetic ring without the simulator
-
-@pytest.mark.parametrize("base, step, ratio", [
-    (150e6, 1.25, 1.8), (110e6, 1.27, 1.7), (230e6, 1.25, 1.75), (185e6, 1.3, 1.9),
-])
-def test_measure_band_follows_acquisition(base, step, ratio):
-    frequency = synthetic_ring(base, step, ratio)
-    runs = []
-
-    def fake(settings, periods):
-        runs.append(list(settings))
-        assert len(periods) == len(settings)
-        for (b, c), period in zip(settings, periods):
-            assert period >= 1 / frequency(b, c)
-        return [{"hz": frequency(b, c), "rises": []} for b, c in settings]
-
-    found = ring.measure_band(fake)
-    mids = {band: frequency(band, 16) for band in range(4)}
-    assert found["band"] == nearer_in_ratio(mids)
-    every = {code: frequency(found["band"], code) for code in range(32)}
-    assert found["pick"] == min(every, key=lambda c: abs(every[c] - 250e6))
-    assert {0, 31} <= set(found["codes"])
-    assert len(runs) <= 4 + 3
-
-
-# edges and steps with a known answer
-
-def test_frequency_and_steps_of_even_phases(tmp_path):
-    path = phase_waves(tmp_path / "ring0.txt", 4e-9, [200e-12] * 20)
-    rises = ring.read_phases(path, VDD)
-    assert ring.ring_hz(rises) == pytest.approx(250e6, rel=1e-4)
-    low, high = ring.phase_steps(rises, 4e-9)
-    assert low == pytest.approx(200e-12, abs=0.5e-12)
-    assert high == pytest.approx(200e-12, abs=0.5e-12)
-
-
-def test_one_long_step_shows_as_the_largest(tmp_path):
-    steps = [195e-12] * 20
-    steps[7] = 295e-12
-    steps[12] = 100e-12
-    path = phase_waves(tmp_path / "ring0.txt", sum(steps), steps)
-    rises = ring.read_phases(path, VDD)
-    assert ring.ring_hz(rises) == pytest.approx(1 / sum(steps), rel=1e-4)
-    low, high = ring.phase_steps(rises, sum(steps))
-    assert low == pytest.approx(100e-12, abs=0.5e-12)
-    assert high == pytest.approx(295e-12, abs=0.5e-12)
-
-
-def test_a_slow_ring_with_one_settled_edge_fails(tmp_path):
-    path = phase_waves(tmp_path / "ring0.txt", 8e-9, [400e-12] * 20, stop=26e-9)
-    with pytest.raises(BenchError):
-        ring.ring_hz(ring.read_phases(path, VDD))
+def read_raw(path, columns=21):
+    data = read_columns(path, columns)
+    return ring.raw_edges(data[0], data[1:], VDD)
 
 
 def drifting_waves(path, periods, step, start=0.5e-9, edge=60e-12, dt=5e-12):
@@ -178,38 +130,222 @@ def drifting_waves(path, periods, step, start=0.5e-9, edge=60e-12, dt=5e-12):
     return path
 
 
+def fake_results(frequency, deck_ratio=1.0):
+    calls = []
+
+    def run(deck, jobs):
+        calls.append((deck, [(band, code) for band, code, _ in jobs]))
+        for band, code, guess in jobs:
+            assert guess > 0
+        scale = deck_ratio if deck == "slice" else 1.0
+        return [{"hz": frequency(band, code) * scale, "rises": [], "times": None, "columns": None}
+                for band, code, _ in jobs]
+
+    return run, calls
+
+
+# search on a synthetic ring without the simulator
+
+@pytest.mark.parametrize("base, step, ratio", [
+    (150e6, 1.25, 1.8), (110e6, 1.27, 1.7), (230e6, 1.25, 1.75), (185e6, 1.3, 1.9), (120e6, 1.2, 1.5),
+])
+def test_search_follows_acquisition_with_few_runs(base, step, ratio):
+    frequency = synthetic_ring(base, step, ratio)
+    run, calls = fake_results(frequency)
+    found = ring.search(run)
+    mids = {band: frequency(band, 16) for band in range(4)}
+    assert found["band"] == nearer_in_ratio(mids)
+    every = {code: frequency(found["band"], code) for code in range(32)}
+    assert found["pick"] == min(every, key=lambda c: abs(every[c] - 250e6))
+    assert {0, 31} <= set(found["codes"])
+    assert calls[0] == ("bench", [(band, 16) for band in range(4)])
+    assert calls[-1] == ("slice", [(found["band"], 0), (found["band"], 31)])
+    bench_runs = sum(len(jobs) for deck, jobs in calls if deck == "bench")
+    assert bench_runs <= 4 + 2 + 2
+
+
+def test_search_places_the_nearest_code_on_a_curved_band():
+    # frequency rises by a step that grows along the code, as the converter gives it
+    def frequency(band, code):
+        return 170e6 * 1.27 ** band * math.exp(0.008 * code + 0.0004 * code * code)
+
+    run, calls = fake_results(frequency)
+    found = ring.search(run)
+    every = {code: frequency(found["band"], code) for code in range(32)}
+    assert found["pick"] == min(every, key=lambda c: abs(every[c] - 250e6))
+    assert len(calls) == 4
+
+
+def test_search_carries_the_slice_deck_figures():
+    run, _ = fake_results(synthetic_ring(150e6, 1.25, 1.8), deck_ratio=0.99)
+    found = ring.search(run)
+    band = found["band"]
+    assert found["slice"][0] == pytest.approx(0.99 * found["codes"][0])
+    assert found["slice"][31] == pytest.approx(0.99 * synthetic_ring(150e6, 1.25, 1.8)(band, 31))
+
+
+def test_codes_near_the_target_on_the_fit():
+    codes = {0: 200e6, 16: 240e6, 31: 300e6}
+    fit = np.polyfit([0, 16, 31], np.log([200e6, 240e6, 300e6]), 2)
+    crossing = next(c for c in range(32) if np.polyval(fit, c) > math.log(250e6))
+    assert ring.codes_near(codes) == [crossing - 1, crossing]
+    assert ring.codes_near({**codes, crossing: 251e6}) == [crossing - 1]
+    with pytest.raises(ValueError):
+        ring.codes_near({0: 200e6, 31: 300e6})
+
+
+# worst of the bench and the slice deck, in both orders
+
+def test_tune_low_takes_the_higher_of_the_decks():
+    assert ring.worst_low(220e6, 224e6) == 224e6
+    assert ring.worst_low(224e6, 220e6) == 224e6
+
+
+def test_tune_high_takes_the_lower_of_the_decks():
+    assert ring.worst_high(276e6, 274e6) == 274e6
+    assert ring.worst_high(274e6, 276e6) == 274e6
+
+
+# edges, periods and steps with a known answer
+
+def test_frequency_and_steps_of_even_phases(tmp_path):
+    raw = read_raw(phase_waves(tmp_path / "ring0.txt", 4e-9, [200e-12] * 20))
+    assert ring.ring_hz(raw) == pytest.approx(250e6, rel=1e-4)
+    low, high = ring.last_steps([edges[ring.SETTLE_EDGES:] for edges in raw], 250e6)
+    assert low == pytest.approx(200e-12, abs=0.5e-12)
+    assert high == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_half_the_period_reads_twice_the_frequency(tmp_path):
+    raw = read_raw(phase_waves(tmp_path / "ring0.txt", 2e-9, [100e-12] * 20, stop=12e-9))
+    assert ring.ring_hz(raw) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_one_long_step_shows_as_the_largest(tmp_path):
+    steps = [195e-12] * 20
+    steps[7] = 295e-12
+    steps[12] = 100e-12
+    raw = read_raw(phase_waves(tmp_path / "ring0.txt", sum(steps), steps))
+    rises = [edges[ring.SETTLE_EDGES:] for edges in raw]
+    low, high = ring.last_steps(rises, ring.ring_hz(raw))
+    assert low == pytest.approx(100e-12, abs=0.5e-12)
+    assert high == pytest.approx(295e-12, abs=0.5e-12)
+
+
 def test_the_first_short_periods_after_release_are_dropped(tmp_path):
-    periods = [4.543e-9, 4.659e-9, 4.698e-9, 4.706e-9, 4.706e-9]
-    rises = ring.read_phases(drifting_waves(tmp_path / "ring0.txt", periods, 0.2353e-9), VDD)
-    assert ring.ring_hz(rises) == pytest.approx(1 / 4.706e-9, rel=2e-3)
-    assert all(len(edges) == len(periods) + 1 - ring.SETTLE_EDGES for edges in rises)
+    periods = [4.543e-9, 4.559e-9, 4.698e-9, 4.706e-9, 4.706e-9]
+    raw = read_raw(drifting_waves(tmp_path / "ring0.txt", periods, 0.2353e-9))
+    assert ring.unsettled(raw) is None
+    assert ring.ring_hz(raw) == pytest.approx(1 / 4.706e-9, rel=1e-4)
 
 
-def test_three_edges_are_too_few_to_settle(tmp_path):
-    path = drifting_waves(tmp_path / "ring0.txt", [4e-9, 4e-9], 0.2e-9)
+def test_two_equal_short_periods_are_not_read_as_settled(tmp_path):
+    raw = read_raw(drifting_waves(tmp_path / "ring0.txt", [4.50e-9, 4.51e-9, 4.51e-9, 4.60e-9], 0.23e-9))
+    assert "successive periods" in ring.unsettled(raw)
     with pytest.raises(BenchError):
-        ring.ring_hz(ring.read_phases(path, VDD))
+        ring.ring_hz(raw)
 
 
-def test_run_keeps_two_edges_after_the_dropped_ones():
-    period = 4e-9
-    latest_first_edge = ring.RELEASE_S + ring.START_S + period
-    last_kept = latest_first_edge + (ring.SETTLE_EDGES + 1) * period
-    assert ring.stop_time(period) > last_kept
-    assert ring.stop_time(period) < last_kept + 0.5 * period
+@pytest.mark.parametrize("later", [1.0025, 0.9975])
+def test_successive_periods_apart_by_a_quarter_percent_fail_either_way(tmp_path, later):
+    periods = [4e-9, 4e-9, 4e-9, 4e-9 * later]
+    raw = read_raw(drifting_waves(tmp_path / "ring0.txt", periods, 0.2e-9))
+    assert ring.unsettled(raw) is not None
+
+
+def test_successive_periods_within_a_tenth_percent_pass(tmp_path):
+    raw = read_raw(drifting_waves(tmp_path / "ring0.txt", [4e-9, 4e-9, 4e-9, 4.004e-9], 0.2e-9))
+    assert ring.unsettled(raw) is None
+
+
+def test_a_slow_ring_with_one_settled_edge_fails(tmp_path):
+    raw = read_raw(phase_waves(tmp_path / "ring0.txt", 8e-9, [400e-12] * 20, stop=26e-9))
+    assert "no settled period" in ring.unsettled(raw)
+    with pytest.raises(BenchError):
+        ring.ring_hz(raw)
 
 
 def test_phases_that_disagree_on_the_period_fail():
-    rises = [np.array([3e-9, 7e-9])] * 19 + [np.array([3e-9, 7.1e-9])]
+    raw = [np.array([0.5e-9, 4.5e-9, 8.5e-9, 12.5e-9, 16.5e-9])] * 19
+    raw.append(np.array([0.6e-9, 4.6e-9, 8.6e-9, 12.6e-9, 16.7e-9]))
+    assert "spread" in ring.unsettled(raw)
+
+
+# stops
+
+def test_first_stop_waits_for_the_missing_edges():
+    period = 4e-9
+    raw = [np.array([0.5e-9 + k * 0.2e-9 + n * period for n in range(2)]) for k in range(20)]
+    now = raw[19][-1] + 0.1e-9
+    stop = ring.next_stop(raw, now, 3e-9)
+    # ph0 needs three more edges and ph19 two
+    assert stop == pytest.approx(raw[0][-1] + 3 * period + ring.STOP_MARGIN * period)
+
+
+def test_stop_before_any_edge_uses_the_guess():
+    raw = [np.array([])] * 20
+    wanted = ring.SETTLE_EDGES + 3
+    assert ring.next_stop(raw, 1e-9, 3e-9) == pytest.approx(1e-9 + wanted * 3e-9 + ring.STOP_MARGIN * 3e-9)
+
+
+def test_a_record_with_every_edge_but_no_agreement_waits_one_period():
+    period = 4e-9
+    raw = [np.array([0.5e-9 + k * 0.2e-9 + n * period for n in range(6)]) for k in range(20)]
+    now = raw[19][-1] + 0.1e-9
+    stop = ring.next_stop(raw, now, 3e-9)
+    assert stop == pytest.approx(raw[19][-1] + period + ring.STOP_MARGIN * period)
+    assert stop > now
+
+
+def test_record_that_ends_before_its_stop_fails(tmp_path):
+    path = phase_waves(tmp_path / "ring0.txt", 4e-9, [200e-12] * 20, stop=20e-9)
+    assert ring.read_record(path, 21, 19e-9).shape[0] == 21
     with pytest.raises(BenchError):
-        ring.ring_hz(rises)
+        ring.read_record(path, 21, 21e-9)
+
+
+# ring current
+
+def whole_periods(period=4e-9, count=6, start=0.5e-9):
+    return [np.array([start + k * period / 20 + n * period for n in range(count)]) for k in range(20)]
+
+
+def test_current_of_spikes_averages_over_whole_periods():
+    period = 4e-9
+    rises = whole_periods(period)
+    times = np.arange(0, 30e-9, 1e-12)
+    # a 2 mA spike 0.4 ns long at every ph0 edge averages to 0.2 mA
+    phase = np.mod(times - rises[0][0] - 0.1e-9, period)
+    current = np.where(phase < 0.4e-9, 2e-3, 0.0)
+    assert ring.ring_current(times, current, rises) == pytest.approx(0.2e-3, rel=2e-3)
+
+
+def test_current_is_taken_from_the_last_two_periods():
+    rises = whole_periods()
+    times = np.arange(0, 30e-9, 1e-12)
+    current = np.where(times > rises[0][-3], 1.5e-3, 3e-3)
+    assert ring.ring_current(times, current, rises) == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_current_drawn_the_wrong_way_fails():
+    rises = whole_periods()
+    times = np.arange(0, 30e-9, 1e-12)
+    with pytest.raises(BenchError):
+        ring.ring_current(times, np.full(times.size, -1e-3), rises)
+
+
+def test_current_needs_two_settled_periods():
+    rises = whole_periods(count=2)
+    times = np.arange(0, 30e-9, 1e-12)
+    with pytest.raises(BenchError):
+        ring.ring_current(times, np.full(times.size, 1e-3), rises)
 
 
 # broken simulator output
 
 def test_missing_wrdata_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        ring.read_phases(tmp_path / "ring0.txt", VDD)
+        read_raw(tmp_path / "ring0.txt")
 
 
 def test_garbled_wrdata_file_fails(tmp_path):
@@ -218,7 +354,7 @@ def test_garbled_wrdata_file_fails(tmp_path):
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
-        ring.read_phases(path, VDD)
+        read_raw(path)
 
 
 def test_wrdata_file_with_a_missing_column_fails(tmp_path):
@@ -226,25 +362,39 @@ def test_wrdata_file_with_a_missing_column_fails(tmp_path):
     data = np.loadtxt(path)
     np.savetxt(path, data[:, :-1])
     with pytest.raises(ValueError):
-        ring.read_phases(path, VDD)
+        ring.read_record(path, 22, 1e-9)
 
 
-# deck
+# decks
 
-def test_deck_holds_each_setting_and_one_thread():
-    where = {"vdd": VDD}
-    body = ring.settings_deck(where, [".include h", ".include n"], [(0, 16), (3, 5)], [9e-9, 5e-9])
-    text = "\n".join(body)
-    assert "set num_threads=1" in text
-    assert text.count("tran ") == 2
-    assert "alter vband1 dc = 1.8" in text and "alter vd2 dc = 1.8" in text
-    assert "alter vd1 dc = 0" in text
-    assert "rrst rsts rst 1000" in text
+def test_bench_deck_holds_the_lane_loads_and_one_thread():
+    body = "\n".join(ring.bench_body({"vdd": VDD}, [".include h", ".include n"]))
+    assert "set num_threads=1" in body
+    assert "vring vdd vddring 0" in body and " vddring 0 ring" in body
+    assert body.count(" sampler") == 20 and "xretimer" in body
+    assert "rband1 band1s band1 1000" in body and "rd4 d4s d4 1000" in body
+    assert "rrst rsts rst 1000" in body
 
 
-def test_code_outside_the_dac_fails():
+def test_slice_deck_holds_the_pads_at_the_common_mode():
+    body = "\n".join(ring.slice_body({"vdd": VDD}, [".include h", ".include n"]))
+    assert "rx_slice" in body and "set num_threads=1" in body
+    assert "vpadp padps 0 1.2" in body and "rpadp padps padp 50" in body
+    assert "rpadn padns padn 50" in body
+    assert f"{ring.RELEASE_S:.6g} 1.8" in body and "rrst rsts rst 1000" in body
+
+
+def test_setting_alters_each_control():
+    lines = ring.setting_alters(VDD, 2, 5)
+    assert "alter vband1 dc = 1.8" in lines and "alter vband0 dc = 0.0" in lines
+    assert "alter vd0 dc = 1.8" in lines and "alter vd2 dc = 1.8" in lines and "alter vd1 dc = 0.0" in lines
+
+
+def test_code_or_band_outside_the_range_fails():
     with pytest.raises(BenchError):
         ring.code_bits(32)
+    with pytest.raises(BenchError):
+        ring.setting_bits(4, 0)
 
 
 # ring alone, tuned to 250 MHz
@@ -272,5 +422,6 @@ def test_step_error_is_the_worst_side(tmp_path, long, short, error):
     steps[3] = long
     steps[11] = short
     steps[0] += 4e-9 - sum(steps)
-    rises = ring.read_phases(phase_waves(tmp_path / "ring0.txt", 4e-9, steps), VDD)
+    raw = read_raw(phase_waves(tmp_path / "ring0.txt", 4e-9, steps))
+    rises = [edges[ring.SETTLE_EDGES:] for edges in raw]
     assert ring_phases.step_error(rises, 250e6) == pytest.approx(error, abs=0.5e-12)
