@@ -16,7 +16,6 @@ IRING_A = 50e-6
 VCTRL_OHMS = 10e3
 VCTRL_START = 0.24
 VCTRL_SPAN = 0.1
-VCTRL_POINTS = 5
 # the tuned ring must land this close to 250 MHz
 TUNE_TOLERANCE = 0.005
 
@@ -41,12 +40,9 @@ def body(where, include):
     return lines + [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
 
 
-def commands(vdd, index, setting, stop):
-    band, vctrl = setting
-    waves = " ".join(f"v(ph{k})" for k in range(ring.PHASES))
+def alters(vdd, band, vctrl):
     return [f"alter vband0 dc = {vdd * (band & 1)}", f"alter vband1 dc = {vdd * (band >> 1)}",
-            f"alter vvctrl dc = {vctrl:.4f}", f"tran 5p {stop:.4g} 0 {ring.MAX_STEP_S:g}",
-            f"wrdata ring{index}.txt {waves}", "destroy all"]
+            f"alter vvctrl dc = {vctrl:.4f}"]
 
 
 def step_error(rises, hz):
@@ -69,27 +65,29 @@ def tuning_point(volts, hz, target=TARGET_HZ):
 def main():
     where = corner()
     include = [f".include {where['header']}", f".include {where['netlist']}"]
-    session = ring.Session(where, body(where, include), where["dir"] / "session", commands)
+    waves = [f"v(ph{k})" for k in range(ring.PHASES)]
+    run = ring.Runner(where, {"ring": (body(where, include), waves)}, alters)
     try:
-        mids = {}
-        period = ring.SLOWEST_MID_S
-        for band in ring.BANDS:
-            mids[band] = session.run([(band, VCTRL_START)], [period])[0]["hz"]
-            period = 1 / mids[band]
+        guesses = [ring.MID_GUESS_S * ring.BAND_STEP_GUESS ** (2 - band) for band in ring.BANDS]
+        found = run("ring", [(band, VCTRL_START, guess) for band, guess in zip(ring.BANDS, guesses)])
+        mids = {band: result["hz"] for band, result in zip(ring.BANDS, found)}
         band = ring.choose_band(mids)
 
-        volts = list(np.linspace(VCTRL_START - VCTRL_SPAN, VCTRL_START + VCTRL_SPAN, VCTRL_POINTS))
-        periods = [(ring.LOW_CODE_PERIODS if v < VCTRL_START else 1) / mids[band] for v in volts]
-        hz = [result["hz"] for result in session.run([(band, v) for v in volts], periods)]
+        # the mid point of the sweep is the band's own run
+        volts = [VCTRL_START - VCTRL_SPAN, VCTRL_START + VCTRL_SPAN]
+        guesses = [ring.LOW_CODE_SLOWER / mids[band], 1 / mids[band]]
+        hz = [result["hz"] for result in run("ring", [(band, v, g) for v, g in zip(volts, guesses)])]
+        volts.append(VCTRL_START)
+        hz.append(mids[band])
         for attempt in range(3):
             vctrl = tuning_point(volts, hz)
-            tuned = session.run([(band, vctrl)], [1 / TARGET_HZ / (1 - 2 * TUNE_TOLERANCE)])[0]
+            tuned = run("ring", [(band, vctrl, 1 / TARGET_HZ)])[0]
             if abs(tuned["hz"] / TARGET_HZ - 1) <= TUNE_TOLERANCE:
                 break
             volts.append(vctrl)
             hz.append(tuned["hz"])
     finally:
-        session.close()
+        run.close()
 
     if abs(tuned["hz"] / TARGET_HZ - 1) > TUNE_TOLERANCE:
         raise BenchError(f"tuned ring runs at {tuned['hz'] / 1e6:.2f} MHz after three tries")
