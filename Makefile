@@ -2,6 +2,8 @@ PYTHON_VENV := build/venv
 PYTHON := $(PYTHON_VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAIN_CONFIG := signoff/barso.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png
@@ -53,10 +55,18 @@ sweeps: all
 	signoff sim signoff/barso.toml blocks
 	$(PYTHON) model/sweeps.py build/signoff/barso.sim.blocks/spec/blocks
 
+# pytest and the small configurations run beside the slice's own, which takes
+# every core; their logs follow its output
 test: all
-	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/test; status=0; pids=""; \
+	$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & pids="$$pids $$!"; \
+	for config in $(OTHER_CONFIGS); do \
+		signoff run $$config -j 1 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN_CONFIG) -j $$(nproc) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "pytest:"; cat build/test/pytest.log; \
+	for config in $(OTHER_CONFIGS); do echo "$$config:"; cat build/test/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
