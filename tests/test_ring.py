@@ -1,4 +1,7 @@
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -339,6 +342,99 @@ def test_current_needs_two_settled_periods():
     times = np.arange(0, 30e-9, 1e-12)
     with pytest.raises(BenchError):
         ring.ring_current(times, np.full(times.size, 1e-3), rises)
+
+
+# parallel sessions without the simulator
+
+class FakeSession:
+    alive = []
+    opened = []
+
+    def __init__(self, folder, title, body, waves, vdd):
+        self.title = title
+        FakeSession.alive.append(self)
+        FakeSession.opened.append(title)
+
+    def settle(self, alters, guess, label):
+        assert len(FakeSession.alive) <= 2
+        return {"hz": 1 / guess, "label": label, "alters": alters, "title": self.title}
+
+    def close(self):
+        FakeSession.alive.remove(self)
+
+
+def test_runner_keeps_the_order_and_closes_one_deck_before_the_next(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring, "Session", FakeSession)
+    FakeSession.alive, FakeSession.opened = [], []
+    decks = {"bench": (["bench body"], ["v(ph0)"]), "slice": (["slice body"], ["v(xslice.ph0)"])}
+    run = ring.Runner({"dir": tmp_path, "vdd": VDD}, decks, ring.setting_alters, jobs=2)
+    jobs = [(band, 16, (band + 1) * 1e-9) for band in range(4)]
+    results = run("bench", jobs)
+    assert [result["hz"] for result in results] == pytest.approx([1e9, 0.5e9, 1e9 / 3, 0.25e9])
+    assert results[2]["alters"] == ring.setting_alters(VDD, 2, 16)
+    whole = run("slice", [(1, 0, 5e-9)])
+    assert whole[0]["title"].endswith("slice deck")
+    assert len(FakeSession.alive) == 1
+    run.close()
+    assert FakeSession.alive == []
+    assert FakeSession.opened.count("ring bench, bench deck") == 2
+
+
+# the stop and resume loop against a stand-in for ngspice
+
+@pytest.fixture
+def fake_ngspice(monkeypatch, tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = Path(__file__).resolve().parent / "fake_ngspice.py"
+    (folder / "ngspice").write_text(f"#!/bin/sh\nexec {sys.executable} {script}\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+    def session(kind):
+        monkeypatch.setenv("FAKE_RING", kind)
+        return ring.Session(tmp_path / kind, "fake", ["* body"], ring.BENCH_WAVES, VDD)
+
+    return session
+
+
+def test_session_stops_once_two_periods_agree(fake_ngspice):
+    session = fake_ngspice("settles")
+    try:
+        result = session.settle(ring.setting_alters(VDD, 1, 16), 3e-9, "band 1, code 16")
+    finally:
+        session.close()
+    assert result["hz"] == pytest.approx(250e6, rel=1e-4)
+    # ph0 needs five edges, the first 0.5 ns after release
+    assert result["times"][-1] < ring.RELEASE_S + 0.3e-9 + 5.5 * 4e-9
+    assert all(len(edges) >= 2 for edges in result["rises"])
+
+
+def test_session_fails_a_ring_that_never_settles(fake_ngspice):
+    session = fake_ngspice("drifts")
+    try:
+        with pytest.raises(BenchError, match="after 14 periods"):
+            session.settle(ring.setting_alters(VDD, 1, 16), 3e-9, "band 1, code 16")
+    finally:
+        session.close()
+
+
+def test_session_fails_a_ring_that_does_not_run(fake_ngspice):
+    session = fake_ngspice("dead")
+    try:
+        with pytest.raises(BenchError, match="does not run"):
+            session.settle(ring.setting_alters(VDD, 1, 16), 3e-9, "band 1, code 16")
+    finally:
+        session.close()
+
+
+def test_session_fails_on_a_warning(fake_ngspice):
+    session = fake_ngspice("warns")
+    try:
+        with pytest.raises(BenchError, match="Warning"):
+            session.settle(ring.setting_alters(VDD, 1, 16), 3e-9, "band 1, code 16")
+    finally:
+        session.close()
 
 
 # broken simulator output
