@@ -1,0 +1,28 @@
+Eye row for the CTLE degeneration fault
+=======================================
+
+The eye bench runs the pulse response of channel, termination and CTLE, the
+CTLE loaded by the 20 samplers, and builds the model's statistical eye on it
+with the 45 mV sampler offset, 1 mV rms of noise and 0.02 UI rms of jitter
+that the model assumes. It costs 13 CPU seconds at tt (schematic front end),
+where the blocks bench that the fault used to rerun takes minutes. Its row,
+model_eye_open, needs a positive margin at every phase from 0.4 to 0.6 UI
+after the data crossing, where the picker samples.
+
+The row first read the best of the five fine phases. With the degeneration
+resistor ten times too long (ctle_degeneration_long) that margin stayed
+positive at every corner, so the fault was not caught. The picked window
+closes at slow.
+
+==========  =================  =================  ===============
+Corner      Best fine phase    0.4 to 0.6 UI      Open span
+==========  =================  =================  ===============
+tt          165.8 mV (34.3)    123.4 mV (8.0)     0.57 UI (0.24)
+slow        179.2 mV (58.9)    126.1 mV (-0.9)    0.55 UI (0.24)
+fast        116.3 mV (13.8)    84.2 mV (11.8)     0.54 UI (0.28)
+==========  =================  =================  ===============
+
+Figures with the fault applied are in parentheses, from the eye bench at
+every corner in a copy of the project with the patch applied. The fault narrows the
+open span to less than half, while the middle of the eye stays open, so the
+row catches it only at slow and by 0.9 mV.
