@@ -436,13 +436,13 @@ def code_guess(mid_hz, code):
     return 1 / (mid_hz * (1 + CODE_SLOPE * (code - MID_CODE)))
 
 
-def search(run):
+def search(run, whole_slice=True):
     """Band and codes as acquisition finds them, in both decks; run(deck, jobs) gives the results.
 
     Every band's mid code is measured, then codes 0 and 31 of the band kept,
     then the two codes around 250 MHz on a fit through those three, and more
     only while the nearest is not bracketed. The slice deck runs codes 0 and
-    31 of the same band last.
+    31 of the same band last, unless whole_slice is false.
     """
     mids = run("bench", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
     mid_hz = {band: result["hz"] for band, result in zip(BANDS, mids)}
@@ -466,28 +466,33 @@ def search(run):
     if not bracketed:
         raise BenchError("no code brackets 250 MHz after three batches")
 
-    whole = run("slice", ends)
-    return {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "picked": runs[pick],
-            "slice": {0: whole[0]["hz"], max(CODES): whole[1]["hz"]}}
+    found = {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "picked": runs[pick], "slice": None}
+    if whole_slice:
+        whole = run("slice", ends)
+        found["slice"] = {0: whole[0]["hz"], max(CODES): whole[1]["hz"]}
+    return found
 
 
 def figures(found):
+    """Figures of one point; without the slice deck the tuning ends are the bench's alone."""
     codes, pick, picked = found["codes"], found["pick"], found["picked"]
     step_low, step_high = last_steps(picked["rises"], codes[pick])
     dac_low, dac_high = code_steps(codes)
     band_low, band_high = band_steps(found["mids"])
     low, high = codes[0], codes[max(CODES)]
-    whole_low, whole_high = found["slice"][0], found["slice"][max(CODES)]
 
     result = {"band": found["band"], "code": pick, "ring_mhz": codes[pick] / 1e6}
     result.update({f"band{b}_mid_mhz": hz / 1e6 for b, hz in found["mids"].items()})
+    result.update({"tune_low_bench_mhz": low / 1e6, "tune_high_bench_mhz": high / 1e6})
+    if found["slice"]:
+        whole_low, whole_high = found["slice"][0], found["slice"][max(CODES)]
+        result.update({
+            "tune_low_slice_mhz": whole_low / 1e6,
+            "tune_high_slice_mhz": whole_high / 1e6,
+            "tune_low_mhz": worst_low(low, whole_low) / 1e6,
+            "tune_high_mhz": worst_high(high, whole_high) / 1e6,
+        })
     result.update({
-        "tune_low_bench_mhz": low / 1e6,
-        "tune_low_slice_mhz": whole_low / 1e6,
-        "tune_low_mhz": worst_low(low, whole_low) / 1e6,
-        "tune_high_bench_mhz": high / 1e6,
-        "tune_high_slice_mhz": whole_high / 1e6,
-        "tune_high_mhz": worst_high(high, whole_high) / 1e6,
         "band_ratio": high / low,
         "band_step": band_high,
         "band_step_min": band_low,
@@ -507,8 +512,11 @@ def main():
     include = [f".include {where['header']}", f".include {where['netlist']}"]
     decks = {"bench": (bench_body(where, include), BENCH_WAVES), "slice": (slice_body(where, include), SLICE_WAVES)}
     runner = Runner(where, decks, setting_alters)
+    # the slice deck is another netlist, so under mismatch it draws another
+    # die, and only the phase-step rows are judged at a sample
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        found = search(runner)
+        found = search(runner, whole_slice=not sample)
     finally:
         runner.close()
     for name, value in figures(found).items():

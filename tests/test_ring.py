@@ -197,6 +197,40 @@ def test_codes_near_the_target_on_the_fit():
         ring.codes_near({0: 200e6, 31: 300e6})
 
 
+def found_point(slice_low, slice_high):
+    period = 4e-9
+    rises = whole_periods(period)
+    times = np.arange(0, 30e-9, 1e-12)
+    columns = np.zeros((21, times.size))
+    columns[20] = 1.5e-3
+    codes = {0: 200e6, 10: 248e6, 11: 252e6, 16: 270e6, 31: 300e6}
+    picked = {"rises": rises, "times": times, "columns": columns}
+    return {"mids": {0: 180e6, 1: 220e6, 2: 270e6, 3: 330e6}, "band": 2, "codes": codes, "pick": 10,
+            "picked": picked, "slice": None if slice_low is None else {0: slice_low, 31: slice_high}}
+
+
+@pytest.mark.parametrize("slice_low, slice_high, low, high", [
+    (202e6, 298e6, 202, 298), (198e6, 302e6, 200, 300),
+])
+def test_figures_judge_the_worse_deck_in_either_order(slice_low, slice_high, low, high):
+    result = ring.figures(found_point(slice_low, slice_high))
+    assert result["tune_low_mhz"] == pytest.approx(low)
+    assert result["tune_high_mhz"] == pytest.approx(high)
+    assert result["tune_low_bench_mhz"] == pytest.approx(200)
+    assert result["tune_high_slice_mhz"] == pytest.approx(slice_high / 1e6)
+    assert result["ring_current_ma"] == pytest.approx(1.5)
+    assert result["phase_step_min_ps"] == pytest.approx(200, abs=0.5)
+
+
+def test_a_mismatch_sample_runs_no_slice_deck():
+    run, calls = fake_results(synthetic_ring(150e6, 1.25, 1.8))
+    found = ring.search(run, whole_slice=False)
+    assert all(deck == "bench" for deck, _ in calls)
+    result = ring.figures(found_point(None, None))
+    assert "tune_low_mhz" not in result and "tune_high_slice_mhz" not in result
+    assert found["slice"] is None
+
+
 # worst of the bench and the slice deck, in both orders
 
 def test_tune_low_takes_the_higher_of_the_decks():

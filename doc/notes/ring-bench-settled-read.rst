@@ -61,8 +61,10 @@ tune_low_slice_mhz and so on), and the rows judge the worse of the two.
 Under mismatch every run of one deck draws the same devices, in any process
 (band 2 at code 16 read 265.924 MHz in four runs over two processes at tt,
 sample 1). The slice deck is another netlist and draws other devices, so at a
-mismatch sample its figures belong to another draw. Only the phase-step rows
-are judged at the samples.
+mismatch sample its figures would belong to another draw. Only the phase-step
+rows are judged at the samples, so a sample (SIGNOFF_SEED set) runs no slice
+deck and prints the bench's tuning ends alone. Sample 1 at tt then took
+146 CPU seconds and gave the same figures as with the slice deck.
 
 Results
 -------
