@@ -187,3 +187,46 @@ def energy_per_bit(times, supply_current, vdd, bit_rate, start, stop):
     if power <= 0:
         raise ValueError("supply delivers no power; current sign or node is wrong")
     return power / bit_rate
+
+
+def ring_settling(rise_times, skip=1):
+    """Last period of a ring (s), its change from the period before and the spread of the phases on it.
+
+    rise_times[k] holds the rising crossings of phase k in time order. The
+    first `skip` periods of every phase are left out, because the first cycle
+    after a release is irregular, and each phase needs two periods beyond
+    them. The last period is the median over the phases of each one's last
+    period, and the period before likewise. change and spread are fractions
+    of the last period.
+    """
+    if len(rise_times) < 2:
+        raise ValueError("need at least two phases")
+    previous, last = [], []
+    for k, edges in enumerate(rise_times):
+        edges = np.asarray(edges, float)
+        if edges.ndim != 1 or not np.isfinite(edges).all():
+            raise ValueError(f"phase {k}: edges are not a flat list of times")
+        periods = np.diff(edges)
+        if np.any(periods <= 0):
+            raise ValueError(f"phase {k}: edges are out of order")
+        periods = periods[skip:]
+        if periods.size < 2:
+            raise ValueError(f"phase {k} has {periods.size} periods after the first {skip}, two are needed")
+        previous.append(periods[-2])
+        last.append(periods[-1])
+    period = float(np.median(last))
+    return {"period": period, "change": (period - float(np.median(previous))) / period,
+            "spread": float(np.ptp(last)) / period}
+
+
+def ring_settled(settling, agree=2e-3, spread=0.01):
+    """Whether two successive periods agree within `agree` and the phases within `spread`."""
+    return abs(settling["change"]) <= agree and settling["spread"] <= spread
+
+
+def error_pct(value, reference):
+    """Distance of value from a positive reference, in % of the reference."""
+    value, reference = float(value), float(reference)
+    if not np.isfinite(value) or not np.isfinite(reference) or reference <= 0:
+        raise ValueError(f"no error of {value} against {reference}")
+    return 100 * abs(value - reference) / reference

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from benches.farend import prbs7
-from benches.measure import compare_bits, energy_per_bit, eye, phase_steps, read_columns
+from benches.measure import (compare_bits, energy_per_bit, error_pct, eye, phase_steps, read_columns, ring_settled,
+                            ring_settling)
 
 UI = 1e-9
 
@@ -176,3 +177,87 @@ def test_garbled_simulator_output_raises(tmp_path, text):
 def test_missing_simulator_output_raises(tmp_path):
     with pytest.raises(ValueError):
         read_columns(tmp_path / "none.txt", 3)
+
+
+# ring settling
+
+def edge_train(periods, phases=20, start=0.5e-9):
+    """Rising edges of every phase of a ring whose n-th cycle lasts periods[n]."""
+    cycles = start + np.concatenate([[0], np.cumsum(periods)])
+    return [cycles + k * periods[-1] / phases for k in range(phases)]
+
+
+def test_settled_ring_gives_its_period():
+    settling = ring_settling(edge_train([4.3e-9] + [4e-9] * 4))
+    assert settling["period"] == pytest.approx(4e-9, rel=1e-9)
+    assert settling["change"] == pytest.approx(0, abs=1e-9)
+    assert settling["spread"] == pytest.approx(0, abs=1e-9)
+    assert ring_settled(settling)
+
+
+def test_ring_that_still_slows_is_not_settled():
+    periods = 4e-9 * (1 + 0.05 * (1 - 0.5 ** np.arange(5)))
+    settling = ring_settling(edge_train(periods))
+    assert settling["period"] == pytest.approx(periods[-1], rel=1e-9)
+    assert settling["change"] == pytest.approx((periods[-1] - periods[-2]) / periods[-1], rel=1e-6)
+    assert settling["change"] > 0
+    assert not ring_settled(settling)
+    later = 4e-9 * (1 + 0.05 * (1 - 0.5 ** np.arange(10)))
+    assert ring_settled(ring_settling(edge_train(later)))
+
+
+def test_ring_that_still_speeds_up_is_not_settled():
+    periods = 4e-9 * (1 - 0.05 * (1 - 0.5 ** np.arange(5)))
+    settling = ring_settling(edge_train(periods))
+    assert settling["change"] < -2e-3
+    assert not ring_settled(settling)
+
+
+def test_first_period_is_left_out():
+    settling = ring_settling(edge_train([8e-9, 4e-9, 4e-9]))
+    assert settling["period"] == pytest.approx(4e-9, rel=1e-9)
+    assert ring_settled(settling)
+    with pytest.raises(ValueError):
+        ring_settling(edge_train([8e-9, 4e-9]))
+    assert not ring_settled(ring_settling(edge_train([8e-9, 4e-9]), skip=0))
+
+
+def test_phase_off_the_period_fails_the_spread():
+    rises = edge_train([4e-9] * 5)
+    rises[7] = np.append(rises[7][:-1], rises[7][-1] + 0.1e-9)
+    settling = ring_settling(rises)
+    assert settling["spread"] == pytest.approx(0.1 / 4, rel=1e-6)
+    assert not ring_settled(settling)
+
+
+@pytest.mark.parametrize("damage", ["dead", "short", "swapped", "nan", "one phase", "nested"])
+def test_missing_or_garbled_edges_raise(damage):
+    rises = edge_train([4e-9] * 5)
+    if damage == "dead":
+        rises[3] = np.array([])
+    elif damage == "short":
+        rises[3] = rises[3][:2]
+    elif damage == "swapped":
+        rises[3] = rises[3][[0, 2, 1, 3, 4, 5]]
+    elif damage == "nan":
+        rises[3] = np.where(np.arange(rises[3].size) == 2, np.nan, rises[3])
+    elif damage == "one phase":
+        rises = rises[:1]
+    else:
+        rises[3] = np.stack([rises[3], rises[3]])
+    with pytest.raises(ValueError):
+        ring_settling(rises)
+
+
+# error against a reference
+
+def test_error_is_the_distance_in_either_direction():
+    assert error_pct(254.6, 250.0) == pytest.approx(1.84)
+    assert error_pct(245.4, 250.0) == pytest.approx(1.84)
+    assert error_pct(250.0, 254.6) == pytest.approx(100 * 4.6 / 254.6)
+
+
+@pytest.mark.parametrize("value, reference", [(250.0, 0.0), (250.0, -250.0), (np.nan, 250.0), (250.0, np.inf)])
+def test_error_against_a_garbled_reference_raises(value, reference):
+    with pytest.raises(ValueError):
+        error_pct(value, reference)
