@@ -135,8 +135,56 @@ def test_ring_model_passes_through_a_quadratic_in_log_frequency():
     assert table[2, 7] == pytest.approx(truth(2, 7), rel=1e-9)
 
 
+def test_ring_model_passes_through_every_measured_code():
+    def truth(code):
+        return 240e6 * np.exp(0.015 * code - 2e-4 * code ** 2 + 3e-6 * code ** 3)
+    measured = {(2, code): truth(code) for code in (0, 11, 12, 16, 31)}
+    measured.update({(band, 16): 2.4e8 * 1.2 ** (band - 2) for band in (0, 1, 3)})
+    table = ring.ring_model(measured)
+    for code in (0, 11, 12, 16, 31):
+        assert table[2, code] == pytest.approx(truth(code), rel=1e-9)
+    assert table[2, 14] == pytest.approx(truth(14), rel=2e-3)
+
+
+def test_a_band_with_its_mid_code_alone_takes_the_shape_of_the_measured_band():
+    def truth(code):
+        return 240e6 * np.exp(0.015 * code - 2e-4 * code ** 2)
+    measured = {(1, code): truth(code) for code in (0, 16, 31)}
+    measured.update({(band, 16): truth(16) * 1.2 ** (band - 1) for band in (0, 2, 3)})
+    table = ring.ring_model(measured)
+    for band in range(4):
+        assert table[band, 16] == pytest.approx(truth(16) * 1.2 ** (band - 1), rel=1e-9)
+        assert table[band, 3] == pytest.approx(truth(3) * 1.2 ** (band - 1), rel=1e-9)
+
+
+def test_ring_model_needs_one_band_of_three_codes():
+    with pytest.raises(ValueError):
+        ring.ring_model({(band, code): 2e8 * 1.2 ** band for band in range(4) for code in (0, 31)})
+
+
+@pytest.mark.parametrize("mids, band", [
+    ([150e6, 200e6, 260e6, 320e6], 2),
+    ([150e6, 240e6, 300e6, 360e6], 1),
+    ([150e6, 200e6, 245e6, 300e6], 2),
+    ([150e6, 200e6, 230e6, 245e6], 3),
+    ([255e6, 300e6, 360e6, 420e6], 0),
+])
+def test_band_choice_of_known_mids(mids, band):
+    assert ring.choose_band(mids) == band
+
+
+def test_code_across_the_target_lies_on_its_other_side():
+    table = exponential_table(base=250e6, per_code=0.014)
+    below = int(np.flatnonzero(table[2] < 250e6)[-1])
+    assert ring.across_target(table, 2, below) == below + 1
+    assert ring.across_target(table, 2, below + 1) == below
+    assert ring.across_target(exponential_table(base=100e6, per_code=0.014), 2, 31) == 31
+    assert ring.across_target(exponential_table(base=400e6, per_code=0.014), 2, 0) == 0
+
+
 @pytest.mark.parametrize("measured", [
     {(band, code): 2e8 for band in range(3) for code in (0, 16, 31)},
+    {(band, code): 2e8 for band in range(4) for code in (0, 16.5, 31)},
     {(band, code): (-2e8 if band == 1 else 2e8) for band in range(4) for code in (0, 16, 31)},
     {(band, code): 2e8 for band in range(4) for code in (0, 16, 40)},
 ])
