@@ -1,6 +1,8 @@
 import json
 import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +12,12 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
-                           corner, held, ring_wires, rising_edges, run_ngspice, stepped, subcircuits)
-from benches.measure import margin_at, read_columns  # noqa: E402
+                           corner, held, log_trouble, ring_wires, rising_edges, run_ngspice, slice_lines,
+                           stepped, subcircuits)
+from benches.measure import margin_at, read_columns, ring_settled, ring_settling  # noqa: E402
 from model import eye, loop  # noqa: E402
-from model.ring import acquire, hz_per_code, ring_model  # noqa: E402,F401
+from model.ring import (BANDS, CODES, MID_CODE, acquire, across_target, choose_band,  # noqa: E402,F401
+                        hz_per_code, ring_model)
 
 UI = 1e-9
 CHANNEL = ROOT / "build" / "channel" / "channel.spice"
@@ -26,18 +30,15 @@ PULSE_BITS = 64
 PULSE_QUIET_S = 2e-9
 
 RELEASE_S = 0.3e-9
-MID_CODE = 16
-# band 2 mid-code period guess, a sixth longer than the slow corner's 3.46 ns;
-# other bands scale by the band step
-RING_GUESS = 4.0e-9
-RING_BAND_STEP = 1.2
-# periods of codes 0 and 31 against the measured mid code, with some to spare
-RING_CODE_SLOWER = {0: 1.7, 31: 1.0}
-RING_START_S = 0.3e-9
-RING_PERIODS = 2.3
-RING_PHASES_NEEDED = 4
-# no channel in this deck, so the step is bounded by the ring's edges alone
-RING_MAX_STEP_S = 50e-12
+# the lane's step; at 50 ps the extracted ring ran 0.6 % slower than at 20 ps
+# (tt, band 2, code 11), and 10 ps moved it by 0.08 % more
+RING_MAX_STEP_S = 20e-12
+# a point runs until two successive periods agree, checked every RING_CHECK_S
+RING_CHECK_S = 1e-9
+RING_LIMIT_S = 150e-9
+RING_ROUNDS = 4
+# ring session, front end with aperture, dac with filter
+WORKERS = 3
 
 DAC_FROM = 8
 DAC_TO = 24
@@ -75,33 +76,6 @@ def front_end(vdd):
     return lines
 
 
-def steps(node, levels, times, source_ohms=SOURCE_OHMS):
-    """A control input that takes levels[k] from times[k] on, through a source resistance."""
-    points = [(0.0, levels[0])]
-    for at, before, after in zip(times[1:], levels, levels[1:]):
-        points += [(at, before), (at + EDGE_S, after)]
-    text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    return [f"v{node} {node}s 0 pwl({text})", f"r{node} {node}s {node} {source_ohms:g}"]
-
-
-def whole_slice(vdd, code, bands, starts):
-    """The slice top with quiet pads and a held code, the ring released from reset in bands[0].
-
-    bands[k] is applied from starts[k] on.
-    """
-    samples = " ".join(f"s{k}" for k in range(20))
-    codes = " ".join(f"d{k}" for k in range(5))
-    lines = [f".include {SLICE}", f"vsup vdd 0 {vdd}",
-             f"xslice padp padn band0 band1 {codes} rst {samples} ckl vdd 0 rx_slice"]
-    lines += held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
-    for node, level in code_levels(code, vdd).items():
-        lines += held(node, level)
-    for bit, node in enumerate(("band0", "band1")):
-        lines += steps(node, [vdd * ((band >> bit) & 1) for band in bands], [0.0] + list(starts[1:]))
-    lines += stepped("rst", vdd, 0.0, RELEASE_S)
-    return lines
-
-
 def pulse_response(where, include, folder):
     """Differential CTLE output for one isolated bit, as h(t) after the bit's launch.
 
@@ -134,75 +108,123 @@ def pulse_response(where, include, folder):
     return {"step": UI / eye.STEPS, "pulse": pulse, "common_mode": float(np.median(total[before]) / 2)}
 
 
-def ring_run(where, include, code, segments, folder):
-    """Ring frequency (Hz) at one code over bands in turn, from one transient.
+class RingSession:
+    """The slice deck with quiet pads in one ngspice process, fed (band, code) points in turn.
 
-    segments holds (band, duration) pairs. The reset is released in the first
-    band, and each later band is switched in at the end of the one before.
-    Within a segment the first cycle is left out, because after the release at
-    the slow corner its steps run 15 % apart, and the frequency is the median
-    period of the phases from there on. A band where fewer than
-    RING_PHASES_NEEDED phases complete such a period comes back as None.
+    Each point is a transient of its own from the ring's release, paused every
+    RING_CHECK_S and resumed until two successive periods agree. Expanding the
+    slice deck costs about 30 CPU seconds, most of it in the retimer's cells,
+    so the points share one process.
     """
-    vdd = where["vdd"]
-    bands = [band for band, _ in segments]
-    starts = RELEASE_S + np.concatenate([[0.0], np.cumsum([length for _, length in segments])])
-    waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
-    body = include + whole_slice(vdd, code, bands, starts)
-    body += [SPEED, ".control", "set num_threads=1", "set wr_singlescale",
-             f"tran 5p {starts[-1]:.4g} 0 {RING_MAX_STEP_S:.3g}", f"wrdata ring.txt {waves}", ".endc"]
-    run_ngspice(folder, f"ring frequency at code {code}, bands {bands}", body)
 
-    columns = read_columns(folder / "ring.txt", 21)
-    found = {}
-    for band, begin, end in zip(bands, starts, starts[1:]):
-        window = (columns[0] >= begin + EDGE_S) & (columns[0] <= end)
-        edges = [rising_edges(columns[0][window], phase[window], vdd / 2) for phase in columns[1:]]
-        if min(rises.size for rises in edges) == 0:
-            found[band] = None
-            continue
-        started = max(rises[0] for rises in edges)
-        periods = np.concatenate([np.diff(rises)[rises[:-1] >= started] for rises in edges])
-        if periods.size < RING_PHASES_NEEDED:
-            found[band] = None
-            continue
-        middle = np.median(periods)
-        inner = np.percentile(periods, [25, 75])
-        if inner[0] < 0.99 * middle or inner[1] > 1.01 * middle:
-            raise BenchError(f"band {band} code {code}: phases disagree on the period")
-        found[band] = 1 / middle
-    return found
+    def __init__(self, where, include, folder):
+        self.vdd = where["vdd"]
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.count = 0
+        self.points = 0
+        body = include + slice_lines(self.vdd, 0, MID_CODE, release=RELEASE_S)
+        body += held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
+        # a stop on time set before the last pause is refused, a stop on this node is not
+        body += ["vtimer timer 0 pwl(0 0 1 1e9)", SPEED, ".control", "set num_threads=1", "set wr_singlescale",
+                 ".endc"]
+        (self.folder / "deck.sp").write_text("ring points\n" + "\n".join(body) + "\n.end\n")
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.send([])
+
+    def send(self, commands):
+        marker = f"batch {self.count} done"
+        self.count += 1
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        else:
+            raise BenchError(f"ngspice ended in {self.folder} before {marker!r}")
+        self.log.flush()
+        trouble = log_trouble("".join(text))
+        if trouble:
+            raise BenchError(f"ngspice failed in {self.folder}: {trouble}")
+
+    def edges(self):
+        waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
+        self.send([f"wrdata ring.txt {waves}"])
+        columns = read_columns(self.folder / "ring.txt", 21)
+        return columns[0][-1], [rising_edges(columns[0], wave, self.vdd / 2, after=RELEASE_S)
+                                for wave in columns[1:]]
+
+    def point(self, band, code):
+        """Settled ring frequency (Hz) at one band and code."""
+        levels = {**band_levels(band, self.vdd), **code_levels(code, self.vdd)}
+        commands = ["destroy all"] if self.points else []
+        self.points += 1
+        commands += [f"alter v{node} dc = {level:.6g}" for node, level in levels.items()]
+        stop = RELEASE_S + RING_CHECK_S
+        self.send(commands + ["delete all", f"stop when v(timer) > {stop * 1e9:.6g}",
+                              f"tran 5p {RING_LIMIT_S:.4g} 0 {RING_MAX_STEP_S:.3g}"])
+        while True:
+            reached, rises = self.edges()
+            settling = None
+            if min(edges.size for edges in rises) >= 4:
+                settling = ring_settling(rises)
+                if ring_settled(settling):
+                    return 1 / settling["period"]
+            if reached >= RING_LIMIT_S * (1 - 1e-6):
+                break
+            stop = reached + RING_CHECK_S
+            self.send(["delete all", f"stop when v(timer) > {stop * 1e9:.6g}", "resume"])
+        if settling is None:
+            fewest = min(edges.size for edges in rises)
+            raise BenchError(f"band {band} code {code}: a phase rises only {fewest} times "
+                             f"in {RING_LIMIT_S * 1e9:.0f} ns after release")
+        raise BenchError(f"band {band} code {code}: the ring has not settled {RING_LIMIT_S * 1e9:.0f} ns "
+                         f"after release, two periods differ by {settling['change'] * 100:.2f} % "
+                         f"and its phases by {settling['spread'] * 100:.2f} %")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
 
 
-def ring_code(where, include, code, guesses, folder):
-    """Every band at one code, with each band given RING_PERIODS guessed periods.
+def ring_table_points(measure, choose=acquire):
+    """Ring points {(band, code): Hz} that acquisition and the model read, measure(band, code) giving each.
 
-    Bands left short run once more, alone, at twice the length.
+    The mid code of every band comes first, then codes 0 and 31 of the band
+    that acquisition keeps and the pair of codes around the target that it
+    picks from, until the pick of choose(table) and its neighbour across the
+    target are measured points.
     """
-    def length(period):
-        return RING_START_S + RING_PERIODS * period
+    found = {(band, MID_CODE): measure(band, MID_CODE) for band in range(BANDS)}
+    band = choose_band([found[(band, MID_CODE)] for band in range(BANDS)])
+    wanted = [(band, 0), (band, CODES - 1)]
+    for _ in range(RING_ROUNDS):
+        for point in wanted:
+            found[point] = measure(*point)
+        table = ring_model(found)
+        band, code = choose(table)
+        needed = [(band, 0), (band, CODES - 1), (band, code), (band, across_target(table, band, code))]
+        wanted = [point for point in dict.fromkeys(needed) if point not in found]
+        if not wanted:
+            return found
+    raise BenchError(f"acquisition still moves to unmeasured codes after {RING_ROUNDS} rounds of ring points")
 
-    found = ring_run(where, include, code, [(band, length(guess)) for band, guess in guesses.items()], folder)
-    short = [band for band, hz in found.items() if hz is None]
-    if short:
-        found.update(ring_run(where, include, code, [(band, length(2 * guesses[band])) for band in short],
-                              folder / "again"))
-    missing = [band for band, hz in found.items() if hz is None]
-    if missing:
-        raise BenchError(f"ring shows no settled period at code {code} in bands {missing}")
-    return found
 
-
-def ring_points(where, include, folder):
-    """Codes 0, 16 and 31 of every band, one transient a code, the mid code first to size the others."""
-    mids = {band: RING_GUESS * RING_BAND_STEP ** (2 - band) for band in range(4)}
-    found = {(band, MID_CODE): hz for band, hz in ring_code(where, include, MID_CODE, mids,
-                                                           folder / f"code{MID_CODE}").items()}
-    for code, slower in RING_CODE_SLOWER.items():
-        guesses = {band: slower / found[(band, MID_CODE)] for band in range(4)}
-        for band, hz in ring_code(where, include, code, guesses, folder / f"code{code}").items():
-            found[(band, code)] = hz
-    return found
+def ring_points(where, include, folder, choose=acquire):
+    session = RingSession(where, include, folder)
+    try:
+        return ring_table_points(session.point, choose)
+    finally:
+        session.close()
 
 
 def dac_filter(where, include, folder):
@@ -304,12 +326,21 @@ def aperture(where, include, common_mode, folder):
     return APERTURE_CLOCK_S + instant - clock
 
 
-def measure_blocks(where, include, folder):
-    """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture."""
+def front_end_figures(where, include, folder):
     found = pulse_response(where, include, folder / "pulse")
-    found["ring"] = ring_points(where, include, folder / "ring")
-    found.update(dac_filter(where, include, folder / "filter"))
     found["aperture"] = aperture(where, include, found["common_mode"], folder / "aperture")
+    return found
+
+
+def measure_blocks(where, include, folder):
+    """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture, in parallel runs."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ring = pool.submit(ring_points, where, include, folder / "ring")
+        front = pool.submit(front_end_figures, where, include, folder)
+        filter_step = pool.submit(dac_filter, where, include, folder / "filter")
+        found = front.result()
+        found.update(filter_step.result())
+        found["ring"] = ring.result()
     return found
 
 

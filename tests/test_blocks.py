@@ -27,81 +27,133 @@ def save(path, columns):
     np.savetxt(path, np.column_stack(columns))
 
 
-# ring frequency
+# ring points
 
-def pwl_levels(body, node):
-    line = next(line for line in body if line.startswith(f"v{node} "))
-    values = [float(v) for v in line[line.index("pwl(") + 4:line.rindex(")")].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def ring_waves(frequencies, dead=None, skew=None):
-    """Ring phases at frequencies[band] as the band inputs select it.
-
-    dead is a phase held low, skew maps a phase to a factor on its frequency.
-    """
-    def write(folder, body):
-        stop = next(float(m.group(1)) for line in body if (m := re.match(r"tran 5p (\S+)", line)))
-        times = np.arange(0, stop, 5e-12)
-        band = sum((np.interp(times, *pwl_levels(body, f"band{bit}")) > VDD / 2).astype(int) << bit
-                   for bit in range(2))
-        rate = np.array([frequencies[b] for b in band])
-        cycles = np.concatenate([[0], np.cumsum(rate[:-1] * np.diff(times))])
-        phases = []
-        for k in range(20):
-            own = cycles * (skew or {}).get(k, 1.0)
-            wave = VDD / 2 * (1 + np.sin(2 * np.pi * (own - k / 20) - 0.2))
-            phases.append(np.zeros_like(times) if k == dead else wave)
-        save(folder / "ring.txt", [times] + phases)
-    return write
+def edge_train(periods, phases=20, start=0.8e-9):
+    cycles = start + np.concatenate([[0], np.cumsum(periods)])
+    return [cycles + k * periods[-1] / phases for k in range(phases)]
 
 
-BANDS = {0: 160e6, 1: 200e6, 2: 245e6, 3: 300e6}
+class FakeSession(blocks.RingSession):
+    """A session whose ring rises as edges_at(band, code, time) gives, without ngspice."""
+
+    def __init__(self, edges_at):
+        self.edges_at = edges_at
+        self.vdd = VDD
+        self.points = 0
+        self.count = 0
+        self.stops = []
+
+    def send(self, commands):
+        for command in commands:
+            if command.startswith("alter v"):
+                node, level = re.match(r"alter v(\S+) dc = (\S+)", command).groups()
+                self.levels[node] = float(level) > VDD / 2
+            elif command.startswith("stop when"):
+                self.stops.append(float(command.split()[-1]) * 1e-9)
+            elif command.startswith("destroy"):
+                self.levels = {}
+
+    def edges(self):
+        band = self.levels["band0"] + 2 * self.levels["band1"]
+        code = sum(self.levels[f"d{k}"] << k for k in range(5))
+        reached = min(self.stops[-1], blocks.RING_LIMIT_S)
+        return reached, [edges[edges <= reached] for edges in self.edges_at(band, code, reached)]
+
+    def point(self, band, code):
+        self.levels = {}
+        return super().point(band, code)
 
 
-def test_ring_frequency_of_known_waves_in_every_band(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves(BANDS))
-    found = blocks.ring_run(where, [], 16, [(band, 16e-9) for band in range(4)], where["dir"] / "ring")
-    assert found == pytest.approx(BANDS, rel=1e-3)
+def settling_ring(hz, decay=0.5, first=0.05):
+    """Ring whose period starts `first` short of 1 / hz and closes the gap by `decay` a cycle."""
+    def edges_at(band, code, reached):
+        period = 1 / hz
+        periods = period * (1 - first * decay ** np.arange(int(reached / period) + 2))
+        return edge_train(periods)
+    return edges_at
 
 
-def test_phases_that_start_the_ring_do_not_move_its_frequency(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves(BANDS, skew={0: 1.03, 1: 0.97}))
-    found = blocks.ring_run(where, [], 16, [(2, 16e-9)], where["dir"] / "ring")
-    assert found[2] == pytest.approx(245e6, rel=1e-3)
+@pytest.mark.parametrize("hz", [150e6, 250e6, 400e6])
+def test_a_point_runs_until_the_ring_has_settled(hz):
+    session = FakeSession(settling_ring(hz))
+    assert session.point(2, 11) == pytest.approx(hz, rel=2e-3)
+    # a factor of 1.002 a cycle is reached after seven cycles, and the checks stop soon after
+    assert session.stops[-1] < blocks.RELEASE_S + 9 / hz + 2 * blocks.RING_CHECK_S
 
 
-def test_phases_that_disagree_fail_the_ring_run(monkeypatch, where):
-    skew = {k: (1.05 if k % 2 else 0.95) for k in range(20)}
-    fake_ngspice(monkeypatch, ring_waves(BANDS, skew=skew))
+def test_a_ring_that_never_settles_fails_the_point():
+    def edges_at(band, code, reached):
+        periods = 4e-9 * (1 + 0.01 * (-1) ** np.arange(int(reached / 4e-9) + 2))
+        return edge_train(periods)
+    with pytest.raises(BenchError, match="not settled"):
+        FakeSession(edges_at).point(1, 31)
+
+
+def test_a_dead_phase_fails_the_point():
+    def edges_at(band, code, reached):
+        rises = settling_ring(250e6)(band, code, reached)
+        rises[7] = np.array([])
+        return rises
+    with pytest.raises(BenchError, match="rises only 0 times"):
+        FakeSession(edges_at).point(0, 16)
+
+
+def test_a_swapped_edge_fails_the_point():
+    def edges_at(band, code, reached):
+        rises = settling_ring(250e6)(band, code, reached)
+        if rises[3].size > 4:
+            rises[3][[1, 2]] = rises[3][[2, 1]]
+        return rises
+    with pytest.raises(ValueError):
+        FakeSession(edges_at).point(0, 16)
+
+
+def test_points_follow_the_band_and_code_set():
+    def edges_at(band, code, reached):
+        return settling_ring(200e6 * 1.2 ** band * 1.01 ** (code - 16))(band, code, reached)
+    session = FakeSession(edges_at)
+    assert session.point(3, 31) == pytest.approx(200e6 * 1.2 ** 3 * 1.01 ** 15, rel=2e-3)
+    assert session.point(0, 0) == pytest.approx(200e6 * 1.01 ** -16, rel=2e-3)
+
+
+def ring_truth(band, code):
+    return 190e6 * 1.25 ** band * np.exp(0.014 * code - 1.5e-4 * (code - 16) ** 2)
+
+
+def test_table_points_are_the_mids_and_the_picked_band_around_the_target():
+    measured = []
+
+    def measure(band, code):
+        measured.append((band, code))
+        return ring_truth(band, code)
+    found = blocks.ring_table_points(measure)
+    table = blocks.ring_model(found)
+    band, code = blocks.acquire(table)
+    truth = np.array([[ring_truth(b, c) for c in range(32)] for b in range(4)])
+    assert (band, code) == blocks.acquire(truth)
+    assert {(b, 16) for b in range(4)} | {(band, 0), (band, 31), (band, code)} <= set(found)
+    assert (band, blocks.across_target(truth, band, code)) in found
+    assert len(measured) == len(set(measured)) <= 8
+    assert table[band] == pytest.approx(truth[band], rel=5e-3)
+
+
+def test_table_points_follow_another_pick():
+    def measure(band, code):
+        return ring_truth(band, code)
+
+    def pick_one_band_up(table):
+        band, _ = blocks.acquire(table)
+        return band + 1, 4
+    found = blocks.ring_table_points(measure, pick_one_band_up)
+    band = blocks.choose_band([ring_truth(b, 16) for b in range(4)])
+    assert {(band + 1, 0), (band + 1, 31), (band + 1, 4), (band + 1, 5)} <= set(found)
+
+
+def test_a_pick_that_keeps_moving_fails():
+    moves = iter(range(0, 32, 3))
     with pytest.raises(BenchError):
-        blocks.ring_run(where, [], 16, [(2, 16e-9)], where["dir"] / "ring")
-
-
-def test_a_dead_phase_fails_the_ring_run(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves(BANDS, dead=7))
-    with pytest.raises(BenchError):
-        blocks.ring_code(where, [], 0, {band: 5e-9 for band in range(4)}, where["dir"] / "ring")
-
-
-def test_a_short_guess_is_run_again_at_twice_the_length(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves(BANDS))
-    found = blocks.ring_code(where, [], 0, {0: 3.5e-9, 1: 5e-9, 2: 4e-9, 3: 3.4e-9}, where["dir"] / "ring")
-    assert found == pytest.approx(BANDS, rel=1e-3)
-    assert (where["dir"] / "ring" / "again").is_dir()
-
-
-def test_too_short_a_run_fails_instead_of_guessing(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves(BANDS))
-    with pytest.raises(BenchError):
-        blocks.ring_code(where, [], 0, {0: 1e-9, 1: 5e-9, 2: 4e-9, 3: 3.4e-9}, where["dir"] / "ring")
-
-
-def test_ring_points_cover_three_codes_of_every_band(monkeypatch, where):
-    fake_ngspice(monkeypatch, ring_waves(BANDS))
-    found = blocks.ring_points(where, [], where["dir"] / "ring")
-    assert sorted(found) == [(band, code) for band in range(4) for code in (0, 16, 31)]
-    assert found[(3, 31)] == pytest.approx(BANDS[3], rel=1e-3)
+        blocks.ring_table_points(lambda band, code: ring_truth(band, code), lambda table: (2, next(moves)))
 
 
 # dac and filter
@@ -256,6 +308,7 @@ def test_a_closed_eye_gives_no_tolerance_but_a_fill():
 
 def test_missing_ring_points_fail_the_model():
     found = measured(0.3)
-    del found["ring"][(1, 31)]
+    for band in range(4):
+        del found["ring"][(band, 31)]
     with pytest.raises(ValueError):
         blocks.run_model(found)
