@@ -16,7 +16,7 @@ from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, 
                            stepped, subcircuits)
 from benches.measure import margin_at, read_columns, ring_settled, ring_settling  # noqa: E402
 from model import eye, loop  # noqa: E402
-from model.ring import (BANDS, CODES, MID_CODE, acquire, across_target, choose_band,  # noqa: E402,F401
+from model.ring import (BANDS, CODES, MID_CODE, TARGET_HZ, acquire, across_target, choose_band,  # noqa: E402,F401
                         hz_per_code, ring_model)
 
 UI = 1e-9
@@ -199,20 +199,33 @@ class RingSession:
 def ring_table_points(measure, choose=acquire):
     """Ring points {(band, code): Hz} that acquisition and the model read, measure(band, code) giving each.
 
-    The mid code of every band comes first, then codes 0 and 31 of the band
-    that acquisition keeps and the pair of codes around the target that it
-    picks from, until the pick of choose(table) and its neighbour across the
-    target are measured points.
+    Mid codes are measured from the slowest band up to the first above the
+    target, as acquisition visits them. In the band it keeps, the end code
+    towards the target and the two codes around the target follow, the
+    latter placed by log frequency between the mid and end codes, until the
+    pick of choose(table), its neighbour across the target and the end code
+    on its side are all measured points.
     """
-    found = {(band, MID_CODE): measure(band, MID_CODE) for band in range(BANDS)}
-    band = choose_band([found[(band, MID_CODE)] for band in range(BANDS)])
-    wanted = [(band, 0), (band, CODES - 1)]
+    found = {}
+    for band in range(BANDS):
+        found[(band, MID_CODE)] = measure(band, MID_CODE)
+        if found[(band, MID_CODE)] > TARGET_HZ:
+            break
+    band = choose_band([hz for (_, _), hz in sorted(found.items())])
+    mid = found[(band, MID_CODE)]
+    end = 0 if mid > TARGET_HZ else CODES - 1
+    found[(band, end)] = measure(band, end)
+    slope = np.log(found[(band, end)] / mid) / (end - MID_CODE)
+    guess = int(np.clip(np.floor(MID_CODE + np.log(TARGET_HZ / mid) / slope), 0, CODES - 2))
+    wanted = [(band, guess), (band, guess + 1)]
     for _ in range(RING_ROUNDS):
         for point in wanted:
-            found[point] = measure(*point)
+            if point not in found:
+                found[point] = measure(*point)
         table = ring_model(found)
         band, code = choose(table)
-        needed = [(band, 0), (band, CODES - 1), (band, code), (band, across_target(table, band, code))]
+        end = 0 if code < MID_CODE else CODES - 1
+        needed = [(band, MID_CODE), (band, end), (band, code), (band, across_target(table, band, code))]
         wanted = [point for point in dict.fromkeys(needed) if point not in found]
         if not wanted:
             return found

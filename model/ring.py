@@ -19,7 +19,7 @@ def _band_points(measured, band):
     return codes, np.log(hz)
 
 
-def ring_model(measured):
+def ring_model(measured, target=TARGET_HZ):
     """4 x 32 table of ring frequencies (Hz) from measured {(band, code): Hz}.
 
     In a band with three or more measured codes, log f is fitted by a
@@ -27,13 +27,20 @@ def ring_model(measured):
     interpolated linearly, so the table passes through every measured point.
     A band with fewer codes takes the shape of the band with the most and is
     scaled through its own points the same way. Acquisition reads such a
-    band at its mid code only.
+    band at its mid code only, and never reads a band above the first whose
+    mid code exceeds the target. Such a band may go unmeasured, and is filled
+    from the band below by the mean step between the measured mid codes.
     """
     fits = {}
     for band in range(BANDS):
         codes, log_hz = _band_points(measured, band)
         if codes.size == 0:
-            raise ValueError(f"band {band} has no measured code")
+            below = [b for b in fits if MID_CODE in fits[b][0]]
+            if not any(np.exp(fits[b][1][fits[b][0] == MID_CODE][0]) > target for b in below):
+                raise ValueError(f"band {band} has no measured code and lies below the target")
+            if any(b > band for b, _ in measured):
+                raise ValueError(f"band {band} has no measured code but a band above it has")
+            break
         fits[band] = (codes, log_hz)
     reference = max(fits, key=lambda band: fits[band][0].size)
     if fits[reference][0].size < 3:
@@ -46,6 +53,10 @@ def ring_model(measured):
         fit = np.polyfit(codes, log_hz, 2) if codes.size >= 3 else shape
         residual = log_hz - np.polyval(fit, codes)
         table[band] = np.exp(np.polyval(fit, grid) + np.interp(grid, codes, residual))
+    mids = table[:len(fits), MID_CODE]
+    step = (mids[-1] / mids[0]) ** (1 / (len(fits) - 1)) if len(fits) > 1 else 1.0
+    for band in range(len(fits), BANDS):
+        table[band] = table[band - 1] * step
     return table
 
 

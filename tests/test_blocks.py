@@ -121,21 +121,25 @@ def ring_truth(band, code):
     return 190e6 * 1.25 ** band * np.exp(0.014 * code - 1.5e-4 * (code - 16) ** 2)
 
 
-def test_table_points_are_the_mids_and_the_picked_band_around_the_target():
+@pytest.mark.parametrize("scale", [1.0, 0.8, 1.3])
+def test_table_points_are_the_mids_and_the_picked_band_around_the_target(scale):
     measured = []
 
     def measure(band, code):
         measured.append((band, code))
-        return ring_truth(band, code)
+        return scale * ring_truth(band, code)
     found = blocks.ring_table_points(measure)
     table = blocks.ring_model(found)
     band, code = blocks.acquire(table)
-    truth = np.array([[ring_truth(b, c) for c in range(32)] for b in range(4)])
+    truth = np.array([[scale * ring_truth(b, c) for c in range(32)] for b in range(4)])
     assert (band, code) == blocks.acquire(truth)
-    assert {(b, 16) for b in range(4)} | {(band, 0), (band, 31), (band, code)} <= set(found)
-    assert (band, blocks.across_target(truth, band, code)) in found
-    assert len(measured) == len(set(measured)) <= 8
-    assert table[band] == pytest.approx(truth[band], rel=5e-3)
+    first_above = min([b for b in range(4) if truth[b, 16] > 250e6] + [3])
+    assert {b for b, c in found if c == 16} == set(range(first_above + 1))
+    end = 0 if code < 16 else 31
+    assert {(band, end), (band, code), (band, blocks.across_target(truth, band, code))} <= set(found)
+    assert len(measured) == len(set(measured)) <= 7
+    low, high = sorted((end, code))
+    assert table[band, low:high + 1] == pytest.approx(truth[band, low:high + 1], rel=5e-3)
 
 
 def test_table_points_follow_another_pick():
@@ -146,8 +150,9 @@ def test_table_points_follow_another_pick():
         band, _ = blocks.acquire(table)
         return band + 1, 4
     found = blocks.ring_table_points(measure, pick_one_band_up)
-    band = blocks.choose_band([ring_truth(b, 16) for b in range(4)])
-    assert {(band + 1, 0), (band + 1, 31), (band + 1, 4), (band + 1, 5)} <= set(found)
+    band = blocks.choose_band([ring_truth(b, 16) for b in range(2)]) + 1
+    assert {(band, 16), (band, 0), (band, 4)} <= set(found)
+    assert (band, 3) in found or (band, 5) in found
 
 
 def test_a_pick_that_keeps_moving_fails():

@@ -157,6 +157,24 @@ def test_a_band_with_its_mid_code_alone_takes_the_shape_of_the_measured_band():
         assert table[band, 3] == pytest.approx(truth(3) * 1.2 ** (band - 1), rel=1e-9)
 
 
+def test_bands_above_the_first_mid_over_the_target_follow_the_band_step():
+    measured = {(0, 16): 200e6, **{(1, code): 240e6 * 1.01 ** (code - 16) for code in (0, 16, 31)}}
+    measured[(2, 16)] = 300e6
+    table = ring.ring_model(measured)
+    assert table[2, 16] == pytest.approx(300e6)
+    assert table[3, 16] == pytest.approx(300e6 * 1.5 ** 0.5)
+    assert table[3, 0] / table[3, 16] == pytest.approx(1.01 ** -16)
+
+
+@pytest.mark.parametrize("measured", [
+    {(0, 16): 200e6, **{(1, code): 240e6 * 1.01 ** (code - 16) for code in (0, 16, 31)}},
+    {(0, 16): 200e6, **{(1, code): 260e6 * 1.01 ** (code - 16) for code in (0, 16, 31)}, (3, 16): 400e6},
+])
+def test_an_unmeasured_band_below_the_target_or_under_a_measured_one_fails(measured):
+    with pytest.raises(ValueError):
+        ring.ring_model(measured)
+
+
 def test_ring_model_needs_one_band_of_three_codes():
     with pytest.raises(ValueError):
         ring.ring_model({(band, code): 2e8 * 1.2 ** band for band in range(4) for code in (0, 31)})
