@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.acquire import acquire  # noqa: E402
-from benches.blocks import margin_comparison, pulse_response, ring_points  # noqa: E402
-from benches.measure import (compare_bits, energy_per_bit, eye,  # noqa: E402
+from benches.blocks import RING_MAX_STEP_S, margin_comparison, pulse_response, ring_points  # noqa: E402
+from benches.measure import (compare_bits, energy_per_bit, error_pct, eye,  # noqa: E402
                              phase_steps, read_columns)
 from benches.spice import (RING_RESET_S, SPEED, BenchError, cells, corner,  # noqa: E402,F401
                            log_trouble, rising_edges, run_ngspice, slice_lines, subcircuits)
@@ -64,7 +65,7 @@ def lane(where, include, pick, whole):
         f"adecoder [drstn dckl {bridged}] [{outputs}] decoder",
         f'.model decoder d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
         SPEED, ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran 5p {LANE_STOP_S} 0 20p",
+        f"tran 5p {LANE_STOP_S} 0 {RING_MAX_STEP_S:.3g}",
         f"wrdata lane.txt v(xslice.outp)-v(xslice.outn) i(vsup) {clocks}",
         ".endc",
     ]
@@ -122,15 +123,22 @@ def main():
         stand_ins = list(subcircuits((ROOT / "benches" / "stand_ins.spice").read_text()))
     include = cells(where, stand_ins)
 
-    # the ring at the corner, then the logic's acquisition on its model
-    found = pulse_response(where, include, where["dir"] / "pulse")
-    found["ring"] = ring_points(where, include, where["dir"] / "ring")
+    # the ring at the corner and the logic's acquisition on its model, beside the pulse response
+    def acquired(table):
+        pick = acquire(table, where["dir"] / "acquire")
+        return pick["band"], pick["code"]
+
+    with ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(ring_points, where, include, where["dir"] / "ring", acquired)
+        found = pool.submit(pulse_response, where, include, where["dir"] / "pulse").result()
+        found["ring"] = ring.result()
     table = ring_model(found["ring"])
     pick = acquire(table, where["dir"] / "acquire")
     figures = {"band": pick["band"], "code": pick["code"], "ring_model_mhz": pick["ring_hz"] / 1e6}
 
     lane_figures, record = lane(where, include, pick, whole=not stand_ins)
     figures.update(lane_figures)
+    figures["ring_model_error_pct"] = error_pct(figures["ring_mhz"], figures["ring_model_mhz"])
     figures.update(margin_comparison(found, *record))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
