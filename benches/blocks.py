@@ -371,7 +371,7 @@ def run_model(found):
         figures[f"margin_phase{slot}_mv"] = value * 1e3
     figures["margin_best_mv"] = stat["margins"].max() * 1e3
     figures["eye_open_ui"] = 0.0 if span is None else span[1] - span[0]
-    figures.update({f"band{b}_mid_mhz": table[b, 16] / 1e6 for b in range(4)})
+    figures.update({f"band{b}_mid_mhz": hz / 1e6 for (b, c), hz in sorted(found["ring"].items()) if c == MID_CODE})
     figures.update({f"ring_band{b}_code{c}_mhz": hz / 1e6 for (b, c), hz in sorted(found["ring"].items())})
     figures.update({"band": band, "code": code, "ring_mhz": table[band, code] / 1e6,
                     "hz_per_code": gain, "dac_step_mv": found["dac_step_v"] * 1e3,

@@ -309,6 +309,7 @@ def test_a_closed_eye_gives_no_tolerance_but_a_fill():
     assert kept["span"] is None
     assert 8 <= figures["fill_min"] <= figures["fill_max"] <= 55
     assert (figures["band"], figures["code"]) == (2, 16)
+    assert figures["band3_mid_mhz"] == pytest.approx(300)
 
 
 def test_missing_ring_points_fail_the_model():
@@ -317,3 +318,11 @@ def test_missing_ring_points_fail_the_model():
         del found["ring"][(band, 31)]
     with pytest.raises(ValueError):
         blocks.run_model(found)
+
+
+def test_only_measured_mid_codes_are_printed():
+    found = measured(0.3)
+    found["ring"] = {point: 1.01 * hz for point, hz in found["ring"].items() if point[0] < 3}
+    figures, _ = blocks.run_model(found)
+    assert "band3_mid_mhz" not in figures
+    assert figures["band2_mid_mhz"] == pytest.approx(252.5)
