@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from benches import spice  # noqa: E402
 from benches.spice import EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, log_trouble, ring_wires  # noqa: E402
 from benches.measure import phase_steps, read_columns  # noqa: E402
+from model import ring as ring_model  # noqa: E402
 
 TARGET_HZ = 250e6
 MID_CODE = 16
@@ -345,22 +346,10 @@ class Runner:
 
 
 def choose_band(mids, target=TARGET_HZ):
-    """Band that acquisition keeps, from the mid-code frequency of each band.
-
-    The first band from the slowest whose mid code runs above the target is
-    found, then it or the band below is kept, whichever lies nearer in ratio.
-    The comparison is that of the logic's counters, f(b-1) x f(b) against the
-    target squared. With no band above the target the fastest is kept.
-    """
+    """Band that acquisition keeps, from {band: mid-code frequency} for bands 0 upwards."""
     if not mids or sorted(mids) != list(range(len(mids))):
         raise ValueError("mid codes must be given for bands 0 upwards")
-    above = [band for band in sorted(mids) if mids[band] > target]
-    if not above:
-        return max(mids)
-    band = above[0]
-    if band > 0 and mids[band - 1] * mids[band] > target * target:
-        return band - 1
-    return band
+    return ring_model.choose_band([mids[band] for band in sorted(mids)], target)
 
 
 def nearest_code(codes, target=TARGET_HZ):

@@ -71,7 +71,7 @@ def choose_band(mids, target=TARGET_HZ):
     mids = np.asarray(mids, float)
     above = np.flatnonzero(mids > target)
     if above.size == 0:
-        return BANDS - 1
+        return mids.size - 1
     band = int(above[0])
     if band > 0 and mids[band - 1] * mids[band] > target * target:
         band -= 1
