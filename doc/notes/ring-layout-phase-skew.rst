@@ -102,3 +102,75 @@ adopted, because phase_step_min_mismatch is still missed (158.1 ps in sample 1
 against 160 ps), and the lane trade adds load to three nodes. Sample 1 loses
 34.5 ps against the nominal least step, so the nominal least step would have to
 reach about 194.5 ps.
+
+Wider phase buffer input
+------------------------
+
+The third attempt widened the input inverter of every phase buffer to 1.68 um
+and 3.36 um (four times the minimum area) and paid for its node load in the
+stage. It was drawn, is clean in DRC and matches in LVS, but it is not adopted,
+because acquisition then kept band 2 at tt, -40 C, 1.71 V, whose code 31 missed
+tune_high (see the note on the band grid of the changed ring).
+
+The sizes were chosen on hand-run decks built from the extracted netlist of
+the present ring, with device widths edited in a copy and the loads of the
+ring bench, band and code held and the period read once two successive periods
+agree within 0.2 %. Mismatch was drawn with the kit's own switch and five
+seeds of the deck, which are not the ring bench's draws. Each smallest step is
+scaled to 250 MHz, because the draws move the frequency by up to 12 %.
+
+=====================================  ===================================  =============
+Change (extracted netlist, tt,         Smallest step, ps, seeds 1 to 5      Largest step
+band 2)                                                                     ps, worst
+=====================================  ===================================  =============
+none                                   181.0, 174.5, 172.1, 175.6, 161.1    238.2
+input inverter four times the minimum  186.5, 185.3, 183.6, 183.4, 174.2    229.7
+middle nodes of k and k + 10 crossed   185.9, 177.3, 178.8, 184.9, 169.6    231.7
+=====================================  ===================================  =============
+
+The crossed middle nodes used a pair of minimum inverters between the middle
+nodes of buffers k and k + 10. They left the nominal steps at 188.5 to 205.6 ps
+(189.2 to 210.0 ps without them), because phase k rises on a falling edge of
+its middle node and phase k + 10 on the other edge, so the skew between the a
+and b nodes does not cancel. The wider input inverter gained 13 ps on the worst
+seed and was drawn.
+
+Its extra gate load slowed band 3, code 31 at ss, -40 C, 1.71 V from 275.9 to
+259.9 MHz and band 2, code 10 at tt from 249.6 to 232.7 MHz. The rest of the
+drawn attempt was sized on the same decks:
+
+=========================================  ==============  ==============  ==============
+Netlist (extracted, hand-run deck, MHz)    ss, -40 C,      tt, -40 C,      ff, 125 C,
+                                           1.71 V, b3 c31  1.71 V, b3 c0   1.89 V, b0 c0
+=========================================  ==============  ==============  ==============
+present ring                               275.9           211.9           206.8
+wider input, gate-only dummy taps,         272.7           222.3           222.0
+stacked stage bias diodes (ratio 17)
+as above, diodes at a ratio of 9           272.4           215.7           214.1
+as above, stage inverters 1.2 times wider  289.4           212.1           207.6
+and xrdeg of 4 um (the drawn attempt)
+=========================================  ==============  ==============  ==============
+
+The gate-only dummy taps alone moved band 3, code 31 at ss, -40 C, 1.71 V by
+0.1 MHz. Stage rails 8 % wider lifted that point by 4.2 % but code 0 at
+tt, -40 C, 1.71 V by 6.1 %, and a shorter xrdeg (4 um) lowered code 0 by 3 to
+4 % while it lifted code 31 by only 0.7 %, because the inverters limit the top
+of a band. A further 2 pF from vbp to vdd and from vbn to vss changed nothing
+(289.3 against 289.1 MHz, the same steps), since the gates of the eighty
+starved pmos fingers already hold about 1.3 pF on vbp.
+
+The ring bench on the extraction of the drawn attempt gave:
+
+=====================  ==========  ==============  =========  ============  ==============
+Point                  Band, code  f(0), f(31)     Mids of    Band steps    Phase steps
+                                                   b2, b3
+=====================  ==========  ==============  =========  ============  ==============
+ss, -40 C, 1.71 V      3, 17       174.1, 288.1    179.6,     1.25 to 1.37  185.8 to 209.9
+                                                   245.5
+tt, -40 C, 1.71 V      2, 24       145.2, 271.6    219.3,     1.25 to 1.35  189.5 to 208.2
+                                                   296.5
+=====================  ==========  ==============  =========  ============  ==============
+
+A hand-run deck of the whole slice (pads held at 1.2 V through 50 ohm, band
+and code through 1 kohm) with the same extraction gave 287.7 MHz settled at
+band 3, code 31, ss, -40 C, 1.71 V.
