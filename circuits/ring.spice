@@ -1,13 +1,15 @@
 .subckt ring_stage ina inb outa outb vbp vbn rstn rstp vdd vss
-* starved rails, 4.4 times the band leg current on each side
+* starved rails, about 9 times the stage bias diode current on each side
 xmps top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmns bot vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * inverters
-xmpa outa ina top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnb outb inb bot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 1.2 times the width the stage needs for its own load, for the wider phase buffer
+* input, because the inverters limit the top of each band and the rails do not
+xmpa outa ina top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnb outb inb bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled keepers, weaker than the inverters
 xmkpa outa outb top vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
@@ -30,21 +32,32 @@ xmrb bot rstn vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 .ends
 
 .subckt ring_phasebuf in out tap vdd vss
-* input inverter, twice the minimum width
-* its threshold mismatch sets most of the phase step spread, and the width
-* comes from the tap buffer input that this inverter replaces, so the ring
-* node sees the same gate area as before
-xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* input inverter, four times the minimum area
+* its threshold mismatch sets most of the phase step spread under mismatch, and
+* twice the minimum area left the smallest step at 156 ps on the extracted ring
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * clock output, drives one sampler clock
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
-* tap output, drives the retimer or logic clock, or is a dummy
+* tap output, drives the retimer or logic clock
 xmn3 tap mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmp3 tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+.ends
 
+.subckt ring_phasebuf_dummy in out vdd vss
+* the phase buffer of an unused tap
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+
+* tap inverter as gates only, drains on the rails, so mid carries the load of a
+* used tap and the dummy draws no switching current
+xmn3 vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp3 vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 .ends
 
 .subckt ring_inv in out vdd vss
@@ -72,33 +85,43 @@ xrref vref vss vss sky130_fd_pr__res_high_po w=0.69 l=18.3
 * 60 um keeps 2/gm small beside xrdeg, so the tuning current tracks iring
 xmv dump vctrl srca vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xmr ctl vref srcb vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=5
+* l = 4 rather than 5 widens f(31)/f(0) of every band, which the top of band 3 at
+* ss, -40 C, 1.71 V and code 0 at tt, -40 C, 1.71 V both need
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=4
 * tails 0.81 of iring each
 xmtaila srca refp vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xmtailb srcb refp vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * xmdump matches the drain of xmv to that of xmr
-xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* xmctl is twice the width of the legs' reference, so the legs and the stage bias
+* diodes carry half the current that they did
+xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * band legs
-* band0 adds 0.38 of the base leg, band1 0.90 and both together a further 0.875
-* band 3 takes the larger current step because the stage gains less frequency
-* for its current at the top of the grid
-* the base leg is 1.18 of xmctl, which lifts band 3 at ss, 1.71 V, -40 C past 275 MHz
+* band0 adds 0.38 of the base leg, band1 0.75 and both together a further 1.03
+* band 3 takes the larger current step, and band 2 sits low, so that the step from
+* band 2 to band 3 stays near 1.4 at tt, -40 C, 1.71 V. With a step of 1.35 there
+* acquisition kept band 2, whose code 31 ran short of 275 MHz.
 xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.43 l=0.5 ad=2.735 as=2.735 pd=19.44 ps=19.44
 xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 ad=1.038 as=1.038 pd=7.74 ps=7.74
 xmsw0 vbp band0 leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.49 l=0.5 ad=2.462 as=2.462 pd=17.56 ps=17.56
+xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=7.07 l=0.5 ad=2.05 as=2.05 pd=14.72 ps=14.72
 xmsw1 vbp band1 leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.5 ad=2.392 as=2.392 pd=17.08 ps=17.08
+xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=0.5 ad=2.804 as=2.804 pd=19.92 ps=19.92
 xmsw2a leg2s band0 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsw2b vbp band1 leg2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage bias diodes, l = 0.3 like the rails
-xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.3 ad=3.132 as=3.132 pd=22.18 ps=22.18
-xmbm vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* each rail carries about 9 times its diode current (4.4 before), in devices that
+* match the rail fingers: xmbp one 5.4 um finger against eight of 6 um, and xmbn
+* three 4 um fingers in series against three in parallel. Narrower diodes, or
+* stacks for a ratio of 17, moved the ratio by up to 50 % over temperature.
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xmbm vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xmbn2 vbn vbn vbn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn1 vbn2 vbn vbn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn0 vbn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt ring vctrl band0 band1 iring rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 cka ckb ckl vdd vss
@@ -119,25 +142,25 @@ xs9 a8 b8 a9 b9 vbp vbn vss vdd vdd vss ring_stage
 
 * phase buffers, sampler clock and tap
 * ph[k] for even k comes from side a, for odd k from side b, so ph[k] rises k x 200 ps after ph0
-* taps 6, 9 and 19 give ckl, cka and ckb, and the other taps are dummies that keep the loads equal
-xbuf0 a0 ph0 tap0 vdd vss ring_phasebuf
-xbuf1 b1 ph1 tap1 vdd vss ring_phasebuf
-xbuf2 a2 ph2 tap2 vdd vss ring_phasebuf
-xbuf3 b3 ph3 tap3 vdd vss ring_phasebuf
-xbuf4 a4 ph4 tap4 vdd vss ring_phasebuf
-xbuf5 b5 ph5 tap5 vdd vss ring_phasebuf
+* taps 6, 9 and 19 give ckl, cka and ckb, and the other taps are gate-only dummies that keep the loads equal
+xbuf0 a0 ph0 vdd vss ring_phasebuf_dummy
+xbuf1 b1 ph1 vdd vss ring_phasebuf_dummy
+xbuf2 a2 ph2 vdd vss ring_phasebuf_dummy
+xbuf3 b3 ph3 vdd vss ring_phasebuf_dummy
+xbuf4 a4 ph4 vdd vss ring_phasebuf_dummy
+xbuf5 b5 ph5 vdd vss ring_phasebuf_dummy
 xbuf6 a6 ph6 ckl vdd vss ring_phasebuf
-xbuf7 b7 ph7 tap7 vdd vss ring_phasebuf
-xbuf8 a8 ph8 tap8 vdd vss ring_phasebuf
+xbuf7 b7 ph7 vdd vss ring_phasebuf_dummy
+xbuf8 a8 ph8 vdd vss ring_phasebuf_dummy
 xbuf9 b9 ph9 cka vdd vss ring_phasebuf
-xbuf10 b0 ph10 tap10 vdd vss ring_phasebuf
-xbuf11 a1 ph11 tap11 vdd vss ring_phasebuf
-xbuf12 b2 ph12 tap12 vdd vss ring_phasebuf
-xbuf13 a3 ph13 tap13 vdd vss ring_phasebuf
-xbuf14 b4 ph14 tap14 vdd vss ring_phasebuf
-xbuf15 a5 ph15 tap15 vdd vss ring_phasebuf
-xbuf16 b6 ph16 tap16 vdd vss ring_phasebuf
-xbuf17 a7 ph17 tap17 vdd vss ring_phasebuf
-xbuf18 b8 ph18 tap18 vdd vss ring_phasebuf
+xbuf10 b0 ph10 vdd vss ring_phasebuf_dummy
+xbuf11 a1 ph11 vdd vss ring_phasebuf_dummy
+xbuf12 b2 ph12 vdd vss ring_phasebuf_dummy
+xbuf13 a3 ph13 vdd vss ring_phasebuf_dummy
+xbuf14 b4 ph14 vdd vss ring_phasebuf_dummy
+xbuf15 a5 ph15 vdd vss ring_phasebuf_dummy
+xbuf16 b6 ph16 vdd vss ring_phasebuf_dummy
+xbuf17 a7 ph17 vdd vss ring_phasebuf_dummy
+xbuf18 b8 ph18 vdd vss ring_phasebuf_dummy
 xbuf19 a9 ph19 ckb vdd vss ring_phasebuf
 .ends

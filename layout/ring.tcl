@@ -204,7 +204,7 @@ proc draw_ring_stage {} {
     set ps [lindex $d 0]; set ps_pads [lindex $d 1]
     set d [device ring_stage xmrt $pfet $xc2 $yp [concat {w 6 l 0.15 nf 1} $pgate] bottom]
     set rt [lindex $d 0]; set rt_pad [lindex $d 1 0]
-    foreach {name x w} [list xmrpa $xa1 4.2 xmkpa $xa2 2.1 xmpa $xa3 5 xmpb $xb3 5 xmkpb $xb2 2.1 xmrpb $xb1 4.2] {
+    foreach {name x w} [list xmrpa $xa1 4.2 xmkpa $xa2 2.1 xmpa $xa3 6 xmpb $xb3 6 xmkpb $xb2 2.1 xmrpb $xb1 4.2] {
         set d [device ring_stage $name $pfet $x $yp [concat [list w $w l 0.15 nf 1] $pgate] bottom]
         set stripes($name) [lindex $d 0]
         set pad($name) [lindex $d 1 0]
@@ -217,7 +217,7 @@ proc draw_ring_stage {} {
     set ns [lindex $d 0]; set ns_pads [lindex $d 1]
     set d [device ring_stage xmrb $nfet $xc2 $yn [concat {w 3 l 0.15 nf 1} $ngate] top]
     set rb [lindex $d 0]; set rb_pad [lindex $d 1 0]
-    foreach {name x w} [list xmrna $xa1 1.05 xmkna $xa2 1.05 xmna $xa3 2.5 xmnb $xb3 2.5 xmknb $xb2 1.05 xmrnb $xb1 1.05] {
+    foreach {name x w} [list xmrna $xa1 1.05 xmkna $xa2 1.05 xmna $xa3 3 xmnb $xb3 3 xmknb $xb2 1.05 xmrnb $xb1 1.05] {
         set d [device ring_stage $name $nfet $x $yn [concat [list w $w l 0.15 nf 1] $ngate] top]
         set stripes($name) [lindex $d 0]
         set pad($name) [lindex $d 1 0]
@@ -346,11 +346,11 @@ proc draw_ring_stage {} {
 # phase buffer, nfets under the vss rail that it shares with the stage above
 set buffer_width 7.3
 set buffer_height 12.5
-proc draw_ring_phasebuf {} {
+proc draw_ring_phasebuf {cell {dummy 0}} {
     global pfet nfet buffer_width buffer_height
     set W $buffer_width
     set H $buffer_height
-    load ring_phasebuf -silent
+    load $cell -silent
     set pg {topc 1 botc 0}
     set ng {topc 0 botc 1}
 
@@ -362,17 +362,18 @@ proc draw_ring_phasebuf {} {
     set n_mid 10.45; set n_tap 11.0; set n_out 11.55
     set x_in 0.5; set x_mid 5.0; set x_out 5.8; set x_tap 6.6
 
-    set d [device ring_phasebuf xmp1 $pfet $x1 [expr {$yp + 0.84}] [concat {w 1.68 l 0.15 nf 1} $pg]]
+    # input inverter as tall as the tap inverter, four times the minimum area against threshold mismatch
+    set d [device $cell xmp1 $pfet $x1 [expr {$yp + 1.68}] [concat {w 3.36 l 0.15 nf 1} $pg]]
     set p1 [lindex $d 0]; set p1_pad [lindex $d 1 0]
-    set d [device ring_phasebuf xmp2 $pfet $x2 [expr {$yp + 1.26}] [concat {w 2.52 l 0.15 nf 1} $pg]]
+    set d [device $cell xmp2 $pfet $x2 [expr {$yp + 1.26}] [concat {w 2.52 l 0.15 nf 1} $pg]]
     set p2 [lindex $d 0]; set p2_pad [lindex $d 1 0]
-    set d [device ring_phasebuf xmp3 $pfet $x3 [expr {$yp + 1.68}] [concat {w 3.36 l 0.15 nf 1} $pg]]
+    set d [device $cell xmp3 $pfet $x3 [expr {$yp + 1.68}] [concat {w 3.36 l 0.15 nf 1} $pg]]
     set p3 [lindex $d 0]; set p3_pad [lindex $d 1 0]
-    set d [device ring_phasebuf xmn1 $nfet $x1 [expr {$yn + 0.42}] [concat {w 0.84 l 0.15 nf 1} $ng]]
+    set d [device $cell xmn1 $nfet $x1 [expr {$yn + 0.84}] [concat {w 1.68 l 0.15 nf 1} $ng]]
     set n1 [lindex $d 0]; set n1_pad [lindex $d 1 0]
-    set d [device ring_phasebuf xmn2 $nfet $x2 [expr {$yn + 0.63}] [concat {w 1.26 l 0.15 nf 1} $ng]]
+    set d [device $cell xmn2 $nfet $x2 [expr {$yn + 0.63}] [concat {w 1.26 l 0.15 nf 1} $ng]]
     set n2 [lindex $d 0]; set n2_pad [lindex $d 1 0]
-    set d [device ring_phasebuf xmn3 $nfet $x3 [expr {$yn + 0.84}] [concat {w 1.68 l 0.15 nf 1} $ng]]
+    set d [device $cell xmn3 $nfet $x3 [expr {$yn + 0.84}] [concat {w 1.68 l 0.15 nf 1} $ng]]
     set n3 [lindex $d 0]; set n3_pad [lindex $d 1 0]
 
     tapstrip n 0 $W 0 1
@@ -382,18 +383,18 @@ proc draw_ring_phasebuf {} {
     # sources to the rails, drains to the buses
     foreach s [list $p1 $p2 $p3] bus [list $p_mid $p_out $p_tap] {
         stripe_rail [lindex $s 0] 0.3
-        stripe_down [lindex $s 1] $bus
+        if {$dummy && $bus == $p_tap} { stripe_rail [lindex $s 1] 0.3 } else { stripe_down [lindex $s 1] $bus }
     }
     foreach s [list $n1 $n2 $n3] bus [list $n_mid $n_out $n_tap] {
         stripe_rail [lindex $s 0] [expr {$H - 0.3}]
-        stripe_up [lindex $s 1] $bus
+        if {$dummy && $bus == $n_tap} { stripe_rail [lindex $s 1] [expr {$H - 0.3}] } else { stripe_up [lindex $s 1] $bus }
     }
     m2h $p_mid [expr {[lindex $p1 1 0] - 0.16}] [expr {$x_mid + 0.185}]
     m2h $p_out [expr {[lindex $p2 1 0] - 0.16}] [expr {$x_out + 0.185}]
-    m2h $p_tap [expr {[lindex $p3 1 0] - 0.16}] [expr {$x_tap + 0.185}]
+    if {!$dummy} { m2h $p_tap [expr {[lindex $p3 1 0] - 0.16}] [expr {$x_tap + 0.185}] }
     m2h $n_mid [expr {[lindex $n1 1 0] - 0.16}] [expr {$x_mid + 0.185}]
     m2h $n_out [expr {[lindex $n2 1 0] - 0.16}] [expr {$x_out + 0.185}]
-    m2h $n_tap [expr {[lindex $n3 1 0] - 0.16}] [expr {$x_tap + 0.185}]
+    if {!$dummy} { m2h $n_tap [expr {[lindex $n3 1 0] - 0.16}] [expr {$x_tap + 0.185}] }
 
     # gates
     foreach ppad [list $p1_pad $p2_pad $p3_pad] npad [list $n1_pad $n2_pad $n3_pad] {
@@ -412,18 +413,22 @@ proc draw_ring_phasebuf {} {
     foreach y [list $p_mid $c_mid $n_mid] { via2 $x_mid $y }
     m3v $x_out 0 [expr {$n_out + 0.2}]
     foreach y [list $p_out $n_out] { via2 $x_out $y }
-    m3v $x_tap 0 [expr {$n_tap + 0.2}]
-    foreach y [list $p_tap $n_tap] { via2 $x_tap $y }
+    if {!$dummy} {
+        m3v $x_tap 0 [expr {$n_tap + 0.2}]
+        foreach y [list $p_tap $n_tap] { via2 $x_tap $y }
+    }
 
+    set pins [list in metal3 $x_in [expr {$H - 0.8}] out metal3 $x_out 0.5]
+    if {!$dummy} { lappend pins tap metal3 $x_tap 0.5 }
+    lappend pins vdd metal1 0.1 0.24 vss metal1 0.1 [expr {$H - 0.24}]
     set n 1
-    foreach {name layer x y} [list in metal3 $x_in [expr {$H - 0.8}] out metal3 $x_out 0.5 \
-            tap metal3 $x_tap 0.5 vdd metal1 0.1 0.24 vss metal1 0.1 [expr {$H - 0.24}]] {
+    foreach {name layer x y} $pins {
         port_at $name $layer $x $y
         port index $n
         incr n
     }
     property FIXED_BBOX "0 0 [um $W] [um $H]"
-    save ring_phasebuf
+    save $cell
 }
 
 # reset inverter
@@ -556,7 +561,7 @@ proc ring_bias_res {name l cx bottom low high} {
 }
 
 # band legs and stage bias diodes, total width in um as in the schematic
-set bias_widths {xmleg 9.43 xmleg0 3.58 xmleg1 8.49 xmleg2 8.25 xmbp 10.8 xmbm 24 xmbn 6}
+set bias_widths {xmleg 9.43 xmleg0 3.58 xmleg1 7.07 xmleg2 9.67 xmbp 5.4 xmbm 5.4 xmbn 4}
 
 proc draw_ring_bias {} {
     global bias_widths bias_size
@@ -572,13 +577,8 @@ proc draw_ring_bias {} {
     select area
     delete
 
-    set height 32.6
-    set rails [list {vss 0.4} [list vdd [expr {$height - 0.4}]]]
-    set nmos 1.6
-    set pmos 23.4
-
     # tracks, bottom up
-    set order {vdd band1 band0 vbn vbp iring vctrl leg2s leg2 leg1 leg0 leg ctl dump refp vref srca srcb}
+    set order {vdd band1 band0 vbn vbp iring vctrl leg2s leg2 leg1 leg0 leg ctl dump refp vref srca srcb vbn1 vbn2}
     set tracks [dict create]
     set y 12.1
     foreach net $order {
@@ -587,9 +587,14 @@ proc draw_ring_bias {} {
     }
     set spans [dict create]
 
+    set nmos 1.6
+    set pmos [expr {$y + 0.5}]
+    set height [expr {$pmos + 9.2}]
+    set rails [list {vss 0.4} [list vdd [expr {$height - 0.4}]]]
+
     # resistors
     ring_bias_res xrref 18.3 1.2 $nmos vss vref
-    ring_bias_res xrdeg 5 3.6 $nmos srca srcb
+    ring_bias_res xrdeg 4 3.6 $nmos srca srcb
 
     # pmos row under the vdd rail
     # fingers of 7 um or more stay in the model bin of the whole device
@@ -606,16 +611,8 @@ proc draw_ring_bias {} {
             lappend devices xmr_$finger 7.5 0.5 {srcb vref ctl}
         }
     }
-    # stage bias diodes interleaved, xmbm in three fingers and xmbp in two
-    # two xmbp fingers of 5.4 um keep the ratio of rail to diode current within 7 % of the
-    # schematic's, where three of 3.6 um lost up to 13 % against the 6 um rail fingers
-    foreach device {xmbm xmbp xmbm xmbp xmbm} finger {0 0 1 1 2} {
-        if {$device eq "xmbp"} {
-            lappend devices xmbp_$finger [expr {$xmbp / 2.0}] 0.3 {vdd vbp vbp}
-        } else {
-            lappend devices xmbm_$finger [expr {$xmbm / 3.0}] 0.3 {vdd vbp vbn}
-        }
-    }
+    # stage bias diode and its copy for vbn, one finger each
+    lappend devices xmbm $xmbm 0.3 {vdd vbp vbn} xmbp $xmbp 0.3 {vdd vbp vbp}
     set left 5.7
     set x $left
     set previous 0
@@ -639,12 +636,14 @@ proc draw_ring_bias {} {
     set devices [list \
         xmref_0 8 0.5 {vss iring iring} xmrefc_0 8 0.5 {vss iring refp} \
         xmrefc_1 8 0.5 {vss iring refp} xmref_1 8 0.5 {vss iring iring} \
-        xmdump 8 0.5 {vss dump dump} xmctl 8 0.5 {vss ctl ctl} \
+        xmdump_0 8 0.5 {vss dump dump} xmdump_1 8 0.5 {vss dump dump} \
+        xmctl_0 8 0.5 {vss ctl ctl} xmctl_1 8 0.5 {vss ctl ctl} \
         xmleg $xmleg 0.5 {vss ctl leg} xmleg0 $xmleg0 0.5 {vss ctl leg0} \
         xmleg1 $xmleg1 0.5 {vss ctl leg1} xmleg2 $xmleg2 0.5 {vss ctl leg2} \
         xmsw 2 0.15 {leg vdd vbp} xmsw0 2 0.15 {leg0 band0 vbp} \
         xmsw1 2 0.15 {leg1 band1 vbp} xmsw2a 2 0.15 {leg2 band0 leg2s} \
-        xmsw2b 2 0.15 {leg2s band1 vbp} xmbn $xmbn 0.3 {vss vbn vbn}]
+        xmsw2b 2 0.15 {leg2s band1 vbp} xmbn_0 $xmbn 0.3 {vss vbn vbn1} \
+        xmbn_1 $xmbn 0.3 {vbn1 vbn vbn2} xmbn_2 $xmbn 0.3 {vbn2 vbn vbn}]
     set x [expr {$right + 1.5}]
     set previous 0
     foreach {name w l nets} $devices {
@@ -742,7 +741,7 @@ proc draw_ring {} {
         foreach phase $pair side {0 1} {
             set x [expr {$x_buffer + (2 * $slice + $side) * $buffer_width}]
             box values [um $x] [um $y_buffer] [um $x] [um $y_buffer]
-            getcell ring_phasebuf
+            getcell [expr {$phase in {6 9 19} ? "ring_phasebuf" : "ring_phasebuf_dummy"}]
             identify xbuf$phase
             set buffer_x($phase) $x
         }
@@ -946,7 +945,9 @@ proc draw_ring {} {
 }
 
 draw_ring_stage
-draw_ring_phasebuf
+draw_ring_phasebuf ring_phasebuf
+# dummy taps keep the gate load on mid but switch nothing
+draw_ring_phasebuf ring_phasebuf_dummy 1
 draw_ring_inv
 draw_ring_bias
 draw_ring
