@@ -98,17 +98,18 @@ xmdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=3
 xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * band legs
-* band0 adds 0.38 of the base leg, band1 0.75 and both together a further 1.03
-* band 3 takes the larger current step, and band 2 sits low, so that the step from
-* band 2 to band 3 stays near 1.4 at tt, -40 C, 1.71 V. With a step of 1.35 there
-* acquisition kept band 2, whose code 31 ran short of 275 MHz.
+* band0 adds 0.32 of the base leg, band1 0.75 and both together a further 1.08
+* Acquisition keeps the lower of two bands when their mid codes straddle 250 MHz
+* closely, and that band's code 31 then falls short near 275 MHz. Band 2 therefore
+* sits low, so that band 3 is kept at tt, -40 C, 1.71 V, and band 1 sits low, so
+* that band 1 rather than band 0 is kept at tt, 125 C, 1.71 V.
 xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.43 l=0.5 ad=2.735 as=2.735 pd=19.44 ps=19.44
 xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 ad=1.038 as=1.038 pd=7.74 ps=7.74
+xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.02 l=0.5 ad=0.876 as=0.876 pd=6.62 ps=6.62
 xmsw0 vbp band0 leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmleg1 leg1 ctl vss vss sky130_fd_pr__nfet_01v8 w=7.07 l=0.5 ad=2.05 as=2.05 pd=14.72 ps=14.72
 xmsw1 vbp band1 leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=0.5 ad=2.804 as=2.804 pd=19.92 ps=19.92
+xmleg2 leg2 ctl vss vss sky130_fd_pr__nfet_01v8 w=10.23 l=0.5 ad=2.967 as=2.967 pd=21.04 ps=21.04
 xmsw2a leg2s band0 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsw2b vbp band1 leg2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -561,7 +561,7 @@ proc ring_bias_res {name l cx bottom low high} {
 }
 
 # band legs and stage bias diodes, total width in um as in the schematic
-set bias_widths {xmleg 9.43 xmleg0 3.58 xmleg1 7.07 xmleg2 9.67 xmbp 5.4 xmbm 5.4 xmbn 4}
+set bias_widths {xmleg 9.43 xmleg0 3.02 xmleg1 7.07 xmleg2 10.23 xmbp 5.4 xmbm 5.4 xmbn 4}
 
 proc draw_ring_bias {} {
     global bias_widths bias_size
