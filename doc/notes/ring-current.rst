@@ -1,25 +1,25 @@
 Ring supply current
 ===================
 
-The ring's supply current was measured in a hand-run deck of the ring bench at
-tt, band 2, with the ring on its own supply source and its phase buffers and
-bias on two more, averaged over the last period. The ring was the extracted
-netlist of the present layout, or a copy of it with the widths of the third
-attempt on the phase steps edited in.
+The ring's supply current is measured in a hand-run deck of the ring bench at
+tt, at the band and code that the bench picks nearest 250 MHz, with the stages
+on one supply source and the phase buffers and the bias on two more, averaged
+over the last period. Both rings below are extracted.
 
 ==================================  ========  ===========  =======  =======  =====
-Netlist (extracted, tt)             MHz       Stages       Phase    Bias     Sum
+Ring (extracted, tt)                MHz       Stages       Phase    Bias     Sum
                                               (mA)         buffers  (mA)     (mA)
 ==================================  ========  ===========  =======  =======  =====
-present ring, code 10               249.6     0.521        0.708    0.365    1.594
-third attempt, code 8               249.0     0.580        0.685    0.214    1.479
+ring before, band 2, code 10        249.6     0.521        0.708    0.365    1.594
+present ring, band 2, code 11       249.7     0.585        0.686    0.215    1.486
 ==================================  ========  ===========  =======  =======  =====
 
-The extracted ring draws 1.59 mA, more than the 1.31 mA measured on the
-schematic with 24 fF on each node. Stage bias diodes that match the rail
-fingers at half the leg current (a rail ratio of about 9) save 0.15 mA, and
-gate-only dummy taps saved 0.06 mA at ss, -40 C, 1.71 V, while the wider phase
-buffer input and the wider stage inverters add about 0.1 mA. The phase buffers draw most of the
+The extracted ring drew 1.59 mA, more than the 1.31 mA measured on the
+schematic with 24 fF on each node, and the present ring draws 1.49 mA, so
+1.31 mA is not reached. Stage bias diodes that match the rail fingers at half
+the leg current (a rail ratio of about 9) save 0.15 mA, and gate-only dummy
+taps saved 0.06 mA at ss, -40 C, 1.71 V, while the wider phase buffer input and
+the wider stage inverters add about 0.1 mA. The phase buffers draw most of the
 current, and their clock inverters drive the sampler clocks, so a ring below
 1.31 mA needs less load on the phase outputs as well.
 

@@ -108,13 +108,13 @@ Wider phase buffer input
 
 The third attempt widened the input inverter of every phase buffer to 1.68 um
 and 3.36 um (four times the minimum area) and paid for its node load in the
-stage. It was drawn, is clean in DRC and matches in LVS, but it is not adopted,
-because acquisition then kept band 2 at tt, -40 C, 1.71 V, whose code 31 missed
-tune_high (see the note on the band grid of the changed ring).
+stage. It is the present ring, because it meets every row that the ring before
+it met and adds to the tuning margin, but phase_step_min_mismatch is still
+missed (see Results of the third attempt).
 
 The sizes were chosen on hand-run decks built from the extracted netlist of
-the present ring, with device widths edited in a copy and the loads of the
-ring bench, band and code held and the period read once two successive periods
+the ring before, with device widths edited in a copy and the loads of the ring
+bench, band and code held and the period read once two successive periods
 agree within 0.2 %. Mismatch was drawn with the kit's own switch and five
 seeds of the deck, which are not the ring bench's draws. Each smallest step is
 scaled to 250 MHz, because the draws move the frequency by up to 12 %.
@@ -137,18 +137,18 @@ seed and was drawn.
 
 Its extra gate load slowed band 3, code 31 at ss, -40 C, 1.71 V from 275.9 to
 259.9 MHz and band 2, code 10 at tt from 249.6 to 232.7 MHz. The rest of the
-drawn attempt was sized on the same decks:
+ring was sized on the same decks:
 
 =========================================  ==============  ==============  ==============
 Netlist (extracted, hand-run deck, MHz)    ss, -40 C,      tt, -40 C,      ff, 125 C,
                                            1.71 V, b3 c31  1.71 V, b3 c0   1.89 V, b0 c0
 =========================================  ==============  ==============  ==============
-present ring                               275.9           211.9           206.8
+ring before                                275.9           211.9           206.8
 wider input, gate-only dummy taps,         272.7           222.3           222.0
 stacked stage bias diodes (ratio 17)
 as above, diodes at a ratio of 9           272.4           215.7           214.1
 as above, stage inverters 1.2 times wider  289.4           212.1           207.6
-and xrdeg of 4 um (the drawn attempt)
+and xrdeg of 4 um
 =========================================  ==============  ==============  ==============
 
 The gate-only dummy taps alone moved band 3, code 31 at ss, -40 C, 1.71 V by
@@ -157,20 +157,64 @@ tt, -40 C, 1.71 V by 6.1 %, and a shorter xrdeg (4 um) lowered code 0 by 3 to
 4 % while it lifted code 31 by only 0.7 %, because the inverters limit the top
 of a band. A further 2 pF from vbp to vdd and from vbn to vss changed nothing
 (289.3 against 289.1 MHz, the same steps), since the gates of the eighty
-starved pmos fingers already hold about 1.3 pF on vbp.
+starved pmos fingers already hold about 1.3 pF on vbp, so no capacitor was
+drawn. The band legs were then set as described in the note on the band grid
+of the changed ring.
 
-The ring bench on the extraction of the drawn attempt gave:
+Results of the third attempt
+----------------------------
 
-=====================  ==========  ==============  =========  ============  ==============
-Point                  Band, code  f(0), f(31)     Mids of    Band steps    Phase steps
-                                                   b2, b3
-=====================  ==========  ==============  =========  ============  ==============
-ss, -40 C, 1.71 V      3, 17       174.1, 288.1    179.6,     1.25 to 1.37  185.8 to 209.9
-                                                   245.5
-tt, -40 C, 1.71 V      2, 24       145.2, 271.6    219.3,     1.25 to 1.35  189.5 to 208.2
-                                                   296.5
-=====================  ==========  ==============  =========  ============  ==============
+The ring bench was run on the extraction of the present ring at every corner
+and crossing, with the schematic of every other block. Frequencies are in MHz
+and steps in ps.
 
-A hand-run deck of the whole slice (pads held at 1.2 V through 50 ohm, band
-and code through 1 kohm) with the same extraction gave 287.7 MHz settled at
-band 3, code 31, ss, -40 C, 1.71 V.
+=====================  ==========  ==============  ==============
+Point                  Band, code  f(0), f(31)     Phase steps
+=====================  ==========  ==============  ==============
+tt                     2, 11       188.5, 329.9    188.3 to 208.5
+tt, -40 C, 1.71 V      3, 7        210.8, 345.0    187.4 to 205.7
+tt, -40 C, 1.89 V      2, 20       147.9, 292.5    188.4 to 208.2
+tt, 125 C, 1.71 V      1, 12       189.1, 313.3    187.1 to 207.8
+tt, 125 C, 1.89 V      0, 17       164.3, 303.4    185.5 to 208.1
+slow                   2, 13       194.4, 296.6    185.0 to 206.1
+ss, -40 C, 1.71 V      3, 17       173.9, 288.0    186.2 to 210.2
+ss, -40 C, 1.89 V      3, 10       192.8, 337.3    187.8 to 207.7
+ss, 125 C, 1.89 V      1, 18       165.6, 290.8    187.2 to 209.6
+fast                   1, 20       141.4, 296.1    189.7 to 208.4
+ff, -40 C, 1.71 V      2, 13       173.6, 325.4    189.3 to 209.4
+ff, 125 C, 1.71 V      0, 9        196.5, 338.6    186.9 to 208.7
+ff, 125 C, 1.89 V      0, 6        208.5, 374.9    186.6 to 209.8
+=====================  ==========  ==============  ==============
+
+The lowest code 31 is 288.0 MHz (ss, -40 C, 1.71 V, 276.0 MHz before) and the
+highest code 0 is 210.8 MHz (tt, -40 C, 1.71 V). A hand-run deck of the whole
+slice with the same extraction (pads held at 1.2 V through 50 ohm, band, code
+and rst through 1 kohm) gave 287.6 MHz at band 3, code 31, ss, -40 C, 1.71 V,
+and 206.6 MHz at band 0, code 0, ff, 125 C, 1.89 V, each settled after its own
+release. f(31)/f(0) of the kept band is at least 1.53 (slow, 1.46 before) and
+at least 1.14 times the largest band step (ss, -40 C, 1.71 V), so both rules
+of the ring budget are still missed.
+
+The start-up bench met every row at tt, slow and fast and their crossings:
+the first ph0 edge came 0.17 to 0.40 ns after release, no ph0 edge came while
+rst was high, and iring was at least 33.2 uA.
+
+The five mismatch samples of the ring bench at tt gave the following, with the
+ring before at 156.0 to 173.2 ps and 224.7 to 239.4 ps:
+
+======  ==========  ====================  ====================
+Sample  Band, code  Smallest step, ps     Largest step, ps
+======  ==========  ====================  ====================
+1       2, 12       171.3                 214.7
+2       2, 21       182.4                 223.0
+3       1, 22       156.0                 238.3
+4       2, 14       180.9                 217.5
+5       1, 20       175.3                 213.8
+======  ==========  ====================  ====================
+
+Four samples gained 5 to 10 ps, but sample 3 still gives 156.0 ps against
+160 ps, so phase_step_min_mismatch is missed after three recorded attempts. A
+hand-run deck with the header of sample 3, band 1, code 22, read after the
+period had settled, gave 242.7 MHz and steps of 178.9 to 232.1 ps, while the
+bench reads its steps in the second cycle after release. The next attempt
+should compare the two readings of that sample before it sizes anything.
