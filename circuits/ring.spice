@@ -4,8 +4,8 @@ xmps top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.
 xmns bot vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * inverters
-* 1.2 times the width the stage needs for its own load, for the wider phase buffer
-* input, because the inverters limit the top of each band and the rails do not
+* 1.2 times their earlier width, which pays for the wider phase buffer input at
+* the top of each band, where the inverters rather than the rails set the speed
 xmpa outa ina top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmna outa ina bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpb outb inb top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -32,9 +32,8 @@ xmrb bot rstn vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 .ends
 
 .subckt ring_phasebuf in out tap vdd vss
-* input inverter, four times the minimum area
-* its threshold mismatch sets most of the phase step spread under mismatch, and
-* twice the minimum area left the smallest step at 156 ps on the extracted ring
+* input inverter, four times the minimum area, because its threshold mismatch
+* sets most of the phase step spread under mismatch
 xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
@@ -99,10 +98,10 @@ xmctl ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 
 * band legs
 * band0 adds 0.32 of the base leg, band1 0.75 and both together a further 1.08
-* Acquisition keeps the lower of two bands when their mid codes straddle 250 MHz
-* closely, and that band's code 31 then falls short near 275 MHz. Band 2 therefore
-* sits low, so that band 3 is kept at tt, -40 C, 1.71 V, and band 1 sits low, so
-* that band 1 rather than band 0 is kept at tt, 125 C, 1.71 V.
+* acquisition keeps the lower of two bands whose mid codes straddle 250 MHz
+* closely, and that band's code 31 then falls short near 275 MHz, so band 2 sits
+* low enough that band 3 is kept at tt, -40 C, 1.71 V, and band 1 low enough
+* that band 1 rather than band 0 is kept at tt, 125 C, 1.71 V
 xmleg leg ctl vss vss sky130_fd_pr__nfet_01v8 w=9.43 l=0.5 ad=2.735 as=2.735 pd=19.44 ps=19.44
 xmsw vbp vdd leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmleg0 leg0 ctl vss vss sky130_fd_pr__nfet_01v8 w=3.02 l=0.5 ad=0.876 as=0.876 pd=6.62 ps=6.62
@@ -114,10 +113,11 @@ xmsw2a leg2s band0 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xmsw2b vbp band1 leg2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage bias diodes, l = 0.3 like the rails
-* each rail carries about 9 times its diode current (4.4 before), in devices that
+* each rail carries about 9 times its diode current (4.4 before), from diodes that
 * match the rail fingers: xmbp one 5.4 um finger against eight of 6 um, and xmbn
-* three 4 um fingers in series against three in parallel. Narrower diodes, or
-* stacks for a ratio of 17, moved the ratio by up to 50 % over temperature.
+* three 4 um fingers in series against three in parallel. Narrower diodes moved
+* the ratio by up to a half over temperature, and stacked pmos diodes for a ratio
+* of 17 raised code 0 at ff, 125 C and at tt, -40 C by 3 to 4 %.
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
 xmbm vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.3 ad=1.566 as=1.566 pd=11.38 ps=11.38
 xmbn2 vbn vbn vbn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
