@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
                            corner, held, log_trouble, ring_wires, rising_edges, run_ngspice, slice_lines,
-                           stepped, subcircuits)
+                           SIMULATIONS_AT_ONCE, stepped, subcircuits)
 from benches.measure import margin_at, read_columns, ring_settled, ring_settling  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model.ring import (BANDS, CODES, MID_CODE, TARGET_HZ, acquire, across_target, choose_band,  # noqa: E402,F401
@@ -37,8 +37,6 @@ RING_MAX_STEP_S = 20e-12
 RING_CHECK_S = 1e-9
 RING_LIMIT_S = 150e-9
 RING_ROUNDS = 4
-# ring session, front end with aperture, dac with filter
-WORKERS = 3
 
 DAC_FROM = 8
 DAC_TO = 24
@@ -347,7 +345,7 @@ def front_end_figures(where, include, folder):
 
 def measure_blocks(where, include, folder):
     """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture, in parallel runs."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
         ring = pool.submit(ring_points, where, include, folder / "ring")
         front = pool.submit(front_end_figures, where, include, folder)
         filter_step = pool.submit(dac_filter, where, include, folder / "filter")

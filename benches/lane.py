@@ -15,7 +15,7 @@ from benches.blocks import RING_MAX_STEP_S, margin_comparison, pulse_response, r
 from benches.measure import (compare_bits, energy_per_bit, error_pct, eye,  # noqa: E402
                              phase_steps, read_columns)
 from benches.spice import (RING_RESET_S, SPEED, BenchError, cells, corner,  # noqa: E402,F401
-                           log_trouble, rising_edges, run_ngspice, slice_lines, subcircuits)
+                           SIMULATIONS_AT_ONCE, log_trouble, rising_edges, run_ngspice, slice_lines, subcircuits)
 from model.ring import ring_model  # noqa: E402
 
 UI = 1e-9
@@ -128,7 +128,7 @@ def main():
         pick = acquire(table, where["dir"] / "acquire")
         return pick["band"], pick["code"]
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
         ring = pool.submit(ring_points, where, include, where["dir"] / "ring", acquired)
         found = pool.submit(pulse_response, where, include, where["dir"] / "pulse").result()
         found["ring"] = ring.result()

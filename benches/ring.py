@@ -46,8 +46,7 @@ SAMPLER_CM = 1.2
 SAMPLER_DIFFERENCE = 0.02
 PAD_CM = 1.2
 PAD_OHMS = 50.0
-# ngspice processes run at once for one point; each holds the kit's models (about 1 GB)
-JOBS = int(os.environ.get("RING_BENCH_JOBS", "2"))
+JOBS = int(os.environ.get("RING_BENCH_JOBS", spice.SIMULATIONS_AT_ONCE))
 
 
 def code_bits(code):

@@ -11,6 +11,10 @@ SPEED = ".option reltol=3e-3 klu"
 SOURCE_OHMS = 1e3
 EDGE_S = 100e-12
 RING_RESET_S = 2e-9
+# ngspice processes a bench runs at once. Each holds the kit's models in up to
+# 2 GB and signoff runs a bench on every core, so a bench that ran two or three
+# at once took a whole run out of memory.
+SIMULATIONS_AT_ONCE = 1
 
 # the kit's binned models fail BSIM's parameter check at ss and ff for some
 # standard-cell and DAC devices; ngspice clamps the value and goes on

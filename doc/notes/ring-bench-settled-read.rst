@@ -16,9 +16,11 @@ The bench runs every band's mid code, then codes 0 and 31 of the band that
 acquisition keeps, then the two codes around 250 MHz on a quadratic in log f
 through those three, and more only while the nearest code is not bracketed.
 Codes 0 and 31 of the same band then run in the whole slice deck, with the
-pads held at 1.2 V through 50 ohm. Two ngspice processes run at once
-(RING_BENCH_JOBS sets the number), because each holds the kit's models in
-about 1 GB. The ring's supply current (ring_current_ma) is the mean current of
+pads held at 1.2 V through 50 ohm. The bench runs one ngspice process at a
+time (RING_BENCH_JOBS sets another number). Each process holds the kit's
+models in up to 2 GB, and with two at once a run of ten ring points (tt, its
+crossings and its mismatch samples, -j 6) was stopped by the kernel out of
+memory at mismatch sample 3. The ring's supply current (ring_current_ma) is the mean current of
 its own vdd pin over the last two whole periods of ph0 at the code nearest
 250 MHz.
 
