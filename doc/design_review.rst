@@ -178,3 +178,78 @@ The first lane (schematic, three locked corners) was read as at a design review 
      - the drawn ring cannot be tuned to 250 MHz, and every ring and lane figure on the schematic is optimistic
      - The stage was resized for a lumped 24 fF a node: inverters, keepers and node reset devices 2.5 times wider, starved devices and clamps 1.5 times, the rails at 4.4 times the band leg current and the band 3 leg widened (doc/notes/ring-resize.rst). The wider devices were drawn in height at the old stage width, so the extracted nodes carry 19.9 to 21.7 fF (doc/notes/ring-layout-resize.rst). The ring's schematic lost its wire estimates and the slice simulates the extraction. Two rules of the ring budget are missed (f(31)/f(0) of 1.47 at slow against 1.55, and 1.16 times the largest band step at ss, -40 °C, 1.71 V against 1.22), and under mismatch the smallest phase step is 156.0 ps against 160 ps, because the drawn ring skews the a and b nodes of a stage by up to 16 ps (doc/notes/ring-layout-phase-skew.rst); both are listed in signoff/pending.
      - Rows phase_step_error of signoff/ring.toml and tune_low, tune_high, the phase-step rows, their crossing and mismatch rows and the lane rows of signoff/barso.toml, all on the extracted ring.
+
+Review of the drawn ring
+------------------------
+
+The slice with the drawn ring was read and run outside CI: the ring's circuit and notes, the front end at operating points, DC sweeps, AC and .noise at crossings of devices, passives, temperature and supply, the receive logic closed around a ring and far-end model, the held-out open-loop streams fed to the picker again, and the whole transistor lane at crossings with a far end off the ring's rate. Findings 33 to 35 came from a further reading of the answers to findings 24 to 32 with bit-true scripts and ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A line that goes idle in LOCKED, whose samplers read fixed offsets such as 00111000011100011100 plus noise, holds transitions and runs of three to five samples, so no cycle is idle under the run rule and the slice stays LOCKED with wrong words while the loop walks the base code.
+     - breaks logic_no_transitions on a few percent of dies
+     - Transitions on fine phases that fit in no three adjacent phases make a window idle, and the base code holds while the watchdog counts.
+     - Not yet covered: the watchdog is unchanged. Listed in signoff/pending as idle_watchdog.
+   * - 25
+     - At ff or ss with low resistors, 125 °C, 1.71 V the CTLE tail current rises while its load falls, so the output level drops to 0.86 V and the conducting input device leaves saturation at the end of a long run, taking 43 % of the gain at 500 MHz.
+     - eye and margin inside the specified range, and the model's agreement
+     - A tail current that tracks 1/R of the load's resistor, or a common-mode loop, with the output level at least about 1.0 V everywhere.
+     - Not yet covered: the CTLE is unchanged. Listed in signoff/pending as ctle_output_level.
+   * - 26
+     - On the extracted ring the smallest adjacent phase step under mismatch is 156.0 ps against 160 ps, because the phase buffer's input inverter turns threshold mismatch into timing error and the drawn a and b nodes skew by up to 16 ps.
+     - breaks phase_step_min_mismatch
+     - PHASE26_FIX
+     - PHASE26_COVER
+   * - 27
+     - The model's eye uses 1 mV of noise and ideal 0.2 UI phases as constants, and the sampler aperture it measures is not used.
+     - the model is not built from the simulations at its corner
+     - Noise from a .noise run at the corner plus the sampler's own, the sampling instants from the ring at the corner and the aperture in the eye, with every constant left named as an assumption.
+     - Not yet covered: the model's constants are unchanged and named in model/README.rst. Listed in signoff/pending as model_from_simulation.
+   * - 28
+     - The ring draws 1.31 mA at tt (schematic), of which the stage bias mirrors, with the rails at 4.4 times their current, and 17 phase-buffer tap outputs that drive only dummies buy nothing.
+     - energy
+     - RING28_FIX
+     - RING28_COVER
+   * - 29
+     - CI took 64 to 93 minutes and 370 CPU minutes, and the ring bench at fast passed its 20-minute limit under load, because the CTLE fault reran the blocks bench at every corner and the ring bench measured more points than its rows need.
+     - no work lands
+     - The ring bench runs only the points its rows need, reads each frequency where two successive periods agree within 0.2 % and runs two sessions at once (doc/notes/ring-bench-settled-read.rst). The CTLE fault aims at the eye bench (13 CPU seconds a corner, doc/notes/fault-ctle-eye-row.rst). The ring's configuration and pytest run beside the slice's, and every time-out is about three times its bench's CPU time.
+     - CI_COVER
+   * - 30
+     - The ring table that acquisition and the model use was measured one or two periods after each band switch inside one transient, so the lane's held ring ran 0.6 to 2.0 % above the model's value at every corner.
+     - the loop gain, settled fill and jitter tolerance rest on a table 1 to 2 % off
+     - Each point runs from its own release until two successive periods agree within 0.2 % and the phases within 1 %, and fails otherwise. The transient step, not the settling, carried most of the error (253.1 MHz at 50 ps against 254.65 MHz at the lane's 20 ps, doc/notes/model-ring-table-step.rst), so the points now run at the lane's step.
+     - Row ring_model_agreement (the lane's held ring against the model's table, at most 0.75 %) at every corner, and tests/test_measure.py and tests/test_blocks.py (settled, slowing and garbled edge trains).
+   * - 31
+     - The held ring runs fast and the far end sends at 0 ppm, so every lane run has the ring faster than the data and the 9-bit path of the down-sampler never runs on transistor samples.
+     - a PRBS row that cannot fail on the insert path
+     - The far end's rate is set from the lane's measured ring, times 1 plus or minus 300 ppm, with the data faster than the ring at one corner at least.
+     - Not yet covered: the far end still sends at 0 ppm. Listed in signoff/pending as far_end_offset.
+   * - 32
+     - At ss, -40 °C, 1.71 V band 3, code 31 gave 276.02 MHz on the ring bench but 274.05 MHz in a hand-run slice deck, below 275 MHz, so the row passed only on the ring bench.
+     - tune_high passes on a bench that differs from the slice
+     - TUNE32_FIX
+     - Rows tune_low and tune_high and their crossing rows, judged on the worse of the ring bench's own deck and the whole slice deck (figures tune_low_bench_mhz, tune_low_slice_mhz, tune_high_bench_mhz, tune_high_slice_mhz).
+   * - 33
+     - The answer to finding 24 still misses idle lines whose samplers all agree but one, and a line held by a shared offset with one sampler flipping on noise, because each flip clears the idle count. The words are then all zeros or ones, which the checker accepts.
+     - breaks logic_no_transitions on a common die
+     - Short runs counted over the whole 40-sample window, the spread rule read as a set of phases, a window that is not idle taking one from the count, and a window whose picked bits hold no transition counted as idle.
+     - Not yet covered (signoff/pending, idle_watchdog).
+   * - 34
+     - A spread rule written as a distance from the chosen phase flags valid data with random jitter at the specification's eye, and ends the link in FAIL no_transitions.
+     - turns slips into a FAIL that ends the link
+     - The occupied phases must fit in no three adjacent phases.
+     - Not yet covered (signoff/pending, idle_watchdog).
+   * - 35
+     - A CPU budget of 4 hours fills CI's 120-minute limit on 2 cores, and a bench that runs several simulations at once takes three times its 8-core time on 2 cores.
+     - no work lands on a small machine
+     - CPU within about 3 hours, time-outs from CPU time, and a short bench with a model row for the circuit fault.
+     - CI_COVER
