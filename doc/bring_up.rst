@@ -70,3 +70,24 @@ Every run below is at tt, from the schematic, with the far end at 0 ppm (PRBS7, 
      - signoff run, lane at tt
 
 Faults met on the way are in the notes beside this file. Three belonged to the bench and not to the design: a bridge threshold band that doubled the decoder clock, XSPICE's default 1 ns output delays in the stand-in sampler and latch, and stand-ins for the bias and DAC that did not match the real blocks' currents (an empty bias left the transistor CTLE without tail current and closed the eye, and a DAC stand-in without the pedestal ran the transistor ring below its band).
+
+CI time
+-------
+
+`bash .ci/run` ran once, whole, in a fresh clone of commit fb5c5a3 with a copy of the shared documents beside it, an empty HOME and CI=true, on the 8-core machine of this workplace. It ended with exit code 0 in 1384 s of wall time (23.1 minutes) and used 10246 s of CPU time (2.85 hours, user and system time of every process it waited for). The slice's configuration took 1313 s for its specification rows and 42 s for its three faults, and the ring's configuration and pytest ran beside it on one core. No run on a 2-core machine was made. At one core a bench, the same CPU time spread over two cores comes to about 86 minutes, within CI's limit of 120 minutes.
+
+Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in that CI run, with every core busy, so it is close to the run's CPU time.
+
+=======  ====  ===========  ==============  ============
+Bench    Runs  Sum of runs  Longest run     Time-out
+=======  ====  ===========  ==============  ============
+ring     20    89 min       6.6 min         15 min
+lane     3     36 min       13.2 min        32 min
+offset   22    17 min       1.0 min         30 min, default
+blocks   3     16 min       5.6 min         12 min
+startup  15    7.5 min      0.7 min         30 min, default
+logic    1     0.9 min      0.9 min         8 min
+eye      3     0.6 min      0.2 min         1 min
+=======  ====  ===========  ==============  ============
+
+The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples. It reads each frequency where two successive periods agree within 0.2 % and runs only the points its rows need (doc/notes/ring-bench-settled-read.rst). The CTLE fault aims at the eye bench, whose three runs take seconds, instead of the blocks bench.

@@ -89,7 +89,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 2d12446, which changes only the blocks bench's retiming window and data timing. The sampler offset and the logic bench figures come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
+The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
 
 The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
 
@@ -111,20 +111,20 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - extracted ring, lane
    * - Band and code from acquisition on the ring model
      - 2, 11
-     - 2, 15
+     - 2, 12
      - 1, 20
      -
      - extracted ring and RTL, lane
-   * - Ring frequency at that code in the lane
-     - 254.6 MHz
-     - 254.8 MHz
-     - 254.1 MHz
-     -
-     - extracted ring, lane
+   * - Ring held in the lane against the model's table
+     - 249.93 against 250.27 MHz (0.14 %)
+     - 248.01 against 248.34 MHz (0.13 %)
+     - 248.66 against 248.86 MHz (0.08 %)
+     - within 0.75 % (own row)
+     - extracted ring and model, lane
    * - Eye height at the sampler inputs
-     - 492 mV
-     - 572 mV
-     - 361 mV
+     - 490 mV
+     - 571 mV
+     - 363 mV
      - at least 140 mV at slow
      - schematic front end, lane
    * - Eye width at the sampler inputs
@@ -134,51 +134,57 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - at least 0.6 UI at slow
      - schematic front end, lane
    * - Sampling margin, lane against model
-     - 214, 236 mV (9.1 %)
-     - 245, 272 mV (9.9 %)
-     - 140, 156 mV (10.2 %)
+     - 216, 236 mV (8.3 %)
+     - 244, 272 mV (10.4 %)
+     - 138, 156 mV (11.7 %)
      - within 20 %
      - extracted ring and model, lane
    * - Energy of the transistor blocks
-     - 7.5 pJ/bit
-     - 7.2 pJ/bit
-     - 8.1 pJ/bit
+     - 7.3 pJ/bit
+     - 6.8 pJ/bit
+     - 7.9 pJ/bit
      - at most 20 pJ/bit at tt (stretch)
      - extracted ring, lane
-   * - Ring at code 0 and 31 of the band acquisition keeps
-     - 198.3, 327.4 MHz
-     - 197.5, 289.3 MHz
-     - 154.8, 298.1 MHz
+   * - Ring at code 0 and 31 of the band acquisition keeps, worse of ring bench and slice deck
+     - 188.1, 329.9 MHz
+     - 194.2, 296.8 MHz
+     - 141.0, 296.0 MHz
      - at most 225, at least 275 MHz
      - extracted, ring
    * - Ring at code 0 and 31, crossings (worst of 12)
-     - 206.9, 276.0 MHz
+     - 210.7, 288.1 MHz
      -
      -
      - at most 225, at least 275 MHz (own row)
      - extracted, ring
+   * - Ring supply current near 250 MHz
+     - 1.49 mA
+     - 1.45 mA
+     - 1.56 mA
+     -
+     - extracted, ring
    * - Adjacent phase steps at 250 MHz
-     - 188.3 to 210.2 ps
-     - 182.7 to 208.8 ps
-     - 189.2 to 211.3 ps
+     - 187.5 to 208.2 ps
+     - 185.0 to 206.1 ps
+     - 190.3 to 210.5 ps
      - 160 to 240 ps
      - extracted, ring
    * - Adjacent phase steps, 5 mismatch samples
-     - 156.0 to 239.4 ps (missed)
+     - 156.3 to 238.5 ps (missed)
      -
      -
      - 160 to 240 ps
      - extracted, ring
    * - Adjacent phase steps, crossings (worst of 12)
-     - 182.7 to 212.2 ps
+     - 185.0 to 210.5 ps
      -
      -
      - 160 to 240 ps (own row)
      - extracted, ring
    * - Phase step error, ring alone at 250 MHz
-     - 12.4 ps
-     - 16.4 ps
      - 12.7 ps
+     - 13.8 ps
+     - 12.9 ps
      - at most 40 ps
      - extracted, phases
    * - Sampler offset, worst of 20, 10 mismatch samples
@@ -188,39 +194,45 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - at most 45 mV
      - schematic, offset
    * - Ring start after a supply ramp and from the latched state
-     - 0.32 ns
-     - 0.36 ns
-     - 0.28 ns
+     - 0.27 ns
+     - 0.27 ns
+     - 0.24 ns
      - at most 1 ns (own row)
      - extracted ring, startup
    * - Start-up crossings: ring start, ph0 edges in reset, ring reference current
-     - 0.45 ns, 0 edges, 33.2 µA
+     - 0.40 ns, 0 edges, 33.2 µA
      -
      -
      - 1 ns, 0 edges, 25 µA (own row)
      - extracted ring, startup
+   * - Model eye margin from 0.4 to 0.6 UI after the data crossing
+     - 123 mV
+     - 126 mV
+     - 84 mV
+     - above 0 (own row)
+     - model on the schematic front end, eye
    * - Retiming setup and hold margin
-     - 1818, 296 ps
-     - 1744, 342 ps
-     - 1883, 243 ps
+     - 1818, 326 ps
+     - 1779, 360 ps
+     - 1876, 286 ps
      - at least 0 (own row)
      - extracted ring, blocks
    * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
-     - 1110 UIpp
-     - 903 UIpp
-     - 1382 UIpp
+     - 1255 UIpp
+     - 965 UIpp
+     - 1139 UIpp
      - at least 4 UIpp (16 stretch)
      - model, blocks (1e-12 estimate)
    * - Settled FIFO fill with down-spread and +300 ppm
-     - 27 to 36
-     - 27 to 28
-     - 27 to 28
+     - 27 to 29
+     - 35 to 36
+     - 34 to 36
      - 8 to 55 (own row)
      - model, blocks
    * - Loop phase margin
+     - 51 deg
      - 53 deg
-     - 57 deg
-     - 59 deg
+     - 58 deg
      - at least 45 deg (own row)
      - model, blocks
 
@@ -260,7 +272,7 @@ The logic bench runs the RTL in Icarus with the model of the analog side in the 
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on blocks bench runs of commit 063c618 at tt, slow and fast, whose model figures equal those quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 799 UIpp (slow, +2000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit fb5c5a3 at tt, slow and fast, whose model figures are those quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
 
 Not met or not built
 --------------------
@@ -269,8 +281,9 @@ The following parts are not built yet, and their rows stand in signoff/pending.
 
 - The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
 - The register block and the register map are not built. The control inputs are ports of rx_top.
-- On the extracted ring the smallest adjacent phase step under mismatch is 156.0 ps in the worst of five samples at tt, against 160 ps. The drawn ring skews the a and b nodes of a stage by up to 16 ps, so its steps spread from 188.3 to 210.2 ps before mismatch, against 195.1 to 201.7 ps on the schematic (doc/notes/ring-layout-phase-skew.rst). The layout is to be balanced.
-- The ring meets every tuning row, with 1.0 MHz left on tune_high at ss, -40 °C, 1.71 V, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.47 at slow against 1.55, and 1.16 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
+- On the extracted ring the smallest adjacent phase step under mismatch is 156.3 ps in sample 3 of five at tt, against 160 ps. Three attempts are recorded (doc/notes/ring-layout-phase-skew.rst): a rebalanced layout gave 158.1 ps, the best figure, and was not kept, and the present ring with a phase-buffer input of four times the minimum area gives 156.3 ps, because sample 3 keeps band 1, whose slower node edges turn the same mismatch into more time.
+- The ring meets every tuning row with at least 2 % of margin in its own deck and in the slice deck, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
+- The watchdog still misses idle lines whose samplers read fixed offsets or agree all but one, the CTLE's output level falls to 0.86 V at 125 °C and 1.71 V with low resistors, the lane's far end sends at 0 ppm, and the model takes its noise and sampling instants as constants. These findings of the review of the drawn ring are listed in signoff/pending.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
 The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed miss of pytest is a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip.

@@ -206,8 +206,8 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
    * - 26
      - On the extracted ring the smallest adjacent phase step under mismatch is 156.0 ps against 160 ps, because the phase buffer's input inverter turns threshold mismatch into timing error and the drawn a and b nodes skew by up to 16 ps.
      - breaks phase_step_min_mismatch
-     - PHASE26_FIX
-     - PHASE26_COVER
+     - Third attempt: the phase buffer's input inverter at four times the minimum area, gate-only dummy taps and stage inverters 1.2 times wider to pay for the added load (doc/notes/ring-layout-phase-skew.rst). The smallest step under mismatch stays at 156.3 ps in sample 3, which keeps band 1, whose slower node edges turn the same threshold mismatch into more time. The two earlier attempts rebalanced the drawing (best 158.1 ps, not kept).
+     - Row phase_step_min_mismatch (five samples at tt, extracted ring), missed and listed in signoff/pending with its three attempts and best figure.
    * - 27
      - The model's eye uses 1 mV of noise and ideal 0.2 UI phases as constants, and the sampler aperture it measures is not used.
      - the model is not built from the simulations at its corner
@@ -216,13 +216,13 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
    * - 28
      - The ring draws 1.31 mA at tt (schematic), of which the stage bias mirrors, with the rails at 4.4 times their current, and 17 phase-buffer tap outputs that drive only dummies buy nothing.
      - energy
-     - RING28_FIX
-     - RING28_COVER
+     - Stage bias diodes built of the rail fingers at a rail ratio of about 9, because narrow or stacked diodes for a ratio of 15 to 20 drift against the rails over temperature and raise code 0 by 3 to 4 %, and gate-only dummy taps. 2 pF on vbp and vbn changed nothing, so none was drawn. In the same hand-run deck the extracted ring draws 1.49 mA at tt against 1.59 mA before. The review's 1.31 mA was a schematic figure, and most of the rest is in the phase buffers that drive the sampler clocks (doc/notes/ring-current.rst).
+     - Ring bench figure ring_current_ma at every corner and crossing, and the lane's energy row at tt.
    * - 29
      - CI took 64 to 93 minutes and 370 CPU minutes, and the ring bench at fast passed its 20-minute limit under load, because the CTLE fault reran the blocks bench at every corner and the ring bench measured more points than its rows need.
      - no work lands
      - The ring bench runs only the points its rows need, reads each frequency where two successive periods agree within 0.2 % and runs two sessions at once (doc/notes/ring-bench-settled-read.rst). The CTLE fault aims at the eye bench (13 CPU seconds a corner, doc/notes/fault-ctle-eye-row.rst). The ring's configuration and pytest run beside the slice's, and every time-out is about three times its bench's CPU time.
-     - CI_COVER
+     - The fresh-clone CI run with its wall and CPU time, recorded in doc/bring_up.rst.
    * - 30
      - The ring table that acquisition and the model use was measured one or two periods after each band switch inside one transient, so the lane's held ring ran 0.6 to 2.0 % above the model's value at every corner.
      - the loop gain, settled fill and jitter tolerance rest on a table 1 to 2 % off
@@ -236,7 +236,7 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
    * - 32
      - At ss, -40 °C, 1.71 V band 3, code 31 gave 276.02 MHz on the ring bench but 274.05 MHz in a hand-run slice deck, below 275 MHz, so the row passed only on the ring bench.
      - tune_high passes on a bench that differs from the slice
-     - TUNE32_FIX
+     - The two decks differ by their transient step, not by their loads: at a 30 ps bound both give 276.02 MHz, and the hand-run slice deck had used 50 ps (doc/notes/ring-bench-settled-read.rst). Band 3 now reaches further with a shorter degeneration resistor and regraded band legs, so every tuning point keeps at least 2 % of margin in both decks (doc/notes/ring-band-grid.rst).
      - Rows tune_low and tune_high and their crossing rows, judged on the worse of the ring bench's own deck and the whole slice deck (figures tune_low_bench_mhz, tune_low_slice_mhz, tune_high_bench_mhz, tune_high_slice_mhz).
    * - 33
      - The answer to finding 24 still misses idle lines whose samplers all agree but one, and a line held by a shared offset with one sampler flipping on noise, because each flip clears the idle count. The words are then all zeros or ones, which the checker accepts.
@@ -252,4 +252,4 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
      - A CPU budget of 4 hours fills CI's 120-minute limit on 2 cores, and a bench that runs several simulations at once takes three times its 8-core time on 2 cores.
      - no work lands on a small machine
      - CPU within about 3 hours, time-outs from CPU time, and a short bench with a model row for the circuit fault.
-     - CI_COVER
+     - The fresh-clone CI run with its wall and CPU time, recorded in doc/bring_up.rst.

@@ -14,49 +14,49 @@ A point fails when its FIFO margin is negative or its tolerance is below the spe
 Results
 -------
 
-All 66 points pass. The settled fill never leaves 27 to 36, so every FIFO margin is 19 bits. These are the first fills on either side at which the rounded correction with a shift of 3 is not zero (it is zero from 28 to 35). The least jitter tolerance is 799 UIpp, at the slow corner and +2000 ppm. At +300 ppm with both spread rates the sweeps give the same fill ranges and tolerances as the blocks bench.
+All 66 points pass. The settled fill never leaves 27 to 36, so every FIFO margin is 19 bits. These are the first fills on either side at which the rounded correction with a shift of 3 is not zero (it is zero from 28 to 35). The least jitter tolerance is 945 UIpp, at the slow corner and +1000 ppm. At +300 ppm with both spread rates the sweeps give the same fill ranges and tolerances as the blocks bench.
 
 Spread rate at +300 ppm:
 
 ======  ======  ==========  ===========  ================  ======
 Corner  Point   Fill range  FIFO margin  Jitter tolerance  Result
 ======  ======  ==========  ===========  ================  ======
-tt      20 kHz  27 to 36    19 bits      1226 UIpp         pass
-tt      22 kHz  27 to 36    19 bits      1110 UIpp         pass
-tt      24 kHz  27 to 36    19 bits      1168 UIpp         pass
-tt      26 kHz  27 to 36    19 bits      1110 UIpp         pass
-tt      28 kHz  27 to 36    19 bits      1139 UIpp         pass
-tt      30 kHz  27 to 36    19 bits      1110 UIpp         pass
-tt      32 kHz  27 to 35    19 bits      1197 UIpp         pass
-tt      33 kHz  27 to 35    19 bits      1168 UIpp         pass
-tt      34 kHz  27 to 35    19 bits      1110 UIpp         pass
-tt      36 kHz  27 to 34    19 bits      1197 UIpp         pass
-tt      38 kHz  27 to 34    19 bits      1110 UIpp         pass
-tt      40 kHz  27 to 34    19 bits      1139 UIpp         pass
-slow    20 kHz  27 to 28    19 bits      861 UIpp          pass
-slow    22 kHz  27 to 28    19 bits      861 UIpp          pass
-slow    24 kHz  27 to 28    19 bits      861 UIpp          pass
-slow    26 kHz  27 to 28    19 bits      861 UIpp          pass
-slow    28 kHz  27 to 28    19 bits      861 UIpp          pass
-slow    30 kHz  27 to 28    19 bits      903 UIpp          pass
-slow    32 kHz  27 to 28    19 bits      903 UIpp          pass
-slow    33 kHz  27 to 28    19 bits      903 UIpp          pass
-slow    34 kHz  27 to 28    19 bits      861 UIpp          pass
-slow    36 kHz  27 to 28    19 bits      882 UIpp          pass
-slow    38 kHz  27 to 28    19 bits      882 UIpp          pass
-slow    40 kHz  27 to 28    19 bits      861 UIpp          pass
-fast    20 kHz  27 to 28    19 bits      1341 UIpp         pass
-fast    22 kHz  27 to 28    19 bits      1341 UIpp         pass
-fast    24 kHz  27 to 28    19 bits      1382 UIpp         pass
-fast    26 kHz  27 to 28    19 bits      1341 UIpp         pass
-fast    28 kHz  27 to 28    19 bits      1341 UIpp         pass
-fast    30 kHz  27 to 28    19 bits      1382 UIpp         pass
-fast    32 kHz  27 to 28    19 bits      1382 UIpp         pass
-fast    33 kHz  27 to 28    19 bits      1382 UIpp         pass
-fast    34 kHz  27 to 28    19 bits      1341 UIpp         pass
-fast    36 kHz  27 to 28    19 bits      1382 UIpp         pass
-fast    38 kHz  27 to 28    19 bits      1341 UIpp         pass
-fast    40 kHz  27 to 28    19 bits      1341 UIpp         pass
+tt      20 kHz  27 to 29    19 bits      1312 UIpp         pass
+tt      22 kHz  27 to 29    19 bits      1284 UIpp         pass
+tt      24 kHz  27 to 29    19 bits      1312 UIpp         pass
+tt      26 kHz  27 to 29    19 bits      1284 UIpp         pass
+tt      28 kHz  27 to 29    19 bits      1312 UIpp         pass
+tt      30 kHz  27 to 29    19 bits      1255 UIpp         pass
+tt      32 kHz  27 to 29    19 bits      1312 UIpp         pass
+tt      33 kHz  27 to 29    19 bits      1284 UIpp         pass
+tt      34 kHz  27 to 29    19 bits      1255 UIpp         pass
+tt      36 kHz  27 to 29    19 bits      1312 UIpp         pass
+tt      38 kHz  27 to 29    19 bits      1284 UIpp         pass
+tt      40 kHz  27 to 29    19 bits      1312 UIpp         pass
+slow    20 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    22 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    24 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    26 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    28 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    30 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    32 kHz  35 to 36    19 bits      965 UIpp          pass
+slow    33 kHz  35 to 36    19 bits      965 UIpp          pass
+slow    34 kHz  35 to 36    19 bits      1023 UIpp         pass
+slow    36 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    38 kHz  35 to 36    19 bits      1081 UIpp         pass
+slow    40 kHz  35 to 36    19 bits      1081 UIpp         pass
+fast    20 kHz  34 to 36    19 bits      1255 UIpp         pass
+fast    22 kHz  34 to 36    19 bits      1139 UIpp         pass
+fast    24 kHz  34 to 36    19 bits      1197 UIpp         pass
+fast    26 kHz  34 to 36    19 bits      1255 UIpp         pass
+fast    28 kHz  34 to 36    19 bits      1197 UIpp         pass
+fast    30 kHz  34 to 36    19 bits      1139 UIpp         pass
+fast    32 kHz  34 to 36    19 bits      1341 UIpp         pass
+fast    33 kHz  34 to 36    19 bits      1168 UIpp         pass
+fast    34 kHz  34 to 36    19 bits      1255 UIpp         pass
+fast    36 kHz  34 to 36    19 bits      1255 UIpp         pass
+fast    38 kHz  34 to 36    19 bits      1255 UIpp         pass
+fast    40 kHz  34 to 36    19 bits      1139 UIpp         pass
 ======  ======  ==========  ===========  ================  ======
 
 Offset, worse of 30 and 33 kHz:
@@ -64,36 +64,36 @@ Offset, worse of 30 and 33 kHz:
 ======  =========  ==========  ===========  ================  ======
 Corner  Point      Fill range  FIFO margin  Jitter tolerance  Result
 ======  =========  ==========  ===========  ================  ======
-tt      -2000 ppm  27 to 29    19 bits      1168 UIpp         pass
-tt      -1500 ppm  27 to 29    19 bits      1139 UIpp         pass
-tt      -1000 ppm  27 to 29    19 bits      1110 UIpp         pass
-tt      -500 ppm   27 to 30    19 bits      1081 UIpp         pass
-tt      +0 ppm     27 to 33    19 bits      1081 UIpp         pass
-tt      +300 ppm   27 to 36    19 bits      1110 UIpp         pass
-tt      +500 ppm   27 to 36    19 bits      1110 UIpp         pass
-tt      +1000 ppm  27 to 36    19 bits      1110 UIpp         pass
-tt      +1500 ppm  27 to 36    19 bits      1139 UIpp         pass
-tt      +2000 ppm  27 to 36    19 bits      1139 UIpp         pass
-slow    -2000 ppm  27 to 28    19 bits      965 UIpp          pass
-slow    -1500 ppm  27 to 28    19 bits      965 UIpp          pass
-slow    -1000 ppm  27 to 28    19 bits      945 UIpp          pass
-slow    -500 ppm   27 to 28    19 bits      924 UIpp          pass
-slow    +0 ppm     27 to 28    19 bits      903 UIpp          pass
-slow    +300 ppm   27 to 28    19 bits      903 UIpp          pass
-slow    +500 ppm   27 to 28    19 bits      882 UIpp          pass
-slow    +1000 ppm  27 to 28    19 bits      861 UIpp          pass
-slow    +1500 ppm  27 to 28    19 bits      820 UIpp          pass
-slow    +2000 ppm  27 to 28    19 bits      799 UIpp          pass
-fast    -2000 ppm  27 to 28    19 bits      1341 UIpp         pass
-fast    -1500 ppm  27 to 28    19 bits      1341 UIpp         pass
-fast    -1000 ppm  27 to 28    19 bits      1382 UIpp         pass
-fast    -500 ppm   27 to 28    19 bits      1382 UIpp         pass
-fast    +0 ppm     27 to 28    19 bits      1382 UIpp         pass
-fast    +300 ppm   27 to 28    19 bits      1382 UIpp         pass
-fast    +500 ppm   27 to 28    19 bits      1382 UIpp         pass
-fast    +1000 ppm  27 to 28    19 bits      1341 UIpp         pass
-fast    +1500 ppm  27 to 28    19 bits      1341 UIpp         pass
-fast    +2000 ppm  27 to 28    19 bits      1341 UIpp         pass
+tt      -2000 ppm  27 to 29    19 bits      1382 UIpp         pass
+tt      -1500 ppm  27 to 29    19 bits      1341 UIpp         pass
+tt      -1000 ppm  27 to 29    19 bits      1341 UIpp         pass
+tt      -500 ppm   27 to 29    19 bits      1312 UIpp         pass
+tt      +0 ppm     27 to 29    19 bits      1284 UIpp         pass
+tt      +300 ppm   27 to 29    19 bits      1255 UIpp         pass
+tt      +500 ppm   27 to 29    19 bits      1255 UIpp         pass
+tt      +1000 ppm  27 to 29    19 bits      1226 UIpp         pass
+tt      +1500 ppm  27 to 30    19 bits      1226 UIpp         pass
+tt      +2000 ppm  27 to 32    19 bits      1226 UIpp         pass
+slow    -2000 ppm  34 to 36    19 bits      994 UIpp          pass
+slow    -1500 ppm  35 to 36    19 bits      1023 UIpp         pass
+slow    -1000 ppm  35 to 36    19 bits      1023 UIpp         pass
+slow    -500 ppm   35 to 36    19 bits      994 UIpp          pass
+slow    +0 ppm     35 to 36    19 bits      994 UIpp          pass
+slow    +300 ppm   35 to 36    19 bits      965 UIpp          pass
+slow    +500 ppm   35 to 36    19 bits      965 UIpp          pass
+slow    +1000 ppm  35 to 36    19 bits      945 UIpp          pass
+slow    +1500 ppm  35 to 36    19 bits      945 UIpp          pass
+slow    +2000 ppm  35 to 36    19 bits      965 UIpp          pass
+fast    -2000 ppm  27 to 36    19 bits      1197 UIpp         pass
+fast    -1500 ppm  27 to 36    19 bits      1168 UIpp         pass
+fast    -1000 ppm  27 to 36    19 bits      1168 UIpp         pass
+fast    -500 ppm   32 to 36    19 bits      1139 UIpp         pass
+fast    +0 ppm     34 to 36    19 bits      1139 UIpp         pass
+fast    +300 ppm   34 to 36    19 bits      1139 UIpp         pass
+fast    +500 ppm   34 to 36    19 bits      1110 UIpp         pass
+fast    +1000 ppm  34 to 36    19 bits      1110 UIpp         pass
+fast    +1500 ppm  34 to 36    19 bits      1110 UIpp         pass
+fast    +2000 ppm  34 to 36    19 bits      1312 UIpp         pass
 ======  =========  ==========  ===========  ================  ======
 
 .. figure:: sweeps.png
@@ -103,12 +103,8 @@ fast    +2000 ppm  27 to 28    19 bits      1341 UIpp         pass
 Run
 ---
 
-The blocks bench was run at commit 063c618, where the slice simulates the extracted ring and the schematic of every other block, one corner at a time::
+The blocks runs are those of the CI run of commit fb5c5a3 in a fresh clone (`bash .ci/run`), where the slice simulates the extracted ring and the schematic of every other block. They gave jitter tolerance 1255, 965 and 1139 UIpp and settled fill 27 to 29, 35 to 36 and 34 to 36 at tt, slow and fast. The tables and doc/sweeps.png were made by the model step of `make sweeps` on that run's folder of blocks runs::
 
-    signoff sim signoff/barso.toml blocks --corner CORNER --samples 0 -j 1
+    build/venv/bin/python model/sweeps.py build/signoff/barso/spec/blocks --jobs 6
 
-It gave jitter tolerance 1110, 903 and 1382 UIpp and settled fill 27 to 36, 27 to 28 and 27 to 28 at tt, slow and fast. The three run folders were linked as tt, slow and fast under one folder, and the tables and doc/sweeps.png were made by the model step of `make sweeps`::
-
-    build/venv/bin/python model/sweeps.py RUNS --out OUT --jobs 2
-
-`make sweeps` as a whole, which runs the three corners in one `signoff sim`, was not run. Its model step runs the 66 points in two processes and took 11.8 CPU minutes (6.2 minutes).
+`make sweeps` as a whole, which first runs the blocks bench at the three corners in one `signoff sim`, was not run. Its model step ran the 66 points in six processes and took 4.8 CPU minutes (2.5 minutes).

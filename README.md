@@ -37,35 +37,38 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. The ring, start-up, phases and lane figures below come from `signoff sim` runs of commit ff657dd, one bench at one corner, and the blocks figures from runs of commit 2d12446, which changes only the blocks bench's retiming window and data timing; the sampler offset and the logic bench come from the CI run of commit 81bcad5, whose samplers and logic are unchanged. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone (`bash .ci/run`, doc/bring_up.rst), whose slice configuration ended in SIGNOFF OPEN with every failing item listed in signoff/pending, and whose ring configuration ended in SIGNOFF PASS. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors in bits compared | 0 in 144 | 0 in 144 | 0 in 144 | 0 in at least 127 | lane, extracted ring |
-| Band and code from the logic's acquisition on the ring model | 2, 11 (254.6 MHz in the lane) | 2, 15 (254.8 MHz in the lane) | 1, 20 (254.1 MHz in the lane) |  | lane, extracted ring and RTL |
-| Eye height at the sampler inputs | 492 mV | 572 mV | 361 mV | at least 140 mV at slow | lane, schematic front end |
+| Band and code from the logic's acquisition on the ring model | 2, 11 | 2, 12 | 1, 20 |  | lane, extracted ring and RTL |
+| Ring held in the lane against the model's table | 249.93 against 250.27 MHz (0.14 %) | 248.01 against 248.34 MHz (0.13 %) | 248.66 against 248.86 MHz (0.08 %) | within 0.75 % (own row) | lane, extracted ring, and model |
+| Eye height at the sampler inputs | 490 mV | 571 mV | 363 mV | at least 140 mV at slow | lane, schematic front end |
 | Eye width at the sampler inputs | 0.88 UI | 0.87 UI | 0.87 UI | at least 0.6 UI at slow | lane, schematic front end |
-| Sampling margin, lane against model | 214 against 236 mV (9.1 %) | 245 against 272 mV (9.9 %) | 140 against 156 mV (10.2 %) | within 20 % | lane, extracted ring, and model |
-| Energy of the transistor blocks | 7.5 pJ/bit | 7.2 pJ/bit | 8.1 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, extracted ring |
-| Ring at code 0 and 31 of the band acquisition keeps | 198.3, 327.4 MHz | 197.5, 289.3 MHz | 154.8, 298.1 MHz | at most 225, at least 275 MHz | ring, extracted |
-| Ring tuning, crossings (worst of 12) | 206.9, 276.0 MHz |  |  | at most 225, at least 275 MHz | ring, extracted |
-| Adjacent phase steps at 250 MHz | 188.3 to 210.2 ps | 182.7 to 208.8 ps | 189.2 to 211.3 ps | 160 to 240 ps | ring, extracted |
-| Adjacent phase steps, 5 mismatch samples | 156.0 to 239.4 ps (missed) |  |  | 160 to 240 ps | ring, extracted |
-| Adjacent phase steps, crossings (worst of 12) | 182.7 to 212.2 ps |  |  | 160 to 240 ps | ring, extracted |
-| Phase step error, ring alone at 250 MHz | 12.4 ps | 16.4 ps | 12.7 ps | at most 40 ps | phases, extracted |
+| Sampling margin, lane against model | 216 against 236 mV (8.3 %) | 244 against 272 mV (10.4 %) | 138 against 156 mV (11.7 %) | within 20 % | lane, extracted ring, and model |
+| Energy of the transistor blocks | 7.3 pJ/bit | 6.8 pJ/bit | 7.9 pJ/bit | at most 20 pJ/bit at tt (stretch) | lane, extracted ring |
+| Ring at code 0 and 31 of the band acquisition keeps, worse of ring bench and slice deck | 188.1, 329.9 MHz | 194.2, 296.8 MHz | 141.0, 296.0 MHz | at most 225, at least 275 MHz | ring, extracted |
+| Ring tuning, crossings (worst of 12) | 210.7, 288.1 MHz |  |  | at most 225, at least 275 MHz | ring, extracted |
+| Ring supply current near 250 MHz | 1.49 mA | 1.45 mA | 1.56 mA |  | ring, extracted |
+| Adjacent phase steps at 250 MHz | 187.5 to 208.2 ps | 185.0 to 206.1 ps | 190.3 to 210.5 ps | 160 to 240 ps | ring, extracted |
+| Adjacent phase steps, 5 mismatch samples | 156.3 to 238.5 ps (missed) |  |  | 160 to 240 ps | ring, extracted |
+| Adjacent phase steps, crossings (worst of 12) | 185.0 to 210.5 ps |  |  | 160 to 240 ps | ring, extracted |
+| Phase step error, ring alone at 250 MHz | 12.7 ps | 13.8 ps | 12.9 ps | at most 40 ps | phases, extracted |
 | Sampler offset, worst of 20, 10 mismatch samples | 20.8 mV |  |  | at most 45 mV | offset, schematic |
-| Ring start after a supply ramp and from the latched state | 0.32 ns | 0.36 ns | 0.28 ns | at most 1 ns (own row) | startup, extracted ring |
-| Start-up crossings: ring start, ph0 edges in reset, ring reference | 0.45 ns, 0 edges, 33.2 uA |  |  | 1 ns, 0 edges, 25 uA (own rows) | startup, extracted ring |
-| Jitter tolerance at 10 kHz with down-spread and +300 ppm | 1110 UIpp | 903 UIpp | 1382 UIpp | at least 4 UIpp (16 stretch) | blocks, model estimate at 1e-12 |
-| Settled FIFO fill with down-spread and +300 ppm | 27 to 36 | 27 to 28 | 27 to 28 | 8 to 55 (own rows) | blocks, model |
-| Loop phase margin | 53 deg | 57 deg | 59 deg | at least 45 deg (own row) | blocks, model |
-| Retiming setup and hold margin | 1818, 296 ps | 1744, 342 ps | 1883, 243 ps | at least 0 (own rows) | blocks, extracted ring |
+| Ring start after a supply ramp and from the latched state | 0.27 ns | 0.27 ns | 0.24 ns | at most 1 ns (own row) | startup, extracted ring |
+| Start-up crossings: ring start, ph0 edges in reset, ring reference | 0.40 ns, 0 edges, 33.2 uA |  |  | 1 ns, 0 edges, 25 uA (own rows) | startup, extracted ring |
+| Model eye margin 0.4 to 0.6 UI after the data crossing | 123 mV | 126 mV | 84 mV | above 0 (own row) | eye, model on the schematic front end |
+| Jitter tolerance at 10 kHz with down-spread and +300 ppm | 1255 UIpp | 965 UIpp | 1139 UIpp | at least 4 UIpp (16 stretch) | blocks, model estimate at 1e-12 |
+| Settled FIFO fill with down-spread and +300 ppm | 27 to 29 | 35 to 36 | 34 to 36 | 8 to 55 (own rows) | blocks, model |
+| Loop phase margin | 51 deg | 53 deg | 58 deg | at least 45 deg (own row) | blocks, model |
+| Retiming setup and hold margin | 1818, 326 ps | 1779, 360 ps | 1876, 286 ps | at least 0 (own rows) | blocks, extracted ring |
 
-Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event).
+Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner; their worst value over the twelve points is in the tt column. The ring bench measures codes 0 and 31 both in its own deck and in the whole slice deck, and the rows judge the worse of the two. The logic bench has no corner: every case that must lock did (0 lock failures), every input with no transitions ended in FAIL with cause no_transitions, the latency from pad to word with the FIFO centred is 87.3 ns (limit 100 ns), the Icarus reset test found 0 unknown output bits, the nominal case reached LOCKED after 53.5 µs, and the settled fill with the spread and +300 ppm stayed within 35 to 37. Two of its cases are listed misses: 0.4 UI of bimodal jitter (27 slips, the case for which the plan sets its eye target of 0.7 UI at slow) and a 5 % far-end step (one FIFO event).
 
-The ring is drawn in Magic from the kit's device generators (layout/ring.tcl, `make layout`, plot in doc/ring_layout.png). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/ring.toml, 306 devices), and a slip in the script that leaves the reset ties of nine stages open is caught by LVS. Its stage was resized for the drawn load (doc/notes/ring-resize.rst), and its extraction carries 19.9 to 21.7 fF on each ring node. One row is missed on the extracted ring: under mismatch the smallest phase step is 156.0 ps against 160 ps, because the drawn ring skews the a and b nodes of a stage by up to 16 ps before mismatch (doc/notes/ring-layout-phase-skew.rst). The tune_high margin at ss, -40 °C, 1.71 V is 1.0 MHz, and two rules of the plan's ring budget are missed; both are listed in signoff/pending.
+The ring is drawn in Magic from the kit's device generators (layout/ring.tcl, `make layout`, plot in doc/ring_layout.png, 17063 µm²). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/ring.toml), and a slip in the script that leaves the reset ties of nine stages open is caught by LVS. Its phase buffers take an input inverter of four times the minimum area, the unused taps are gate-only dummies, and the stage bias diodes run the rails at about nine times their current (doc/notes/ring-current.rst, doc/notes/ring-band-grid.rst). Every tuning point keeps at least 2 % of margin in both decks. One row is missed on the extracted ring: under mismatch the smallest phase step is 156.3 ps against 160 ps in sample 3, after three recorded attempts (doc/notes/ring-layout-phase-skew.rst), and two rules of the plan's ring budget are missed; both are listed in signoff/pending. The ring draws 1.49 mA at tt, more than the 1.31 mA that the schematic drew before it was drawn, because most of its current goes to the phase buffers that drive the sampler clocks.
 
-The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the runs above, and the nominal training trace in doc/training_trace.png (benches/logic.py) from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
+The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the CI run above, and the nominal training trace in doc/training_trace.png (benches/logic.py) from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
 
 ## Bring-up
 
