@@ -1,6 +1,5 @@
 import json
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
-                           corner, held, log_trouble, ring_wires, rising_edges, run_ngspice, slice_lines,
-                           SIMULATIONS_AT_ONCE, stepped, subcircuits)
+                           corner, held, ring_wires, rising_edges, run_ngspice, slice_lines,
+                           Session, SIMULATIONS_AT_ONCE, stepped, subcircuits)
 from benches.measure import margin_at, read_columns, ring_settled, ring_settling  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model.ring import (BANDS, CODES, MID_CODE, TARGET_HZ, acquire, across_target, choose_band,  # noqa: E402,F401
@@ -106,7 +105,7 @@ def pulse_response(where, include, folder):
     return {"step": UI / eye.STEPS, "pulse": pulse, "common_mode": float(np.median(total[before]) / 2)}
 
 
-class RingSession:
+class RingSession(Session):
     """The slice deck with quiet pads in one ngspice process, fed (band, code) points in turn.
 
     Each point is a transient of its own from the ring's release, paused every
@@ -117,43 +116,18 @@ class RingSession:
 
     def __init__(self, where, include, folder):
         self.vdd = where["vdd"]
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.count = 0
         self.points = 0
         body = include + slice_lines(self.vdd, 0, MID_CODE, release=RELEASE_S)
         body += held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
         # a stop on time set before the last pause is refused, a stop on this node is not
         body += ["vtimer timer 0 pwl(0 0 1 1e9)", SPEED, ".control", "set num_threads=1", "set wr_singlescale",
                  ".endc"]
-        (self.folder / "deck.sp").write_text("ring points\n" + "\n".join(body) + "\n.end\n")
-        self.log = open(self.folder / "ngspice.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
-        self.send([])
-
-    def send(self, commands):
-        marker = f"batch {self.count} done"
-        self.count += 1
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            text.append(line)
-        else:
-            raise BenchError(f"ngspice ended in {self.folder} before {marker!r}")
-        self.log.flush()
-        trouble = log_trouble("".join(text))
-        if trouble:
-            raise BenchError(f"ngspice failed in {self.folder}: {trouble}")
+        super().__init__(folder, "ring points", body)
+        self.batch([])
 
     def edges(self):
         waves = " ".join(f"v(xslice.ph{k})" for k in range(20))
-        self.send([f"wrdata ring.txt {waves}"])
+        self.batch([f"wrdata ring.txt {waves}"])
         columns = read_columns(self.folder / "ring.txt", 21)
         return columns[0][-1], [rising_edges(columns[0], wave, self.vdd / 2, after=RELEASE_S)
                                 for wave in columns[1:]]
@@ -165,7 +139,7 @@ class RingSession:
         self.points += 1
         commands += [f"alter v{node} dc = {level:.6g}" for node, level in levels.items()]
         stop = RELEASE_S + RING_CHECK_S
-        self.send(commands + ["delete all", f"stop when v(timer) > {stop * 1e9:.6g}",
+        self.batch(commands + ["delete all", f"stop when v(timer) > {stop * 1e9:.6g}",
                               f"tran 5p {RING_LIMIT_S:.4g} 0 {RING_MAX_STEP_S:.3g}"])
         while True:
             reached, rises = self.edges()
@@ -177,7 +151,7 @@ class RingSession:
             if reached >= RING_LIMIT_S * (1 - 1e-6):
                 break
             stop = reached + RING_CHECK_S
-            self.send(["delete all", f"stop when v(timer) > {stop * 1e9:.6g}", "resume"])
+            self.batch(["delete all", f"stop when v(timer) > {stop * 1e9:.6g}", "resume"])
         if settling is None:
             fewest = min(edges.size for edges in rises)
             raise BenchError(f"band {band} code {code}: a phase rises only {fewest} times "
@@ -185,13 +159,6 @@ class RingSession:
         raise BenchError(f"band {band} code {code}: the ring has not settled {RING_LIMIT_S * 1e9:.0f} ns "
                          f"after release, two periods differ by {settling['change'] * 100:.2f} % "
                          f"and its phases by {settling['spread'] * 100:.2f} %")
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.log.close()
 
 
 def ring_table_points(measure, choose=acquire):

@@ -1,6 +1,5 @@
 import os
 import queue
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.spice import EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, log_trouble, ring_wires  # noqa: E402
+from benches.spice import EDGE_S, SOURCE_OHMS, SPEED, BenchError, corner, ring_wires  # noqa: E402
 from benches.measure import phase_steps, read_columns  # noqa: E402
 from model import ring as ring_model  # noqa: E402
 
@@ -212,8 +211,8 @@ def ring_current(times, current, rises):
 PAST_STOP = "Warning: command 'stop' would set breakpoint in the past, ignored!"
 
 
-class Session:
-    """One ngspice process fed commands through a pipe.
+class Session(spice.Session):
+    """One ngspice process that runs each setting until it settles.
 
     A transient is stopped at the time by which the record should give a
     frequency, read, and resumed while it has not settled. The stop is a
@@ -223,34 +222,9 @@ class Session:
     """
 
     def __init__(self, folder, title, body, waves, vdd):
-        self.folder = folder
+        super().__init__(folder, title, body)
         self.waves = waves
         self.vdd = vdd
-        self.count = 0
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(title + "\n" + "\n".join(body) + "\n.end\n")
-        self.log = open(folder / "ngspice.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
-
-    def batch(self, commands, allowed=()):
-        marker = f"batch {self.count} done"
-        self.count += 1
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            text.append(line)
-        else:
-            raise BenchError(f"ngspice ended in {self.folder} before {marker!r}")
-        self.log.flush()
-        trouble = log_trouble("".join(line for line in text if line.strip() not in allowed))
-        if trouble:
-            raise BenchError(f"ngspice failed in {self.folder}: {trouble}")
 
     def settle(self, alters, guess, label):
         """Run one setting until two successive periods agree; frequency, settled edges and record."""
@@ -276,17 +250,6 @@ class Session:
             self.batch(["delete all", f"stop when time > {stop:.6g}", "resume", f"wrdata {path} {waves}"])
         return {"hz": ring_hz(raw), "rises": [edges[SETTLE_EDGES:] for edges in raw],
                 "times": data[0], "columns": data[1:]}
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
 
 
 class Runner:

@@ -103,6 +103,55 @@ def slice_lines(vdd, band, code, release=RING_RESET_S):
     return lines
 
 
+class Session:
+    """One ngspice process fed batches of commands through a pipe.
+
+    Expanding the kit's models costs most of a short run, so a bench keeps one
+    process for many transients. The log is checked after every batch, as
+    run_ngspice checks a whole run.
+    """
+
+    def __init__(self, folder, title, body):
+        self.folder = Path(folder)
+        self.count = 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(title + "\n" + "\n".join(body) + "\n.end\n")
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+
+    def batch(self, commands, allowed=()):
+        """Run commands; a log line in allowed, exactly as printed, does not void the batch."""
+        marker = f"batch {self.count} done"
+        self.count += 1
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        else:
+            raise BenchError(f"ngspice ended in {self.folder} before {marker!r}")
+        self.log.flush()
+        trouble = log_trouble("".join(line for line in text if line.strip() not in allowed))
+        if trouble:
+            raise BenchError(f"ngspice failed in {self.folder}: {trouble}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
 def run_ngspice(folder, title, body):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

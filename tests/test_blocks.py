@@ -44,7 +44,7 @@ class FakeSession(blocks.RingSession):
         self.count = 0
         self.stops = []
 
-    def send(self, commands):
+    def batch(self, commands):
         for command in commands:
             if command.startswith("alter v"):
                 node, level = re.match(r"alter v(\S+) dc = (\S+)", command).groups()
