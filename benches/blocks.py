@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
-                           corner, held, ring_wires, rising_edges, run_ngspice, slice_lines,
+                           corner, held, quiet_slice_lines, ring_wires, rising_edges, run_ngspice,
                            Session, SIMULATIONS_AT_ONCE, stepped, subcircuits)
 from benches.measure import margin_at, read_columns, ring_settled, ring_settling  # noqa: E402
 from model import eye, loop  # noqa: E402
@@ -21,8 +21,6 @@ from model.ring import (BANDS, CODES, MID_CODE, TARGET_HZ, acquire, across_targe
 UI = 1e-9
 CHANNEL = ROOT / "build" / "channel" / "channel.spice"
 SLICE = ROOT / "circuits" / "rx_slice.spice"
-PAD_OHMS = 50.0
-PAD_CM = 1.2
 
 PULSE_BIT = 1
 PULSE_BITS = 64
@@ -117,8 +115,7 @@ class RingSession(Session):
     def __init__(self, where, include, folder):
         self.vdd = where["vdd"]
         self.points = 0
-        body = include + slice_lines(self.vdd, 0, MID_CODE, release=RELEASE_S)
-        body += held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
+        body = include + quiet_slice_lines(self.vdd, 0, MID_CODE, RELEASE_S)
         # a stop on time set before the last pause is refused, a stop on this node is not
         body += ["vtimer timer 0 pwl(0 0 1 1e9)", SPEED, ".control", "set num_threads=1", "set wr_singlescale",
                  ".endc"]
@@ -311,7 +308,7 @@ def front_end_figures(where, include, folder):
 
 
 def measure_blocks(where, include, folder):
-    """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture, in parallel runs."""
+    """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture, SIMULATIONS_AT_ONCE runs at a time."""
     with ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
         ring = pool.submit(ring_points, where, include, folder / "ring")
         front = pool.submit(front_end_figures, where, include, folder)

@@ -123,7 +123,8 @@ def main():
         stand_ins = list(subcircuits((ROOT / "benches" / "stand_ins.spice").read_text()))
     include = cells(where, stand_ins)
 
-    # the ring at the corner and the logic's acquisition on its model, beside the pulse response
+    # the ring at the corner and the logic's acquisition on its model, and the pulse response,
+    # SIMULATIONS_AT_ONCE runs at a time
     def acquired(table):
         pick = acquire(table, where["dir"] / "acquire")
         return pick["band"], pick["code"]

@@ -43,8 +43,6 @@ MAX_STEP_S = 30e-12
 SAMPLER_CM = 1.2
 # a small difference lets every sampler decide, as it would on data
 SAMPLER_DIFFERENCE = 0.02
-PAD_CM = 1.2
-PAD_OHMS = 50.0
 JOBS = int(os.environ.get("RING_BENCH_JOBS", spice.SIMULATIONS_AT_ONCE))
 
 
@@ -113,10 +111,7 @@ def bench_body(where, include):
 
 def slice_body(where, include):
     """The whole slice with its pads held at the common mode, so the ring sees its real neighbours."""
-    vdd = where["vdd"]
-    lines = spice.slice_lines(vdd, 0, MID_CODE, release=RELEASE_S)
-    lines += spice.held("padp", PAD_CM, PAD_OHMS) + spice.held("padn", PAD_CM, PAD_OHMS)
-    return include + lines + control()
+    return include + spice.quiet_slice_lines(where["vdd"], 0, MID_CODE, RELEASE_S) + control()
 
 
 BENCH_WAVES = [f"v(ph{k})" for k in range(PHASES)] + ["i(vring)"]

@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEED = ".option reltol=3e-3 klu"
 SOURCE_OHMS = 1e3
 EDGE_S = 100e-12
+# far end's common mode and source resistance, for decks with quiet pads
+PAD_CM = 1.2
+PAD_OHMS = 50.0
 RING_RESET_S = 2e-9
 # ngspice processes a bench runs at once. Each holds the kit's models in up to
 # 2 GB and signoff runs a bench on every core, so a bench that ran two or three
@@ -101,6 +104,12 @@ def slice_lines(vdd, band, code, release=RING_RESET_S):
         lines += held(node, level)
     lines += held("rst", vdd) if release is None else stepped("rst", vdd, 0.0, release)
     return lines
+
+
+def quiet_slice_lines(vdd, band, code, release):
+    """The slice top as slice_lines gives it, with the pads held at the far end's common mode."""
+    lines = slice_lines(vdd, band, code, release)
+    return lines + held("padp", PAD_CM, PAD_OHMS) + held("padn", PAD_CM, PAD_OHMS)
 
 
 class Session:
