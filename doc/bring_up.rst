@@ -74,7 +74,7 @@ Faults met on the way are in the notes beside this file. Three belonged to the b
 CI time
 -------
 
-`bash .ci/run` ran whole in a fresh clone of commit fb5c5a3, with a copy of the shared documents beside it, an empty HOME and CI=true, on the 8-core machine of this workplace. It ended with exit code 0 in 1384 s of wall time (23.1 minutes) and used 10246 s of CPU time (2.85 hours, user and system time of every process it waited for). The slice's configuration took 1313 s for its specification rows and 42 s for its three faults, and the ring's configuration and pytest ran beside it on one core. It ran again in the same way at commit c0ceb5a, which changes only how the benches hold an ngspice session. Every figure of both configurations was the same, and that run took 1443 s of wall time (24.1 minutes) and 10814 s of CPU time (3.0 hours). No run on a 2-core machine was made. At one core a bench, the same CPU time spread over two cores comes to about 90 minutes, within CI's limit of 120 minutes.
+`bash .ci/run` ran whole in a fresh clone of commit fb5c5a3, with a copy of the shared documents beside it, an empty HOME and CI=true, on the 8-core machine of this workplace. It ended with exit code 0 in 1384 s of wall time (23.1 minutes) and used 10246 s of CPU time (2.85 hours, user and system time of every process it waited for). The slice's configuration took 1313 s for its specification rows and 42 s for its three faults, and the ring's configuration and pytest ran beside it on one core. It ran again in the same way at commit c0ceb5a, which changes only how the benches hold an ngspice session, and at commit b17420c, which builds the same decks from one helper. Every figure of both configurations was the same in all three runs. The run of c0ceb5a took 1443 s of wall time (24.1 minutes) and 10814 s of CPU time (3.0 hours), and that of b17420c took 1722 s (28.7 minutes) and 13070 s (3.6 hours) for the same simulations, so the machine's speed varied by about a quarter between runs. No run on a 2-core machine was made. At one core a bench, the same CPU time spread over two cores comes to 86 to 109 minutes, within CI's limit of 120 minutes but with little room in the slowest case.
 
 Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of fb5c5a3, with every core busy, so it is close to the run's CPU time.
 

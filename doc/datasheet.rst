@@ -89,7 +89,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone, and a second CI run at commit c0ceb5a gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
+The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone, and the CI runs at commits c0ceb5a and b17420c gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
 
 The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
 

@@ -37,7 +37,7 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone (`bash .ci/run`, doc/bring_up.rst), and a second CI run at commit c0ceb5a gave the same figures, whose slice configuration ended in SIGNOFF OPEN with every failing item listed in signoff/pending, and whose ring configuration ended in SIGNOFF PASS. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone (`bash .ci/run`, doc/bring_up.rst), and the CI runs at commits c0ceb5a and b17420c gave the same figures, whose slice configuration ended in SIGNOFF OPEN with every failing item listed in signoff/pending, and whose ring configuration ended in SIGNOFF PASS. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
