@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.acquire import acquire  # noqa: E402
-from benches.blocks import RING_MAX_STEP_S, margin_comparison, pulse_response, ring_points  # noqa: E402
-from benches.measure import (compare_bits, energy_per_bit, error_pct, eye,  # noqa: E402
-                             phase_steps, read_columns)
+from benches.blocks import RING_MAX_STEP_S, aperture, margin_comparison, pulse_response, ring_points  # noqa: E402
+from benches.measure import (compare_bits, crossing_delay, energy_per_bit, error_pct, eye,  # noqa: E402
+                             far_end_timing, mean_rate, offset_ppm, phase_steps, read_columns)
 from benches.spice import (RING_RESET_S, SPEED, BenchError, cells, corner,  # noqa: E402,F401
                            SIMULATIONS_AT_ONCE, log_trouble, rising_edges, run_ngspice, slice_lines, subcircuits)
 from model.ring import ring_model  # noqa: E402
@@ -23,6 +23,12 @@ SEED = 0x5A
 LOGIC_RESET_S = 20e-9
 LANE_STOP_S = 250e-9
 SETTLE_S = 6e-9
+# the first run finds the ring's rate and phase under data at 0 ppm
+PROBE_STOP_S = 60e-9
+PROBE_FROM_S = 20e-9
+# data faster than the ring at tt and fast, slower at slow, so both the
+# picker's 9-bit and 7-bit windows run on transistor samples
+FAR_END_PPM = {"tt": 300.0, "slow": -300.0, "fast": 300.0}
 VVP = ROOT / "build" / "rtl" / "rx_cosim.vvp"
 CHANNEL = ROOT / "build" / "channel" / "channel.spice"
 
@@ -38,16 +44,12 @@ def read_lane(path):
     return columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
 
 
-def lane(where, include, pick, whole):
-    folder = where["dir"] / "lane"
+def lane_deck(where, include, pick, far_lines, stop, probes):
     vdd = where["vdd"]
-    bits = sent_bits()
-    far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
     # d_cosim takes vector bits most significant first: din = {rst_n, ckl, s[19:0]}
     samples = " ".join(f"s{k}" for k in reversed(range(20)))
     bridged = " ".join(f"ds{k}" for k in reversed(range(20)))
     outputs = " ".join(f"o{k}" for k in range(16))
-    clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
     for built in (VVP, CHANNEL):
         if not built.exists():
             raise BenchError(f"{built} is missing; run make first")
@@ -65,22 +67,57 @@ def lane(where, include, pick, whole):
         f"adecoder [drstn dckl {bridged}] [{outputs}] decoder",
         f'.model decoder d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
         SPEED, ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran 5p {LANE_STOP_S} 0 {RING_MAX_STEP_S:.3g}",
-        f"wrdata lane.txt v(xslice.outp)-v(xslice.outn) i(vsup) {clocks}",
+        f"tran 5p {stop} 0 {RING_MAX_STEP_S:.3g}",
+        f"wrdata lane.txt {probes}",
         ".endc",
     ]
-    run_ngspice(folder, "barso lane", body)
+    return body
+
+
+def ring_under_data(where, include, pick, bits, decision):
+    """The ring's rate, the data's delay and a decision instant of sampler 2, from a short run at 0 ppm.
+
+    decision is the time from a sampler's clock edge to the instant it decides on.
+    """
+    folder = where["dir"] / "probe"
+    far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
+    probes = "v(xslice.outp)-v(xslice.outn) v(xslice.ph0) v(xslice.ph2)"
+    run_ngspice(folder, "barso lane probe", lane_deck(where, include, pick, far_lines, PROBE_STOP_S, probes))
+    columns = read_columns(folder / "lane.txt", 4)
+    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    times, difference = columns[0], columns[1]
+    vdd = where["vdd"]
+    ring_hz = mean_rate(rising_edges(times, columns[2], vdd / 2), after=PROBE_FROM_S)
+    boundaries = rising_edges(times, columns[3], vdd / 2, after=PROBE_FROM_S)
+    if boundaries.size == 0:
+        raise BenchError("ph2 has no edge in the probe run")
+    guess = eye(times, difference, bit_edges, bits, UI)["delay"]
+    delay = crossing_delay(times, difference, bit_edges, bits, guess, UI)
+    return {"ring_hz": ring_hz, "boundary": float(boundaries[0]) + decision, "delay": delay}
+
+
+def lane(where, include, pick, whole, ppm, probe):
+    folder = where["dir"] / "lane"
+    vdd = where["vdd"]
+    bits = sent_bits()
+    ui, start = far_end_timing(probe["ring_hz"], probe["boundary"], probe["delay"], ppm)
+    far_lines, bit_edges = farend.spice_lines(bits, start=start, ui=ui, nodes=("fp", "fn"))
+    clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
+    probes = f"v(xslice.outp)-v(xslice.outn) i(vsup) {clocks}"
+    run_ngspice(folder, "barso lane", lane_deck(where, include, pick, far_lines, LANE_STOP_S, probes))
 
     decoded = read_words(folder / "words.txt")
     result = compare_bits(bits, decoded)
+    windows = read_windows(folder / "windows.txt")
     columns = read_lane(folder / "lane.txt")
     times, difference, supply = columns[0], columns[1], columns[2]
-    opening = eye(times, difference, bit_edges, bits, UI)
+    opening = eye(times, difference, bit_edges, bits, ui)
     rises = [rising_edges(times, wave, vdd / 2, after=SETTLE_S) for wave in columns[3:]]
     if rises[0].size < 3:
         raise BenchError("ph0 holds too few edges to give the ring's period")
     period = float(np.median(np.diff(rises[0])))
     step_min, step_max = phase_steps(rises, period)
+    data_faster = offset_ppm(ui, mean_rate(rises[0], after=PROBE_FROM_S))
     figures = {
         "ring_mhz": 1e-6 / period,
         "errors": result["errors"],
@@ -90,12 +127,37 @@ def lane(where, include, pick, whole):
         "eye_width_ui": opening["width"],
         "clock_step_min_ps": step_min * 1e12,
         "clock_step_max_ps": step_max * 1e12,
+        "far_end_ppm": ppm,
+        "data_faster_ppm": data_faster,
+        "data_slower_ppm": -data_faster,
+        "windows_7": windows[7],
+        "windows_8": windows[8],
+        "windows_9": windows[9],
     }
     # stand-ins draw nothing from vsup
     if whole:
         energy = energy_per_bit(times, supply, vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
         figures["energy_pj_per_bit"] = energy * 1e12
     return figures, (times, difference, bits, bit_edges)
+
+
+def read_windows(path):
+    """Counts of the picker's 7, 8 and 9 bit windows; a count of 0 is a window before the first valid one."""
+    if not path.exists():
+        raise BenchError(f"{path} is missing; the decoder wrote no windows")
+    counts = {7: 0, 8: 0, 9: 0}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3 or not all(re.fullmatch(r"\d+", field) for field in fields):
+            raise BenchError(f"{path}:{number}: unreadable window line {line!r}")
+        count = int(fields[2])
+        if count in counts:
+            counts[count] += 1
+        elif count != 0:
+            raise BenchError(f"{path}:{number}: a window of {count} bits")
+    if sum(counts.values()) == 0:
+        raise BenchError(f"{path} holds no valid window")
+    return counts
 
 
 def read_words(path):
@@ -137,7 +199,10 @@ def main():
     pick = acquire(table, where["dir"] / "acquire")
     figures = {"band": pick["band"], "code": pick["code"], "ring_model_mhz": pick["ring_hz"] / 1e6}
 
-    lane_figures, record = lane(where, include, pick, whole=not stand_ins)
+    ppm = FAR_END_PPM.get(where["name"], FAR_END_PPM["tt"])
+    decision = aperture(where, include, found["common_mode"], where["dir"] / "aperture")
+    probe = ring_under_data(where, include, pick, sent_bits(), decision)
+    lane_figures, record = lane(where, include, pick, not stand_ins, ppm, probe)
     figures.update(lane_figures)
     figures["ring_model_error_pct"] = error_pct(figures["ring_mhz"], figures["ring_model_mhz"])
     figures.update(margin_comparison(found, *record))

@@ -230,3 +230,80 @@ def error_pct(value, reference):
     if not np.isfinite(value) or not np.isfinite(reference) or reference <= 0:
         raise ValueError(f"no error of {value} against {reference}")
     return 100 * abs(value - reference) / reference
+
+
+def mean_rate(edges, after=0.0):
+    """Mean frequency (Hz) of the rising edges after `after`, first to last."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or not np.isfinite(edges).all() or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not an ordered flat list of times")
+    edges = edges[edges > after]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} edges after {after:.3g} s, three are needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def crossings(times, volts):
+    """Zero crossings of a differential waveform, with +1 for rising and -1 for falling."""
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    if times.size < 2 or times.size != volts.size or np.any(np.diff(times) <= 0):
+        raise ValueError("waveform is empty, ragged or not monotonic in time")
+    index = np.flatnonzero(np.signbit(volts[:-1]) != np.signbit(volts[1:]))
+    fraction = volts[index] / (volts[index] - volts[index + 1])
+    at = times[index] + fraction * (times[index + 1] - times[index])
+    return at, np.where(volts[index + 1] > volts[index], 1, -1)
+
+
+def crossing_delay(times, volts, bit_edges, bits, guess, ui):
+    """Median time from a transition's launch to its zero crossing in the waveform.
+
+    Each transition is matched to the crossing of its own direction nearest to
+    its launch plus `guess`, within half a unit interval.
+    """
+    bits = _as_bits(bits, "bits")
+    bit_edges = np.asarray(bit_edges, float)
+    if bit_edges.size != bits.size:
+        raise ValueError("bit edges and bits differ in length")
+    at, direction = crossings(times, volts)
+    delays = []
+    for n in np.flatnonzero(np.diff(bits)) + 1:
+        wanted = 1 if bits[n] else -1
+        near = np.abs(at - bit_edges[n] - guess)
+        near[direction != wanted] = np.inf
+        k = int(np.argmin(near)) if near.size else -1
+        if k >= 0 and near[k] <= ui / 2:
+            delays.append(at[k] - bit_edges[n])
+    if len(delays) < 8:
+        raise ValueError(f"only {len(delays)} transitions found their crossing, eight are needed")
+    return float(np.median(delays))
+
+
+def far_end_timing(ring_hz, boundary, delay, ppm, lead_ui=0.03, align_bit=40):
+    """Unit interval and first launch of a far end `ppm` faster than the ring's four bits a cycle.
+
+    `boundary` is a decision instant of sampler 2, 7, 12 or 17 (its clock
+    edge plus the sampler's aperture), between fine phases 2 and 3 of the
+    detector, and `delay` the time from launch to crossing at the sampler
+    inputs. Bit
+    `align_bit` crosses `lead_ui` unit intervals after the boundary when the
+    data is faster (the crossings then move earlier through the run) and as
+    far before it when slower, so the detector's phase passes the picker's
+    wrap while the lane runs.
+    """
+    if ring_hz <= 0 or not np.isfinite(ring_hz) or not np.isfinite(boundary) or not np.isfinite(delay):
+        raise ValueError("ring frequency, boundary and delay must be finite, the frequency positive")
+    if ppm == 0:
+        raise ValueError("a far end at the ring's own rate has no direction to drift")
+    ui = 1 / (4 * ring_hz * (1 + ppm * 1e-6))
+    slot = 1 / (4 * ring_hz)
+    target = boundary + np.sign(ppm) * lead_ui * ui
+    start = (target - delay - align_bit * ui) % slot
+    return ui, start
+
+
+def offset_ppm(ui, ring_hz):
+    """How much faster the data runs than the ring's four bits a cycle, in ppm."""
+    if ui <= 0 or ring_hz <= 0:
+        raise ValueError("unit interval and ring frequency must be positive")
+    return (1 / (ui * 4 * ring_hz) - 1) * 1e6

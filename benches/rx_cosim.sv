@@ -38,13 +38,13 @@ module rx_cosim (
 
     // logs in the working folder, flushed every line so a crash keeps them
     integer words_file;
-    integer phases_file;
+    integer windows_file;
     integer phase_index;
     logic   running = 1'b0;
 
     initial begin
         words_file  = $fopen("words.txt", "w");
-        phases_file = $fopen("phases.txt", "w");
+        windows_file = $fopen("windows.txt", "w");
     end
 
     // the reset drives clk_half low at time zero, which is no cycle
@@ -57,8 +57,10 @@ module rx_cosim (
         for (int k = 0; k < 5; k++)
             if (phase[k])
                 phase_index = k;
-        $fdisplay(phases_file, "%0d %0d", $rtoi($realtime * 1000.0), phase_index);
-        $fflush(phases_file);
+        // the picker's bit count lags the phase by one window
+        $fdisplay(windows_file, "%0d %0d %0d", $rtoi($realtime * 1000.0), phase_index,
+                  core.downsampler.count);
+        $fflush(windows_file);
 
         if (word_valid) begin
             $fwrite(words_file, "%0d ", $rtoi($realtime * 1000.0));

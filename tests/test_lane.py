@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.lane import read_words
+from benches.lane import read_windows, read_words
 from benches.spice import BenchError, log_trouble, rising_edges, subcircuits
 
 
@@ -79,3 +79,22 @@ def test_kit_parameter_warnings_pass(line):
 ])
 def test_other_parameter_warnings_void_a_run(line):
     assert log_trouble(f"{line}\n") == line
+
+
+def test_windows_are_counted_by_size(tmp_path):
+    path = tmp_path / "windows.txt"
+    path.write_text("100 0 0\n200 2 8\n300 1 8\n400 0 9\n500 1 7\n600 1 8\n")
+    assert read_windows(path) == {7: 1, 8: 3, 9: 1}
+
+
+@pytest.mark.parametrize("text", ["100 2 10\n", "100 2\n", "100 x 8\n", "100 0 0\n", ""])
+def test_garbled_or_empty_windows_raise(tmp_path, text):
+    path = tmp_path / "windows.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_windows(path)
+
+
+def test_missing_windows_raise(tmp_path):
+    with pytest.raises(BenchError):
+        read_windows(tmp_path / "windows.txt")

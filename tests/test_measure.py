@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from benches.farend import prbs7
-from benches.measure import (compare_bits, energy_per_bit, error_pct, eye, phase_steps, read_columns, ring_settled,
-                            ring_settling)
+from benches.measure import (compare_bits, crossing_delay, crossings, energy_per_bit, error_pct, eye,
+                             far_end_timing, mean_rate, offset_ppm, phase_steps, read_columns, ring_settled,
+                             ring_settling)
 
 UI = 1e-9
 
@@ -261,3 +262,68 @@ def test_error_is_the_distance_in_either_direction():
 def test_error_against_a_garbled_reference_raises(value, reference):
     with pytest.raises(ValueError):
         error_pct(value, reference)
+
+
+def test_mean_rate_of_a_steady_clock():
+    edges = 1e-9 + np.arange(30) * 4e-9
+    assert mean_rate(edges, after=10e-9) == pytest.approx(250e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [3e-9, 2e-9, 4e-9, 5e-9], [1e-9, np.nan, 3e-9, 4e-9]])
+def test_mean_rate_of_too_few_or_garbled_edges_raises(edges):
+    with pytest.raises(ValueError):
+        mean_rate(edges)
+
+
+def test_crossings_carry_their_direction():
+    times = np.linspace(0, 4e-9, 4001)
+    volts = np.sin(2 * np.pi * 250e6 * times + 0.1)
+    at, direction = crossings(times, volts)
+    assert at == pytest.approx([2e-9 - 0.1 / (2 * np.pi * 250e6), 4e-9 - 0.1 / (2 * np.pi * 250e6)], abs=1e-13)
+    assert list(direction) == [-1, 1]
+
+
+def test_crossing_delay_of_a_delayed_pattern():
+    bits = prbs7(0x5A, 60)
+    edges = np.arange(bits.size) * 1e-9
+    times = np.arange(0, 62e-9, 1e-12)
+    # ramps from bit centre to bit centre cross at the launch, here moved by 1.37 ns
+    wave = np.interp(times - 1.37e-9, edges + 0.5e-9, 2.0 * bits - 1)
+    delay = crossing_delay(times, wave, edges, bits, guess=1.2e-9, ui=1e-9)
+    assert delay == pytest.approx(1.37e-9, abs=2e-12)
+
+
+def test_crossing_delay_of_an_inverted_pattern_finds_nothing():
+    bits = prbs7(0x5A, 60)
+    edges = np.arange(bits.size) * 1e-9
+    times = np.arange(0, 62e-9, 1e-12)
+    wave = np.interp(times - 1.37e-9, edges + 0.5e-9, 1 - 2.0 * bits)
+    # the crossings of the wrong direction lie a whole bit or more away from every guess
+    with pytest.raises(ValueError):
+        crossing_delay(times, wave, edges, bits, guess=1.37e-9, ui=1e-9)
+
+
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_far_end_timing_places_the_bit_and_drifts_the_right_way(ppm):
+    ring_hz, boundary, delay = 249.9e6, 21.3e-9, 3.4e-9
+    ui, start = far_end_timing(ring_hz, boundary, delay, ppm, lead_ui=0.03, align_bit=40)
+    slot = 1 / (4 * ring_hz)
+    assert offset_ppm(ui, ring_hz) == pytest.approx(ppm, rel=1e-9)
+    assert 0 <= start < slot
+    crossing = start + 40 * ui + delay
+    place = (crossing - boundary + slot / 2) % slot - slot / 2
+    assert place == pytest.approx(np.sign(ppm) * 0.03 * ui, abs=1e-15)
+    # faster data crosses earlier against the ring's slots as the run goes on
+    later = start + 240 * ui + delay
+    moved = (later - boundary + slot / 2) % slot - slot / 2 - place
+    assert moved == pytest.approx(-ppm * 1e-6 * 200 * slot, rel=0.01)
+
+
+def test_far_end_at_the_ring_rate_raises():
+    with pytest.raises(ValueError):
+        far_end_timing(250e6, 20e-9, 3e-9, 0.0)
+
+
+def test_offset_of_a_faster_far_end_is_positive():
+    assert offset_ppm(1e-9 / 1.0003, 250e6) == pytest.approx(300, rel=1e-6)
+    assert offset_ppm(1e-9, 250e6 * 1.0003) == pytest.approx(-300, rel=1e-3)
