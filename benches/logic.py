@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "logic.txt"
 MODEL = [ROOT / "benches" / "sv" / "logic_bench.sv", ROOT / "benches" / "sv" / "ring_model.sv"]
 PLOT = ROOT / "doc" / "training_trace.png"
 PRBS_SEED = 0x5A
-PROCESSES = 4
+PROCESSES = 2
 
 # band step, f(31)/f(0) within a band and band 2 at code 16, of the schematic ring at tt
 DESIGNED_GRID = {"band_step": 1.23, "code_ratio": 1.8, "mid_hz": 298e6}
@@ -44,7 +44,7 @@ DEFAULTS = {
     "grid": "designed", "pattern": 0, "ppm": 0.0, "spread_khz": 0.0, "spread_ppm": 5000.0,
     "sj_uipp": 0.0, "sj_mhz": 1.0, "rj_ui": 0.0, "bj_ui": 0.0, "idle_noise": 0.0, "seed": 1,
     "event": "none", "event_us": 0.0, "event_pattern": 0, "step_ppm": 0.0, "drift": 0.0,
-    "drift_us": 0.0, "dead_ring": 0, "slips": 0, "miss": 0,
+    "drift_us": 0.0, "dead_ring": 0, "signs": "drawn", "slips": 0, "miss": 0,
 }
 REQUIRED = ("expect", "duration_us")
 EXPECTS = ("locked", "relock", "no_transitions", "acquisition", "ring")
@@ -149,9 +149,12 @@ def parse_log(path):
             elif tag == "E":
                 events.append((float(fields[1]), fields[2]))
             elif tag == "R":
+                if len(fields) != 8:
+                    raise ValueError("short line")
                 final = {"time_ns": float(fields[1]), "state": int(fields[2]),
                          "cause": int(fields[3]), "fifo_events": int(fields[4]),
-                         "errors": int(fields[5])}
+                         "errors": int(fields[5]), "idle_windows": int(fields[6]),
+                         "idle_peak": int(fields[7])}
             else:
                 raise ValueError(f"unknown tag {tag}")
         except (IndexError, ValueError) as error:
@@ -240,6 +243,13 @@ def judge(case, result):
     return good
 
 
+def flagged_idle(result):
+    """True when the watchdog ended training at any time of the run."""
+    cause = CAUSES.index("no_transitions")
+    rows = result["states"] + [(None, result["final"]["state"], result["final"]["cause"])]
+    return any(state == FAIL and row_cause == cause for _, state, row_cause, *_ in rows)
+
+
 def settled_fill(result, settle_ns=2000.0):
     locked_at = first_lock(result)
     fills = [fill for time_ns, _, fill, _ in result["words"] if time_ns > locked_at + settle_ns]
@@ -312,6 +322,10 @@ def main():
         outcome += f", FIFO events {final['fifo_events']}"
         if "slips" in result:
             outcome += f", slips {result['slips']}"
+        if case["expect"] != "no_transitions":
+            outcome += (", no_transitions FLAGGED" if flagged_idle(result)
+                        else ", no_transitions not flagged")
+            outcome += f" (idle windows {final['idle_windows']}, peak count {final['idle_peak']})"
         verdict = "met" if good else ("listed miss" if case["miss"] else "MISSED")
         print(f"case {name}: {outcome}: {verdict}")
         if case["expect"] == "no_transitions":

@@ -4,6 +4,7 @@ module fine_phase (
     input  logic [39:0] window,
     input  logic        window_valid,
     output logic [4:0]  phase,
+    output logic [19:0] transition_counts,
     output logic [39:0] window_out,
     output logic        window_out_valid
 );
@@ -94,7 +95,8 @@ module fine_phase (
     logic [39:0] window_q;
     logic        valid_q;
 
-    assign counts = count_transitions(window, last_sample);
+    assign counts            = count_transitions(window, last_sample);
+    assign transition_counts = counts_q;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

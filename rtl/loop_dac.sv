@@ -10,6 +10,7 @@ module loop_dac #(
     input  logic              track,
     input  logic              fold,
     input  logic              follow,
+    input  logic              hold,
     output logic [4:0]        dac_code,
     output logic [4:0]        base_code,
     output logic signed [6:0] correction
@@ -40,15 +41,19 @@ module loop_dac #(
 
     assign next_code = clamp($signed({3'b000, base_code}) + 8'(correction));
 
-    // correction averaged over one spread period, in units of one code
+    // correction averaged over one spread period, in units of one code. The
+    // average pauses while the watchdog counts idle windows, because the fill
+    // of an idle line would walk the base code.
     logic [12:0]        period_cycles;
     logic signed [19:0] correction_sum;
     logic signed [19:0] period_sum;
+    logic               period_end;
     logic               step_up;
     logic               step_down;
 
     always_comb begin
         period_sum = correction_sum + 20'(correction);
+        period_end = !hold && period_cycles == 13'(SpreadCycles - 1);
         step_up    = period_sum >= 20'(SpreadCycles) && base_code != 5'd31;
         step_down  = period_sum <= -20'(SpreadCycles) && base_code != 5'd0;
     end
@@ -64,9 +69,9 @@ module loop_dac #(
                 base_code <= load_code;
             else if (fold)
                 base_code <= next_code;
-            else if (follow && period_cycles == 13'(SpreadCycles - 1) && step_up)
+            else if (follow && period_end && step_up)
                 base_code <= base_code + 5'd1;
-            else if (follow && period_cycles == 13'(SpreadCycles - 1) && step_down)
+            else if (follow && period_end && step_down)
                 base_code <= base_code - 5'd1;
 
             if (load)
@@ -74,10 +79,10 @@ module loop_dac #(
             else if (track)
                 dac_code <= next_code;
 
-            if (!follow || fold || period_cycles == 13'(SpreadCycles - 1)) begin
+            if (!follow || fold || period_end) begin
                 period_cycles  <= '0;
                 correction_sum <= '0;
-            end else begin
+            end else if (!hold) begin
                 period_cycles  <= period_cycles + 13'd1;
                 correction_sum <= period_sum;
             end

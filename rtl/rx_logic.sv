@@ -15,7 +15,10 @@ module rx_logic (
     output logic        underflow,
     output logic        prbs_locked,
     output logic [7:0]  prbs_errors,
-    output logic [4:0]  phase
+    output logic [4:0]  phase,
+    output logic [19:0] transition_counts,
+    output logic [8:0]  picked_bits,
+    output logic [3:0]  picked_count
 );
 
     // reset release synchronised to ckl
@@ -51,17 +54,16 @@ module rx_logic (
     // 125 MHz
     logic [39:0] phased_window;
     logic        phased_valid;
-    logic [8:0]  picked_bits;
-    logic [3:0]  picked_count;
 
     fine_phase fine_phase (
-        .clk              (clk_half),
-        .rst_n            (reset_n),
-        .window           (window),
-        .window_valid     (window_valid),
-        .phase            (phase),
-        .window_out       (phased_window),
-        .window_out_valid (phased_valid)
+        .clk               (clk_half),
+        .rst_n             (reset_n),
+        .window            (window),
+        .window_valid      (window_valid),
+        .phase             (phase),
+        .transition_counts (transition_counts),
+        .window_out        (phased_window),
+        .window_out_valid  (phased_valid)
     );
 
     downsampler downsampler (

@@ -50,25 +50,31 @@ module rx_top (
     logic        underflow;
     logic        prbs_locked;
     logic [4:0]  phase;
+    logic [19:0] transition_counts;
+    logic [8:0]  picked_bits;
+    logic [3:0]  picked_count;
 
     rx_logic rx_logic (
-        .ckl          (ckl),
-        .rst_n        (logic_rst_n),
-        .s            (s),
-        .recentre     (recentre),
-        .prbs_restart (prbs_restart),
-        .clk_half     (clk_half),
-        .reset_n      (reset_n),
-        .window       (window),
-        .window_valid (window_valid),
-        .word         (word),
-        .word_valid   (word_valid),
-        .fill         (fill),
-        .overflow     (overflow),
-        .underflow    (underflow),
-        .prbs_locked  (prbs_locked),
-        .prbs_errors  (error_count),
-        .phase        (phase)
+        .ckl               (ckl),
+        .rst_n             (logic_rst_n),
+        .s                 (s),
+        .recentre          (recentre),
+        .prbs_restart      (prbs_restart),
+        .clk_half          (clk_half),
+        .reset_n           (reset_n),
+        .window            (window),
+        .window_valid      (window_valid),
+        .word              (word),
+        .word_valid        (word_valid),
+        .fill              (fill),
+        .overflow          (overflow),
+        .underflow         (underflow),
+        .prbs_locked       (prbs_locked),
+        .prbs_errors       (error_count),
+        .phase             (phase),
+        .transition_counts (transition_counts),
+        .picked_bits       (picked_bits),
+        .picked_count      (picked_count)
     );
 
     // ckl divided by 64 shows the reference domain that the ring runs
@@ -112,6 +118,7 @@ module rx_top (
     logic       fold;
     logic       follow;
     logic       watch;
+    logic       idle_counting;
     logic       idle_expired;
     logic [4:0] base_code;
     logic [6:0] correction;
@@ -148,18 +155,23 @@ module rx_top (
         .track      (track),
         .fold       (fold),
         .follow     (follow),
+        .hold       (idle_counting),
         .dac_code   (dac_code),
         .base_code  (base_code),
         .correction (correction)
     );
 
     watchdog watchdog (
-        .clk          (clk_half),
-        .rst_n        (reset_n),
-        .enable       (watch),
-        .window       (window),
-        .window_valid (window_valid),
-        .expired      (idle_expired)
+        .clk               (clk_half),
+        .rst_n             (reset_n),
+        .enable            (watch),
+        .window            (window),
+        .window_valid      (window_valid),
+        .transition_counts (transition_counts),
+        .bits              (picked_bits),
+        .count             (picked_count),
+        .counting          (idle_counting),
+        .expired           (idle_expired)
     );
 
     // a dead ring leaves the 125 MHz domain without a clock, so its failure

@@ -6,41 +6,82 @@ module watchdog #(
     input  logic        enable,
     input  logic [39:0] window,
     input  logic        window_valid,
+    input  logic [19:0] transition_counts,
+    input  logic [8:0]  bits,
+    input  logic [3:0]  count,
+    output logic        counting,
     output logic        expired
 );
 
-    // a ring cycle is idle when it holds no transition, or two or more
-    // interior runs of one or two samples, which valid data does not give
-    function automatic logic cycle_idle(input logic [19:0] samples);
-        logic [19:0] transitions;
-        logic [19:0] single_runs;
-        logic [19:0] double_runs;
-        transitions = (samples ^ {samples[18:0], 1'b0}) & 20'hffffe;
-        single_runs = transitions & (transitions >> 1);
-        double_runs = transitions & ~(transitions >> 1) & (transitions >> 2);
-        return transitions == '0 || $countones(single_runs) + $countones(double_runs) >= 2;
+    // two ring cycles a window
+    localparam int IdleWindows = IdleCycles / 2;
+    localparam int CountWidth  = $clog2(IdleWindows + 1);
+
+    // no transition, or two or more interior runs of one or two samples
+    function automatic logic runs_idle(input logic [39:0] samples, input logic last);
+        logic [39:0] transitions;
+        logic [39:0] short_runs;
+        transitions = samples ^ {samples[38:0], last};
+        short_runs  = (transitions & (transitions >> 1))
+                    | (transitions & ~(transitions >> 1) & (transitions >> 2));
+        return transitions == '0 || (short_runs & (short_runs - 40'd1)) != '0;
     endfunction
 
+    // the occupied phases fit in three adjacent ones exactly when two
+    // neighbouring phases are empty
+    function automatic logic spread_idle(input logic [19:0] counts);
+        logic [4:0] occupied;
+        occupied = {|counts[19:16], |counts[15:12], |counts[11:8], |counts[7:4], |counts[3:0]};
+        return (occupied | {occupied[0], occupied[4:1]}) == 5'b11111;
+    endfunction
+
+    function automatic logic picks_idle(input logic [8:0] picked, input logic [3:0] number);
+        logic [8:0] mask;
+        mask = 9'((10'd1 << number) - 10'd1);
+        return (picked & mask) == '0 || (picked & mask) == mask;
+    endfunction
+
+    // the detector's counts follow the window by one cycle, the picked bits by three
+    logic       last_sample;
+    logic       runs_q;
+    logic [1:0] early_idle;
+    logic [2:0] valid_q;
     logic       window_idle;
-    logic [5:0] idle_count;
 
-    assign window_idle = cycle_idle(window[19:0]) && cycle_idle(window[39:20]);
-
-    // two ring cycles a window
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            idle_count <= '0;
-            expired    <= 1'b0;
+            last_sample <= 1'b0;
+            runs_q      <= 1'b0;
+            early_idle  <= '0;
+            valid_q     <= '0;
+        end else begin
+            last_sample <= window[39];
+            runs_q      <= runs_idle(window, last_sample);
+            early_idle  <= {early_idle[0], runs_q || spread_idle(transition_counts)};
+            valid_q     <= {valid_q[1:0], window_valid};
+        end
+
+    assign window_idle = early_idle[1] || picks_idle(bits, count);
+
+    // idle windows count up, others count down
+    logic [CountWidth-1:0] idle_windows;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            idle_windows <= '0;
+            expired      <= 1'b0;
         end else if (!enable) begin
-            idle_count <= '0;
-            expired    <= 1'b0;
-        end else if (window_valid) begin
-            if (!window_idle)
-                idle_count <= '0;
-            else if (idle_count < 6'(IdleCycles))
-                idle_count <= idle_count + 6'd2;
-            if (window_idle && idle_count + 6'd2 >= 6'(IdleCycles))
+            idle_windows <= '0;
+            expired      <= 1'b0;
+        end else if (valid_q[2]) begin
+            if (window_idle && idle_windows != CountWidth'(IdleWindows))
+                idle_windows <= idle_windows + 1'b1;
+            else if (!window_idle && idle_windows != '0)
+                idle_windows <= idle_windows - 1'b1;
+            if (window_idle && idle_windows + 1'b1 >= CountWidth'(IdleWindows))
                 expired <= 1'b1;
         end
+
+    assign counting = idle_windows != '0;
 
 endmodule

@@ -100,7 +100,7 @@ T 7000.000 1 0 0 16 33 16
 S 53699.176 5 0 2 18 31 18
 W 53700.000 10110010 31 54600.2500
 E 53800.000 none
-R 80100.000 5 0 0 0
+R 80100.000 5 0 0 0 3 1
 """
 
 
@@ -109,17 +109,18 @@ def test_log_reads(tmp_path):
     path.write_text(GOOD_LOG)
     result = logic.parse_log(path)
     assert result["final"] == {"time_ns": 80100.0, "state": 5, "cause": 0, "fifo_events": 0,
-                               "errors": 0}
+                               "errors": 0, "idle_windows": 3, "idle_peak": 1}
     assert result["words"] == [(53700.0, "01001101", 31, 54600.25)]
     assert logic.first_lock(result) == 53699.176
     assert result["counts"] == [(0, 16, 741)]
 
 
-@pytest.mark.parametrize("text", [GOOD_LOG.replace("R 80100.000 5 0 0 0\n", ""),
+@pytest.mark.parametrize("text", [GOOD_LOG.replace("R 80100.000 5 0 0 0 3 1\n", ""),
+                                  GOOD_LOG.replace("R 80100.000 5 0 0 0 3 1", "R 80100.000 5 0 0 0"),
                                   GOOD_LOG.replace("10110010", "1011001x"),
                                   GOOD_LOG.replace("T 7000.000 1 0 0 16 33 16", "T 7000.000 1 0"),
                                   GOOD_LOG + "Q 1 2 3\n", ""],
-                         ids=["no_final", "bad_word", "short", "unknown_tag", "empty"])
+                         ids=["no_final", "short_final", "bad_word", "short", "unknown_tag", "empty"])
 def test_garbled_log_fails(tmp_path, text):
     path = tmp_path / "case.log"
     path.write_text(text)
@@ -137,8 +138,11 @@ def test_missing_log_fails(tmp_path):
 def test_project_cases_read():
     cases = logic.read_cases()
     assert {"nominal", "no_band", "bimodal_0p4ui"} <= set(cases)
-    assert {"constant_zero", "constant_one", "idle_start", "idle_after_lock"} == {
+    assert {"constant_zero", "constant_one", "idle_start", "idle_after_lock", "offsets_start",
+            "offsets_after_lock", "dissenter_start", "dissenter_zeros", "dissenter_ones"} == {
         name for name, case in cases.items() if case["expect"] == "no_transitions"}
+    signs = {case["signs"] for case in cases.values()}
+    assert {"00111000011100011100", "00000001000000000000", "11111110111111111111"} < signs
     assert [name for name, case in cases.items() if case["miss"]] == ["far_end_step", "bimodal_0p4ui"]
     assert any(case["spread_khz"] > 0 and case["ppm"] == 300 for case in cases.values())
 
@@ -176,6 +180,15 @@ def test_judge_relock_and_failures():
     idle = dict(LOCKED_CASE, expect="no_transitions")
     assert logic.judge(idle, result_of([(0, 0), (50, 6)], 6, cause=3))
     assert not logic.judge(idle, result_of([(0, 0), (50, 6)], 6, cause=1))
+
+
+def test_flagged_idle_reads_every_state():
+    flagged = result_of([(0, 0), (50, 5), (60, 6)], 5)
+    flagged["states"][-1] = (60, 6, 3, 2, 17, 32, 17)
+    assert logic.flagged_idle(flagged)
+    assert logic.flagged_idle(result_of([(0, 0), (50, 6)], 6, cause=3))
+    assert not logic.flagged_idle(result_of([(0, 0), (50, 6)], 6, cause=1))
+    assert not logic.flagged_idle(result_of([(0, 0), (50, 5)], 5))
 
 
 def test_ring_table_grid():

@@ -30,8 +30,9 @@ def loop(tmp_path_factory):
     run = simulator(tmp_path_factory, "loop_dac", "loop_dac")
 
     def cycles(rows):
-        """rows of (load, load_code, track, fold, follow, shift, fill)"""
-        output = run([" ".join(str(value) for value in row) for row in rows])
+        """rows of (load, load_code, track, fold, follow, shift, fill), and hold
+        when given"""
+        output = run([" ".join(str(value) for value in (tuple(row) + (0,))[:8]) for row in rows])
         assert len(output) == 2 * len(rows), "missing output lines"
         corrections, codes = [], []
         for before, after in zip(output[::2], output[1::2]):
@@ -89,6 +90,21 @@ def test_base_follows_the_average(loop, fill, base):
     assert codes[-1][1] == base
 
 
+@pytest.mark.parametrize("held", [range(4, 12), range(0, 40)], ids=["part", "whole"])
+def test_base_holds_while_the_watchdog_counts(loop, held):
+    """Held cycles neither add to the average nor end its period, so a +1
+    correction steps the base code on the 16th cycle that is not held."""
+    rows = [(1, 16, 0, 0, 0, 3, 32, 0)]
+    rows += [(0, 0, 1, 0, 1, 3, 40, int(cycle in held)) for cycle in range(40)]
+    _, codes = loop(rows)
+    bases = [base for _, base in codes[1:]]
+    if len(held) == 40:
+        assert bases == [16] * 40
+    else:
+        assert bases[:15 + len(held)] == [16] * (15 + len(held))
+        assert bases[15 + len(held)] == 17
+
+
 # watchdog
 
 def ring_cycle(lengths, first=0):
@@ -100,54 +116,139 @@ def ring_cycle(lengths, first=0):
     return samples
 
 
-def window_hex(early, late):
-    return f"{sum(bit << k for k, bit in enumerate(early + late)):010x}"
+def window_hex(samples):
+    return f"{sum(bit << k for k, bit in enumerate(samples)):010x}"
+
+
+def counts_of(samples, last):
+    """The detector's transition counts, phase 0 in the low four bits."""
+    counts = [0] * 5
+    for k, bit in enumerate(samples):
+        counts[k % 5] += bit != (samples[k - 1] if k else last)
+    return counts
+
+
+def counts_hex(counts):
+    return f"{sum(count << 4 * phase for phase, count in enumerate(counts)):05x}"
 
 
 VALID = ring_cycle([5, 5, 5, 5])
 JITTERED = ring_cycle([5, 4, 1, 5, 5])
 EDGES = ring_cycle([1, 5, 5, 5, 4])
 IDLE = [int(c) for c in "00011110110110001111"]
-TWO_SHORT = ring_cycle([6, 1, 1, 7, 5])
 ZEROS = [0] * 20
+OFFSETS = [int(c) for c in "00111000011100011100"]
+DISSENTER = [int(c) for c in "00000001000000000000"]
+PICKS = ("0b10110010", 8)
+LATENCY = 3
+
+
+def window(samples, counts=None, picks=PICKS):
+    """A window and what the detector and the picker make of it; counts=None
+    takes them from the samples, the previous window's last sample included."""
+    return {"samples": samples, "counts": counts, "picks": picks}
 
 
 @pytest.fixture(scope="module")
 def watchdog(tmp_path_factory):
     run = simulator(tmp_path_factory, "watchdog", "watchdog")
 
-    def expiry(windows, enable=1):
-        output = run([f"{enable} {window_hex(*window)}" for window in windows])
-        assert len(output) == len(windows) and all(line.split()[0] == "expired" for line in output)
-        flags = [line.split()[1] for line in output]
-        assert set(flags) <= {"0", "1"}, flags
-        return flags.index("1") + 1 if "1" in flags else None
+    def trace(windows, enable=1):
+        lines, last = [], 0
+        for item in windows:
+            samples = item["samples"]
+            counts = item["counts"] if item["counts"] is not None else counts_of(samples, last)
+            bits, number = item["picks"]
+            lines.append(f"{enable} {window_hex(samples)} {counts_hex(counts)} "
+                         f"{int(bits, 0):03x} {number}")
+            last = samples[-1]
+        output = run(lines)
+        assert len(output) == len(windows) and all(line.split()[0] == "watch" for line in output)
+        rows = [line.split()[1:] for line in output]
+        assert all(len(row) == 3 and {row[0], row[1]} <= {"0", "1"} for row in rows), rows
+        return [(row[0] == "1", row[1] == "1", int(row[2])) for row in rows]
 
+    def expiry(windows, enable=1):
+        flags = [expired for expired, _, _ in trace(windows, enable)]
+        return flags.index(True) + 1 if True in flags else None
+
+    expiry.trace = trace
     return expiry
 
 
-@pytest.mark.parametrize("cycle", [ZEROS, [1] * 20, IDLE, TWO_SHORT], ids=["zeros", "ones", "idle", "two_short"])
-def test_idle_expires_after_32_ring_cycles(watchdog, cycle):
-    assert watchdog([(cycle, cycle)] * 40) == 16
+IDLE_WINDOWS = {
+    "zeros": window(ZEROS + ZEROS, picks=("0", 8)),
+    "ones": window([1] * 40, picks=("0x1ff", 9)),
+    "short_runs": window(IDLE + IDLE, counts=[0, 3, 3, 2, 0]),
+    "short_run_a_cycle": window(DISSENTER + DISSENTER),
+    "short_run_at_the_start": window([1] + [0] * 28 + [1] + [0] * 10, counts=[2, 2, 0, 0, 0]),
+    "fixed_offsets": window(OFFSETS + OFFSETS, picks=("0b10101010", 8)),
+    "spread_0_2_3": window(VALID + VALID, counts=[2, 0, 2, 2, 0]),
+    "spread_0_2_4": window(VALID + VALID, counts=[2, 0, 1, 0, 1]),
+    "spread_all": window(VALID + VALID, counts=[1, 1, 1, 1, 1]),
+    "picks_ones": window(VALID + VALID, picks=("0xff", 8)),
+    "picks_seven_zeros": window(VALID + VALID, picks=("0x180", 7)),
+    "picks_nine_ones": window(VALID + VALID, picks=("0x1ff", 9)),
+}
+
+VALID_WINDOWS = {
+    "valid": window(VALID + VALID),
+    "one_short_run": window(JITTERED + VALID),
+    "edge_runs": window(EDGES + EDGES),
+    "short_run_after_a_long_one": window([0] + [0] * 28 + [1] + [0] * 10, counts=[1, 1, 0, 0, 0]),
+    "phases_4_0_1": window(VALID + VALID, counts=[2, 1, 0, 0, 1]),
+    "phases_0_2": window(VALID + VALID, counts=[3, 0, 1, 0, 0]),
+    "phase_3": window(VALID + VALID, counts=[0, 0, 0, 8, 0]),
+    "picks_nine_with_one_change": window(VALID + VALID, picks=("0x0ff", 9)),
+    "picks_seven_with_one_change": window(VALID + VALID, picks=("0x13f", 7)),
+}
 
 
-@pytest.mark.parametrize("cycle", [VALID, JITTERED, EDGES], ids=["valid", "one_short", "edge_runs"])
-def test_data_never_expires(watchdog, cycle):
-    assert watchdog([(cycle, cycle)] * 40) is None
+@pytest.mark.parametrize("item", IDLE_WINDOWS.values(), ids=IDLE_WINDOWS.keys())
+def test_idle_expires_after_32_ring_cycles(watchdog, item):
+    assert watchdog([item] * 40) == 16 + LATENCY
 
 
-@pytest.mark.parametrize("window", [(IDLE, VALID), (VALID, IDLE)], ids=["late_valid", "early_valid"])
-def test_half_valid_window_is_not_idle(watchdog, window):
-    assert watchdog([window] * 40) is None
+@pytest.mark.parametrize("item", VALID_WINDOWS.values(), ids=VALID_WINDOWS.keys())
+def test_data_never_expires(watchdog, item):
+    assert watchdog([item] * 40) is None
 
 
-def test_one_valid_window_restarts_the_count(watchdog):
-    windows = [(IDLE, IDLE)] * 15 + [(VALID, VALID)] + [(IDLE, IDLE)] * 16
-    assert watchdog(windows) == 32
+def test_half_idle_window_is_idle(watchdog):
+    """Short runs count over the whole window, so one idle ring cycle is enough."""
+    assert watchdog([window(IDLE + VALID, counts=[2, 2, 2, 0, 0])] * 40) == 16 + LATENCY
+
+
+def test_valid_window_takes_one_from_the_count(watchdog):
+    idle, valid = IDLE_WINDOWS["zeros"], VALID_WINDOWS["valid"]
+    rows = watchdog.trace([idle] * 10 + [valid] * 3 + [idle] * 20)
+    counts = [count for _, _, count in rows]
+    assert counts[LATENCY:LATENCY + 14] == list(range(1, 11)) + [9, 8, 7, 8]
+    assert watchdog([idle] * 10 + [valid] * 3 + [idle] * 20) == 10 + 3 + 9 + LATENCY
+
+
+def test_two_idle_windows_in_three_expire(watchdog):
+    idle, valid = IDLE_WINDOWS["spread_0_2_3"], VALID_WINDOWS["valid"]
+    assert watchdog([idle, idle, valid] * 20) == 14 * 3 + 2 + LATENCY
+
+
+def test_alternating_windows_never_expire(watchdog):
+    idle, valid = IDLE_WINDOWS["picks_ones"], VALID_WINDOWS["valid"]
+    rows = watchdog.trace([idle, valid] * 40)
+    assert not any(expired for expired, _, _ in rows)
+    assert max(count for _, _, count in rows) == 1
+
+
+def test_counting_follows_the_count(watchdog):
+    idle, valid = IDLE_WINDOWS["short_runs"], VALID_WINDOWS["valid"]
+    rows = watchdog.trace([idle] * 2 + [valid] * 4)
+    assert [counting for _, counting, _ in rows] == [count > 0 for _, _, count in rows]
+    assert [count for _, _, count in rows] == [0, 0, 0, 1, 2, 1]
 
 
 def test_disabled_watchdog_never_expires(watchdog):
-    assert watchdog([(ZEROS, ZEROS)] * 40, enable=0) is None
+    rows = watchdog.trace([IDLE_WINDOWS["zeros"]] * 40, enable=0)
+    assert not any(expired or counting or count for expired, counting, count in rows)
 
 
 # elastic_fifo
@@ -296,24 +397,3 @@ def test_acquisition_and_lock_failures(training):
     assert training(rows)[-1][:2] == (FAIL, 6)
     rows = [(0, 0, 0, 0, 0)] * 230
     assert training(rows)[-1][:2] == (FAIL, 5)
-
-
-def test_idle_line_draws_expire(tmp_path_factory):
-    """An idle line reads each sampler's own offset plus a little noise. Over 100
-    seeded draws of the 20 offsets (noise a tenth of the offset spread), nearly
-    every draw must expire within 40 windows."""
-    run = simulator(tmp_path_factory, "watchdog_draws", "watchdog")
-    generator = np.random.default_rng(19)
-    lines, draws = [], 100
-    for _ in range(draws):
-        offsets = generator.normal(0.0, 1.0, 20)
-        lines.append(f"0 {0:010x}")
-        for _ in range(40):
-            early, late = ((offsets + generator.normal(0.0, 0.1, 20) > 0).astype(int).tolist()
-                           for _ in range(2))
-            lines.append(f"1 {window_hex(early, late)}")
-    output = run(lines)
-    assert len(output) == len(lines)
-    flags = [line.split()[1] for line in output]
-    expired = sum("1" in flags[41 * draw:41 * (draw + 1)] for draw in range(draws))
-    assert expired >= 95, f"{expired} of {draws} draws expired"

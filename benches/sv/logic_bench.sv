@@ -62,7 +62,7 @@ module logic_bench;
     real          ppm, spread_khz, spread_ppm, sj_uipp, sj_mhz, rj_ui, bj_ui, idle_noise;
     real          event_us, step_ppm, drift_total, drift_us, duration_us;
     int           pattern, event_pattern, seed;
-    string        event_name, log_path;
+    string        event_name, log_path, signs;
     logic [126:0] prbs;
 
     function automatic real real_argument(input string name);
@@ -207,6 +207,8 @@ module logic_bench;
     // logs
     int log_file;
     int half_cycles = 0;
+    int idle_windows = 0;
+    int idle_peak = 0;
 
     always @(state or cause)
         if (log_file != 0)
@@ -218,6 +220,10 @@ module logic_bench;
 
     always @(negedge dut.clk_half) begin
         half_cycles++;
+        if (dut.watchdog.enable && dut.watchdog.valid_q[2] && dut.watchdog.window_idle)
+            idle_windows++;
+        if (dut.watchdog.idle_windows > idle_peak)
+            idle_peak = dut.watchdog.idle_windows;
         if (half_cycles % 32 == 0)
             $fdisplay(log_file, "T %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, band,
                       dac_code, fill, dut.base_code);
@@ -318,8 +324,17 @@ module logic_bench;
         event_pattern = integer_argument("event_pattern");
         seed          = integer_argument("seed");
         jittered = rj_ui > 0.0 || bj_ui > 0.0;
-        for (int k = 0; k < 20; k++)
+
+        // sampler offsets, drawn or with their signs given, sample 0 first
+        if (!$value$plusargs("signs=%s", signs))
+            $fatal(1, "no +signs");
+        if (signs != "drawn" && signs.len() != 20)
+            $fatal(1, "+signs must be drawn or 20 signs");
+        for (int k = 0; k < 20; k++) begin
             offsets[k] = gauss(key_of(4, k));
+            if (signs != "drawn")
+                offsets[k] = (signs[k] == "1") == (offsets[k] > 0.0) ? offsets[k] : -offsets[k];
+        end
 
         log_file = $fopen(log_path, "w");
         if (log_file == 0)
@@ -334,7 +349,8 @@ module logic_bench;
         join_none
         #100 rst_n = 1'b1;
         #(duration_us * 1000.0);
-        $fdisplay(log_file, "R %0.3f %0d %0d %0d %0d", $realtime, state, cause, fifo_events, error_count);
+        $fdisplay(log_file, "R %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, fifo_events,
+                  error_count, idle_windows, idle_peak);
         $fclose(log_file);
         $display("done");
         $finish(0);

@@ -11,6 +11,7 @@ module tb_loop_dac;
     logic              track = 1'b0;
     logic              fold = 1'b0;
     logic              follow = 1'b0;
+    logic              hold = 1'b0;
     logic [4:0]        dac_code;
     logic [4:0]        base_code;
     logic signed [6:0] correction;
@@ -25,6 +26,7 @@ module tb_loop_dac;
         .track      (track),
         .fold       (fold),
         .follow     (follow),
+        .hold       (hold),
         .dac_code   (dac_code),
         .base_code  (base_code),
         .correction (correction)
@@ -36,7 +38,7 @@ module tb_loop_dac;
     int    file;
     int    values [8];
 
-    // one line a cycle: load, load code, track, fold, follow, shift, fill
+    // one line a cycle: load, load code, track, fold, follow, shift, fill, hold
     initial begin
         if (!$value$plusargs("stimulus=%s", path))
             $fatal(1, "no +stimulus");
@@ -46,8 +48,8 @@ module tb_loop_dac;
 
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        while ($fscanf(file, "%d %d %d %d %d %d %d\n", values[0], values[1], values[2], values[3],
-                       values[4], values[5], values[6]) == 7) begin
+        while ($fscanf(file, "%d %d %d %d %d %d %d %d\n", values[0], values[1], values[2],
+                       values[3], values[4], values[5], values[6], values[7]) == 8) begin
             load      = values[0];
             load_code = values[1];
             track     = values[2];
@@ -55,6 +57,7 @@ module tb_loop_dac;
             follow    = values[4];
             shift     = values[5];
             fill      = values[6];
+            hold      = values[7];
             #1 $display("correction %0d", correction);
             @(negedge clk);
             $display("code %0d %0d", dac_code, base_code);
