@@ -84,7 +84,7 @@ Training
 
 The logic holds ring_reset until enable is asserted and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
 
-Every step has a time-out. A transition watchdog runs in every state after acquisition and ends in FAIL with cause no_transitions when the input stays idle for 32 cycles. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
+Every step has a time-out. A transition watchdog runs in every state after acquisition. It judges each window of 40 samples with the previous window's last sample, and calls it idle when it holds no transition, two or more runs of one or two samples, transitions on fine phases that fit in no three adjacent phases, or picked bits that are all equal. An idle window adds one to the watchdog's count and any other window takes one away, and a count of 16 windows (32 ring cycles) ends in FAIL with cause no_transitions. The base code holds while the count is above zero. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
 
 Results
 -------
@@ -283,7 +283,7 @@ The following parts are not built yet, and their rows stand in signoff/pending.
 - The register block and the register map are not built. The control inputs are ports of rx_top.
 - On the extracted ring the smallest adjacent phase step under mismatch is 156.3 ps in sample 3 of five at tt, against 160 ps. Three attempts are recorded (doc/notes/ring-layout-phase-skew.rst): a rebalanced layout gave 158.1 ps, the best figure, and was not kept, and the present ring with a phase-buffer input of four times the minimum area gives 156.3 ps, because sample 3 keeps band 1, whose slower node edges turn the same mismatch into more time.
 - The ring meets every tuning row with at least 2 % of margin in its own deck and in the slice deck, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
-- The watchdog still misses idle lines whose samplers read fixed offsets or agree all but one, the CTLE's output level falls to 0.86 V at 125 °C and 1.71 V with low resistors, the lane's far end sends at 0 ppm, and the model takes its noise and sampling instants as constants. These findings of the review of the drawn ring are listed in signoff/pending.
+- The CTLE's output level falls to 0.86 V at 125 °C and 1.71 V with low resistors, the lane's far end sends at 0 ppm, and the model takes its noise and sampling instants as constants. These findings of the review of the drawn ring are listed in signoff/pending.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
-The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed miss of pytest is a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip.
+The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.

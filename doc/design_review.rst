@@ -157,7 +157,7 @@ The first lane (schematic, three locked corners) was read as at a design review 
      - An idle line reads a fixed pattern of sampler offsets that repeats every ring cycle, and its runs of three and four samples make no window idle under a rule of runs of one or two samples only, so a line that drops in LOCKED stays LOCKED.
      - breaks logic_no_transitions
      - Idle means no transition, or two or more interior runs of one or two samples.
-     - tests/test_logic_rtl.py (watchdog over 100 seeded idle-line draws) and logic bench cases idle_start, idle_after_lock, alternating and prbs_jitter (rows logic_no_transitions and logic_lock).
+     - tests/test_watchdog_sweep.py (detector, picker and watchdog over 1000 seeded idle-line draws) and logic bench cases idle_start, idle_after_lock, alternating and prbs_jitter (rows logic_no_transitions and logic_lock).
    * - 20
      - The reset device stops the ring and ckl is a ring tap, so training on ckl that raises rst stops its own clock.
      - the slice never leaves RESET
@@ -197,7 +197,7 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
      - A line that goes idle in LOCKED, whose samplers read fixed offsets such as 00111000011100011100 plus noise, holds transitions and runs of three to five samples, so no cycle is idle under the run rule and the slice stays LOCKED with wrong words while the loop walks the base code.
      - breaks logic_no_transitions on a few percent of dies
      - Transitions on fine phases that fit in no three adjacent phases make a window idle, and the base code holds while the watchdog counts.
-     - Not yet covered: the watchdog is unchanged. Listed in signoff/pending as idle_watchdog.
+     - Logic bench cases offsets_start and offsets_after_lock (row logic_no_transitions), tests/test_logic_rtl.py (each idle reason, the count and the base-code hold) and the 1000-draw sweep of tests/test_watchdog_sweep.py, whose nine misses in 6000 lines read as 1110 data and are listed.
    * - 25
      - At ff or ss with low resistors, 125 °C, 1.71 V the CTLE tail current rises while its load falls, so the output level drops to 0.86 V and the conducting input device leaves saturation at the end of a long run, taking 43 % of the gain at 500 MHz.
      - eye and margin inside the specified range, and the model's agreement
@@ -242,12 +242,12 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
      - The answer to finding 24 still misses idle lines whose samplers all agree but one, and a line held by a shared offset with one sampler flipping on noise, because each flip clears the idle count. The words are then all zeros or ones, which the checker accepts.
      - breaks logic_no_transitions on a common die
      - Short runs counted over the whole 40-sample window, the spread rule read as a set of phases, a window that is not idle taking one from the count, and a window whose picked bits hold no transition counted as idle.
-     - Not yet covered (signoff/pending, idle_watchdog).
+     - Logic bench cases dissenter_start, dissenter_zeros and dissenter_ones (row logic_no_transitions), and the sweep of tests/test_watchdog_sweep.py at shared offsets of 0, 0.5 and 1 sampler sigma, which misses 0, 1 and 2 draws in 1000 with noise and 1, 2 and 3 without.
    * - 34
      - A spread rule written as a distance from the chosen phase flags valid data with random jitter at the specification's eye, and ends the link in FAIL no_transitions.
      - turns slips into a FAIL that ends the link
      - The occupied phases must fit in no three adjacent phases.
-     - Not yet covered (signoff/pending, idle_watchdog).
+     - Logic bench cases alternating, prbs_jitter and bimodal_0p4ui, which print that no_transitions was not flagged (row logic_lock), and the PRBS7 streams of tests/test_watchdog_sweep.py with 0.3 UIpp of jitter, the spread and ±300 ppm, which give no false alarm.
    * - 35
      - A CPU budget of 4 hours fills CI's 120-minute limit on 2 cores, and a bench that runs several simulations at once takes three times its 8-core time on 2 cores.
      - no work lands on a small machine
