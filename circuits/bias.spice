@@ -22,7 +22,17 @@ xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=1
 xms3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * outputs, 4 times a branch, 50 uA each
-xmpc ictle vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpr iring vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnd idac vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ctle reference, (vdd - vgs) / R in res_high_po, about 25 uA
+* The ctle's load drop is then vdd - vgs times a ratio of res_high_po values, so its output level
+* follows vdd and stays above 1.1 V. A beta-multiplier copy rose 2.4 times from ss and cold to hot
+* with low resistors and pulled the level to 0.86 V.
+xrv vdd vr vss sky130_fd_pr__res_high_po w=1.41 l=150
+xmnv vr vr vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnc pc vr vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1 to 2, about 50 uA
+xmpc ictle pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

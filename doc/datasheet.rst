@@ -49,7 +49,7 @@ ckl                out        logic clock, a ring tap near ph6
 vdd, vss           supply     1.8 V supply and ground
 =================  =========  ================================================================
 
-The bias currents (ictle, idac, iring), the ring phases (ph0 to ph19), the retimer clocks (cka, ckb) and the control voltage (vctrl) are internal nets of the slice and have no pins. The bias is a beta-multiplier with its own start-up branch.
+The bias currents (ictle, idac, iring), the ring phases (ph0 to ph19), the retimer clocks (cka, ckb) and the control voltage (vctrl) are internal nets of the slice and have no pins. The ring and DAC currents come from a beta multiplier with its own start-up branch, and the CTLE's from a resistor reference in res_high_po, so the CTLE's output level follows the supply.
 
 The receive logic (rtl/rx_top.sv) has these ports.
 

@@ -201,8 +201,8 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
    * - 25
      - At ff or ss with low resistors, 125 °C, 1.71 V the CTLE tail current rises while its load falls, so the output level drops to 0.86 V and the conducting input device leaves saturation at the end of a long run, taking 43 % of the gain at 500 MHz.
      - eye and margin inside the specified range, and the model's agreement
-     - A tail current that tracks 1/R of the load's resistor, or a common-mode loop, with the output level at least about 1.0 V everywhere.
-     - Not yet covered: the CTLE is unchanged. Listed in signoff/pending as ctle_output_level.
+     - The tail mirror takes its reference from (vdd - vgs) / R in res_high_po inside the bias block, so the load drop is a resistor ratio and the level stays between 1.11 and 1.25 V at every point run. The pair is wider (m = 12) to hold the gain at hot corners and the tails twice as wide for headroom (doc/notes/ctle-level-reference.rst).
+     - Front-end bench rows on the output level (at least 1.0 V), the saturation margins of pair and tail at the end of a long run (at least 0) and the gain at 500 MHz at the run's end against quiet pads (at least -30 %), at every corner and at both ends of temperature and supply. The lane at ff, 125 °C, 1.71 V and the passives crossed against the devices were run once by hand (doc/notes/frontend-crossings.rst).
    * - 26
      - On the extracted ring the smallest adjacent phase step under mismatch is 156.0 ps against 160 ps, because the phase buffer's input inverter turns threshold mismatch into timing error and the drawn a and b nodes skew by up to 16 ps.
      - breaks phase_step_min_mismatch

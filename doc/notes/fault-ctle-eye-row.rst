@@ -17,12 +17,17 @@ closes at slow.
 ==========  =================  =================  ===============
 Corner      Best fine phase    0.4 to 0.6 UI      Open span
 ==========  =================  =================  ===============
-tt          165.8 mV (34.3)    123.4 mV (8.0)     0.57 UI (0.24)
-slow        179.2 mV (58.9)    126.1 mV (-0.9)    0.55 UI (0.24)
-fast        116.3 mV (13.8)    84.2 mV (11.8)     0.54 UI (0.28)
+tt          180.2 mV (29.3)    134.9 mV (14.6)    0.57 UI (0.24)
+slow        166.5 mV (15.4)    115.4 mV (-41.0)   0.53 UI (0.10)
+fast        137.0 mV (19.0)    101.7 mV (18.9)    0.55 UI (0.34)
 ==========  =================  =================  ===============
 
-Figures with the fault applied are in parentheses, from the eye bench at
-every corner in a copy of the project with the patch applied. The fault narrows the
-open span to less than half, while the middle of the eye stays open, so the
-row catches it only at slow and by 0.9 mV.
+Figures with the fault applied are in parentheses, from `signoff sim
+signoff/barso.toml eye` at each corner in a copy of the project with the patch
+applied, on the CTLE whose tail follows the resistor reference in the bias. The
+fault narrows the open span to less than half and is caught at slow by 41 mV.
+It escapes at tt and fast, where the middle of the eye stays open.
+
+With the earlier tail, copied from the beta multiplier, the same fault gave
+8.0 mV at tt, -0.9 mV at slow and 11.8 mV at fast (CI run of fb5c5a3 and the
+fault runs of that time), so it was caught at slow by 0.9 mV only.

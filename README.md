@@ -94,7 +94,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | circuits/ | one hand-written SPICE subcircuit for each block, and the slice top rx_slice.spice that only connects them |
 | rtl/ | receive logic in SystemVerilog, one module a file |
 | channel/ | the channel generator (scikit-rf) and the subcircuit it writes |
-| benches/ | the lane, blocks, ring, start-up, offset, retiming and logic benches, the far end, the d_cosim wrapper, SystemVerilog models of the analog side for the logic bench (benches/sv/), behavioural stand-ins for closing the lane, and the measurements |
+| benches/ | the lane, blocks, eye, front-end, ring, start-up, offset, retiming and logic benches, the far end, the d_cosim wrapper, SystemVerilog models of the analog side for the logic bench (benches/sv/), behavioural stand-ins for closing the lane, and the measurements |
 | model/ | the statistical eye and the phase-domain loop model, with its manual (model/README.rst) |
 | signoff/ | the locked limits, the configurations of the slice (barso.toml) and of the ring alone (ring.toml), and the pending list |
 | tests/ | pytest tests, Icarus testbenches, and the cases the project writes (tests/cases/) |
