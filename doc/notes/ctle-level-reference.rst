@@ -43,4 +43,4 @@ Sampling margin, lane and model     244 and 272 mV        232 and 259 mV
 Energy of the transistor blocks     6.8 pJ/bit            6.4 pJ/bit
 ==================================  ====================  ===================
 
-The blocks bench at tt gives a loop phase margin of 50.7 deg and retiming setup and hold of 1819 and 325 ps, against 51 deg, 1818 and 326 ps in the CI run. The lane at tt was not rerun. At 1.8 V the CTLE's extra 0.15 mA is about 0.27 pJ/bit, an estimate to add to the 7.3 pJ/bit of the CI run.
+The blocks bench at tt gives a loop phase margin of 50.7 deg and retiming setup and hold of 1819 and 325 ps, against 51 deg, 1818 and 326 ps in the CI run. The lane at tt (`signoff sim signoff/barso.toml lane --corner tt`) decoded 144 bits with no error, with an eye of 508 mV and 0.88 UI, a sampling margin of 234 mV against 253 mV in the model, and 7.6 pJ/bit, against 490 mV, 0.88 UI, 216 and 236 mV and 7.3 pJ/bit in the CI run.
