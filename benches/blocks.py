@@ -13,7 +13,8 @@ from benches import farend  # noqa: E402
 from benches.spice import (EDGE_S, SOURCE_OHMS, SPEED, BenchError, band_levels, cells, code_levels,  # noqa: E402
                            corner, held, quiet_slice_lines, ring_wires, rising_edges, run_ngspice,
                            Session, SIMULATIONS_AT_ONCE, stepped, subcircuits)
-from benches.measure import margin_at, read_columns, ring_settled, ring_settling  # noqa: E402
+from benches.measure import (cycle_instants, integrated_noise, margin_at, read_columns,  # noqa: E402
+                             ring_settled, ring_settling, sampler_noise)
 from model import eye, loop  # noqa: E402
 from model.ring import (BANDS, CODES, MID_CODE, TARGET_HZ, acquire, across_target, choose_band,  # noqa: E402,F401
                         hz_per_code, ring_model)
@@ -46,10 +47,17 @@ APERTURE_STOP_S = 1.6e-9
 APERTURE_SLOPE = 1e9        # V/s, differential
 APERTURE_LIMIT = 0.1        # V, differential
 
+# the far end's sources, channel, term and ctle, from the kit's flicker corner
+# to ten times the bit rate
+NOISE_BAND = (10e3, 10e9)
+NOISE_POINTS_PER_DECADE = 20
+QUIET_INPUT_V = 1e-3
+QUIET_STOP_S = 1.2e-9
+
 # not simulated: offset is the specification's bound on the worst of 20
-# samplers, noise is assumed for the sampler and ctle together
+# samplers, gamma the thermal noise factor of the sampler's input pair
 OFFSET_V = 45e-3
-NOISE_V = 1e-3
+GAMMA = 1.0
 JITTER_UI = 0.02
 JITTER_HZ = 10e3
 
@@ -115,6 +123,7 @@ class RingSession(Session):
     def __init__(self, where, include, folder):
         self.vdd = where["vdd"]
         self.points = 0
+        self.instants = {}
         body = include + quiet_slice_lines(self.vdd, 0, MID_CODE, RELEASE_S)
         # a stop on time set before the last pause is refused, a stop on this node is not
         body += ["vtimer timer 0 pwl(0 0 1 1e9)", SPEED, ".control", "set num_threads=1", "set wr_singlescale",
@@ -130,7 +139,7 @@ class RingSession(Session):
                                 for wave in columns[1:]]
 
     def point(self, band, code):
-        """Settled ring frequency (Hz) at one band and code."""
+        """Settled ring frequency (Hz) at one band and code; the phase edges of its last cycle go to instants."""
         levels = {**band_levels(band, self.vdd), **code_levels(code, self.vdd)}
         commands = ["destroy all"] if self.points else []
         self.points += 1
@@ -144,6 +153,7 @@ class RingSession(Session):
             if min(edges.size for edges in rises) >= 4:
                 settling = ring_settling(rises)
                 if ring_settled(settling):
+                    self.instants[(band, code)] = cycle_instants(rises)
                     return 1 / settling["period"]
             if reached >= RING_LIMIT_S * (1 - 1e-6):
                 break
@@ -194,12 +204,22 @@ def ring_table_points(measure, choose=acquire):
     raise BenchError(f"acquisition still moves to unmeasured codes after {RING_ROUNDS} rounds of ring points")
 
 
-def ring_points(where, include, folder, choose=acquire):
+def ring_points(where, include, folder, choose=acquire, instants=None):
+    """Ring table points as ring_table_points gives them; instants, a dict, takes each point's phase edges."""
     session = RingSession(where, include, folder)
     try:
-        return ring_table_points(session.point, choose)
+        found = ring_table_points(session.point, choose)
     finally:
         session.close()
+    if instants is not None:
+        instants.update(session.instants)
+    return found
+
+
+def ring_figures(where, include, folder):
+    instants = {}
+    found = ring_points(where, include, folder, instants=instants)
+    return {"ring": found, "instants": instants}
 
 
 def dac_filter(where, include, folder):
@@ -301,43 +321,124 @@ def aperture(where, include, common_mode, folder):
     return APERTURE_CLOCK_S + instant - clock
 
 
+def front_end_noise(where, include, folder):
+    """Differential noise (V rms) at the sampler inputs over NOISE_BAND, from a .noise run.
+
+    The pads see the channel and the far end's sources held at the level of a
+    zero, the operating point of the pulse run ahead of its bit.
+    """
+    if not CHANNEL.exists():
+        raise BenchError(f"{CHANNEL} is missing; run make first")
+    low = farend.VCM - farend.VSWING
+    high = farend.VCM + farend.VSWING
+    body = include + front_end(where["vdd"]) + [f".include {CHANNEL}", "xchannel fp fn padp padn 0 channel"]
+    body += [f"vfep fesp 0 dc {low:.6g} ac 0.5", f"rfep fesp fp {farend.RSOURCE:g}",
+             f"vfen fesn 0 dc {high:.6g} ac -0.5", f"rfen fesn fn {farend.RSOURCE:g}"]
+    # no SPEED line: KLU breaks .noise
+    body += [".control", "set num_threads=1", "set wr_singlescale",
+             f"noise v(outp,outn) vfep dec {NOISE_POINTS_PER_DECADE} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+             "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc"]
+    run_ngspice(folder, "noise of term and ctle at the sampler inputs", body)
+
+    frequencies, density = read_columns(folder / "noise.txt", 2)
+    return integrated_noise(frequencies, density, *NOISE_BAND)
+
+
+def quiet_sampler(where, include, common_mode, folder):
+    """gm of a sampler's input device after its clock edge, the input held near zero.
+
+    Returns the times from the sampler clock pin's mid-swing and the gm (S).
+    """
+    vdd = where["vdd"]
+    device = "@m.xsampler.xmin1.msky130_fd_pr__nfet_01v8[gm]"
+    body = include + [clock_buffer(), f"vsup vdd 0 {vdd}"]
+    body += stepped("clk", 0.0, vdd, APERTURE_CLOCK_S - EDGE_S / 2)
+    body += held("inp", common_mode + QUIET_INPUT_V / 2, 200) + held("inn", common_mode - QUIET_INPUT_V / 2, 200)
+    body += ["xbuf clk ck tap vdd 0 clock_buffer", "cw_ck ck 0 9f", "xsampler inp inn ck q qb vdd 0 sampler",
+             ".control", "set num_threads=1", "set wr_singlescale", f"save all {device}",
+             f"tran 2p {QUIET_STOP_S:.4g}", f"wrdata quiet.txt v(ck) {device}", ".endc"]
+    run_ngspice(folder, "sampler input pair after its clock edge", body)
+
+    times, clock, gm = read_columns(folder / "quiet.txt", 3)
+    edge = rising_edges(times, clock, vdd / 2)
+    if edge.size != 1:
+        raise BenchError(f"quiet sampler clock shows {edge.size} rising edges, expected one")
+    return times - edge[0], gm
+
+
+def sampler_figures(where, include, common_mode, folder):
+    """Aperture (s) and the sampler's input-referred noise (V rms).
+
+    The sampler is taken to integrate its input evenly from its clock edge, so
+    the decision instant that the aperture gives lies mid-window and the
+    window is twice the aperture.
+    """
+    instant = aperture(where, include, common_mode, folder / "aperture")
+    if instant <= 0:
+        raise BenchError(f"the sampler decides {instant * 1e12:.3g} ps after its clock edge")
+    times, gm = quiet_sampler(where, include, common_mode, folder / "quiet")
+    return {"aperture": instant, "window": 2 * instant,
+            "sampler_noise": sampler_noise(times, gm, 0.0, 2 * instant, where["temp"], GAMMA)}
+
+
 def front_end_figures(where, include, folder):
+    """Pulse, aperture and the noise at the sampler input, front end and sampler."""
     found = pulse_response(where, include, folder / "pulse")
-    found["aperture"] = aperture(where, include, found["common_mode"], folder / "aperture")
+    found.update(sampler_figures(where, include, found["common_mode"], folder))
+    found["front_noise"] = front_end_noise(where, include, folder / "noise")
+    found["noise"] = float(np.hypot(found["front_noise"], found["sampler_noise"]))
     return found
 
 
 def measure_blocks(where, include, folder):
-    """Block figures at the corner: pulse, ring, DAC step, filter and sampler aperture, SIMULATIONS_AT_ONCE runs at a time."""
+    """Block figures at the corner: pulse, noise, ring, DAC step, filter and sampler aperture, SIMULATIONS_AT_ONCE runs at a time."""
     with ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
-        ring = pool.submit(ring_points, where, include, folder / "ring")
+        ring = pool.submit(ring_figures, where, include, folder / "ring")
         front = pool.submit(front_end_figures, where, include, folder)
         filter_step = pool.submit(dac_filter, where, include, folder / "filter")
         found = front.result()
         found.update(filter_step.result())
-        found["ring"] = ring.result()
+        found.update(ring.result())
     return found
+
+
+def kept_instants(found, band, code):
+    """Sampling instants (s from ph0) and period of the ring at the band and code acquisition keeps."""
+    if (band, code) not in found["instants"]:
+        raise BenchError(f"the ring's phase edges at band {band}, code {code} were not measured")
+    return found["instants"][(band, code)]
 
 
 def run_model(found):
     """The statistical eye and the loop on the measured blocks; figures and what the plots need."""
     table = ring_model(found["ring"])
     band, code = acquire(table)
-    stat = eye.statistical_eye(found["pulse"], found["step"], UI, OFFSET_V, NOISE_V, JITTER_UI)
-    span = eye.open_span(stat["phases"], stat["margins"])
+    instants, period = kept_instants(found, band, code)
+    deviations = eye.instant_deviations(instants, period)
+    steps = np.diff(np.append(instants, period))
+    stat = eye.statistical_eye(found["pulse"], found["step"], UI, OFFSET_V, found["noise"], JITTER_UI,
+                               aperture=found["window"])
+    open_phases = eye.open_span(stat["phases"], stat["margins"])
+    span = eye.sampled_span(open_phases, deviations)
     gain = hz_per_code(table, band, code)
     unity, margin = loop.phase_margin(gain, found["tau"])
 
-    figures = {"pulse_peak_mv": stat["peak"] * 1e3}
-    for slot, value in enumerate(eye.fine_phase_margins(stat["phases"], stat["margins"])):
+    figures = {"pulse_peak_mv": stat["peak"] * 1e3, "noise_front_mv": found["front_noise"] * 1e3,
+               "noise_sampler_mv": found["sampler_noise"] * 1e3, "noise_mv": found["noise"] * 1e3,
+               "phase_step_min_ps": steps.min() * 1e12, "phase_step_max_ps": steps.max() * 1e12,
+               "instant_spread_ui": np.ptp(deviations)}
+    fine = eye.fine_phase_margins(stat["phases"], stat["margins"], deviations=deviations)
+    for slot, value in enumerate(fine):
         figures[f"margin_phase{slot}_mv"] = value * 1e3
     figures["margin_best_mv"] = stat["margins"].max() * 1e3
-    figures["eye_open_ui"] = 0.0 if span is None else span[1] - span[0]
+    figures["eye_open_ui"] = 0.0 if open_phases is None else open_phases[1] - open_phases[0]
+    figures["sampled_open_ui"] = 0.0 if span is None else span[1] - span[0]
     figures.update({f"band{b}_mid_mhz": hz / 1e6 for (b, c), hz in sorted(found["ring"].items()) if c == MID_CODE})
     figures.update({f"ring_band{b}_code{c}_mhz": hz / 1e6 for (b, c), hz in sorted(found["ring"].items())})
     figures.update({"band": band, "code": code, "ring_mhz": table[band, code] / 1e6,
                     "hz_per_code": gain, "dac_step_mv": found["dac_step_v"] * 1e3,
                     "filter_tau_ns": found["tau"] * 1e9, "aperture_ps": found["aperture"] * 1e12,
+                    "window_ps": found["window"] * 1e12,
                     "loop_unity_khz": unity / 1e3, "loop_phase_margin_deg": margin})
 
     # a closed eye leaves no phase to sample, so nothing passes and the tolerance is zero
@@ -348,7 +449,7 @@ def run_model(found):
     figures["fill_max"] = settled["fill_max"]
     kept = {"table": table.tolist(), "band": band, "code": code, "tau": found["tau"],
             "span": span, "phases": stat["phases"].tolist(), "margins": stat["margins"].tolist(),
-            "clean": stat["clean"].tolist(), "crossing": stat["crossing"]}
+            "clean": stat["clean"].tolist(), "crossing": stat["crossing"], "deviations": deviations.tolist()}
     return figures, kept
 
 

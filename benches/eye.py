@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import JITTER_UI, NOISE_V, OFFSET_V, UI, pulse_response  # noqa: E402
+from benches.blocks import JITTER_UI, OFFSET_V, UI, front_end_figures  # noqa: E402
 from benches.spice import BenchError, cells, corner  # noqa: E402
 from model import eye  # noqa: E402
 
@@ -14,12 +14,14 @@ PICKED_UI = (0.4, 0.6)
 
 
 def eye_figures(found):
-    """The model's statistical eye on the front end's pulse response alone."""
-    stat = eye.statistical_eye(found["pulse"], found["step"], UI, OFFSET_V, NOISE_V, JITTER_UI)
+    """The model's statistical eye on the front end's pulse, noise and sampler window alone."""
+    stat = eye.statistical_eye(found["pulse"], found["step"], UI, OFFSET_V, found["noise"], JITTER_UI,
+                               aperture=found["window"])
     fine = eye.fine_phase_margins(stat["phases"], stat["margins"])
     span = eye.open_span(stat["phases"], stat["margins"])
 
-    figures = {"pulse_peak_mv": stat["peak"] * 1e3, "common_mode_v": found["common_mode"]}
+    figures = {"pulse_peak_mv": stat["peak"] * 1e3, "common_mode_v": found["common_mode"],
+               "noise_mv": found["noise"] * 1e3, "window_ps": found["window"] * 1e12}
     for slot, value in enumerate(fine):
         figures[f"margin_phase{slot}_mv"] = value * 1e3
     figures["margin_fine_mv"] = max(fine) * 1e3
@@ -32,7 +34,7 @@ def eye_figures(found):
 
 def main():
     where = corner()
-    found = pulse_response(where, cells(where, []), where["dir"] / "pulse")
+    found = front_end_figures(where, cells(where, []), where["dir"])
     for name, value in eye_figures(found).items():
         print(f"{name} = {value:.6g}")
 

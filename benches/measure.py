@@ -230,3 +230,87 @@ def error_pct(value, reference):
     if not np.isfinite(value) or not np.isfinite(reference) or reference <= 0:
         raise ValueError(f"no error of {value} against {reference}")
     return 100 * abs(value - reference) / reference
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def integrated_noise(frequencies, density, low, high):
+    """Rms (V) of a one-sided noise density (V/sqrt(Hz)) between low and high (Hz).
+
+    The power is integrated over log frequency as density^2 f, so a 1/f
+    density on a logarithmic grid is integrated exactly. The band must lie
+    inside the record.
+    """
+    frequencies = np.asarray(frequencies, float)
+    density = np.asarray(density, float)
+    if frequencies.ndim != 1 or frequencies.shape != density.shape or frequencies.size < 2:
+        raise ValueError("noise record is empty or ragged")
+    if not (np.isfinite(frequencies).all() and np.isfinite(density).all()):
+        raise ValueError("noise record holds non-finite values")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0) or np.any(density < 0):
+        raise ValueError("noise record is not a rising positive frequency axis with a density")
+    if not 0 < low < high:
+        raise ValueError(f"no band from {low} to {high} Hz")
+    tolerance = 1e-9 * high
+    if low < frequencies[0] * (1 - 1e-9) or high > frequencies[-1] + tolerance:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the record")
+    inside = (frequencies > low) & (frequencies < high)
+    grid = np.concatenate([[low], frequencies[inside], [high]])
+    power = np.exp(2 * np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(density, 1e-30))))
+    return float(np.sqrt(np.trapezoid(power * grid, np.log(grid))))
+
+
+def sampler_noise(times, gm, start, width, temperature, gamma=1.0):
+    """Input-referred rms noise (V) of a sampler whose input pair integrates from start for width.
+
+    Each device's drain noise 4 k T gamma gm is integrated with the signal
+    current gm v over the window, which gives for the differential input
+
+        sigma^2 = 4 k T gamma / integral of gm dt.
+
+    times and gm are the transient of one input device, temperature is in C.
+    """
+    times = np.asarray(times, float)
+    gm = np.asarray(gm, float)
+    if times.ndim != 1 or times.shape != gm.shape or times.size < 2:
+        raise ValueError("gm record is empty or ragged")
+    if not (np.isfinite(times).all() and np.isfinite(gm).all()) or np.any(np.diff(times) <= 0):
+        raise ValueError("gm record is not finite and rising in time")
+    if width <= 0 or start < times[0] or start + width > times[-1]:
+        raise ValueError("integration window lies outside the gm record")
+    if not temperature > -273.15 or gamma <= 0:
+        raise ValueError("temperature or noise factor out of range")
+    grid = np.linspace(start, start + width, 401)
+    gain = np.trapezoid(np.interp(grid, times, gm), grid)
+    if gain <= 0:
+        raise ValueError("the input pair carries no gm over the window")
+    return float(np.sqrt(4 * BOLTZMANN * (temperature + 273.15) * gamma / gain))
+
+
+def cycle_instants(rise_times):
+    """Rising edges of every phase over one ring cycle, from ph0's last whole cycle, and the period (s).
+
+    rise_times[k] holds the rising crossings of phase k in time order, and
+    phase k + 1 follows phase k. The instants are relative to the ph0 edge
+    that opens the cycle, and the period is the median last period.
+    """
+    count = len(rise_times)
+    if count < 2:
+        raise ValueError("need at least two phases")
+    edges = []
+    for k, phase in enumerate(rise_times):
+        phase = np.asarray(phase, float)
+        if phase.ndim != 1 or phase.size < 2 or not np.isfinite(phase).all() or np.any(np.diff(phase) <= 0):
+            raise ValueError(f"phase {k}: needs two or more finite rising edges in order")
+        edges.append(phase)
+    period = float(np.median([phase[-1] - phase[-2] for phase in edges]))
+    for opening in edges[0][-2::-1]:
+        later = [phase[phase >= opening] for phase in edges]
+        if any(phase.size == 0 for phase in later):
+            continue
+        instants = np.array([phase[0] for phase in later]) - opening
+        steps = np.diff(np.append(instants, period))
+        if np.all(steps > 0) and np.all(steps < period / 2):
+            return instants, period
+    raise ValueError("no ring cycle holds every phase once and in order")

@@ -12,7 +12,12 @@ is
     v_n(t) = sum_m a_(n - m) h(t + m ui),    m taken modulo 127.
 
 The statistical eye adds a sampler offset, Gaussian input noise and Gaussian
-random jitter of the sampling instant. At each phase the level that the ones
+random jitter of the sampling instant. The sampler is taken to integrate its
+input evenly over an aperture window, so the pulse is first averaged over that
+window, centred on the sampling instant:
+
+    h_w(t) = (1 / w) integral of h over t - w / 2 to t + w / 2.
+ At each phase the level that the ones
 fall below with probability BER, and the level that the zeros rise above with
 the same probability, are found, and their sampling margin is taken against a
 threshold displaced by the offset in either direction.
@@ -127,16 +132,33 @@ def level_at(values, weights, noise, ber, side):
     return optimize.brentq(excess, low, high, xtol=1e-7)
 
 
-def statistical_eye(pulse, step, ui=1e-9, offset=0.0, noise=1e-3, jitter=0.02, ber=BER):
+def windowed(pulse, step, width):
+    """The pulse averaged over a window of width (s) centred on each point; zero width returns it."""
+    pulse = np.asarray(pulse, float)
+    if not 0 <= width < pulse.size * step:
+        raise ValueError(f"no window of {width:g} s on a record of {pulse.size * step:g} s")
+    if width == 0:
+        return pulse
+    times = step * np.arange(pulse.size)
+    area = np.concatenate([[0.0], np.cumsum((pulse[1:] + pulse[:-1]) / 2) * step])
+    return (np.interp(times + width / 2, times, area) - np.interp(times - width / 2, times, area)) / width
+
+
+def statistical_eye(pulse, step, ui=1e-9, offset=0.0, noise=1e-3, jitter=0.02, ber=BER, aperture=0.0):
     """Margin at every phase of the unit interval, from the median crossing.
 
     offset (V) is the sampler offset, noise (V rms) the input-referred noise,
-    jitter (UI rms) the random jitter of the sampling instant. Phase k of the
-    result lies k / STEPS UI after the crossing.
+    jitter (UI rms) the random jitter of the sampling instant and aperture (s)
+    the width of the sampler's window. Phase k of the result lies k / STEPS UI
+    after the crossing.
     """
     pulse = check_pulse(pulse, step, ui)
     if noise <= 0 or jitter < 0 or offset < 0:
         raise ValueError("noise must be positive, jitter and offset not negative")
+    if not 0 <= aperture < ui:
+        raise ValueError(f"an aperture of {aperture:g} s is not inside one unit interval")
+    peak = float(pulse.max())
+    pulse = windowed(pulse, step, aperture)
     crossing = crossing_index(pulse)
     start = int(math.floor(crossing))
     reach = int(math.ceil(8 * jitter * STEPS))
@@ -166,7 +188,7 @@ def statistical_eye(pulse, step, ui=1e-9, offset=0.0, noise=1e-3, jitter=0.02, b
         margins[k] = min(sampling_margin(np.array(levels), np.array([1, 0]), threshold)
                          for threshold in (offset, -offset))
     return {"phases": phases, "margins": margins, "clean": clean,
-            "crossing": crossing * step, "peak": float(pulse.max())}
+            "crossing": crossing * step, "peak": peak}
 
 
 def open_span(phases, margins):
@@ -183,8 +205,51 @@ def open_span(phases, margins):
     return float(phases[low]), float(phases[high])
 
 
-def fine_phase_margins(phases, margins, slots=5):
-    """Margin at the samples of one unit interval with the crossing midway between two samples."""
-    spacing = 1.0 / slots
-    wanted = (np.arange(slots) + 0.5) * spacing
-    return np.interp(wanted, phases, margins)
+def fine_phase_margins(phases, margins, slots=5, deviations=None):
+    """Margin at the samples of one unit interval with the crossing midway between two samples.
+
+    deviations (UI) moves sampler k from its even place; fine phase k mod slots
+    then takes the worst of its samplers.
+    """
+    wanted = (np.arange(slots) + 0.5) / slots
+    if deviations is None:
+        return np.interp(wanted, phases, margins)
+    deviations = check_deviations(deviations, slots)
+    places = wanted[np.arange(deviations.size) % slots] + deviations
+    return np.interp(places, phases, margins).reshape(-1, slots).min(axis=0)
+
+
+def check_deviations(deviations, slots):
+    deviations = np.asarray(deviations, float)
+    if deviations.ndim != 1 or deviations.size == 0 or deviations.size % slots:
+        raise ValueError(f"sampling instants must come in whole sets of {slots}")
+    if not np.isfinite(deviations).all() or np.abs(deviations).max() >= 0.5 / slots:
+        raise ValueError("a sampling instant lies half a sample or more from its place")
+    return deviations
+
+
+def instant_deviations(instants, period, slots=5):
+    """Distance (UI) of each sampling instant from an even grid of `slots` samples a UI.
+
+    The ring's period is taken as len(instants) / slots UI, the loop holding it
+    there on average, and the mean distance is taken out, since a shift common
+    to every sampler only moves the phase the picker settles on.
+    """
+    instants = np.asarray(instants, float)
+    if instants.ndim != 1 or instants.size < slots or instants.size % slots:
+        raise ValueError(f"sampling instants must come in whole sets of {slots}")
+    if not (np.isfinite(instants).all() and np.isfinite(period)) or period <= 0:
+        raise ValueError("sampling instants or period are not finite")
+    if instants[0] < 0 or np.any(np.diff(instants) <= 0) or instants[-1] >= period:
+        raise ValueError("sampling instants are not one cycle in order")
+    ui = period * slots / instants.size
+    deviations = instants / ui - np.arange(instants.size) / slots
+    return check_deviations(deviations - deviations.mean(), slots)
+
+
+def sampled_span(span, deviations):
+    """Span of picked phases (UI) whose samplers all fall inside the open span, or None."""
+    if span is None:
+        return None
+    low, high = span[0] - np.min(deviations), span[1] - np.max(deviations)
+    return (float(low), float(high)) if low <= high else None

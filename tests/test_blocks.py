@@ -11,7 +11,8 @@ VDD = 1.8
 
 @pytest.fixture
 def where(tmp_path):
-    return {"vdd": VDD, "dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "name": "tt"}
+    return {"vdd": VDD, "dir": tmp_path, "header": "header.spice", "netlist": "cells.spice", "name": "tt",
+            "temp": 27.0}
 
 
 def fake_ngspice(monkeypatch, write):
@@ -43,6 +44,7 @@ class FakeSession(blocks.RingSession):
         self.points = 0
         self.count = 0
         self.stops = []
+        self.instants = {}
 
     def batch(self, commands):
         for command in commands:
@@ -80,6 +82,21 @@ def test_a_point_runs_until_the_ring_has_settled(hz):
     assert session.point(2, 11) == pytest.approx(hz, rel=2e-3)
     # a factor of 1.002 a cycle is reached after seven cycles, and the checks stop soon after
     assert session.stops[-1] < blocks.RELEASE_S + 9 / hz + 2 * blocks.RING_CHECK_S
+
+
+def test_a_settled_point_keeps_its_phase_edges():
+    def edges_at(band, code, reached):
+        rises = settling_ring(250e6)(band, code, reached)
+        rises[9] = rises[9] + 15e-12
+        return rises
+    session = FakeSession(edges_at)
+    session.point(2, 11)
+    instants, period = session.instants[(2, 11)]
+    steps = np.diff(np.append(instants, period))
+    assert period == pytest.approx(4e-9, rel=2e-3)
+    assert steps[8] == pytest.approx(period / 20 + 15e-12, rel=1e-6)
+    assert steps[9] == pytest.approx(period / 20 - 15e-12, rel=1e-6)
+    assert list(session.instants) == [(2, 11)]
 
 
 def test_a_ring_that_never_settles_fails_the_point():
@@ -269,6 +286,71 @@ def test_aperture_outside_the_coarse_range_fails(monkeypatch, where):
         blocks.aperture(where, [], 1.2, where["dir"])
 
 
+# noise
+
+def noise_record(density, garbled=False):
+    def write(folder, body):
+        assert not any(" klu" in line for line in body)
+        assert any(line.startswith("noise v(outp,outn)") for line in body)
+        frequencies = np.geomspace(*blocks.NOISE_BAND, 121)
+        if garbled:
+            (folder / "noise.txt").write_text("1e4 1e-8\n1e5\n")
+        else:
+            save(folder / "noise.txt", [frequencies, np.full(frequencies.size, density)])
+    return write
+
+
+def test_front_end_noise_of_a_white_density(monkeypatch, where, tmp_path):
+    monkeypatch.setattr(blocks, "CHANNEL", tmp_path / "channel.spice")
+    (tmp_path / "channel.spice").write_text("")
+    fake_ngspice(monkeypatch, noise_record(5e-9))
+    found = blocks.front_end_noise(where, [], where["dir"] / "noise")
+    assert found == pytest.approx(5e-9 * np.sqrt(blocks.NOISE_BAND[1] - blocks.NOISE_BAND[0]), rel=3e-3)
+
+
+def test_garbled_noise_record_fails(monkeypatch, where, tmp_path):
+    monkeypatch.setattr(blocks, "CHANNEL", tmp_path / "channel.spice")
+    (tmp_path / "channel.spice").write_text("")
+    fake_ngspice(monkeypatch, noise_record(5e-9, garbled=True))
+    with pytest.raises(ValueError):
+        blocks.front_end_noise(where, [], where["dir"] / "noise")
+
+
+def quiet_pair(gm, edges=1):
+    def write(folder, body):
+        times = np.arange(0, blocks.QUIET_STOP_S, 2e-12)
+        clock = np.where(times >= blocks.APERTURE_CLOCK_S, VDD, 0.0)
+        if edges == 2:
+            clock = np.where(times >= blocks.APERTURE_CLOCK_S + 0.3e-9, 0.0, clock)
+            clock = np.where(times >= blocks.APERTURE_CLOCK_S + 0.4e-9, VDD, clock)
+        active = (times >= blocks.APERTURE_CLOCK_S) & (times < blocks.APERTURE_CLOCK_S + 200e-12)
+        save(folder / "quiet.txt", [times, clock, np.where(active, gm, 0.0)])
+    return write
+
+
+def test_sampler_noise_over_twice_the_aperture(monkeypatch, where):
+    monkeypatch.setattr(blocks, "aperture", lambda where, include, common_mode, folder: 40e-12)
+    fake_ngspice(monkeypatch, quiet_pair(1.5e-3))
+    found = blocks.sampler_figures(where, [], 1.2, where["dir"])
+    assert found["window"] == pytest.approx(80e-12)
+    expected = np.sqrt(4 * 1.380649e-23 * 300.15 * blocks.GAMMA / (1.5e-3 * 80e-12))
+    assert found["sampler_noise"] == pytest.approx(expected, rel=0.03)
+
+
+def test_a_sampler_that_decides_before_its_clock_fails(monkeypatch, where):
+    monkeypatch.setattr(blocks, "aperture", lambda where, include, common_mode, folder: -5e-12)
+    fake_ngspice(monkeypatch, quiet_pair(1.5e-3))
+    with pytest.raises(BenchError):
+        blocks.sampler_figures(where, [], 1.2, where["dir"])
+
+
+def test_a_quiet_sampler_with_two_clock_edges_fails(monkeypatch, where):
+    monkeypatch.setattr(blocks, "aperture", lambda where, include, common_mode, folder: 40e-12)
+    fake_ngspice(monkeypatch, quiet_pair(1.5e-3, edges=2))
+    with pytest.raises(BenchError):
+        blocks.sampler_figures(where, [], 1.2, where["dir"])
+
+
 # lane against model
 
 def test_margin_comparison_of_a_waveform_the_model_made(monkeypatch):
@@ -298,8 +380,10 @@ def measured(pulse_volts):
     step = blocks.UI / eye.STEPS
     times = np.arange(0, 40e-9, step)
     ring = {(band, code): 250e6 * 1.2 ** (band - 2) * 1.014 ** (code - 16) for band in range(4) for code in (0, 16, 31)}
+    instants = {point: (np.arange(20) / hz / 20, 1 / hz) for point, hz in ring.items()}
     return {"pulse": np.where((times >= 14e-9) & (times < 15e-9), pulse_volts, 0.0), "step": step,
-            "ring": ring, "tau": 300e-9, "dac_step_v": 12e-3, "aperture": 40e-12}
+            "ring": ring, "instants": instants, "tau": 300e-9, "dac_step_v": 12e-3, "aperture": 40e-12,
+            "window": 80e-12, "front_noise": 0.4e-3, "sampler_noise": 0.3e-3, "noise": 0.5e-3}
 
 
 def test_a_closed_eye_gives_no_tolerance_but_a_fill():
@@ -323,6 +407,44 @@ def test_missing_ring_points_fail_the_model():
 def test_only_measured_mid_codes_are_printed():
     found = measured(0.3)
     found["ring"] = {point: 1.01 * hz for point, hz in found["ring"].items() if point[0] < 3}
+    found["instants"] = {(band, code): (np.arange(20) * 200e-12, 4e-9) for band in range(3) for code in range(32)}
     figures, _ = blocks.run_model(found)
     assert "band3_mid_mhz" not in figures
     assert figures["band2_mid_mhz"] == pytest.approx(252.5)
+
+
+def test_model_noise_and_phase_figures_follow_the_measured_blocks():
+    found = measured(0.2)
+    figures, kept = blocks.run_model(found)
+    assert figures["noise_mv"] == pytest.approx(0.5)
+    assert figures["noise_front_mv"] == pytest.approx(0.4)
+    assert figures["noise_sampler_mv"] == pytest.approx(0.3)
+    assert figures["phase_step_min_ps"] == pytest.approx(200)
+    assert figures["phase_step_max_ps"] == pytest.approx(200)
+    assert figures["window_ps"] == pytest.approx(80)
+    # a flat bit: offset and 7.03 sigma of 0.5 mV off its height
+    assert figures["margin_phase2_mv"] == pytest.approx(200 - 45 - 7.03 * 0.5, abs=0.1)
+    assert figures["sampled_open_ui"] == pytest.approx(figures["eye_open_ui"])
+    assert kept["deviations"] == pytest.approx(np.zeros(20), abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [40e-12, -40e-12])
+def test_a_late_or_early_phase_narrows_the_sampled_span(shift):
+    found = measured(0.2)
+    even, _ = blocks.run_model(found)
+    instants, period = found["instants"][(2, 16)]
+    instants = instants.copy()
+    instants[7] += shift
+    found["instants"][(2, 16)] = (instants, period)
+    figures, _ = blocks.run_model(found)
+    assert figures["phase_step_min_ps"] == pytest.approx(160)
+    assert figures["phase_step_max_ps"] == pytest.approx(240)
+    assert figures["instant_spread_ui"] == pytest.approx(0.04)
+    assert figures["sampled_open_ui"] == pytest.approx(even["sampled_open_ui"] - 0.04, abs=1e-9)
+
+
+def test_missing_instants_at_the_kept_point_fail_the_model():
+    found = measured(0.2)
+    del found["instants"][(2, 16)]
+    with pytest.raises(BenchError):
+        blocks.run_model(found)

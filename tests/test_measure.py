@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches.farend import prbs7
-from benches.measure import (compare_bits, energy_per_bit, error_pct, eye, phase_steps, read_columns, ring_settled,
-                            ring_settling)
+from benches.measure import (BOLTZMANN, compare_bits, cycle_instants, energy_per_bit, error_pct, eye,
+                             integrated_noise, phase_steps, read_columns, ring_settled, ring_settling, sampler_noise)
 
 UI = 1e-9
 
@@ -261,3 +261,132 @@ def test_error_is_the_distance_in_either_direction():
 def test_error_against_a_garbled_reference_raises(value, reference):
     with pytest.raises(ValueError):
         error_pct(value, reference)
+
+
+# noise
+
+def log_grid(low=1e3, high=20e9, per_decade=20):
+    return np.geomspace(low, high, int(round(per_decade * np.log10(high / low))) + 1)
+
+
+def test_white_density_integrates_to_its_root_bandwidth():
+    frequencies = log_grid()
+    density = np.full(frequencies.size, 10e-9)
+    assert integrated_noise(frequencies, density, 1e6, 1e9) == pytest.approx(10e-9 * np.sqrt(999e6), rel=2e-3)
+    assert integrated_noise(frequencies, 2 * density, 1e6, 1e9) == pytest.approx(20e-9 * np.sqrt(999e6), rel=2e-3)
+
+
+def test_flicker_density_integrates_to_its_log_ratio():
+    frequencies = log_grid()
+    density = 1e-6 / np.sqrt(frequencies)
+    assert integrated_noise(frequencies, density, 10e3, 10e9) == pytest.approx(1e-6 * np.sqrt(np.log(1e6)), rel=1e-6)
+
+
+def test_band_between_grid_points_takes_only_its_part():
+    frequencies = log_grid()
+    density = np.where(frequencies < 1e8, 10e-9, 0.0)
+    assert integrated_noise(frequencies, density, 1.3e6, 7.7e7) == pytest.approx(
+        10e-9 * np.sqrt(7.7e7 - 1.3e6), rel=2e-3)
+
+
+@pytest.mark.parametrize("damage", ["outside", "reversed", "nan", "ragged", "negative", "empty band"])
+def test_missing_or_garbled_noise_record_raises(damage):
+    frequencies = log_grid()
+    density = np.full(frequencies.size, 10e-9)
+    low, high = 10e3, 10e9
+    if damage == "outside":
+        high = 40e9
+    elif damage == "reversed":
+        frequencies = frequencies[::-1]
+    elif damage == "nan":
+        density[5] = np.nan
+    elif damage == "ragged":
+        density = density[:-1]
+    elif damage == "negative":
+        density[5] = -1e-9
+    else:
+        low = high
+    with pytest.raises(ValueError):
+        integrated_noise(frequencies, density, low, high)
+
+
+def test_sampler_noise_of_a_steady_pair():
+    times = np.linspace(-20e-12, 200e-12, 221)
+    gm = np.full(times.size, 2e-3)
+    expected = np.sqrt(4 * BOLTZMANN * 300.15 / (2e-3 * 50e-12))
+    assert sampler_noise(times, gm, 0.0, 50e-12, 27.0) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(0.407e-3, rel=2e-3)
+    assert sampler_noise(times, gm / 2, 0.0, 50e-12, 27.0) == pytest.approx(np.sqrt(2) * expected, rel=1e-6)
+    assert sampler_noise(times, gm, 0.0, 50e-12, 27.0, gamma=2.0) == pytest.approx(np.sqrt(2) * expected, rel=1e-6)
+    hot = sampler_noise(times, gm, 0.0, 50e-12, 125.0)
+    assert hot == pytest.approx(expected * np.sqrt(398.15 / 300.15), rel=1e-6)
+
+
+def test_sampler_noise_counts_only_its_window():
+    times = np.linspace(-20e-12, 200e-12, 2201)
+    gm = np.where((times >= 10e-12) & (times < 60e-12), 2e-3, 0.0)
+    early = sampler_noise(times, gm, 0.0, 35e-12, 27.0)
+    assert early == pytest.approx(np.sqrt(4 * BOLTZMANN * 300.15 / (2e-3 * 25e-12)), rel=5e-3)
+    assert sampler_noise(times, gm, 0.0, 150e-12, 27.0) < early
+
+
+@pytest.mark.parametrize("damage", ["outside", "no gm", "nan", "ragged", "kelvin"])
+def test_missing_or_garbled_gm_raises(damage):
+    times = np.linspace(-20e-12, 200e-12, 221)
+    gm = np.full(times.size, 2e-3)
+    start, width, temperature = 0.0, 50e-12, 27.0
+    if damage == "outside":
+        width = 300e-12
+    elif damage == "no gm":
+        gm = np.zeros(times.size)
+    elif damage == "nan":
+        gm[30] = np.nan
+    elif damage == "ragged":
+        gm = gm[:-1]
+    else:
+        temperature = -300.0
+    with pytest.raises(ValueError):
+        sampler_noise(times, gm, start, width, temperature)
+
+
+# ring instants
+
+STEPS_PS = np.array([190, 205, 210, 195, 200] * 4, float)
+
+
+def uneven_ring(cycles=5, start=0.7e-9):
+    places = np.concatenate([[0.0], np.cumsum(STEPS_PS[:-1])]) * 1e-12
+    period = STEPS_PS.sum() * 1e-12
+    return [start + places[k] + period * np.arange(cycles) for k in range(20)], places, period
+
+
+def test_instants_of_an_uneven_ring():
+    rises, places, period = uneven_ring()
+    instants, found = cycle_instants(rises)
+    assert found == pytest.approx(period)
+    assert instants == pytest.approx(places, abs=1e-15)
+    assert np.diff(np.append(instants, found)) * 1e12 == pytest.approx(STEPS_PS)
+
+
+def test_a_cycle_cut_off_at_the_end_is_left_out():
+    rises, places, _ = uneven_ring()
+    rises[19] = rises[19][:-2]
+    instants, _ = cycle_instants(rises)
+    assert instants == pytest.approx(places, abs=1e-15)
+
+
+@pytest.mark.parametrize("damage", ["swapped", "dead", "nan", "one phase", "out of order"])
+def test_missing_or_garbled_ring_edges_raise(damage):
+    rises, _, _ = uneven_ring()
+    if damage == "swapped":
+        rises[3], rises[4] = rises[4], rises[3]
+    elif damage == "dead":
+        rises[6] = np.array([])
+    elif damage == "nan":
+        rises[6] = np.where(np.arange(5) == 4, np.nan, rises[6])
+    elif damage == "one phase":
+        rises = rises[:1]
+    else:
+        rises[6] = rises[6][::-1]
+    with pytest.raises(ValueError):
+        cycle_instants(rises)

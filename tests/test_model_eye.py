@@ -129,3 +129,95 @@ def test_fine_phases_sit_between_the_samples():
 def test_garbled_pulse_raises(pulse, step):
     with pytest.raises(ValueError):
         eye.statistical_eye(pulse, step, UI)
+
+
+# sampler window
+
+def test_window_averages_a_bit_over_its_edges():
+    pulse = rectangle(0.2)
+    averaged = eye.windowed(pulse, STEP, 0.2 * UI)
+    # the sampled bit's edge lies half a grid step ahead of its first point
+    edge = int(round(14e-9 / STEP))
+    assert averaged[edge] == pytest.approx(0.105, abs=1e-3)
+    assert averaged[edge + 5] == pytest.approx(0.155, abs=1e-3)
+    assert averaged[edge - 5] == pytest.approx(0.055, abs=1e-3)
+    assert averaged[edge + 10] == pytest.approx(0.2, abs=1e-3)
+    assert averaged[edge + 50] == pytest.approx(0.2, abs=1e-9)
+    assert np.trapezoid(averaged) == pytest.approx(np.trapezoid(pulse), rel=1e-3)
+    assert eye.windowed(pulse, STEP, 0.0) == pytest.approx(pulse)
+
+
+def test_aperture_is_the_eye_of_the_averaged_pulse():
+    pulse = rectangle(0.2, post=0.03)
+    window = 0.15 * UI
+    direct = eye.statistical_eye(pulse, STEP, UI, noise=1e-3, jitter=0.02, aperture=window)
+    averaged = eye.statistical_eye(eye.windowed(pulse, STEP, window), STEP, UI, noise=1e-3, jitter=0.02)
+    assert direct["margins"] == pytest.approx(averaged["margins"], abs=1e-9)
+    assert direct["peak"] == pytest.approx(0.2)
+    bare = eye.statistical_eye(pulse, STEP, UI, noise=1e-3, jitter=0.02)
+    low, high = eye.open_span(bare["phases"], bare["margins"])
+    narrow_low, narrow_high = eye.open_span(direct["phases"], direct["margins"])
+    assert narrow_high - narrow_low < high - low
+
+
+@pytest.mark.parametrize("aperture", [-1e-12, UI, np.nan])
+def test_aperture_outside_a_unit_interval_raises(aperture):
+    with pytest.raises(ValueError):
+        eye.statistical_eye(rectangle(0.2), STEP, UI, aperture=aperture)
+
+
+# sampling instants
+
+def test_even_instants_sit_on_the_grid():
+    instants = np.arange(20) * 200e-12
+    assert eye.instant_deviations(instants, 4e-9) == pytest.approx(np.zeros(20), abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [20e-12, -20e-12])
+def test_a_late_or_early_sampler_keeps_its_sign(shift):
+    instants = np.arange(20) * 200e-12
+    instants[7] += shift
+    deviations = eye.instant_deviations(instants, 4e-9)
+    assert deviations[7] == pytest.approx(shift / UI * 19 / 20, abs=1e-9)
+    assert deviations[3] == pytest.approx(-shift / UI / 20, abs=1e-9)
+
+
+def test_a_slow_ring_is_taken_at_four_unit_intervals():
+    instants = np.arange(20) * 210e-12
+    assert eye.instant_deviations(instants, 4.2e-9) == pytest.approx(np.zeros(20), abs=1e-12)
+
+
+@pytest.mark.parametrize("instants, period", [
+    (np.arange(19) * 200e-12, 3.8e-9),
+    (np.arange(20)[::-1] * 200e-12, 4e-9),
+    (np.arange(20) * 200e-12, 3.5e-9),
+    (np.full(20, np.nan), 4e-9),
+    (np.arange(20) * 200e-12 + np.where(np.arange(20) == 5, 110e-12, 0), 4e-9),
+])
+def test_garbled_instants_raise(instants, period):
+    with pytest.raises(ValueError):
+        eye.instant_deviations(instants, period)
+
+
+def test_each_fine_phase_takes_the_worst_of_its_samplers():
+    phases = np.arange(100) / 100
+    margins = 1 - np.abs(phases - 0.5)
+    deviations = np.zeros(20)
+    deviations[7] = -0.03
+    deviations[12] = 0.02
+    deviations[4] = 0.01
+    values = eye.fine_phase_margins(phases, margins, deviations=deviations)
+    assert values == pytest.approx([0.6, 0.8, 0.97, 0.8, 0.59])
+    assert eye.fine_phase_margins(phases, margins, deviations=np.zeros(20)) == pytest.approx(
+        eye.fine_phase_margins(phases, margins))
+    with pytest.raises(ValueError):
+        eye.fine_phase_margins(phases, margins, deviations=np.zeros(19))
+
+
+def test_sampled_span_shrinks_by_the_spread_of_the_instants():
+    deviations = np.zeros(20)
+    deviations[2], deviations[9] = -0.02, 0.03
+    assert eye.sampled_span((0.3, 0.7), deviations) == pytest.approx((0.32, 0.67))
+    assert eye.sampled_span((0.3, 0.7), -deviations) == pytest.approx((0.33, 0.68))
+    assert eye.sampled_span((0.5, 0.52), deviations) is None
+    assert eye.sampled_span(None, deviations) is None
