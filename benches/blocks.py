@@ -47,8 +47,7 @@ APERTURE_STOP_S = 1.6e-9
 APERTURE_SLOPE = 1e9        # V/s, differential
 APERTURE_LIMIT = 0.1        # V, differential
 
-# the far end's sources, channel, term and ctle, from the kit's flicker corner
-# to ten times the bit rate
+# front-end noise band and the quiet sampler
 NOISE_BAND = (10e3, 10e9)
 NOISE_POINTS_PER_DECADE = 20
 QUIET_INPUT_V = 1e-3
@@ -391,7 +390,7 @@ def front_end_figures(where, include, folder):
 
 
 def measure_blocks(where, include, folder):
-    """Block figures at the corner: pulse, noise, ring, DAC step, filter and sampler aperture, SIMULATIONS_AT_ONCE runs at a time."""
+    """Block figures at the corner: pulse, noise, sampler, ring, DAC step and filter."""
     with ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
         ring = pool.submit(ring_figures, where, include, folder / "ring")
         front = pool.submit(front_end_figures, where, include, folder)

@@ -89,7 +89,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone, and the CI runs at commits c0ceb5a and b17420c gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which assumes 45 mV of sampler offset, 1 mV rms of input noise and 0.02 UI rms of random jitter.
+The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone, and the CI runs at commits c0ceb5a and b17420c gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which in that run assumed 45 mV of sampler offset, 1 mV rms of input noise, an even grid of sampling instants and 0.02 UI rms of random jitter. The model now takes the noise, the sampler's window and the sampling instants from simulation at the corner, and its figures from those runs are in the lane model manual (section Results).
 
 The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
 
@@ -283,7 +283,7 @@ The following parts are not built yet, and their rows stand in signoff/pending.
 - The register block and the register map are not built. The control inputs are ports of rx_top.
 - On the extracted ring the smallest adjacent phase step under mismatch is 156.3 ps in sample 3 of five at tt, against 160 ps. Three attempts are recorded (doc/notes/ring-layout-phase-skew.rst): a rebalanced layout gave 158.1 ps, the best figure, and was not kept, and the present ring with a phase-buffer input of four times the minimum area gives 156.3 ps, because sample 3 keeps band 1, whose slower node edges turn the same mismatch into more time.
 - The ring meets every tuning row with at least 2 % of margin in its own deck and in the slice deck, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
-- The watchdog still misses idle lines whose samplers read fixed offsets or agree all but one, the CTLE's output level falls to 0.86 V at 125 °C and 1.71 V with low resistors, the lane's far end sends at 0 ppm, and the model takes its noise and sampling instants as constants. These findings of the review of the drawn ring are listed in signoff/pending.
+- The watchdog still misses idle lines whose samplers read fixed offsets or agree all but one, the CTLE's output level falls to 0.86 V at 125 °C and 1.71 V with low resistors, and the lane's far end sends at 0 ppm. These findings of the review of the drawn ring are listed in signoff/pending.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
 The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed miss of pytest is a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip.

@@ -211,8 +211,8 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
    * - 27
      - The model's eye uses 1 mV of noise and ideal 0.2 UI phases as constants, and the sampler aperture it measures is not used.
      - the model is not built from the simulations at its corner
-     - Noise from a .noise run at the corner plus the sampler's own, the sampling instants from the ring at the corner and the aperture in the eye, with every constant left named as an assumption.
-     - Not yet covered: the model's constants are unchanged and named in model/README.rst. Listed in signoff/pending as model_from_simulation.
+     - Noise from a .noise run of channel, term and CTLE loaded by the samplers (10 kHz to 10 GHz at the sampler inputs) plus the sampler's own from the gm of its input pair over its window, the twenty sampling instants of the settled ring at the band and code that acquisition keeps, and the pulse averaged over the sampler's window of twice its aperture. The noise is 0.65 to 0.68 mV rms and the phase steps 187.7 to 210.3 ps over the three corners. The offset, the random jitter, the sampler's noise factor and the window's shape are the assumptions left, named in model/README.rst.
+     - Blocks bench figures noise_front_mv, noise_sampler_mv, noise_mv, phase_step_min_ps and phase_step_max_ps at every corner, the eye bench's row model_eye_open on the simulated noise and window, and tests/test_measure.py, tests/test_model_eye.py, tests/test_blocks.py and tests/test_eye_bench.py (known noise densities, gm over a window, uneven instants, the window on a known bit).
    * - 28
      - The ring draws 1.31 mA at tt (schematic), of which the stage bias mirrors, with the rails at 4.4 times their current, and 17 phase-buffer tap outputs that drive only dummies buy nothing.
      - energy

@@ -7,7 +7,7 @@ Each point gives three figures:
 
 - the settled fill range, the lowest and highest FIFO fill with the spread and offset alone, over two spread periods after two periods of settling,
 - the FIFO margin, the distance in bits from the settled fill range to the nearer end of the usable fill (8 to 55), which is negative when the fill leaves it (model.sweeps.fifo_margin),
-- the sinusoidal jitter tolerance at 10 kHz, a 1e-12 estimate with the assumptions of the lane model manual (section Parameters), which are 45 mV of sampler offset, 1 mV rms of noise and 0.02 UI rms of random jitter.
+- the sinusoidal jitter tolerance at 10 kHz, a 1e-12 estimate with the assumptions of the lane model manual (section Parameters), which in these runs were 45 mV of sampler offset, 1 mV rms of noise, an even grid of sampling instants and 0.02 UI rms of random jitter.
 
 A point fails when its FIFO margin is negative or its tolerance is below the specification's 4 UIpp. The tolerance is the largest amplitude that passes at both jitter starting phases (0 and 90°), judged over 200 µs (200 000 UI) after the settling. It is searched on a geometric grid from 0.05 to 5000 UIpp and refined on a linear one, which resolves it to about 3 %.
 

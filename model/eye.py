@@ -17,10 +17,12 @@ input evenly over an aperture window, so the pulse is first averaged over that
 window, centred on the sampling instant:
 
     h_w(t) = (1 / w) integral of h over t - w / 2 to t + w / 2.
- At each phase the level that the ones
-fall below with probability BER, and the level that the zeros rise above with
-the same probability, are found, and their sampling margin is taken against a
-threshold displaced by the offset in either direction.
+
+At each phase the level that the ones fall below with probability BER, and the
+level that the zeros rise above with the same probability, are found, and
+their sampling margin is taken against a threshold displaced by the offset in
+either direction. Sampler k of twenty moved from its even place by d_k (UI)
+samples at the phase plus d_k.
 """
 
 import math

@@ -3,9 +3,9 @@ Eye row for the CTLE degeneration fault
 
 The eye bench runs the pulse response of channel, termination and CTLE, the
 CTLE loaded by the 20 samplers, and builds the model's statistical eye on it
-with the 45 mV sampler offset, 1 mV rms of noise and 0.02 UI rms of jitter
-that the model assumes. It costs 13 CPU seconds at tt (schematic front end),
-where the blocks bench that the fault used to rerun takes minutes. Its row,
+with the 45 mV sampler offset and 0.02 UI rms of jitter that the model
+assumes. It costs 13 CPU seconds at tt (schematic front end), where the
+blocks bench that the fault used to rerun takes minutes. Its row,
 model_eye_open, needs a positive margin at every phase from 0.4 to 0.6 UI
 after the data crossing, where the picker samples.
 
@@ -26,3 +26,26 @@ Figures with the fault applied are in parentheses, from the eye bench at
 every corner in a copy of the project with the patch applied. The fault narrows the
 open span to less than half, while the middle of the eye stays open, so the
 row catches it only at slow and by 0.9 mV.
+
+Simulated noise and sampler window
+----------------------------------
+
+The eye then took 1 mV rms of noise as a constant. It now takes the noise of
+the .noise run of the same deck and the sampler's own, 0.65 to 0.68 mV rms,
+and averages the pulse over the sampler's window, twice its aperture. The
+smaller noise moves the margin up by about 2 mV, while the window, 142 ps at
+slow against 35 to 75 ps at the other corners, takes more than that from the
+narrow eye that the fault leaves, so the fault is still caught at slow only.
+The bench now costs 19 to 23 CPU seconds a corner, and its time-out is 2
+minutes.
+
+==========  ======================  ======================
+Corner      1 mV, no window         simulated, window
+==========  ======================  ======================
+tt          123.4 mV (8.0)          123.1 mV (10.7)
+slow        126.1 mV (-0.9)         124.9 mV (-2.1)
+fast        84.2 mV (11.8)          84.2 mV (12.0)
+==========  ======================  ======================
+
+The margin from 0.4 to 0.6 UI after the crossing, with the fault in
+parentheses, from eye bench runs at each corner with and without the patch.

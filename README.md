@@ -37,7 +37,7 @@ The control inputs are ports until the register block is built.
 
 ## Results
 
-The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone (`bash .ci/run`, doc/bring_up.rst), and the CI runs at commits c0ceb5a and b17420c gave the same figures, whose slice configuration ended in SIGNOFF OPEN with every failing item listed in signoff/pending, and whose ring configuration ended in SIGNOFF PASS. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst (45 mV sampler offset, 1 mV rms noise, 0.02 UI rms random jitter).
+The slice simulates the drawn ring, extracted by Magic from layout/ring.tcl, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone (`bash .ci/run`, doc/bring_up.rst), and the CI runs at commits c0ceb5a and b17420c gave the same figures, whose slice configuration ended in SIGNOFF OPEN with every failing item listed in signoff/pending, and whose ring configuration ended in SIGNOFF PASS. The lane starts the filter at the voltage of the DAC code that the receive logic's frequency acquisition found on a model of the ring measured at the same corner, holds that code, runs 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7 (seed 0x5A), decodes the retimed samples through the receive logic in d_cosim, and compares 144 decoded bits with those sent. A run of 144 bits shows that the lane carries data at each corner; it proves no error rate. Model figures are estimates with the assumptions listed in model/README.rst, which in that run were 45 mV sampler offset, 1 mV rms noise, an even grid of sampling instants and 0.02 UI rms random jitter. The model now takes the noise, the sampler's window and the sampling instants from simulation at the corner (model/README.rst, section Results).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Rows marked "crossings" were also run at -40 and 125 °C and at 1.71 and 1.89 V 
 
 The ring is drawn in Magic from the kit's device generators (layout/ring.tcl, `make layout`, plot in doc/ring_layout.png, 17063 µm²). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/ring.toml), and a slip in the script that leaves the reset ties of nine stages open is caught by LVS. Its phase buffers take an input inverter of four times the minimum area, the unused taps are gate-only dummies, and the stage bias diodes run the rails at about nine times their current (doc/notes/ring-current.rst, doc/notes/ring-band-grid.rst). Every tuning point keeps at least 2 % of margin in both decks. One row is missed on the extracted ring: under mismatch the smallest phase step is 156.3 ps against 160 ps in sample 3, after three recorded attempts (doc/notes/ring-layout-phase-skew.rst), and two rules of the plan's ring budget are missed; both are listed in signoff/pending. The ring draws 1.49 mA at tt, more than the 1.31 mA that the schematic drew before it was drawn, because most of its current goes to the phase buffers that drive the sampler clocks.
 
-The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the CI run above, and the nominal training trace in doc/training_trace.png (benches/logic.py) from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
+The energy covers the transistor blocks only, because d_cosim draws no current; the logic's power will come from the flow. The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), from the CI run above, the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py) from the blocks run at tt of the lane model manual, and the nominal training trace in doc/training_trace.png (benches/logic.py) from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py). Every part of the specification not built yet is listed in signoff/pending.
 
 ## Bring-up
 
