@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.acquire import acquire  # noqa: E402
-from benches.blocks import RING_MAX_STEP_S, aperture, margin_comparison, pulse_response, ring_points  # noqa: E402
-from benches.measure import (compare_bits, crossing_delay, energy_per_bit, error_pct, eye,  # noqa: E402
-                             far_end_timing, mean_rate, offset_ppm, phase_steps, read_columns)
+from benches.blocks import RING_MAX_STEP_S, margin_comparison, pulse_response, ring_points  # noqa: E402
+from benches.measure import (compare_bits, crossing_delay, crossings, decision_delay,  # noqa: E402
+                             energy_per_bit, error_pct, eye, far_end_timing, mean_rate, offset_ppm,
+                             phase_steps, read_columns)
 from benches.spice import (RING_RESET_S, SPEED, BenchError, cells, corner,  # noqa: E402,F401
                            SIMULATIONS_AT_ONCE, log_trouble, rising_edges, run_ngspice, slice_lines, subcircuits)
 from model.ring import ring_model  # noqa: E402
@@ -26,6 +27,9 @@ SETTLE_S = 6e-9
 # the first run finds the ring's rate and phase under data at 0 ppm
 PROBE_STOP_S = 60e-9
 PROBE_FROM_S = 20e-9
+# a sampler's output is read this long after its clock edge
+DECIDED_S = 1e-9
+DECISION_REACH_S = 0.3e-9
 # data faster than the ring at tt and fast, slower at slow, so both the
 # picker's 9-bit and 7-bit windows run on transistor samples
 FAR_END_PPM = {"tt": 300.0, "slow": -300.0, "fast": 300.0}
@@ -74,26 +78,29 @@ def lane_deck(where, include, pick, far_lines, stop, probes):
     return body
 
 
-def ring_under_data(where, include, pick, bits, decision):
-    """The ring's rate, the data's delay and a decision instant of sampler 2, from a short run at 0 ppm.
-
-    decision is the time from a sampler's clock edge to the instant it decides on.
-    """
+def ring_under_data(where, include, pick, bits):
+    """The ring's rate, the data's delay and a decision instant of sampler 2, from a short run at 0 ppm."""
     folder = where["dir"] / "probe"
     far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
-    probes = "v(xslice.outp)-v(xslice.outn) v(xslice.ph0) v(xslice.ph2)"
+    clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
+    decided = " ".join(f"v(xslice.q{k})" for k in range(20))
+    probes = f"v(xslice.outp)-v(xslice.outn) {clocks} {decided}"
     run_ngspice(folder, "barso lane probe", lane_deck(where, include, pick, far_lines, PROBE_STOP_S, probes))
-    columns = read_columns(folder / "lane.txt", 4)
+    columns = read_columns(folder / "lane.txt", 42)
     columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
     times, difference = columns[0], columns[1]
     vdd = where["vdd"]
-    ring_hz = mean_rate(rising_edges(times, columns[2], vdd / 2), after=PROBE_FROM_S)
-    boundaries = rising_edges(times, columns[3], vdd / 2, after=PROBE_FROM_S)
-    if boundaries.size == 0:
-        raise BenchError("ph2 has no edge in the probe run")
+    edges = [rising_edges(times, columns[2 + k], vdd / 2, after=PROBE_FROM_S) for k in range(20)]
+    edges = [rises[rises < times[-1] - DECIDED_S] for rises in edges]
+    if min(rises.size for rises in edges) < 3:
+        raise BenchError("a phase holds too few edges in the probe run")
+    levels = [np.interp(rises + DECIDED_S, times, columns[22 + k]) > vdd / 2 for k, rises in enumerate(edges)]
+
+    ring_hz = mean_rate(edges[0])
     guess = eye(times, difference, bit_edges, bits, UI)["delay"]
     delay = crossing_delay(times, difference, bit_edges, bits, guess, UI)
-    return {"ring_hz": ring_hz, "boundary": float(boundaries[0]) + decision, "delay": delay}
+    decision = decision_delay(*crossings(times, difference), edges, levels, DECISION_REACH_S)
+    return {"ring_hz": ring_hz, "boundary": float(edges[2][0]) + decision, "delay": delay, "decision": decision}
 
 
 def lane(where, include, pick, whole, ppm, probe):
@@ -200,9 +207,9 @@ def main():
     figures = {"band": pick["band"], "code": pick["code"], "ring_model_mhz": pick["ring_hz"] / 1e6}
 
     ppm = FAR_END_PPM.get(where["name"], FAR_END_PPM["tt"])
-    decision = aperture(where, include, found["common_mode"], where["dir"] / "aperture")
-    probe = ring_under_data(where, include, pick, sent_bits(), decision)
+    probe = ring_under_data(where, include, pick, sent_bits())
     lane_figures, record = lane(where, include, pick, not stand_ins, ppm, probe)
+    figures["decision_ps"] = probe["decision"] * 1e12
     figures.update(lane_figures)
     figures["ring_model_error_pct"] = error_pct(figures["ring_mhz"], figures["ring_model_mhz"])
     figures.update(margin_comparison(found, *record))

@@ -279,17 +279,18 @@ def crossing_delay(times, volts, bit_edges, bits, guess, ui):
     return float(np.median(delays))
 
 
-def far_end_timing(ring_hz, boundary, delay, ppm, lead_ui=0.03, align_bit=40):
+def far_end_timing(ring_hz, boundary, delay, ppm, lead_ui=0.0, align_bit=135):
     """Unit interval and first launch of a far end `ppm` faster than the ring's four bits a cycle.
 
     `boundary` is a decision instant of sampler 2, 7, 12 or 17 (its clock
     edge plus the sampler's aperture), between fine phases 2 and 3 of the
     detector, and `delay` the time from launch to crossing at the sampler
-    inputs. Bit
-    `align_bit` crosses `lead_ui` unit intervals after the boundary when the
-    data is faster (the crossings then move earlier through the run) and as
-    far before it when slower, so the detector's phase passes the picker's
-    wrap while the lane runs.
+    inputs. Bit `align_bit` crosses `lead_ui` unit intervals after the
+    boundary when the data is faster (the crossings then move earlier through
+    the run) and as far before it when slower. With the crossings centred on
+    the boundary in the middle of the run, the detector's phase passes the
+    picker's wrap while the lane runs even where the decision instant under
+    data lies some picoseconds off the one the aperture gives.
     """
     if ring_hz <= 0 or not np.isfinite(ring_hz) or not np.isfinite(boundary) or not np.isfinite(delay):
         raise ValueError("ring frequency, boundary and delay must be finite, the frequency positive")
@@ -391,3 +392,47 @@ def cycle_instants(rise_times):
         if np.all(steps > 0) and np.all(steps < period / 2):
             return instants, period
     raise ValueError("no ring cycle holds every phase once and in order")
+
+
+def decision_delay(crossing_times, crossing_directions, clock_edges, decisions, reach):
+    """Time from a sampler's clock edge to the instant its decision takes under data.
+
+    decisions[k][n] is the level (1 or 0) that sampler k decided on at its
+    edge clock_edges[k][n]. Each edge within `reach` of a data crossing is an
+    event: a decision on the level after the crossing places the instant after
+    the crossing, one on the level before places it ahead. The delay is the
+    middle of the span that the fewest events contradict; a span that more
+    than a tenth contradict, or fewer than 20 events, fail.
+    """
+    crossing_times = np.asarray(crossing_times, float)
+    crossing_directions = np.asarray(crossing_directions)
+    if crossing_times.size == 0 or crossing_times.size != crossing_directions.size:
+        raise ValueError("crossings are empty or ragged")
+    if len(clock_edges) != len(decisions) or not clock_edges:
+        raise ValueError("clock edges and decisions differ in number of samplers")
+    offsets, after = [], []
+    for edges, decided in zip(clock_edges, decisions):
+        edges = np.asarray(edges, float)
+        decided = _as_bits(decided, "decisions")
+        if edges.size != decided.size:
+            raise ValueError("a sampler's edges and decisions differ in length")
+        for edge, level in zip(edges, decided):
+            k = int(np.argmin(np.abs(crossing_times - edge)))
+            if abs(crossing_times[k] - edge) <= reach:
+                offsets.append(crossing_times[k] - edge)
+                after.append(level == (crossing_directions[k] > 0))
+    if len(offsets) < 20:
+        raise ValueError(f"{len(offsets)} decisions near a crossing, 20 are needed")
+    offsets = np.asarray(offsets)
+    after = np.asarray(after)
+    order = np.argsort(offsets)
+    offsets, after = offsets[order], after[order]
+    # a delay between offsets[i - 1] and offsets[i] is contradicted by the
+    # earlier crossings decided on the old level and the later ones on the new
+    wrong = np.array([np.count_nonzero(after[i:]) + np.count_nonzero(~after[:i]) for i in range(offsets.size + 1)])
+    best = np.flatnonzero(wrong == wrong.min())
+    low = offsets[best[0] - 1] if best[0] > 0 else offsets[0] - reach
+    high = offsets[best[-1]] if best[-1] < offsets.size else offsets[-1] + reach
+    if wrong.min() > offsets.size / 10:
+        raise ValueError(f"{wrong.min()} of {offsets.size} decisions contradict every delay")
+    return float((low + high) / 2)

@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from benches.farend import prbs7
-from benches.measure import (BOLTZMANN, compare_bits, crossing_delay, crossings, cycle_instants, energy_per_bit,
-                             error_pct, eye, far_end_timing, integrated_noise, mean_rate, offset_ppm, phase_steps,
-                             read_columns, ring_settled, ring_settling, sampler_noise)
+from benches.measure import (BOLTZMANN, compare_bits, crossing_delay, crossings, cycle_instants, decision_delay,
+                             energy_per_bit, error_pct, eye, far_end_timing, integrated_noise, mean_rate, offset_ppm,
+                             phase_steps, read_columns, ring_settled, ring_settling, sampler_noise)
 
 UI = 1e-9
 
@@ -456,3 +456,45 @@ def test_missing_or_garbled_ring_edges_raise(damage):
         rises[6] = rises[6][::-1]
     with pytest.raises(ValueError):
         cycle_instants(rises)
+
+
+def sampled_levels(delay, crossings_at, directions, edges):
+    """Levels that ideal samplers deciding `delay` after their edges read on an nrz with these crossings."""
+    levels = []
+    for clock in edges:
+        decided = []
+        for edge in clock:
+            passed = np.flatnonzero(crossings_at <= edge + delay)
+            decided.append(int(directions[passed[-1]] > 0) if passed.size else int(directions[0] < 0))
+        levels.append(decided)
+    return levels
+
+
+@pytest.mark.parametrize("delay", [25e-12, 60e-12, -20e-12])
+def test_decision_delay_of_ideal_samplers(delay):
+    rng = np.random.default_rng(7)
+    crossings_at = np.cumsum(rng.uniform(0.9e-9, 2.1e-9, 60))
+    directions = np.where(np.arange(60) % 2, -1, 1)
+    edges = [np.arange(3e-9, 100e-9, 4e-9) + k * 0.2e-9 for k in range(20)]
+    levels = sampled_levels(delay, crossings_at, directions, edges)
+    found = decision_delay(crossings_at, directions, edges, levels, reach=0.3e-9)
+    assert found == pytest.approx(delay, abs=6e-12)
+
+
+def test_decision_delay_with_swapped_levels_fails():
+    rng = np.random.default_rng(7)
+    crossings_at = np.cumsum(rng.uniform(0.9e-9, 2.1e-9, 60))
+    directions = np.where(np.arange(60) % 2, -1, 1)
+    edges = [np.arange(3e-9, 100e-9, 4e-9) + k * 0.2e-9 for k in range(20)]
+    levels = [[1 - level for level in clock] for clock in sampled_levels(40e-12, crossings_at, directions, edges)]
+    with pytest.raises(ValueError):
+        decision_delay(crossings_at, directions, edges, levels, reach=0.3e-9)
+
+
+def test_decision_delay_of_too_few_or_ragged_inputs_fails():
+    with pytest.raises(ValueError):
+        decision_delay([1e-9], [1], [[1.02e-9]], [[1]], reach=0.3e-9)
+    with pytest.raises(ValueError):
+        decision_delay([1e-9, 2e-9], [1], [[1.02e-9]], [[1]], reach=0.3e-9)
+    with pytest.raises(ValueError):
+        decision_delay([1e-9, 2e-9], [1, -1], [[1.02e-9, 3e-9]], [[1]], reach=0.3e-9)

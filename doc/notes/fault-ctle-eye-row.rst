@@ -14,49 +14,32 @@ resistor ten times too long (ctle_degeneration_long) that margin stayed
 positive at every corner, so the fault was not caught. The picked window
 closes at slow.
 
+The table gives the eye on the present front end, the CTLE whose tail follows
+the resistor reference in the bias and the model with simulated noise and the
+sampler's window, with the fault's figures in parentheses. They come from
+`signoff sim signoff/barso.toml eye` at each corner on the merged project and
+on a copy of it with the patch applied.
+
 ==========  =================  =================  ===============
 Corner      Best fine phase    0.4 to 0.6 UI      Open span
 ==========  =================  =================  ===============
-tt          180.2 mV (29.3)    134.9 mV (14.6)    0.57 UI (0.24)
-slow        166.5 mV (15.4)    115.4 mV (-41.0)   0.53 UI (0.10)
-fast        137.0 mV (19.0)    101.7 mV (18.9)    0.55 UI (0.34)
+tt          179.9 mV (31.4)    134.6 mV (13.1)    0.57 UI (0.24)
+slow        165.9 mV (14.8)    114.6 mV (-41.7)   0.53 UI (0.10)
+fast        137.0 mV (21.5)    101.6 mV (19.4)    0.55 UI (0.34)
 ==========  =================  =================  ===============
 
-Figures with the fault applied are in parentheses, from `signoff sim
-signoff/barso.toml eye` at each corner in a copy of the project with the patch
-applied, on the CTLE whose tail follows the resistor reference in the bias. The
-fault narrows the open span to less than half and is caught at slow by 41 mV.
-It escapes at tt and fast, where the middle of the eye stays open.
+The fault narrows the open span to less than half and is caught at slow by
+42 mV. It escapes at tt and fast, where the middle of the eye stays open.
 
-With the earlier tail, copied from the beta multiplier, the same fault gave
-8.0 mV at tt, -0.9 mV at slow and 11.8 mV at fast (CI run of fb5c5a3 and the
-fault runs of that time), so it was caught at slow by 0.9 mV only.
+Earlier front ends
+------------------
 
-SIMULATED_PLACEHOLDER
-Figures with the fault applied are in parentheses, from the eye bench at
-every corner in a copy of the project with the patch applied. The fault narrows the
-open span to less than half, while the middle of the eye stays open, so the
-row catches it only at slow and by 0.9 mV.
-
-Simulated noise and sampler window
-----------------------------------
-
-The eye then took 1 mV rms of noise as a constant. It now takes the noise of
-the .noise run of the same deck and the sampler's own, 0.65 to 0.68 mV rms,
-and averages the pulse over the sampler's window, twice its aperture. The
-smaller noise moves the margin up by about 2 mV, while the window, 142 ps at
-slow against 35 to 75 ps at the other corners, takes more than that from the
-narrow eye that the fault leaves, so the fault is still caught at slow only.
-The bench now costs 19 to 23 CPU seconds a corner, and its time-out is 2
-minutes.
-
-==========  ======================  ======================
-Corner      1 mV, no window         simulated, window
-==========  ======================  ======================
-tt          123.4 mV (8.0)          123.1 mV (10.7)
-slow        126.1 mV (-0.9)         124.9 mV (-2.1)
-fast        84.2 mV (11.8)          84.2 mV (12.0)
-==========  ======================  ======================
-
-The margin from 0.4 to 0.6 UI after the crossing, with the fault in
-parentheses, from eye bench runs at each corner with and without the patch.
+With the tail copied from the beta multiplier and 1 mV rms of noise as a
+constant, the same fault gave 8.0 mV at tt, -0.9 mV at slow and 11.8 mV at
+fast (CI run of fb5c5a3 and the fault runs of that time), so it was caught at
+slow by 0.9 mV only. The model's simulated noise (0.61 to 0.77 mV rms with
+the sampler's own) and the sampler's window, twice its aperture, moved those
+figures to 10.7, -2.1 and 12.0 mV on that CTLE. With the resistor reference
+the slow corner's margin under the fault is -41.7 mV. The cause of that
+change was not traced. The bench costs 19 to 23 CPU seconds a corner, and its
+time-out is 2 minutes.
