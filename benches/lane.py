@@ -84,9 +84,9 @@ def ring_under_data(where, include, pick, bits):
     far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
     clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
     decided = " ".join(f"v(xslice.q{k})" for k in range(20))
-    probes = f"v(xslice.outp)-v(xslice.outn) {clocks} {decided}"
+    probes = f"v(xslice.outp)-v(xslice.outn) {clocks} {decided} v(xslice.outp)+v(xslice.outn)"
     run_ngspice(folder, "barso lane probe", lane_deck(where, include, pick, far_lines, PROBE_STOP_S, probes))
-    columns = read_columns(folder / "lane.txt", 42)
+    columns = read_columns(folder / "lane.txt", 43)
     columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
     times, difference = columns[0], columns[1]
     vdd = where["vdd"]
@@ -100,7 +100,10 @@ def ring_under_data(where, include, pick, bits):
     guess = eye(times, difference, bit_edges, bits, UI)["delay"]
     delay = crossing_delay(times, difference, bit_edges, bits, guess, UI)
     decision = decision_delay(*crossings(times, difference), edges, levels, DECISION_REACH_S)
-    return {"ring_hz": ring_hz, "boundary": float(edges[2][0]) + decision, "delay": delay, "decision": decision}
+    late = times >= PROBE_FROM_S
+    level = np.trapezoid(columns[42][late], times[late]) / (times[late][-1] - times[late][0]) / 2
+    return {"ring_hz": ring_hz, "boundary": float(edges[2][0]) + decision, "delay": delay, "decision": decision,
+            "ctle_level": level}
 
 
 def lane(where, include, pick, whole, ppm, probe):
@@ -210,6 +213,7 @@ def main():
     probe = ring_under_data(where, include, pick, sent_bits())
     lane_figures, record = lane(where, include, pick, not stand_ins, ppm, probe)
     figures["decision_ps"] = probe["decision"] * 1e12
+    figures["ctle_level_v"] = probe["ctle_level"]
     figures.update(lane_figures)
     figures["ring_model_error_pct"] = error_pct(figures["ring_mhz"], figures["ring_model_mhz"])
     figures.update(margin_comparison(found, *record))

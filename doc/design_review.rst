@@ -231,8 +231,8 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
    * - 31
      - The held ring runs fast and the far end sends at 0 ppm, so every lane run has the ring faster than the data and the 9-bit path of the down-sampler never runs on transistor samples.
      - a PRBS row that cannot fail on the insert path
-     - The far end's rate is set from the lane's measured ring, times 1 plus or minus 300 ppm, with the data faster than the ring at one corner at least.
-     - Not yet covered: the far end still sends at 0 ppm. Listed in signoff/pending as far_end_offset.
+     - A 60 ns probe run of the lane's own deck gives the ring's rate, the data's delay and the samplers' decision instant under data. The far end then sends at four bits a ring cycle times 1 plus 300 ppm at tt and fast and 1 minus 300 ppm at slow, with the crossings centred on the picker's wrap in the middle of the compared bits (doc/notes/lane-far-end-offset.rst).
+     - Rows far_end_faster and far_end_slower (the offset measured over the lane's record, at least 200 ppm in the set direction) and picker_inserts and picker_drops (at least one 9 bit window at tt and fast and one 7 bit window at slow), beside the PRBS rows of the same runs, and tests/test_measure.py and tests/test_lane.py (rate, crossing delay, decision delay, far-end timing and window counts on known inputs).
    * - 32
      - At ss, -40 °C, 1.71 V band 3, code 31 gave 276.02 MHz on the ring bench but 274.05 MHz in a hand-run slice deck, below 275 MHz, so the row passed only on the ring bench.
      - tune_high passes on a bench that differs from the slice
