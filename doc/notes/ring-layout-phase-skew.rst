@@ -218,3 +218,28 @@ hand-run deck with the header of sample 3, band 1, code 22, read after the
 period had settled, gave 242.7 MHz and steps of 178.9 to 232.1 ps, while the
 bench reads its steps in the second cycle after release. The next attempt
 should compare the two readings of that sample before it sizes anything.
+
+Draws after the CTLE reference was added
+----------------------------------------
+
+The CI run of commit 75c8c40 met phase_step_min_mismatch on the same ring
+layout. The CTLE's new resistor reference added devices to the bias block, and
+signoff's seeded mismatch draws follow the devices of the netlist, so the five
+samples are five other dies. Their bias currents moved the ring's bands (band
+0's mid code from 150 to 201 MHz over the samples), and acquisition kept band 1
+or 2 in each:
+
+======  ==========  ====================  ====================
+Sample  Band, code  Smallest step, ps     Largest step, ps
+======  ==========  ====================  ====================
+1       2, 12       182.5                 217.9
+2       2, 20       168.0                 229.9
+3       2, 12       180.7                 220.7
+4       1, 22       184.1                 219.5
+5       1, 18       183.7                 227.1
+======  ==========  ====================  ====================
+
+The row is met in that run and its pending entry is gone. Nothing in the ring
+changed, so the die of the earlier sample 3 (156.3 ps in band 1) would still
+miss, and five samples cannot tell the two sets of dies apart. A run of more
+samples would give the yield of the row; none was made.
