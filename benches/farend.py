@@ -4,6 +4,8 @@ The levels are open-circuit values, so a matched 100 ohm load sees 800 mVppd.
 A positive ppm is a faster far end, whose unit interval is 1 ns / (1 + ppm 1e-6).
 """
 
+import re
+
 import numpy as np
 
 UI = 1e-9               # s, nominal unit interval
@@ -64,3 +66,13 @@ def spice_lines(bits, ppm=0.0, start=0.0, nodes=("inp", "inn"), name="fe",
         lines.append("+ )")
         lines.append(f"r{name}{side} {src} {node} {RSOURCE:g}")
     return lines, edges
+
+
+def timing_in_deck(text):
+    """Unit interval and first launch (s) from the far end's comment line in a deck."""
+    found = re.findall(r"^\* far end: \d+ bits, UI ([0-9.]+) ps \([^)]*\), first bit at ([0-9.eE+-]+) ns$",
+                       text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} far-end lines, one is needed")
+    ui_ps, start_ns = found[0]
+    return float(ui_ps) * 1e-12, float(start_ns) * 1e-9

@@ -74,20 +74,21 @@ Faults met on the way are in the notes beside this file. Three belonged to the b
 CI time
 -------
 
-`bash .ci/run` ran whole in a fresh clone of commit fb5c5a3, with a copy of the shared documents beside it, an empty HOME and CI=true, on the 8-core machine of this workplace. It ended with exit code 0 in 1384 s of wall time (23.1 minutes) and used 10246 s of CPU time (2.85 hours, user and system time of every process it waited for). The slice's configuration took 1313 s for its specification rows and 42 s for its three faults, and the ring's configuration and pytest ran beside it on one core. It ran again in the same way at commit c0ceb5a, which changes only how the benches hold an ngspice session, and at commit b17420c, which builds the same decks from one helper. Every figure of both configurations was the same in all three runs. The run of c0ceb5a took 1443 s of wall time (24.1 minutes) and 10814 s of CPU time (3.0 hours), and that of b17420c took 1722 s (28.7 minutes) and 13070 s (3.6 hours) for the same simulations, so the machine's speed varied by about a quarter between runs. No run on a 2-core machine was made. At one core a bench, the same CPU time spread over two cores comes to 86 to 109 minutes, within CI's limit of 120 minutes but with little room in the slowest case.
+`bash .ci/run` ran whole in a fresh clone of commit ddcc10f, with a copy of the shared documents beside it, an empty HOME and CI=true, on the 8-core machine of this workplace. It ended with exit code 0 in 1798 s of wall time (29.97 minutes) and used 13141 s of CPU time (3.65 hours, user and system time of every process it waited for). The slice's configuration took 1654 s for its specification rows and 109 s for its three faults, and the ring's configuration (DRC 176 s, its own rows 508 s) and pytest (141 s) ran beside it. The run before it, of commit 75c8c40, gave the same figures in both configurations and ended in SIGNOFF FAIL only because phase_step_min_mismatch was met while still listed in signoff/pending. It took 2001 s (33.3 minutes) and 14998 s (4.17 hours), so the same simulations cost 14 % more CPU time in one run than in the other on this machine. By their run folders the front-end bench, the lane's probe runs and the blocks bench's noise runs, all new since the runs of the ring layout (2.85 to 3.6 hours), take about 20 CPU minutes. No run on a 2-core machine was made. The same CPU time spread over two cores comes to 110 to 125 minutes against CI's limit of 120 minutes, so CI would not land on such a machine in the slower case.
 
-Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of fb5c5a3, with every core busy, so it is close to the run's CPU time.
+Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of ddcc10f, from its first file to its last, with every core busy, so it is close to the run's CPU time.
 
-=======  ====  ===========  ==============  ============
-Bench    Runs  Sum of runs  Longest run     Time-out
-=======  ====  ===========  ==============  ============
-ring     20    89 min       6.6 min         15 min
-lane     3     36 min       13.2 min        32 min
-offset   22    17 min       1.0 min         30 min, default
-blocks   3     16 min       5.6 min         12 min
-startup  15    7.5 min      0.7 min         30 min, default
-logic    1     0.9 min      0.9 min         8 min
-eye      3     0.6 min      0.2 min         1 min
-=======  ====  ===========  ==============  ============
+=========  ====  ===========  ==============  ============
+Bench      Runs  Sum of runs  Longest run     Time-out
+=========  ====  ===========  ==============  ============
+ring       20    113 min      8.1 min         28 min
+lane       3     45 min       17.1 min        60 min
+offset     22    21 min       1.2 min         30 min, default
+blocks     3     18 min       6.5 min         25 min
+startup    15    8.6 min      0.8 min         30 min, default
+frontend   15    5.4 min      0.5 min         1.5 min
+logic      1     1.7 min      1.7 min         8 min
+eye        3     1.5 min      0.5 min         2 min
+=========  ====  ===========  ==============  ============
 
-The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples. It reads each frequency where two successive periods agree within 0.2 % and runs only the points its rows need (doc/notes/ring-bench-settled-read.rst). The CTLE fault aims at the eye bench, whose three runs take seconds, instead of the blocks bench.
+The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and the front-end bench's fifteen its three corners and twelve crossings. Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so two runs of each of the ring, start-up and front-end benches repeat others, about 15 CPU minutes in all. Those repeats and the ring bench's band mid codes that acquisition does not read are the next places to save time.

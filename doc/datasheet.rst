@@ -89,9 +89,9 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit fb5c5a3 in a fresh clone, and the CI runs at commits c0ceb5a and b17420c gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, which in that run assumed 45 mV of sampler offset, 1 mV rms of input noise, an even grid of sampling instants and 0.02 UI rms of random jitter. The model now takes the noise, the sampler's window and the sampling instants from simulation at the corner, and its figures from those runs are in the lane model manual (section Results).
+The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit 75c8c40 in a fresh clone, and the run of commit ddcc10f gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, with 45 mV of sampler offset and 0.02 UI rms of random jitter assumed and the noise, the sampler's window and the sampling instants simulated at the corner.
 
-The lane run holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end at 0 ppm sending a seeded PRBS7, decodes the retimed samples through the receive logic in d_cosim, and compares 144 bits at each corner. A run of 144 bits shows that the lane carries data. It proves no error rate.
+The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. It then holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 136 to 144 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,21 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
    * - PRBS7 errors in bits compared
      - 0 in 144
      - 0 in 144
-     - 0 in 144
+     - 0 in 136
      - 0 in at least 127
      - extracted ring, lane
+   * - Far end against the held ring, set and measured
+     - +300, +364 ppm
+     - -300, -264 ppm
+     - +300, +328 ppm
+     - at least 200 ppm in the set direction (own row)
+     - extracted ring, lane
+   * - Picker windows of 7, 8 and 9 bits
+     - 2, 18, 3
+     - 1, 21, 1
+     - 2, 19, 2
+     - a 9 at tt and fast, a 7 at slow (own row)
+     - extracted ring and RTL, lane
    * - Band and code from acquisition on the ring model
      - 2, 11
      - 2, 12
@@ -116,33 +128,63 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      -
      - extracted ring and RTL, lane
    * - Ring held in the lane against the model's table
-     - 249.93 against 250.27 MHz (0.14 %)
+     - 249.92 against 250.27 MHz (0.14 %)
      - 248.01 against 248.34 MHz (0.13 %)
-     - 248.66 against 248.86 MHz (0.08 %)
+     - 248.66 against 248.92 MHz (0.11 %)
      - within 0.75 % (own row)
      - extracted ring and model, lane
    * - Eye height at the sampler inputs
-     - 490 mV
-     - 571 mV
-     - 363 mV
+     - 510 mV
+     - 551 mV
+     - 396 mV
      - at least 140 mV at slow
      - schematic front end, lane
    * - Eye width at the sampler inputs
      - 0.88 UI
-     - 0.87 UI
-     - 0.87 UI
+     - 0.86 UI
+     - 0.88 UI
      - at least 0.6 UI at slow
      - schematic front end, lane
+   * - CTLE output level in the lane
+     - 1.195 V
+     - 1.144 V
+     - 1.238 V
+     - at least 1.0 V (own row)
+     - schematic front end, lane
+   * - CTLE output level with quiet pads, crossings (worst of 12)
+     - 1.144 V
+     -
+     -
+     - at least 1.0 V (own row)
+     - schematic, frontend
+   * - CTLE tail and input device, vds less vdsat after a long run, crossings (worst of 12)
+     - 80.8, 122.9 mV
+     -
+     -
+     - at least 0 (own row)
+     - schematic, frontend
+   * - CTLE gain at 500 MHz after a long run against quiet pads, crossings (worst of 12)
+     - -27.7 %
+     -
+     -
+     - at least -30 % (own row)
+     - schematic, frontend
+   * - CTLE supply current with quiet pads
+     - 2.05 mA
+     - 1.62 mA
+     - 2.61 mA
+     -
+     - schematic, frontend
    * - Sampling margin, lane against model
-     - 216, 236 mV (8.3 %)
-     - 244, 272 mV (10.4 %)
-     - 138, 156 mV (11.7 %)
+     - 234, 253 mV (7.4 %)
+     - 233, 261 mV (10.7 %)
+     - 159, 178 mV (10.5 %)
      - within 20 %
      - extracted ring and model, lane
    * - Energy of the transistor blocks
-     - 7.3 pJ/bit
-     - 6.8 pJ/bit
-     - 7.9 pJ/bit
+     - 7.6 pJ/bit
+     - 6.4 pJ/bit
+     - 9.3 pJ/bit
      - at most 20 pJ/bit at tt (stretch)
      - extracted ring, lane
    * - Ring at code 0 and 31 of the band acquisition keeps, worse of ring bench and slice deck
@@ -170,7 +212,7 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - 160 to 240 ps
      - extracted, ring
    * - Adjacent phase steps, 5 mismatch samples
-     - 156.3 to 238.5 ps (missed)
+     - 168.0 to 229.9 ps
      -
      -
      - 160 to 240 ps
@@ -206,15 +248,21 @@ The lane run holds the DAC code that the logic's acquisition found on the ring m
      - 1 ns, 0 edges, 25 µA (own row)
      - extracted ring, startup
    * - Model eye margin from 0.4 to 0.6 UI after the data crossing
-     - 123 mV
-     - 126 mV
-     - 84 mV
+     - 135 mV
+     - 115 mV
+     - 102 mV
      - above 0 (own row)
      - model on the schematic front end, eye
+   * - Noise at the sampler input, term and CTLE with the sampler's own
+     - 0.68 mV rms
+     - 0.77 mV rms
+     - 0.61 mV rms
+     -
+     - schematic, blocks (.noise and sampler transient)
    * - Retiming setup and hold margin
-     - 1818, 326 ps
-     - 1779, 360 ps
-     - 1876, 286 ps
+     - 1819, 325 ps
+     - 1780, 359 ps
+     - 1877, 285 ps
      - at least 0 (own row)
      - extracted ring, blocks
    * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
@@ -272,7 +320,7 @@ The logic bench runs the RTL in Icarus with the model of the analog side in the 
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit fb5c5a3 at tt, slow and fast, whose model figures are those quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast, whose model figures are those quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
 
 Not met or not built
 --------------------
@@ -281,8 +329,9 @@ The following parts are not built yet, and their rows stand in signoff/pending.
 
 - The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
 - The register block and the register map are not built. The control inputs are ports of rx_top.
-- On the extracted ring the smallest adjacent phase step under mismatch is 156.3 ps in sample 3 of five at tt, against 160 ps. Three attempts are recorded (doc/notes/ring-layout-phase-skew.rst): a rebalanced layout gave 158.1 ps, the best figure, and was not kept, and the present ring with a phase-buffer input of four times the minimum area gives 156.3 ps, because sample 3 keeps band 1, whose slower node edges turn the same mismatch into more time.
 - The ring meets every tuning row with at least 2 % of margin in its own deck and in the slice deck, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
+
+The smallest adjacent phase step under mismatch is met at 168.0 ps in the CI run of 75c8c40. The ring is the one that gave 156.3 ps in sample 3 after three recorded attempts (doc/notes/ring-layout-phase-skew.rst), and the row passes now because the bias block gained the devices of the CTLE's reference, so signoff's seeded draws fall on other dies. Five samples cannot tell the two sets apart, and the die of the earlier sample 3 would still miss.
 
 The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.

@@ -207,11 +207,11 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
      - On the extracted ring the smallest adjacent phase step under mismatch is 156.0 ps against 160 ps, because the phase buffer's input inverter turns threshold mismatch into timing error and the drawn a and b nodes skew by up to 16 ps.
      - breaks phase_step_min_mismatch
      - Third attempt: the phase buffer's input inverter at four times the minimum area, gate-only dummy taps and stage inverters 1.2 times wider to pay for the added load (doc/notes/ring-layout-phase-skew.rst). The smallest step under mismatch stays at 156.3 ps in sample 3, which keeps band 1, whose slower node edges turn the same threshold mismatch into more time. The two earlier attempts rebalanced the drawing (best 158.1 ps, not kept).
-     - Row phase_step_min_mismatch (five samples at tt, extracted ring), missed and listed in signoff/pending with its three attempts and best figure.
+     - Row phase_step_min_mismatch (five samples at tt, extracted ring). It was missed after the three attempts, and is met at 168.0 ps in the CI run of 75c8c40 on the same ring, because the bias block's new devices move signoff's seeded draws to other dies. The die that gave 156.3 ps would still miss, so the row's yield is not known from five samples.
    * - 27
      - The model's eye uses 1 mV of noise and ideal 0.2 UI phases as constants, and the sampler aperture it measures is not used.
      - the model is not built from the simulations at its corner
-     - Noise from a .noise run of channel, term and CTLE loaded by the samplers (10 kHz to 10 GHz at the sampler inputs) plus the sampler's own from the gm of its input pair over its window, the twenty sampling instants of the settled ring at the band and code that acquisition keeps, and the pulse averaged over the sampler's window of twice its aperture. The noise is 0.65 to 0.68 mV rms and the phase steps 187.7 to 210.3 ps over the three corners. The offset, the random jitter, the sampler's noise factor and the window's shape are the assumptions left, named in model/README.rst.
+     - Noise from a .noise run of channel, term and CTLE loaded by the samplers (10 kHz to 10 GHz at the sampler inputs) plus the sampler's own from the gm of its input pair over its window, the twenty sampling instants of the settled ring at the band and code that acquisition keeps, and the pulse averaged over the sampler's window of twice its aperture. In the CI run of 75c8c40 the noise is 0.61 to 0.77 mV rms and the phase steps 187.8 to 210.3 ps over the three corners. The offset, the random jitter, the sampler's noise factor and the window's shape are the assumptions left, named in model/README.rst.
      - Blocks bench figures noise_front_mv, noise_sampler_mv, noise_mv, phase_step_min_ps and phase_step_max_ps at every corner, the eye bench's row model_eye_open on the simulated noise and window, and tests/test_measure.py, tests/test_model_eye.py, tests/test_blocks.py and tests/test_eye_bench.py (known noise densities, gm over a window, uneven instants, the window on a known bit).
    * - 28
      - The ring draws 1.31 mA at tt (schematic), of which the stage bias mirrors, with the rails at 4.4 times their current, and 17 phase-buffer tap outputs that drive only dummies buy nothing.

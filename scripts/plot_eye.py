@@ -25,19 +25,20 @@ def main():
     columns = lane.read_lane(args.run / "lane.txt")
     times, difference = columns[0], columns[1]
     bits = lane.sent_bits()
-    _, edges = farend.spice_lines(bits, ppm=0.0, start=0.0)
-    opening = eye(times, difference, edges, bits, lane.UI)
+    ui, launch = farend.timing_in_deck((args.run / "deck.sp").read_text())
+    _, edges = farend.spice_lines(bits, start=launch, ui=ui)
+    opening = eye(times, difference, edges, bits, ui)
 
     # two unit intervals per trace, centred on the best phase
-    start = opening["delay"] + (opening["phase"] - 1.0) * lane.UI
-    first = int(np.ceil((times[0] + 8 * lane.UI - start) / lane.UI))
+    start = edges[0] + opening["delay"] + (opening["phase"] - 1.0) * ui
+    first = int(np.ceil((times[0] + 8 * ui - start) / ui))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for k in range(first, bits.size):
-        left = start + k * lane.UI
-        if left + 2 * lane.UI > times[-1]:
+        left = start + k * ui
+        if left + 2 * ui > times[-1]:
             break
-        window = (times >= left) & (times <= left + 2 * lane.UI)
-        axes.plot((times[window] - left) / lane.UI, difference[window] * 1e3,
+        window = (times >= left) & (times <= left + 2 * ui)
+        axes.plot((times[window] - left) / ui, difference[window] * 1e3,
                   color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("outp - outn (mV)")

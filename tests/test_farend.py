@@ -122,3 +122,17 @@ def test_into_matched_load_in_ngspice():
     changes = edges[1:][np.diff(bits) != 0]
     assert len(crossings) == len(changes)
     assert np.max(np.abs(crossings - changes)) < 6e-12
+
+
+def test_timing_is_read_back_from_the_deck():
+    lines, edges = farend.spice_lines([0, 1, 1, 0], ppm=300.0, start=0.123456e-9)
+    ui, start = farend.timing_in_deck("title\n" + "\n".join(lines) + "\n.end\n")
+    assert ui == pytest.approx(edges[1] - edges[0], rel=1e-9)
+    assert start == pytest.approx(0.123456e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["title\n.end\n", "* far end: 4 bits, UI x ps (+0 ppm), first bit at 0 ns\n",
+                                  "* far end: 4 bits, UI 1000.000000 ps (+0 ppm), first bit at 0 ns\n" * 2])
+def test_missing_or_garbled_far_end_line_raises(text):
+    with pytest.raises(ValueError):
+        farend.timing_in_deck(text)
