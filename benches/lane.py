@@ -41,9 +41,9 @@ def sent_bits():
     return farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
 
 
-def read_lane(path):
-    """Columns of the lane's waveform file: time, eye, supply current, 20 clocks."""
-    columns = read_columns(path, 23)
+def read_lane(path, count=23):
+    """Columns of a lane waveform file, by default time, eye, supply current and 20 clocks."""
+    columns = read_columns(path, count)
     # event-driven steps repeat time points; keep the first of each
     return columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
 
@@ -86,8 +86,7 @@ def ring_under_data(where, include, pick, bits):
     decided = " ".join(f"v(xslice.q{k})" for k in range(20))
     probes = f"v(xslice.outp)-v(xslice.outn) {clocks} {decided} v(xslice.outp)+v(xslice.outn)"
     run_ngspice(folder, "barso lane probe", lane_deck(where, include, pick, far_lines, PROBE_STOP_S, probes))
-    columns = read_columns(folder / "lane.txt", 43)
-    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    columns = read_lane(folder / "lane.txt", 43)
     times, difference = columns[0], columns[1]
     vdd = where["vdd"]
     edges = [rising_edges(times, columns[2 + k], vdd / 2, after=PROBE_FROM_S) for k in range(20)]

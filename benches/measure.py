@@ -283,14 +283,14 @@ def far_end_timing(ring_hz, boundary, delay, ppm, lead_ui=0.0, align_bit=135):
     """Unit interval and first launch of a far end `ppm` faster than the ring's four bits a cycle.
 
     `boundary` is a decision instant of sampler 2, 7, 12 or 17 (its clock
-    edge plus the sampler's aperture), between fine phases 2 and 3 of the
-    detector, and `delay` the time from launch to crossing at the sampler
+    edge plus its decision delay under data), between fine phases 2 and 3 of
+    the detector, and `delay` the time from launch to crossing at the sampler
     inputs. Bit `align_bit` crosses `lead_ui` unit intervals after the
     boundary when the data is faster (the crossings then move earlier through
     the run) and as far before it when slower. With the crossings centred on
     the boundary in the middle of the run, the detector's phase passes the
-    picker's wrap while the lane runs even where the decision instant under
-    data lies some picoseconds off the one the aperture gives.
+    picker's wrap while the lane runs even where the placement is some
+    picoseconds off.
     """
     if ring_hz <= 0 or not np.isfinite(ring_hz) or not np.isfinite(boundary) or not np.isfinite(delay):
         raise ValueError("ring frequency, boundary and delay must be finite, the frequency positive")
