@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.measure import read_columns  # noqa: E402
+from benches import spice  # noqa: E402
 from benches.spice import SPEED, BenchError, cells, corner, run_ngspice  # noqa: E402
 
 UI = 1e-9
@@ -183,8 +184,7 @@ def measure(where, include, folder):
 
 def main():
     where = corner()
-    for name, value in measure(where, cells(where, []), where["dir"] / "frontend").items():
-        print(f"{name} = {value:.6g}")
+    spice.report(where, lambda: measure(where, cells(where, []), where["dir"] / "frontend"))
 
 
 if __name__ == "__main__":

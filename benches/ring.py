@@ -453,8 +453,7 @@ def figures(found):
     return result
 
 
-def main():
-    where = corner()
+def measure(where):
     include = [f".include {where['header']}", f".include {where['netlist']}"]
     decks = {"bench": (bench_body(where, include), BENCH_WAVES), "slice": (slice_body(where, include), SLICE_WAVES)}
     runner = Runner(where, decks, setting_alters)
@@ -465,8 +464,12 @@ def main():
         found = search(runner, whole_slice=not sample)
     finally:
         runner.close()
-    for name, value in figures(found).items():
-        print(f"{name} = {value:.6g}")
+    return figures(found)
+
+
+def main():
+    where = corner()
+    spice.report(where, lambda: measure(where))
 
 
 if __name__ == "__main__":
