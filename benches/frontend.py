@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import farend  # noqa: E402
 from benches.measure import read_columns  # noqa: E402
-from benches import spice  # noqa: E402
 from benches.spice import SPEED, BenchError, cells, corner, run_ngspice  # noqa: E402
 
 UI = 1e-9
@@ -184,7 +183,8 @@ def measure(where, include, folder):
 
 def main():
     where = corner()
-    spice.report(where, lambda: measure(where, cells(where, []), where["dir"] / "frontend"))
+    for name, value in measure(where, cells(where, []), where["dir"] / "frontend").items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

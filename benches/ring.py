@@ -453,7 +453,8 @@ def figures(found):
     return result
 
 
-def measure(where):
+def main():
+    where = corner()
     include = [f".include {where['header']}", f".include {where['netlist']}"]
     decks = {"bench": (bench_body(where, include), BENCH_WAVES), "slice": (slice_body(where, include), SLICE_WAVES)}
     runner = Runner(where, decks, setting_alters)
@@ -464,12 +465,8 @@ def measure(where):
         found = search(runner, whole_slice=not sample)
     finally:
         runner.close()
-    return figures(found)
-
-
-def main():
-    where = corner()
-    spice.report(where, lambda: measure(where))
+    for name, value in figures(found).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import hashlib
 import os
 import re
 import subprocess
@@ -50,59 +49,6 @@ def corner():
         }
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run through signoff") from None
-
-
-# settings that name a run rather than change it
-RUN_NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-
-
-class Reuse:
-    """Figures of a run whose deck equals one already run in the same sign-off run.
-
-    signoff runs a corner's point again where a crossing lands on it (slow at
-    125 C and 1.71 V, fast at -40 C and 1.89 V). Both runs see the same header
-    past its title line, the same netlist and the same settings, so the second
-    prints the figures of the first.
-    """
-
-    def __init__(self, where, environ=None):
-        environ = os.environ if environ is None else environ
-        digest = hashlib.sha256()
-        try:
-            header = Path(where["header"]).read_text()
-            digest.update(header.split("\n", 1)[-1].encode())
-            digest.update(Path(where["netlist"]).read_bytes())
-        except OSError as failure:
-            raise BenchError(f"can't read the run's header or netlist: {failure}") from None
-        for key in sorted(environ):
-            if key.startswith("SIGNOFF_") and key not in RUN_NAMES:
-                digest.update(f"{key}={environ[key]}\n".encode())
-        self.folder = Path(where["dir"])
-        self.path = self.folder.parent / ".reuse" / f"{digest.hexdigest()}.txt"
-
-    def lines(self):
-        """The figure lines of the equal run, or None."""
-        if not self.path.is_file():
-            return None
-        source, *lines = self.path.read_text().splitlines()
-        (self.folder / "reused.txt").write_text(f"figures of {source}\n")
-        return lines
-
-    def keep(self, lines):
-        self.path.parent.mkdir(exist_ok=True)
-        partial = self.path.with_suffix(f".{os.getpid()}")
-        partial.write_text("\n".join([str(self.folder), *lines]) + "\n")
-        partial.replace(self.path)
-
-
-def report(where, measure):
-    """Print a run's figures, or those of an equal run before it."""
-    reuse = Reuse(where)
-    lines = reuse.lines()
-    if lines is None:
-        lines = [f"{name} = {value:.6g}" for name, value in measure().items()]
-        reuse.keep(lines)
-    print("\n".join(lines))
 
 
 def subcircuits(text):
