@@ -22,7 +22,7 @@ Channel                        the project's RLGC model of package, 20 cm of FR-
 Reference clock (ref_clk)      25 MHz
 =============================  ==========================================================
 
-The figures below are given at three corners. Rows marked as crossings were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner.
+The results are given at three corners. Rows marked as crossings were also run at -40 and 125 °C and at 1.71 and 1.89 V within each corner, because the corners pair slow with hot and fast with cold only.
 
 ======  =======  ======  ===========  ===================
 Corner  Process  vdd     Temperature  Resistor, capacitor
@@ -49,47 +49,87 @@ ckl                out        logic clock, a ring tap near ph6
 vdd, vss           supply     1.8 V supply and ground
 =================  =========  ================================================================
 
-The bias currents (ictle, idac, iring), the ring phases (ph0 to ph19), the retimer clocks (cka, ckb) and the control voltage (vctrl) are internal nets of the slice and have no pins. The ring and DAC currents come from a beta multiplier with its own start-up branch, and the CTLE's from a resistor reference in res_high_po, so the CTLE's output level follows the supply.
+The bias currents (ictle, idac, iring), the ring phases (ph0 to ph19), the retimer clocks (cka, ckb) and the control voltage (vctrl) are internal nets of the slice and have no pins. The ring and DAC currents come from a beta multiplier with its own start-up branch. The CTLE's current comes from a resistor reference in res_high_po, so the drop across its load is a resistor ratio and its output level follows the supply.
 
 The receive logic (rtl/rx_top.sv) has these ports.
 
-==========================  =========  ===============================================================
-Port                        Direction  Function
-==========================  =========  ===============================================================
-ckl                         in         logic clock from the slice
-ref_clk                     in         25 MHz reference for acquisition and the ring reset
-rst_n                       in         asynchronous reset, active low
-s[19:0]                     in         retimed samples from the slice
-enable                      in         starts training
-restart                     in         starts training again from any state
-shift[2:0]                  in         shift of the FIFO-to-DAC loop (3)
-ring_reset                  out        reset of the ring's stage 0, to rst
-band[1:0]                   out        ring band, to band0 and band1
-dac_code[4:0]               out        DAC code, to d0 to d4
-word[7:0], word_valid       out        parallel word at 125 MHz
-state[2:0]                  out        0 RESET, 1 ACQUIRE, 2 TRACK, 3 CENTRE, 4 PRBS_LOCK, 5 LOCKED,
-                                       6 FAIL
-cause[2:0]                  out        1 acquisition, 2 ring, 3 no_transitions, 4 fifo,
-                                       5 acquisition time-out, 6 PRBS lock time-out
-fill[5:0]                   out        FIFO fill, centred at 32
-locked                      out        asserted in LOCKED
-error_count[7:0]            out        PRBS7 errors counted in LOCKED
-fifo_events[7:0]            out        FIFO overflows and underflows counted
-==========================  =========  ===============================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
 
-The control inputs are ports of rx_top until the register block is built.
+   * - Port
+     - Direction
+     - Function
+   * - ckl
+     - in
+     - logic clock from the slice
+   * - ref_clk
+     - in
+     - 25 MHz reference for acquisition, the ring reset and the register port
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - s[19:0]
+     - in
+     - retimed samples from the slice
+   * - reg_address[7:0], reg_write_data[7:0], reg_write, reg_read_data[7:0]
+     - in, read data out
+     - 8-bit register port on ref_clk, described in Register map. Open row, completed with the register block.
+   * - ring_reset
+     - out
+     - reset of the ring's stage 0, to rst
+   * - band[1:0]
+     - out
+     - ring band, to band0 and band1
+   * - dac_code[4:0]
+     - out
+     - DAC code, to d0 to d4
+   * - word[7:0], word_valid
+     - out
+     - parallel word at 125 MHz
+   * - state[2:0]
+     - out
+     - 0 RESET, 1 ACQUIRE, 2 TRACK, 3 CENTRE, 4 PRBS_LOCK, 5 LOCKED, 6 FAIL
+   * - cause[2:0]
+     - out
+     - 1 acquisition, 2 ring, 3 no_transitions, 4 fifo, 5 acquisition time-out, 6 PRBS lock time-out
+   * - fill[5:0]
+     - out
+     - FIFO fill, centred at 32
+   * - locked
+     - out
+     - asserted in LOCKED
+   * - error_count[7:0]
+     - out
+     - PRBS7 errors counted in LOCKED
+   * - fifo_events[7:0]
+     - out
+     - FIFO overflows and underflows counted
+
+Registers
+---------
+
+Training is enabled and restarted, and the loop shift of the FIFO-to-DAC loop (3 by default) is set, through the register port. The addresses, fields and reset values are given in Register map.
 
 Training
 --------
 
-The logic holds ring_reset until enable is asserted and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
+The logic holds ring_reset until training is enabled and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
 
 Every step has a time-out. A transition watchdog runs in every state after acquisition. It judges each window of 40 samples with the previous window's last sample, and calls it idle when it holds no transition, two or more runs of one or two samples, transitions on fine phases that fit in no three adjacent phases, or picked bits that are all equal. An idle window adds one to the watchdog's count and any other window takes one away, and a count of 16 windows (32 ring cycles) ends in FAIL with cause no_transitions. The base code holds while the count is above zero. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
 
 Results
 -------
 
-The slice simulates the drawn ring, extracted by Magic from its layout, and the schematic of every other block. Every figure below comes from the CI run of commit 75c8c40 in a fresh clone, and the run of commit ddcc10f gave the same figures (doc/bring_up.rst, section CI time). A figure marked model is an estimate of the lane model built from the blocks bench at the same corner, with 45 mV of sampler offset and 0.02 UI rms of random jitter assumed and the noise, the sampler's window and the sampling instants simulated at the corner.
+Every figure in this section comes from the CI run of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since that commit, and the CI run of commit 75c8c40 gave the same figures. The slice's configuration ended in SIGNOFF OPEN, with only the six rows of the logic's flow failing, and the ring's configuration ended in SIGNOFF PASS.
+
+The source of each figure is marked in the last column, followed by the bench that printed it.
+
+- extracted: the ring is its Magic extraction (capacitance only) and every other block is its schematic.
+- schematic: no drawn block takes part.
+- model: an estimate of the lane model built from the blocks bench at the same corner, with 45 mV of sampler offset and 0.02 UI rms of random jitter assumed and the noise, the sampler's window and the sampling instants simulated at the corner (Lane model, section Assumptions).
+
+Note that signoff's own table reports every row of the slice as met on the schematic, because it calls a run schematic when any block in it is. Its run notes list the ring among the extracted blocks.
 
 The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. It then holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 136 to 144 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
 
@@ -108,60 +148,90 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 0 in 144
      - 0 in 136
      - 0 in at least 127
-     - extracted ring, lane
+     - extracted, lane
    * - Far end against the held ring, set and measured
      - +300, +364 ppm
      - -300, -264 ppm
      - +300, +328 ppm
      - at least 200 ppm in the set direction (own row)
-     - extracted ring, lane
+     - extracted, lane
    * - Picker windows of 7, 8 and 9 bits
      - 2, 18, 3
      - 1, 21, 1
      - 2, 19, 2
      - a 9 at tt and fast, a 7 at slow (own row)
-     - extracted ring and RTL, lane
+     - extracted and RTL, lane
    * - Band and code from acquisition on the ring model
      - 2, 11
      - 2, 12
      - 1, 20
      -
-     - extracted ring and RTL, lane
+     - extracted and RTL, lane
    * - Ring held in the lane against the model's table
      - 249.92 against 250.27 MHz (0.14 %)
      - 248.01 against 248.34 MHz (0.13 %)
      - 248.66 against 248.92 MHz (0.11 %)
      - within 0.75 % (own row)
-     - extracted ring and model, lane
+     - extracted and model, lane
    * - Eye height at the sampler inputs
      - 510 mV
      - 551 mV
      - 396 mV
      - at least 140 mV at slow
-     - schematic front end, lane
+     - extracted, lane
    * - Eye width at the sampler inputs
      - 0.88 UI
      - 0.86 UI
      - 0.88 UI
      - at least 0.6 UI at slow
-     - schematic front end, lane
+     - extracted, lane
+   * - Sampling margin, lane against model
+     - 234, 253 mV (7.4 %)
+     - 233, 261 mV (10.7 %)
+     - 159, 178 mV (10.5 %)
+     - within 20 %
+     - extracted and model, lane
    * - CTLE output level in the lane
      - 1.195 V
      - 1.144 V
      - 1.238 V
      - at least 1.0 V (own row)
-     - schematic front end, lane
+     - extracted, lane
+   * - Energy of the transistor blocks
+     - 7.6 pJ/bit
+     - 6.4 pJ/bit
+     - 9.3 pJ/bit
+     - at most 20 pJ/bit at tt (stretch)
+     - extracted, lane
+   * - CTLE output level with quiet pads
+     - 1.195 V
+     - 1.144 V
+     - 1.238 V
+     - at least 1.0 V (own row)
+     - schematic, frontend
    * - CTLE output level with quiet pads, crossings (worst of 12)
      - 1.144 V
      -
      -
      - at least 1.0 V (own row)
      - schematic, frontend
+   * - CTLE tail and input device, vds less vdsat after a long run
+     - 162.5, 264.7 mV
+     - 112.2, 150.0 mV
+     - 228.7, 342.6 mV
+     - at least 0 (own row)
+     - schematic, frontend
    * - CTLE tail and input device, vds less vdsat after a long run, crossings (worst of 12)
      - 80.8, 122.9 mV
      -
      -
      - at least 0 (own row)
+     - schematic, frontend
+   * - CTLE gain at 500 MHz after a long run against quiet pads
+     - -15.6 %
+     - -27.7 %
+     - -7.4 %
+     - at least -30 % (own row)
      - schematic, frontend
    * - CTLE gain at 500 MHz after a long run against quiet pads, crossings (worst of 12)
      - -27.7 %
@@ -175,18 +245,6 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 2.61 mA
      -
      - schematic, frontend
-   * - Sampling margin, lane against model
-     - 234, 253 mV (7.4 %)
-     - 233, 261 mV (10.7 %)
-     - 159, 178 mV (10.5 %)
-     - within 20 %
-     - extracted ring and model, lane
-   * - Energy of the transistor blocks
-     - 7.6 pJ/bit
-     - 6.4 pJ/bit
-     - 9.3 pJ/bit
-     - at most 20 pJ/bit at tt (stretch)
-     - extracted ring, lane
    * - Ring at code 0 and 31 of the band acquisition keeps, worse of ring bench and slice deck
      - 188.1, 329.9 MHz
      - 194.2, 296.8 MHz
@@ -228,31 +286,37 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 13.8 ps
      - 12.9 ps
      - at most 40 ps
-     - extracted, phases
+     - extracted, phases (ring configuration)
+   * - Ring start after a supply ramp and from the latched state
+     - 0.27 ns
+     - 0.27 ns
+     - 0.24 ns
+     - at most 1 ns (own row)
+     - extracted, startup
+   * - Ring reference current after a supply ramp
+     - 50.4 µA
+     - 52.5 µA
+     - 51.7 µA
+     - at least 25 µA (own row)
+     - extracted, startup
+   * - Start-up crossings (worst of 12): ring start, ph0 edges in reset, ring reference current
+     - 0.40 ns, 0 edges, 33.2 µA
+     -
+     -
+     - 1 ns, 0 edges, 25 µA (own row)
+     - extracted, startup
    * - Sampler offset, worst of 20, 10 mismatch samples
      - 20.8 mV
      -
      -
      - at most 45 mV
      - schematic, offset
-   * - Ring start after a supply ramp and from the latched state
-     - 0.27 ns
-     - 0.27 ns
-     - 0.24 ns
-     - at most 1 ns (own row)
-     - extracted ring, startup
-   * - Start-up crossings: ring start, ph0 edges in reset, ring reference current
-     - 0.40 ns, 0 edges, 33.2 µA
+   * - Sampler offset without mismatch, crossings (worst of 12)
+     - 1.6 mV
      -
      -
-     - 1 ns, 0 edges, 25 µA (own row)
-     - extracted ring, startup
-   * - Model eye margin from 0.4 to 0.6 UI after the data crossing
-     - 135 mV
-     - 115 mV
-     - 102 mV
-     - above 0 (own row)
-     - model on the schematic front end, eye
+     - at most 45 mV (own row)
+     - schematic, offset
    * - Noise at the sampler input, term and CTLE with the sampler's own
      - 0.68 mV rms
      - 0.77 mV rms
@@ -264,7 +328,13 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 1780, 359 ps
      - 1877, 285 ps
      - at least 0 (own row)
-     - extracted ring, blocks
+     - extracted, blocks
+   * - Model eye margin from 0.4 to 0.6 UI after the data crossing
+     - 135 mV
+     - 115 mV
+     - 102 mV
+     - above 0 (own row)
+     - model on the schematic front end, eye
    * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
      - 1255 UIpp
      - 965 UIpp
@@ -277,16 +347,16 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 34 to 36
      - 8 to 55 (own row)
      - model, blocks
-   * - Loop phase margin
+   * - Loop phase margin with 48 ns of logic latency
      - 51 deg
      - 53 deg
      - 58 deg
      - at least 45 deg (own row)
      - model, blocks
 
-In the crossing rows the worst value of the twelve points is given in the tt column. A limit marked own row belongs to the project's configuration, and the others are the specification's.
+In the crossing rows the worst value of the twelve points is given in the tt column. A limit marked own row belongs to the project's configuration, and the others are the specification's. The ring's tuning rows keep at least 4.7 % of margin at every corner and crossing, and code 31 of the kept band reaches 282.0 MHz in the worst of the five mismatch samples, which no row judges.
 
-The logic bench runs the RTL in Icarus with the model of the analog side in the loop, so no transistor corner bears on it. Its figures are these.
+The logic bench runs the RTL in Icarus with a model of the analog side in the loop, so no transistor corner bears on it. Its figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -316,22 +386,57 @@ The logic bench runs the RTL in Icarus with the model of the analog side in the 
    * - Power-on to LOCKED, nominal case
      - 53.5 µs
      - at most 100 µs (own row)
+   * - Settled FIFO fill, spread cases at +300 ppm
+     - 35 to 37
+     -
+
+Energy
+------
+
+The lane's figure covers the transistor blocks only (termination, CTLE, samplers, ring, DAC, filter, bias and retimer), because the logic runs in d_cosim and draws no current. The logic's energy comes from the OpenROAD flow at typical with the logic bench's activity, and the slice's energy is the sum of the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure at tt
+     - Value
+     - Source
+   * - Transistor blocks of the lane
+     - 7.63 pJ/bit
+     - extracted, lane, CI run of ddcc10f
+   * - Receive logic
+     - open
+     - flow at typical, not built yet
+   * - Slice, sum of the two
+     - open
+     - follows the logic's figure
+
+The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone. The sum stays within 20 pJ/bit while the logic takes less than 12.3 pJ/bit.
+
+Layout
+------
+
+The ring is drawn in Magic Tcl from the kit's device generators (layout/ring.tcl) and takes 17063 µm². In the CI run of ddcc10f it passed DRC in the kit's KLayout deck and in Magic's rules, and LVS matched its 308 devices and 30 ports. Antenna and density rules were not run. A slip in the layout script that leaves the reset ties of stages 1 to 9 open is caught by LVS. The phase buffers take an input inverter of four times the minimum area and the unused taps are gate-only dummies (notes "Phase steps of the extracted ring under mismatch" and "Ring supply current"). Every other block is a schematic, simulated with junction areas and estimated wire loads.
 
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast, whose model figures are those quoted above. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a 1e-12 model estimate with the assumptions given above. All 66 points pass. The tables, the plot and the commands that made them are in doc/sweeps.rst.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a model estimate at 1e-12 with the assumptions given above. All 66 points pass. The sweep is a model run made by hand on that run's folder, and its tables and command are in Spread-spectrum sweeps. At +300 ppm it gives the same figures as the blocks bench.
 
 Not met or not built
 --------------------
 
-The following parts are not built yet, and their rows stand in signoff/pending.
+These parts are not built yet, and their rows stand in signoff/pending.
 
-- The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
-- The register block and the register map are not built. The control inputs are ports of rx_top.
-- The ring meets every tuning row with at least 2 % of margin in its own deck and in the slice deck, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
+- The logic's OpenROAD flow is not built. The setup and hold slack at the slow and fast corners, the routing and antenna violations, the timing of ckl at the highest frequency that acquisition reaches and the logic's energy are not measured.
+- The register block is not in the run above, whose RTL still takes enable, restart and shift as ports.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
-The smallest adjacent phase step under mismatch is met at 168.0 ps in the CI run of 75c8c40. The ring is the one that gave 156.3 ps in sample 3 after three recorded attempts (doc/notes/ring-layout-phase-skew.rst), and the row passes now because the bias block gained the devices of the CTLE's reference, so signoff's seeded draws fall on other dies. Five samples cannot tell the two sets apart, and the die of the earlier sample 3 would still miss.
+The ring misses two rules of its budget in the plan, out of reach after five recorded changes to the ring (note "Ring band budget"). f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and it is 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22. The tuning rows that these rules protect are met.
 
-The energy covers the transistor blocks only, because d_cosim draws no current, and the logic's power will come from the flow. Two cases of the logic bench are listed misses: 0.4 UI of bimodal jitter gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, so bits slip, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.
+The smallest adjacent phase step under mismatch is met at 168.0 ps. The ring is the one that gave 156.3 ps in sample 3 after three recorded attempts (note "Phase steps of the extracted ring under mismatch"), and the row passes now because the bias block gained the devices of the CTLE's reference, so signoff's seeded draws fall on other dies. Five samples cannot tell the two sets apart, and the die of the earlier sample 3 would still miss.
+
+Two cases of the logic bench are listed misses. Bimodal jitter of 0.4 UI gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.
+
+The passives crossed against the devices, and the lane at ff, 125 °C, 1.71 V, were run by hand only, outside CI (notes "Front end with passives crossed against devices", "Ring tuning over corners and crossings" and "Start-up across corners and crossings").
