@@ -129,7 +129,7 @@ The source of each figure is marked in the last column, followed by the bench th
 - schematic: no drawn block takes part.
 - model: an estimate of the lane model built from the blocks bench at the same corner, with 45 mV of sampler offset and 0.02 UI rms of random jitter assumed and the noise, the sampler's window and the sampling instants simulated at the corner (Lane model, section Assumptions).
 
-Note that signoff's own table reports every row of the slice as met on the schematic, because it calls a run schematic when any block in it is. Its run notes list the ring among the extracted blocks.
+Note that signoff's own results table marks every row of the slice as met on the schematic, also where the ring is its extraction. Its run notes name the blocks that were simulated from their SPICE netlists, and the ring is never among them.
 
 The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. It then holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 136 to 144 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
 
@@ -430,7 +430,7 @@ Not met or not built
 These parts are not built yet, and their rows stand in signoff/pending.
 
 - The logic's OpenROAD flow is not built. The setup and hold slack at the slow and fast corners, the routing and antenna violations, the timing of ckl at the highest frequency that acquisition reaches and the logic's energy are not measured.
-- The register block is not in the run above, whose RTL still takes enable, restart and shift as ports.
+- The register block is not built in the RTL of the run above, which takes enable, restart and shift as ports of rx_top.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 
 The ring misses two rules of its budget in the plan, out of reach after five recorded changes to the ring (note "Ring band budget"). f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and it is 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22. The tuning rows that these rules protect are met.

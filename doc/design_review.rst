@@ -19,7 +19,7 @@ First review
      - Four ring bands 1.2 apart with f(31)/f(0) of only 1.4 leave a quarter of possible ring speeds in a gap between bands, so no band spans 225 to 275 MHz at an unlucky corner.
      - breaks tune_low and tune_high
      - f(31)/f(0) of at least 1.55 in every band with 1.2 spacing, about 1.4 % of frequency per DAC code.
-     - Ring bench (benches/ring.py) at every corner, at both ends of temperature and supply, and with five mismatch samples at tt: rows tune_low, tune_high and their crossing rows. It prints every band's mid code, band_step and band_ratio of the band that acquisition keeps. The blocks bench prints codes 0, 16 and 31 of every band.
+     - Rows tune_low and tune_high of the ring bench (benches/ring.py) at every corner and their crossing rows, all met. The bench also prints every band's mid code and the band_step and band_ratio of the band that acquisition keeps, at the corners, crossings and five mismatch samples, but no row judges them. The ratio rule is missed (1.53 at slow) and listed as ring_band_budget in signoff/pending (note "Ring band budget").
    * - 2
      - Constant or idle input reaches LOCKED, because acquisition uses only the reference, the FIFO stays centred and a self-synchronising PRBS7 checker predicts zeros without error. Reset words could also lock the checker in the lane.
      - breaks logic_no_transitions
@@ -44,7 +44,7 @@ First review
      - Retiming on ph10 and ph0 left the bare sampler clock-to-q as hold margin, and no constraint covered the capture at slow.
      - eats the timing margins
      - Retime on ph9 and ph19, capture on a tap of ph6 or ph7, window written as the input delay of s[19:0].
-     - Lane bench at every corner. Blocks bench rows retiming_setup and retiming_hold at every corner. The flow's slack rows: not yet run (flow not built).
+     - Blocks bench rows retiming_setup and retiming_hold at every corner, and the PRBS rows of the lane bench at every corner. The flow's slack rows with the input delays of s[19:0] have not been run (flow not built).
    * - 7
      - Truncated loop shift and code search park the fill 16 UI from centre with +300 ppm, outside a usable fill of 8 to 55.
      - eats the FIFO margin
