@@ -157,7 +157,7 @@ The first lane (schematic, three locked corners) was read as at a design review 
      - An idle line reads a fixed pattern of sampler offsets that repeats every ring cycle, and its runs of three and four samples make no window idle under a rule of runs of one or two samples only, so a line that drops in LOCKED stays LOCKED.
      - breaks logic_no_transitions
      - Idle means no transition, or two or more interior runs of one or two samples.
-     - tests/test_watchdog_sweep.py (detector, picker and watchdog over 1000 seeded idle-line draws) and logic bench cases idle_start, idle_after_lock, alternating and prbs_jitter (rows logic_no_transitions and logic_lock).
+     - tests/test_watchdog_sweep.py, test_idle_draws_expire (detector, picker and watchdog over 1000 seeded idle-line draws), and logic bench cases idle_start, idle_after_lock, alternating and prbs_jitter (rows logic_no_transitions and logic_lock).
    * - 20
      - The reset device stops the ring and ckl is a ring tap, so training on ckl that raises rst stops its own clock.
      - the slice never leaves RESET
@@ -167,7 +167,7 @@ The first lane (schematic, three locked corners) was read as at a design review 
      - Acquisition that stops at the first band whose mid code exceeds 250 MHz keeps a band whose code 0 can lie above 248.7 MHz once the band step exceeds about 1.22.
      - false FAIL acquisition or FIFO underflow with a wider band grid
      - Keep band b or b-1 by comparing count(b-1) x count(b) with the target count squared.
-     - tests/test_acquire.py, logic bench cases with band steps of 1.2 (grid_step_1p2), of 1.3 with code 0 of the first band past the target at 250 MHz (grid_step_1p3) and of the designed grid, and the fault acquisition_band_rule, which reverses the rule and must fail logic_lock.
+     - tests/test_acquire.py, test_band_nearer_in_ratio, logic bench cases with band steps of 1.2 (grid_step_1p2), of 1.3 with code 0 of the first band past the target at 250 MHz (grid_step_1p3) and of the designed grid, and the fault acquisition_band_rule, which reverses the rule and must fail logic_lock.
    * - 22
      - Bimodal jitter two phases apart, closing the eye by 0.4 UI, leaves only the centre sample safe, and the picker slips 300 to 1000 times in 8000 bits.
      - the picker needs more eye than the specification's row
@@ -197,7 +197,7 @@ The slice with the drawn ring was read and run outside CI: the ring's circuit an
      - A line that goes idle in LOCKED, whose samplers read fixed offsets such as 00111000011100011100 plus noise, holds transitions and runs of three to five samples, so no cycle is idle under the run rule and the slice stays LOCKED with wrong words while the loop walks the base code.
      - breaks logic_no_transitions on a few percent of dies
      - Transitions on fine phases that fit in no three adjacent phases make a window idle, and the base code holds while the watchdog counts.
-     - Logic bench cases offsets_start and offsets_after_lock (row logic_no_transitions), tests/test_logic_rtl.py (each idle reason, the count and the base-code hold) and the 1000-draw sweep of tests/test_watchdog_sweep.py, whose nine misses in 6000 lines read as 1110 data and are listed.
+     - Logic bench cases offsets_start and offsets_after_lock (row logic_no_transitions), tests/test_logic_rtl.py (test_idle_expires_after_32_ring_cycles for each idle reason, test_valid_window_takes_one_from_the_count and test_base_holds_while_the_watchdog_counts) and the 1000-draw sweep of tests/test_watchdog_sweep.py, whose nine misses in 6000 lines read as 1110 data and are listed.
    * - 25
      - At ff or ss with low resistors, 125 °C, 1.71 V the CTLE tail current rises while its load falls, so the output level drops to 0.86 V and the conducting input device leaves saturation at the end of a long run, taking 43 % of the gain at 500 MHz.
      - eye and margin inside the specified range, and the model's agreement
