@@ -121,7 +121,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-Every figure in this section comes from the CI run of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since that commit, and the CI run of commit 75c8c40 gave the same figures. The slice's configuration ended in SIGNOFF OPEN, with only the six rows of the logic's flow failing, and the ring's configuration ended in SIGNOFF PASS.
+Every figure in this section comes from the CI run of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since that commit, and later commits changed only plots, documents and how the benches read and report their runs. The CI run of commit 75c8c40 gave the same figures. The slice's configuration ended in SIGNOFF OPEN, with only the six rows of the logic's flow failing, and the ring's configuration ended in SIGNOFF PASS.
 
 The source of each figure is marked in the last column, followed by the bench that printed it.
 

@@ -22,7 +22,7 @@ The ports of the slice and of the logic, the operating conditions and every resu
 
 ## Status
 
-The last whole CI run is that of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since. The slice's configuration (signoff/barso.toml) ended in SIGNOFF OPEN, because only the six rows of the logic's flow failed and all six are pending, and the ring's configuration (signoff/ring.toml) ended in SIGNOFF PASS. The transistor lane, with the extracted ring and the schematic of every other block, carried PRBS7 through the channel with 0 errors in 144, 144 and 136 bits at tt, slow and fast. A run of that length shows that the lane carries data and proves no error rate. The datasheet gives every figure with its corner, the bench that printed it and whether it comes from the model, the schematic or the extracted ring.
+The last whole CI run is that of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since, and later commits changed only plots, documents and how the benches read and report their runs. The slice's configuration (signoff/barso.toml) ended in SIGNOFF OPEN, because only the six rows of the logic's flow failed and all six are pending, and the ring's configuration (signoff/ring.toml) ended in SIGNOFF PASS. The transistor lane, with the extracted ring and the schematic of every other block, carried PRBS7 through the channel with 0 errors in 144, 144 and 136 bits at tt, slow and fast. A run of that length shows that the lane carries data and proves no error rate. The datasheet gives every figure with its corner, the bench that printed it and whether it comes from the model, the schematic or the extracted ring.
 
 The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), and the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the CI run of 75c8c40, whose figures the run of ddcc10f repeated. The nominal training trace is in doc/training_trace.png (benches/logic.py), from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py), and the ring's layout in doc/ring_layout.png (layout/render.py).
 
