@@ -91,4 +91,4 @@ logic      1     1.7 min      1.7 min         8 min
 eye        3     1.5 min      0.5 min         2 min
 =========  ====  ===========  ==============  ============
 
-The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and the front-end bench's fifteen its three corners and twelve crossings. Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so in this run two runs of each of the ring, start-up and front-end benches repeated others, about 15 CPU minutes in all, with the same figures. Since commit f0d106c the ring and front-end benches print the figures of the equal earlier run of the same sign-off run instead of simulating again, which no CI run has exercised yet. The start-up deck still repeats its two runs, and the ring bench's band mid codes that acquisition does not read are the next place to save time.
+The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and the front-end bench's fifteen its three corners and twelve crossings. Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so in this run two runs of each of the ring, start-up and front-end benches repeated others, about 15 CPU minutes in all, with the same figures. Benches share no results, so these runs stay.
