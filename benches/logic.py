@@ -49,6 +49,13 @@ DEFAULTS = {
 REQUIRED = ("expect", "duration_us")
 EXPECTS = ("locked", "relock", "no_transitions", "acquisition", "ring")
 
+# register reads are judged against the internal status over the crossing's
+# latency, 8 reference cycles, and the bit count grows by at most 1 bit/ns
+READ_LATENCY_NS = 320.0
+READ_FIELDS = {0x10: "state", 0x11: "cause", 0x13: "band", 0x14: "code", 0x16: "base_code",
+               0x17: "fill"}
+TRACE_FIELDS = ("state", "cause", "band", "code", "base_code", "fill")
+
 
 
 def ring_table(band_step, code_ratio, mid_hz):
@@ -126,6 +133,7 @@ def run_case(program, folder, name, case):
 def parse_log(path):
     """States, trace, words and the final line of one case's log."""
     states, trace, words, counts, events, final = [], [], [], [], [], None
+    overrides, reads, status, totals, port = [], [], [], [], None
     text = Path(path).read_text() if Path(path).exists() else None
     if not text:
         raise BenchError(f"{path} is missing or empty")
@@ -148,6 +156,26 @@ def parse_log(path):
                     raise ValueError("short line")
             elif tag == "E":
                 events.append((float(fields[1]), fields[2]))
+            elif tag == "O":
+                if len(fields) != 9 or fields[2] not in ("forced", "cleared"):
+                    raise ValueError("bad override line")
+                overrides.append((float(fields[1]), fields[2], *(int(field) for field in fields[3:])))
+            elif tag == "Q":
+                if len(fields) != 4:
+                    raise ValueError("short line")
+                reads.append((float(fields[1]), int(fields[2]), int(fields[3])))
+            elif tag == "F":
+                if len(fields) != 2 + len(TRACE_FIELDS):
+                    raise ValueError("short line")
+                status.append((float(fields[1]), *(int(field) for field in fields[2:])))
+            elif tag == "P":
+                if len(fields) != 4:
+                    raise ValueError("short line")
+                port = {"state": int(fields[2]), "cause": int(fields[3])}
+            elif tag == "N":
+                if len(fields) != 6:
+                    raise ValueError("short line")
+                totals.append((float(fields[1]), *(int(field) for field in fields[2:])))
             elif tag == "R":
                 if len(fields) != 8:
                     raise ValueError("short line")
@@ -162,7 +190,8 @@ def parse_log(path):
     if final is None:
         raise BenchError(f"{path}: no final line, the run did not finish")
     return {"states": states, "trace": trace, "words": words, "counts": counts,
-            "events": events, "final": final}
+            "events": events, "final": final, "overrides": overrides, "reads": reads,
+            "status": status, "totals": totals, "port": port}
 
 
 def prbs_positions(bits):
@@ -243,6 +272,102 @@ def judge(case, result):
     return good
 
 
+def restart_pulsed(events):
+    """True when ring_reset rose after the last restart written through the port."""
+    restarts = [time_ns for time_ns, name in events if name == "restart"]
+    if not restarts:
+        raise BenchError("the case wrote no restart")
+    return any(name == "ring_reset" and time_ns > restarts[-1] for time_ns, name in events)
+
+
+def override_errors(overrides):
+    """Override checks that failed. A forced row must show the written band and
+    code at the ring and differ from the training's, and a cleared row must show
+    the training's own band and code."""
+    kinds = {kind for _, kind, *_ in overrides}
+    if kinds != {"forced", "cleared"}:
+        raise BenchError("the override case logged no forced or no cleared row")
+    errors = 0
+    for _, kind, want_band, want_code, band, code, training_band, training_code in overrides:
+        if kind == "forced":
+            good = (band, code) == (want_band, want_code) \
+                and (want_band, want_code) != (training_band, training_code)
+        else:
+            good = (band, code) == (training_band, training_code)
+        errors += not good
+    return errors
+
+
+def values_within(status, field, start_ns, end_ns):
+    """Values the traced field took from start_ns to end_ns."""
+    column = 1 + TRACE_FIELDS.index(field)
+    earlier = [row for row in status if row[0] <= start_ns]
+    if not earlier:
+        raise BenchError(f"the status trace starts after {start_ns:.1f} ns")
+    rows = [earlier[-1]] + [row for row in status if start_ns < row[0] <= end_ns]
+    return {row[column] for row in rows}
+
+
+def read_errors(reads, status, latency_ns=READ_LATENCY_NS):
+    """Register reads whose value the internal status did not hold within the
+    latency before the read."""
+    if not reads:
+        raise BenchError("the status case logged no register read")
+    errors = 0
+    for time_ns, address, value in reads:
+        if address not in READ_FIELDS:
+            raise BenchError(f"read of unknown status address {address:#04x}")
+        errors += value not in values_within(status, READ_FIELDS[address],
+                                             time_ns - latency_ns, time_ns)
+    return errors
+
+
+def count_errors(totals, latency_ns=READ_LATENCY_NS):
+    """Frozen count reads that lag the internal count by more than the latency,
+    exceed it, or fail to grow from one read to the next."""
+    if len(totals) < 2:
+        raise BenchError("the status case logged fewer than two count reads")
+    errors = 0
+    for _, bits, errors_read, internal_bits, internal_errors in totals:
+        errors += not 0 <= internal_bits - bits <= latency_ns
+        errors += errors_read > internal_errors
+    errors += sum(later[1] <= earlier[1] for earlier, later in zip(totals, totals[1:]))
+    return errors
+
+
+def register_check(case, result):
+    """Outcome text and verdict of a case's register checks, or None for a case
+    without any."""
+    event = case["event"]
+    if event == "restart":
+        pulsed = restart_pulsed(result["events"])
+        return ("ring_reset pulsed" if pulsed else "ring_reset NOT pulsed"), pulsed
+    if event == "override":
+        errors = override_errors(result["overrides"])
+        pulsed = restart_pulsed(result["events"])
+        forced = next(row for row in result["overrides"] if row[1] == "forced")
+        text = (f"override band {forced[6]} to {forced[2]}, code {forced[7]} to {forced[3]}, "
+                f"{errors} override errors, ring_reset {'pulsed' if pulsed else 'NOT pulsed'}")
+        return text, errors == 0 and pulsed
+    if case["expect"] in ("no_transitions", "acquisition", "ring"):
+        port = result["port"]
+        if port is None:
+            raise BenchError("the case logged no STATE and CAUSE read")
+        good = port == {"state": FAIL, "cause": CAUSES.index(case["expect"])}
+        cause = CAUSES[port["cause"]] if port["cause"] < len(CAUSES) else port["cause"]
+        state = STATES[port["state"]] if port["state"] < len(STATES) else port["state"]
+        return f"port reads {state} ({cause})", good
+    if event == "status":
+        errors = read_errors(result["reads"], result["status"])
+        wrong_counts = count_errors(result["totals"])
+        first, last = result["totals"][0], result["totals"][-1]
+        text = (f"{len(result['reads'])} reads, {errors} outside {READ_LATENCY_NS:.0f} ns, "
+                f"bit count {first[1]} to {last[1]}, error count {last[2]}, "
+                f"{wrong_counts} count errors")
+        return text, errors == 0 and wrong_counts == 0
+    return None
+
+
 def flagged_idle(result):
     """True when the watchdog ended training at any time of the run."""
     cause = CAUSES.index("no_transitions")
@@ -304,7 +429,7 @@ def main():
         results = {name: run.result() for name, run in runs.items()}
         unknowns = reset_run.result()
 
-    lock_failures, flagged, figures = 0, 1, {}
+    lock_failures, register_failures, flagged, figures = 0, 0, 1, {}
     for name, case in cases.items():
         result = results[name]
         if case["slips"]:
@@ -326,7 +451,13 @@ def main():
             outcome += (", no_transitions FLAGGED" if flagged_idle(result)
                         else ", no_transitions not flagged")
             outcome += f" (idle windows {final['idle_windows']}, peak count {final['idle_peak']})"
-        verdict = "met" if good else ("listed miss" if case["miss"] else "MISSED")
+        registers = register_check(case, result)
+        if registers is not None:
+            outcome += f", {registers[0]}"
+            if not registers[1] and not case["miss"]:
+                register_failures += 1
+        registers_good = registers is None or registers[1]
+        verdict = "met" if good and registers_good else ("listed miss" if case["miss"] else "MISSED")
         print(f"case {name}: {outcome}: {verdict}")
         if case["expect"] == "no_transitions":
             flagged = flagged if good else 0
@@ -344,6 +475,7 @@ def main():
 
     figures.update({
         "lock_failures": lock_failures,
+        "register_failures": register_failures,
         "no_transition_flagged": flagged,
         "acquisition_flagged": int(judge(cases["no_band"], results["no_band"])),
         "ring_flagged": int(judge(cases["dead_ring"], results["dead_ring"])),

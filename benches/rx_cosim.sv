@@ -11,7 +11,7 @@ module rx_cosim (
     wire       overflow;
     wire       underflow;
     wire       prbs_locked;
-    wire [7:0] prbs_errors;
+    wire [15:0] prbs_errors;
     wire [4:0] phase;
 
     rx_logic core (
@@ -20,6 +20,7 @@ module rx_cosim (
         .s            (din[19:0]),
         .recentre     (1'b0),
         .prbs_restart (1'b0),
+        .count_clear  (1'b0),
         .clk_half     (),
         .reset_n      (),
         .window       (),
@@ -30,6 +31,7 @@ module rx_cosim (
         .overflow     (overflow),
         .underflow    (underflow),
         .prbs_locked  (prbs_locked),
+        .prbs_bits    (),
         .prbs_errors  (prbs_errors),
         .phase        (phase)
     );

@@ -60,29 +60,23 @@ ckl                         in         logic clock from the slice
 ref_clk                     in         25 MHz reference for acquisition and the ring reset
 rst_n                       in         asynchronous reset, active low
 s[19:0]                     in         retimed samples from the slice
-enable                      in         starts training
-restart                     in         starts training again from any state
-shift[2:0]                  in         shift of the FIFO-to-DAC loop (3)
+reg_address[7:0]            in         register address, on ref_clk
+reg_write_data[7:0]         in         register write data
+reg_write                   in         register write strobe
+reg_read_data[7:0]          out        register read data, the ref_clk cycle after the address
 ring_reset                  out        reset of the ring's stage 0, to rst
 band[1:0]                   out        ring band, to band0 and band1
 dac_code[4:0]               out        DAC code, to d0 to d4
 word[7:0], word_valid       out        parallel word at 125 MHz
-state[2:0]                  out        0 RESET, 1 ACQUIRE, 2 TRACK, 3 CENTRE, 4 PRBS_LOCK, 5 LOCKED,
-                                       6 FAIL
-cause[2:0]                  out        1 acquisition, 2 ring, 3 no_transitions, 4 fifo,
-                                       5 acquisition time-out, 6 PRBS lock time-out
-fill[5:0]                   out        FIFO fill, centred at 32
 locked                      out        asserted in LOCKED
-error_count[7:0]            out        PRBS7 errors counted in LOCKED
-fifo_events[7:0]            out        FIFO overflows and underflows counted
 ==========================  =========  ===============================================================
 
-The control inputs are ports of rx_top until the register block is built.
+Enable, restart, the loop shift, the band and code overrides and the training's status are registers on the 8-bit port, which runs on ref_clk. They are listed in the Register map.
 
 Training
 --------
 
-The logic holds ring_reset until enable is asserted and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
+The logic holds ring_reset while the enable bit of the CONTROL register is clear (it is set by reset) and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
 
 Every step has a time-out. A transition watchdog runs in every state after acquisition. It judges each window of 40 samples with the previous window's last sample, and calls it idle when it holds no transition, two or more runs of one or two samples, transitions on fine phases that fit in no three adjacent phases, or picked bits that are all equal. An idle window adds one to the watchdog's count and any other window takes one away, and a count of 16 windows (32 ring cycles) ends in FAIL with cause no_transitions. The base code holds while the count is above zero. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
 
@@ -328,7 +322,6 @@ Not met or not built
 The following parts are not built yet, and their rows stand in signoff/pending.
 
 - The logic's OpenROAD flow is not built, so the setup and hold slack at the slow and fast corners and the routing and antenna violations are not measured.
-- The register block and the register map are not built. The control inputs are ports of rx_top.
 - The ring meets every tuning row with at least 2 % of margin in its own deck and in the slice deck, but misses two rules of its budget in the plan: f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
 

@@ -2,11 +2,12 @@ module prbs7_check (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        restart,
+    input  logic        clear,
     input  logic [7:0]  word,
     input  logic        word_valid,
     output logic        locked,
     output logic [31:0] bit_count,
-    output logic [7:0]  error_count
+    output logic [15:0] error_count
 );
 
     localparam int SegmentLength = 127;
@@ -84,6 +85,9 @@ module prbs7_check (
             locked         <= 1'b0;
             bit_count      <= '0;
             error_count    <= '0;
+        end else if (clear) begin
+            bit_count   <= '0;
+            error_count <= '0;
         end else if (word_valid) begin
             history        <= next_history;
             segment_length <= next_segment_length;
@@ -92,8 +96,8 @@ module prbs7_check (
             locked         <= next_locked;
             if (locked && bit_count <= 32'hffff_fff7)
                 bit_count <= bit_count + 32'd8;
-            error_count <= (9'(error_count) + 9'(word_errors) > 9'd255)
-                         ? 8'd255 : error_count + 8'(word_errors);
+            error_count <= (17'(error_count) + 17'(word_errors) > 17'h0ffff)
+                         ? 16'hffff : error_count + 16'(word_errors);
         end
 
 endmodule

@@ -4,6 +4,7 @@ module rx_logic (
     input  logic [19:0] s,
     input  logic        recentre,
     input  logic        prbs_restart,
+    input  logic        count_clear,
     output logic        clk_half,
     output logic        reset_n,
     output logic [39:0] window,
@@ -14,7 +15,8 @@ module rx_logic (
     output logic        overflow,
     output logic        underflow,
     output logic        prbs_locked,
-    output logic [7:0]  prbs_errors,
+    output logic [31:0] prbs_bits,
+    output logic [15:0] prbs_errors,
     output logic [4:0]  phase,
     output logic [19:0] transition_counts,
     output logic [8:0]  picked_bits,
@@ -89,12 +91,11 @@ module rx_logic (
         .underflow  (underflow)
     );
 
-    logic [31:0] prbs_bits;
-
     prbs7_check prbs7_check (
         .clk         (clk_half),
         .rst_n       (reset_n),
         .restart     (prbs_restart),
+        .clear       (count_clear),
         .word        (word),
         .word_valid  (word_valid),
         .locked      (prbs_locked),

@@ -3,30 +3,26 @@ module rx_top (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic [19:0] s,
-    input  logic        enable,
-    input  logic        restart,
-    input  logic [2:0]  shift,
+    input  logic [7:0]  reg_address,
+    input  logic [7:0]  reg_write_data,
+    input  logic        reg_write,
+    output logic [7:0]  reg_read_data,
     output logic        ring_reset,
     output logic [1:0]  band,
     output logic [4:0]  dac_code,
     output logic [7:0]  word,
     output logic        word_valid,
-    output logic [2:0]  state,
-    output logic [2:0]  cause,
-    output logic [5:0]  fill,
-    output logic        locked,
-    output logic [7:0]  error_count,
-    output logic [7:0]  fifo_events
+    output logic        locked
 );
 
-    localparam logic [2:0] Locked    = 3'd5;
-    localparam logic [2:0] Fail      = 3'd6;
-    localparam logic [2:0] CauseRing = 3'd2;
+    localparam logic [2:0] Locked = 3'd5;
 
     // reference domain
     logic logic_rst_n;
     logic ring_dead;
     logic heartbeat;
+    logic enable;
+    logic restart;
 
     ring_control ring_control (
         .ref_clk     (ref_clk),
@@ -53,6 +49,10 @@ module rx_top (
     logic [19:0] transition_counts;
     logic [8:0]  picked_bits;
     logic [3:0]  picked_count;
+    logic [5:0]  fill;
+    logic        count_clear;
+    logic [31:0] bit_count;
+    logic [15:0] error_count;
 
     rx_logic rx_logic (
         .ckl               (ckl),
@@ -60,6 +60,7 @@ module rx_top (
         .s                 (s),
         .recentre          (recentre),
         .prbs_restart      (prbs_restart),
+        .count_clear       (count_clear),
         .clk_half          (clk_half),
         .reset_n           (reset_n),
         .window            (window),
@@ -70,6 +71,7 @@ module rx_top (
         .overflow          (overflow),
         .underflow         (underflow),
         .prbs_locked       (prbs_locked),
+        .prbs_bits         (bit_count),
         .prbs_errors       (error_count),
         .phase             (phase),
         .transition_counts (transition_counts),
@@ -96,13 +98,14 @@ module rx_top (
     logic [4:0]  acquire_code;
     logic [11:0] acquire_count;
     logic        acquire_count_valid;
+    logic [1:0]  acquire_band;
 
     freq_acq freq_acq (
         .ckl         (ckl),
         .rst_n       (reset_n),
         .ref_clk     (ref_clk),
         .start       (acquire_start),
-        .band        (band),
+        .band        (acquire_band),
         .code        (acquire_code),
         .done        (acquire_done),
         .failed      (acquire_failed),
@@ -122,6 +125,9 @@ module rx_top (
     logic       idle_expired;
     logic [4:0] base_code;
     logic [6:0] correction;
+    logic [2:0] shift;
+    logic [4:0] loop_code;
+    logic [7:0] fifo_events;
 
     training training (
         .clk            (clk_half),
@@ -156,7 +162,7 @@ module rx_top (
         .fold       (fold),
         .follow     (follow),
         .hold       (idle_counting),
-        .dac_code   (dac_code),
+        .dac_code   (loop_code),
         .base_code  (base_code),
         .correction (correction)
     );
@@ -174,10 +180,38 @@ module rx_top (
         .expired           (idle_expired)
     );
 
-    // a dead ring leaves the 125 MHz domain without a clock, so its failure
-    // is reported from the reference domain
-    assign state  = ring_dead ? Fail : training_state;
-    assign cause  = ring_dead ? CauseRing : training_cause;
+    // a dead ring leaves the 125 MHz domain without a clock, so lock is qualified
+    // and the failure reported from the reference domain
     assign locked = !ring_dead && training_state == Locked;
+
+    registers registers (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_write      (reg_write),
+        .reg_read_data  (reg_read_data),
+        .enable         (enable),
+        .restart        (restart),
+        .logic_rst_n    (logic_rst_n),
+        .ring_reset     (ring_reset),
+        .ring_dead      (ring_dead),
+        .clk            (clk_half),
+        .clk_rst_n      (reset_n),
+        .state          (training_state),
+        .cause          (training_cause),
+        .training_band  (acquire_band),
+        .training_code  (loop_code),
+        .base_code      (base_code),
+        .fill           (fill),
+        .fifo_events    (fifo_events),
+        .prbs_locked    (prbs_locked),
+        .bit_count      (bit_count),
+        .error_count    (error_count),
+        .shift          (shift),
+        .band           (band),
+        .dac_code       (dac_code),
+        .count_clear    (count_clear)
+    );
 
 endmodule

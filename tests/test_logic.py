@@ -119,7 +119,7 @@ def test_log_reads(tmp_path):
                                   GOOD_LOG.replace("R 80100.000 5 0 0 0 3 1", "R 80100.000 5 0 0 0"),
                                   GOOD_LOG.replace("10110010", "1011001x"),
                                   GOOD_LOG.replace("T 7000.000 1 0 0 16 33 16", "T 7000.000 1 0"),
-                                  GOOD_LOG + "Q 1 2 3\n", ""],
+                                  GOOD_LOG + "Z 1 2 3\n", ""],
                          ids=["no_final", "short_final", "bad_word", "short", "unknown_tag", "empty"])
 def test_garbled_log_fails(tmp_path, text):
     path = tmp_path / "case.log"
@@ -203,3 +203,123 @@ def test_ring_table_grid():
 def test_bad_table_fails(tmp_path, table):
     with pytest.raises(BenchError):
         logic.write_table(table, tmp_path / "ring.txt")
+
+
+# register cases
+
+REGISTER_LOG = GOOD_LOG.replace("R 80100.000", """O 55000.000 forced 2 26 2 26 1 18
+O 56000.000 cleared 1 17 1 17 1 17
+F 55500.000 5 0 1 18 18 32
+Q 55900.000 23 32
+N 56500.000 21112 0 21120 0
+P 80000.000 6 2
+R 80100.000""")
+
+
+def test_register_lines_read(tmp_path):
+    path = tmp_path / "case.log"
+    path.write_text(REGISTER_LOG)
+    result = logic.parse_log(path)
+    assert result["overrides"] == [(55000.0, "forced", 2, 26, 2, 26, 1, 18),
+                                   (56000.0, "cleared", 1, 17, 1, 17, 1, 17)]
+    assert result["status"] == [(55500.0, 5, 0, 1, 18, 18, 32)]
+    assert result["reads"] == [(55900.0, 0x17, 32)]
+    assert result["totals"] == [(56500.0, 21112, 0, 21120, 0)]
+    assert result["port"] == {"state": 6, "cause": 2}
+
+
+@pytest.mark.parametrize("old, new", [("forced 2 26 2 26 1 18", "forced 2 26 2 26 1"),
+                                      ("forced", "held"),
+                                      ("F 55500.000 5 0 1 18 18 32", "F 55500.000 5 0 1 18 18"),
+                                      ("Q 55900.000 23 32", "Q 55900.000 23"),
+                                      ("N 56500.000 21112 0 21120 0", "N 56500.000 21112 0 21120"),
+                                      ("P 80000.000 6 2", "P 80000.000 6 two")],
+                         ids=["short_override", "bad_kind", "short_trace", "short_read",
+                              "short_count", "bad_port"])
+def test_garbled_register_lines_fail(tmp_path, old, new):
+    path = tmp_path / "case.log"
+    path.write_text(REGISTER_LOG.replace(old, new))
+    with pytest.raises(BenchError):
+        logic.parse_log(path)
+
+
+def test_restart_pulse_after_the_write():
+    assert logic.restart_pulsed([(1.0, "ring_reset"), (500.0, "restart"), (640.0, "ring_reset")])
+    assert not logic.restart_pulsed([(1.0, "ring_reset"), (500.0, "restart")])
+    assert not logic.restart_pulsed([(500.0, "restart"), (400.0, "ring_reset")])
+    with pytest.raises(BenchError):
+        logic.restart_pulsed([(1.0, "ring_reset")])
+
+
+FORCED = (1000.0, "forced", 2, 26, 2, 26, 1, 18)
+CLEARED = (2000.0, "cleared", 1, 17, 1, 17, 1, 17)
+
+
+def test_override_rows():
+    assert logic.override_errors([FORCED, CLEARED]) == 0
+    # the ring kept the training's band, the force moved nothing, the release failed
+    assert logic.override_errors([(1000.0, "forced", 2, 26, 1, 26, 1, 18), CLEARED]) == 1
+    assert logic.override_errors([(1000.0, "forced", 1, 18, 1, 18, 1, 18), CLEARED]) == 1
+    assert logic.override_errors([FORCED, (2000.0, "cleared", 1, 17, 2, 26, 1, 17)]) == 1
+    with pytest.raises(BenchError):
+        logic.override_errors([FORCED])
+
+
+def fill_trace(changes):
+    return [(time_ns, 5, 0, 1, 18, 18, fill) for time_ns, fill in changes]
+
+
+TRACE = fill_trace([(0.0, 30), (1000.0, 31), (1200.0, 33)])
+
+
+def test_reads_within_the_latency():
+    fill = 0x17
+    assert logic.read_errors([(1100.0, fill, 30), (1300.0, fill, 31), (1300.0, fill, 33)],
+                             TRACE) == 0
+    # a value held 400 ns before the read, and one the trace takes only after it
+    assert logic.read_errors([(1600.0, fill, 31)], TRACE) == 1
+    assert logic.read_errors([(990.0, fill, 31)], TRACE) == 1
+
+
+def test_read_window_scales_with_the_latency():
+    read = [(1290.0, 0x17, 30)]
+    assert logic.read_errors(read, TRACE, latency_ns=320.0) == 0
+    assert logic.read_errors(read, TRACE, latency_ns=160.0) == 1
+
+
+def test_reads_pick_the_addressed_field():
+    trace = [(0.0, 5, 0, 1, 18, 17, 32)]
+    reads = [(500.0, 0x10, 5), (500.0, 0x11, 0), (500.0, 0x13, 1), (500.0, 0x14, 18),
+             (500.0, 0x16, 17), (500.0, 0x17, 32)]
+    assert logic.read_errors(reads, trace) == 0
+    assert logic.read_errors([(500.0, 0x14, 17), (500.0, 0x16, 18)], trace) == 2
+
+
+@pytest.mark.parametrize("reads, trace", [([], TRACE), ([(1100.0, 0x15, 30)], TRACE),
+                                          ([(100.0, 0x17, 30)], fill_trace([(50.0, 30)]))],
+                         ids=["no_read", "unknown_address", "late_trace"])
+def test_unjudgeable_reads_fail(reads, trace):
+    with pytest.raises(BenchError):
+        logic.read_errors(reads, trace)
+
+
+def test_count_reads():
+    first, second = (1000.0, 1000, 0, 1100, 0), (6000.0, 6000, 2, 6100, 2)
+    assert logic.count_errors([first, second]) == 0
+    assert logic.count_errors([second, first]) == 1
+    assert logic.count_errors([first, (6000.0, 6000, 0, 5990, 0)]) == 1
+    assert logic.count_errors([first, (6000.0, 6000, 0, 6400, 0)]) == 1
+    assert logic.count_errors([first, (6000.0, 6000, 3, 6100, 2)]) == 1
+    with pytest.raises(BenchError):
+        logic.count_errors([first])
+
+
+def test_failed_case_reads_its_cause_through_the_port():
+    dead = dict(LOCKED_CASE, expect="ring")
+    result = {"port": {"state": 6, "cause": 2}}
+    assert logic.register_check(dead, result) == ("port reads FAIL (ring)", True)
+    assert not logic.register_check(dead, {"port": {"state": 6, "cause": 1}})[1]
+    assert not logic.register_check(dead, {"port": {"state": 5, "cause": 2}})[1]
+    with pytest.raises(BenchError):
+        logic.register_check(dead, {"port": None})
+    assert logic.register_check(LOCKED_CASE, result) is None

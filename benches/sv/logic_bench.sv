@@ -2,24 +2,27 @@
 
 module logic_bench;
 
-    logic        ref_clk = 1'b0;
+    logic        ref_clk        = 1'b0;
     logic        rst_n;
-    logic        enable  = 1'b1;
-    logic        restart = 1'b0;
-    logic [2:0]  shift   = 3'd3;
-    logic [19:0] s       = '0;
+    logic [7:0]  reg_address    = '0;
+    logic [7:0]  reg_write_data = '0;
+    logic        reg_write      = 1'b0;
+    logic [7:0]  reg_read_data;
+    logic [19:0] s              = '0;
     logic        ckl;
     logic        ring_reset;
     logic [1:0]  band;
     logic [4:0]  dac_code;
     logic [7:0]  word;
     logic        word_valid;
-    logic [2:0]  state;
-    logic [2:0]  cause;
-    logic [5:0]  fill;
     logic        locked;
-    logic [7:0]  error_count;
-    logic [7:0]  fifo_events;
+
+    // internal status as the STATE and CAUSE registers report it
+    wire [2:0]  state       = dut.ring_dead ? 3'd6 : dut.training_state;
+    wire [2:0]  cause       = dut.ring_dead ? 3'd2 : dut.training_cause;
+    wire [5:0]  fill        = dut.fill;
+    wire [15:0] error_count = dut.error_count;
+    wire [7:0]  fifo_events = dut.fifo_events;
 
     ring_model ring (
         .band       (band),
@@ -29,24 +32,20 @@ module logic_bench;
     );
 
     rx_top dut (
-        .ckl         (ckl),
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .s           (s),
-        .enable      (enable),
-        .restart     (restart),
-        .shift       (shift),
-        .ring_reset  (ring_reset),
-        .band        (band),
-        .dac_code    (dac_code),
-        .word        (word),
-        .word_valid  (word_valid),
-        .state       (state),
-        .cause       (cause),
-        .fill        (fill),
-        .locked      (locked),
-        .error_count (error_count),
-        .fifo_events (fifo_events)
+        .ckl            (ckl),
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .s              (s),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_write      (reg_write),
+        .reg_read_data  (reg_read_data),
+        .ring_reset     (ring_reset),
+        .band           (band),
+        .dac_code       (dac_code),
+        .word           (word),
+        .word_valid     (word_valid),
+        .locked         (locked)
     );
 
     // 25 MHz reference, not aligned with the ring
@@ -233,12 +232,11 @@ module logic_bench;
 
     // reset test, every output bit must be known
     function automatic int unknown_bits();
-        logic [49:0] outputs;
+        logic [25:0] outputs;
         int          count;
-        outputs = {ring_reset, band, dac_code, word, word_valid, state, cause, fill, locked,
-                   error_count, fifo_events};
+        outputs = {ring_reset, band, dac_code, word, word_valid, locked, reg_read_data};
         count = 0;
-        for (int k = 0; k < 50; k++)
+        for (int k = 0; k < 26; k++)
             if (outputs[k] === 1'bx || outputs[k] === 1'bz)
                 count++;
         return count;
@@ -259,11 +257,105 @@ module logic_bench;
         $display("reset_unknowns %0d", worst);
     endtask
 
+    // register port, driven on the falling edge of the reference
+    localparam logic [7:0] Control = 8'h02, Command = 8'h03, BandOverride = 8'h05,
+                           CodeOverride = 8'h06, StateAddress = 8'h10, CauseAddress = 8'h11,
+                           BandAddress = 8'h13, CodeAddress = 8'h14, BaseCodeAddress = 8'h16,
+                           FillAddress = 8'h17, BitCount = 8'h20, ErrorCount = 8'h24;
+
+    task automatic bus_write(input logic [7:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_address    = address;
+        reg_write_data = data;
+        reg_write      = 1'b1;
+        @(negedge ref_clk);
+        reg_write      = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [7:0] address, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_address = address;
+        @(negedge ref_clk);
+        data = reg_read_data;
+    endtask
+
+    always @(posedge ring_reset)
+        if (log_file != 0)
+            $fdisplay(log_file, "E %0.3f ring_reset", $realtime);
+
+    // force band and code away from the training's, then release them
+    task automatic override_check();
+        logic [1:0] forced_band;
+        logic [4:0] forced_code;
+        forced_band = dut.acquire_band == 2'd3 ? 2'd2 : dut.acquire_band + 2'd1;
+        forced_code = dut.loop_code ^ 5'd8;
+        bus_write(BandOverride, {1'b1, 5'd0, forced_band});
+        bus_write(CodeOverride, {1'b1, 2'd0, forced_code});
+        #1000;
+        $fdisplay(log_file, "O %0.3f forced %0d %0d %0d %0d %0d %0d", $realtime, forced_band,
+                  forced_code, band, dac_code, dut.acquire_band, dut.loop_code);
+        bus_write(BandOverride, 8'd0);
+        bus_write(CodeOverride, 8'd0);
+        #1000;
+        $fdisplay(log_file, "O %0.3f cleared %0d %0d %0d %0d %0d %0d", $realtime, dut.acquire_band,
+                  dut.loop_code, band, dac_code, dut.acquire_band, dut.loop_code);
+        $fdisplay(log_file, "E %0.3f restart", $realtime);
+        bus_write(Command, 8'd1);
+    endtask
+
+    // reads while tracking, against a trace of the internal status
+    logic watching = 1'b0;
+    logic [7:0] port_state;
+    logic [7:0] port_cause;
+
+    always @(state or cause or band or dac_code or dut.base_code or fill or watching)
+        if (watching)
+            $fdisplay(log_file, "F %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, band,
+                      dac_code, dut.base_code, fill);
+
+    task automatic status_check();
+        logic [7:0]  value;
+        logic [7:0]  addresses [6];
+        logic [31:0] bits;
+        logic [15:0] errors;
+        logic [31:0] internal;
+        addresses = '{StateAddress, CauseAddress, BandAddress, CodeAddress, BaseCodeAddress,
+                      FillAddress};
+        watching = 1'b1;
+        repeat (20) begin
+            #500;
+            foreach (addresses[k]) begin
+                bus_read(addresses[k], value);
+                $fdisplay(log_file, "Q %0.3f %0d %0d", $realtime, addresses[k], value);
+            end
+        end
+        repeat (2) begin
+            bus_write(Control, 8'h03);
+            internal = dut.bit_count;
+            for (int k = 0; k < 4; k++) begin
+                bus_read(BitCount + 8'(k), value);
+                bits[8 * k +: 8] = value;
+            end
+            for (int k = 0; k < 2; k++) begin
+                bus_read(ErrorCount + 8'(k), value);
+                errors[8 * k +: 8] = value;
+            end
+            bus_write(Control, 8'h01);
+            $fdisplay(log_file, "N %0.3f %0d %0d %0d %0d", $realtime, bits, errors, internal,
+                      error_count);
+            #5000;
+        end
+        watching = 1'b0;
+    endtask
+
     task automatic apply_event();
         $fdisplay(log_file, "E %0.3f %s", $realtime, event_name);
         if (event_name == "restart") begin
-            restart = 1'b1;
-            #200 restart = 1'b0;
+            bus_write(Command, 8'd1);
+        end else if (event_name == "override") begin
+            override_check();
+        end else if (event_name == "status") begin
+            status_check();
         end else if (event_name == "pattern") begin
             pattern = event_pattern;
         end else if (event_name == "step") begin
@@ -349,6 +441,9 @@ module logic_bench;
         join_none
         #100 rst_n = 1'b1;
         #(duration_us * 1000.0);
+        bus_read(StateAddress, port_state);
+        bus_read(CauseAddress, port_cause);
+        $fdisplay(log_file, "P %0.3f %0d %0d", $realtime, port_state, port_cause);
         $fdisplay(log_file, "R %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, fifo_events,
                   error_count, idle_windows, idle_peak);
         $fclose(log_file);

@@ -11,7 +11,7 @@ module tb_rx_logic;
     logic        overflow;
     logic        underflow;
     logic        prbs_locked;
-    logic [7:0]  prbs_errors;
+    logic [15:0] prbs_errors;
     logic [4:0]  phase;
 
     rx_logic dut (
@@ -20,6 +20,7 @@ module tb_rx_logic;
         .s            (s),
         .recentre     (1'b0),
         .prbs_restart (1'b0),
+        .count_clear  (1'b0),
         .clk_half     (),
         .reset_n      (),
         .window       (),
@@ -30,6 +31,7 @@ module tb_rx_logic;
         .overflow     (overflow),
         .underflow    (underflow),
         .prbs_locked  (prbs_locked),
+        .prbs_bits    (),
         .prbs_errors  (prbs_errors),
         .phase        (phase)
     );

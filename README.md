@@ -24,16 +24,14 @@ The receive logic (rtl/rx_top.sv) trains the slice from power-on. The ring's res
 | ref_clk | in | 25 MHz reference for acquisition and the ring reset |
 | rst_n | in | asynchronous reset |
 | s[19:0] | in | retimed samples, one ring cycle |
-| enable, restart | in | start training, and start it again from any state |
-| shift[2:0] | in | loop shift of the FIFO-to-DAC loop (3) |
+| reg_address[7:0], reg_write_data[7:0], reg_write | in | register port on ref_clk |
+| reg_read_data[7:0] | out | register read data, valid the ref_clk cycle after the address |
 | ring_reset | out | reset of the ring's stage 0 |
 | band[1:0], dac_code[4:0] | out | ring band and DAC code |
 | word[7:0], word_valid | out | parallel word at 125 MHz |
-| state[2:0] | out | 0 RESET, 1 ACQUIRE, 2 TRACK, 3 CENTRE, 4 PRBS_LOCK, 5 LOCKED, 6 FAIL |
-| cause[2:0] | out | 1 acquisition, 2 ring, 3 no_transitions, 4 fifo, 5 acquisition time-out, 6 PRBS lock time-out |
-| fill[5:0], locked, error_count[7:0], fifo_events[7:0] | out | status |
+| locked | out | asserted in LOCKED |
 
-The control inputs are ports until the register block is built.
+Enable, restart, the loop shift, band and code overrides, and the status (state and cause, band and codes, fill, FIFO events, PRBS7 bit and error counts) are reached through an 8-bit register port synchronous to ref_clk, which keeps working when the ring is dead. The registers, the clock crossing of the status and the override rules are given in the Register map.
 
 ## Results
 
@@ -109,4 +107,4 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | model/ | the statistical eye and the phase-domain loop model, with its manual (model/README.rst) |
 | signoff/ | the locked limits, the configurations of the slice (barso.toml) and of the ring alone (ring.toml), and the pending list |
 | tests/ | pytest tests, Icarus testbenches, and the cases the project writes (tests/cases/) |
-| doc/ | design review table, notes on each design failure met, plots |
+| doc/ | design review table, register map, notes on each design failure met, plots |
