@@ -6,14 +6,14 @@ The receive logic is controlled and observed through an 8-bit register port (rtl
 Port
 ----
 
-==================  =========  ==============================================================
-Signal              Direction  Function
-==================  =========  ==============================================================
-reg_address[7:0]    in         register address, sampled on the rising edge of ref_clk
-reg_write_data[7:0] in         data written when reg_write is asserted
-reg_write           in         writes reg_write_data to reg_address at the rising edge
-reg_read_data[7:0]  out        register at the address of the previous rising edge
-==================  =========  ==============================================================
+===================  =========  ==============================================================
+Signal               Direction  Function
+===================  =========  ==============================================================
+reg_address[7:0]     in         register address, sampled on the rising edge of ref_clk
+reg_write_data[7:0]  in         data written when reg_write is asserted
+reg_write            in         writes reg_write_data to reg_address at the rising edge
+reg_read_data[7:0]   out        register at the address of the previous rising edge
+===================  =========  ==============================================================
 
 A write takes one ref_clk cycle. A read returns its data in the cycle after the address is presented, because reg_read_data is registered. Reads have no side effects, and every byte of the map can be read in any order. Addresses that are not listed read 0 and ignore writes. The whole block is reset by rst_n.
 
@@ -22,38 +22,38 @@ Registers
 
 Fields that are not listed read 0. Access RW marks a register that reads back what was written, W a command that reads 0, and R a status field.
 
-=======  ==============  =====  ===============  ======  =====  ==========================================================
-Address  Register        Bits   Field            Access  Reset  Description
-=======  ==============  =====  ===============  ======  =====  ==========================================================
-0x00     IDENTITY        7:0    identity         R       0xBA   fixed value to check the port
-0x01     VERSION         7:0    version          R       0x01   version of this map
-0x02     CONTROL         0      enable           RW      1      1 trains the slice, 0 holds the ring in reset
-0x02     CONTROL         1      freeze           RW      0      1 holds the status snapshot for reading
-0x03     COMMAND         0      restart          W       0      1 resets the ring and trains again from any state
-0x03     COMMAND         1      clear            W       0      1 clears BIT_COUNT and ERROR_COUNT
-0x04     LOOP            2:0    shift            RW      3      shift of the FIFO-to-DAC loop
-0x05     BAND_OVERRIDE   1:0    band             RW      0      band driven to the ring while force is set
-0x05     BAND_OVERRIDE   7      force            RW      0      1 overrides the training's band
-0x06     CODE_OVERRIDE   4:0    code             RW      0      DAC code driven to the ring while force is set
-0x06     CODE_OVERRIDE   7      force            RW      0      1 overrides the training's DAC code
-0x10     STATE           2:0    state            R       0      training state, see below
-0x11     CAUSE           2:0    cause            R       0      cause of FAIL, see below
-0x12     FLAGS           0      ring_reset       R       1      the ring is held in reset (live)
-0x12     FLAGS           1      ring_dead        R       0      no ckl within the time-out after the ring reset (live)
-0x12     FLAGS           2      prbs_locked      R       0      the PRBS7 checker is locked
-0x13     BAND            1:0    band             R       0      band driven to the ring, override included
-0x14     CODE            4:0    code             R       0      DAC code driven to the ring, override included
-0x15     LOOP_CODE       4:0    loop_code        R       0      DAC code of the training and loop
-0x16     BASE_CODE       4:0    base_code        R       0      base code of the loop
-0x17     FILL            5:0    fill             R       0      FIFO fill, centred at 32
-0x18     FIFO_EVENTS     7:0    fifo_events      R       0      FIFO overflows and underflows in PRBS_LOCK and LOCKED
-0x20     BIT_COUNT0      7:0    bit_count[7:0]   R       0      bits checked by the PRBS7 checker while locked
-0x21     BIT_COUNT1      7:0    bit_count[15:8]  R       0
-0x22     BIT_COUNT2      7:0    bit_count[23:16] R       0
-0x23     BIT_COUNT3      7:0    bit_count[31:24] R       0
-0x24     ERROR_COUNT0    7:0    errors[7:0]      R       0      bit errors found by the PRBS7 checker while locked
-0x25     ERROR_COUNT1    7:0    errors[15:8]     R       0
-=======  ==============  =====  ===============  ======  =====  ==========================================================
+=======  =============  ====  ================  ======  =====  ======================================================
+Address  Register       Bits  Field             Access  Reset  Description
+=======  =============  ====  ================  ======  =====  ======================================================
+0x00     IDENTITY       7:0   identity          R       0xBA   fixed value to check the port
+0x01     VERSION        7:0   version           R       0x01   version of this map
+0x02     CONTROL        0     enable            RW      1      1 trains the slice, 0 holds the ring in reset
+0x02     CONTROL        1     freeze            RW      0      1 holds the status snapshot for reading
+0x03     COMMAND        0     restart           W       0      1 resets the ring and trains again from any state
+0x03     COMMAND        1     clear             W       0      1 clears BIT_COUNT and ERROR_COUNT
+0x04     LOOP           2:0   shift             RW      3      shift of the FIFO-to-DAC loop
+0x05     BAND_OVERRIDE  1:0   band              RW      0      band driven to the ring while force is set
+0x05     BAND_OVERRIDE  7     force             RW      0      1 overrides the training's band
+0x06     CODE_OVERRIDE  4:0   code              RW      0      DAC code driven to the ring while force is set
+0x06     CODE_OVERRIDE  7     force             RW      0      1 overrides the training's DAC code
+0x10     STATE          2:0   state             R       0      training state, see below
+0x11     CAUSE          2:0   cause             R       0      cause of FAIL, see below
+0x12     FLAGS          0     ring_reset        R       1      the ring is held in reset (live)
+0x12     FLAGS          1     ring_dead         R       0      no ckl within the time-out after the ring reset (live)
+0x12     FLAGS          2     prbs_locked       R       0      the PRBS7 checker is locked
+0x13     BAND           1:0   band              R       0      band driven to the ring, override included
+0x14     CODE           4:0   code              R       0      DAC code driven to the ring, override included
+0x15     LOOP_CODE      4:0   loop_code         R       0      DAC code of the training and loop
+0x16     BASE_CODE      4:0   base_code         R       0      base code of the loop
+0x17     FILL           5:0   fill              R       0      FIFO fill, centred at 32
+0x18     FIFO_EVENTS    7:0   fifo_events       R       0      FIFO overflows and underflows in PRBS_LOCK and LOCKED
+0x20     BIT_COUNT0     7:0   bit_count[7:0]    R       0      bits checked by the PRBS7 checker while locked
+0x21     BIT_COUNT1     7:0   bit_count[15:8]   R       0
+0x22     BIT_COUNT2     7:0   bit_count[23:16]  R       0
+0x23     BIT_COUNT3     7:0   bit_count[31:24]  R       0
+0x24     ERROR_COUNT0   7:0   errors[7:0]       R       0      bit errors found by the PRBS7 checker while locked
+0x25     ERROR_COUNT1   7:0   errors[15:8]      R       0
+=======  =============  ====  ================  ======  =====  ======================================================
 
 The reset values of the status fields are those of the snapshot before the first handshake. The fields marked live are read from the reference domain on every read. Every other status field comes from the snapshot.
 
@@ -125,3 +125,31 @@ FAIL cases      STATE and CAUSE read through the port give FAIL and the expected
 ==============  ==================================================================================
 
 The bench prints the number of cases that fail these checks as register_failures, which must be 0.
+
+Results
+-------
+
+The logic bench was run by hand on commit dd67a27 (``signoff sim signoff/barso.toml logic``, RTL in Icarus on the ring model, no transistor corner). All 32 cases ended as expected, with the two listed misses described in the datasheet, and register_failures was 0. The three register cases gave these outcomes:
+
+==============  ======================================================================================
+Case            Outcome
+==============  ======================================================================================
+restart         ring_reset pulsed after the write, LOCKED again at the end of the run
+override        band 1 forced to 2 and code 18 forced to 26 reached the ring, the training's band 1
+                and code 17 returned when cleared, LOCKED again after the restart
+status_read     120 reads with none outside 320 ns, bit count 21112 and then 26752 five microseconds
+                later, error count 0
+==============  ======================================================================================
+
+During the 1 µs of the override the training stayed in LOCKED and counted no FIFO event. Over the whole run the watchdog's idle count peaked at 7 of the 32 that end training. Every FAIL case read FAIL and its cause through the port, the dead ring included. The other figures of the bench did not change (latency 87.27 ns, training 53.51 µs, 0 unknown output bits after reset).
+
+Synthesis of rx_top with Yosys (read_slang, synth, then dfflibmap and abc on the sky130_fd_sc_hd tt library) on the same commit found no latch and no multiple driver. The block adds 260 flip-flops, most of them the holding register and the shadow of the 86 status bits.
+
+==========================  ============  ===========
+Figure                      Without       With
+==========================  ============  ===========
+generic cells (synth)       5394          6155
+sky130_fd_sc_hd cells       4695          5409
+flip-flops                  562           822
+cell area (µm²)             39452         49564
+==========================  ============  ===========
