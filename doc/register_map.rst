@@ -108,7 +108,7 @@ A ring that does not start gives no ckl, so no acknowledge returns and the shado
 Verification
 ------------
 
-The register testbench (tests/test_registers.py on the block alone, Icarus) checks the reset values, the read-back of every control register, the mapping of every status field, the snapshot latency, the freeze rule, the single pulse of each command, the overrides, the frozen shadow with a stopped 125 MHz clock, and the recovery after a ring reset begun with the request at either level.
+The register testbench (tests/test_registers.py on the block alone, Icarus) checks the reset values, the read-back of every control register, the arrival of a control write in the 125 MHz domain within two round trips, the mapping of every status field, the snapshot latency at three phases of the round trip, the freeze rule, the single pulse of each command, the overrides, the frozen shadow with a stopped 125 MHz clock, and the recovery after a ring reset begun with the request at either level.
 
 The logic bench runs rx_top in Icarus on the ring model and drives the port from a bus driver on ref_clk. Its register cases are these:
 

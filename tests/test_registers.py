@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 STATE, CAUSE, FLAGS, BAND, CODE, LOOP_CODE, BASE_CODE, FILL, FIFO_EVENTS = range(0x10, 0x19)
 BIT_COUNT, ERROR_COUNT = 0x20, 0x24
-# the crossing's latency in reference cycles, as the register map gives it
+# the status crossing's latency in reference cycles, as the register map gives it
 LATENCY_CYCLES = 8
 
 
@@ -69,6 +69,14 @@ def test_control_reaches_the_loop(bench):
     assert reads(output) == [(4, 5), (2, 0)]
 
 
+def test_control_crosses_within_two_round_trips(bench):
+    """The map gives 240 ns, 6 reference cycles, from the write to the loop."""
+    output = bench(["wait 20", "write 4 6"] + ["wait 1", "outputs"] * 10)
+    shifts = [row["shift"] for row in outputs(output)]
+    arrival = shifts.index(6)
+    assert arrival < 6 and set(shifts[arrival:]) == {6}, shifts
+
+
 def test_status_snapshot(bench):
     output = bench([status(5, 4, 2, 19, 17, 33, 7, 1, 0x12345678, 0xBEEF), "wait 20"]
                    + read_all())
@@ -76,12 +84,15 @@ def test_status_snapshot(bench):
         5, 4, 0x04, 2, 19, 19, 17, 33, 7, 0x78, 0x56, 0x34, 0x12, 0xEF, 0xBE]
 
 
-def test_snapshot_latency(bench):
-    """A new state reaches the port within the latency, and not at once."""
-    output = bench(["wait 20", status(state=3)] + [f"read {STATE:x}"] * 12)
+@pytest.mark.parametrize("offset", [0, 1, 2])
+def test_snapshot_latency(bench, offset):
+    """A new state reaches the port within the latency, and not at once. Each
+    read takes two reference cycles, and the state changes at three phases of
+    the three-cycle round trip."""
+    output = bench([f"wait {20 + offset}", status(state=3)] + [f"read {STATE:x}"] * 12)
     values = [value for _, value in reads(output)]
-    arrival = values.index(3)
-    assert 1 <= arrival < LATENCY_CYCLES // 2 and set(values[arrival:]) == {3}, values
+    cycles = 2 * (values.index(3) + 1)
+    assert 4 <= cycles <= LATENCY_CYCLES and values[-1] == 3, values
 
 
 def test_overrides_force_and_release(bench):
