@@ -18,7 +18,7 @@ BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port.
 
 The receive logic (rtl/rx_top.sv) trains the slice from power-on. The ring's reset pulse is timed on the 25 MHz reference clock, because the reset stops the ring and with it ckl, the clock of the rest of the logic. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the one below it, whichever lies nearer in ratio, and searches the code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code as the FIFO is centred (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK, then LOCKED). A transition watchdog runs in every state after acquisition, and every step has a time-out, so training ends in LOCKED or in FAIL with a cause.
 
-The ports of the slice and of the logic, the operating conditions and every result are in the datasheet (BARSO receiver slice). Training is enabled and restarted, and the loop's shift is set, through an 8-bit register port on the reference clock, whose registers are described in Register map.
+The ports of the slice and of the logic, the operating conditions and every result are in the datasheet (BARSO receiver slice). Enable, restart, the loop's shift, band and code overrides and the training's status are reached through an 8-bit register port on the reference clock, which keeps working when the ring is dead (Register map).
 
 ## Status
 
@@ -47,8 +47,6 @@ The sign-off verdict of a configuration is the last line that `signoff run` prin
 | barso:spec:setup_slack_fast, barso:spec:hold_slack_fast | the same at the fast corner |
 | barso:spec:route_violations, barso:spec:antenna_violations | detailed-route DRC and antenna violations of the logic's layout, not measured for the same reason |
 | ring_band_budget | two rules of the plan's ring budget (f(31)/f(0) of the kept band at least 1.55, and at least 1.22 times the largest band step), out of reach after five recorded changes to the ring, with best figures of 1.53 and 1.14 (note "Ring band budget"). The tuning rows that these rules protect are met. |
-| registers | the register block, which takes over enable, restart and shift from the ports of rx_top |
-| register_map | the Register map document |
 | flow | the stock OpenROAD flow of the logic, with slow and fast corners, a 5% derate and ckl timed at the highest frequency that acquisition reaches |
 | datasheet | the datasheet's figures that come with the flow (slack, violations and the logic's energy) |
 | mode_1g25 | the 1.25 Gb/s mode with a second ring band and a 10-bit word, later work |
@@ -68,4 +66,4 @@ The lane bench (benches/lane.py) was first closed on behavioural stand-ins for e
 | model/ | the statistical eye and the phase-domain loop model, with its manual (Lane model) |
 | signoff/ | the locked limits, the configurations of the slice (barso.toml) and of the ring alone (ring.toml), and the pending list |
 | tests/ | pytest tests, Icarus testbenches, and the cases the project writes (tests/cases/) |
-| doc/ | the datasheet, the design review, Lane bring-up, Spread-spectrum sweeps, a note on each design failure met (doc/notes/), and plots |
+| doc/ | the datasheet, the register map, the design review, Lane bring-up, Spread-spectrum sweeps, a note on each design failure met (doc/notes/), and plots |
