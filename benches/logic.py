@@ -16,7 +16,8 @@ CASES = ROOT / "tests" / "cases" / "logic.txt"
 MODEL = [ROOT / "benches" / "sv" / "logic_bench.sv", ROOT / "benches" / "sv" / "ring_model.sv"]
 PLOT = ROOT / "doc" / "training_trace.png"
 PRBS_SEED = 0x5A
-PROCESSES = 2
+# the logic fault runs at the end of a sign-off run, when most cores are free
+PROCESSES = min(4, os.cpu_count() or 1)
 
 # band step, f(31)/f(0) within a band and band 2 at code 16, of the schematic ring at tt
 DESIGNED_GRID = {"band_step": 1.23, "code_ratio": 1.8, "mid_hz": 298e6}
