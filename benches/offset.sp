@@ -1,5 +1,6 @@
 sampler offset, worst of 20
 
+.option klu
 vsup vdd 0 {vdd}
 
 * common mode from a ctle at the far end's level, design reference current
