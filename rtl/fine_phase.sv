@@ -9,122 +9,192 @@ module fine_phase (
     output logic        window_out_valid
 );
 
-    // transition counts, four bits for each of the five phases. The masked
-    // vectors are variables because Icarus 13 miscounts $countones of an expression.
-    function automatic logic [19:0] count_transitions(input logic [39:0] samples, input logic last);
-        logic [39:0] transitions;
-        logic [39:0] phase_transitions [5];
-        transitions = samples ^ {samples[38:0], last};
-        for (int n = 0; n < 5; n++)
-            phase_transitions[n] = transitions & (40'h08421_08421 << n);
-        return {4'($countones(phase_transitions[4])), 4'($countones(phase_transitions[3])),
-                4'($countones(phase_transitions[2])), 4'($countones(phase_transitions[1])),
-                4'($countones(phase_transitions[0]))};
-    endfunction
-
-    // the first window after reset has no previous phase, and a frame that
-    // happens to sit opposite the edges would balance there, so the largest
-    // count is the centre instead
-    function automatic logic [4:0] largest_count(input logic [19:0] counts);
-        logic [4:0] largest;
-        for (int n = 0; n < 5; n++) begin
-            largest[n] = 1'b1;
-            for (int m = 0; m < 5; m++)
-                if (m < n && counts[4 * m +: 4] >= counts[4 * n +: 4])
-                    largest[n] = 1'b0;
-                else if (m > n && counts[4 * m +: 4] > counts[4 * n +: 4])
-                    largest[n] = 1'b0;
-        end
-        return largest;
-    endfunction
-
-    function automatic logic [4:0] estimate(input logic [19:0] counts, input logic [4:0] frame);
-        logic [39:0]       doubled;
-        logic [19:0]       centred;
-        logic [8:0]        c0, c1, c2, c3, c4;
-        logic signed [8:0] balance [5];
-        logic [4:0]        chosen;
-        logic [2:0]        rotation;
-
-        // counts in the frame, the previous phase at the centre
-        doubled = {counts, counts};
-        case (frame)
-            5'b00001: rotation = 3'd3;
-            5'b00010: rotation = 3'd4;
-            5'b00100: rotation = 3'd0;
-            5'b01000: rotation = 3'd1;
-            default:  rotation = 3'd2;
-        endcase
-        centred = 20'(doubled >> (4 * rotation));
-        c0 = 9'(centred[3:0]);
-        c1 = 9'(centred[7:4]);
-        c2 = 9'(centred[11:8]);
-        c3 = 9'(centred[15:12]);
-        c4 = 9'(centred[19:16]);
-
-        // partial sums from both sides, weight 2^(d-1) up to distance 2 and 2 beyond
-        balance[0] = -$signed(c1 + 2 * (c2 + c3 + c4));
-        balance[1] = $signed(c0) - $signed(c2 + 2 * (c3 + c4));
-        balance[2] = $signed(c1 + 2 * c0) - $signed(c3 + 2 * c4);
-        balance[3] = $signed(c2 + 2 * (c0 + c1)) - $signed(c4);
-        balance[4] = $signed(c3 + 2 * (c0 + c1 + c2));
-
-        // stage where the sign flips, nearer side wins, ties go to the centre
-        chosen = '0;
-        for (int k = 0; k < 5; k++)
-            if (!balance[k][8] && (k == 0 || balance[k - 1][8])) begin
-                if (k == 0)
-                    chosen[k] = 1'b1;
-                else if (balance[k] < -balance[k - 1])
-                    chosen[k] = 1'b1;
-                else if (balance[k] > -balance[k - 1])
-                    chosen[k - 1] = 1'b1;
-                else if (k <= 2)
-                    chosen[k] = 1'b1;
-                else
-                    chosen[k - 1] = 1'b1;
-            end
-
-        // back to absolute phase, (k + previous - 2) mod 5
-        return 5'(({5'b00000, chosen, chosen} << rotation) >> 5);
-    endfunction
-
-    logic [19:0] counts;
-    logic [19:0] counts_q;
+    // transitions, sample 5m + n on phase n
     logic        last_sample;
-    logic [39:0] window_q;
-    logic        valid_q;
+    logic [39:0] transitions;
+    logic [4:0]  group [8];
 
-    assign counts            = count_transitions(window, last_sample);
+    assign transitions = window ^ {window[38:0], last_sample};
+
+    for (genvar m = 0; m < 8; m++) begin : groups
+        assign group[m] = transitions[5 * m +: 5];
+    end
+
+    // Counts of eight, one full adder tree for all five phases side by side.
+    // A chain of adders, or $countones, leaves too little of the cycle.
+    logic [4:0]  sum [3];
+    logic [4:0]  carry [3];
+    logic [4:0]  ones_carry;
+    logic [4:0]  twos_carry;
+    logic [4:0]  twos_parity;
+    logic [4:0]  count_bit [4];
+    logic [19:0] counts;
+
+    assign sum[0]   = group[0] ^ group[1] ^ group[2];
+    assign carry[0] = (group[0] & group[1]) | (group[0] & group[2]) | (group[1] & group[2]);
+    assign sum[1]   = group[3] ^ group[4] ^ group[5];
+    assign carry[1] = (group[3] & group[4]) | (group[3] & group[5]) | (group[4] & group[5]);
+    assign sum[2]   = group[6] ^ group[7];
+    assign carry[2] = group[6] & group[7];
+
+    assign ones_carry   = (sum[0] & sum[1]) | (sum[0] & sum[2]) | (sum[1] & sum[2]);
+    assign twos_carry   = (carry[0] & carry[1]) | (carry[0] & carry[2]) | (carry[1] & carry[2]);
+    assign twos_parity  = carry[0] ^ carry[1] ^ carry[2];
+    assign count_bit[0] = sum[0] ^ sum[1] ^ sum[2];
+    assign count_bit[1] = twos_parity ^ ones_carry;
+    assign count_bit[2] = twos_carry ^ (twos_parity & ones_carry);
+    assign count_bit[3] = twos_carry & twos_parity & ones_carry;
+
+    for (genvar n = 0; n < 5; n++) begin : pack
+        assign counts[4 * n +: 4] = {count_bit[3][n], count_bit[2][n], count_bit[1][n], count_bit[0][n]};
+    end
+
+    // The subtracted counts are read from an inverted copy, which also feeds
+    // the largest-count compares, to share the load on the count registers.
+    logic [19:0] counts_q;
+    logic [19:0] counts_inverted_q;
+    logic [39:0] window_q [2];
+    logic [1:0]  valid_q;
+
     assign transition_counts = counts_q;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            last_sample <= 1'b0;
-            counts_q    <= '0;
-            window_q    <= '0;
-            valid_q     <= 1'b0;
+            last_sample       <= 1'b0;
+            counts_q          <= '0;
+            counts_inverted_q <= '1;
+            window_q[0]       <= '0;
+            valid_q[0]        <= 1'b0;
         end else begin
-            last_sample <= window[39];
-            counts_q    <= window_valid ? counts : '0;
-            window_q    <= window;
-            valid_q     <= window_valid;
+            last_sample       <= window[39];
+            counts_q          <= window_valid ? counts : '0;
+            counts_inverted_q <= window_valid ? ~counts : '1;
+            window_q[0]       <= window;
+            valid_q[0]        <= window_valid;
         end
 
-    // frame centre, the previous phase once acquired
+    // Stage k of the frame centred on phase f lies on boundary b = f + k - 2.
+    // It beats stage k - 1 when the counts on its left, weighed 1, 3, 4, 4
+    // outwards as far as the frame reaches, are the lighter (a tie goes to the
+    // centre), and the estimate is the number of stages that beat their
+    // predecessor. The sides are summed here for every boundary, at most three
+    // terms each, and compared once the frame is known. The far sums carry an
+    // offset of 128 to stay positive.
+    logic [3:0] count [5];
+    logic [3:0] count_inverted [5];
+    logic [5:0] left_two [5];
+    logic [5:0] right_two [5];
+    logic [7:0] left_far [5];
+    logic [7:0] right_far [5];
+
+    for (genvar b = 0; b < 5; b++) begin : sides
+        assign count[b]          = counts_q[4 * b +: 4];
+        assign count_inverted[b] = counts_inverted_q[4 * b +: 4];
+
+        assign left_two[b]  = 6'(count[(b + 4) % 5]) + 6'(3 * count[(b + 3) % 5]);
+        assign right_two[b] = 6'(count[b]) + 6'(3 * count[(b + 1) % 5]);
+        assign left_far[b]  = 8'(count[(b + 4) % 5]) + 8'd8 + 8'(4 * count_inverted[(b + 2) % 5])
+                            + 8'(4 * count_inverted[(b + 3) % 5]);
+        assign right_far[b] = 8'(count[b]) + 8'd8 + 8'(4 * count_inverted[(b + 1) % 5])
+                            + 8'(4 * count_inverted[(b + 2) % 5]);
+    end
+
+    // the first window after reset has no previous phase, and a frame that
+    // happens to sit opposite the edges would balance there, so the largest
+    // count (the first of equals) is the centre instead
+    logic [4:0] beaten_by [5];
+    logic [4:0] largest;
+
+    for (genvar n = 0; n < 5; n++) begin : largest_count
+        for (genvar m = 0; m < 5; m++) begin : rival
+            if (m < n)
+                assign beaten_by[n][m] = count_inverted[m] <= count_inverted[n];
+            else if (m > n)
+                assign beaten_by[n][m] = count_inverted[m] < count_inverted[n];
+            else
+                assign beaten_by[n][m] = 1'b0;
+        end
+        assign largest[n] = beaten_by[n] == '0;
+    end
+
+    // the sums reset to those of a window without transitions
+    logic [5:0]  left_two_q [5];
+    logic [5:0]  right_two_q [5];
+    logic [7:0]  left_far_q [5];
+    logic [7:0]  right_far_q [5];
+    logic [19:0] counts_qq;
+    logic [4:0]  largest_q;
+    logic        moving_q;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            for (int b = 0; b < 5; b++) begin
+                left_two_q[b]  <= '0;
+                right_two_q[b] <= '0;
+                left_far_q[b]  <= 8'd128;
+                right_far_q[b] <= 8'd128;
+            end
+            counts_qq <= '0;
+        end else begin
+            for (int b = 0; b < 5; b++) begin
+                left_two_q[b]  <= left_two[b];
+                right_two_q[b] <= right_two[b];
+                left_far_q[b]  <= left_far[b];
+                right_far_q[b] <= right_far[b];
+            end
+            counts_qq <= counts_q;
+        end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            largest_q   <= 5'b00001;
+            moving_q    <= 1'b0;
+            window_q[1] <= '0;
+            valid_q[1]  <= 1'b0;
+        end else begin
+            largest_q   <= largest;
+            moving_q    <= counts_q != '0;
+            window_q[1] <= window_q[0];
+            valid_q[1]  <= valid_q[0];
+        end
+
+    // estimate in every frame, back in absolute phase as (k + f - 2) mod 5
+    logic [3:0] count_held [5];
+    logic [4:1] nearer [5];
+    logic [5:0] stages [5];
+    logic [7:0] margin_two [5];
+    logic [7:0] margin_three [5];
+    logic [4:0] estimate [5];
+
+    for (genvar f = 0; f < 5; f++) begin : frames
+        assign count_held[f]   = counts_qq[4 * f +: 4];
+        assign margin_two[f]   = 8'(right_two_q[f]) + 8'(4 * count_held[(f + 2) % 5]) - 8'(left_two_q[f]);
+        assign margin_three[f] = 8'(left_two_q[(f + 1) % 5]) + 8'(4 * count_held[(f + 3) % 5])
+                               - 8'(right_two_q[(f + 1) % 5]);
+
+        assign nearer[f][1] = left_far_q[(f + 4) % 5] <= {2'b10, right_two_q[(f + 4) % 5]};
+        assign nearer[f][2] = !margin_two[f][7];
+        assign nearer[f][3] = margin_three[f][7];
+        assign nearer[f][4] = {2'b10, left_two_q[(f + 2) % 5]} < right_far_q[(f + 2) % 5];
+
+        assign stages[f] = {1'b0, nearer[f], 1'b1};
+        for (genvar k = 0; k < 5; k++) begin : stage
+            assign estimate[f][(k + f + 3) % 5] = stages[f][k] && !stages[f][k + 1];
+        end
+    end
+
+    // Frame centre, the previous phase once acquired. The phase register
+    // needs no hold, because a window without transitions balances at the
+    // centre of its frame, and before acquisition both the frame and the
+    // phase are phase 0.
     logic       acquired;
     logic [4:0] frame;
     logic [4:0] next_phase;
-    logic       any_transition;
 
-    always_comb
-        if (acquired)
-            frame = phase;
-        else
-            frame = largest_count(counts_q);
-
-    assign next_phase     = estimate(counts_q, frame);
-    assign any_transition = counts_q != '0;
+    assign frame      = acquired ? phase : largest_q;
+    assign next_phase = ({5{frame[0]}} & estimate[0]) | ({5{frame[1]}} & estimate[1])
+                      | ({5{frame[2]}} & estimate[2]) | ({5{frame[3]}} & estimate[3])
+                      | ({5{frame[4]}} & estimate[4]);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -133,12 +203,10 @@ module fine_phase (
             window_out       <= '0;
             window_out_valid <= 1'b0;
         end else begin
-            if (any_transition) begin
-                phase    <= next_phase;
-                acquired <= 1'b1;
-            end
-            window_out       <= window_q;
-            window_out_valid <= valid_q;
+            phase            <= next_phase;
+            acquired         <= acquired || moving_q;
+            window_out       <= window_q[1];
+            window_out_valid <= valid_q[1];
         end
 
 endmodule

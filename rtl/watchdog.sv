@@ -17,14 +17,31 @@ module watchdog #(
     localparam int IdleWindows = IdleCycles / 2;
     localparam int CountWidth  = $clog2(IdleWindows + 1);
 
-    // no transition, or two or more interior runs of one or two samples
-    function automatic logic runs_idle(input logic [39:0] samples, input logic last);
+    // No transition, or two or more interior runs of one or two samples. The
+    // runs are marked by groups of eight in one cycle and the groups are
+    // combined in the next, since a borrow through all 40 bits is too slow.
+    function automatic logic [9:0] short_run_groups(input logic [39:0] samples, input logic last);
         logic [39:0] transitions;
         logic [39:0] short_runs;
+        logic [7:0]  group;
+        logic [4:0]  some;
+        logic [4:0]  several;
         transitions = samples ^ {samples[38:0], last};
         short_runs  = (transitions & (transitions >> 1))
                     | (transitions & ~(transitions >> 1) & (transitions >> 2));
-        return transitions == '0 || (short_runs & (short_runs - 40'd1)) != '0;
+        for (int g = 0; g < 5; g++) begin
+            group      = short_runs[8 * g +: 8];
+            some[g]    = group != '0;
+            several[g] = (group & (group - 8'd1)) != '0;
+        end
+        return {several, some};
+    endfunction
+
+    function automatic logic runs_idle(input logic [9:0] groups, input logic quiet);
+        logic [4:0] some;
+        logic [4:0] several;
+        {several, some} = groups;
+        return quiet || several != '0 || (some & (some - 5'd1)) != '0;
     endfunction
 
     // the occupied phases fit in three adjacent ones exactly when two
@@ -41,27 +58,30 @@ module watchdog #(
         return (picked & mask) == '0 || (picked & mask) == mask;
     endfunction
 
-    // the detector's counts follow the window by one cycle, the picked bits by three
+    // the detector's counts follow the window by one cycle, the picked bits by four
     logic       last_sample;
-    logic       runs_q;
-    logic [1:0] early_idle;
-    logic [2:0] valid_q;
+    logic       quiet_q;
+    logic [9:0] groups_q;
+    logic [2:0] early_idle;
+    logic [3:0] valid_q;
     logic       window_idle;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             last_sample <= 1'b0;
-            runs_q      <= 1'b0;
+            quiet_q     <= 1'b0;
+            groups_q    <= '0;
             early_idle  <= '0;
             valid_q     <= '0;
         end else begin
             last_sample <= window[39];
-            runs_q      <= runs_idle(window, last_sample);
-            early_idle  <= {early_idle[0], runs_q || spread_idle(transition_counts)};
-            valid_q     <= {valid_q[1:0], window_valid};
+            quiet_q     <= window == {40{last_sample}};
+            groups_q    <= short_run_groups(window, last_sample);
+            early_idle  <= {early_idle[1:0], runs_idle(groups_q, quiet_q) || spread_idle(transition_counts)};
+            valid_q     <= {valid_q[2:0], window_valid};
         end
 
-    assign window_idle = early_idle[1] || picks_idle(bits, count);
+    assign window_idle = early_idle[2] || picks_idle(bits, count);
 
     // idle windows count up, others count down
     logic [CountWidth-1:0] idle_windows;
@@ -73,7 +93,7 @@ module watchdog #(
         end else if (!enable) begin
             idle_windows <= '0;
             expired      <= 1'b0;
-        end else if (valid_q[2]) begin
+        end else if (valid_q[3]) begin
             if (window_idle && idle_windows != CountWidth'(IdleWindows))
                 idle_windows <= idle_windows + 1'b1;
             else if (!window_idle && idle_windows != '0)

@@ -101,7 +101,7 @@ def simulator(tmp_path_factory):
                 onehot = line.split()[1]
                 assert len(onehot) == 5 and onehot.count("1") == 1, f"bad phase {onehot}"
                 phases.append(4 - onehot.index("1"))
-        assert len(phases) == len(windows) + 2, "missing phase lines"
+        assert len(phases) == len(windows) + 3, "missing phase lines"
         return phases
 
     return run
@@ -121,10 +121,10 @@ def test_cases(simulator):
     windows, checks = build_stream(cases)
     phases = simulator(windows)
 
-    # a window's phase is out one cycle after its counts are registered
+    # a window's phase is out two cycles after its counts are registered
     misses = []
     for index, expected, case in checks:
-        got = phases[index + 1]
+        got = phases[index + 2]
         if got != expected:
             where = f"line {case['line']}" if case else f"setup before window {index + 1}"
             misses.append(f"{where}: expected {expected}, got {got}")
@@ -139,7 +139,7 @@ def test_boundary_never_gives_the_far_phase(simulator):
     phases = simulator(windows)
     for index, expected, case in checks:
         if case is not None:
-            assert phases[index + 1] in (4, 0), f"previous {case['previous']}: {phases[index + 1]}"
+            assert phases[index + 2] in (4, 0), f"previous {case['previous']}: {phases[index + 2]}"
 
 
 def test_quiet_windows_hold_every_phase(simulator):
@@ -158,4 +158,4 @@ def test_first_window_ignores_the_reset_phase(simulator):
                                         for j in range(40)])
     assert counts_of(0, first) == [0, 0, 6, 6, 0]
     phases = simulator([first])
-    assert phases[0] == 0 and phases[1] in (2, 3)
+    assert phases[:2] == [0, 0] and phases[2] in (2, 3)

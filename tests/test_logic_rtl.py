@@ -140,7 +140,7 @@ ZEROS = [0] * 20
 OFFSETS = [int(c) for c in "00111000011100011100"]
 DISSENTER = [int(c) for c in "00000001000000000000"]
 PICKS = ("0b10110010", 8)
-LATENCY = 3
+LATENCY = 4
 
 
 def window(samples, counts=None, picks=PICKS):
@@ -241,9 +241,9 @@ def test_alternating_windows_never_expire(watchdog):
 
 def test_counting_follows_the_count(watchdog):
     idle, valid = IDLE_WINDOWS["short_runs"], VALID_WINDOWS["valid"]
-    rows = watchdog.trace([idle] * 2 + [valid] * 4)
+    rows = watchdog.trace([idle] * 2 + [valid] * 5)
     assert [counting for _, counting, _ in rows] == [count > 0 for _, _, count in rows]
-    assert [count for _, _, count in rows] == [0, 0, 0, 1, 2, 1]
+    assert [count for _, _, count in rows] == [0, 0, 0, 0, 1, 2, 1]
 
 
 def test_disabled_watchdog_never_expires(watchdog):

@@ -92,7 +92,7 @@ def test_chain_known_answers(chain):
     alternating = idle_line(np.repeat([-1.0, 1.0, -1.0, 1.0], 5), 0.0, 1)
     zeros = "data 100 " + " ".join(["0000000000"] * 100)
     runs = chain([constant, alternating, zeros])
-    assert [(run["alarms"], run["first_alarm"]) for run in runs] == [(1, 19), (0, -1), (5, 19)]
+    assert [(run["alarms"], run["first_alarm"]) for run in runs] == [(1, 20), (0, -1), (5, 20)]
     assert runs[1]["windows"] == BUDGET[0.0] and runs[1]["idle"] == 0
 
 

@@ -219,7 +219,7 @@ module logic_bench;
 
     always @(negedge dut.clk_half) begin
         half_cycles++;
-        if (dut.watchdog.enable && dut.watchdog.valid_q[2] && dut.watchdog.window_idle)
+        if (dut.watchdog.enable && dut.watchdog.valid_q[3] && dut.watchdog.window_idle)
             idle_windows++;
         if (dut.watchdog.idle_windows > idle_peak)
             idle_peak = dut.watchdog.idle_windows;

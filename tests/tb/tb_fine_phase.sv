@@ -44,7 +44,7 @@ module tb_fine_phase;
         end
 
         window_valid = 1'b0;
-        repeat (2) begin
+        repeat (3) begin
             @(negedge clk);
             $display("phase %b", phase);
         end

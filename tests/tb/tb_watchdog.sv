@@ -36,12 +36,12 @@ module tb_watchdog;
     logic [8:0]  bits_value;
     int          count_value;
     logic [19:0] counts_delay;
-    logic [8:0]  bits_delay [3];
-    logic [3:0]  count_delay [3];
+    logic [8:0]  bits_delay [4];
+    logic [3:0]  count_delay [4];
 
     // one line a window: enable, window with sample 0 as bit 0, the detector's
     // counts, the picked bits and their number. The counts reach the watchdog
-    // one cycle after the window and the bits three, as in rx_logic.
+    // one cycle after the window and the bits four, as in rx_logic.
     initial begin
         if (!$value$plusargs("stimulus=%s", path))
             $fatal(1, "no +stimulus");
@@ -50,7 +50,7 @@ module tb_watchdog;
             $fatal(1, "cannot open %s", path);
 
         counts_delay = '0;
-        for (int k = 0; k < 3; k++) begin
+        for (int k = 0; k < 4; k++) begin
             bits_delay[k]  = '0;
             count_delay[k] = '0;
         end
@@ -63,10 +63,10 @@ module tb_watchdog;
             window            = window_value;
             window_valid      = 1'b1;
             transition_counts = counts_delay;
-            bits              = bits_delay[2];
-            count             = count_delay[2];
+            bits              = bits_delay[3];
+            count             = count_delay[3];
             counts_delay      = counts_value;
-            for (int k = 2; k > 0; k--) begin
+            for (int k = 3; k > 0; k--) begin
                 bits_delay[k]  = bits_delay[k - 1];
                 count_delay[k] = count_delay[k - 1];
             end

@@ -78,7 +78,7 @@ module tb_watchdog_chain;
     task automatic present(input logic [39:0] value);
         window       = value;
         window_valid = 1'b1;
-        if (enable && watchdog.valid_q[2] && watchdog.window_idle)
+        if (enable && watchdog.valid_q[3] && watchdog.window_idle)
             idle_windows++;
         @(negedge clk);
         windows++;
