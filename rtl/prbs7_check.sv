@@ -14,90 +14,338 @@ module prbs7_check (
     localparam int MinimumOnes = 48;
     localparam int LongestRun = 7;
 
-    logic [6:0] history;
-    logic [6:0] segment_length;
-    logic [6:0] segment_ones;
-    logic [3:0] run_length;
+    // a segment started after bit i of a word ends on bit SegmentLength - 8 + i
+    // counted from the next word
+    localparam int Restarted = SegmentLength - 8;
 
-    logic [6:0] next_history;
-    logic [6:0] next_segment_length;
-    logic [6:0] next_segment_ones;
-    logic [3:0] next_run_length;
-    logic       next_locked;
-    logic [3:0] word_errors;
+    // word figures
+    logic [6:0]      previous;
+    logic [3:0]      run_length;
+    logic [14:0]     stream;
+    logic [7:0]      error;
+    logic [7:0]      leading;
+    logic [7:0]      bad;
+    logic [7:0]      last_bad;
+    logic [3:0]      trailing;
+    logic [7:0][2:0] nibble_ones_through;
+    logic [7:0][1:0] nibble_ones_after;
+    logic [7:0][1:0] nibble_errors_after;
+    logic [7:0][3:0] ones_through;
+    logic [7:0][2:0] ones_after;
+    logic [8:0]      word_ones;
+    logic [2:0]      errors_low;
+    logic [2:0]      errors_high;
+    logic [7:0]      clean_through;
 
-    // bit-serial recursion over the word, x^7 + x^6 + 1
+    assign stream = {word, previous};
+
     always_comb begin
-        logic error;
-        next_history        = history;
-        next_segment_length = segment_length;
-        next_segment_ones   = segment_ones;
-        next_run_length     = run_length;
-        next_locked         = locked;
-        word_errors         = '0;
-        for (int i = 0; i < 8; i++) begin
-            error = word[i] ^ next_history[5] ^ next_history[6];
+        logic [2:0] ones;
+        logic [2:0] errors;
+        logic       later;
 
-            if (word[i] == next_history[0]) begin
-                if (next_run_length <= 4'(LongestRun))
-                    next_run_length = next_run_length + 4'd1;
-            end else begin
-                next_run_length = 4'd1;
+        // x^7 + x^6 + 1 against the previous seven bits
+        for (int i = 0; i < 8; i++)
+            error[i] = stream[i + 7] ^ stream[i + 1] ^ stream[i];
+
+        // a leading run continues the last word's run of run_length bits
+        leading[0] = word[0] == previous[6];
+        for (int i = 1; i < 8; i++)
+            leading[i] = leading[i - 1] && word[i] == word[i - 1];
+        for (int i = 0; i < 7; i++)
+            bad[i] = error[i] || (leading[i] && run_length >= 4'(LongestRun - i));
+        // eight equal bits are a long run by themselves
+        bad[7] = error[7] || word == 8'h00 || word == 8'hff;
+
+        trailing = 4'd1;
+        for (int i = 6; i >= 0; i--)
+            if (word[i] == word[7] && trailing == 4'(7 - i))
+                trailing = trailing + 4'd1;
+
+        // counts within each nibble, because chains over the whole word miss
+        // the slow corner
+        for (int n = 0; n < 8; n += 4) begin
+            ones = '0;
+            for (int k = 0; k < 4; k++) begin
+                ones = ones + 3'(word[n + k]);
+                nibble_ones_through[n + k] = ones;
             end
-
-            // lock needs a clean segment with enough ones, since all-zero data
-            // also satisfies the recursion
-            if (!next_locked) begin
-                if (error || next_run_length > 4'(LongestRun)) begin
-                    next_segment_length = '0;
-                    next_segment_ones   = '0;
-                end else begin
-                    next_segment_length = next_segment_length + 7'd1;
-                    next_segment_ones   = next_segment_ones + 7'(word[i]);
-                    if (next_segment_length == 7'(SegmentLength)) begin
-                        if (next_segment_ones >= 7'(MinimumOnes))
-                            next_locked = 1'b1;
-                        next_segment_length = '0;
-                        next_segment_ones   = '0;
-                    end
-                end
-            end else begin
-                word_errors = word_errors + 4'(error);
+            ones   = '0;
+            errors = '0;
+            for (int k = 3; k >= 0; k--) begin
+                nibble_ones_after[n + k]   = 2'(ones);
+                nibble_errors_after[n + k] = 2'(errors);
+                ones   = ones + 3'(word[n + k]);
+                errors = errors + 3'(error[n + k]);
             end
-
-            next_history = {next_history[5:0], word[i]};
+            if (n == 0)
+                errors_low = errors;
+            else
+                errors_high = errors;
         end
+
+        for (int i = 0; i < 4; i++) begin
+            ones_through[i]     = 4'(nibble_ones_through[i]);
+            ones_through[i + 4] = 4'(nibble_ones_through[3]) + 4'(nibble_ones_through[i + 4]);
+            ones_after[i]       = nibble_ones_through[7] + 3'(nibble_ones_after[i]);
+            ones_after[i + 4]   = 3'(nibble_ones_after[i + 4]);
+        end
+
+        word_ones = '0;
+        for (int low = 0; low <= 4; low++)
+            for (int high = 0; high <= 4; high++)
+                word_ones[low + high] = word_ones[low + high]
+                    || (nibble_ones_through[3] == 3'(low) && nibble_ones_through[7] == 3'(high));
+
+        // clean bits and the last bad bit
+        clean_through[0] = !bad[0];
+        for (int i = 1; i < 8; i++)
+            clean_through[i] = clean_through[i - 1] && !bad[i];
+        later = 1'b0;
+        for (int i = 7; i >= 0; i--) begin
+            last_bad[i] = bad[i] && !later;
+            later       = later || bad[i];
+        end
+    end
+
+    logic            taken;
+    logic [7:0][3:0] taken_ones_through;
+    logic [7:0][2:0] taken_ones_after;
+    logic [8:0]      taken_word_ones;
+    logic [7:0][1:0] taken_errors_after;
+    logic [2:0]      taken_errors_low;
+    logic [2:0]      taken_errors_high;
+    logic [7:0]      taken_clean_through;
+    logic [7:0]      taken_last_bad;
+
+    // word stage
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            previous            <= '0;
+            run_length          <= '0;
+            taken               <= 1'b0;
+            taken_ones_through  <= '0;
+            taken_ones_after    <= '0;
+            taken_word_ones     <= '0;
+            taken_errors_after  <= '0;
+            taken_errors_low    <= '0;
+            taken_errors_high   <= '0;
+            taken_clean_through <= '0;
+            taken_last_bad      <= '0;
+        end else begin
+            taken               <= word_valid && !restart && !clear;
+            taken_ones_through  <= ones_through;
+            taken_ones_after    <= ones_after;
+            taken_word_ones     <= word_ones;
+            taken_errors_after  <= nibble_errors_after;
+            taken_errors_low    <= errors_low;
+            taken_errors_high   <= errors_high;
+            taken_clean_through <= clean_through;
+            taken_last_bad      <= last_bad;
+            if (restart)
+                run_length <= '0;
+            else if (word_valid && !clear) begin
+                previous   <= word[7:1];
+                run_length <= trailing;
+            end
+        end
+
+    // segment and lock
+    logic [3:0]        segment_words;
+    logic              segment_ending;
+    logic [7:0]        segment_finish;
+    logic signed [7:0] ones_needed;
+    logic [3:0]        next_segment_words;
+    logic              next_segment_ending;
+    logic [7:0]        next_segment_finish;
+    logic signed [7:0] next_ones_needed;
+    logic              complete;
+    logic [7:0]        ones_met;
+    logic              lock_ready;
+    logic [7:0][2:0]   errors_after;
+    logic [3:0]        errors_total;
+    logic [2:0]        errors_after_finish;
+    logic [2:0]        low_less;
+    logic              borrow;
+    logic [4:0]        high_less;
+    logic [7:0]        restart_after;
+    logic [3:0]        restart_words;
+    logic [7:0]        restart_finish;
+    logic [2:0]        restart_ones;
+
+    // the segment ends segment_words whole words on (segment_ending in this
+    // word), on the bit set in segment_finish, and it lacks ones_needed ones
+    // (48 less its ones, negative once it has enough), so neither the lock
+    // test nor the step needs an adder
+    always_comb begin
+        logic [3:0] ones;
+
+        complete = segment_ending && (segment_finish & taken_clean_through) != '0;
+
+        for (int i = 0; i < 8; i++) begin
+            ones = taken_ones_through[i];
+            if (ones_needed[7])
+                ones_met[i] = 1'b1;
+            else if (ones_needed[6:4] != '0)
+                ones_met[i] = 1'b0;
+            else if (ones_needed[3])
+                ones_met[i] = ones[3] && ones_needed[2:0] == '0;
+            else
+                ones_met[i] = ones[3] || ones[2:0] >= ones_needed[2:0];
+        end
+        lock_ready = segment_ending && (segment_finish & taken_clean_through & ones_met) != '0;
+
+        for (int i = 0; i < 4; i++) begin
+            errors_after[i]     = taken_errors_high + 3'(taken_errors_after[i]);
+            errors_after[i + 4] = 3'(taken_errors_after[i + 4]);
+        end
+        errors_total = 4'(taken_errors_high) + 4'(taken_errors_low);
+
+        errors_after_finish = '0;
+        for (int i = 0; i < 8; i++)
+            errors_after_finish = errors_after_finish | (errors_after[i] & {3{segment_finish[i]}});
+
+        // the word's ones come one-hot, so the borrow from the low three bits
+        // needs no ripple
+        low_less = '0;
+        borrow   = taken_word_ones[8];
+        for (int i = 0; i < 8; i++) begin
+            low_less = low_less | ((ones_needed[2:0] - 3'(i)) & {3{taken_word_ones[i]}});
+            borrow   = borrow | (taken_word_ones[i] && ones_needed[2:0] < 3'(i));
+        end
+        if (taken_word_ones[8])
+            low_less = ones_needed[2:0];
+        high_less = borrow ? ones_needed[7:3] - 5'd1 : ones_needed[7:3];
+
+        // a bad bit or the segment's last bit starts a new segment after it
+        restart_after  = taken_clean_through[7] ? segment_finish : taken_last_bad;
+        restart_words  = 4'((Restarted + 7) / 8);
+        restart_finish = '0;
+        restart_ones   = '0;
+        for (int i = 0; i < 8; i++) begin
+            if (restart_after[i] && (Restarted + i) / 8 != (Restarted + 7) / 8)
+                restart_words = 4'((Restarted + i) / 8);
+            restart_finish[(Restarted + i) % 8] = restart_after[i];
+            restart_ones = restart_ones | (taken_ones_after[i] & {3{restart_after[i]}});
+        end
+
+        // the segment runs on after lock, because nothing reads it until a restart
+        if (!taken_clean_through[7] || complete) begin
+            next_segment_words  = restart_words;
+            next_segment_ending = 1'b0;
+            next_segment_finish = restart_finish;
+            next_ones_needed    = 8'(MinimumOnes) - 8'(restart_ones);
+        end else begin
+            next_segment_words  = segment_words - 4'd1;
+            next_segment_ending = segment_words == 4'd1;
+            next_segment_finish = segment_finish;
+            next_ones_needed    = {high_less, low_less};
+        end
+    end
+
+    logic       tally;
+    logic       tally_lock;
+    logic       tally_locked;
+    logic       tally_checked;
+    logic [8:0] tally_errors;
+    logic       locked_before;
+
+    // the word ahead in the count stage may lock, so this word is counted
+    // if either has locked
+    assign locked_before = locked || tally_lock;
+
+    // restart and clear act in the cycle they are asserted and drop the words
+    // in flight, so a cleared count never holds a word from before the clear
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            segment_words  <= 4'((SegmentLength - 1) / 8);
+            segment_ending <= 1'b0;
+            segment_finish <= 8'(1) << ((SegmentLength - 1) % 8);
+            ones_needed    <= 8'(MinimumOnes);
+            tally          <= 1'b0;
+            tally_lock     <= 1'b0;
+            tally_locked   <= 1'b0;
+            tally_checked  <= 1'b0;
+            tally_errors   <= '0;
+        end else begin
+            if (restart) begin
+                segment_words  <= 4'((SegmentLength - 1) / 8);
+                segment_ending <= 1'b0;
+                segment_finish <= 8'(1) << ((SegmentLength - 1) % 8);
+                ones_needed    <= 8'(MinimumOnes);
+            end else if (taken) begin
+                segment_words  <= next_segment_words;
+                segment_ending <= next_segment_ending;
+                segment_finish <= next_segment_finish;
+                ones_needed    <= next_ones_needed;
+            end
+            tally         <= taken && !restart && !clear;
+            tally_lock    <= taken && !restart && lock_ready;
+            tally_locked  <= locked_before;
+            tally_checked <= locked_before || lock_ready;
+            tally_errors  <= locked_before ? 9'(1) << errors_total : 9'(1) << errors_after_finish;
+        end
+
+    // lock and counts
+    logic [8:0] errors_added;
+    logic [4:0] error_low;
+    logic       error_full;
+    logic [2:0] byte_full;
+    logic [3:0] byte_carry;
+
+    // errors count from the bit after the lock, and come one-hot, so the low
+    // nibble takes them without an adder and the upper bits take its carry
+    always_comb begin
+        errors_added = tally_checked ? tally_errors : 9'd1;
+        error_low    = '0;
+        for (int i = 0; i <= 8; i++)
+            error_low = error_low | ((5'(error_count[3:0]) + 5'(i)) & {5{errors_added[i]}});
+        error_full = error_low[4] && &error_count[15:4];
+    end
+
+    // the word count (bit_count[31:3]) is kept in bytes with a registered
+    // all-ones flag each, so a carry never waits for a long and
+    always_comb begin
+        byte_carry[0] = tally && tally_locked && !(&byte_full && &bit_count[31:27]);
+        for (int i = 1; i < 4; i++)
+            byte_carry[i] = byte_carry[i - 1] && byte_full[i - 1];
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            history        <= '0;
-            segment_length <= '0;
-            segment_ones   <= '0;
-            run_length     <= '0;
-            locked         <= 1'b0;
-            bit_count      <= '0;
-            error_count    <= '0;
-        end else if (restart) begin
-            segment_length <= '0;
-            segment_ones   <= '0;
-            run_length     <= '0;
-            locked         <= 1'b0;
-            bit_count      <= '0;
-            error_count    <= '0;
-        end else if (clear) begin
+            locked      <= 1'b0;
             bit_count   <= '0;
+            byte_full   <= '0;
             error_count <= '0;
-        end else if (word_valid) begin
-            history        <= next_history;
-            segment_length <= next_segment_length;
-            segment_ones   <= next_segment_ones;
-            run_length     <= next_run_length;
-            locked         <= next_locked;
-            if (locked && bit_count <= 32'hffff_fff7)
-                bit_count <= bit_count + 32'd8;
-            error_count <= (17'(error_count) + 17'(word_errors) > 17'h0ffff)
-                         ? 16'hffff : error_count + 16'(word_errors);
+        end else if (restart) begin
+            locked      <= 1'b0;
+            bit_count   <= '0;
+            byte_full   <= '0;
+            error_count <= '0;
+        end else if (clear) begin
+            locked      <= locked || tally_lock;
+            bit_count   <= '0;
+            byte_full   <= '0;
+            error_count <= '0;
+        end else begin
+            locked <= locked || tally_lock;
+
+            for (int i = 0; i < 3; i++)
+                if (byte_carry[i]) begin
+                    bit_count[3 + 8 * i +: 8] <= bit_count[3 + 8 * i +: 8] + 8'd1;
+                    byte_full[i]              <= bit_count[3 + 8 * i +: 8] == 8'hfe;
+                end
+            if (byte_carry[3])
+                bit_count[31:27] <= bit_count[31:27] + 5'd1;
+
+            if (tally) begin
+                if (error_full)
+                    error_count <= 16'hffff;
+                else if (error_low[4])
+                    error_count <= {error_count[15:4] + 12'd1, error_low[3:0]};
+                else
+                    error_count[3:0] <= error_low[3:0];
+            end
         end
 
 endmodule

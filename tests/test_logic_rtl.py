@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.farend import prbs7
 from tests.icarus import compile_bench, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -397,3 +398,192 @@ def test_acquisition_and_lock_failures(training):
     assert training(rows)[-1][:2] == (FAIL, 6)
     rows = [(0, 0, 0, 0, 0)] * 230
     assert training(rows)[-1][:2] == (FAIL, 5)
+
+
+# prbs7_check
+
+LOCK_LATENCY = 2
+COUNT_LATENCY = 2
+
+
+def prbs7_reference(rows):
+    """Bit-serial checker: (locked, bit count, error count) after each row of
+    (valid, restart, clear, word), word bit 0 first."""
+    history = [0] * 7
+    length = ones = run = 0
+    locked = False
+    bits = errors = 0
+    result = []
+    for valid, restart, clear, word in rows:
+        if restart:
+            length = ones = run = 0
+            locked = False
+            bits = errors = 0
+        elif clear:
+            bits = errors = 0
+        elif valid:
+            counting = locked
+            word_errors = 0
+            for i in range(8):
+                bit = (word >> i) & 1
+                error = bit ^ history[5] ^ history[6]
+                run = min(run + 1, 8) if bit == history[0] else 1
+                if locked:
+                    word_errors += error
+                elif error or run > 7:
+                    length = ones = 0
+                else:
+                    length += 1
+                    ones += bit
+                    if length == 127:
+                        locked = ones >= 48
+                        length = ones = 0
+                history = [bit] + history[:6]
+            if counting and bits <= 0xFFFF_FFF7:
+                bits += 8
+            errors = min(errors + word_errors, 0xFFFF)
+        result.append((locked, bits, errors))
+    return result
+
+
+def prbs7_expected(rows, lock_latency=LOCK_LATENCY, count_latency=COUNT_LATENCY):
+    """The checker's outputs, where a word shows on locked and on the counts
+    some cycles late, and a restart or a clear acts at once and drops the words
+    in flight."""
+    reference = prbs7_reference(rows)
+    idle = (False, 0, 0)
+    expected = []
+    for k in range(len(rows)):
+        restarts = [row[1] for row in rows[max(k - count_latency + 1, 0):k + 1]]
+        clears = [row[2] for row in rows[max(k - count_latency + 1, 0):k + 1]]
+        locked = reference[k - lock_latency][0] if k >= lock_latency else False
+        counts = reference[k - count_latency][1:] if k >= count_latency else (0, 0)
+        if any(restarts[-lock_latency:]):
+            locked = False
+        if any(restarts) or any(clears):
+            counts = (0, 0)
+        expected.append((locked, *counts))
+    return expected
+
+
+def prbs7_words(bits):
+    bits = np.asarray(bits, dtype=np.int64)
+    return [int(sum(bit << i for i, bit in enumerate(bits[k:k + 8])))
+            for k in range(0, len(bits) - 7, 8)]
+
+
+def prbs7_stream(seed, count):
+    return prbs7(seed, count).astype(np.int64)
+
+
+@pytest.fixture(scope="module")
+def prbs_check(tmp_path_factory):
+    run = simulator(tmp_path_factory, "prbs7_check", "prbs7_check")
+
+    def cycles(rows):
+        output = run([" ".join(str(int(value)) for value in row) for row in rows])
+        assert len(output) == len(rows), "missing output lines"
+        result = []
+        for line in output:
+            tag, locked, bits, errors = line.split()
+            assert tag == "out" and locked in ("0", "1"), line
+            result.append((locked == "1", int(bits), int(errors)))
+        return result
+
+    return cycles
+
+
+def test_prbs_locks_on_a_clean_stream(prbs_check):
+    rows = [(1, 0, 0, word) for word in prbs7_words(prbs7_stream(0x5A, 8 * 60))]
+    result = prbs_check(rows)
+    assert result == prbs7_expected(rows)
+
+    # the first seven bits miss against the cleared history, then 127 clean bits lock
+    first = [k for k, row in enumerate(result) if row[0]][0]
+    assert 16 + LOCK_LATENCY <= first <= 18 + LOCK_LATENCY
+    assert result[-1] == (True, 8 * (59 - first + LOCK_LATENCY - COUNT_LATENCY), 0)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_prbs_constant_words_never_lock(prbs_check, level):
+    rows = [(1, 0, 0, 0xFF * level)] * 100
+    result = prbs_check(rows)
+    assert result == prbs7_expected(rows)
+    assert not any(row[0] for row in result)
+
+
+def test_prbs_counts_three_errors_a_flipped_bit(prbs_check):
+    bits = prbs7_stream(0x11, 8 * 120)
+    flips = list(range(300, 900, 37))
+    bits[flips] ^= 1
+    rows = [(1, 0, 0, word) for word in prbs7_words(bits)]
+    result = prbs_check(rows)
+    assert result == prbs7_expected(rows)
+    assert result[-1][0] and result[-1][2] == 3 * len(flips)
+
+
+def test_prbs_error_count_saturates_and_clears(prbs_check):
+    bits = list(prbs7_stream(0x33, 8 * 30))
+    # every bit breaks the recursion, eight errors a word
+    for _ in range(8 * 8300):
+        bits.append(1 ^ bits[-6] ^ bits[-7])
+    rows = [(1, 0, 0, word) for word in prbs7_words(bits)]
+    rows += [(0, 0, 1, 0), (0, 0, 0, 0), (0, 0, 0, 0)]
+    result = prbs_check(rows)
+    assert result == prbs7_expected(rows)
+    assert result[-4] == (True, result[-4][1], 0xFFFF) and result[-4][1] > 8 * 8200
+    assert result[-1] == (True, 0, 0)
+
+
+def test_prbs_clear_and_restart_around_the_lock(prbs_check):
+    """A clear or a restart in each cycle from three before to three after the
+    word that locks."""
+    source = prbs7_stream(0x45, 8 * 40 * 14)
+    rows = []
+    for block, (flag, offset) in enumerate((flag, offset) for flag in (1, 2)
+                                           for offset in range(-3, 4)):
+        rows.append((0, 1, 0, 0))
+        words = prbs7_words(source[8 * 40 * block:8 * 40 * (block + 1)])
+        start = len(rows)
+        rows += [(1, 0, 0, word) for word in words]
+        locks = [k for k, row in enumerate(prbs7_reference(rows)) if k >= start and row[0]]
+        k = locks[0] + offset
+        row = list(rows[k])
+        row[flag] = 1
+        rows[k] = tuple(row)
+    result = prbs_check(rows)
+    assert result == prbs7_expected(rows)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_prbs_random_stream_follows_the_reference(prbs_check, seed):
+    """PRBS with flipped bits, constant bursts, gaps, restarts and clears."""
+    rng = np.random.default_rng(seed)
+    source = prbs7_stream(0x7F, 127 * 400)
+    position = 0
+    rows = []
+    flip_rate = 0.0
+    for _ in range(20000):
+        valid = rng.random() < 0.8
+        restart = rng.random() < 0.004
+        clear = rng.random() < 0.004
+        if restart:
+            flip_rate = rng.choice([0.0, 0.001, 0.007, 0.02])
+        if rng.random() < 0.003:
+            word = int(rng.choice([0x00, 0xFF]))
+        else:
+            bits = source[position % len(source):][:8].copy()
+            if len(bits) < 8:
+                bits = np.concatenate([bits, source[:8 - len(bits)]])
+            bits ^= (rng.random(8) < flip_rate).astype(np.int64)
+            word = prbs7_words(bits)[0]
+            position += 8 if valid else int(rng.integers(0, 16))
+        rows.append((int(valid), int(restart), int(clear), word))
+    result = prbs_check(rows)
+    expected = prbs7_expected(rows)
+    mismatches = [k for k in range(len(rows)) if result[k] != expected[k]]
+    assert not mismatches, (mismatches[0], rows[mismatches[0] - 2:mismatches[0] + 1],
+                            result[mismatches[0]], expected[mismatches[0]])
+    # the stream must reach lock, lose it and count errors
+    assert sum(1 for k in range(1, len(rows)) if expected[k][0] and not expected[k - 1][0]) >= 20
+    assert max(row[2] for row in expected) >= 3
