@@ -7,24 +7,34 @@ module deserialiser (
     output logic        window_valid
 );
 
+    logic        load;
     logic [19:0] early;
     logic        primed;
+
+    // divider
+    // clk_half drives the 125 MHz clock tree only. Reading it as data would put
+    // that tree in front of the window registers, so the load enable toggles in
+    // a register of its own that stays in step with it.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            clk_half <= 1'b0;
+        else
+            clk_half <= ~clk_half;
 
     // the window is loaded on the edge where clk_half falls, so it is stable
     // for a full ckl period on either side of the clk_half rising edge
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            clk_half     <= 1'b0;
+            load         <= 1'b0;
             early        <= '0;
             window       <= '0;
             primed       <= 1'b0;
             window_valid <= 1'b0;
         end else begin
-            clk_half <= ~clk_half;
-            if (!clk_half) begin
-                early <= samples;
-            end else begin
-                window       <= {samples, early};
+            load  <= ~load;
+            early <= samples;
+            if (load) begin
+                window <= {samples, early};
 
                 // the first window after reset carries the capture's reset value
                 primed       <= 1'b1;
