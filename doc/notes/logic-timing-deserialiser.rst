@@ -26,7 +26,7 @@ clock and no buffering) gives the following worst setup slack at 2.95 ns.
 Version                     Slack, ns  TNS, ns
 ==========================  =========  =========
 Before (commit cce83ce)        -1.28     -80.01
-After                          -0.49     -20.03
+After (commit 3ce0e66)         -0.49     -20.03
 ==========================  =========  =========
 
 Both misses are fanout. Before, ``clk_half`` itself drove 64 pins. After,

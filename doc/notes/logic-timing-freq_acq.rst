@@ -19,7 +19,7 @@ gives the following worst setup slack at 2.95 ns.
 Version                     Slack, ns  TNS, ns
 ==========================  =========  =========
 Before (commit cce83ce)       -11.42    -375.12
-After                          +0.13       0.00
+After (commit 9883148)         +0.13       0.00
 ==========================  =========  =========
 
 Design
@@ -42,8 +42,8 @@ lower and upper codes lies nearer. The decisions of each step are formed
 while the step waits, and the registers that they load take them from
 registered plans and enables.
 
-The steps Evaluate (17 cycles after a measurement) and Round (16 cycles before
-the final step) give the ripples time to settle. The reference cycles are
+Two waiting steps, Evaluate after a measurement and Round before the final
+step, give the ripples time to settle. The reference cycles are
 counted from the end of a measurement through these steps, so every settling
 period and measurement window ends on the same reference edge as before and
 the acquisition takes the same number of measurements.
@@ -73,8 +73,9 @@ Logic bench
 The logic bench (RTL in Icarus on the ring model, build/signoff/logic_final)
 locks every case that locked before, with the same two listed misses. Power-on
 to LOCKED in the nominal case takes 53.65 us instead of 53.51 us. Every case
-measures the same bands and codes, and some counts differ by one ring cycle
-because the ring's phase at the window start has moved. The settled fill of
+measures the same bands and codes as in the run of commit cce83ce. Of the 233
+counts, 39 differ by one ring cycle, because band and code now change later
+and the ring's phase at the window start has moved. The settled fill of
 the spread cases is 34 to 37 instead of 35 to 37, and bimodal_0p4ui slips 24
 times instead of 27.
 
