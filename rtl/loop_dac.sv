@@ -17,74 +17,239 @@ module loop_dac #(
 );
 
     // rounded correction, (fill - 32 + 2^(shift-1)) >>> shift
-    logic signed [7:0] error;
-    logic signed [7:0] rounded;
-    logic signed [7:0] shifted;
-
-    always_comb begin
-        error      = $signed({2'b00, fill}) - 8'sd32;
-        rounded    = shift == 3'd0 ? error : error + $signed(8'd1 << (shift - 3'd1));
-        shifted    = rounded >>> shift;
-        correction = 7'(shifted);
-    end
-
-    function automatic logic [4:0] clamp(input logic signed [7:0] value);
-        if (value < 0)
-            return 5'd0;
-        else if (value > 31)
-            return 5'd31;
-        else
-            return 5'(value);
+    function automatic logic [7:0] one_hot(input logic [2:0] shift);
+        return 8'd1 << shift;
     endfunction
 
-    logic [4:0] next_code;
+    function automatic logic signed [6:0] scaled(input logic [5:0] fill, input logic [7:0] select);
+        logic signed [6:0] error;
+        logic signed [6:0] shifted;
 
-    assign next_code = clamp($signed({3'b000, base_code}) + 8'(correction));
+        error  = $signed({~fill[5], ~fill[5], fill[4:0]});
+        scaled = '0;
+        for (int k = 0; k < 8; k++) begin
+            shifted = error >>> k;
+            scaled  = scaled | ({7{select[k]}} & shifted);
+        end
+    endfunction
+
+    function automatic logic half(input logic [5:0] fill, input logic [7:0] select);
+        logic [6:0] error;
+
+        error = {~fill[5], ~fill[5], fill[4:0]};
+        half  = 1'b0;
+        for (int k = 1; k < 8; k++)
+            half = half | (select[k] & error[k - 1]);
+    endfunction
+
+    function automatic logic signed [6:0] rounded(input logic [5:0] fill, input logic [7:0] select);
+        return scaled(fill, select) + 7'(half(fill, select));
+    endfunction
+
+    assign correction = rounded(fill, one_hot(shift));
+
+    // input pipeline
+    // The loop runs two cycles behind its inputs. The fill is registered as it
+    // arrives and its rounded correction a cycle later, and every control is
+    // delayed to match, so a fold still meets the fill of the cycle in which
+    // the FIFO was re-centred.
+    logic [5:0]        fill_q;
+    logic [7:0]        shift_select;
+    logic [9:0]        controls_early;
+    logic [9:0]        controls;
+    logic signed [6:0] next_applied;
+    logic signed [6:0] applied;
+    logic              load_q;
+    logic [4:0]        load_code_q;
+    logic              track_q;
+    logic              fold_q;
+    logic              follow_q;
+    logic              hold_q;
+    logic              fold_early;
+    logic              follow_early;
+    logic              hold_early;
+
+    assign next_applied = rounded(fill_q, shift_select);
+    assign {load_q, load_code_q, track_q, fold_q, follow_q, hold_q} = controls;
+    assign {fold_early, follow_early, hold_early} = controls_early[2:0];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            fill_q         <= 6'd32;
+            shift_select   <= one_hot(3'd3);
+            controls_early <= '0;
+            controls       <= '0;
+            applied        <= '0;
+        end else begin
+            fill_q         <= fill;
+            shift_select   <= one_hot(shift);
+            controls_early <= {load, load_code, track, fold, follow, hold};
+            controls       <= controls_early;
+            applied        <= next_applied;
+        end
+
+    // clamped code
+    logic signed [7:0] sum_code;
+    logic [4:0]        next_code;
+
+    always_comb begin
+        sum_code = $signed({3'b000, base_code}) + 8'(applied);
+        if (sum_code < 0)
+            next_code = 5'd0;
+        else if (sum_code > 31)
+            next_code = 5'd31;
+        else
+            next_code = 5'(sum_code);
+    end
 
     // correction averaged over one spread period, in units of one code. The
     // average pauses while the watchdog counts idle windows, because the fill
     // of an idle line would walk the base code.
+    //
+    // A twenty-bit sum and its threshold compare do not fit one cycle at the
+    // slow corner, so the sum is kept in pieces. low_total holds the low six
+    // bits with the present correction already added, formed a cycle ahead
+    // from the next correction, and its carry reaches sum_high a cycle later.
+    // reach_up and reach_down compare the whole high part (sum_high and the
+    // pending carry) with the four values around each threshold, also a cycle
+    // ahead, so the step needs no adder.
+    localparam int SpreadHigh = SpreadCycles / 64;
+    localparam int SpreadLow  = SpreadCycles % 64;
+    localparam int FloorHigh  = -((SpreadCycles + 63) / 64);
+    localparam int FloorLow   = -SpreadCycles - FloorHigh * 64;
+
     logic [12:0]        period_cycles;
-    logic signed [19:0] correction_sum;
-    logic signed [19:0] period_sum;
-    logic               period_end;
-    logic               step_up;
-    logic               step_down;
+    logic               period_last;
+    logic signed [13:0] sum_high;
+    logic [5:0]         sum_low;
+    logic signed [7:0]  low_total;
+    logic               carry_up;
+    logic               carry_down;
+    logic [3:0]         reach_up;
+    logic [3:0]         reach_down;
+
+    // high part plus offset against SpreadHigh - 1 to + 2 and FloorHigh - 2 to + 1
+    function automatic logic [3:0] high_up(input logic signed [13:0] high,
+                                           input logic signed [2:0] offset);
+        high_up = '0;
+        for (int m = 0; m < 4; m++)
+            for (int o = -2; o <= 2; o++)
+                high_up[m] = high_up[m]
+                          || (offset == 3'(o) && high >= 14'(SpreadHigh - 1 + m - o));
+    endfunction
+
+    function automatic logic [3:0] high_down(input logic signed [13:0] high,
+                                             input logic signed [2:0] offset);
+        high_down = '0;
+        for (int m = 0; m < 4; m++)
+            for (int o = -2; o <= 2; o++)
+                high_down[m] = high_down[m]
+                            || (offset == 3'(o) && high <= 14'(FloorHigh - 2 + m - o));
+    endfunction
+
+    // step decision
+    logic period_end;
+    logic restart;
+    logic step_up;
+    logic step_down;
+
+    assign period_end = !hold_q && period_last;
+
+    assign step_up = (reach_up[3]
+                   || (reach_up[2] && low_total >= 8'(SpreadLow - 64))
+                   || (reach_up[1] && low_total >= 8'(SpreadLow))
+                   || (reach_up[0] && low_total >= 8'(SpreadLow + 64)))
+                   && base_code != 5'd31;
+
+    assign step_down = (reach_down[0]
+                     || (reach_down[1] && low_total <= 8'(FloorLow + 64))
+                     || (reach_down[2] && low_total <= 8'(FloorLow))
+                     || (reach_down[3] && low_total <= 8'(FloorLow - 64)))
+                     && base_code != 5'd0;
+
+    // next sums
+    logic [5:0]         next_low;
+    logic signed [13:0] next_high;
+    logic               next_up;
+    logic               next_down;
+    logic signed [2:0]  offset;
+    logic               next_last;
 
     always_comb begin
-        period_sum = correction_sum + 20'(correction);
-        period_end = !hold && period_cycles == 13'(SpreadCycles - 1);
-        step_up    = period_sum >= 20'(SpreadCycles) && base_code != 5'd31;
-        step_down  = period_sum <= -20'(SpreadCycles) && base_code != 5'd0;
+        if (restart)
+            next_last = SpreadCycles == 1;
+        else if (hold_q)
+            next_last = period_last;
+        else
+            next_last = period_cycles == 13'(SpreadCycles - 2);
+
+        next_up   = !hold_q && low_total >= 8'sd64;
+        next_down = !hold_q && low_total < 8'sd0;
+        offset    = 3'(carry_up) - 3'(carry_down) + 3'(next_up) - 3'(next_down);
+
+        next_low  = restart ? 6'd0 : hold_q ? sum_low : 6'(low_total);
+        next_high = ({14{carry_up}} & (sum_high + 14'sd1))
+                  | ({14{carry_down}} & (sum_high - 14'sd1))
+                  | ({14{!carry_up && !carry_down}} & sum_high);
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            base_code      <= 5'd16;
-            dac_code       <= 5'd16;
-            period_cycles  <= '0;
-            correction_sum <= '0;
+            base_code     <= 5'd16;
+            dac_code      <= 5'd16;
+            period_cycles <= '0;
+            period_last   <= SpreadCycles == 1;
+            restart       <= 1'b1;
+            sum_high      <= '0;
+            sum_low       <= '0;
+            low_total     <= '0;
+            carry_up      <= 1'b0;
+            carry_down    <= 1'b0;
+            reach_up      <= high_up('0, '0);
+            reach_down    <= high_down('0, '0);
         end else begin
-            if (load)
-                base_code <= load_code;
-            else if (fold)
+            if (load_q)
+                base_code <= load_code_q;
+            else if (fold_q)
                 base_code <= next_code;
-            else if (follow && period_end && step_up)
+            else if (follow_q && period_end && step_up)
                 base_code <= base_code + 5'd1;
-            else if (follow && period_end && step_down)
+            else if (follow_q && period_end && step_down)
                 base_code <= base_code - 5'd1;
 
-            if (load)
-                dac_code <= load_code;
-            else if (track)
+            if (load_q)
+                dac_code <= load_code_q;
+            else if (track_q)
                 dac_code <= next_code;
 
-            if (!follow || fold || period_end) begin
-                period_cycles  <= '0;
-                correction_sum <= '0;
-            end else if (!hold) begin
-                period_cycles  <= period_cycles + 13'd1;
-                correction_sum <= period_sum;
+            // restart is registered from the early controls because it reaches
+            // every bit of the sums
+            period_last <= next_last;
+            restart     <= !follow_early || fold_early || (!hold_early && next_last);
+
+            // the rounding bit enters as the carry into the low sum
+            sum_low <= next_low;
+            if (restart)
+                low_total <= 8'(next_applied);
+            else
+                low_total <= $signed({2'b00, hold_q ? sum_low : 6'(low_total)})
+                           + 8'(scaled(fill_q, shift_select)) + 8'(half(fill_q, shift_select));
+
+            if (restart) begin
+                period_cycles <= '0;
+                sum_high      <= '0;
+                carry_up      <= 1'b0;
+                carry_down    <= 1'b0;
+                reach_up      <= high_up('0, '0);
+                reach_down    <= high_down('0, '0);
+            end else begin
+                sum_high   <= next_high;
+                carry_up   <= next_up;
+                carry_down <= next_down;
+                reach_up   <= high_up(sum_high, offset);
+                reach_down <= high_down(sum_high, offset);
+                if (!hold_q)
+                    period_cycles <= period_cycles + 13'd1;
             end
         end
 

@@ -25,15 +25,22 @@ def simulator(tmp_path_factory, name, module):
 
 # loop_dac
 
+# the codes follow the inputs two cycles later than a single register would,
+# because the fill and its rounded correction are registered before the clamp
+LOOP_PIPELINE = 2
+
+
 @pytest.fixture(scope="module")
 def loop(tmp_path_factory):
     run = simulator(tmp_path_factory, "loop_dac", "loop_dac")
 
     def cycles(rows):
         """rows of (load, load_code, track, fold, follow, shift, fill), and hold
-        when given"""
-        output = run([" ".join(str(value) for value in (tuple(row) + (0,))[:8]) for row in rows])
-        assert len(output) == 2 * len(rows), "missing output lines"
+        when given; the codes are returned aligned with the row that made them"""
+        lines = [" ".join(str(value) for value in (tuple(row) + (0,))[:8]) for row in rows]
+        lines += lines[-1:] * LOOP_PIPELINE
+        output = run(lines)
+        assert len(output) == 2 * len(lines), "missing output lines"
         corrections, codes = [], []
         for before, after in zip(output[::2], output[1::2]):
             tag, correction = before.split()
@@ -42,7 +49,8 @@ def loop(tmp_path_factory):
             assert tag == "code", after
             corrections.append(int(correction))
             codes.append((int(code), int(base)))
-        return corrections, codes
+        assert codes[:LOOP_PIPELINE] == [(16, 16)] * LOOP_PIPELINE, "codes left reset early"
+        return corrections[:len(rows)], codes[LOOP_PIPELINE:]
 
     return cycles
 
