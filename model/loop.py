@@ -33,6 +33,7 @@ FILL_CENTRE = 32
 FILL_LOW = 8
 FILL_HIGH = 55
 SPREAD_CYCLES = 4096
+LOGIC_LATENCY = 64e-9       # s, samples to DAC code, worst window alignment of the RTL
 
 
 @dataclass
@@ -41,7 +42,7 @@ class Loop:
     band: int
     base: int
     tau: float                  # s, filter time constant
-    latency: float = 48e-9      # s, fill to DAC code
+    latency: float = LOGIC_LATENCY
     shift: int = 3
     track_base: bool = True
     span: tuple = (0.1, 0.9)    # UI after the crossing left open by the eye
@@ -65,17 +66,17 @@ class Loop:
         return (self.ring[self.band, high] - self.ring[self.band, low]) / (high - low)
 
 
-def open_loop(frequency, hz_per_code, tau, latency=48e-9, shift=3):
+def open_loop(frequency, hz_per_code, tau, latency=LOGIC_LATENCY, shift=3):
     s = 2j * np.pi * np.asarray(frequency, float)
     return 4 * hz_per_code / 2 ** shift * np.exp(-s * latency) / ((1 + s * tau) * s)
 
 
-def error_transfer(frequency, hz_per_code, tau, latency=48e-9, shift=3):
+def error_transfer(frequency, hz_per_code, tau, latency=LOGIC_LATENCY, shift=3):
     """Fill excursion per UI of input jitter, 1 / (1 + L)."""
     return 1 / (1 + open_loop(frequency, hz_per_code, tau, latency, shift))
 
 
-def phase_margin(hz_per_code, tau, latency=48e-9, shift=3):
+def phase_margin(hz_per_code, tau, latency=LOGIC_LATENCY, shift=3):
     """Unity-gain frequency (Hz) and phase margin (degrees) of the linear loop."""
     grid = np.geomspace(1e3, 1e9, 20001)
     gain = open_loop(grid, hz_per_code, tau, latency, shift)
