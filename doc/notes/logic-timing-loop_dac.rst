@@ -64,7 +64,10 @@ The latencies come from Icarus testbenches of loop_dac and of rx_logic. The
 samples reach the fill 36 or 40 ns after the ckl edge that launches them,
 depending on which half of the 8 ns window they fall in, and the worst case
 with the former loop_dac equals the 48 ns that the loop model used. The model
-(model/loop.py, LOGIC_LATENCY) now uses 64 ns. With the model's open-loop gain
+(model/loop.py, LOGIC_LATENCY) uses 72 ns: the 64 ns measured with this
+change, plus the one 125 MHz cycle that the detector's third stage puts
+between the samples and the picked bits (note Fine-phase detector timing),
+which was added to the figure, not measured with both changes together. With the model's open-loop gain
 at a unity-gain frequency of 150 to 300 kHz the extra 16 ns costs 0.9 to 1.7
 degrees of phase margin (model function only, the blocks bench was not run).
 
