@@ -22,30 +22,62 @@ module elastic_fifo (
     logic        held;
     logic        read_enable;
 
-    assign fill        = write_pointer - read_pointer;
+    // fill is a register of its own that always equals the write pointer
+    // minus the read pointer, so that no subtraction lies ahead of its compares
     assign held        = overflow || underflow;
     assign read_enable = started || fill >= CentreFill;
 
-    // bit write at the write pointer, and the word at the read pointer, which is
-    // bit-granular because a re-centre sets the fill to exactly 32
-    logic [63:0]  write_mask;
-    logic [63:0]  write_bits;
-    logic [127:0] rotated_mask;
-    logic [127:0] rotated_bits;
-    logic [127:0] rotated_memory;
-    logic [63:0]  next_memory;
-    logic [5:0]   next_write_pointer;
-    logic [7:0]   next_word;
+    // A write of up to 9 bits covers the rest of the entry at the write
+    // pointer and at most the start of the next one. The bits are shifted by
+    // the pointer's offset within its entry into two bytes, and each entry
+    // takes the low byte when it holds the pointer and the high byte when the
+    // entry before it does. Counts above 9 are never given and write 9 bits.
+    logic [2:0]  write_entry;
+    logic [2:0]  write_offset;
+    logic [7:0]  entry_select;
+    logic [8:0]  count_mask;
+    logic [15:0] lane_mask;
+    logic [15:0] lane_bits;
+    logic [63:0] next_memory;
 
     always_comb begin
-        write_mask         = (64'd1 << count) - 64'd1;
-        write_bits         = 64'(bits) & write_mask;
-        rotated_mask       = {write_mask, write_mask} << write_pointer;
-        rotated_bits       = {write_bits, write_bits} << write_pointer;
-        next_memory        = (memory & ~rotated_mask[127:64]) | rotated_bits[127:64];
+        write_entry   = write_pointer[5:3];
+        write_offset  = write_pointer[2:0];
+        entry_select  = 8'd1 << write_entry;
+        count_mask    = 9'((10'd1 << count) - 10'd1);
+        lane_mask     = {7'd0, count_mask} << write_offset;
+        lane_bits     = {7'd0, bits} << write_offset;
+
+        for (int entry = 0; entry < 8; entry++)
+            for (int bit_index = 0; bit_index < 8; bit_index++)
+                if (entry_select[entry] && lane_mask[bit_index])
+                    next_memory[8 * entry + bit_index] = lane_bits[bit_index];
+                else if (entry_select[(entry + 7) % 8] && lane_mask[8 + bit_index])
+                    next_memory[8 * entry + bit_index] = lane_bits[8 + bit_index];
+                else
+                    next_memory[8 * entry + bit_index] = memory[8 * entry + bit_index];
+    end
+
+    // The word starts at the bit-granular read pointer, because a re-centre
+    // sets the fill to exactly 32, so it is taken from the entry at the
+    // pointer and the next one.
+    logic [2:0]  read_entry;
+    logic [15:0] read_pair;
+    logic [7:0]  next_word;
+
+    always_comb begin
+        read_entry = read_pointer[5:3];
+        read_pair  = {memory[8 * (3'(read_entry + 3'd1)) +: 8], memory[8 * read_entry +: 8]};
+        next_word  = 8'(read_pair >> read_pointer[2:0]);
+    end
+
+    // pointers and fill
+    logic [5:0] next_write_pointer;
+    logic [5:0] fill_step;
+
+    always_comb begin
         next_write_pointer = write_pointer + 6'(count);
-        rotated_memory     = {memory, memory} >> read_pointer;
-        next_word          = rotated_memory[7:0];
+        fill_step          = read_enable ? 6'(count) - 6'd8 : 6'(count);
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -53,37 +85,43 @@ module elastic_fifo (
             memory        <= '0;
             write_pointer <= '0;
             read_pointer  <= '0;
+            fill          <= '0;
             started       <= 1'b0;
             word          <= '0;
             word_valid    <= 1'b0;
             overflow      <= 1'b0;
             underflow     <= 1'b0;
-        end else if (recentre) begin
-            memory        <= next_memory;
-            write_pointer <= next_write_pointer;
-            read_pointer  <= next_write_pointer - CentreFill;
-            started       <= 1'b1;
-            word_valid    <= 1'b0;
-            overflow      <= 1'b0;
-            underflow     <= 1'b0;
-        end else if (held) begin
-            word_valid <= 1'b0;
         end else begin
-            memory        <= next_memory;
-            write_pointer <= next_write_pointer;
+            if (recentre || !held)
+                memory <= next_memory;
 
-            if (read_enable) begin
-                started      <= 1'b1;
-                word         <= next_word;
-                read_pointer <= read_pointer + 6'd8;
-                word_valid   <= fill >= LowestFill;
-                if (fill < LowestFill)
-                    underflow <= 1'b1;
+            if (recentre) begin
+                write_pointer <= next_write_pointer;
+                read_pointer  <= next_write_pointer - CentreFill;
+                fill          <= CentreFill;
+                started       <= 1'b1;
+                word_valid    <= 1'b0;
+                overflow      <= 1'b0;
+                underflow     <= 1'b0;
+            end else if (held) begin
+                word_valid <= 1'b0;
+            end else begin
+                write_pointer <= next_write_pointer;
+                fill          <= fill + fill_step;
+
+                if (read_enable) begin
+                    started      <= 1'b1;
+                    word         <= next_word;
+                    read_pointer <= read_pointer + 6'd8;
+                    word_valid   <= fill >= LowestFill;
+                    if (fill < LowestFill)
+                        underflow <= 1'b1;
+                end
+
+                // a 9-bit write above this fill would reach the entry being read
+                if (count != 0 && fill > HighestFill)
+                    overflow <= 1'b1;
             end
-
-            // a 9-bit write above this fill would reach the entry being read
-            if (count != 0 && fill > HighestFill)
-                overflow <= 1'b1;
         end
 
 endmodule

@@ -42,23 +42,133 @@ module training #(
     localparam logic [2:0] CauseLockTime      = 3'd6;
 
     logic [15:0] step_cycles;
+    logic        step_clear;
+    logic        other_clear;
+    logic        acquire_clear;
     logic        fifo_error;
     logic [1:0]  fifo_run;
     logic [12:0] fifo_window;
 
     assign fifo_error = overflow || underflow;
 
+    // The step counter's compares are registered a cycle ahead, so the state
+    // decision reads flags instead of 16-bit compares. Each flag is set when
+    // the counter's next value equals its limit. A flag is read only in its
+    // own state, so the limits treat every cycle of ACQUIRE as a clear. The
+    // late acquire_done, launched on ckl, then drives only the counter and
+    // step_zero.
+    logic step_zero;
+    logic reset_end;
+    logic acquire_end;
+    logic track_end;
+    logic centre_end;
+    logic lock_end;
+
+    function automatic logic reaches(input logic [15:0] count, input logic clear, input int limit);
+        if (clear)
+            return limit == 0;
+        else if (limit == 0)
+            return 1'b0;
+        else if (limit == 16'hFFFF)
+            return count >= 16'hFFFE;
+        else
+            return count == 16'(limit - 1);
+    endfunction
+
     // step controls
+    logic in_track;
+    logic in_centre;
+    logic in_lock;
+
     always_comb begin
+        in_track      = state == Track;
+        in_centre     = state == Centre;
+        in_lock       = state == PrbsLock || state == Locked;
         acquire_start = state == Acquire;
         load          = state == Reset || state == Acquire;
-        track         = state == Track || state == Centre || state == PrbsLock || state == Locked;
-        fold          = (state == Centre && step_cycles == '0)
-                     || (state == Track && fifo_error && step_cycles != '0);
-        recentre      = fold || (state == Track && step_cycles == '0);
-        prbs_restart  = state == Centre;
+        track         = in_track || in_centre || in_lock;
+        fold          = (in_centre && step_zero) || (in_track && fifo_error && !step_zero);
+        recentre      = fold || (in_track && step_zero);
+        prbs_restart  = in_centre;
         follow        = state == Locked;
         watch         = track;
+    end
+
+    // next state
+    logic [2:0] next_state;
+    logic [2:0] next_cause;
+    logic       fifo_count;
+    logic       fifo_fail;
+
+    always_comb begin
+        next_state    = state;
+        next_cause    = cause;
+        other_clear   = 1'b0;
+        acquire_clear = 1'b0;
+        fifo_count    = 1'b0;
+        fifo_fail     = 1'b0;
+
+        if (watch && idle_expired) begin
+            next_state  = Fail;
+            next_cause  = CauseNoTransitions;
+            other_clear = 1'b1;
+        end else begin
+            case (state)
+                Reset:
+                    if (reset_end) begin
+                        next_state  = Acquire;
+                        other_clear = 1'b1;
+                    end
+
+                Acquire:
+                    if (acquire_failed) begin
+                        next_state = Fail;
+                        next_cause = CauseAcquisition;
+                    end else if (acquire_done) begin
+                        next_state    = Track;
+                        acquire_clear = 1'b1;
+                    end else if (acquire_end) begin
+                        next_state = Fail;
+                        next_cause = CauseAcquireTime;
+                    end
+
+                // fill errors while the loop pulls in are folded and cleared, not counted
+                Track:
+                    if (track_end) begin
+                        next_state  = Centre;
+                        other_clear = 1'b1;
+                    end
+
+                Centre:
+                    if (centre_end) begin
+                        next_state  = PrbsLock;
+                        other_clear = 1'b1;
+                    end
+
+                PrbsLock, Locked:
+                    if (fifo_error && !step_zero) begin
+                        fifo_count = 1'b1;
+                        if (fifo_run == 2'd2) begin
+                            fifo_fail  = 1'b1;
+                            next_state = Fail;
+                            next_cause = CauseFifo;
+                        end else begin
+                            next_state  = Centre;
+                            other_clear = 1'b1;
+                        end
+                    end else if (state == PrbsLock && prbs_locked) begin
+                        next_state  = Locked;
+                        other_clear = 1'b1;
+                    end else if (state == PrbsLock && lock_end) begin
+                        next_state = Fail;
+                        next_cause = CauseLockTime;
+                    end
+
+                default: ;
+            endcase
+        end
+
+        step_clear = other_clear || acquire_clear;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -66,13 +176,34 @@ module training #(
             state       <= Reset;
             cause       <= CauseNone;
             step_cycles <= '0;
+            step_zero   <= 1'b1;
+            reset_end   <= 1'b0;
+            acquire_end <= AcquireTimeout == 0;
+            track_end   <= TrackCycles == 1;
+            centre_end  <= CentreCycles == 1;
+            lock_end    <= LockTimeout == 1;
+        end else begin
+            state       <= next_state;
+            cause       <= next_cause;
+            step_zero   <= step_clear;
+            reset_end   <= reaches(step_cycles, other_clear, 15);
+            acquire_end <= reaches(step_cycles, other_clear, AcquireTimeout);
+            track_end   <= reaches(step_cycles, other_clear || state == Acquire, TrackCycles - 1);
+            centre_end  <= reaches(step_cycles, other_clear || state == Acquire, CentreCycles - 1);
+            lock_end    <= reaches(step_cycles, other_clear || state == Acquire, LockTimeout - 1);
+            if (step_clear)
+                step_cycles <= '0;
+            else if (step_cycles != '1)
+                step_cycles <= step_cycles + 16'd1;
+        end
+
+    // three FIFO errors within one spread period fail the lane
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             fifo_run    <= '0;
             fifo_window <= '0;
             fifo_events <= '0;
         end else begin
-            step_cycles <= step_cycles == '1 ? step_cycles : step_cycles + 16'd1;
-
-            // three FIFO errors within one spread period fail the lane
             if (fifo_run != 2'd0) begin
                 if (fifo_window == 13'(SpreadCycles - 1)) begin
                     fifo_run    <= '0;
@@ -82,64 +213,11 @@ module training #(
                 end
             end
 
-            if (state != Fail && watch && idle_expired) begin
-                state       <= Fail;
-                cause       <= CauseNoTransitions;
-                step_cycles <= '0;
-            end else begin
-                case (state)
-                    Reset:
-                        if (step_cycles == 16'd15) begin
-                            state       <= Acquire;
-                            step_cycles <= '0;
-                        end
-
-                    Acquire:
-                        if (acquire_failed) begin
-                            state <= Fail;
-                            cause <= CauseAcquisition;
-                        end else if (acquire_done) begin
-                            state       <= Track;
-                            step_cycles <= '0;
-                        end else if (step_cycles == 16'(AcquireTimeout)) begin
-                            state <= Fail;
-                            cause <= CauseAcquireTime;
-                        end
-
-                    // fill errors while the loop pulls in are folded and cleared, not counted
-                    Track:
-                        if (step_cycles == 16'(TrackCycles - 1)) begin
-                            state       <= Centre;
-                            step_cycles <= '0;
-                        end
-
-                    Centre:
-                        if (step_cycles == 16'(CentreCycles - 1)) begin
-                            state       <= PrbsLock;
-                            step_cycles <= '0;
-                        end
-
-                    PrbsLock, Locked:
-                        if (fifo_error && step_cycles != '0) begin
-                            fifo_events <= fifo_events == '1 ? fifo_events : fifo_events + 8'd1;
-                            if (fifo_run == 2'd2) begin
-                                state <= Fail;
-                                cause <= CauseFifo;
-                            end else begin
-                                fifo_run    <= fifo_run + 2'd1;
-                                state       <= Centre;
-                                step_cycles <= '0;
-                            end
-                        end else if (state == PrbsLock && prbs_locked) begin
-                            state       <= Locked;
-                            step_cycles <= '0;
-                        end else if (state == PrbsLock && step_cycles == 16'(LockTimeout - 1)) begin
-                            state <= Fail;
-                            cause <= CauseLockTime;
-                        end
-
-                    default: ;
-                endcase
+            if (fifo_count) begin
+                if (fifo_events != '1)
+                    fifo_events <= fifo_events + 8'd1;
+                if (!fifo_fail)
+                    fifo_run <= fifo_run + 2'd1;
             end
         end
 
