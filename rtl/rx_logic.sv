@@ -34,6 +34,20 @@ module rx_logic (
 
     assign reset_n = reset_sync[1];
 
+    // The 125 MHz domain is released by its own synchroniser on clk_half, so
+    // that its reset tree has a whole clk_half period instead of one ckl
+    // period. It releases two clk_half cycles after reset_n.
+    logic [1:0] half_reset_sync;
+    logic       half_reset_n;
+
+    always_ff @(posedge clk_half or negedge reset_n)
+        if (!reset_n)
+            half_reset_sync <= '0;
+        else
+            half_reset_sync <= {half_reset_sync[0], 1'b1};
+
+    assign half_reset_n = half_reset_sync[1];
+
     // 250 MHz
     logic [19:0] samples;
 
@@ -59,7 +73,7 @@ module rx_logic (
 
     fine_phase fine_phase (
         .clk               (clk_half),
-        .rst_n             (reset_n),
+        .rst_n             (half_reset_n),
         .window            (window),
         .window_valid      (window_valid),
         .phase             (phase),
@@ -70,7 +84,7 @@ module rx_logic (
 
     downsampler downsampler (
         .clk          (clk_half),
-        .rst_n        (reset_n),
+        .rst_n        (half_reset_n),
         .window       (phased_window),
         .window_valid (phased_valid),
         .phase        (phase),
@@ -80,7 +94,7 @@ module rx_logic (
 
     elastic_fifo elastic_fifo (
         .clk        (clk_half),
-        .rst_n      (reset_n),
+        .rst_n      (half_reset_n),
         .bits       (picked_bits),
         .count      (picked_count),
         .recentre   (recentre),
@@ -93,7 +107,7 @@ module rx_logic (
 
     prbs7_check prbs7_check (
         .clk         (clk_half),
-        .rst_n       (reset_n),
+        .rst_n       (half_reset_n),
         .restart     (prbs_restart),
         .clear       (count_clear),
         .word        (word),

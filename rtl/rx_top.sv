@@ -113,7 +113,19 @@ module rx_top (
         .count_valid (acquire_count_valid)
     );
 
-    // training, loop and watchdog at 125 MHz
+    // training, loop and watchdog at 125 MHz, released on the same clk_half
+    // edge as the 125 MHz part of rx_logic
+    logic [1:0] half_reset_sync;
+    logic       half_reset_n;
+
+    always_ff @(posedge clk_half or negedge reset_n)
+        if (!reset_n)
+            half_reset_sync <= '0;
+        else
+            half_reset_sync <= {half_reset_sync[0], 1'b1};
+
+    assign half_reset_n = half_reset_sync[1];
+
     logic [2:0] training_state;
     logic [2:0] training_cause;
     logic       load;
@@ -131,7 +143,7 @@ module rx_top (
 
     training training (
         .clk            (clk_half),
-        .rst_n          (reset_n),
+        .rst_n          (half_reset_n),
         .acquire_done   (acquire_done),
         .acquire_failed (acquire_failed),
         .overflow       (overflow),
@@ -153,7 +165,7 @@ module rx_top (
 
     loop_dac loop_dac (
         .clk        (clk_half),
-        .rst_n      (reset_n),
+        .rst_n      (half_reset_n),
         .fill       (fill),
         .shift      (shift),
         .load       (load),
@@ -169,7 +181,7 @@ module rx_top (
 
     watchdog watchdog (
         .clk               (clk_half),
-        .rst_n             (reset_n),
+        .rst_n             (half_reset_n),
         .enable            (watch),
         .window            (window),
         .window_valid      (window_valid),
@@ -197,7 +209,7 @@ module rx_top (
         .ring_reset     (ring_reset),
         .ring_dead      (ring_dead),
         .clk            (clk_half),
-        .clk_rst_n      (reset_n),
+        .clk_rst_n      (half_reset_n),
         .state          (training_state),
         .cause          (training_cause),
         .training_band  (acquire_band),

@@ -121,7 +121,8 @@ module tb_registers;
                 ring_dead = a[0];
             end else if (command == "restart_at") begin
                 // a reset of the 125 MHz domain as ring_control gives it, begun
-                // with the request at the given level
+                // with the request at the given level, and released through
+                // reset_sync on ckl and half_reset_sync on clk_half
                 count = $fscanf(file, "%d", a);
                 wait (dut.request == a[0]);
                 @(posedge ref_clk);
@@ -132,7 +133,7 @@ module tb_registers;
                 repeat (4) @(posedge ref_clk);
                 #1;
                 logic_rst_n = 1'b1;
-                repeat (2) @(posedge clk);
+                repeat (3) @(posedge clk);
                 clk_rst_n = 1'b1;
             end else if (command == "outputs") begin
                 $display("outputs %0d %0d %0d %0d %0d %0d", enable, shift, band, dac_code,

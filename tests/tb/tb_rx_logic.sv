@@ -38,10 +38,18 @@ module tb_rx_logic;
 
     always #2 ckl = ~ckl;
 
-    // outputs once per 125 MHz cycle, half a period after its edge
+    // Outputs once per 125 MHz cycle, half a period after its edge. The reset
+    // drives clk_half low from x, which is no cycle, and the 125 MHz domain
+    // takes its reset a few deltas after that fall.
+    logic running = 1'b0;
+
+    always @(posedge dut.clk_half)
+        running <= 1'b1;
+
     always @(negedge dut.clk_half)
-        $display("out %b %b %0d %b %b %0d %b %b",
-                 word_valid, word, fill, phase, prbs_locked, prbs_errors, overflow, underflow);
+        if (running)
+            $display("out %b %b %0d %b %b %0d %b %b",
+                     word_valid, word, fill, phase, prbs_locked, prbs_errors, overflow, underflow);
 
     string       path;
     int          file;
