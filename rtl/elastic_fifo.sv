@@ -22,16 +22,14 @@ module elastic_fifo (
     logic        held;
     logic        read_enable;
 
-    // fill is a register of its own that always equals the write pointer
-    // minus the read pointer, so that no subtraction lies ahead of its compares
+    // fill is kept equal to the write pointer minus the read pointer in a
+    // register of its own, so that no subtraction lies ahead of its compares
     assign held        = overflow || underflow;
     assign read_enable = started || fill >= CentreFill;
 
-    // A write of up to 9 bits covers the rest of the entry at the write
-    // pointer and at most the start of the next one. The bits are shifted by
-    // the pointer's offset within its entry into two bytes, and each entry
-    // takes the low byte when it holds the pointer and the high byte when the
-    // entry before it does. Counts above 9 are never given and write 9 bits.
+    // A write of up to 9 bits reaches at most into the entry after the one at
+    // the write pointer, so the bits are shifted by the offset into two bytes
+    // for those two entries. Counts above 9 never come and write 9 bits.
     logic [2:0]  write_entry;
     logic [2:0]  write_offset;
     logic [7:0]  entry_select;

@@ -51,12 +51,10 @@ module training #(
 
     assign fifo_error = overflow || underflow;
 
-    // The step counter's compares are registered a cycle ahead, so the state
-    // decision reads flags instead of 16-bit compares. Each flag is set when
-    // the counter's next value equals its limit. A flag is read only in its
-    // own state, so the limits treat every cycle of ACQUIRE as a clear. The
-    // late acquire_done, launched on ckl, then drives only the counter and
-    // step_zero.
+    // Step limits are compared a cycle ahead, each flag set when the counter's
+    // next value equals its limit. A flag is read only in its own state, so the
+    // limits treat every cycle of ACQUIRE as a clear and the late acquire_done
+    // from ckl drives only the counter and step_zero.
     logic step_zero;
     logic reset_end;
     logic acquire_end;

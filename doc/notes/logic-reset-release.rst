@@ -14,7 +14,8 @@ fine-phase detector, the down-sampler, the FIFO and the PRBS7 checker. rx_top
 holds a second chain of the same form for the training, the loop, the watchdog
 and the 125 MHz side of the register block, because the ports of rx_logic stay
 as they are. The two chains have the same clock, clear and input, so they
-release on the same edge, and synthesis merges them into one. ``reset_n`` keeps
+release on the same edge, and Yosys merges them into one when it synthesises
+rx_top. ``reset_n`` keeps
 its meaning and now resets the ckl registers alone (capture, deserialiser,
 heartbeat and frequency acquisition). The reference domain is unchanged: its
 reset is ``rst_n``, which the flow constrains as an input on ref_clk, and the
