@@ -22,7 +22,9 @@ from model.ring import ring_model  # noqa: E402
 UI = 1e-9
 SEED = 0x5A
 LOGIC_RESET_S = 20e-9
-LANE_STOP_S = 250e-9
+# the logic's reset release and pipeline take about 110 ns before the first
+# word, and the record must still give 16 words to compare
+LANE_STOP_S = 280e-9
 SETTLE_S = 6e-9
 # the first run finds the ring's rate and phase under data at 0 ppm
 PROBE_STOP_S = 60e-9
