@@ -6,7 +6,7 @@ MAIN_CONFIG := signoff/barso.toml
 OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png
+.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png flow
 
 all: venv rtl channel layout
 
@@ -38,6 +38,10 @@ lane: all
 
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt
+
+# the receive logic through the stock OpenROAD flow, in build/flow
+flow: venv
+	$(PYTHON) flow/flow.py
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl

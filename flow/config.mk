@@ -1,0 +1,30 @@
+export DESIGN_NAME = rx_top
+export DESIGN_NICKNAME = barso
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(BARSO_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(BARSO_ROOT)/flow/constraint.sdc
+export BARSO_SDC = $(SDC_FILE)
+
+# corners
+# ss_100C_1v60 bounds the slow end: the kit has no 125 C view, and its 1.60 V
+# lies 0.11 V under the slice's 1.71 V. ff_n40C_1v95 bounds the fast end.
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+export OR_SEED = 7
+
+# repair
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.08
+export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_FLOORPLAN_TCL = $(BARSO_ROOT)/flow/clock_buffer.tcl
+export POST_CTS_TCL = $(BARSO_ROOT)/flow/post_cts.tcl
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1

@@ -1,0 +1,43 @@
+read_liberty $::env(CORNER_LIBERTY)
+read_db $::env(FINAL_ODB)
+set ::clock_tree_built 1
+set ckl_period 4.0
+source $::env(BARSO_ROOT)/flow/constraint.sdc
+read_spef $::env(FINAL_SPEF)
+
+# antennas
+check_antennas
+
+# size
+set block [ord::get_db_block]
+set cells 0
+foreach inst [$block getInsts] {
+  if {![regexp {__(fill|tap|decap)} [[$inst getMaster] getName]]} {
+    incr cells
+  }
+}
+set micron [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+puts "cell_count = $cells"
+puts "core_area_um2 = [expr {[$core dx] * [$core dy] / double($micron * $micron)}]"
+
+# activity of the locked nominal case
+# Ports take their activity from the VCD itself. RTL signals that kept their
+# names as nets annotate the pin that drives them, and every other net takes
+# the activity that OpenSTA propagates from these through the logic.
+proc annotate_net {name density duty} {
+  set net [sta::find_net $name]
+  if {$net eq "NULL" || $net eq ""} {
+    return
+  }
+  set pins [get_pins -quiet -of_objects $net -filter "direction==output"]
+  if {[llength $pins]} {
+    set_power_activity -pins $pins -density $density -duty $duty
+  }
+}
+read_vcd -scope $::env(ACTIVITY_SCOPE) $::env(ACTIVITY_VCD)
+source $::env(ACTIVITY_TCL)
+report_activity_annotation
+
+# power at typical
+report_power -digits 6
