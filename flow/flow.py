@@ -47,6 +47,8 @@ def group_slacks(text, kind):
         if line.startswith(("max_delay/setup group", "min_delay/hold group")):
             group = fields[2] if line.startswith(heading) else None
             continue
+        if line.startswith("Startpoint:"):
+            group = None
         if group is None or not fields or fields[-1] not in ("(MET)", "(VIOLATED)"):
             continue
         try:
@@ -68,8 +70,10 @@ def worst_slack(text, kind, groups=CLOCK_GROUPS):
 
 
 def route_violations(text):
-    counts = re.findall(r"Number of violations = (\d+)", text)
-    if not counts or "Complete detail routing" not in text:
+    """DRC count at the end of the last detailed routing, which follows antenna repair."""
+    last = text.rpartition("Start detail routing")[2]
+    counts = re.findall(r"Number of violations = (\d+)\.", last)
+    if not counts or "Complete detail routing" not in last:
         raise FlowError("detailed routing reports no final violation count")
     return int(counts[-1])
 
@@ -280,6 +284,8 @@ def main():
     figures["cell_count"] = int(tagged_value(text, "cell_count"))
     figures["core_area_um2"] = tagged_value(text, "core_area_um2")
     figures["activity_annotated_share"] = annotated_share(text)
+    figures["activity_register_share"] = tagged_value(text, "register_outputs_annotated") \
+        / tagged_value(text, "register_outputs")
     power_w = total_power_w(text)
     figures["logic_power_uw"] = power_w * 1e6
     figures["logic_energy_pj_per_bit"] = power_w / BIT_RATE * 1e12

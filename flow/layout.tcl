@@ -25,6 +25,7 @@ puts "core_area_um2 = [expr {[$core dx] * [$core dy] / double($micron * $micron)
 # Ports take their activity from the VCD itself. RTL signals that kept their
 # names as nets annotate the pin that drives them, and every other net takes
 # the activity that OpenSTA propagates from these through the logic.
+set annotated {}
 proc annotate_net {name density duty} {
   set net [sta::find_net $name]
   if {$net eq "NULL" || $net eq ""} {
@@ -33,11 +34,24 @@ proc annotate_net {name density duty} {
   set pins [get_pins -quiet -of_objects $net -filter "direction==output"]
   if {[llength $pins]} {
     set_power_activity -pins $pins -density $density -duty $duty
+    foreach pin $pins {
+      dict set ::annotated [get_full_name $pin] 1
+    }
   }
 }
 read_vcd -scope $::env(ACTIVITY_SCOPE) $::env(ACTIVITY_VCD)
 source $::env(ACTIVITY_TCL)
 report_activity_annotation
+
+set outputs [all_registers -output_pins]
+set register_annotated 0
+foreach pin $outputs {
+  if {[dict exists $annotated [get_full_name $pin]]} {
+    incr register_annotated
+  }
+}
+puts "register_outputs = [llength $outputs]"
+puts "register_outputs_annotated = $register_annotated"
 
 # power at typical
 report_power -digits 6
