@@ -28,9 +28,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # reference domain
-# ref_clk shares no edge with the ring. Every crossing goes through a
-# two-flop synchroniser (heartbeat_sync, ref_sync, *_sync), or is a
-# reset whose release is synchronised on the far side.
+# ref_clk shares no edge with the ring. Single bits cross through two-flop
+# synchronisers (heartbeat_sync, ref_sync, *_sync), and the ring's reset is
+# released through reset_sync on the ckl side. The status snapshot's shadow
+# register loads only after its request has passed such a synchroniser, at
+# least one 40 ns period after the holding register, so its data paths of a
+# few ns need no bound of their own. OpenSTA lets these groups override any
+# set_max_delay on the same paths.
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
   -group [get_clocks [list ckl $half_clock]]

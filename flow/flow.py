@@ -295,7 +295,7 @@ def main():
     figures["flow_peak_memory_mb"] = usage.ru_maxrss / 1024
     figures["flow_cores"] = cores
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

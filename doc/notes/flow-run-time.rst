@@ -1,0 +1,31 @@
+Flow run time
+=============
+
+The flow script on the receive logic took 10.1 minutes of wall time and
+29 CPU minutes on this machine with NUM_CORES of 4, shared with other work,
+and its largest process (detailed routing) peaked at 1.16 GB. The run is
+build/flow, with the configuration of commit 2efba56. The flow bench run
+build/signoff/flow_run (commit 0768244) took 10.5 minutes with a peak of
+1.10 GB.
+
+=========================  ==========  ===========  ===========
+Step                       Wall, s     CPU, s       Peak, MB
+=========================  ==========  ===========  ===========
+synthesis                          15           15          124
+floorplan                          11           14          176
+placement                          36           67          298
+clock tree                         23           39          232
+global route and repair           123          366          384
+detailed route                    355         1193         1131
+fill, merge and report             19           21          422
+timing, antennas, power            11           12
+=========================  ==========  ===========  ===========
+
+Detailed routing took most of the time. It ran twice, because check_antennas
+found one violation after the first pass and a diode was placed before the
+second. Repair after global routing spent 366 CPU seconds on setup paths it
+could not close (see Timing repair on paths it cannot close and Logic timing at
+the slow corner), and will take far less once the logic meets timing.
+
+From its CPU time, the same run needs at least 15 minutes on a machine of two
+cores, so the bench allows 45 minutes.

@@ -1,0 +1,69 @@
+Logic timing at the slow corner
+===============================
+
+The flow bench (build/signoff/flow_run, commit 0768244, routed design with
+parasitics extracted by OpenRCX) misses setup by 18.91 ns at the slow corner
+and by 2.17 ns at the fast corner, and misses hold by 1.56 ns and 0.62 ns.
+Routing and antennas are clean. An earlier run of the same configuration
+(build/flow) gave the same figures, and the table below comes from its routed
+design. The receive logic was written and verified in RTL simulation only,
+and its paths are long chains of arithmetic, so timing repair cannot close
+them.
+
+Setup
+-----
+
+The table gives the worst setup slack and the number of failing endpoints of
+each module at the slow corner (ss, 100 C, 1.60 V), with ckl at 2.95 ns and
+the 125 MHz domain at 5.90 ns.
+
+=================  =========  =========
+Module             Slack, ns  Endpoints
+=================  =========  =========
+prbs7_check          -18.91        27
+loop_dac             -13.18        43
+fine_phase           -11.99        26
+freq_acq (ckl)       -11.48       102
+deserialiser (ckl)    -5.66        63
+watchdog              -4.07         5
+training              -2.82        34
+elastic_fifo          -1.97        66
+downsampler           -1.32        12
+=================  =========  =========
+
+Recovery checks of the asynchronous reset fail by up to 1.06 ns, and the fill
+outputs by 2.56 ns against their 1.5 ns budget. In prbs7_check the worst path
+runs through the eight serial steps of the lock search (segment length, ones
+and run length for each bit of the word). In freq_acq it ends at
+``lower_count``, which loads on the comparison of the product of two counts
+with the squared target.
+
+At the fast corner (ff, -40 C, 1.95 V) prbs7_check (-2.17 ns), freq_acq
+(-1.43 ns), loop_dac (-0.41 ns) and the deserialiser (-0.20 ns) still fail.
+
+The deserialiser's miss comes from ``if (!clk_half)``, which makes the
+125 MHz clock a data input of the ckl registers through the whole clk_half
+tree. A separate phase register for the load enable removes it. The other
+modules need their arithmetic split over pipeline stages or over several
+cycles. For freq_acq, the product can be formed over several cycles after each
+measurement instead of in the cycle that uses it.
+
+Hold
+----
+
+Every hold miss is a path from the ckl domain into the 125 MHz domain
+(deserialiser to fine_phase, freq_acq to loop_dac and training, and the removal
+checks of the reset synchroniser in the 125 MHz registers). At the slow
+corner the clk_half registers see their clock 3.71 ns after the ckl port,
+through the ckl tree, the divider register, its buffer and the clk_half tree,
+while the ckl registers see it after 0.82 ns. The skew of 2.9 ns is more than a
+ckl period, and hold repair stopped with "Unable to repair all hold checks
+within margin" (RSZ-0064). The
+divided clock must be balanced against ckl, or the 125 MHz logic must run on
+ckl with a clock enable, so that there is one tree.
+
+Status
+------
+
+Not fixed. The rows setup_slack_slow, setup_slack_fast, hold_slack_slow and
+hold_slack_fast stay pending with these figures.
