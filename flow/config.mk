@@ -8,8 +8,10 @@ export SDC_FILE = $(BARSO_ROOT)/flow/constraint.sdc
 export BARSO_SDC = $(SDC_FILE)
 
 # corners
-# ss_100C_1v60 bounds the slow end: the kit has no 125 C view, and its 1.60 V
-# lies 0.11 V under the slice's 1.71 V. ff_n40C_1v95 bounds the fast end.
+# The kit has no slow view at 125 C, so ss_100C_1v60 is taken as the slow
+# bound because its supply lies 0.11 V under the slice's 1.71 V, which is
+# expected to outweigh the missing 25 C. ff_n40C_1v95 lies beyond the fast end
+# at -40 C and 1.89 V.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -23,8 +25,19 @@ export OR_SEED = 7
 # repair
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.08
+
+# repair works on the worst 5 % of endpoints without a last pass, so that
+# paths it cannot close do not hold the run for many minutes
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+
+# clock and tie hooks
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_FLOORPLAN_TCL = $(BARSO_ROOT)/flow/clock_buffer.tcl
 export POST_CTS_TCL = $(BARSO_ROOT)/flow/post_cts.tcl
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1
+TIE_PADDING = $(BARSO_ROOT)/flow/tie_padding.tcl
+export PRE_DETAIL_PLACE_TCL = $(TIE_PADDING)
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(TIE_PADDING)
+export PRE_CTS_TCL = $(TIE_PADDING)
+export PRE_GLOBAL_ROUTE_TCL = $(TIE_PADDING)
+export PRE_DETAIL_ROUTE_TCL = $(TIE_PADDING)

@@ -87,16 +87,17 @@ The lane bench (benches/lane.py) was first closed on behavioural stand-ins for e
 
 ## Use
 
-Two commands set up and run everything on a fresh machine of this kind, from the repository root:
+These commands set up and run everything on a fresh machine of this kind, from the repository root:
 
 | command | what it does |
 |---|---|
 | `make lane` | builds the Python environment, the channel and the logic for d_cosim, and runs the lane bench at the typical corner: the ring measured at the corner, the logic's acquisition on its model, and the whole transistor lane, printing its figures |
 | `make test` | builds the same, runs the tests (pytest), runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make flow` | runs the receive logic through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks at the slow and fast corners, routing and antenna violations and its power at typical |
 
 `make test` is the command that CI runs (`.ci/run`, which also installs what it uses).
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this workplace), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog 13, and Python 3.11 (the packages in requirements.txt are installed into build/venv). The sky130A kit must be under `$PDK_ROOT`. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which is the list of every figure not yet met and every part of the specification not built yet.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this workplace), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog 13, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the flow bench), and Python 3.11 (the packages in requirements.txt are installed into build/venv). The sky130A kit must be under `$PDK_ROOT`. The sign-off verdict is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which is the list of every figure not yet met and every part of the specification not built yet.
 
 ## Layout of the repository
 
@@ -104,6 +105,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, and the slice top rx_slice.spice that only connects them |
 | rtl/ | receive logic in SystemVerilog, one module a file |
+| flow/ | the logic's OpenROAD flow script with its configuration, constraints, hooks, and the retiming window that its generator writes from the blocks bench |
 | channel/ | the channel generator (scikit-rf) and the subcircuit it writes |
 | benches/ | the lane, blocks, eye, front-end, ring, start-up, offset, retiming and logic benches, the far end, the d_cosim wrapper, SystemVerilog models of the analog side for the logic bench (benches/sv/), behavioural stand-ins for closing the lane, and the measurements |
 | model/ | the statistical eye and the phase-domain loop model, with its manual (model/README.rst) |
