@@ -4,9 +4,10 @@ Flow run time
 The flow script on the receive logic took 10.1 minutes of wall time and
 29 CPU minutes on this machine with NUM_CORES of 4, shared with other work,
 and its largest process (detailed routing) peaked at 1.16 GB. The run is
-build/flow, with the configuration of commit 2efba56. The flow bench run
-build/signoff/flow_run (commit 0768244) took 10.5 minutes with a peak of
-1.10 GB.
+build/flow, with the configuration of commit 2efba56. The flow bench runs
+build/signoff/flow_run (commit 0768244) and build/signoff/flow_run2 (commit
+9df0477, with the tie cell padding) took 10.5 and 12.0 minutes with peaks of
+1.10 and 1.12 GB.
 
 =========================  ==========  ===========  ===========
 Step                       Wall, s     CPU, s       Peak, MB

@@ -1,14 +1,14 @@
 Logic timing at the slow corner
 ===============================
 
-The flow bench (build/signoff/flow_run, commit 0768244, routed design with
-parasitics extracted by OpenRCX) misses setup by 18.91 ns at the slow corner
-and by 2.17 ns at the fast corner, and misses hold by 1.56 ns and 0.62 ns.
-Routing and antennas are clean. An earlier run of the same configuration
-(build/flow) gave the same figures, and the table below comes from its routed
-design. The receive logic was written and verified in RTL simulation only,
-and its paths are long chains of arithmetic, so timing repair cannot close
-them.
+The flow bench (build/signoff/flow_run2, commit 9df0477, routed design with
+parasitics extracted by OpenRCX) misses setup by 18.90 ns at the slow corner
+and by 2.14 ns at the fast corner, and misses hold by 1.56 ns and 0.62 ns.
+Routing and antennas are clean. An earlier run without the tie cell padding
+(build/flow, commit 2efba56) gave figures within 0.04 ns of these, and the
+table below comes from its routed design. The receive logic was written and
+verified in RTL simulation only, and its paths are long chains of arithmetic,
+so timing repair cannot close them.
 
 Setup
 -----
