@@ -77,5 +77,6 @@ foreach name {word* word_valid state* cause* fill* locked error_count* fifo_even
   }
 }
 
+# loads and drivers
 set_load 0.01 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
