@@ -33,7 +33,6 @@ export SKIP_LAST_GASP = 1
 
 # clock and tie hooks
 export SKIP_CTS_REPAIR_TIMING = 1
-export PRE_FLOORPLAN_TCL = $(BARSO_ROOT)/flow/clock_buffer.tcl
 export POST_CTS_TCL = $(BARSO_ROOT)/flow/post_cts.tcl
 TIE_PADDING = $(BARSO_ROOT)/flow/tie_padding.tcl
 export PRE_DETAIL_PLACE_TCL = $(TIE_PADDING)

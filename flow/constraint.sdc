@@ -11,13 +11,13 @@ set ref_period 40.0
 create_clock -name ckl -period $ckl_period [get_ports ckl]
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# the 125 MHz domain is timed from the buffer that the floorplan step
-# puts after the divider, because a clock on the register's own pin stops CTS
-set half_pins [get_pins -quiet clk_half_buffer*/X]
-if {[llength $half_pins]} {
-  create_generated_clock -name clk_half -source [get_ports ckl] -divide_by 2 $half_pins
+# the 125 MHz clock leaves the kit's clock gate in rx_logic, which passes
+# every other ckl edge, so it is ckl's edges 1, 2 and 5
+set half_pins [get_pins -quiet *half_gate*/GCLK]
+if {[llength $half_pins] != 1} {
+  error "the clock gate of the 125 MHz domain is missing"
 }
-set half_clock [expr {[llength $half_pins] ? "clk_half" : "ckl"}]
+create_generated_clock -name clk_half -source [get_ports ckl] -edges {1 2 5} $half_pins
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
@@ -37,7 +37,7 @@ set_timing_derate -late 1.05
 # set_max_delay on the same paths.
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
-  -group [get_clocks [list ckl $half_clock]]
+  -group [get_clocks [list ckl clk_half]]
 
 # retiming window of the samples
 source $::env(BARSO_ROOT)/flow/retiming_window.tcl
@@ -61,19 +61,19 @@ foreach name {ring_reset reg_read_data*} {
 # shift is static while the loop runs and gets a 125 MHz budget
 set ports [get_ports -quiet shift*]
 if {[llength $ports]} {
-  set_input_delay -clock $half_clock 1.5 $ports
+  set_input_delay -clock clk_half 1.5 $ports
 }
 
 # band and the DAC code go to the ring and DAC, which settle over
 # microseconds, so they only get a register-to-pad budget
 set_output_delay -clock ckl 0.5 [get_ports band*]
-set_output_delay -clock $half_clock 1.5 [get_ports dac_code*]
+set_output_delay -clock clk_half 1.5 [get_ports dac_code*]
 
 # word, word_valid and the status ports at 125 MHz
 foreach name {word* word_valid state* cause* fill* locked error_count* fifo_events*} {
   set ports [get_ports -quiet $name]
   if {[llength $ports]} {
-    set_output_delay -clock $half_clock 1.5 $ports
+    set_output_delay -clock clk_half 1.5 $ports
   }
 }
 

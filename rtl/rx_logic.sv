@@ -44,13 +44,24 @@ module rx_logic (
         .samples    (samples)
     );
 
+    // the 125 MHz clock passes each ckl edge on which the deserialiser's
+    // phase is low, the edges on which a divided clock would rise, and
+    // stops in reset as the divider did
+    logic half_phase;
+
     deserialiser deserialiser (
         .clk          (ckl),
         .rst_n        (reset_n),
         .samples      (samples),
-        .clk_half     (clk_half),
+        .clk_half     (half_phase),
         .window       (window),
         .window_valid (window_valid)
+    );
+
+    clock_gate half_gate (
+        .clk    (ckl),
+        .enable (reset_n && !half_phase),
+        .gated  (clk_half)
     );
 
     // 125 MHz

@@ -12,6 +12,7 @@ module rx_top (
     output logic [4:0]  dac_code,
     output logic [7:0]  word,
     output logic        word_valid,
+    output logic        word_clock,
     output logic        locked
 );
 
@@ -183,6 +184,9 @@ module rx_top (
     // a dead ring leaves the 125 MHz domain without a clock, so lock is qualified
     // and the failure reported from the reference domain
     assign locked = !ring_dead && training_state == Locked;
+
+    // word and word_valid change on its rising edge
+    assign word_clock = clk_half;
 
     registers registers (
         .ref_clk        (ref_clk),

@@ -1,19 +1,33 @@
-Divided clock on a plain buffer
-===============================
+Divided clock through a clock gate
+==================================
 
-The 125 MHz clock comes from the deserialiser's toggle register, and a
+The 125 MHz clock first came from the deserialiser's toggle register. A
 generated clock on a divider register's own output stops the clock tree
-builder. The floorplan hook (flow/clock_buffer.tcl) therefore places a buffer
-on the net ``clk_half`` and the constraints create ``clk_half`` on its output.
-Two details of that hook were found in the first runs.
+builder, so a floorplan hook put a plain buffer after the register and the
+constraints created ``clk_half`` on the buffer's output. The tree builder then
+built the 125 MHz tree below the buffer as a tree of its own. At the slow
+corner its registers saw their clock 3.71 ns after the ckl port, through the
+ckl tree, the divider, its buffer and their own tree, while the ckl registers
+saw it after 0.82 ns. A skew of 2.9 ns is about a ckl period, and hold repair
+on the paths from ckl into the 125 MHz domain (the deserialiser's window,
+acquisition's results, the reset synchroniser) stopped with RSZ-0064 at
+-1.56 ns (flow bench, build/signoff/flow_run2 on the flow branch).
 
-``insert_buffer -buffer_name clk_half_buffer`` names the instance
-``clk_half_buffer1``, so the constraints look for ``clk_half_buffer*/X``. With
-the exact name the generated clock was silently not created and 343 registers
-were unclocked at floorplan.
+The 125 MHz clock now leaves the kit's integrated clock gate
+(sky130_fd_sc_hd__dlclkp_1, rtl/clock_gate.sv) on ckl, enabled on the edges
+on which the divider would rise and held off in reset, so the same registers
+see the same edges. The constraints create ``clk_half`` on the gate's output
+with ckl's edges 1, 2 and 5. After the clock tree step (build/flow_icg, ss,
+100 C, 1.60 V, placement parasitics) the ckl registers see their clock 0.78 to
+0.87 ns after the port and the 125 MHz registers 2.10 to 2.37 ns after it: the
+tree builder treats the gate as a sink of ckl and builds the gated tree below
+it, but does not delay the ckl registers to match, so 1.3 to 1.5 ns of skew is
+left for hold repair, against 2.9 ns before. In simulation the gate is a latch
+and an AND, which also removes the race between a register's output and a
+clock that a register drives.
 
-With ``sky130_fd_sc_hd__clkbuf_4`` as the buffer, CTS reported "Net clk_half
-already has clock buffer clk_half_buffer1. Skipping..." (CTS-0105) and built no
-tree for the 125 MHz domain, because it treats any cell of its own buffer list
-as an existing tree. The buffer is now ``sky130_fd_sc_hd__buf_4``, which is not
-in that list, and CTS builds the tree below it.
+The pulse of the gated clock lasts one ckl high phase, so a testbench that
+samples on its falling edge samples about 2 ns after the rising edge rather
+than 4 ns. The logic bench's latency, read at that edge, fell from 87.3 to
+85.3 ns with no change in the logic (build/signoff/icg_logic on the flow
+branch).
