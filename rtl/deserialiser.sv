@@ -12,9 +12,9 @@ module deserialiser (
     logic        primed;
 
     // divider
-    // clk_half drives the 125 MHz clock tree only. Reading it as data would put
-    // that tree in front of the window registers, so the load enable toggles in
-    // a register of its own that stays in step with it.
+    // clk_half is the enable of the 125 MHz clock gate. The window's load
+    // enable toggles in a register of its own that stays in step with it, so
+    // neither net carries both loads.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             clk_half <= 1'b0;
