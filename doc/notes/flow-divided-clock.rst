@@ -28,6 +28,12 @@ clock that a register drives.
 
 The pulse of the gated clock lasts one ckl high phase, so a testbench that
 samples on its falling edge samples about 2 ns after the rising edge rather
-than 4 ns. The logic bench's latency, read at that edge, fell from 87.3 to
-85.3 ns with no change in the logic (build/signoff/icg_logic on the flow
-branch).
+than 4 ns. In simulation the divider's output rose in the same time step after
+the ckl registers had taken their new values, so a 125 MHz register could take
+a value launched on the same ckl edge, which no circuit does. The gate, a
+continuous assignment, rises with ckl itself. With the receive logic of
+main at 15d9fac (every timing change merged) the logic bench read a
+latency of 95.4 ns with the divider and 87.4 ns with the gate, with the same
+outcome in every case (build/signoff/merge2_logic on main and
+build/signoff/flow_logic3 on the flow branch). About 2 ns of the difference is
+the earlier falling edge; the rest was not traced.
