@@ -19,6 +19,9 @@ if {[llength $half_pins] != 1} {
 }
 create_generated_clock -name clk_half -source [get_ports ckl] -edges {1 2 5} $half_pins
 
+# the 125 MHz clock also leaves the block as word_clock
+create_generated_clock -name word_clock -source $half_pins -divide_by 1 [get_ports word_clock]
+
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -37,7 +40,7 @@ set_timing_derate -late 1.05
 # set_max_delay on the same paths.
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
-  -group [get_clocks [list ckl clk_half]]
+  -group [get_clocks [list ckl clk_half word_clock]]
 
 # retiming window of the samples
 source $::env(BARSO_ROOT)/flow/retiming_window.tcl
@@ -45,37 +48,17 @@ set_input_delay -clock ckl -max [expr {$ckl_period - $retiming_setup_ns}] [get_p
 set_input_delay -clock ckl -min $retiming_hold_ns [get_ports {s[*]}]
 
 # reference-domain ports, a quarter of the 40 ns period each
-foreach name {rst_n enable restart reg_address* reg_write_data* reg_write} {
-  set ports [get_ports -quiet $name]
-  if {[llength $ports]} {
-    set_input_delay -clock ref_clk 10.0 $ports
-  }
-}
-foreach name {ring_reset reg_read_data*} {
-  set ports [get_ports -quiet $name]
-  if {[llength $ports]} {
-    set_output_delay -clock ref_clk 10.0 $ports
-  }
-}
+set_input_delay -clock ref_clk 10.0 [get_ports {rst_n reg_address[*] reg_write_data[*] reg_write}]
+set_output_delay -clock ref_clk 10.0 [get_ports {ring_reset reg_read_data[*]}]
 
-# shift is static while the loop runs and gets a 125 MHz budget
-set ports [get_ports -quiet shift*]
-if {[llength $ports]} {
-  set_input_delay -clock clk_half 1.5 $ports
-}
+# band and the DAC code go to the ring and the DAC, which settle over
+# microseconds, so they get one 125 MHz period from the clock edge and no hold
+set_max_delay [expr {2 * $ckl_period}] -to [get_ports {band* dac_code*}]
+set_false_path -hold -to [get_ports {band* dac_code*}]
 
-# band and the DAC code go to the ring and DAC, which settle over
-# microseconds, so they only get a register-to-pad budget
-set_output_delay -clock ckl 0.5 [get_ports band*]
-set_output_delay -clock clk_half 1.5 [get_ports dac_code*]
-
-# word, word_valid and the status ports at 125 MHz
-foreach name {word* word_valid state* cause* fill* locked error_count* fifo_events*} {
-  set ports [get_ports -quiet $name]
-  if {[llength $ports]} {
-    set_output_delay -clock clk_half 1.5 $ports
-  }
-}
+# word, word_valid and locked leave with word_clock
+set_output_delay -clock word_clock -max 1.5 [get_ports {word[*] word_valid locked}]
+set_output_delay -clock word_clock -min 0.0 [get_ports {word[*] word_valid locked}]
 
 # loads and drivers
 set_load 0.01 [all_outputs]

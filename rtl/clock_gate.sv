@@ -7,7 +7,7 @@ module clock_gate (
 `ifdef SYNTHESIS
     // the kit's integrated gate, so the tree builder balances the gated
     // clock against the registers on clk
-    sky130_fd_sc_hd__dlclkp_1 latch_gate (
+    sky130_fd_sc_hd__dlclkp_4 latch_gate (
         .CLK  (clk),
         .GATE (enable),
         .GCLK (gated)

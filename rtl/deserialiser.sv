@@ -21,8 +21,8 @@ module deserialiser (
         else
             clk_half <= ~clk_half;
 
-    // the window is loaded on the edge where clk_half falls, so it is stable
-    // for a full ckl period on either side of the clk_half rising edge
+    // the window is loaded on the ckl edge that the 125 MHz clock passes, so
+    // the detector's first stage has a whole 125 MHz period
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             load         <= 1'b0;
@@ -33,7 +33,7 @@ module deserialiser (
         end else begin
             load  <= ~load;
             early <= samples;
-            if (load) begin
+            if (!load) begin
                 window <= {samples, early};
 
                 // the first window after reset carries the capture's reset value
