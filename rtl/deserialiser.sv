@@ -12,17 +12,17 @@ module deserialiser (
     logic        primed;
 
     // divider
-    // clk_half drives the 125 MHz clock tree only. Reading it as data would put
-    // that tree in front of the window registers, so the load enable toggles in
-    // a register of its own that stays in step with it.
+    // clk_half is the enable of the 125 MHz clock gate. The window's load
+    // enable toggles in a register of its own that stays in step with it, so
+    // neither net carries both loads.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             clk_half <= 1'b0;
         else
             clk_half <= ~clk_half;
 
-    // the window is loaded on the edge where clk_half falls, so it is stable
-    // for a full ckl period on either side of the clk_half rising edge
+    // the window is loaded on the ckl edge that the 125 MHz clock passes, so
+    // the detector's first stage has a whole 125 MHz period
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             load         <= 1'b0;
@@ -33,7 +33,7 @@ module deserialiser (
         end else begin
             load  <= ~load;
             early <= samples;
-            if (load) begin
+            if (!load) begin
                 window <= {samples, early};
 
                 // the first window after reset carries the capture's reset value

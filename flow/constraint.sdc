@@ -1,0 +1,65 @@
+# ckl at the top of acquisition's code search. The highest mid code that the
+# band search stops at is 336.3 MHz (tt, -40 C, 1.89 V, ring bench of the CI
+# run of ddcc10f), so 2.95 ns leaves 0.02 ns under its 2.97 ns period.
+# The power run sets ckl_period to the 4 ns lock rate before reading this.
+if {![info exists ckl_period]} {
+  set ckl_period 2.95
+}
+set ref_period 40.0
+
+# clocks
+create_clock -name ckl -period $ckl_period [get_ports ckl]
+create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+
+# the 125 MHz clock leaves the kit's clock gate in rx_logic, which passes
+# every other ckl edge, so it is ckl's edges 1, 2 and 5
+set half_pins [get_pins -quiet *half_gate*/GCLK]
+if {[llength $half_pins] != 1} {
+  error "the clock gate of the 125 MHz domain is missing"
+}
+create_generated_clock -name clk_half -source [get_ports ckl] -edges {1 2 5} $half_pins
+
+# the 125 MHz clock also leaves the block as word_clock
+create_generated_clock -name word_clock -source $half_pins -divide_by 1 [get_ports word_clock]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# reference domain
+# ref_clk shares no edge with the ring. Single bits cross through two-flop
+# synchronisers (heartbeat_sync, ref_sync, *_sync), and the ring's reset is
+# released through reset_sync on the ckl side. The status snapshot's shadow
+# register loads only after its request has passed such a synchroniser, at
+# least one 40 ns period after the holding register, so its data paths of a
+# few ns need no bound of their own. OpenSTA lets these groups override any
+# set_max_delay on the same paths.
+set_clock_groups -asynchronous \
+  -group [get_clocks ref_clk] \
+  -group [get_clocks [list ckl clk_half word_clock]]
+
+# retiming window of the samples
+source $::env(BARSO_ROOT)/flow/retiming_window.tcl
+set_input_delay -clock ckl -max [expr {$ckl_period - $retiming_setup_ns}] [get_ports {s[*]}]
+set_input_delay -clock ckl -min $retiming_hold_ns [get_ports {s[*]}]
+
+# reference-domain ports, a quarter of the 40 ns period each
+set_input_delay -clock ref_clk 10.0 [get_ports {rst_n reg_address[*] reg_write_data[*] reg_write}]
+set_output_delay -clock ref_clk 10.0 [get_ports {ring_reset reg_read_data[*]}]
+
+# band and the DAC code go to the ring and the DAC, which settle over
+# microseconds, so they get one 125 MHz period from the clock edge and no hold
+set_max_delay [expr {2 * $ckl_period}] -to [get_ports {band* dac_code*}]
+set_false_path -hold -to [get_ports {band* dac_code*}]
+
+# word, word_valid and locked leave with word_clock
+set_output_delay -clock word_clock -max 1.5 [get_ports {word[*] word_valid locked}]
+set_output_delay -clock word_clock -min 0.0 [get_ports {word[*] word_valid locked}]
+
+# loads and drivers
+set_load 0.01 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]

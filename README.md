@@ -34,10 +34,11 @@ Two commands run the project from the repository root.
 |---|---|
 | `make lane` | builds the Python environment in build/venv from requirements.txt, the RTL for d_cosim (build/rtl/rx_cosim.vvp), the channel (build/channel/channel.spice) and the ring's layout (build/layout/ring.gds, drawn again on every call), then runs the lane bench at tt through `signoff sim`. The bench measures the ring at the corner, runs the logic's acquisition on its model and simulates the whole transistor lane, prints its figures and leaves its runs in build/signoff/barso.sim.lane/. The lane run at tt took 15 minutes in the CI run of ddcc10f. |
 | `bash .ci/run` | the CI command. It installs make and python3-venv with apt-get, checks that ngspice, iverilog, vvp, magic, netgen, klayout and signoff are on the PATH, and runs `make test`. That builds the same as `make lane`, then runs pytest and `signoff run` on each configuration in signoff/ at once, prints their logs and signoff/pending, and fails if pytest or any configuration fails. It took 30.0 minutes and 3.65 CPU hours on 8 cores for commit ddcc10f (Lane bring-up, section CI time). |
+| `make flow` | runs the receive logic through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks at the slow and fast corners, routing and antenna violations and its power at typical |
 
 On a fresh machine `bash .ci/run` does all of its own set-up, but it needs root and a package mirror for apt-get. `make lane` installs no system package, so make and python3-venv must be installed first (running `bash .ci/run` once does it).
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog 13 (iverilog and vvp), Magic 8.3, netgen 1.5, KLayout 0.30 and Python 3.11 with venv. The packages in requirements.txt are installed into build/venv. The sky130A kit must be under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog 13 (iverilog and vvp), Magic 8.3, netgen 1.5, KLayout 0.30, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for the flow bench) and Python 3.11 with venv. The packages in requirements.txt are installed into build/venv. The sky130A kit must be under `$PDK_ROOT`.
 
 The sign-off verdict of a configuration is the last line that `signoff run` prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, and it exits 0. SIGNOFF FAIL exits 1. A key of the form NAME:CHECK:ITEM in signoff/pending names an item that signoff judges and that fails for the reason given, and a key without a colon is the project's own, for a part of the specification not built yet or a rule of the plan that is not met. The rows pending at this commit are these.
 
@@ -61,6 +62,7 @@ The lane bench (benches/lane.py) was first closed on behavioural stand-ins for e
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, and the slice top rx_slice.spice that only connects them |
 | rtl/ | receive logic in SystemVerilog, one module a file |
+| flow/ | the logic's OpenROAD flow script with its configuration, constraints, hooks, and the retiming window that its generator writes from the blocks bench |
 | channel/ | the channel generator (scikit-rf) and the subcircuit it writes |
 | benches/ | the lane, blocks, eye, front-end, ring, start-up, offset, retiming and logic benches, the far end, the d_cosim wrapper, SystemVerilog models of the analog side for the logic bench (benches/sv/), behavioural stand-ins for closing the lane, and the measurements |
 | model/ | the statistical eye and the phase-domain loop model, with its manual (Lane model) |
