@@ -21,8 +21,9 @@ module deserialiser (
         else
             clk_half <= ~clk_half;
 
-    // the window is loaded on the ckl edge that the 125 MHz clock passes, so
-    // the detector's first stage has a whole 125 MHz period
+    // The window is loaded on the edge between two edges of the 125 MHz clock,
+    // so it is stable for a ckl period on either side of the edge that takes
+    // it. The 125 MHz tree reaches its registers later than ckl's own.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             load         <= 1'b0;
@@ -33,7 +34,7 @@ module deserialiser (
         end else begin
             load  <= ~load;
             early <= samples;
-            if (!load) begin
+            if (load) begin
                 window <= {samples, early};
 
                 // the first window after reset carries the capture's reset value

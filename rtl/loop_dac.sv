@@ -49,10 +49,10 @@ module loop_dac #(
     assign correction = rounded(fill, one_hot(shift));
 
     // input pipeline
-    // The loop runs two cycles behind its inputs. The fill is registered as it
-    // arrives and its rounded correction a cycle later, and every control is
-    // delayed to match, so a fold still meets the fill of the cycle in which
-    // the FIFO was re-centred.
+    // The loop runs two cycles behind its inputs. The fill and its rounded
+    // correction are registered as they arrive and the correction again a
+    // cycle later, and every control is delayed to match, so a fold still
+    // meets the fill of the cycle in which the FIFO was re-centred.
     logic [5:0]        fill_q;
     logic [7:0]        shift_select;
     logic [9:0]        controls_early;
@@ -69,7 +69,6 @@ module loop_dac #(
     logic              follow_early;
     logic              hold_early;
 
-    assign next_applied = rounded(fill_q, shift_select);
     assign {load_q, load_code_q, track_q, fold_q, follow_q, hold_q} = controls;
     assign {fold_early, follow_early, hold_early} = controls_early[2:0];
 
@@ -79,12 +78,14 @@ module loop_dac #(
             shift_select   <= one_hot(3'd3);
             controls_early <= '0;
             controls       <= '0;
+            next_applied   <= '0;
             applied        <= '0;
         end else begin
             fill_q         <= fill;
             shift_select   <= one_hot(shift);
             controls_early <= {load, load_code, track, fold, follow, hold};
             controls       <= controls_early;
+            next_applied   <= correction;
             applied        <= next_applied;
         end
 
@@ -227,13 +228,11 @@ module loop_dac #(
             period_last <= next_last;
             restart     <= !follow_early || fold_early || (!hold_early && next_last);
 
-            // the rounding bit enters as the carry into the low sum
             sum_low <= next_low;
             if (restart)
                 low_total <= 8'(next_applied);
             else
-                low_total <= $signed({2'b00, hold_q ? sum_low : 6'(low_total)})
-                           + 8'(scaled(fill_q, shift_select)) + 8'(half(fill_q, shift_select));
+                low_total <= $signed({2'b00, hold_q ? sum_low : 6'(low_total)}) + 8'(next_applied);
 
             if (restart) begin
                 period_cycles <= '0;

@@ -101,11 +101,17 @@ module rx_top (
     logic        acquire_count_valid;
     logic [1:0]  acquire_band;
 
+    // The start crosses from a 125 MHz register straight into a ckl register,
+    // because the 125 MHz tree reaches its registers later than ckl's own and
+    // leaves no time for logic on the way.
+    logic acquire_request;
+    logic acquire_start_ckl;
+
     freq_acq freq_acq (
         .ckl         (ckl),
         .rst_n       (reset_n),
         .ref_clk     (ref_clk),
-        .start       (acquire_start),
+        .start       (acquire_start_ckl),
         .band        (acquire_band),
         .code        (acquire_code),
         .done        (acquire_done),
@@ -126,6 +132,18 @@ module rx_top (
             half_reset_sync <= {half_reset_sync[0], 1'b1};
 
     assign half_reset_n = half_reset_sync[1];
+
+    always_ff @(posedge clk_half or negedge half_reset_n)
+        if (!half_reset_n)
+            acquire_request <= 1'b0;
+        else
+            acquire_request <= acquire_start;
+
+    always_ff @(posedge ckl or negedge reset_n)
+        if (!reset_n)
+            acquire_start_ckl <= 1'b0;
+        else
+            acquire_start_ckl <= acquire_request;
 
     logic [2:0] training_state;
     logic [2:0] training_cause;
