@@ -24,7 +24,7 @@ export OR_SEED = 7
 
 # repair
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN = 0.08
+export HOLD_SLACK_MARGIN = 0.2
 
 # repair works on the worst 5 % of endpoints without a last pass, so that
 # paths it cannot close do not hold the run for many minutes

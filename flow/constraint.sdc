@@ -42,6 +42,15 @@ set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
   -group [get_clocks [list ckl clk_half word_clock]]
 
+# The window changes only on the ckl edges between two 125 MHz edges (the
+# deserialiser's load), never on an edge that the 125 MHz clock passes, so its
+# hold check moves one ckl period on.
+set_multicycle_path -hold 1 -start -from [get_cells *deserialiser.window*] -to [get_clocks clk_half]
+
+# The 125 MHz reset synchronisers take reset_n as an asynchronous clear, and
+# their own two stages time its release.
+set_false_path -to [get_pins *half_reset_sync*/RESET_B]
+
 # retiming window of the samples
 source $::env(BARSO_ROOT)/flow/retiming_window.tcl
 set_input_delay -clock ckl -max [expr {$ckl_period - $retiming_setup_ns}] [get_ports {s[*]}]

@@ -124,6 +124,8 @@ module loop_dac #(
     logic signed [13:0] sum_high;
     logic [5:0]         sum_low;
     logic signed [7:0]  low_total;
+    logic signed [7:0]  held_total;
+    logic signed [7:0]  running_total;
     logic               carry_up;
     logic               carry_down;
     logic [3:0]         reach_up;
@@ -189,6 +191,11 @@ module loop_dac #(
         offset    = 3'(carry_up) - 3'(carry_down) + 3'(next_up) - 3'(next_down);
 
         next_low  = restart ? 6'd0 : hold_q ? sum_low : 6'(low_total);
+
+        // both sums are formed before the choice, because hold_q reaches
+        // every bit of them
+        held_total    = $signed({2'b00, sum_low}) + 8'(next_applied);
+        running_total = $signed({2'b00, 6'(low_total)}) + 8'(next_applied);
         next_high = ({14{carry_up}} & (sum_high + 14'sd1))
                   | ({14{carry_down}} & (sum_high - 14'sd1))
                   | ({14{!carry_up && !carry_down}} & sum_high);
@@ -231,8 +238,10 @@ module loop_dac #(
             sum_low <= next_low;
             if (restart)
                 low_total <= 8'(next_applied);
+            else if (hold_q)
+                low_total <= held_total;
             else
-                low_total <= $signed({2'b00, hold_q ? sum_low : 6'(low_total)}) + 8'(next_applied);
+                low_total <= running_total;
 
             if (restart) begin
                 period_cycles <= '0;

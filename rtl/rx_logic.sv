@@ -72,9 +72,20 @@ module rx_logic (
         .window_valid (window_valid)
     );
 
+    // The gate's enable is a register of its own, set for the edge after
+    // next when reset_n will be high and the divider low then, because
+    // reset_n's tree is too slow for the gate's setup.
+    logic half_enable;
+
+    always_ff @(posedge ckl or negedge rst_n)
+        if (!rst_n)
+            half_enable <= 1'b0;
+        else
+            half_enable <= reset_sync[0] && (!reset_sync[1] || half_phase);
+
     clock_gate half_gate (
         .clk    (ckl),
-        .enable (reset_n && !half_phase),
+        .enable (half_enable),
         .gated  (clk_half)
     );
 
