@@ -44,7 +44,7 @@ First review
      - Retiming on ph10 and ph0 left the bare sampler clock-to-q as hold margin, and no constraint covered the capture at slow.
      - eats the timing margins
      - Retime on ph9 and ph19, capture on a tap of ph6 or ph7, window written as the input delay of s[19:0].
-     - Blocks bench rows retiming_setup and retiming_hold at every corner, and the PRBS rows of the lane bench at every corner. The flow's slack rows with the input delays of s[19:0] have not been run (flow not built).
+     - Blocks bench rows retiming_setup and retiming_hold at every corner, and the PRBS rows of the lane bench at every corner. Flow bench rows setup_slack_slow, hold_slack_slow, setup_slack_fast and hold_slack_fast, with the input delays of s[19:0] taken from the blocks bench's retiming window at slow and fast (flow/retiming_window.tcl).
    * - 7
      - Truncated loop shift and code search park the fill 16 UI from centre with +300 ppm, outside a usable fill of 8 to 55.
      - eats the FIFO margin
@@ -59,7 +59,7 @@ First review
      - The lane's energy covers only transistors while the budget counted the logic, leaving 1 % margin.
      - minor
      - Transistor energy from the lane, logic power from the flow, both and their sum in the datasheet.
-     - Row energy of the lane bench at tt (stretch). The logic's energy from the flow has not been run (flow not built), and the datasheet holds it as an open row.
+     - Row energy of the lane bench at tt (stretch). The flow bench prints the logic's power at typical with the logic bench's activity (logic_power_uw, no row), and the datasheet gives both figures and their sum.
 
 Second review
 -------------
@@ -82,7 +82,7 @@ Second review
      - Frequency acquisition measures the mid code of every band, so at a slow corner the logic clock, taken from the ring, reaches 300 to 430 MHz while the logic is timed at 250 MHz.
      - wrong band or bad state during acquisition
      - Measure bands from the slowest upwards and stop at the first whose mid code exceeds 250 MHz, and time ckl in the flow at about 300 MHz.
-     - tests/test_acquire.py, test_search_stops_at_the_first_band_above, and every logic bench case that acquires. Timing ckl in the flow has not been run (flow not built, listed in signoff/pending).
+     - tests/test_acquire.py, test_search_stops_at_the_first_band_above, and every logic bench case that acquires. The flow bench times ckl at 2.95 ns, under the period of the highest band mid that the band search stops at (336.3 MHz, tt, -40 °C, 1.89 V, ring bench), rows setup_slack_slow and setup_slack_fast.
    * - R3
      - The watchdog's repeat test fails valid 1010 data when the spread holds the edges still for a microsecond, and misses an idle line whose samplers toggle at random.
      - false FAIL on good data, missed idle line

@@ -17,19 +17,22 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The platform maps adders to its full-adder cells, whose ripple carry takes
+# about 1 ns a bit at the slow corner. Without the map ABC builds the adders
+# from gates against the clock period.
+export ADDER_MAP_FILE =
+
 # floorplan
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 export OR_SEED = 7
 
 # repair
-export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN = 0.2
-
-# repair works on the worst 5 % of endpoints without a last pass, so that
-# paths it cannot close do not hold the run for many minutes
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1
+export SETUP_SLACK_MARGIN = 0.2
+# the platform sets this after the design, and repair needs other footprints
+# to size the flip-flops on the crossings into the 125 MHz domain
+override export MATCH_CELL_FOOTPRINT = 0
+export HOLD_SLACK_MARGIN = 0.3
 
 # clock and tie hooks
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -17,9 +17,9 @@ The table gives the worst setup slack and the number of failing endpoints of
 each module at the slow corner (ss, 100 C, 1.60 V), with ckl at 2.95 ns and
 the 125 MHz domain at 5.90 ns.
 
-=================  =========  =========
-Module             Slack, ns  Endpoints
-=================  =========  =========
+==================  =========  =========
+Module              Slack, ns  Endpoints
+==================  =========  =========
 prbs7_check          -18.91        27
 loop_dac             -13.18        43
 fine_phase           -11.99        26
@@ -29,7 +29,7 @@ watchdog              -4.07         5
 training              -2.82        34
 elastic_fifo          -1.97        66
 downsampler           -1.32        12
-=================  =========  =========
+==================  =========  =========
 
 Recovery checks of the asynchronous reset fail by up to 1.06 ns, and the fill
 outputs by 2.56 ns against their 1.5 ns budget. In prbs7_check the worst path
@@ -62,8 +62,33 @@ within margin" (RSZ-0064). The
 divided clock must be balanced against ckl, or the 125 MHz logic must run on
 ckl with a clock enable, so that there is one tree.
 
-Status
-------
+Closing
+-------
 
-Not fixed. The rows setup_slack_slow, setup_slack_fast, hold_slack_slow and
-hold_slack_fast stay pending with these figures.
+Each module was then recast for the slow corner, each checked alone in Yosys
+and OpenSTA before the flow (notes Timing of the PRBS7 checker, of the loop,
+of the detector, picker and watchdog, of acquisition and the deserialiser, and
+of the training, FIFO and registers), and the clocking was changed as the note
+Divided clock through a clock gate describes. Every run below is a whole run of
+the flow script on this machine, in its own run folder.
+
+==============================  =========  =========  =========  =========
+Run (folder, change)            Setup      Hold       Setup      Hold
+                                slow, ns   slow, ns   fast, ns   fast, ns
+==============================  =========  =========  =========  =========
+flow_run2, first RTL            -18.90     -1.56      -2.14      -0.62
+flow_merge, checker, detector,  -10.70     -0.52      +0.59      -0.26
+acquisition recast, clock gate
+flow_bal, every module recast,  -3.63      -2.71      +0.16      -0.61
+ckl delayed to the gated tree
+flow_c, ckl not delayed         -1.51      -0.59      +1.05      -0.26
+flow_d, start and sum           -1.17      -0.46      +1.06      -0.21
+registers
+flow_e, gate enable register,   -1.11      -0.10      +1.05      +0.04
+window hold exception
+flow_f, adders from gates,      -0.45      -0.10      +0.97      +0.06
+repair on every endpoint
+==============================  =========  =========  =========  =========
+
+The first three runs are in the flow branch's build folder and the others in
+the main tree's. Routing and antenna violations were 0 in every run.

@@ -16,13 +16,13 @@ run of the same bench, which holds that band and code at a 20 ps step, ran at
 254.6 MHz. Runs of the slice deck from release at band 2, code 11 (tt,
 extracted ring) gave these settled frequencies.
 
-========== ================ ======================
-Step limit Settled frequency CPU time for 30 ns
-========== ================ ======================
-50 ps      253.1 MHz        about 50 s
-20 ps      254.65 MHz       68 s
-10 ps      254.86 MHz       88 s
-========== ================ ======================
+==========  =================  ======================
+Step limit  Settled frequency  CPU time for 30 ns
+==========  =================  ======================
+50 ps       253.1 MHz          about 50 s
+20 ps       254.65 MHz         68 s
+10 ps       254.86 MHz         88 s
+==========  =================  ======================
 
 The step, not the settling, carried most of the error. From its own release
 the ring was within 0.1 % of its settled period after two periods. Toggled

@@ -64,8 +64,10 @@ starved devices and rail clamps, k = 2    3, 29       187.7 to 252.2      1.34
 starved devices and rail clamps, k = 2.5  3, 14       215.0 to 266.1      1.24        1.09 to 1.18
 starved devices and rail clamps, k = 3    2, 16       209.3 to 265.0      1.27
 every stage device, k = 2                 3, 13       188.9 to 307.9      1.63        1.20 to 1.29
-every stage device, k = 3                 no result, the phases disagree on the period by more than 1 %
+every stage device, k = 3                 none        no result (1)
 ========================================  ==========  ==================  ==========  ============
+
+(1) The phases disagreed on the period by more than 1 %.
 
 Widening the starved devices alone does not work, because the inverters then
 set the current and the tuning range collapses to a ratio of 1.24 to 1.34,
