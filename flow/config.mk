@@ -28,10 +28,7 @@ export PLACE_DENSITY = 0.55
 export OR_SEED = 7
 
 # repair
-export SETUP_SLACK_MARGIN = 0.2
-# the platform sets this after the design, and repair needs other footprints
-# to size the flip-flops on the crossings into the 125 MHz domain
-override export MATCH_CELL_FOOTPRINT = 0
+export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.3
 
 # clock and tie hooks
