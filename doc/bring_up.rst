@@ -74,21 +74,22 @@ Faults met on the way are in the notes beside this file. Three belonged to the b
 CI time
 -------
 
-`bash .ci/run` ran whole in a fresh clone of commit ddcc10f, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 1798 s of wall time (29.97 minutes) and used 13141 s of CPU time (3.65 hours, user and system time of every process it waited for). The slice's configuration took 1654 s for its specification rows and 109 s for its three faults, and the ring's configuration (DRC 176 s, its own rows 508 s) and pytest (141 s) ran beside it. The run before it, of commit 75c8c40, gave the same figures in both configurations and ended in SIGNOFF FAIL only because phase_step_min_mismatch was met while still listed in signoff/pending. It took 2001 s (33.3 minutes) and 14998 s (4.17 hours), so the same simulations cost 14 % more CPU time in one run than in the other on this machine. By their run folders the front-end bench, the lane's probe runs and the blocks bench's noise runs, all new since the runs of the ring layout (2.85 to 3.6 hours), take about 20 CPU minutes. No run on a 2-core machine was made. The same CPU time spread over two cores comes to 110 to 125 minutes against CI's limit of 120 minutes, so CI would not land on such a machine in the slower case.
+`bash .ci/run` ran whole in a fresh clone of commit 396ba3c, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 2054 s of wall time (34.2 minutes) and used 15269 s of CPU time (4.24 hours, user and system time of every process it waited for), against the 30 minutes that the specification aims at. The slice's configuration took 1868 s for its specification rows and 154 s for its three faults, and the ring's configuration (DRC 334 s, its own rows 500 s) and pytest (200 s) ran beside it. The run of ddcc10f, before the flow bench, took 29.97 minutes and 3.65 CPU hours. The flow bench added 39 CPU minutes (detailed routing 26 of them) and the lane's longer record about 6. No run on a 2-core machine was made. The same CPU time spread over two cores comes to about 130 minutes, over CI's limit of 120 minutes, so CI would not land on such a machine.
 
-Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of ddcc10f, from its first file to its last, with every core busy, so it is close to the run's CPU time.
+Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of 396ba3c, from its first file to its last, with every core busy, so it is close to the run's CPU time, except for the flow, which runs four threads.
 
 =========  ====  ===========  ==============  ============
 Bench      Runs  Sum of runs  Longest run     Time-out
 =========  ====  ===========  ==============  ============
-ring       20    113 min      8.1 min         28 min
-lane       3     45 min       17.1 min        60 min
-offset     22    21 min       1.2 min         30 min, default
-blocks     3     18 min       6.5 min         25 min
-startup    15    8.6 min      0.8 min         30 min, default
-frontend   15    5.4 min      0.5 min         1.5 min
-logic      1     1.7 min      1.7 min         8 min
-eye        3     1.5 min      0.5 min         2 min
+ring       20    116 min      7.9 min         28 min
+lane       3     51 min       19.2 min        60 min
+flow       1     19 min       19.1 min        60 min
+blocks     3     20 min       7.3 min         25 min
+offset     22    16 min       0.9 min         30 min, default
+startup    15    8 min        0.9 min         30 min, default
+frontend   15    4 min        0.4 min         1.5 min
+logic      1     3.9 min      3.9 min         12 min
+eye        3     1 min        0.4 min         2 min
 =========  ====  ===========  ==============  ============
 
 The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and the front-end bench's fifteen its three corners and twelve crossings. Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so in this run two runs of each of the ring, start-up and front-end benches repeated others, about 15 CPU minutes in all, with the same figures. Benches share no results, so these runs stay.

@@ -95,7 +95,10 @@ The receive logic (rtl/rx_top.sv) has these ports.
      - DAC code, to d0 to d4
    * - word[7:0], word_valid
      - out
-     - parallel word at 125 MHz
+     - parallel word at 125 MHz, changing on the rising edge of word_clock
+   * - word_clock
+     - out
+     - the 125 MHz clock of the logic, ckl passed through a clock gate on every other edge
    * - locked
      - out
      - asserted in LOCKED
@@ -115,7 +118,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-Every figure in this section comes from the CI run of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since that commit, and later commits changed only plots, documents and how the benches read and report their runs. The CI run of commit 75c8c40 gave the same figures. The slice's configuration ended in SIGNOFF OPEN, with only the six rows of the logic's flow failing, and the ring's configuration ended in SIGNOFF PASS.
+Every figure in this section comes from the CI run of commit 396ba3c in a fresh clone (`bash .ci/run`, 34.2 minutes on 8 cores), unless a row names another run. The slice's configuration ended in SIGNOFF OPEN, with only setup_slack_slow and hold_slack_slow of the logic's flow failing, both in signoff/pending, and the ring's configuration ended in SIGNOFF PASS. The circuits and the ring's layout script are those of the CI run of ddcc10f, which gave the same figures for every bench but the lane, the logic bench and the loop's phase margin.
 
 The source of each figure is marked in the last column, followed by the bench that printed it.
 
@@ -125,7 +128,7 @@ The source of each figure is marked in the last column, followed by the bench th
 
 Note that signoff's own results table marks every row of the slice as met on the schematic, also where the ring is its extraction. Its run notes name the blocks that were simulated from their SPICE netlists, and the ring is never among them.
 
-The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. It then holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 250 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 136 to 144 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
+The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. It then holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 280 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 160 to 176 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -138,38 +141,38 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - Limit
      - Source, bench
    * - PRBS7 errors in bits compared
-     - 0 in 144
-     - 0 in 144
-     - 0 in 136
+     - 0 in 168
+     - 0 in 176
+     - 0 in 160
      - 0 in at least 127
      - extracted, lane
    * - Far end against the held ring, set and measured
-     - +300, +364 ppm
-     - -300, -264 ppm
-     - +300, +328 ppm
+     - +300, +372 ppm
+     - -300, -262 ppm
+     - +300, +325 ppm
      - at least 200 ppm in the set direction (own row)
      - extracted, lane
    * - Picker windows of 7, 8 and 9 bits
-     - 2, 18, 3
-     - 1, 21, 1
-     - 2, 19, 2
+     - 2, 21, 3
+     - 2, 23, 2
+     - 2, 22, 2
      - a 9 at tt and fast, a 7 at slow (own row)
      - extracted and RTL, lane
    * - Band and code from acquisition on the ring model
      - 2, 11
-     - 2, 12
+     - 2, 13
      - 1, 20
      -
      - extracted and RTL, lane
    * - Ring held in the lane against the model's table
      - 249.92 against 250.27 MHz (0.14 %)
-     - 248.01 against 248.34 MHz (0.13 %)
+     - 251.64 against 252.00 MHz (0.14 %)
      - 248.66 against 248.92 MHz (0.11 %)
      - within 0.75 % (own row)
      - extracted and model, lane
    * - Eye height at the sampler inputs
-     - 510 mV
-     - 551 mV
+     - 509 mV
+     - 543 mV
      - 396 mV
      - at least 140 mV at slow
      - extracted, lane
@@ -181,7 +184,7 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - extracted, lane
    * - Sampling margin, lane against model
      - 234, 253 mV (7.4 %)
-     - 233, 261 mV (10.7 %)
+     - 233, 258 mV (9.8 %)
      - 159, 178 mV (10.5 %)
      - within 20 %
      - extracted and model, lane
@@ -337,14 +340,14 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - model, blocks (1e-12 estimate)
    * - Settled FIFO fill with down-spread and +300 ppm
      - 27 to 29
-     - 35 to 36
+     - 34 to 36
      - 34 to 36
      - 8 to 55 (own row)
      - model, blocks
-   * - Loop phase margin with 48 ns of logic latency
-     - 51 deg
-     - 53 deg
-     - 58 deg
+   * - Loop phase margin with 72 ns of logic latency
+     - 48 deg
+     - 50 deg
+     - 55 deg
      - at least 45 deg (own row)
      - model, blocks
 
@@ -372,17 +375,56 @@ The logic bench runs the RTL in Icarus with a model of the analog side in the lo
      - flagged
      - flagged (own row)
    * - Latency from pad to word with the FIFO centred
-     - 87.3 ns
+     - 87.4 ns
      - at most 100 ns
    * - Output bits unknown after reset (Icarus)
      - 0
      - 0
    * - Power-on to LOCKED, nominal case
-     - 53.5 µs
+     - 53.7 µs
      - at most 100 µs (own row)
    * - Settled FIFO fill, spread cases at +300 ppm
-     - 35 to 37
+     - 26 to 29
      -
+
+Receive logic through the flow
+------------------------------
+
+The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.py, bench flow) with the slow corner ss, 100 °C, 1.60 V and the fast corner ff, -40 °C, 1.95 V, which bound the slice's 1.71 to 1.89 V and -40 to 125 °C from the kit's views, and a 5 % derate. ckl is timed at 2.95 ns, under the 2.97 ns period of the highest band mid that acquisition's band search stops at (336.3 MHz, tt, -40 °C, 1.89 V, ring bench), and the 125 MHz domain is its gated clock at 5.90 ns. The reference clock is asynchronous. The input delays of s[19:0] come from the retiming window of the blocks bench at slow and fast (flow/retiming_window.tcl). Each corner is timed alone on the routed design with its extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 25 20
+
+   * - Figure
+     - Result
+     - Limit
+   * - Worst setup slack, slow corner
+     - -0.45 ns
+     - at least 0
+   * - Worst hold slack, slow corner
+     - -0.10 ns
+     - at least 0
+   * - Worst setup slack, fast corner
+     - +0.97 ns
+     - at least 0
+   * - Worst hold slack, fast corner
+     - +0.06 ns
+     - at least 0
+   * - Detailed-route DRC violations
+     - 0
+     - 0
+   * - Antenna violations after routing
+     - 0
+     - 0
+   * - Cells, core area
+     - 7680, 199656 µm²
+     -
+   * - Power at typical (tt, 25 °C, 1.80 V) with the logic bench's activity
+     - 35.6 mW
+     -
+
+The slow corner misses setup on the detector's first stage, which takes the deserialiser's window one ckl period plus the clock skew after it is loaded, and hold on the capture of s[19:0], whose clock arrives about 1.3 ns after the ckl port. Both rows stay in signoff/pending with their best figures after eight recorded runs of the flow (note "Logic timing at the slow corner", which gives each run). The power is an estimate: the activity of the nominal case after lock annotates 84 % of the register outputs and 5 % of all pins, and OpenSTA propagates it through the rest.
 
 Energy
 ------
@@ -398,38 +440,39 @@ The lane's figure covers the transistor blocks only (termination, CTLE, samplers
      - Source
    * - Transistor blocks of the lane
      - 7.63 pJ/bit
-     - extracted, lane, CI run of ddcc10f
-   * - Receive logic
-     - open
-     - flow at typical, not built yet
+     - extracted, lane
+   * - Receive logic, 35.6 mW at 1 Gb/s
+     - 35.6 pJ/bit
+     - routed layout with extracted wires at typical, flow, activity of the logic bench's nominal case
    * - Slice, sum of the two
-     - open
-     - follows the logic's figure
+     - 43.2 pJ/bit
+     - 
 
-The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone. The sum stays within 20 pJ/bit while the logic takes less than 12.3 pJ/bit.
+The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone, which it meets. The sum is more than twice that, and the logic draws about 20 mA against the 3.5 mA that the plan's budget gives it. The flow's power report puts a third of it in the clock trees and a third in the 1,400 flip-flops, most of which the timing work for the slow corner added, so the logic's energy is the slice's largest open item after its timing. The figure is an estimate of the flow's power analysis with the activity described above.
 
 Layout
 ------
 
-The ring is drawn in Magic Tcl from the kit's device generators (layout/ring.tcl) and takes 17063 µm². In the CI run of ddcc10f it passed DRC in the kit's KLayout deck and in Magic's rules, and LVS matched its 308 devices and 30 ports. Antenna and density rules were not run. A slip in the layout script that leaves the reset ties of stages 1 to 9 open is caught by LVS. The phase buffers take an input inverter of four times the minimum area and the unused taps are gate-only dummies (notes "Phase steps of the extracted ring under mismatch" and "Ring supply current"). Every other block is a schematic, simulated with junction areas and estimated wire loads.
+The ring is drawn in Magic Tcl from the kit's device generators (layout/ring.tcl) and takes 17063 µm². In the CI run of 396ba3c it passed DRC in the kit's KLayout deck and in Magic's rules, and LVS matched its 308 devices and 30 ports. Antenna and density rules were not run. A slip in the layout script that leaves the reset ties of stages 1 to 9 open is caught by LVS. The phase buffers take an input inverter of four times the minimum area and the unused taps are gate-only dummies (notes "Phase steps of the extracted ring under mismatch" and "Ring supply current"). Every other block is a schematic, simulated with junction areas and estimated wire loads.
 
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a model estimate at 1e-12 with the assumptions given above. All 66 points pass. The sweep is a model run made by hand on that run's folder, and its tables and command are in Spread-spectrum sweeps. At +300 ppm it gives the same figures as the blocks bench.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a model estimate at 1e-12 with the assumptions given above. All 66 points pass. The sweep is a model run made by hand on that run's folder, and its tables and command are in Spread-spectrum sweeps. At +300 ppm it gave the same figures as the blocks bench of that run. The sweep used the loop model's logic latency of 48 ns at the time and has not been run since the latency became 72 ns.
 
 Not met or not built
 --------------------
 
-These parts are not built yet, and their rows stand in signoff/pending.
+These rows stand in signoff/pending.
 
-- The logic's OpenROAD flow is not built. The setup and hold slack at the slow and fast corners, the routing and antenna violations, the timing of ckl at the highest frequency that acquisition reaches and the logic's energy are not measured.
+- The logic misses setup by 0.45 ns and hold by 0.10 ns at the flow's slow corner (section Receive logic through the flow). The fast corner, routing and antennas are met.
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
+- The whole CI run took 34.2 minutes and 4.24 CPU hours on 8 cores against the 30 minutes that the specification aims at. The flow bench adds about 40 CPU minutes to it, most of them in detailed routing.
 
 The ring misses two rules of its budget in the plan, out of reach after five recorded changes to the ring (note "Ring band budget"). f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and it is 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22. The tuning rows that these rules protect are met.
 
 The smallest adjacent phase step under mismatch is met at 168.0 ps. The ring is the one that gave 156.3 ps in sample 3 after three recorded attempts (note "Phase steps of the extracted ring under mismatch"), and the row passes now because the bias block gained the devices of the CTLE's reference, so signoff's seeded draws fall on other dies. Five samples cannot tell the two sets apart, and the die of the earlier sample 3 would still miss.
 
-Two cases of the logic bench are listed misses. Bimodal jitter of 0.4 UI gives 27 slips, and a 5 % step of the far-end frequency gives one FIFO event before the loop relocks. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.
+Two cases of the logic bench are listed misses. Bimodal jitter of 0.4 UI gives 34 slips. A 5 % step of the far-end frequency passed in this run, and has given one FIFO event before the loop relocked in others, so it stays listed. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.
 
 The passives crossed against the devices, and the lane at ff, 125 °C, 1.71 V, were run by hand only, outside CI (notes "Front end with passives crossed against devices", "Ring tuning over corners and crossings" and "Start-up across corners and crossings").

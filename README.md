@@ -22,9 +22,9 @@ The ports of the slice and of the logic, the operating conditions and every resu
 
 ## Status
 
-The last whole CI run is that of commit ddcc10f in a fresh clone (`bash .ci/run`). The circuits, the ring's layout script, the RTL and the model have not changed since, and later commits changed only plots, documents and how the benches read and report their runs. The slice's configuration (signoff/barso.toml) ended in SIGNOFF OPEN, because only the six rows of the logic's flow failed and all six are pending, and the ring's configuration (signoff/ring.toml) ended in SIGNOFF PASS. The transistor lane, with the extracted ring and the schematic of every other block, carried PRBS7 through the channel with 0 errors in 144, 144 and 136 bits at tt, slow and fast. A run of that length shows that the lane carries data and proves no error rate. The datasheet gives every figure with its corner, the bench that printed it and whether it comes from the model, the schematic or the extracted ring.
+The last whole CI run is that of commit 396ba3c in a fresh clone (`bash .ci/run`), which ended with exit code 0 in 34.2 minutes on 8 cores. The slice's configuration (signoff/barso.toml) ended in SIGNOFF OPEN, because only setup_slack_slow and hold_slack_slow of the logic's flow failed and both are pending, and the ring's configuration (signoff/ring.toml) ended in SIGNOFF PASS. The transistor lane, with the extracted ring and the schematic of every other block, carried PRBS7 through the channel with 0 errors in 168, 176 and 160 bits at tt, slow and fast. A run of that length shows that the lane carries data and proves no error rate. The receive logic is routed clean through the stock OpenROAD flow and meets timing at the fast corner, and misses setup by 0.45 ns and hold by 0.10 ns at the slow corner. The datasheet gives every figure with its corner, the bench that printed it and whether it comes from the model, the schematic or the extracted ring.
 
-The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), and the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the CI run of 75c8c40, whose figures the run of ddcc10f repeated. The nominal training trace is in doc/training_trace.png (benches/logic.py), from the logic bench. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py), and the ring's layout in doc/ring_layout.png (layout/render.py).
+The eyes at tt and slow are in doc/eye_tt.png and doc/eye_slow.png (scripts/plot_eye.py), and the margin scan and the jitter tolerance curve at tt in doc/margin_scan.png and doc/jitter_tolerance.png (model/plots.py), all from the CI run of 75c8c40, whose figures the run of ddcc10f repeated. The nominal training trace is in doc/training_trace.png (benches/logic.py), from the logic bench of the CI run of 396ba3c. The channel's loss is in doc/channel_loss.png (channel/gen_channel.py), and the ring's layout in doc/ring_layout.png (layout/render.py).
 
 ## Use
 
@@ -32,8 +32,8 @@ Two commands run the project from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment in build/venv from requirements.txt, the RTL for d_cosim (build/rtl/rx_cosim.vvp), the channel (build/channel/channel.spice) and the ring's layout (build/layout/ring.gds, drawn again on every call), then runs the lane bench at tt through `signoff sim`. The bench measures the ring at the corner, runs the logic's acquisition on its model and simulates the whole transistor lane, prints its figures and leaves its runs in build/signoff/barso.sim.lane/. The lane run at tt took 15 minutes in the CI run of ddcc10f. |
-| `bash .ci/run` | the CI command. It installs make and python3-venv with apt-get, checks that ngspice, iverilog, vvp, magic, netgen, klayout and signoff are on the PATH, and runs `make test`. That builds the same as `make lane`, then runs pytest and `signoff run` on each configuration in signoff/ at once, prints their logs and signoff/pending, and fails if pytest or any configuration fails. It took 30.0 minutes and 3.65 CPU hours on 8 cores for commit ddcc10f (Lane bring-up, section CI time). |
+| `make lane` | builds the Python environment in build/venv from requirements.txt, the RTL for d_cosim (build/rtl/rx_cosim.vvp), the channel (build/channel/channel.spice) and the ring's layout (build/layout/ring.gds, drawn again on every call), then runs the lane bench at tt through `signoff sim`. The bench measures the ring at the corner, runs the logic's acquisition on its model and simulates the whole transistor lane, prints its figures and leaves its runs in build/signoff/barso.sim.lane/. The lane run at tt took 17 minutes in the CI run of 396ba3c. |
+| `bash .ci/run` | the CI command. It installs make and python3-venv with apt-get, checks that ngspice, iverilog, vvp, magic, netgen, klayout, yosys, openroad and signoff are on the PATH, and runs `make test`. That builds the same as `make lane`, then runs pytest and `signoff run` on each configuration in signoff/ at once, prints their logs and signoff/pending, and fails if pytest or any configuration fails. It took 34.2 minutes and 4.24 CPU hours on 8 cores for commit 396ba3c (Lane bring-up, section CI time). |
 | `make flow` | runs the receive logic through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks at the slow and fast corners, routing and antenna violations and its power at typical |
 
 On a fresh machine `bash .ci/run` does all of its own set-up, but it needs root and a package mirror for apt-get. `make lane` installs no system package, so make and python3-venv must be installed first (running `bash .ci/run` once does it).
@@ -44,12 +44,10 @@ The sign-off verdict of a configuration is the last line that `signoff run` prin
 
 | Row | Meaning |
 |---|---|
-| barso:spec:setup_slack_slow, barso:spec:hold_slack_slow | worst setup and hold slack of the logic at the flow's slow corner with a 5% derate, not measured because the flow script is not built |
-| barso:spec:setup_slack_fast, barso:spec:hold_slack_fast | the same at the fast corner |
-| barso:spec:route_violations, barso:spec:antenna_violations | detailed-route DRC and antenna violations of the logic's layout, not measured for the same reason |
+| barso:spec:setup_slack_slow | worst setup slack of the logic at the flow's slow corner with a 5% derate, -0.45 ns at best after eight recorded runs of the flow, on the detector's first stage (note "Logic timing at the slow corner") |
+| barso:spec:hold_slack_slow | worst hold slack at the slow corner, -0.10 ns at best, on the capture of s[19:0], whose clock arrives about 1.3 ns after the ckl port |
 | ring_band_budget | two rules of the plan's ring budget (f(31)/f(0) of the kept band at least 1.55, and at least 1.22 times the largest band step), out of reach after five recorded changes to the ring, with best figures of 1.53 and 1.14 (note "Ring band budget"). The tuning rows that these rules protect are met. |
-| flow | the stock OpenROAD flow of the logic, with slow and fast corners, a 5% derate and ckl timed at the highest frequency that acquisition reaches |
-| datasheet | the datasheet's figures that come with the flow (slack, violations and the logic's energy) |
+| ci_time | the whole CI run took 34.2 minutes on 8 cores against the specification's aim of 30, and would take about 130 minutes on 2 cores |
 | mode_1g25 | the 1.25 Gb/s mode with a second ring band and a 10-bit word, later work |
 
 ## Bring-up
