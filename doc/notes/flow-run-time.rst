@@ -33,5 +33,4 @@ cores, so the bench allows 45 minutes.
 
 In the CI run of commit 396ba3c, with every timing change of the logic in
 it, the flow bench took 19.1 minutes of wall time beside the other benches and
-39 CPU minutes, 26 of them in detailed routing (pin access alone took about 6
-CPU minutes), with a peak of 1.16 GB. Its time-out is 60 minutes.
+39 CPU minutes, 26 of them in detailed routing, with a peak of 1.16 GB. Its time-out is 60 minutes.

@@ -88,7 +88,12 @@ flow_e, gate enable register,   -1.11      -0.10      +1.05      +0.04
 window hold exception
 flow_f, adders from gates,      -0.45      -0.10      +0.97      +0.06
 repair on every endpoint
+flow_g, as flow_f with other    -0.45      -0.11      +0.97      -0.04
+footprints and 0.2 ns margin
 ==============================  =========  =========  =========  =========
 
 The first three runs are in the flow branch's build folder and the others in
-the main tree's. Routing and antenna violations were 0 in every run.
+the main tree's. Routing and antenna violations were 0 in every run. The
+configuration of flow_f is kept, and the CI run of commit 396ba3c gave its
+figures again. setup_slack_slow and hold_slack_slow stay in signoff/pending
+with these best figures.
