@@ -72,9 +72,9 @@ module rx_logic (
         .window_valid (window_valid)
     );
 
-    // The gate's enable is a register of its own, set for the edge after
-    // next when reset_n will be high and the divider low then, because
-    // reset_n's tree is too slow for the gate's setup.
+    // The gate's enable is a register of its own, set for the next edge when
+    // reset_n will then be high and the divider low, because reset_n's tree
+    // is too slow for the gate's setup.
     logic half_enable;
 
     always_ff @(posedge ckl or negedge rst_n)
