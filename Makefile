@@ -4,7 +4,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_CONFIG := signoff/barso.toml
 OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-RTL := $(wildcard rtl/*.sv)
+# the package comes first, because Icarus needs it before its use
+RTL := rtl/ring_limit_pkg.sv $(filter-out rtl/ring_limit_pkg.sv,$(wildcard rtl/*.sv))
 
 .PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png flow
 

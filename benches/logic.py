@@ -13,6 +13,7 @@ from benches.farend import prbs7  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic.txt"
+PACKAGE = ROOT / "rtl" / "ring_limit_pkg.sv"
 MODEL = [ROOT / "benches" / "sv" / "logic_bench.sv", ROOT / "benches" / "sv" / "ring_model.sv"]
 PLOT = ROOT / "doc" / "training_trace.png"
 PRBS_SEED = 0x5A
@@ -39,16 +40,19 @@ STATES = ["RESET", "ACQUIRE", "TRACK", "CENTRE", "PRBS_LOCK", "LOCKED", "FAIL"]
 LOCKED = 5
 FAIL = 6
 CAUSES = ["none", "acquisition", "ring", "no_transitions", "fifo", "timeout_acquire",
-          "timeout_prbs_lock"]
+          "timeout_prbs_lock", "ring_fast"]
+# the loop's correction moves the DAC code at most this far from the base code
+CLAMP_CODES = 3
 
 DEFAULTS = {
     "grid": "designed", "pattern": 0, "ppm": 0.0, "spread_khz": 0.0, "spread_ppm": 5000.0,
     "sj_uipp": 0.0, "sj_mhz": 1.0, "rj_ui": 0.0, "bj_ui": 0.0, "idle_noise": 0.0, "seed": 1,
     "event": "none", "event_us": 0.0, "event_pattern": 0, "step_ppm": 0.0, "drift": 0.0,
-    "drift_us": 0.0, "dead_ring": 0, "signs": "drawn", "slips": 0, "miss": 0,
+    "drift_us": 0.0, "dead_ring": 0, "signs": "drawn", "slips": 0, "miss": 0, "clamp": 0,
 }
 REQUIRED = ("expect", "duration_us")
-EXPECTS = ("locked", "relock", "no_transitions", "acquisition", "ring")
+EXPECTS = ("locked", "relock", "no_transitions", "acquisition", "ring", "ring_fast")
+FAILURES = ("no_transitions", "acquisition", "ring", "ring_fast")
 
 # register reads are judged against the internal status over the crossing's
 # latency, 8 reference cycles, and the bit count grows by at most 1 bit/ns
@@ -101,6 +105,11 @@ def read_cases(path=CASES):
     return cases
 
 
+def rtl_sources():
+    """The RTL with the ring limit's package first, as Icarus needs it before its use."""
+    return [PACKAGE] + sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != PACKAGE)
+
+
 def compile_model(folder, top, sources):
     program = folder / f"{top}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(program),
@@ -123,7 +132,7 @@ def run_case(program, folder, name, case):
     arguments = [f"+ring_table={table}", f"+log={log}", f"+prbs={prbs_plusarg()}",
                  f"+duration_us={case['duration_us']}"]
     arguments += [f"+{key}={case[key]}" for key in DEFAULTS
-                  if key not in ("grid", "slips", "miss")]
+                  if key not in ("grid", "slips", "miss", "clamp")]
     result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True,
                             text=True, cwd=folder, timeout=1800)
     if result.returncode != 0 or "done" not in result.stdout.split():
@@ -134,7 +143,7 @@ def run_case(program, folder, name, case):
 def parse_log(path):
     """States, trace, words and the final line of one case's log."""
     states, trace, words, counts, events, final = [], [], [], [], [], None
-    overrides, reads, status, totals, port = [], [], [], [], None
+    overrides, reads, status, totals, port, locked = [], [], [], [], None, None
     text = Path(path).read_text() if Path(path).exists() else None
     if not text:
         raise BenchError(f"{path} is missing or empty")
@@ -177,6 +186,11 @@ def parse_log(path):
                 if len(fields) != 6:
                     raise ValueError("short line")
                 totals.append((float(fields[1]), *(int(field) for field in fields[2:])))
+            elif tag == "C":
+                if len(fields) != 5:
+                    raise ValueError("short line")
+                locked = {"offset": int(fields[2]), "ring_mhz": float(fields[3]),
+                          "limit_mhz": float(fields[4])}
             elif tag == "R":
                 if len(fields) != 8:
                     raise ValueError("short line")
@@ -188,9 +202,9 @@ def parse_log(path):
                 raise ValueError(f"unknown tag {tag}")
         except (IndexError, ValueError) as error:
             raise BenchError(f"{path}:{number}: unreadable line ({error}): {line!r}") from None
-    if final is None:
+    if final is None or locked is None:
         raise BenchError(f"{path}: no final line, the run did not finish")
-    return {"states": states, "trace": trace, "words": words, "counts": counts,
+    return {"locked": locked, "states": states, "trace": trace, "words": words, "counts": counts,
             "events": events, "final": final, "overrides": overrides, "reads": reads,
             "status": status, "totals": totals, "port": port}
 
@@ -270,7 +284,15 @@ def judge(case, result):
         good = final["state"] == FAIL and final["cause"] == cause
     if good and case["slips"]:
         good = result["slips"] == 0
+    if good and case["clamp"]:
+        good = clamp_held(result["locked"])
     return good
+
+
+def clamp_held(locked):
+    """True when the DAC code reached the clamp around the base code and never
+    passed it, and the ring stayed below the monitored limit, in LOCKED."""
+    return locked["offset"] == CLAMP_CODES and locked["ring_mhz"] < locked["limit_mhz"]
 
 
 def restart_pulsed(events):
@@ -350,7 +372,7 @@ def register_check(case, result):
         text = (f"override band {forced[6]} to {forced[2]}, code {forced[7]} to {forced[3]}, "
                 f"{errors} override errors, ring_reset {'pulsed' if pulsed else 'NOT pulsed'}")
         return text, errors == 0 and pulsed
-    if case["expect"] in ("no_transitions", "acquisition", "ring"):
+    if case["expect"] in FAILURES:
         port = result["port"]
         if port is None:
             raise BenchError("the case logged no STATE and CAUSE read")
@@ -421,7 +443,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cases = read_cases()
-    program = compile_model(folder, "logic_bench", MODEL + sorted((ROOT / "rtl").glob("*.sv")))
+    program = compile_model(folder, "logic_bench", rtl_sources() + MODEL)
 
     with ThreadPoolExecutor(PROCESSES) as pool:
         reset_run = pool.submit(reset_unknowns, program, folder)
@@ -430,7 +452,7 @@ def main():
         results = {name: run.result() for name, run in runs.items()}
         unknowns = reset_run.result()
 
-    lock_failures, register_failures, flagged, figures = 0, 0, 1, {}
+    lock_failures, register_failures, flagged, figures, verdicts = 0, 0, 1, {}, {}
     for name, case in cases.items():
         result = results[name]
         if case["slips"]:
@@ -448,6 +470,10 @@ def main():
         outcome += f", FIFO events {final['fifo_events']}"
         if "slips" in result:
             outcome += f", slips {result['slips']}"
+        if case["clamp"]:
+            locked = result["locked"]
+            outcome += (f", DAC code up to {locked['offset']} from the base code, ring up to"
+                        f" {locked['ring_mhz']:.1f} MHz against {locked['limit_mhz']:.1f} MHz")
         if case["expect"] != "no_transitions":
             outcome += (", no_transitions FLAGGED" if flagged_idle(result)
                         else ", no_transitions not flagged")
@@ -459,6 +485,7 @@ def main():
                 register_failures += 1
         registers_good = registers is None or registers[1]
         verdict = "met" if good and registers_good else ("listed miss" if case["miss"] else "MISSED")
+        verdicts[name] = good and registers_good
         print(f"case {name}: {outcome}: {verdict}")
         if case["expect"] == "no_transitions":
             flagged = flagged if good else 0
@@ -480,6 +507,10 @@ def main():
         "no_transition_flagged": flagged,
         "acquisition_flagged": int(judge(cases["no_band"], results["no_band"])),
         "ring_flagged": int(judge(cases["dead_ring"], results["dead_ring"])),
+        "overspeed_flagged": int(verdicts["overspeed"]),
+        "clamp_held": int(verdicts["ring_clamp"]),
+        "clamp_offset_codes": results["ring_clamp"]["locked"]["offset"],
+        "clamp_ring_mhz": results["ring_clamp"]["locked"]["ring_mhz"],
         "latency_ns": latency(nominal["words"]),
         "reset_unknowns": unknowns,
         "fill_min": min(low for low, _ in fills),

@@ -55,7 +55,7 @@ Address  Register       Bits  Field             Access  Reset  Description
 0x25     ERROR_COUNT1   7:0   errors[15:8]      R       0
 =======  =============  ====  ================  ======  =====  ======================================================
 
-The reset values of the status fields are those of the snapshot before the first handshake. The fields marked live are read from the reference domain on every read. Every other status field comes from the snapshot.
+The reset values of the status fields are those of the snapshot before the first handshake. The fields marked live are read from the reference domain on every read. Every other status field comes from the snapshot. STATE and CAUSE are live during RESET, ACQUIRE and a FAIL of the reference domain (causes acquisition, ring, acquisition time-out and ring_fast), because the search runs there and the 125 MHz domain is held in reset, and they are read from the snapshot from 16 ref_clk cycles after the search has released the 125 MHz domain into TRACK.
 
 =====  =========  ======================================================
 Value  STATE      CAUSE
@@ -67,6 +67,7 @@ Value  STATE      CAUSE
 4      PRBS_LOCK  fifo (three FIFO errors within one spread period)
 5      LOCKED     acquisition time-out
 6      FAIL       PRBS lock time-out
+7                 ring_fast (the frequency monitor's count passed its limit)
 =====  =========  ======================================================
 
 The bit count advances by 8 for every word checked while the PRBS7 checker is locked and stops at 0xFFFFFFF8, which is reached after 4.29 s at 1.0 Gb/s. The error count stops at 0xFFFF. Both counts are cleared by the clear command, by a ring reset, and whenever training enters CENTRE, because the checker restarts there. FIFO_EVENTS stops at 255 and is cleared only by a ring reset.
@@ -94,14 +95,14 @@ Overrides
 
 Setting the force bit of BAND_OVERRIDE drives the ring's band from the register, and setting that of CODE_OVERRIDE drives the ring's DAC code. The two are independent. Clearing a force bit returns the ring to the training's own band or code. BAND and CODE report what the ring receives, and LOOP_CODE reports the code that the training and loop would drive.
 
-The training is not told of an override and keeps running. Frequency acquisition then measures the forced ring, and in TRACK and LOCKED the loop steers a code that does not reach the ring, so the FIFO fill is no longer regulated. Depending on how far the ring is moved, training can stay in LOCKED with wrong data, or leave it through FIFO errors or the transition watchdog and end in FAIL. After the override is cleared, a restart must be written to train the slice again. An override is meant for bring-up and for measuring the ring at a chosen band and code.
+The training is not told of an override and keeps running. The override does not act during the search, because the 125 MHz domain is held in reset there, and in TRACK and LOCKED the loop steers a code that does not reach the ring, so the FIFO fill is no longer regulated. An override that takes the ring above the monitored limit ends training in FAIL with cause ring_fast, which holds the 125 MHz domain in reset and so returns the ring to the search's band and code. Depending on how far the ring is moved, training can stay in LOCKED with wrong data, or leave it through FIFO errors or the transition watchdog and end in FAIL. After the override is cleared, a restart must be written to train the slice again. An override is meant for bring-up and for measuring the ring at a chosen band and code.
 
 The override is applied in the 125 MHz domain and therefore needs a running ring. A ring reset returns the 125 MHz copies to their reset values, so the ring receives the training's band and code until the first handshake after the reset applies the override again.
 
 Restart and a dead ring
 -----------------------
 
-A ring reset (rst_n, a restart or enable cleared) resets the 125 MHz domain, including its acknowledge and request_sync flops. The handshake recovers with the request at either level. If the request is high, the 125 MHz side sees a request that it has not acknowledged and answers it once its reset is released. If the request is low, the reset acknowledge already matches it, and the reference side copies the cleared holding register and requests again. While the ring is held in reset the reference side also clears its shadow, so STATE reads RESET.
+A ring reset (rst_n, a restart or enable cleared) resets the 125 MHz domain, including its acknowledge and request_sync flops. The handshake recovers with the request at either level. If the request is high, the 125 MHz side sees a request that it has not acknowledged and answers it once its reset is released. If the request is low, the reset acknowledge already matches it, and the reference side copies the cleared holding register and requests again. While the ring is held in reset and during the search the reference side also clears its shadow.
 
 A ring that does not start gives no ckl, so no acknowledge returns and the shadow keeps the last snapshot. STATE and CAUSE then read FAIL and ring, and FLAGS bit 1 is set, because ring_control detects the dead ring in the reference domain. enable and restart act directly in the reference domain, so a restart works with a dead ring.
 

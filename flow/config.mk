@@ -2,7 +2,8 @@ export DESIGN_NAME = rx_top
 export DESIGN_NICKNAME = barso
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(sort $(wildcard $(BARSO_ROOT)/rtl/*.sv))
+export VERILOG_FILES = $(BARSO_ROOT)/rtl/ring_limit_pkg.sv \
+  $(filter-out %/ring_limit_pkg.sv,$(sort $(wildcard $(BARSO_ROOT)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BARSO_ROOT)/flow/constraint.sdc
 export BARSO_SDC = $(SDC_FILE)

@@ -228,8 +228,7 @@ def record_activity(folder):
     folder.mkdir(parents=True, exist_ok=True)
     vcd = folder / "activity.vcd"
     vcd.unlink(missing_ok=True)
-    sources = [ROOT / "flow" / "activity_bench.sv"] + logic.MODEL \
-        + sorted((ROOT / "rtl").glob("*.sv"))
+    sources = logic.rtl_sources() + [ROOT / "flow" / "activity_bench.sv"] + logic.MODEL
     program = logic.compile_model(folder, "activity_bench", sources)
     result = logic.run_case(program, folder, "nominal", logic.read_cases()["nominal"])
     if logic.first_lock(result) is None or not vcd.exists() or vcd.stat().st_size == 0:

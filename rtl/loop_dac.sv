@@ -12,6 +12,7 @@ module loop_dac #(
     input  logic              follow,
     input  logic              hold,
     output logic [4:0]        dac_code,
+    output logic              loaded,
     output logic [4:0]        base_code,
     output logic signed [6:0] correction
 );
@@ -48,11 +49,22 @@ module loop_dac #(
 
     assign correction = rounded(fill, one_hot(shift));
 
+    // The correction moves the ring at most three codes from the base code,
+    // which bounds the ring's highest frequency in any state after acquisition.
+    function automatic logic signed [6:0] clamped(input logic signed [6:0] value);
+        if (value > 7'sd3)
+            return 7'sd3;
+        else if (value < -7'sd3)
+            return -7'sd3;
+        else
+            return value;
+    endfunction
+
     // input pipeline
     // The loop runs two cycles behind its inputs. The fill and its rounded
-    // correction are registered as they arrive and the correction again a
-    // cycle later, and every control is delayed to match, so a fold still
-    // meets the fill of the cycle in which the FIFO was re-centred.
+    // correction are registered as they arrive and the correction again,
+    // clamped, a cycle later, and every control is delayed to match, so a fold
+    // still meets the fill of the cycle in which the FIFO was re-centred.
     logic [5:0]        fill_q;
     logic [7:0]        shift_select;
     logic [9:0]        controls_early;
@@ -86,7 +98,7 @@ module loop_dac #(
             controls_early <= {load, load_code, track, fold, follow, hold};
             controls       <= controls_early;
             next_applied   <= correction;
-            applied        <= next_applied;
+            applied        <= clamped(next_applied);
         end
 
     // clamped code
@@ -205,6 +217,7 @@ module loop_dac #(
         if (!rst_n) begin
             base_code     <= 5'd16;
             dac_code      <= 5'd16;
+            loaded        <= 1'b0;
             period_cycles <= '0;
             period_last   <= SpreadCycles == 1;
             restart       <= 1'b1;
@@ -224,6 +237,9 @@ module loop_dac #(
                 base_code <= base_code + 5'd1;
             else if (follow_q && period_end && step_down)
                 base_code <= base_code - 5'd1;
+
+            if (load_q)
+                loaded <= 1'b1;
 
             if (load_q)
                 dac_code <= load_code_q;

@@ -10,6 +10,9 @@ module registers (
     input  logic        logic_rst_n,
     input  logic        ring_reset,
     input  logic        ring_dead,
+    input  logic        reference_owned,
+    input  logic [2:0]  reference_state,
+    input  logic [2:0]  reference_cause,
     input  logic        clk,
     input  logic        clk_rst_n,
     input  logic [2:0]  state,
@@ -30,9 +33,6 @@ module registers (
 
     localparam logic [7:0] Identity = 8'hBA;
     localparam logic [7:0] Version  = 8'h01;
-
-    localparam logic [2:0] Fail      = 3'd6;
-    localparam logic [2:0] CauseRing = 3'd2;
 
     localparam logic [7:0] AddressIdentity     = 8'h00;
     localparam logic [7:0] AddressVersion      = 8'h01;
@@ -206,8 +206,8 @@ module registers (
             AddressLoop:           read_value = {5'd0, control.shift};
             AddressBandOverride:   read_value = {control.band_force, 5'd0, control.band};
             AddressCodeOverride:   read_value = {control.code_force, 2'd0, control.code};
-            AddressState:          read_value = {5'd0, ring_dead ? Fail : shadow.state};
-            AddressCause:          read_value = {5'd0, ring_dead ? CauseRing : shadow.cause};
+            AddressState:          read_value = {5'd0, reference_owned ? reference_state : shadow.state};
+            AddressCause:          read_value = {5'd0, reference_owned ? reference_cause : shadow.cause};
             AddressFlags:          read_value = {5'd0, shadow.prbs_locked, ring_dead, ring_reset};
             AddressBand:           read_value = {6'd0, shadow.band};
             AddressCode:           read_value = {3'd0, shadow.dac_code};

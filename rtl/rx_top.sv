@@ -19,24 +19,72 @@ module rx_top (
     localparam logic [2:0] Locked = 3'd5;
 
     // reference domain
-    logic logic_rst_n;
-    logic ring_dead;
-    logic heartbeat;
-    logic enable;
-    logic restart;
+    logic        logic_rst_n;
+    logic        ring_dead;
+    logic        heartbeat;
+    logic        enable;
+    logic        restart;
+    logic        status_owned;
+    logic [2:0]  reference_state;
+    logic [2:0]  reference_cause;
+    logic        acquire_start;
+    logic        acquire_done;
+    logic        acquire_failed;
+    logic        ring_fast;
+    logic [1:0]  acquire_band;
+    logic [4:0]  acquire_code;
+    logic [11:0] acquire_count;
+    logic        acquire_count_valid;
+    logic        count_request;
+    logic        count_acknowledge;
+    logic [12:0] ring_count;
 
     ring_control ring_control (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .enable      (enable),
-        .restart     (restart),
-        .heartbeat   (heartbeat),
-        .ring_reset  (ring_reset),
-        .logic_rst_n (logic_rst_n),
-        .ring_dead   (ring_dead)
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .enable         (enable),
+        .restart        (restart),
+        .heartbeat      (heartbeat),
+        .acquire_done   (acquire_done),
+        .acquire_failed (acquire_failed),
+        .ring_fast      (ring_fast),
+        .ring_reset     (ring_reset),
+        .logic_rst_n    (logic_rst_n),
+        .acquire_start  (acquire_start),
+        .ring_dead      (ring_dead),
+        .status_owned   (status_owned),
+        .state          (reference_state),
+        .cause          (reference_cause)
     );
 
-    // datapath
+    freq_acq freq_acq (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .start       (acquire_start),
+        .request     (count_request),
+        .acknowledge (count_acknowledge),
+        .ring_count  (ring_count),
+        .band        (acquire_band),
+        .code        (acquire_code),
+        .done        (acquire_done),
+        .failed      (acquire_failed),
+        .fast        (ring_fast),
+        .count       (acquire_count),
+        .count_valid (acquire_count_valid)
+    );
+
+    // The ring counter alone runs on ckl during the search, which takes the
+    // ring above the timed ckl period, and it runs on as the frequency monitor.
+    ring_counter ring_counter (
+        .ckl         (ckl),
+        .rst_n       (!ring_reset),
+        .request     (count_request),
+        .acknowledge (count_acknowledge),
+        .count       (ring_count),
+        .heartbeat   (heartbeat)
+    );
+
+    // datapath, held in reset until the search ends
     logic        clk_half;
     logic        reset_n;
     logic [39:0] window;
@@ -80,46 +128,6 @@ module rx_top (
         .picked_count      (picked_count)
     );
 
-    // ckl divided by 64 shows the reference domain that the ring runs
-    logic [5:0] heartbeat_count;
-
-    always_ff @(posedge ckl or negedge reset_n)
-        if (!reset_n)
-            heartbeat_count <= '0;
-        else
-            heartbeat_count <= heartbeat_count + 6'd1;
-
-    assign heartbeat = heartbeat_count[5];
-
-    // acquisition runs on ckl rather than at 125 MHz, so the 25 MHz reference
-    // is still sampled twice a period with the ring at its slowest
-    logic        acquire_start;
-    logic        acquire_done;
-    logic        acquire_failed;
-    logic [4:0]  acquire_code;
-    logic [11:0] acquire_count;
-    logic        acquire_count_valid;
-    logic [1:0]  acquire_band;
-
-    // The start crosses from a 125 MHz register straight into a ckl register,
-    // because the 125 MHz tree reaches its registers later than ckl's own and
-    // leaves no time for logic on the way.
-    logic acquire_request;
-    logic acquire_start_ckl;
-
-    freq_acq freq_acq (
-        .ckl         (ckl),
-        .rst_n       (reset_n),
-        .ref_clk     (ref_clk),
-        .start       (acquire_start_ckl),
-        .band        (acquire_band),
-        .code        (acquire_code),
-        .done        (acquire_done),
-        .failed      (acquire_failed),
-        .count       (acquire_count),
-        .count_valid (acquire_count_valid)
-    );
-
     // training, loop and watchdog at 125 MHz, released on the same clk_half
     // edge as the 125 MHz part of rx_logic
     logic [1:0] half_reset_sync;
@@ -132,18 +140,6 @@ module rx_top (
             half_reset_sync <= {half_reset_sync[0], 1'b1};
 
     assign half_reset_n = half_reset_sync[1];
-
-    always_ff @(posedge clk_half or negedge half_reset_n)
-        if (!half_reset_n)
-            acquire_request <= 1'b0;
-        else
-            acquire_request <= acquire_start;
-
-    always_ff @(posedge ckl or negedge reset_n)
-        if (!reset_n)
-            acquire_start_ckl <= 1'b0;
-        else
-            acquire_start_ckl <= acquire_request;
 
     logic [2:0] training_state;
     logic [2:0] training_cause;
@@ -158,20 +154,19 @@ module rx_top (
     logic [6:0] correction;
     logic [2:0] shift;
     logic [4:0] loop_code;
+    logic       loop_loaded;
+    logic [4:0] training_code;
     logic [7:0] fifo_events;
 
     training training (
         .clk            (clk_half),
         .rst_n          (half_reset_n),
-        .acquire_done   (acquire_done),
-        .acquire_failed (acquire_failed),
         .overflow       (overflow),
         .underflow      (underflow),
         .prbs_locked    (prbs_locked),
         .idle_expired   (idle_expired),
         .state          (training_state),
         .cause          (training_cause),
-        .acquire_start  (acquire_start),
         .recentre       (recentre),
         .prbs_restart   (prbs_restart),
         .load           (load),
@@ -194,6 +189,7 @@ module rx_top (
         .follow     (follow),
         .hold       (idle_counting),
         .dac_code   (loop_code),
+        .loaded     (loop_loaded),
         .base_code  (base_code),
         .correction (correction)
     );
@@ -211,41 +207,47 @@ module rx_top (
         .expired           (idle_expired)
     );
 
-    // a dead ring leaves the 125 MHz domain without a clock, so lock is qualified
-    // and the failure reported from the reference domain
-    assign locked = !ring_dead && training_state == Locked;
+    // the search's code holds the ring until the loop has taken it
+    assign training_code = loop_loaded ? loop_code : acquire_code;
+
+    // a dead ring leaves the 125 MHz domain without a clock, so lock is
+    // qualified from the reference domain
+    assign locked = logic_rst_n && training_state == Locked;
 
     // word and word_valid change on its rising edge
     assign word_clock = clk_half;
 
     registers registers (
-        .ref_clk        (ref_clk),
-        .rst_n          (rst_n),
-        .reg_address    (reg_address),
-        .reg_write_data (reg_write_data),
-        .reg_write      (reg_write),
-        .reg_read_data  (reg_read_data),
-        .enable         (enable),
-        .restart        (restart),
-        .logic_rst_n    (logic_rst_n),
-        .ring_reset     (ring_reset),
-        .ring_dead      (ring_dead),
-        .clk            (clk_half),
-        .clk_rst_n      (half_reset_n),
-        .state          (training_state),
-        .cause          (training_cause),
-        .training_band  (acquire_band),
-        .training_code  (loop_code),
-        .base_code      (base_code),
-        .fill           (fill),
-        .fifo_events    (fifo_events),
-        .prbs_locked    (prbs_locked),
-        .bit_count      (bit_count),
-        .error_count    (error_count),
-        .shift          (shift),
-        .band           (band),
-        .dac_code       (dac_code),
-        .count_clear    (count_clear)
+        .ref_clk         (ref_clk),
+        .rst_n           (rst_n),
+        .reg_address     (reg_address),
+        .reg_write_data  (reg_write_data),
+        .reg_write       (reg_write),
+        .reg_read_data   (reg_read_data),
+        .enable          (enable),
+        .restart         (restart),
+        .logic_rst_n     (logic_rst_n),
+        .ring_reset      (ring_reset),
+        .ring_dead       (ring_dead),
+        .reference_owned (status_owned),
+        .reference_state (reference_state),
+        .reference_cause (reference_cause),
+        .clk             (clk_half),
+        .clk_rst_n       (half_reset_n),
+        .state           (training_state),
+        .cause           (training_cause),
+        .training_band   (acquire_band),
+        .training_code   (training_code),
+        .base_code       (base_code),
+        .fill            (fill),
+        .fifo_events     (fifo_events),
+        .prbs_locked     (prbs_locked),
+        .bit_count       (bit_count),
+        .error_count     (error_count),
+        .shift           (shift),
+        .band            (band),
+        .dac_code        (dac_code),
+        .count_clear     (count_clear)
     );
 
 endmodule

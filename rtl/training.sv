@@ -1,5 +1,5 @@
 module training #(
-    parameter int AcquireTimeout = 65535,
+    parameter int PrimeCycles    = 16,
     parameter int TrackCycles    = 1024,
     parameter int CentreCycles   = 4,
     parameter int LockTimeout    = 4096,
@@ -7,15 +7,12 @@ module training #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       acquire_done,
-    input  logic       acquire_failed,
     input  logic       overflow,
     input  logic       underflow,
     input  logic       prbs_locked,
     input  logic       idle_expired,
     output logic [2:0] state,
     output logic [2:0] cause,
-    output logic       acquire_start,
     output logic       recentre,
     output logic       prbs_restart,
     output logic       load,
@@ -26,8 +23,8 @@ module training #(
     output logic [7:0] fifo_events
 );
 
-    localparam logic [2:0] Reset    = 3'd0;
-    localparam logic [2:0] Acquire  = 3'd1;
+    // RESET and ACQUIRE belong to the reference domain, which releases this
+    // side into TRACK once the ring's band and code are set
     localparam logic [2:0] Track    = 3'd2;
     localparam logic [2:0] Centre   = 3'd3;
     localparam logic [2:0] PrbsLock = 3'd4;
@@ -35,16 +32,12 @@ module training #(
     localparam logic [2:0] Fail     = 3'd6;
 
     localparam logic [2:0] CauseNone          = 3'd0;
-    localparam logic [2:0] CauseAcquisition   = 3'd1;
     localparam logic [2:0] CauseNoTransitions = 3'd3;
     localparam logic [2:0] CauseFifo          = 3'd4;
-    localparam logic [2:0] CauseAcquireTime   = 3'd5;
     localparam logic [2:0] CauseLockTime      = 3'd6;
 
-    logic [15:0] step_cycles;
+    logic [12:0] step_cycles;
     logic        step_clear;
-    logic        other_clear;
-    logic        acquire_clear;
     logic        fifo_error;
     logic [1:0]  fifo_run;
     logic [12:0] fifo_window;
@@ -52,26 +45,34 @@ module training #(
     assign fifo_error = overflow || underflow;
 
     // Step limits are compared a cycle ahead, each flag set when the counter's
-    // next value equals its limit. A flag is read only in its own state, so the
-    // limits treat every cycle of ACQUIRE as a clear and the late acquire_done
-    // from ckl drives only the counter and step_zero.
+    // next value equals its limit. A flag is read only in its own state.
     logic step_zero;
-    logic reset_end;
-    logic acquire_end;
     logic track_end;
     logic centre_end;
     logic lock_end;
 
-    function automatic logic reaches(input logic [15:0] count, input logic clear, input int limit);
+    function automatic logic reaches(input logic [12:0] count, input logic clear, input int limit);
         if (clear)
             return limit == 0;
         else if (limit == 0)
             return 1'b0;
-        else if (limit == 16'hFFFF)
-            return count >= 16'hFFFE;
         else
-            return count == 16'(limit - 1);
+            return count == 13'(limit - 1);
     endfunction
+
+    // The datapath leaves reset with the training, so for its first cycles the
+    // FIFO is held centred and the loop holds the acquired code, until the
+    // picked bits reach the FIFO. A FIFO read from an empty pipeline would
+    // otherwise pull the fill and the DAC code down.
+    logic [$clog2(PrimeCycles + 1)-1:0] prime_cycles;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            prime_cycles <= PrimeCycles;
+        else if (prime_cycles != '0)
+            prime_cycles <= prime_cycles - 1'b1;
+
+    assign load = prime_cycles != '0;
 
     // step controls
     logic in_track;
@@ -82,11 +83,9 @@ module training #(
         in_track      = state == Track;
         in_centre     = state == Centre;
         in_lock       = state == PrbsLock || state == Locked;
-        acquire_start = state == Acquire;
-        load          = state == Reset || state == Acquire;
         track         = in_track || in_centre || in_lock;
         fold          = (in_centre && step_zero) || (in_track && fifo_error && !step_zero);
-        recentre      = fold || (in_track && step_zero);
+        recentre      = fold || (in_track && (step_zero || load));
         prbs_restart  = in_centre;
         follow        = state == Locked;
         watch         = track;
@@ -99,48 +98,29 @@ module training #(
     logic       fifo_fail;
 
     always_comb begin
-        next_state    = state;
-        next_cause    = cause;
-        other_clear   = 1'b0;
-        acquire_clear = 1'b0;
-        fifo_count    = 1'b0;
-        fifo_fail     = 1'b0;
+        next_state = state;
+        next_cause = cause;
+        step_clear = 1'b0;
+        fifo_count = 1'b0;
+        fifo_fail  = 1'b0;
 
         if (watch && idle_expired) begin
-            next_state  = Fail;
-            next_cause  = CauseNoTransitions;
-            other_clear = 1'b1;
+            next_state = Fail;
+            next_cause = CauseNoTransitions;
+            step_clear = 1'b1;
         end else begin
             case (state)
-                Reset:
-                    if (reset_end) begin
-                        next_state  = Acquire;
-                        other_clear = 1'b1;
-                    end
-
-                Acquire:
-                    if (acquire_failed) begin
-                        next_state = Fail;
-                        next_cause = CauseAcquisition;
-                    end else if (acquire_done) begin
-                        next_state    = Track;
-                        acquire_clear = 1'b1;
-                    end else if (acquire_end) begin
-                        next_state = Fail;
-                        next_cause = CauseAcquireTime;
-                    end
-
                 // fill errors while the loop pulls in are folded and cleared, not counted
                 Track:
                     if (track_end) begin
-                        next_state  = Centre;
-                        other_clear = 1'b1;
+                        next_state = Centre;
+                        step_clear = 1'b1;
                     end
 
                 Centre:
                     if (centre_end) begin
-                        next_state  = PrbsLock;
-                        other_clear = 1'b1;
+                        next_state = PrbsLock;
+                        step_clear = 1'b1;
                     end
 
                 PrbsLock, Locked:
@@ -151,32 +131,35 @@ module training #(
                             next_state = Fail;
                             next_cause = CauseFifo;
                         end else begin
-                            next_state  = Centre;
-                            other_clear = 1'b1;
+                            next_state = Centre;
+                            step_clear = 1'b1;
                         end
                     end else if (state == PrbsLock && prbs_locked) begin
-                        next_state  = Locked;
-                        other_clear = 1'b1;
+                        next_state = Locked;
+                        step_clear = 1'b1;
                     end else if (state == PrbsLock && lock_end) begin
                         next_state = Fail;
                         next_cause = CauseLockTime;
                     end
 
-                default: ;
+                Fail: ;
+
+                // an unused value starts the loop again
+                default: begin
+                    next_state = Track;
+                    next_cause = CauseNone;
+                    step_clear = 1'b1;
+                end
             endcase
         end
-
-        step_clear = other_clear || acquire_clear;
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state       <= Reset;
+            state       <= Track;
             cause       <= CauseNone;
             step_cycles <= '0;
             step_zero   <= 1'b1;
-            reset_end   <= 1'b0;
-            acquire_end <= AcquireTimeout == 0;
             track_end   <= TrackCycles == 1;
             centre_end  <= CentreCycles == 1;
             lock_end    <= LockTimeout == 1;
@@ -184,15 +167,13 @@ module training #(
             state       <= next_state;
             cause       <= next_cause;
             step_zero   <= step_clear;
-            reset_end   <= reaches(step_cycles, other_clear, 15);
-            acquire_end <= reaches(step_cycles, other_clear, AcquireTimeout);
-            track_end   <= reaches(step_cycles, other_clear || state == Acquire, TrackCycles - 1);
-            centre_end  <= reaches(step_cycles, other_clear || state == Acquire, CentreCycles - 1);
-            lock_end    <= reaches(step_cycles, other_clear || state == Acquire, LockTimeout - 1);
+            track_end   <= reaches(step_cycles, step_clear, TrackCycles - 1);
+            centre_end  <= reaches(step_cycles, step_clear, CentreCycles - 1);
+            lock_end    <= reaches(step_cycles, step_clear, LockTimeout - 1);
             if (step_clear)
                 step_cycles <= '0;
             else if (step_cycles != '1)
-                step_cycles <= step_cycles + 16'd1;
+                step_cycles <= step_cycles + 13'd1;
         end
 
     // three FIFO errors within one spread period fail the lane

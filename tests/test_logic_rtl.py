@@ -66,7 +66,7 @@ def test_loop_rounds_to_nearest(loop, shift):
     corrections, codes = loop(rows)
     for fill, correction, (code, base) in zip(range(64), corrections[1:], codes[1:]):
         assert correction == rounded(fill, shift), f"fill {fill}"
-        assert code == min(max(16 + rounded(fill, shift), 0), 31) and base == 16
+        assert code == 16 + min(max(rounded(fill, shift), -3), 3) and base == 16
 
 
 def test_loop_rounding_at_shift_three():
@@ -77,6 +77,21 @@ def test_loop_rounding_at_shift_three():
 def test_loop_clamps(loop, base, fill, code):
     _, codes = loop([(1, base, 0, 0, 0, 3, 32), (0, 0, 1, 0, 0, 3, fill)])
     assert codes[-1] == (code, base)
+
+
+@pytest.mark.parametrize("fill, code", [(40, 19), (35, 19), (34, 18), (20, 13), (29, 13), (30, 14)])
+def test_correction_clamped_around_the_base(loop, fill, code):
+    """At shift 0 the correction is the fill error itself, and the DAC code
+    stays within three codes of the base code either way."""
+    _, codes = loop([(1, 16, 0, 0, 0, 0, 32), (0, 0, 1, 0, 0, 0, fill)])
+    assert codes[-1] == (code, 16)
+
+
+def test_fold_takes_the_clamped_code(loop):
+    rows = [(1, 16, 0, 0, 0, 0, 32), (0, 0, 1, 0, 0, 0, 44), (0, 0, 1, 1, 0, 0, 44),
+            (0, 0, 1, 0, 0, 0, 32)]
+    _, codes = loop(rows)
+    assert codes[1:] == [(19, 16), (19, 19), (19, 19)]
 
 
 def test_fold_keeps_the_code(loop):
@@ -339,7 +354,7 @@ def test_fifo_error_is_held_until_recentre(fifo, count, flag):
 
 # training
 
-RESET, ACQUIRE, TRACK, CENTRE, PRBS_LOCK, LOCKED, FAIL = range(7)
+TRACK, CENTRE, PRBS_LOCK, LOCKED, FAIL = range(2, 7)
 
 
 @pytest.fixture(scope="module")
@@ -347,13 +362,13 @@ def training(tmp_path_factory):
     run = simulator(tmp_path_factory, "training", "training")
 
     def cycles(rows):
-        """rows of (acquire done, acquire failed, overflow, PRBS lock, idle)"""
+        """rows of (overflow, PRBS lock, idle); the state out of reset comes first"""
         output = run([" ".join(str(value) for value in row) for row in rows])
-        assert len(output) == len(rows), "missing output lines"
+        assert len(output) == len(rows) + 1, "missing output lines"
         result = []
         for line in output:
             tag, state, cause, events, controls = line.split()
-            assert tag == "state" and len(controls) == 3, line
+            assert tag == "state" and len(controls) == 4, line
             result.append((int(state), int(cause), int(events), controls))
         return result
 
@@ -361,51 +376,44 @@ def training(tmp_path_factory):
 
 
 def to_locked():
-    """Reset for 16 cycles, acquisition done after 3, then TRACK, CENTRE and PRBS_LOCK."""
-    return [(0, 0, 0, 0, 0)] * 18 + [(1, 0, 0, 0, 0)] * 14 + [(1, 0, 0, 1, 0)] * 3
+    """TRACK for 8 cycles, CENTRE for 4, then PRBS_LOCK until the checker locks."""
+    return [(0, 0, 0)] * 12 + [(0, 1, 0)] * 3
 
 
-def test_training_reaches_locked(training):
+def test_training_starts_at_track_and_reaches_locked(training):
     result = training(to_locked())
     states = [state for state, *_ in result]
     assert states[-1] == LOCKED
     visited = [state for index, state in enumerate(states) if index == 0 or states[index - 1] != state]
-    assert visited == [RESET, ACQUIRE, TRACK, CENTRE, PRBS_LOCK, LOCKED]
+    assert visited == [TRACK, CENTRE, PRBS_LOCK, LOCKED]
 
-    # TRACK re-centres on its first cycle, CENTRE folds and re-centres on its first
-    first_track = states.index(TRACK)
-    first_centre = states.index(CENTRE)
-    assert result[first_track][3] == "100"
-    assert result[first_centre][3] == "111"
+    # the loop holds the acquired code and TRACK re-centres for the bench's
+    # three priming cycles, and CENTRE folds and re-centres on its first
+    assert [controls for *_, controls in result[:4]] == ["1001"] * 3 + ["0000"]
+    assert result[states.index(CENTRE)][3] == "1110"
 
 
 @pytest.mark.parametrize("gaps, cause", [((10, 10), 4), ((10, 70), 0), ((70, 10), 0)],
                          ids=["three_in_a_period", "late_third", "late_second"])
 def test_three_fifo_errors_in_a_period_fail(training, gaps, cause):
-    rows = to_locked() + [(1, 0, 0, 1, 0)] * 4
+    rows = to_locked() + [(0, 1, 0)] * 4
     for gap in (0,) + gaps:
-        rows += [(1, 0, 0, 1, 0)] * gap + [(1, 0, 1, 1, 0)]
-    rows += [(1, 0, 0, 1, 0)] * 10
+        rows += [(0, 1, 0)] * gap + [(1, 1, 0)]
+    rows += [(0, 1, 0)] * 10
     result = training(rows)
     state, final_cause, events, _ = result[-1]
     assert events == 3
     assert (state, final_cause) == ((FAIL, 4) if cause else (LOCKED, 0))
 
 
-def test_idle_fails_after_acquire_only(training):
-    rows = [(0, 0, 0, 0, 0)] * 18 + [(0, 0, 0, 0, 1)] * 10
-    assert training(rows)[-1][:2] == (ACQUIRE, 0)
-    rows = to_locked() + [(1, 0, 0, 1, 1)] * 2
-    assert training(rows)[-1][:2] == (FAIL, 3)
+def test_idle_fails_from_track_on(training):
+    assert training([(0, 0, 0)] * 3 + [(0, 0, 1)])[-1][:2] == (FAIL, 3)
+    assert training(to_locked() + [(0, 1, 1)] * 2)[-1][:2] == (FAIL, 3)
 
 
-def test_acquisition_and_lock_failures(training):
-    rows = [(0, 0, 0, 0, 0)] * 18 + [(0, 1, 0, 0, 0)] * 2
-    assert training(rows)[-1][:2] == (FAIL, 1)
-    rows = [(0, 0, 0, 0, 0)] * 18 + [(1, 0, 0, 0, 0)] * 100
-    assert training(rows)[-1][:2] == (FAIL, 6)
-    rows = [(0, 0, 0, 0, 0)] * 230
-    assert training(rows)[-1][:2] == (FAIL, 5)
+
+def test_lock_time_out(training):
+    assert training([(0, 0, 0)] * 100)[-1][:2] == (FAIL, 6)
 
 
 # prbs7_check

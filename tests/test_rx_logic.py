@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches.farend import prbs7
+from benches.logic import rtl_sources
 from benches.measure import compare_bits
 from tests.icarus import compile_bench, run_bench
 
@@ -29,7 +30,7 @@ def oversample(bits, offset, delay_ps, jitter_uipp=0.0, jitter_period_bits=20.0)
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
     build = tmp_path_factory.mktemp("rx_logic")
-    program = compile_bench(build, BENCH, sorted((ROOT / "rtl").glob("*.sv")))
+    program = compile_bench(build, BENCH, rtl_sources())
 
     def run(samples, name):
         stimulus = build / f"{name}.txt"

@@ -10,8 +10,13 @@ module acquire_bench;
     logic [4:0]  code;
     logic        done;
     logic        failed;
+    logic        fast;
     logic [11:0] count;
     logic        count_valid;
+    logic        request;
+    logic        acknowledge;
+    logic [12:0] ring_count;
+    logic        heartbeat;
 
     ring_model ring (
         .band       (band),
@@ -20,15 +25,27 @@ module acquire_bench;
         .ckl        (ckl)
     );
 
-    freq_acq dut (
+    ring_counter counter (
         .ckl         (ckl),
         .rst_n       (rst_n),
+        .request     (request),
+        .acknowledge (acknowledge),
+        .count       (ring_count),
+        .heartbeat   (heartbeat)
+    );
+
+    freq_acq dut (
         .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
         .start       (start),
+        .request     (request),
+        .acknowledge (acknowledge),
+        .ring_count  (ring_count),
         .band        (band),
         .code        (code),
         .done        (done),
         .failed      (failed),
+        .fast        (fast),
         .count       (count),
         .count_valid (count_valid)
     );

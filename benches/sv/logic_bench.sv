@@ -18,8 +18,8 @@ module logic_bench;
     logic        locked;
 
     // internal status as the STATE and CAUSE registers report it
-    wire [2:0]  state       = dut.ring_dead ? 3'd6 : dut.training_state;
-    wire [2:0]  cause       = dut.ring_dead ? 3'd2 : dut.training_cause;
+    wire [2:0]  state       = dut.status_owned ? dut.reference_state : dut.training_state;
+    wire [2:0]  cause       = dut.status_owned ? dut.reference_cause : dut.training_cause;
     wire [5:0]  fill        = dut.fill;
     wire [15:0] error_count = dut.error_count;
     wire [7:0]  fifo_events = dut.fifo_events;
@@ -209,9 +209,25 @@ module logic_bench;
     int idle_windows = 0;
     int idle_peak = 0;
 
+    // DAC code against the base code, and the ring, in LOCKED
+    int  offset_peak = 0;
+    real ring_peak_mhz = 0.0;
+    real limit_mhz = ring_limit_pkg::LimitCount / (ring_limit_pkg::MonitorCycles * 40.0e-3);
+
+    always @(negedge dut.clk_half)
+        if (state == 3'd5) begin
+            if ($signed({1'b0, dac_code}) - $signed({1'b0, dut.base_code}) > offset_peak)
+                offset_peak = $signed({1'b0, dac_code}) - $signed({1'b0, dut.base_code});
+            if ($signed({1'b0, dut.base_code}) - $signed({1'b0, dac_code}) > offset_peak)
+                offset_peak = $signed({1'b0, dut.base_code}) - $signed({1'b0, dac_code});
+            if (1000.0 / ring.period > ring_peak_mhz)
+                ring_peak_mhz = 1000.0 / ring.period;
+        end
+
+    // logged at the end of the time step, when the resets have reached every output
     always @(state or cause)
         if (log_file != 0)
-            $fdisplay(log_file, "S %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, band,
+            $fstrobe(log_file, "S %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, band,
                       dac_code, fill, dut.base_code);
 
     always @(posedge dut.acquire_count_valid)
@@ -354,6 +370,9 @@ module logic_bench;
             bus_write(Command, 8'd1);
         end else if (event_name == "override") begin
             override_check();
+        end else if (event_name == "overspeed") begin
+            bus_write(BandOverride, {1'b1, 5'd0, 2'd3});
+            bus_write(CodeOverride, {1'b1, 2'd0, 5'd31});
         end else if (event_name == "status") begin
             status_check();
         end else if (event_name == "pattern") begin
@@ -444,6 +463,8 @@ module logic_bench;
         bus_read(StateAddress, port_state);
         bus_read(CauseAddress, port_cause);
         $fdisplay(log_file, "P %0.3f %0d %0d", $realtime, port_state, port_cause);
+        $fdisplay(log_file, "C %0.3f %0d %0.3f %0.3f", $realtime, offset_peak, ring_peak_mhz,
+                  limit_mhz);
         $fdisplay(log_file, "R %0.3f %0d %0d %0d %0d %0d %0d", $realtime, state, cause, fifo_events,
                   error_count, idle_windows, idle_peak);
         $fclose(log_file);

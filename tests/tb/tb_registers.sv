@@ -13,6 +13,9 @@ module tb_registers;
     logic        logic_rst_n = 1'b1;
     logic        ring_reset = 1'b0;
     logic        ring_dead = 1'b0;
+    logic        reference_owned = 1'b0;
+    logic [2:0]  reference_state = '0;
+    logic [2:0]  reference_cause = '0;
     logic        clk = 1'b0;
     logic        clk_rst_n = 1'b0;
     logic [2:0]  state = '0;
@@ -118,7 +121,11 @@ module tb_registers;
             end else if (command == "dead") begin
                 count = $fscanf(file, "%d", a);
                 @(negedge ref_clk);
-                ring_dead = a[0];
+                // the reference domain's status as ring_control gives it
+                ring_dead       = a[0];
+                reference_owned = a[0];
+                reference_state = a[0] ? 3'd6 : 3'd0;
+                reference_cause = a[0] ? 3'd2 : 3'd0;
             end else if (command == "restart_at") begin
                 // a reset of the 125 MHz domain as ring_control gives it, begun
                 // with the request at the given level, and released through

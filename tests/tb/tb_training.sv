@@ -4,15 +4,12 @@ module tb_training;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       acquire_done = 1'b0;
-    logic       acquire_failed = 1'b0;
     logic       overflow = 1'b0;
     logic       underflow = 1'b0;
     logic       prbs_locked = 1'b0;
     logic       idle_expired = 1'b0;
     logic [2:0] state;
     logic [2:0] cause;
-    logic       acquire_start;
     logic       recentre;
     logic       prbs_restart;
     logic       load;
@@ -23,7 +20,7 @@ module tb_training;
     logic [7:0] fifo_events;
 
     training #(
-        .AcquireTimeout (200),
+        .PrimeCycles    (3),
         .TrackCycles    (8),
         .CentreCycles   (4),
         .LockTimeout    (64),
@@ -31,15 +28,12 @@ module tb_training;
     ) dut (
         .clk            (clk),
         .rst_n          (rst_n),
-        .acquire_done   (acquire_done),
-        .acquire_failed (acquire_failed),
         .overflow       (overflow),
         .underflow      (underflow),
         .prbs_locked    (prbs_locked),
         .idle_expired   (idle_expired),
         .state          (state),
         .cause          (cause),
-        .acquire_start  (acquire_start),
         .recentre       (recentre),
         .prbs_restart   (prbs_restart),
         .load           (load),
@@ -63,9 +57,9 @@ module tb_training;
 
     string path;
     int    file;
-    int    values [5];
+    int    values [3];
 
-    // one line a cycle: acquire done, acquire failed, overflow, PRBS lock, idle
+    // one line a cycle: overflow, PRBS lock, idle
     initial begin
         set_overflow = 1'b0;
         if (!$value$plusargs("stimulus=%s", path))
@@ -76,16 +70,15 @@ module tb_training;
 
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        while ($fscanf(file, "%d %d %d %d %d\n", values[0], values[1], values[2], values[3],
-                       values[4]) == 5) begin
-            acquire_done   = values[0];
-            acquire_failed = values[1];
-            set_overflow   = values[2];
-            prbs_locked    = values[3];
-            idle_expired   = values[4];
+        $display("state %0d %0d %0d %b%b%b%b", state, cause, fifo_events, recentre, fold,
+                 prbs_restart, load);
+        while ($fscanf(file, "%d %d %d\n", values[0], values[1], values[2]) == 3) begin
+            set_overflow = values[0];
+            prbs_locked  = values[1];
+            idle_expired = values[2];
             @(negedge clk);
-            $display("state %0d %0d %0d %b%b%b", state, cause, fifo_events, recentre, fold,
-                     prbs_restart);
+            $display("state %0d %0d %0d %b%b%b%b", state, cause, fifo_events, recentre, fold,
+                     prbs_restart, load);
         end
         $display("end");
         $finish(0);

@@ -1,0 +1,59 @@
+module ring_counter (
+    input  logic        ckl,
+    input  logic        rst_n,
+    input  logic        request,
+    output logic        acknowledge,
+    output logic [12:0] count,
+    output logic        heartbeat
+);
+
+    // These registers run at whatever rate the ring reaches, up to band 3 at
+    // code 31 at the fast corner, so every path between them is one register
+    // or a small increment.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge ckl or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // The toggle stage is the count's lowest bit. The upper bits change only
+    // on the edges where it is high, so their increment may take two ckl
+    // periods (a multicycle path of 2 from upper to upper).
+    logic        toggle;
+    logic [11:0] upper;
+
+    always_ff @(posedge ckl or negedge reset_n)
+        if (!reset_n) begin
+            toggle <= 1'b0;
+            upper  <= '0;
+        end else begin
+            toggle <= !toggle;
+            if (toggle)
+                upper <= upper + 12'd1;
+        end
+
+    // ckl divided by 64
+    assign heartbeat = upper[4];
+
+    // snapshot for the reference domain, held until the next request
+    logic [1:0] request_sync;
+
+    always_ff @(posedge ckl or negedge reset_n)
+        if (!reset_n) begin
+            request_sync <= '0;
+            acknowledge  <= 1'b0;
+            count        <= '0;
+        end else begin
+            request_sync <= {request_sync[0], request};
+            if (request_sync[1] != acknowledge) begin
+                acknowledge <= request_sync[1];
+                count       <= {upper, toggle};
+            end
+        end
+
+endmodule
