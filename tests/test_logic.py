@@ -100,6 +100,7 @@ T 7000.000 1 0 0 16 33 16
 S 53699.176 5 0 2 18 31 18
 W 53700.000 10110010 31 54600.2500
 E 53800.000 none
+C 80100.000 2 251.400 344.922
 R 80100.000 5 0 0 0 3 1
 """
 
@@ -113,14 +114,19 @@ def test_log_reads(tmp_path):
     assert result["words"] == [(53700.0, "01001101", 31, 54600.25)]
     assert logic.first_lock(result) == 53699.176
     assert result["counts"] == [(0, 16, 741)]
+    assert result["locked"] == {"offset": 2, "ring_mhz": 251.4, "limit_mhz": 344.922}
 
 
 @pytest.mark.parametrize("text", [GOOD_LOG.replace("R 80100.000 5 0 0 0 3 1\n", ""),
                                   GOOD_LOG.replace("R 80100.000 5 0 0 0 3 1", "R 80100.000 5 0 0 0"),
                                   GOOD_LOG.replace("10110010", "1011001x"),
                                   GOOD_LOG.replace("T 7000.000 1 0 0 16 33 16", "T 7000.000 1 0"),
-                                  GOOD_LOG + "Z 1 2 3\n", ""],
-                         ids=["no_final", "short_final", "bad_word", "short", "unknown_tag", "empty"])
+                                  GOOD_LOG + "Z 1 2 3\n", "",
+                                  GOOD_LOG.replace("C 80100.000 2 251.400 344.922\n", ""),
+                                  GOOD_LOG.replace("251.400 344.922", "251.400"),
+                                  GOOD_LOG.replace("C 80100.000 2", "C 80100.000 two")],
+                         ids=["no_final", "short_final", "bad_word", "short", "unknown_tag", "empty",
+                              "no_locked_line", "short_locked_line", "bad_offset"])
 def test_garbled_log_fails(tmp_path, text):
     path = tmp_path / "case.log"
     path.write_text(text)
@@ -180,6 +186,26 @@ def test_judge_relock_and_failures():
     idle = dict(LOCKED_CASE, expect="no_transitions")
     assert logic.judge(idle, result_of([(0, 0), (50, 6)], 6, cause=3))
     assert not logic.judge(idle, result_of([(0, 0), (50, 6)], 6, cause=1))
+
+
+@pytest.mark.parametrize("offset, ring_mhz, held", [(3, 253.2, True), (2, 253.2, False),
+                                                    (4, 253.2, False), (3, 344.922, False),
+                                                    (3, 350.0, False)])
+def test_clamp_held(offset, ring_mhz, held):
+    locked = {"offset": offset, "ring_mhz": ring_mhz, "limit_mhz": 344.922}
+    assert logic.clamp_held(locked) == held
+    clamp = dict(LOCKED_CASE, clamp=1)
+    result = result_of([(0, 0), (50, 5)], 5)
+    result["locked"] = locked
+    assert logic.judge(clamp, result) == held
+
+
+def test_judge_ring_fast():
+    fast = dict(LOCKED_CASE, expect="ring_fast")
+    assert logic.judge(fast, result_of([(0, 0), (50, 5), (60, 6)], 6, cause=7))
+    assert not logic.judge(fast, result_of([(0, 0), (50, 5), (60, 6)], 6, cause=4))
+    assert logic.register_check(fast, {"port": {"state": 6, "cause": 7}}) == \
+        ("port reads FAIL (ring_fast)", True)
 
 
 def test_flagged_idle_reads_every_state():
