@@ -111,7 +111,7 @@ Enable, restart, the loop shift of the FIFO-to-DAC loop (3 by default), the band
 Training
 --------
 
-The logic holds ring_reset while the enable bit of the CONTROL register is clear (it is set by reset) and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error.
+The logic holds ring_reset while the enable bit of the CONTROL register is clear (it is set by reset) and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The search runs in the reference domain on counts handed over from a small ring counter on ckl, and every other ckl register is held in reset until it ends, because the band mids run the ring above the frequency at which the logic is timed. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error. The loop's correction moves the DAC code at most 3 codes from the base code, and the ring counter keeps counting as a frequency monitor: a count above the limit of rtl/ring_limit_pkg.sv in any window of 128 reference cycles after the search holds the ckl logic in reset and ends in FAIL with cause ring_fast, whether a band and code override, a drift or a runaway loop took the ring there.
 
 Every step has a time-out. A transition watchdog runs in every state after acquisition. It judges each window of 40 samples with the previous window's last sample, and calls it idle when it holds no transition, two or more runs of one or two samples, transitions on fine phases that fit in no three adjacent phases, or picked bits that are all equal. An idle window adds one to the watchdog's count and any other window takes one away, and a count of 16 windows (32 ring cycles) ends in FAIL with cause no_transitions. The base code holds while the count is above zero. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
 
