@@ -1,8 +1,12 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from benches.acquire import AcquisitionError, acquire
-from benches.logic import DESIGNED_GRID, BenchError, ring_table
+from benches.acquire import SOURCES, AcquisitionError, acquire
+from benches.logic import DESIGNED_GRID, BenchError, compile_model, ring_table, write_table
 
 TARGET_HZ = 250e6
 
@@ -70,3 +74,27 @@ def test_out_of_range_ring_fails(tmp_path, scale):
 def test_garbled_table_fails(tmp_path, table):
     with pytest.raises(BenchError):
         acquire(table, tmp_path)
+
+
+PACKAGE = (Path(__file__).resolve().parent.parent / "rtl" / "ring_limit_pkg.sv").read_text()
+LIMIT_MHZ = int(re.search(r"LimitCount\s*=\s*(\d+);", PACKAGE).group(1)) \
+    / (int(re.search(r"MonitorCycles\s*=\s*(\d+);", PACKAGE).group(1)) * 40e-3)
+
+
+@pytest.mark.parametrize("ring_mhz, fast", [(LIMIT_MHZ - 1.5, 0), (LIMIT_MHZ + 1.5, 1),
+                                            (250.0, 0)])
+def test_monitor_trips_above_the_limit(tmp_path, ring_mhz, fast):
+    """After the search the ring drifts to the given frequency, and the
+    monitor flags it only above the limit of the package."""
+    table = ring_table(**DESIGNED_GRID)
+    found = acquire(table, tmp_path)
+    drift = ring_mhz * 1e6 / found["ring_hz"] - 1
+    program = compile_model(tmp_path, "acquire_bench", SOURCES)
+    write_table(table, tmp_path / "monitor.ring")
+    result = subprocess.run(["vvp", "-n", str(program), f"+ring_table={tmp_path / 'monitor.ring'}",
+                             f"+monitor_drift={drift}"], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=600)
+    lines = [line.split() for line in result.stdout.splitlines() if line.startswith("monitor")]
+    assert result.returncode == 0 and len(lines) == 1, result.stdout[-2000:]
+    assert float(lines[0][1]) == pytest.approx(ring_mhz, abs=0.01)
+    assert int(lines[0][2]) == fast

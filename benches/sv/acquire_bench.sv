@@ -58,7 +58,10 @@ module acquire_bench;
     always @(posedge count_valid)
         $display("count %0d %0d %0d", band, code, count);
 
-    // at most 11 steps of 160 reference cycles
+    // at most 11 steps of 160 reference cycles, then with +monitor_drift= the
+    // ring drifts by that fraction and the monitor runs for 15 us
+    real monitor_drift;
+
     initial begin
         #1 rst_n = 1'b0;
         #100 rst_n = 1'b1;
@@ -68,6 +71,11 @@ module acquire_bench;
             #100000;
         join_any
         $display("result %0d %0d %0d %0d", done, failed, band, code);
+        if (done && $value$plusargs("monitor_drift=%f", monitor_drift)) begin
+            ring.drift = monitor_drift;
+            #15000;
+            $display("monitor %0.3f %0d", 1000.0 / ring.period, fast);
+        end
         $finish(0);
     end
 
