@@ -304,17 +304,17 @@ module logic_bench;
         logic [1:0] forced_band;
         logic [4:0] forced_code;
         forced_band = dut.acquire_band == 2'd3 ? 2'd2 : dut.acquire_band + 2'd1;
-        forced_code = dut.loop_code ^ 5'd8;
+        forced_code = dut.training_code ^ 5'd8;
         bus_write(BandOverride, {1'b1, 5'd0, forced_band});
         bus_write(CodeOverride, {1'b1, 2'd0, forced_code});
         #1000;
         $fdisplay(log_file, "O %0.3f forced %0d %0d %0d %0d %0d %0d", $realtime, forced_band,
-                  forced_code, band, dac_code, dut.acquire_band, dut.loop_code);
+                  forced_code, band, dac_code, dut.acquire_band, dut.training_code);
         bus_write(BandOverride, 8'd0);
         bus_write(CodeOverride, 8'd0);
         #1000;
         $fdisplay(log_file, "O %0.3f cleared %0d %0d %0d %0d %0d %0d", $realtime, dut.acquire_band,
-                  dut.loop_code, band, dac_code, dut.acquire_band, dut.loop_code);
+                  dut.training_code, band, dac_code, dut.acquire_band, dut.training_code);
         $fdisplay(log_file, "E %0.3f restart", $realtime);
         bus_write(Command, 8'd1);
     endtask
