@@ -122,25 +122,43 @@ module registers (
     status_t    holding;
     status_t    shadow;
 
+    // shadow_load is high exactly in the cycles where the acknowledge has
+    // crossed back, the only ones in which the shadow and control_held load
+    logic turned;
+    logic shadow_load;
+    logic shadow_clock;
+
+    assign turned = acknowledge_sync[1] == request;
+
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n)
+        if (!rst_n) begin
             acknowledge_sync <= '0;
-        else
+            request          <= 1'b0;
+            shadow_load      <= 1'b0;
+        end else begin
             acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+            shadow_load      <= acknowledge_sync[0] == (request ^ turned);
+            if (turned)
+                request <= !request;
+        end
+
+    clock_gate shadow_gate (
+        .clk    (ref_clk),
+        .enable (shadow_load || !logic_rst_n),
+        .gated  (shadow_clock)
+    );
 
     // the holding register is copied only once the acknowledge has crossed. A
     // ring reset clears it just after a reference edge, so it is stable here too.
     // control_held changes only with the request, when the 125 MHz side is not
     // reading it.
-    always_ff @(posedge ref_clk or negedge rst_n)
+    always_ff @(posedge shadow_clock or negedge rst_n)
         if (!rst_n) begin
-            request            <= 1'b0;
             control_held       <= '0;
             control_held.shift <= 3'd3;
             shadow             <= '0;
         end else begin
-            if (acknowledge_sync[1] == request) begin
-                request      <= !request;
+            if (turned) begin
                 control_held <= control;
                 if (!freeze)
                     shadow <= holding;
@@ -151,42 +169,54 @@ module registers (
 
     // 125 MHz side
     logic [1:0] request_sync;
+    logic       snapshot_load;
+    logic       snapshot_clock;
     control_t   control_copy;
     logic       clear_seen;
 
     always_ff @(posedge clk or negedge clk_rst_n)
-        if (!clk_rst_n)
-            request_sync <= '0;
-        else
-            request_sync <= {request_sync[0], request};
-
-    always_ff @(posedge clk or negedge clk_rst_n)
         if (!clk_rst_n) begin
-            acknowledge        <= 1'b0;
+            request_sync  <= '0;
+            acknowledge   <= 1'b0;
+            snapshot_load <= 1'b0;
+            count_clear   <= 1'b0;
+        end else begin
+            request_sync  <= {request_sync[0], request};
+            acknowledge   <= request_sync[1];
+            snapshot_load <= request_sync[0] != request_sync[1];
+            count_clear   <= request_sync[1] != acknowledge
+                             && control_held.clear_toggle != clear_seen;
+        end
+
+    // snapshot_load is high exactly in the cycles where request_sync[1] and
+    // acknowledge differ, so the holding register and the control copy load on
+    // every edge that the gate passes
+    clock_gate snapshot_gate (
+        .clk    (clk),
+        .enable (snapshot_load),
+        .gated  (snapshot_clock)
+    );
+
+    always_ff @(posedge snapshot_clock or negedge clk_rst_n)
+        if (!clk_rst_n) begin
             holding            <= '0;
             control_copy       <= '0;
             control_copy.shift <= 3'd3;
             clear_seen         <= 1'b0;
-            count_clear        <= 1'b0;
         end else begin
-            count_clear <= 1'b0;
-            if (request_sync[1] != acknowledge) begin
-                acknowledge  <= request_sync[1];
-                control_copy <= control_held;
-                clear_seen   <= control_held.clear_toggle;
-                count_clear  <= control_held.clear_toggle != clear_seen;
-                holding.prbs_locked   <= prbs_locked;
-                holding.error_count   <= error_count;
-                holding.bit_count     <= bit_count;
-                holding.fifo_events   <= fifo_events;
-                holding.fill          <= fill;
-                holding.base_code     <= base_code;
-                holding.training_code <= training_code;
-                holding.dac_code      <= dac_code;
-                holding.band          <= band;
-                holding.cause         <= cause;
-                holding.state         <= state;
-            end
+            control_copy          <= control_held;
+            clear_seen            <= control_held.clear_toggle;
+            holding.prbs_locked   <= prbs_locked;
+            holding.error_count   <= error_count;
+            holding.bit_count     <= bit_count;
+            holding.fifo_events   <= fifo_events;
+            holding.fill          <= fill;
+            holding.base_code     <= base_code;
+            holding.training_code <= training_code;
+            holding.dac_code      <= dac_code;
+            holding.band          <= band;
+            holding.cause         <= cause;
+            holding.state         <= state;
         end
 
     // overrides

@@ -16,7 +16,7 @@ LATENCY_CYCLES = 8
 def bench(tmp_path_factory):
     build = tmp_path_factory.mktemp("registers")
     program = compile_bench(build, ROOT / "tests" / "tb" / "tb_registers.sv",
-                            [ROOT / "rtl" / "registers.sv"])
+                            [ROOT / "rtl" / "registers.sv", ROOT / "rtl" / "clock_gate.sv"])
 
     def run(lines):
         stimulus = build / "stimulus.txt"
