@@ -118,36 +118,55 @@ module prbs7_check (
     logic [7:0]      taken_clean_through;
     logic [7:0]      taken_last_bad;
 
+    // The lock search is clocked only while the checker is not locked, since
+    // nothing reads it until a restart. A restart that finds its clock
+    // stopped takes effect on the next edge, through resume, when the words in
+    // flight are dropped in any case.
+    logic searching;
+    logic resume;
+    logic search_clock;
+
+    clock_gate search_gate (
+        .clk    (clk),
+        .enable (searching),
+        .gated  (search_clock)
+    );
+
     // word stage
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            previous            <= '0;
-            run_length          <= '0;
-            taken               <= 1'b0;
-            taken_ones_through  <= '0;
-            taken_ones_after    <= '0;
-            taken_word_ones     <= '0;
-            taken_errors_after  <= '0;
-            taken_errors_low    <= '0;
-            taken_errors_high   <= '0;
-            taken_clean_through <= '0;
-            taken_last_bad      <= '0;
+            previous          <= '0;
+            run_length        <= '0;
+            taken             <= 1'b0;
+            taken_errors_low  <= '0;
+            taken_errors_high <= '0;
         end else begin
-            taken               <= word_valid && !restart && !clear;
-            taken_ones_through  <= ones_through;
-            taken_ones_after    <= ones_after;
-            taken_word_ones     <= word_ones;
-            taken_errors_after  <= nibble_errors_after;
-            taken_errors_low    <= errors_low;
-            taken_errors_high   <= errors_high;
-            taken_clean_through <= clean_through;
-            taken_last_bad      <= last_bad;
+            taken             <= word_valid && !restart && !clear;
+            taken_errors_low  <= errors_low;
+            taken_errors_high <= errors_high;
             if (restart)
                 run_length <= '0;
             else if (word_valid && !clear) begin
                 previous   <= word[7:1];
                 run_length <= trailing;
             end
+        end
+
+    always_ff @(posedge search_clock or negedge rst_n)
+        if (!rst_n) begin
+            taken_ones_through  <= '0;
+            taken_ones_after    <= '0;
+            taken_word_ones     <= '0;
+            taken_errors_after  <= '0;
+            taken_clean_through <= '0;
+            taken_last_bad      <= '0;
+        end else begin
+            taken_ones_through  <= ones_through;
+            taken_ones_after    <= ones_after;
+            taken_word_ones     <= word_ones;
+            taken_errors_after  <= nibble_errors_after;
+            taken_clean_through <= clean_through;
+            taken_last_bad      <= last_bad;
         end
 
     // segment and lock
@@ -172,6 +191,10 @@ module prbs7_check (
     logic [3:0]        restart_words;
     logic [7:0]        restart_finish;
     logic [2:0]        restart_ones;
+    logic              segment_valid;
+    logic              segment_broken;
+
+    assign segment_valid = segment_finish != '0 && (segment_finish & (segment_finish - 8'd1)) == '0;
 
     // the segment ends segment_words whole words on (segment_ending in this
     // word), on the bit set in segment_finish, and it lacks ones_needed ones
@@ -249,6 +272,7 @@ module prbs7_check (
     logic       tally_checked;
     logic [8:0] tally_errors;
     logic       locked_before;
+    logic       error_pending;
 
     // the word ahead in the count stage may lock, so this word is counted
     // if either has locked
@@ -258,40 +282,66 @@ module prbs7_check (
     // in flight, so a cleared count never holds a word from before the clear
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            segment_words  <= 4'((SegmentLength - 1) / 8);
-            segment_ending <= 1'b0;
-            segment_finish <= 8'(1) << ((SegmentLength - 1) % 8);
-            ones_needed    <= 8'(MinimumOnes);
-            tally          <= 1'b0;
-            tally_lock     <= 1'b0;
-            tally_locked   <= 1'b0;
-            tally_checked  <= 1'b0;
-            tally_errors   <= '0;
+            searching     <= 1'b1;
+            resume        <= 1'b0;
+            tally         <= 1'b0;
+            tally_lock    <= 1'b0;
+            tally_locked  <= 1'b0;
+            tally_checked <= 1'b0;
+            tally_errors  <= '0;
+            error_pending <= 1'b0;
         end else begin
-            if (restart) begin
-                segment_words  <= 4'((SegmentLength - 1) / 8);
-                segment_ending <= 1'b0;
-                segment_finish <= 8'(1) << ((SegmentLength - 1) % 8);
-                ones_needed    <= 8'(MinimumOnes);
-            end else if (taken) begin
-                segment_words  <= next_segment_words;
-                segment_ending <= next_segment_ending;
-                segment_finish <= next_segment_finish;
-                ones_needed    <= next_ones_needed;
-            end
+            searching     <= restart || !locked_before;
+            resume        <= !searching;
             tally         <= taken && !restart && !clear;
             tally_lock    <= taken && !restart && lock_ready;
             tally_locked  <= locked_before;
             tally_checked <= locked_before || lock_ready;
             tally_errors  <= locked_before ? 9'(1) << errors_total : 9'(1) << errors_after_finish;
+            error_pending <= taken && (locked_before ? errors_total != '0
+                                                     : lock_ready && errors_after_finish != '0);
+        end
+
+    // A restart, the first edge after the search's clock was stopped, or a
+    // segment end that is not one-hot starts a new segment. The last is
+    // registered first to keep it off the segment's own path.
+    always_ff @(posedge search_clock or negedge rst_n)
+        if (!rst_n)
+            segment_broken <= 1'b0;
+        else
+            segment_broken <= !segment_valid;
+
+    always_ff @(posedge search_clock or negedge rst_n)
+        if (!rst_n) begin
+            segment_words  <= 4'((SegmentLength - 1) / 8);
+            segment_ending <= 1'b0;
+            segment_finish <= 8'(1) << ((SegmentLength - 1) % 8);
+            ones_needed    <= 8'(MinimumOnes);
+        end else if (restart || resume || segment_broken) begin
+            segment_words  <= 4'((SegmentLength - 1) / 8);
+            segment_ending <= 1'b0;
+            segment_finish <= 8'(1) << ((SegmentLength - 1) % 8);
+            ones_needed    <= 8'(MinimumOnes);
+        end else if (taken) begin
+            segment_words  <= next_segment_words;
+            segment_ending <= next_segment_ending;
+            segment_finish <= next_segment_finish;
+            ones_needed    <= next_ones_needed;
         end
 
     // lock and counts
-    logic [8:0] errors_added;
-    logic [4:0] error_low;
-    logic       error_full;
-    logic [2:0] byte_full;
-    logic [3:0] byte_carry;
+    logic [8:0]  errors_added;
+    logic [4:0]  error_low;
+    logic        error_full;
+    logic [7:0]  word_count_low;
+    logic [20:0] word_count_high;
+    logic        low_full;
+    logic [1:0]  high_full;
+    logic [2:0]  byte_full;
+    logic [3:0]  byte_carry;
+
+    assign bit_count = {word_count_high, word_count_low, 3'd0};
+    assign byte_full = {high_full, low_full};
 
     // errors count from the bit after the lock, and come one-hot, so the low
     // nibble takes them without an adder and the upper bits take its carry
@@ -311,41 +361,74 @@ module prbs7_check (
             byte_carry[i] = byte_carry[i - 1] && byte_full[i - 1];
     end
 
+    // The upper bytes move only when the low byte is full, and the error
+    // count only when a word brings errors, so both are clocked then and on a
+    // restart or clear.
+    logic high_clock;
+    logic error_clock;
+
+    clock_gate high_gate (
+        .clk    (clk),
+        .enable (low_full || restart || clear),
+        .gated  (high_clock)
+    );
+
+    clock_gate error_gate (
+        .clk    (clk),
+        .enable (error_pending || restart || clear),
+        .gated  (error_clock)
+    );
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            locked      <= 1'b0;
-            bit_count   <= '0;
-            byte_full   <= '0;
-            error_count <= '0;
+            locked         <= 1'b0;
+            word_count_low <= '0;
+            low_full       <= 1'b0;
         end else if (restart) begin
-            locked      <= 1'b0;
-            bit_count   <= '0;
-            byte_full   <= '0;
-            error_count <= '0;
+            locked         <= 1'b0;
+            word_count_low <= '0;
+            low_full       <= 1'b0;
         end else if (clear) begin
-            locked      <= locked || tally_lock;
-            bit_count   <= '0;
-            byte_full   <= '0;
-            error_count <= '0;
+            locked         <= locked || tally_lock;
+            word_count_low <= '0;
+            low_full       <= 1'b0;
         end else begin
             locked <= locked || tally_lock;
+            if (byte_carry[0]) begin
+                word_count_low <= word_count_low + 8'd1;
+                low_full       <= word_count_low == 8'hfe;
+            end
+        end
 
-            for (int i = 0; i < 3; i++)
-                if (byte_carry[i]) begin
-                    bit_count[3 + 8 * i +: 8] <= bit_count[3 + 8 * i +: 8] + 8'd1;
-                    byte_full[i]              <= bit_count[3 + 8 * i +: 8] == 8'hfe;
+    always_ff @(posedge high_clock or negedge rst_n)
+        if (!rst_n) begin
+            word_count_high <= '0;
+            high_full       <= '0;
+        end else if (restart || clear) begin
+            word_count_high <= '0;
+            high_full       <= '0;
+        end else begin
+            for (int i = 0; i < 2; i++)
+                if (byte_carry[i + 1]) begin
+                    word_count_high[8 * i +: 8] <= word_count_high[8 * i +: 8] + 8'd1;
+                    high_full[i]                <= word_count_high[8 * i +: 8] == 8'hfe;
                 end
             if (byte_carry[3])
-                bit_count[31:27] <= bit_count[31:27] + 5'd1;
+                word_count_high[20:16] <= word_count_high[20:16] + 5'd1;
+        end
 
-            if (tally) begin
-                if (error_full)
-                    error_count <= 16'hffff;
-                else if (error_low[4])
-                    error_count <= {error_count[15:4] + 12'd1, error_low[3:0]};
-                else
-                    error_count[3:0] <= error_low[3:0];
-            end
+    always_ff @(posedge error_clock or negedge rst_n)
+        if (!rst_n)
+            error_count <= '0;
+        else if (restart || clear)
+            error_count <= '0;
+        else if (tally) begin
+            if (error_full)
+                error_count <= 16'hffff;
+            else if (error_low[4])
+                error_count <= {error_count[15:4] + 12'd1, error_low[3:0]};
+            else
+                error_count[3:0] <= error_low[3:0];
         end
 
 endmodule

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def simulator(tmp_path_factory, name, module):
     build = tmp_path_factory.mktemp(name)
     program = compile_bench(build, ROOT / "tests" / "tb" / f"tb_{module}.sv",
-                            [ROOT / "rtl" / f"{module}.sv"])
+                            [ROOT / "rtl" / f"{module}.sv", ROOT / "rtl" / "clock_gate.sv"])
 
     def run(lines):
         stimulus = build / "stimulus.txt"
