@@ -19,6 +19,7 @@ module elastic_fifo (
     logic [5:0]  write_pointer;
     logic [5:0]  read_pointer;
     logic        started;
+    logic        fill_mismatch;
     logic        held;
     logic        read_enable;
 
@@ -69,6 +70,42 @@ module elastic_fifo (
         next_word  = 8'(read_pair >> read_pointer[2:0]);
     end
 
+    // A write reaches only the entry at the write pointer and the one after
+    // it, so each entry is clocked only while the pointer is on it or on the
+    // entry before, and the FIFO is written.
+    logic       writing;
+    logic [7:0] entry [8];
+
+    assign writing = recentre || !held;
+
+    for (genvar e = 0; e < 8; e++) begin : entries
+        logic entry_clock;
+
+        clock_gate entry_gate (
+            .clk    (clk),
+            .enable (writing && (entry_select[e] || entry_select[(e + 7) % 8])),
+            .gated  (entry_clock)
+        );
+
+        always_ff @(posedge entry_clock or negedge rst_n)
+            if (!rst_n)
+                entry[e] <= '0;
+            else
+                entry[e] <= next_memory[8 * e +: 8];
+
+        assign memory[8 * e +: 8] = entry[e];
+    end
+
+    // The fill differs from the pointers when read pointer plus fill misses
+    // the write pointer. Each bit is checked against the carry that the sum
+    // would need there, so no carry ripples.
+    logic [5:0] needed_carry;
+    logic       fill_differs;
+
+    assign needed_carry = {(read_pointer[4:0] & fill[4:0])
+                           | ((read_pointer[4:0] ^ fill[4:0]) & ~write_pointer[4:0]), 1'b0};
+    assign fill_differs = (read_pointer ^ fill ^ write_pointer) != needed_carry;
+
     // pointers and fill
     logic [5:0] next_write_pointer;
     logic [5:0] fill_step;
@@ -80,7 +117,6 @@ module elastic_fifo (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            memory        <= '0;
             write_pointer <= '0;
             read_pointer  <= '0;
             fill          <= '0;
@@ -89,9 +125,9 @@ module elastic_fifo (
             word_valid    <= 1'b0;
             overflow      <= 1'b0;
             underflow     <= 1'b0;
+            fill_mismatch <= 1'b0;
         end else begin
-            if (recentre || !held)
-                memory <= next_memory;
+            fill_mismatch <= !recentre && fill_differs;
 
             if (recentre) begin
                 write_pointer <= next_write_pointer;
@@ -116,8 +152,10 @@ module elastic_fifo (
                         underflow <= 1'b1;
                 end
 
-                // a 9-bit write above this fill would reach the entry being read
-                if (count != 0 && fill > HighestFill)
+                // A 9-bit write above this fill would reach the entry being read.
+                // A fill that differs from the pointers' difference is flagged
+                // too, a cycle later, so that training re-centres the FIFO.
+                if ((count != 0 && fill > HighestFill) || fill_mismatch)
                     overflow <= 1'b1;
             end
         end
