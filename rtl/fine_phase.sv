@@ -78,14 +78,14 @@ module fine_phase (
     // outwards as far as the frame reaches, are the lighter (a tie goes to the
     // centre), and the estimate is the number of stages that beat their
     // predecessor. The sides are summed here for every boundary, at most three
-    // terms each, and compared once the frame is known. The far sums carry an
-    // offset of 128 to stay positive.
+    // terms each, and compared once the frame is known. The far sums lie
+    // between 64 and 136 with an offset of 128, so they are kept less 64.
     logic [3:0] count [5];
     logic [3:0] count_inverted [5];
     logic [5:0] left_two [5];
     logic [5:0] right_two [5];
-    logic [7:0] left_far [5];
-    logic [7:0] right_far [5];
+    logic [6:0] left_far [5];
+    logic [6:0] right_far [5];
 
     for (genvar b = 0; b < 5; b++) begin : sides
         assign count[b]          = counts_q[4 * b +: 4];
@@ -93,10 +93,10 @@ module fine_phase (
 
         assign left_two[b]  = 6'(count[(b + 4) % 5]) + 6'(3 * count[(b + 3) % 5]);
         assign right_two[b] = 6'(count[b]) + 6'(3 * count[(b + 1) % 5]);
-        assign left_far[b]  = 8'(count[(b + 4) % 5]) + 8'd8 + 8'(4 * count_inverted[(b + 2) % 5])
-                            + 8'(4 * count_inverted[(b + 3) % 5]);
-        assign right_far[b] = 8'(count[b]) + 8'd8 + 8'(4 * count_inverted[(b + 1) % 5])
-                            + 8'(4 * count_inverted[(b + 2) % 5]);
+        assign left_far[b]  = 7'(count[(b + 4) % 5]) - 7'd56 + 7'(4 * count_inverted[(b + 2) % 5])
+                            + 7'(4 * count_inverted[(b + 3) % 5]);
+        assign right_far[b] = 7'(count[b]) - 7'd56 + 7'(4 * count_inverted[(b + 1) % 5])
+                            + 7'(4 * count_inverted[(b + 2) % 5]);
     end
 
     // the first window after reset has no previous phase, and a frame that
@@ -120,8 +120,8 @@ module fine_phase (
     // the sums reset to those of a window without transitions
     logic [5:0]  left_two_q [5];
     logic [5:0]  right_two_q [5];
-    logic [7:0]  left_far_q [5];
-    logic [7:0]  right_far_q [5];
+    logic [6:0]  left_far_q [5];
+    logic [6:0]  right_far_q [5];
     logic [19:0] counts_qq;
     logic [4:0]  largest_q;
     logic        moving_q;
@@ -131,8 +131,8 @@ module fine_phase (
             for (int b = 0; b < 5; b++) begin
                 left_two_q[b]  <= '0;
                 right_two_q[b] <= '0;
-                left_far_q[b]  <= 8'd128;
-                right_far_q[b] <= 8'd128;
+                left_far_q[b]  <= 7'd64;
+                right_far_q[b] <= 7'd64;
             end
             counts_qq <= '0;
         end else begin
@@ -172,10 +172,10 @@ module fine_phase (
         assign margin_three[f] = 8'(left_two_q[(f + 1) % 5]) + 8'(4 * count_held[(f + 3) % 5])
                                - 8'(right_two_q[(f + 1) % 5]);
 
-        assign nearer[f][1] = left_far_q[(f + 4) % 5] <= {2'b10, right_two_q[(f + 4) % 5]};
+        assign nearer[f][1] = left_far_q[(f + 4) % 5] <= {1'b1, right_two_q[(f + 4) % 5]};
         assign nearer[f][2] = !margin_two[f][7];
         assign nearer[f][3] = margin_three[f][7];
-        assign nearer[f][4] = {2'b10, left_two_q[(f + 2) % 5]} < right_far_q[(f + 2) % 5];
+        assign nearer[f][4] = {1'b1, left_two_q[(f + 2) % 5]} < right_far_q[(f + 2) % 5];
 
         assign stages[f] = {1'b0, nearer[f], 1'b1};
         for (genvar k = 0; k < 5; k++) begin : stage
@@ -188,13 +188,18 @@ module fine_phase (
     // centre of its frame, and before acquisition both the frame and the
     // phase are phase 0.
     logic       acquired;
+    logic       phase_valid;
     logic [4:0] frame;
     logic [4:0] next_phase;
 
-    assign frame      = acquired ? phase : largest_q;
-    assign next_phase = ({5{frame[0]}} & estimate[0]) | ({5{frame[1]}} & estimate[1])
-                      | ({5{frame[2]}} & estimate[2]) | ({5{frame[3]}} & estimate[3])
-                      | ({5{frame[4]}} & estimate[4]);
+    assign frame       = acquired ? phase : largest_q;
+    assign next_phase  = ({5{frame[0]}} & estimate[0]) | ({5{frame[1]}} & estimate[1])
+                       | ({5{frame[2]}} & estimate[2]) | ({5{frame[3]}} & estimate[3])
+                       | ({5{frame[4]}} & estimate[4]);
+
+    // a phase that is not one-hot, such as one captured half-way from one
+    // phase to the next, is replaced by the largest count
+    assign phase_valid = phase != '0 && (phase & (phase - 5'd1)) == '0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -203,7 +208,7 @@ module fine_phase (
             window_out       <= '0;
             window_out_valid <= 1'b0;
         end else begin
-            phase            <= next_phase;
+            phase            <= phase_valid ? next_phase : largest_q;
             acquired         <= acquired || moving_q;
             window_out       <= window_q[1];
             window_out_valid <= valid_q[1];
