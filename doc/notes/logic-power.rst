@@ -153,7 +153,8 @@ acquisition (freq_acq)              3.59 mW   3.59 mW
 ==================================  ========  ========
 
 The module rows come from the same estimate on the netlist with its hierarchy
-kept (15.32 mW before, 13.59 mW after). Most of the detector's 4.6 mW is data
+kept (15.32 mW before, 13.59 mW after), which ``scripts/logic_power.py`` prints
+together with the flip-flops of each module by clock. Most of the detector's 4.6 mW is data
 (the count tree, the partial sums and the window's three stages to the picker
 all move on every window), and the gated registers leave it unchanged.
 
