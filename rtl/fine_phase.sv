@@ -49,10 +49,7 @@ module fine_phase (
         assign counts[4 * n +: 4] = {count_bit[3][n], count_bit[2][n], count_bit[1][n], count_bit[0][n]};
     end
 
-    // The subtracted counts are read from an inverted copy, which also feeds
-    // the largest-count compares, to share the load on the count registers.
     logic [19:0] counts_q;
-    logic [19:0] counts_inverted_q;
     logic [39:0] window_q [2];
     logic [1:0]  valid_q;
 
@@ -60,17 +57,15 @@ module fine_phase (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            last_sample       <= 1'b0;
-            counts_q          <= '0;
-            counts_inverted_q <= '1;
-            window_q[0]       <= '0;
-            valid_q[0]        <= 1'b0;
+            last_sample <= 1'b0;
+            counts_q    <= '0;
+            window_q[0] <= '0;
+            valid_q[0]  <= 1'b0;
         end else begin
-            last_sample       <= window[39];
-            counts_q          <= window_valid ? counts : '0;
-            counts_inverted_q <= window_valid ? ~counts : '1;
-            window_q[0]       <= window;
-            valid_q[0]        <= window_valid;
+            last_sample <= window[39];
+            counts_q    <= window_valid ? counts : '0;
+            window_q[0] <= window;
+            valid_q[0]  <= window_valid;
         end
 
     // Stage k of the frame centred on phase f lies on boundary b = f + k - 2.
@@ -89,7 +84,7 @@ module fine_phase (
 
     for (genvar b = 0; b < 5; b++) begin : sides
         assign count[b]          = counts_q[4 * b +: 4];
-        assign count_inverted[b] = counts_inverted_q[4 * b +: 4];
+        assign count_inverted[b] = ~count[b];
 
         assign left_two[b]  = 6'(count[(b + 4) % 5]) + 6'(3 * count[(b + 3) % 5]);
         assign right_two[b] = 6'(count[b]) + 6'(3 * count[(b + 1) % 5]);
@@ -99,23 +94,51 @@ module fine_phase (
                             + 7'(4 * count_inverted[(b + 2) % 5]);
     end
 
-    // the first window after reset has no previous phase, and a frame that
+    // The first window after reset has no previous phase, and a frame that
     // happens to sit opposite the edges would balance there, so the largest
-    // count (the first of equals) is the centre instead
-    logic [4:0] beaten_by [5];
-    logic [4:0] largest;
+    // count (the first of equals) is the centre instead. Its compares read a
+    // copy of the counts whose clock stops once the detector has acquired, so
+    // that they do not switch with every window. Later only a phase that is
+    // not one-hot takes the largest count, and its clock runs again while the
+    // largest count itself is not one-hot.
+    logic        acquired;
+    logic        largest_valid;
+    logic        largest_clock;
+    logic [19:0] counts_first;
+    logic [3:0]  first [5];
+    logic [4:0]  beaten_by [5];
+    logic [4:0]  largest;
+    logic [4:0]  largest_q;
+
+    clock_gate largest_gate (
+        .clk    (clk),
+        .enable (!acquired || !largest_valid),
+        .gated  (largest_clock)
+    );
 
     for (genvar n = 0; n < 5; n++) begin : largest_count
+        assign first[n] = counts_first[4 * n +: 4];
         for (genvar m = 0; m < 5; m++) begin : rival
             if (m < n)
-                assign beaten_by[n][m] = count_inverted[m] <= count_inverted[n];
+                assign beaten_by[n][m] = first[m] >= first[n];
             else if (m > n)
-                assign beaten_by[n][m] = count_inverted[m] < count_inverted[n];
+                assign beaten_by[n][m] = first[m] > first[n];
             else
                 assign beaten_by[n][m] = 1'b0;
         end
         assign largest[n] = beaten_by[n] == '0;
     end
+
+    assign largest_valid = largest_q != '0 && (largest_q & (largest_q - 5'd1)) == '0;
+
+    always_ff @(posedge largest_clock or negedge rst_n)
+        if (!rst_n) begin
+            counts_first <= '0;
+            largest_q    <= 5'b00001;
+        end else begin
+            counts_first <= window_valid ? counts : '0;
+            largest_q    <= largest;
+        end
 
     // the sums reset to those of a window without transitions
     logic [5:0]  left_two_q [5];
@@ -123,7 +146,6 @@ module fine_phase (
     logic [6:0]  left_far_q [5];
     logic [6:0]  right_far_q [5];
     logic [19:0] counts_qq;
-    logic [4:0]  largest_q;
     logic        moving_q;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -147,12 +169,10 @@ module fine_phase (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            largest_q   <= 5'b00001;
             moving_q    <= 1'b0;
             window_q[1] <= '0;
             valid_q[1]  <= 1'b0;
         end else begin
-            largest_q   <= largest;
             moving_q    <= counts_q != '0;
             window_q[1] <= window_q[0];
             valid_q[1]  <= valid_q[0];
@@ -187,7 +207,6 @@ module fine_phase (
     // needs no hold, because a window without transitions balances at the
     // centre of its frame, and before acquisition both the frame and the
     // phase are phase 0.
-    logic       acquired;
     logic       phase_valid;
     logic [4:0] frame;
     logic [4:0] next_phase;

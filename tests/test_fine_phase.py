@@ -87,7 +87,7 @@ def build_stream(cases):
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
     build = tmp_path_factory.mktemp("fine_phase")
-    program = compile_bench(build, BENCH, [RTL])
+    program = compile_bench(build, BENCH, [RTL, ROOT / "rtl" / "clock_gate.sv"])
 
     def run(windows):
         stimulus = build / "windows.txt"

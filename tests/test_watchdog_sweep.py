@@ -8,7 +8,8 @@ from tests.icarus import compile_bench, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "tb" / "tb_watchdog_chain.sv"
-SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("fine_phase", "downsampler", "watchdog")]
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("fine_phase", "downsampler", "watchdog",
+                                                  "clock_gate")]
 
 # idle lines, offsets and noise in sampler sigmas. The noise of 0.1 sigma is
 # about the front end's 0.5 mV rms against a sampler sigma of 5 to 9 mV.
