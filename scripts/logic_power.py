@@ -28,7 +28,7 @@ def synthesise(folder, root=ROOT):
     script = (f"read_liberty -lib {TYPICAL}\n"
               f"read_slang -D SYNTHESIS {sources} --top {TOP} --keep-hierarchy\n"
               f"hierarchy -top {TOP}\nsynth -top {TOP}\n"
-              f"dfflibmap -liberty {TYPICAL}\nabc -liberty {TYPICAL}\nopt_clean -purge\n"
+              f"dfflibmap -liberty {TYPICAL}\nabc -liberty {TYPICAL}\nopt_clean\n"
               f"write_verilog -noattr {netlist}\n")
     (folder / "synth.ys").write_text(script)
     result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), "-s",
@@ -104,14 +104,21 @@ def power_script(netlist, activity):
         f"create_clock -name ckl -period {CKL_PERIOD_NS} [get_ports ckl]",
         f"create_clock -name ref_clk -period {REF_PERIOD_NS} [get_ports ref_clk]",
         # RTL names are dotted, the netlist's hierarchy uses slashes
+        "set annotated {}",
         "proc annotate_net {name density duty} {",
         "  set net [sta::find_net [string map {. /} $name]]",
         "  if {$net eq \"NULL\" || $net eq \"\"} { return }",
         "  set pins [get_pins -quiet -of_objects $net -filter \"direction==output\"]",
         "  if {[llength $pins]} { set_power_activity -pins $pins -density $density -duty $duty }",
+        "  foreach pin $pins { dict set ::annotated [get_full_name $pin] 1 }",
         "}",
         f"read_vcd -scope {flow.ACTIVITY_SCOPE} {activity}",
         f"source {activity.with_suffix('.tcl')}",
+        "set outputs [all_registers -output_pins]",
+        "set found 0",
+        "foreach pin $outputs { if {[dict exists $annotated [get_full_name $pin]]} { incr found } }",
+        "puts \"register_outputs = [llength $outputs]\"",
+        "puts \"register_outputs_annotated = $found\"",
         "report_power -digits 6 -instances [concat [get_cells *] [get_cells rx_logic/*]]",
         "report_power -digits 6",
         "",
@@ -135,7 +142,9 @@ def estimate(folder, root=ROOT):
     if result.returncode != 0 or re.search(r"^Error", text, re.M):
         raise PowerError(f"sta failed, see {log}")
     total, rows = instance_power(text)
-    return flops, total, rows
+    share = flow.tagged_value(text, "register_outputs_annotated") \
+        / flow.tagged_value(text, "register_outputs")
+    return flops, total, rows, share
 
 
 def main():
@@ -143,7 +152,7 @@ def main():
                                      "estimate of the receive logic at tt, ideal clocks, no wires")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "power")
     folder = parser.parse_args().folder.resolve()
-    flops, total, rows = estimate(folder)
+    flops, total, rows, share = estimate(folder)
     for module, clocks in sorted(flops.items()):
         listed = ", ".join(f"{clock} {count}" for clock, count in sorted(clocks.items()))
         print(f"flops {module}: {listed}")
@@ -151,6 +160,7 @@ def main():
         if not re.fullmatch(r"(rx_logic/)?_\d+_", instance):
             print(f"power_mw {instance} = {power * 1e3:.3f}")
     print(f"power_mw total = {total * 1e3:.3f}")
+    print(f"register_share_annotated = {share:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,10 @@ are clocked through the kit's integrated clock gate (``clock_gate``,
 sky130_fd_sc_hd__dlclkp under SYNTHESIS) and see only the edges on which they can
 change. A gate serves a group of registers. The logic of each group is unchanged,
 and the gate's enable is high in every cycle in which a register of the group
-would take a new value, so a stopped clock only drops edges that would have
-loaded the same value.
+would take a new value that is read, so a stopped clock only drops edges that
+would have loaded the same value, or a value that nothing reads before the
+clock runs again (the PRBS7 lock search once locked, the largest count once
+the detector has acquired).
 
 Gates
 -----
@@ -40,6 +42,10 @@ Gates
      - error count
      - ``error_pending``, set the cycle before a word brings errors, restart or clear
      - 0 %
+   * - fine_phase.largest_gate
+     - copy of the counts and the largest count
+     - ``acquired`` low, or the largest count not one-hot
+     - 0 %
    * - elastic_fifo.entry_gate
      - each of the eight entries
      - FIFO written and the write pointer on this entry or the one before
@@ -62,11 +68,12 @@ the enable is timed as a clock-gating check at the gate.
 Registers removed
 -----------------
 
-The far sums of the detector lie between 64 and 136. They are kept less 64 in
-seven bits instead of eight. The low three bits of the bit count are constant
-and are no longer registers. The inverted copy of the counts stays, because the
-module-level check without it left 0.25 ns instead of 1.12 ns at the detector's
-second stage.
+The largest-count compares of the detector frame only the first windows after
+reset, so they read a gated copy of the counts instead of the inverted copy.
+The inverted copy then had no load left to share and was removed, which cost
+0.15 ns in the module-level check (below). The far sums of the detector lie
+between 64 and 136. They are kept less 64 in seven bits instead of eight. The
+low three bits of the bit count are constant and are no longer registers.
 
 Exits from any value
 --------------------
@@ -81,7 +88,8 @@ Exits from any value
      - a value that is not one-hot is replaced by the largest count's phase on the next edge
      - every one that is not one-hot
    * - fine_phase.largest_q
-     - loaded from the counts on every edge
+     - a value that is not one-hot runs the largest count's clock, which loads
+       it from the counts on the next edge
      - every one that is not one-hot
    * - downsampler.centre_old
      - loaded from the phase on every valid window
@@ -113,50 +121,51 @@ The flip-flops come from Yosys (``read_slang``, ``synth -top rx_top`` with the
 hierarchy kept, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd tt_025C_1v80).
 Before is commit 1abbc02.
 
-==============  ======  ==================  ===========
+==============  ======  ==================  ============
 Module          Before  After, every cycle  After, gated
-==============  ======  ==================  ===========
-fine_phase      310     300                 0
+==============  ======  ==================  ============
+fine_phase      310     275                 25
 prbs7_check     173     44                  133
 registers       229     33                  198
 elastic_fifo    94      31                  64
 downsampler     18      18                  0
 watchdog        25      25                  0
 other modules   610     610                 0
-Total           1459    1061                395
-==============  ======  ==================  ===========
+Total           1459    1036                420
+==============  ======  ==================  ============
 
-The registers' 33 are 28 on ref_clk and 5 at 125 MHz. Of the 1061 that clock
+The registers' 33 are 28 on ref_clk and 5 at 125 MHz. Of the 1036 that clock
 every cycle, 437 are on ckl (acquisition 343, deserialiser 64, capture 20 and
-10 in rx_top and rx_logic), 574 at 125 MHz and 50 on ref_clk.
+10 in rx_top and rx_logic), 549 at 125 MHz and 50 on ref_clk.
 
-The power is an estimate, not the flow's figure. The netlist above, flattened,
-is read by OpenSTA with ideal clocks (ckl at 4 ns and clk_half through its
-gate) and the activity of the logic bench's nominal case over 4 µs after lock,
-recorded and annotated as the flow script does (every RTL bit that keeps its
-name, the rest propagated). There are no wires and no clock tree, so the figure
-is relative. For the RTL of commit 1abbc02 the estimate is 17.4 mW, against
-35.6 mW for the routed design in the CI run of 396ba3c.
+The power is an estimate, not the flow's figure. ``scripts/logic_power.py``
+reads the netlist above into OpenSTA at tt_025C_1v80 with ideal clocks (ckl at
+4 ns, ref_clk at 40 ns, clk_half and every gated clock through its gate) and
+annotates the activity of the logic bench's nominal case over 4 µs after lock,
+recorded as the flow script records it. Every RTL bit that keeps its name in the
+netlist is annotated (about 87 % of the register outputs, the rest are the detector's
+unpacked arrays) and OpenSTA propagates the others. There are no wires and no
+clock tree, so the figure is relative. For the RTL of commit 1abbc02 it gives
+14.11 mW, against 35.6 mW for the routed design in the CI run of 396ba3c.
 
 ==================================  ========  ========
 Estimate at tt_025C_1v80            Before    After
 ==================================  ========  ========
-Whole logic, flattened              17.43 mW  15.81 mW
-fine_phase                          4.64 mW   4.64 mW
+Whole logic                         14.11 mW  11.97 mW
+fine_phase                          3.43 mW   3.14 mW
 prbs7_check                         1.48 mW   0.57 mW
-elastic_fifo                        1.10 mW   1.03 mW
+elastic_fifo                        1.10 mW   0.94 mW
 registers                           0.72 mW   0.17 mW
 watchdog                            0.51 mW   0.51 mW
 downsampler                         0.14 mW   0.14 mW
-clk_half net at the gate's output   0.68 mW   0.48 mW
+clk_half net at the gate's output   0.68 mW   0.46 mW
 acquisition (freq_acq)              3.59 mW   3.59 mW
+deserialiser and capture            1.42 mW   1.42 mW
 ==================================  ========  ========
 
-The module rows come from the same estimate on the netlist with its hierarchy
-kept (15.32 mW before, 13.59 mW after), which ``scripts/logic_power.py`` prints
-together with the flip-flops of each module by clock. Most of the detector's 4.6 mW is data
-(the count tree, the partial sums and the window's three stages to the picker
-all move on every window), and the gated registers leave it unchanged.
+The modules of this change fall from 8.06 mW to 5.93 mW with the clk_half net.
+Most of what is left in the detector is data (the count tree, the partial sums
+and the window's three stages to the picker all move on every window).
 
 Timing
 ------
@@ -177,9 +186,9 @@ wires. The register block is timed on clk_half alone.
      - Area after
    * - fine_phase
      - +1.03, +1.03 ns
-     - +0.93, +0.93 ns
+     - +0.98, +0.56 ns
      - 15278 µm²
-     - 15072 µm²
+     - 14664 µm²
    * - prbs7_check
      - +1.26, +0.89 ns
      - -0.02, +0.81 ns
@@ -196,13 +205,19 @@ wires. The register block is timed on clk_half alone.
      - 8822 µm²
      - 7805 µm²
 
-The holding register and the control copy load on every edge their gate passes,
-so the enable with a fanout of about 100 that limited the register block is
-gone. The FIFO's entries take their next value with no hold multiplexer, since
-the gate stops them when the FIFO is held. Its worst repaired path runs from the
-write pointer's offset through the delay buffers that repair_design put on that
-net to an entry, and its fill check compares read pointer plus fill with the
-write pointer bit by bit against the carry each bit needs, so no carry ripples.
+Without placement, repair_design put delay buffers on some high-fanout nets, so
+its figures move both ways and the raw figures are the better guide. The
+detector's worst raw path now runs from the held counts through a third-stage
+compare to the phase.
+
+The holding register and the control copy load on every edge their gate
+passes, so the enable with a fanout of about 100 that limited the register
+block is gone. The FIFO's entries take their next value with no hold
+multiplexer, since the gate stops them when the FIFO is held. Its worst
+repaired path runs from the write pointer's offset through the delay buffers
+that repair_design put on that net to an entry. Its fill check compares read
+pointer plus fill with the write pointer bit by bit against the carry that each
+bit needs, so no carry ripples.
 
 Logic bench
 -----------
