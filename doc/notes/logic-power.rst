@@ -219,8 +219,14 @@ that repair_design put on that net to an entry. Its fill check compares read
 pointer plus fill with the write pointer bit by bit against the carry that each
 bit needs, so no carry ripples.
 
-Logic bench
------------
+Verification
+------------
+
+A testbench that ran the detector and the FIFO of commit 1abbc02 beside those
+of this change (Icarus, 150,000 cycles of random, idle and data windows with
+invalid windows, resets, counts of 0, 7, 8 and 9 and random re-centres) found no
+difference on any output. The checker's own tests compare every cycle with a
+bit-serial model, restarts and clears included.
 
 The logic bench (RTL in Icarus, tt) gave the same figures before and after:
 lock_failures 0, register_failures 0, reset_unknowns 0, latency_ns 87.37,
