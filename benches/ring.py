@@ -39,6 +39,10 @@ CODE_SLOPE = 0.016
 STOP_MARGIN = 0.1
 # longest period the bench waits for, band 0 at code 0 at ss and -40 C with room
 LONGEST_S = 18e-9
+# after acquisition the loop's correction is clamped to 3 codes around the base
+# code, which may itself sit one code from the nearest
+CORRECTION_CLAMP = 3
+BASE_CODE_ERROR = 1
 MAX_STEP_S = 30e-12
 SAMPLER_CM = 1.2
 # a small difference lets every sampler decide, as it would on data
@@ -382,13 +386,35 @@ def code_guess(mid_hz, code):
     return 1 / (mid_hz * (1 + CODE_SLOPE * (code - MID_CODE)))
 
 
+def bound_code(pick):
+    """Highest code of the kept band that any state of the logic reaches, from the code nearest 250 MHz."""
+    if not 0 <= pick <= max(CODES):
+        raise ValueError(f"code {pick} is outside 0 to {max(CODES)}")
+    return min(pick + CORRECTION_CLAMP + BASE_CODE_ERROR, max(CODES))
+
+
+def reach(run, band, codes, mid_hz):
+    """Frequencies at the bound code of the kept band and at code 31 of band 3, reusing measured codes."""
+    top_band = max(BANDS)
+    wanted = {"bound": (band, bound_code(nearest_code(codes)[0])), "top": (top_band, max(CODES))}
+    measured = {setting: codes[setting[1]] for setting in wanted.values() if setting[0] == band and setting[1] in codes}
+    missing = sorted(set(wanted.values()) - set(measured))
+    if missing:
+        results = run("bench", [(b, code, code_guess(mid_hz[b], code)) for b, code in missing])
+        if len(results) != len(missing):
+            raise BenchError(f"{len(results)} results for {len(missing)} settings of the bound and the top")
+        measured.update({setting: result["hz"] for setting, result in zip(missing, results)})
+    return {name: {"band": b, "code": code, "hz": measured[(b, code)]} for name, (b, code) in wanted.items()}
+
+
 def search(run, whole_slice=True):
     """Band and codes as acquisition finds them, in both decks; run(deck, jobs) gives the results.
 
     Every band's mid code is measured, then codes 0 and 31 of the band kept,
     then the two codes around 250 MHz on a fit through those three, and more
-    only while the nearest is not bracketed. The slice deck runs codes 0 and
-    31 of the same band last, unless whole_slice is false.
+    only while the nearest is not bracketed. The bound code of the kept band
+    and code 31 of band 3 follow where they were not measured. The slice deck
+    runs codes 0 and 31 of the same band last, unless whole_slice is false.
     """
     mids = run("bench", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
     mid_hz = {band: result["hz"] for band, result in zip(BANDS, mids)}
@@ -413,6 +439,7 @@ def search(run, whole_slice=True):
         raise BenchError("no code brackets 250 MHz after three batches")
 
     found = {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "picked": runs[pick], "slice": None}
+    found.update(reach(run, band, codes, mid_hz))
     if whole_slice:
         whole = run("slice", ends)
         found["slice"] = {0: whole[0]["hz"], max(CODES): whole[1]["hz"]}
@@ -450,6 +477,14 @@ def figures(found):
         "ring_current_ma": ring_current(picked["times"], picked["columns"][PHASES], picked["rises"]) * 1e3,
     })
     result.update({f"ring_code{code}_mhz": hz / 1e6 for code, hz in sorted(codes.items())})
+    for name in ("bound", "top"):
+        if not found.get(name) or not found[name]["hz"] > 0:
+            raise BenchError(f"no frequency at the {name} setting")
+    result.update({
+        "bound_code": found["bound"]["code"],
+        "bound_high_mhz": found["bound"]["hz"] / 1e6,
+        "ring_top_mhz": found["top"]["hz"] / 1e6,
+    })
     return result
 
 

@@ -164,7 +164,7 @@ def test_search_follows_acquisition_with_few_runs(base, step, ratio):
     assert calls[0] == ("bench", [(band, 16) for band in range(4)])
     assert calls[-1] == ("slice", [(found["band"], 0), (found["band"], 31)])
     bench_runs = sum(len(jobs) for deck, jobs in calls if deck == "bench")
-    assert bench_runs <= 4 + 2 + 2
+    assert bench_runs <= 4 + 2 + 2 + 2
 
 
 def test_search_places_the_nearest_code_on_a_curved_band():
@@ -176,7 +176,7 @@ def test_search_places_the_nearest_code_on_a_curved_band():
     found = ring.search(run)
     every = {code: frequency(found["band"], code) for code in range(32)}
     assert found["pick"] == min(every, key=lambda c: abs(every[c] - 250e6))
-    assert len(calls) == 4
+    assert len(calls) == 5
 
 
 def test_search_carries_the_slice_deck_figures():
@@ -197,6 +197,75 @@ def test_codes_near_the_target_on_the_fit():
         ring.codes_near({0: 200e6, 31: 300e6})
 
 
+# highest frequency any state of the logic allows, and the ring's own top
+
+@pytest.mark.parametrize("pick, bound", [(0, 4), (10, 14), (27, 31), (29, 31), (31, 31)])
+def test_bound_code_is_four_above_the_nearest_and_capped(pick, bound):
+    assert ring.bound_code(pick) == bound
+
+
+def test_bound_code_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        ring.bound_code(32)
+    with pytest.raises(ValueError):
+        ring.bound_code(-1)
+
+
+@pytest.mark.parametrize("base, step, ratio", [(150e6, 1.25, 1.8), (110e6, 1.27, 1.7), (120e6, 1.2, 1.5)])
+def test_search_measures_the_bound_and_the_top(base, step, ratio):
+    frequency = synthetic_ring(base, step, ratio)
+    run, calls = fake_results(frequency)
+    found = ring.search(run)
+    band, pick = found["band"], found["pick"]
+    assert found["bound"] == {"band": band, "code": min(pick + 4, 31), "hz": frequency(band, min(pick + 4, 31))}
+    assert found["top"] == {"band": 3, "code": 31, "hz": frequency(3, 31)}
+    settings = [setting for deck, jobs in calls if deck == "bench" for setting in jobs]
+    assert len(settings) == len(set(settings))
+    assert (3, 31) in settings
+
+
+def test_bound_and_top_reuse_codes_already_measured():
+    # band 3 is kept and 250 MHz lies near code 29, so both settings were run in the search
+    frequency = synthetic_ring(100e6, 1.2, 1.5)
+    run, calls = fake_results(frequency)
+    found = ring.search(run)
+    assert found["band"] == 3 and found["pick"] >= 27
+    assert found["bound"]["code"] == 31 and found["bound"]["hz"] == found["top"]["hz"] == frequency(3, 31)
+    settings = [setting for deck, jobs in calls if deck == "bench" for setting in jobs]
+    assert settings.count((3, 31)) == 1
+
+
+def test_a_search_that_loses_the_bound_run_fails():
+    frequency = synthetic_ring(150e6, 1.25, 1.8)
+    run, _ = fake_results(frequency)
+
+    def losing(deck, jobs):
+        results = run(deck, jobs)
+        return results[:-1] if any(code == 31 and band == 3 for band, code, _ in jobs) else results
+
+    with pytest.raises(BenchError, match="bound and the top"):
+        ring.search(losing)
+
+
+def test_figures_print_the_bound_and_the_top():
+    result = ring.figures(found_point(202e6, 298e6))
+    assert result["bound_code"] == 14
+    assert result["bound_high_mhz"] == pytest.approx(262.5)
+    assert result["ring_top_mhz"] == pytest.approx(391.0)
+
+
+@pytest.mark.parametrize("name", ["bound", "top"])
+def test_a_missing_bound_or_top_fails(name):
+    found = found_point(202e6, 298e6)
+    del found[name]
+    with pytest.raises(BenchError, match=name):
+        ring.figures(found)
+    found = found_point(202e6, 298e6)
+    found[name]["hz"] = float("nan")
+    with pytest.raises(BenchError, match=name):
+        ring.figures(found)
+
+
 def found_point(slice_low, slice_high):
     period = 4e-9
     rises = whole_periods(period)
@@ -206,7 +275,8 @@ def found_point(slice_low, slice_high):
     codes = {0: 200e6, 10: 248e6, 11: 252e6, 16: 270e6, 31: 300e6}
     picked = {"rises": rises, "times": times, "columns": columns}
     return {"mids": {0: 180e6, 1: 220e6, 2: 270e6, 3: 330e6}, "band": 2, "codes": codes, "pick": 10,
-            "picked": picked, "slice": None if slice_low is None else {0: slice_low, 31: slice_high}}
+            "picked": picked, "slice": None if slice_low is None else {0: slice_low, 31: slice_high},
+            "bound": {"band": 2, "code": 14, "hz": 262.5e6}, "top": {"band": 3, "code": 31, "hz": 391e6}}
 
 
 @pytest.mark.parametrize("slice_low, slice_high, low, high", [
