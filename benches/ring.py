@@ -64,10 +64,12 @@ def setting_bits(band, code):
     return bits
 
 
-def loads(vdd):
+def loads(vdd, retimer=True):
     """Every phase loaded as in the lane: samplers, retimer and the ring's own taps.
 
     The ring takes its supply through a zero-volt source, whose current is the ring's own.
+    The retimer is the last instance, so that a deck without it draws the same
+    devices for every other block under mismatch.
     """
     phases = " ".join(f"ph{k}" for k in range(PHASES))
     samples = " ".join(f"q{k}" for k in range(PHASES))
@@ -87,7 +89,8 @@ def loads(vdd):
         "rinn inns inn 200",
     ]
     lines += [f"xsampler{k} inp inn ph{k} q{k} qb{k} vdd 0 sampler" for k in range(PHASES)]
-    lines.append(f"xretimer {samples} cka ckb {retimed} vdd 0 retimer")
+    if retimer:
+        lines.append(f"xretimer {samples} cka ckb {retimed} vdd 0 retimer")
     return lines + ring_wires()
 
 
@@ -107,10 +110,22 @@ def control():
     return [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
 
 
-def bench_body(where, include):
+def bench_body(where, include, retimer=True):
     """Ring, DAC, filter and bias with the lane's loads; band, code and rst through a source resistance."""
     vdd = where["vdd"]
-    return include + loads(vdd) + held(vdd, setting_bits(0, MID_CODE)) + reset(vdd) + control()
+    return include + loads(vdd, retimer) + held(vdd, setting_bits(0, MID_CODE)) + reset(vdd) + control()
+
+
+def frequency_body(where, include):
+    """The bench deck without the retimer, for the runs that only need a frequency.
+
+    The retimer hangs on the taps and the sampler outputs, not on the phases.
+    Leaving it out cut the CPU time of a run by 28 % and moved the frequency
+    by -0.006 % at tt (band 2, codes 11 and 16) and -0.005 % at tt sample 1,
+    while the ring current fell 2.7 % and the phase steps by up to 1 ps, so
+    the code nearest 250 MHz runs again with the retimer in.
+    """
+    return bench_body(where, include, retimer=False)
 
 
 def slice_body(where, include):
@@ -400,7 +415,7 @@ def reach(run, band, codes, mid_hz):
     measured = {setting: codes[setting[1]] for setting in wanted.values() if setting[0] == band and setting[1] in codes}
     missing = sorted(set(wanted.values()) - set(measured))
     if missing:
-        results = run("bench", [(b, code, code_guess(mid_hz[b], code)) for b, code in missing])
+        results = run("frequency", [(b, code, code_guess(mid_hz[b], code)) for b, code in missing])
         if len(results) != len(missing):
             raise BenchError(f"{len(results)} results for {len(missing)} settings of the bound and the top")
         measured.update({setting: result["hz"] for setting, result in zip(missing, results)})
@@ -408,22 +423,26 @@ def reach(run, band, codes, mid_hz):
 
 
 def search(run, whole_slice=True):
-    """Band and codes as acquisition finds them, in both decks; run(deck, jobs) gives the results.
+    """Band and codes as acquisition finds them, in all decks; run(deck, jobs) gives the results.
 
     Every band's mid code is measured, then codes 0 and 31 of the band kept,
     then the two codes around 250 MHz on a fit through those three, and more
-    only while the nearest is not bracketed. The bound code of the kept band
-    and code 31 of band 3 follow where they were not measured. The slice deck
-    runs codes 0 and 31 of the same band last, unless whole_slice is false.
+    only while the nearest is not bracketed. The codes around 250 MHz run in
+    the bench deck, the others in the frequency deck, and the nearest runs
+    again in the bench deck if it was not one of them. The bound code of the
+    kept band and code 31 of band 3 follow where they were not measured. The
+    slice deck runs codes 0 and 31 of the same band last, unless whole_slice
+    is false.
     """
-    mids = run("bench", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
+    mids = run("frequency", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
     mid_hz = {band: result["hz"] for band, result in zip(BANDS, mids)}
     band = choose_band(mid_hz)
     ends = [(band, 0, LOW_CODE_SLOWER / mid_hz[band]), (band, max(CODES), code_guess(mid_hz[band], max(CODES)))]
 
     runs = {MID_CODE: mids[band]}
-    runs.update(zip((0, max(CODES)), run("bench", ends)))
+    runs.update(zip((0, max(CODES)), run("frequency", ends)))
     codes = {code: result["hz"] for code, result in runs.items()}
+    whole = set()
     pick, bracketed = nearest_code(codes)
     for attempt in range(3):
         if bracketed:
@@ -433,10 +452,14 @@ def search(run, whole_slice=True):
             step = 1 if codes[pick] < TARGET_HZ else -1
             wanted = [pick + step]
         runs.update(zip(wanted, run("bench", [(band, code, code_guess(mid_hz[band], code)) for code in wanted])))
+        whole.update(wanted)
         codes = {code: result["hz"] for code, result in runs.items()}
         pick, bracketed = nearest_code(codes)
     if not bracketed:
         raise BenchError("no code brackets 250 MHz after three batches")
+    if pick not in whole:
+        runs[pick] = run("bench", [(band, pick, 1 / codes[pick])])[0]
+        codes[pick] = runs[pick]["hz"]
 
     found = {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "picked": runs[pick], "slice": None}
     found.update(reach(run, band, codes, mid_hz))
@@ -491,7 +514,11 @@ def figures(found):
 def main():
     where = corner()
     include = [f".include {where['header']}", f".include {where['netlist']}"]
-    decks = {"bench": (bench_body(where, include), BENCH_WAVES), "slice": (slice_body(where, include), SLICE_WAVES)}
+    decks = {
+        "frequency": (frequency_body(where, include), BENCH_WAVES),
+        "bench": (bench_body(where, include), BENCH_WAVES),
+        "slice": (slice_body(where, include), SLICE_WAVES),
+    }
     runner = Runner(where, decks, setting_alters)
     # the slice deck is another netlist, so under mismatch it draws another
     # die, and only the phase-step rows are judged at a sample

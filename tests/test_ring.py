@@ -133,18 +133,22 @@ def drifting_waves(path, periods, step, start=0.5e-9, edge=60e-12, dt=5e-12):
     return path
 
 
-def fake_results(frequency, deck_ratio=1.0):
+def fake_results(frequency, deck_ratio=1.0, frequency_ratio=1.0):
     calls = []
 
     def run(deck, jobs):
         calls.append((deck, [(band, code) for band, code, _ in jobs]))
         for band, code, guess in jobs:
             assert guess > 0
-        scale = deck_ratio if deck == "slice" else 1.0
-        return [{"hz": frequency(band, code) * scale, "rises": [], "times": None, "columns": None}
+        scale = {"slice": deck_ratio, "frequency": frequency_ratio}.get(deck, 1.0)
+        return [{"hz": frequency(band, code) * scale, "rises": [], "times": None, "columns": None, "deck": deck}
                 for band, code, _ in jobs]
 
     return run, calls
+
+
+def settings_in(calls, *decks):
+    return [setting for deck, jobs in calls if deck in decks for setting in jobs]
 
 
 # search on a synthetic ring without the simulator
@@ -161,10 +165,9 @@ def test_search_follows_acquisition_with_few_runs(base, step, ratio):
     every = {code: frequency(found["band"], code) for code in range(32)}
     assert found["pick"] == min(every, key=lambda c: abs(every[c] - 250e6))
     assert {0, 31} <= set(found["codes"])
-    assert calls[0] == ("bench", [(band, 16) for band in range(4)])
+    assert calls[0] == ("frequency", [(band, 16) for band in range(4)])
     assert calls[-1] == ("slice", [(found["band"], 0), (found["band"], 31)])
-    bench_runs = sum(len(jobs) for deck, jobs in calls if deck == "bench")
-    assert bench_runs <= 4 + 2 + 2 + 2
+    assert len(settings_in(calls, "frequency", "bench")) <= 4 + 2 + 2 + 2 + 1
 
 
 def test_search_places_the_nearest_code_on_a_curved_band():
@@ -177,6 +180,32 @@ def test_search_places_the_nearest_code_on_a_curved_band():
     every = {code: frequency(found["band"], code) for code in range(32)}
     assert found["pick"] == min(every, key=lambda c: abs(every[c] - 250e6))
     assert len(calls) == 5
+
+
+def test_codes_around_the_target_run_with_the_retimer():
+    run, calls = fake_results(synthetic_ring(150e6, 1.25, 1.8), frequency_ratio=1.001)
+    found = ring.search(run)
+    band, pick = found["band"], found["pick"]
+    near = settings_in(calls, "bench")
+    assert (band, pick) in near
+    assert all(code not in (0, 16, 31) for _, code in near)
+    assert found["picked"]["deck"] == "bench"
+    assert found["codes"][0] == pytest.approx(1.001 * synthetic_ring(150e6, 1.25, 1.8)(band, 0))
+    assert found["codes"][pick] == pytest.approx(synthetic_ring(150e6, 1.25, 1.8)(band, pick))
+
+
+def test_a_nearest_code_from_the_frequency_deck_runs_again_with_the_retimer():
+    # code 16 of band 1 sits 0.2 MHz above 250 MHz, so the search adds only code 15
+    def frequency(band, code):
+        return 250.2e6 * 1.25 ** (band - 1) * (1 + 0.02 * (code - 16))
+
+    run, calls = fake_results(frequency, frequency_ratio=1.001)
+    found = ring.search(run)
+    assert (found["band"], found["pick"]) == (1, 16)
+    assert settings_in(calls, "bench") == [(1, 15), (1, 16)]
+    assert found["picked"]["deck"] == "bench"
+    assert found["codes"][16] == pytest.approx(250.2e6)
+    assert found["mids"][1] == pytest.approx(1.001 * 250.2e6)
 
 
 def test_search_carries_the_slice_deck_figures():
@@ -219,9 +248,9 @@ def test_search_measures_the_bound_and_the_top(base, step, ratio):
     band, pick = found["band"], found["pick"]
     assert found["bound"] == {"band": band, "code": min(pick + 4, 31), "hz": frequency(band, min(pick + 4, 31))}
     assert found["top"] == {"band": 3, "code": 31, "hz": frequency(3, 31)}
-    settings = [setting for deck, jobs in calls if deck == "bench" for setting in jobs]
+    settings = settings_in(calls, "frequency", "bench")
     assert len(settings) == len(set(settings))
-    assert (3, 31) in settings
+    assert (3, 31) in settings_in(calls, "frequency")
 
 
 def test_bound_and_top_reuse_codes_already_measured():
@@ -231,8 +260,7 @@ def test_bound_and_top_reuse_codes_already_measured():
     found = ring.search(run)
     assert found["band"] == 3 and found["pick"] >= 27
     assert found["bound"]["code"] == 31 and found["bound"]["hz"] == found["top"]["hz"] == frequency(3, 31)
-    settings = [setting for deck, jobs in calls if deck == "bench" for setting in jobs]
-    assert settings.count((3, 31)) == 1
+    assert settings_in(calls, "frequency", "bench").count((3, 31)) == 1
 
 
 def test_a_search_that_loses_the_bound_run_fails():
@@ -295,7 +323,7 @@ def test_figures_judge_the_worse_deck_in_either_order(slice_low, slice_high, low
 def test_a_mismatch_sample_runs_no_slice_deck():
     run, calls = fake_results(synthetic_ring(150e6, 1.25, 1.8))
     found = ring.search(run, whole_slice=False)
-    assert all(deck == "bench" for deck, _ in calls)
+    assert all(deck != "slice" for deck, _ in calls)
     result = ring.figures(found_point(None, None))
     assert "tune_low_mhz" not in result and "tune_high_slice_mhz" not in result
     assert found["slice"] is None
@@ -574,6 +602,16 @@ def test_bench_deck_holds_the_lane_loads_and_one_thread():
     assert body.count(" sampler") == 20 and "xretimer" in body
     assert "rband1 band1s band1 1000" in body and "rd4 d4s d4 1000" in body
     assert "rrst rsts rst 1000" in body
+
+
+def test_frequency_deck_is_the_bench_deck_without_the_retimer():
+    include = [".include h", ".include n"]
+    bench = ring.bench_body({"vdd": VDD}, include)
+    lighter = ring.frequency_body({"vdd": VDD}, include)
+    assert [line for line in bench if not line.startswith("xretimer")] == lighter
+    instances = [line for line in bench if line.startswith("x")]
+    # the retimer last, so the other blocks draw the same devices under mismatch
+    assert instances[-1].startswith("xretimer")
 
 
 def test_slice_deck_holds_the_pads_at_the_common_mode():
