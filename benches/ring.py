@@ -120,10 +120,10 @@ def frequency_body(where, include):
     """The bench deck without the retimer, for the runs that only need a frequency.
 
     The retimer hangs on the taps and the sampler outputs, not on the phases.
-    Leaving it out cut the CPU time of a run by 28 % and moved the frequency
-    by -0.006 % at tt (band 2, codes 11 and 16) and -0.005 % at tt sample 1,
-    while the ring current fell 2.7 % and the phase steps by up to 1 ps, so
-    the code nearest 250 MHz runs again with the retimer in.
+    Leaving it out cut a run's CPU time by 24 to 28 % and moved the frequency
+    by -0.008 % at most (tt and tt sample 1, band 2), but the ring current by
+    -2.7 % and the phase steps by about 1 ps, so the codes around 250 MHz
+    keep it.
     """
     return bench_body(where, include, retimer=False)
 

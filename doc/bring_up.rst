@@ -78,18 +78,37 @@ CI time
 
 Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of 396ba3c, from its first file to its last, with every core busy, so it is close to the run's CPU time, except for the flow, which runs four threads.
 
-=========  ====  ===========  ==============  ============
-Bench      Runs  Sum of runs  Longest run     Time-out
-=========  ====  ===========  ==============  ============
-ring       20    116 min      7.9 min         28 min
-lane       3     51 min       19.2 min        60 min
-flow       1     19 min       19.1 min        60 min
-blocks     3     20 min       7.3 min         25 min
-offset     22    16 min       0.9 min         30 min, default
-startup    15    8 min        0.9 min         30 min, default
-frontend   15    4 min        0.4 min         1.5 min
-logic      1     3.9 min      3.9 min         12 min
-eye        3     1 min        0.4 min         2 min
-=========  ====  ===========  ==============  ============
+=========  ====  ===========  ==============
+Bench      Runs  Sum of runs  Longest run
+=========  ====  ===========  ==============
+ring       20    116 min      7.9 min
+lane       3     51 min       19.2 min
+flow       1     19 min       19.1 min
+blocks     3     20 min       7.3 min
+offset     22    16 min       0.9 min
+startup    15    8 min        0.9 min
+frontend   15    4 min        0.4 min
+logic      1     3.9 min      3.9 min
+eye        3     1 min        0.4 min
+=========  ====  ===========  ==============
 
 The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and the front-end bench's fifteen its three corners and twelve crossings. Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so in this run two runs of each of the ring, start-up and front-end benches repeated others, about 15 CPU minutes in all, with the same figures. Benches share no results, so these runs stay.
+
+Every bench's time-out is at least three times its longest run in the table above scaled by 1.5 for CI's load, because the review's fresh-clone run, with other simulations beside CI, took the ring configuration's phases bench past its 5 minutes at every corner. Where a later run on this machine was longer, that run was taken. The offset and start-up benches keep signoff's default of 30 minutes, more than three times either.
+
+=========  ===========  ================  ========
+Bench      Longest run  Scaled by 1.5     Time-out
+=========  ===========  ================  ========
+ring       10.5 min     15.8 min          48 min
+lane       19.2 min     28.8 min          87 min
+flow       19.1 min     28.7 min          86 min
+blocks     7.3 min      11.0 min          33 min
+offset     0.9 min      1.4 min           30 min
+startup    0.9 min      1.4 min           30 min
+frontend   0.4 min      0.6 min           2 min
+logic      3.9 min      5.9 min           18 min
+eye        0.4 min      0.6 min           2 min
+phases     4.7 min      7.1 min           22 min
+=========  ===========  ================  ========
+
+The ring bench's longest run is the point at tt, -40 °C, 1.89 V of run ring_limit_run, three points at once beside other simulations, which also prints the bound and top settings. The frequency deck later took 19 % off the bench's CPU time at tt (note "Ring bench run time"). The phases bench's run is run phases_tt at tt beside other simulations, 198 CPU seconds. In the CI run of 396ba3c the ring configuration's own rows took 500 s for its three corners.
