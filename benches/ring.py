@@ -39,6 +39,10 @@ CODE_SLOPE = 0.016
 STOP_MARGIN = 0.1
 # longest period the bench waits for, band 0 at code 0 at ss and -40 C with room
 LONGEST_S = 18e-9
+# after acquisition the loop's correction is clamped to 3 codes around the base
+# code, which may itself sit one code from the nearest
+CORRECTION_CLAMP = 3
+BASE_CODE_ERROR = 1
 MAX_STEP_S = 30e-12
 SAMPLER_CM = 1.2
 # a small difference lets every sampler decide, as it would on data
@@ -60,10 +64,12 @@ def setting_bits(band, code):
     return bits
 
 
-def loads(vdd):
+def loads(vdd, retimer=True):
     """Every phase loaded as in the lane: samplers, retimer and the ring's own taps.
 
     The ring takes its supply through a zero-volt source, whose current is the ring's own.
+    The retimer is the last instance, so that a deck without it draws the same
+    devices for every other block under mismatch.
     """
     phases = " ".join(f"ph{k}" for k in range(PHASES))
     samples = " ".join(f"q{k}" for k in range(PHASES))
@@ -83,7 +89,8 @@ def loads(vdd):
         "rinn inns inn 200",
     ]
     lines += [f"xsampler{k} inp inn ph{k} q{k} qb{k} vdd 0 sampler" for k in range(PHASES)]
-    lines.append(f"xretimer {samples} cka ckb {retimed} vdd 0 retimer")
+    if retimer:
+        lines.append(f"xretimer {samples} cka ckb {retimed} vdd 0 retimer")
     return lines + ring_wires()
 
 
@@ -103,10 +110,22 @@ def control():
     return [SPEED, ".control", "set num_threads=1", "set wr_singlescale", ".endc"]
 
 
-def bench_body(where, include):
+def bench_body(where, include, retimer=True):
     """Ring, DAC, filter and bias with the lane's loads; band, code and rst through a source resistance."""
     vdd = where["vdd"]
-    return include + loads(vdd) + held(vdd, setting_bits(0, MID_CODE)) + reset(vdd) + control()
+    return include + loads(vdd, retimer) + held(vdd, setting_bits(0, MID_CODE)) + reset(vdd) + control()
+
+
+def frequency_body(where, include):
+    """The bench deck without the retimer, for the runs that only need a frequency.
+
+    The retimer hangs on the taps and the sampler outputs, not on the phases.
+    Leaving it out cut a run's CPU time by 24 to 28 % and moved the frequency
+    by -0.008 % at most (tt and tt sample 1, band 2), but the ring current by
+    -2.7 % and the phase steps by about 1 ps, so the codes around 250 MHz
+    keep it.
+    """
+    return bench_body(where, include, retimer=False)
 
 
 def slice_body(where, include):
@@ -382,22 +401,48 @@ def code_guess(mid_hz, code):
     return 1 / (mid_hz * (1 + CODE_SLOPE * (code - MID_CODE)))
 
 
+def bound_code(pick):
+    """Highest code of the kept band that any state of the logic reaches, from the code nearest 250 MHz."""
+    if not 0 <= pick <= max(CODES):
+        raise ValueError(f"code {pick} is outside 0 to {max(CODES)}")
+    return min(pick + CORRECTION_CLAMP + BASE_CODE_ERROR, max(CODES))
+
+
+def reach(run, band, codes, mid_hz):
+    """Frequencies at the bound code of the kept band and at code 31 of band 3, reusing measured codes."""
+    top_band = max(BANDS)
+    wanted = {"bound": (band, bound_code(nearest_code(codes)[0])), "top": (top_band, max(CODES))}
+    measured = {setting: codes[setting[1]] for setting in wanted.values() if setting[0] == band and setting[1] in codes}
+    missing = sorted(set(wanted.values()) - set(measured))
+    if missing:
+        results = run("frequency", [(b, code, code_guess(mid_hz[b], code)) for b, code in missing])
+        if len(results) != len(missing):
+            raise BenchError(f"{len(results)} results for {len(missing)} settings of the bound and the top")
+        measured.update({setting: result["hz"] for setting, result in zip(missing, results)})
+    return {name: {"band": b, "code": code, "hz": measured[(b, code)]} for name, (b, code) in wanted.items()}
+
+
 def search(run, whole_slice=True):
-    """Band and codes as acquisition finds them, in both decks; run(deck, jobs) gives the results.
+    """Band and codes as acquisition finds them, in all decks; run(deck, jobs) gives the results.
 
     Every band's mid code is measured, then codes 0 and 31 of the band kept,
     then the two codes around 250 MHz on a fit through those three, and more
-    only while the nearest is not bracketed. The slice deck runs codes 0 and
-    31 of the same band last, unless whole_slice is false.
+    only while the nearest is not bracketed. The codes around 250 MHz run in
+    the bench deck, the others in the frequency deck, and the nearest runs
+    again in the bench deck if it was not one of them. The bound code of the
+    kept band and code 31 of band 3 follow where they were not measured. The
+    slice deck runs codes 0 and 31 of the same band last, unless whole_slice
+    is false.
     """
-    mids = run("bench", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
+    mids = run("frequency", [(band, MID_CODE, MID_GUESS_S * BAND_STEP_GUESS ** (2 - band)) for band in BANDS])
     mid_hz = {band: result["hz"] for band, result in zip(BANDS, mids)}
     band = choose_band(mid_hz)
     ends = [(band, 0, LOW_CODE_SLOWER / mid_hz[band]), (band, max(CODES), code_guess(mid_hz[band], max(CODES)))]
 
     runs = {MID_CODE: mids[band]}
-    runs.update(zip((0, max(CODES)), run("bench", ends)))
+    runs.update(zip((0, max(CODES)), run("frequency", ends)))
     codes = {code: result["hz"] for code, result in runs.items()}
+    whole = set()
     pick, bracketed = nearest_code(codes)
     for attempt in range(3):
         if bracketed:
@@ -407,12 +452,17 @@ def search(run, whole_slice=True):
             step = 1 if codes[pick] < TARGET_HZ else -1
             wanted = [pick + step]
         runs.update(zip(wanted, run("bench", [(band, code, code_guess(mid_hz[band], code)) for code in wanted])))
+        whole.update(wanted)
         codes = {code: result["hz"] for code, result in runs.items()}
         pick, bracketed = nearest_code(codes)
     if not bracketed:
         raise BenchError("no code brackets 250 MHz after three batches")
+    if pick not in whole:
+        runs[pick] = run("bench", [(band, pick, 1 / codes[pick])])[0]
+        codes[pick] = runs[pick]["hz"]
 
     found = {"mids": mid_hz, "band": band, "codes": codes, "pick": pick, "picked": runs[pick], "slice": None}
+    found.update(reach(run, band, codes, mid_hz))
     if whole_slice:
         whole = run("slice", ends)
         found["slice"] = {0: whole[0]["hz"], max(CODES): whole[1]["hz"]}
@@ -450,13 +500,25 @@ def figures(found):
         "ring_current_ma": ring_current(picked["times"], picked["columns"][PHASES], picked["rises"]) * 1e3,
     })
     result.update({f"ring_code{code}_mhz": hz / 1e6 for code, hz in sorted(codes.items())})
+    for name in ("bound", "top"):
+        if not found.get(name) or not found[name]["hz"] > 0:
+            raise BenchError(f"no frequency at the {name} setting")
+    result.update({
+        "bound_code": found["bound"]["code"],
+        "bound_high_mhz": found["bound"]["hz"] / 1e6,
+        "ring_top_mhz": found["top"]["hz"] / 1e6,
+    })
     return result
 
 
 def main():
     where = corner()
     include = [f".include {where['header']}", f".include {where['netlist']}"]
-    decks = {"bench": (bench_body(where, include), BENCH_WAVES), "slice": (slice_body(where, include), SLICE_WAVES)}
+    decks = {
+        "frequency": (frequency_body(where, include), BENCH_WAVES),
+        "bench": (bench_body(where, include), BENCH_WAVES),
+        "slice": (slice_body(where, include), SLICE_WAVES),
+    }
     runner = Runner(where, decks, setting_alters)
     # the slice deck is another netlist, so under mismatch it draws another
     # die, and only the phase-step rows are judged at a sample
