@@ -436,3 +436,101 @@ def decision_delay(crossing_times, crossing_directions, clock_edges, decisions, 
     if wrong.min() > offsets.size / 10:
         raise ValueError(f"{wrong.min()} of {offsets.size} decisions contradict every delay")
     return float((low + high) / 2)
+
+
+def _ordered_times(times, name):
+    times = np.asarray(times, float)
+    if times.ndim != 1 or not np.isfinite(times).all() or np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name}: not an ordered flat list of times")
+    return times
+
+
+def decision_time(clock_edges, output_changes, period):
+    """Longest time from a sampler's clock edge to its output's change (s), and the sampler that took it.
+
+    clock_edges[k] and output_changes[k] are the rising clock edges and the
+    output changes of sampler k. Every change is matched to the last clock
+    edge before it; changes ahead of the first edge are left out, and a change
+    more than half a period after its edge has no clock edge of its own and
+    fails.
+    """
+    if len(clock_edges) != len(output_changes) or not clock_edges:
+        raise ValueError("clock edges and output changes differ in number of samplers")
+    worst, sampler = -np.inf, -1
+    for k, (edges, changes) in enumerate(zip(clock_edges, output_changes)):
+        edges = _ordered_times(edges, f"sampler {k} clock")
+        changes = _ordered_times(changes, f"sampler {k} output")
+        if edges.size == 0:
+            raise ValueError(f"sampler {k} has no clock edge")
+        changes = changes[changes > edges[0]]
+        if changes.size == 0:
+            continue
+        delays = changes - edges[np.searchsorted(edges, changes) - 1]
+        if delays.max() > period / 2:
+            late = changes[int(np.argmax(delays))]
+            raise ValueError(f"sampler {k} output changes at {late * 1e9:.3f} ns with no clock edge in the half period before")
+        if delays.max() > worst:
+            worst, sampler = float(delays.max()), k
+    if sampler < 0:
+        raise ValueError("no sampler output changes after a clock edge")
+    return worst, sampler
+
+
+def capture_margins(capture_edges, changes, period):
+    """Worst setup and hold (s) of bits captured on capture_edges.
+
+    changes[k] holds the change times of bit k. Setup is an edge minus the
+    last change of any bit in the period before it, hold the first change in
+    the period after it minus the edge. An edge with no change on one side
+    does not bound that side.
+    """
+    capture_edges = _ordered_times(capture_edges, "capture edges")
+    if capture_edges.size == 0 or not changes:
+        raise ValueError("no capture edge or no bit")
+    every = np.sort(np.concatenate([_ordered_times(bit, f"bit {k}") for k, bit in enumerate(changes)]))
+    setup, hold = np.inf, np.inf
+    for edge in capture_edges:
+        before = every[(every > edge - period) & (every <= edge)]
+        after = every[(every > edge) & (every <= edge + period)]
+        if before.size:
+            setup = min(setup, edge - before[-1])
+        if after.size:
+            hold = min(hold, after[0] - edge)
+    if not np.isfinite(setup) or not np.isfinite(hold):
+        raise ValueError("no bit changes around the capture edges")
+    return float(setup), float(hold)
+
+
+def rate_drift_ppm(rise_times, start, stop, span):
+    """Change of a ring's rate from [start, start + span] to [stop - span, stop], in ppm of the first.
+
+    Each window's rate is the mean over the phases of each phase's mean rate
+    in it, so a drift of the phases' spacing does not count.
+    """
+    if not rise_times or span <= 0 or stop - start < 2 * span:
+        raise ValueError("need phases and two windows of positive span inside the record")
+    early, late = [], []
+    for k, edges in enumerate(rise_times):
+        edges = _ordered_times(edges, f"phase {k}")
+        early.append(mean_rate(edges[(edges >= start) & (edges <= start + span)]))
+        late.append(mean_rate(edges[(edges >= stop - span) & (edges <= stop)]))
+    return (np.mean(late) / np.mean(early) - 1) * 1e6
+
+
+def supply_current(times, current, start, stop):
+    """Mean current (A) through a supply meter between start and stop, positive into the block.
+
+    A meter whose current does not flow into its block reads zero or
+    negative, and fails.
+    """
+    times = np.asarray(times, float)
+    current = np.asarray(current, float)
+    if times.shape != current.shape or times.ndim != 1 or not np.isfinite(current).all():
+        raise ValueError("current record is ragged or holds non-finite values")
+    window = (times >= start) & (times <= stop)
+    if np.count_nonzero(window) < 2 or stop <= start:
+        raise ValueError("no samples in the current window")
+    mean = np.trapezoid(current[window], times[window]) / (times[window][-1] - times[window][0])
+    if mean <= 0:
+        raise ValueError(f"the meter reads {mean:.3g} A into its block; its sign or node is wrong")
+    return float(mean)

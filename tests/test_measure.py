@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from benches.farend import prbs7
-from benches.measure import (BOLTZMANN, compare_bits, crossing_delay, crossings, cycle_instants, decision_delay,
-                             energy_per_bit, error_pct, eye, far_end_timing, integrated_noise, mean_rate, offset_ppm,
-                             phase_steps, read_columns, ring_settled, ring_settling, sampler_noise)
+from benches.measure import (BOLTZMANN, capture_margins, compare_bits, crossing_delay, crossings, cycle_instants,
+                             decision_delay, decision_time, energy_per_bit, error_pct, eye, far_end_timing,
+                             integrated_noise, mean_rate, offset_ppm, phase_steps, rate_drift_ppm, read_columns,
+                             ring_settled, ring_settling, sampler_noise, supply_current)
 
 UI = 1e-9
 
@@ -498,3 +499,180 @@ def test_decision_delay_of_too_few_or_ragged_inputs_fails():
         decision_delay([1e-9, 2e-9], [1], [[1.02e-9]], [[1]], reach=0.3e-9)
     with pytest.raises(ValueError):
         decision_delay([1e-9, 2e-9], [1, -1], [[1.02e-9, 3e-9]], [[1]], reach=0.3e-9)
+
+
+# decision time at the sampler
+
+PERIOD = 4e-9
+
+
+def sampler_clocks(count=20, cycles=10):
+    return [np.arange(cycles) * PERIOD + 1e-9 + k * 0.2e-9 for k in range(count)]
+
+
+def test_decision_time_is_the_longest_delay_of_any_sampler():
+    clocks = sampler_clocks()
+    outputs = [clock[1::2] + 50e-12 for clock in clocks]
+    outputs[7] = clocks[7][[2, 5]] + [60e-12, 230e-12]
+    worst, sampler = decision_time(clocks, outputs, PERIOD)
+    assert worst == pytest.approx(230e-12, abs=1e-15)
+    assert sampler == 7
+
+
+@pytest.mark.parametrize("order", [(3, 12), (12, 3)])
+def test_decision_time_picks_the_worst_in_either_order(order):
+    clocks = sampler_clocks()
+    outputs = [clock[1::2] + 50e-12 for clock in clocks]
+    outputs[order[0]] = clocks[order[0]][[4]] + 120e-12
+    outputs[order[1]] = clocks[order[1]][[4]] + 180e-12
+    assert decision_time(clocks, outputs, PERIOD) == (pytest.approx(180e-12, abs=1e-15), order[1])
+
+
+def test_changes_ahead_of_the_first_edge_are_left_out():
+    clocks = sampler_clocks()
+    outputs = [np.concatenate([[0.5e-9], clock[1::2] + 50e-12]) for clock in clocks]
+    assert decision_time(clocks, outputs, PERIOD)[0] == pytest.approx(50e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("damage", ["no clock", "no change", "late change", "fewer outputs", "unordered", "nan"])
+def test_missing_or_garbled_decisions_fail(damage):
+    clocks = sampler_clocks()
+    outputs = [clock[1::2] + 50e-12 for clock in clocks]
+    if damage == "no clock":
+        clocks[4] = np.array([])
+    elif damage == "no change":
+        outputs = [np.array([]) for _ in clocks]
+    elif damage == "late change":
+        outputs[4] = np.append(outputs[4], clocks[4][-1] + 2.5e-9)
+    elif damage == "fewer outputs":
+        outputs = outputs[:-1]
+    elif damage == "unordered":
+        outputs[4] = outputs[4][::-1]
+    else:
+        outputs[4] = np.append(outputs[4], np.nan)
+    with pytest.raises(ValueError):
+        decision_time(clocks, outputs, PERIOD)
+
+
+# retiming setup and hold at the capture edge
+
+def retimed_bits(capture, setup, hold, count=20):
+    """Change times of bits that settle `setup` before each capture edge and leave `hold` after it."""
+    half = count // 2
+    return ([capture - setup] * half) + ([capture + hold] * (count - half))
+
+
+def test_capture_margins_of_a_known_window():
+    capture = np.arange(10) * PERIOD + 5.2e-9
+    assert capture_margins(capture, retimed_bits(capture, 1.1e-9, 0.9e-9), PERIOD) == (
+        pytest.approx(1.1e-9, abs=1e-15), pytest.approx(0.9e-9, abs=1e-15))
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_capture_margins_take_the_worst_edge_in_either_order(first_worse):
+    capture = np.arange(10) * PERIOD + 5.2e-9
+    changes = retimed_bits(capture, 1.1e-9, 0.9e-9)
+    tight, loose = (2, 7) if first_worse else (7, 2)
+    changes[3] = np.sort(np.append(changes[3], capture[tight] - 0.3e-9))
+    changes[15] = np.sort(np.append(changes[15], capture[tight] + 0.2e-9))
+    changes[4] = np.sort(np.append(changes[4], capture[loose] - 0.6e-9))
+    changes[16] = np.sort(np.append(changes[16], capture[loose] + 0.5e-9))
+    setup, hold = capture_margins(capture, changes, PERIOD)
+    assert setup == pytest.approx(0.3e-9, abs=1e-15)
+    assert hold == pytest.approx(0.2e-9, abs=1e-15)
+
+
+def test_a_change_after_the_edge_is_hold_not_setup():
+    capture = np.arange(10) * PERIOD + 5.2e-9
+    changes = retimed_bits(capture, 1.1e-9, 0.9e-9)
+    changes[0] = capture + 0.1e-9
+    setup, hold = capture_margins(capture, changes, PERIOD)
+    assert setup == pytest.approx(1.1e-9, abs=1e-15)
+    assert hold == pytest.approx(0.1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("damage", ["no edge", "no bit", "no change", "unordered", "nan"])
+def test_missing_or_garbled_capture_record_fails(damage):
+    capture = np.arange(10) * PERIOD + 5.2e-9
+    changes = retimed_bits(capture, 1.1e-9, 0.9e-9)
+    if damage == "no edge":
+        capture = np.array([])
+    elif damage == "no bit":
+        changes = []
+    elif damage == "no change":
+        changes = [np.array([]) for _ in changes]
+    elif damage == "unordered":
+        changes[5] = changes[5][::-1]
+    else:
+        changes[5] = np.append(changes[5], np.nan)
+    with pytest.raises(ValueError):
+        capture_margins(capture, changes, PERIOD)
+
+
+# ring drift
+
+def chirped_phases(start_hz, ppm_per_ns, stop=280e-9, count=20):
+    """Rising edges of phases whose rate moves linearly by ppm_per_ns."""
+    grid = np.linspace(0, stop, 2_000_001)
+    rate = start_hz * (1 + ppm_per_ns * 1e-6 * grid * 1e9)
+    cycles = np.concatenate([[0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(grid))])
+    return [np.interp(np.arange(np.ceil(cycles[-1] - 1)) + k / count, cycles, grid) for k in range(count)]
+
+
+@pytest.mark.parametrize("ppm_per_ns", [1.0, -1.0])
+def test_drift_of_a_linear_chirp(ppm_per_ns):
+    phases = chirped_phases(250e6, ppm_per_ns)
+    # window centres 40 and 240 ns apart by 200 ns
+    assert rate_drift_ppm(phases, 20e-9, 260e-9, 40e-9) == pytest.approx(200 * ppm_per_ns, abs=5)
+
+
+def test_steady_ring_has_no_drift():
+    phases = chirped_phases(250e6, 0.0)
+    assert rate_drift_ppm(phases, 20e-9, 260e-9, 40e-9) == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("damage", ["short record", "empty phase", "unordered", "no phases"])
+def test_missing_or_garbled_drift_input_fails(damage):
+    phases = chirped_phases(250e6, 1.0)
+    start, stop = 20e-9, 260e-9
+    if damage == "short record":
+        stop = 90e-9
+    elif damage == "empty phase":
+        phases[3] = phases[3][phases[3] < 100e-9]
+    elif damage == "unordered":
+        phases[3] = phases[3][::-1]
+    else:
+        phases = []
+    with pytest.raises(ValueError):
+        rate_drift_ppm(phases, start, stop, 40e-9)
+
+
+# block currents
+
+def test_mean_current_of_a_meter():
+    times = np.linspace(0, 100e-9, 1001)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * 250e6 * times)
+    assert supply_current(times, current, 20e-9, 100e-9) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_current_counts_only_its_window():
+    times = np.linspace(0, 100e-9, 1001)
+    current = np.where(times < 50e-9, 5e-3, 1e-3)
+    assert supply_current(times, current, 60e-9, 100e-9) == pytest.approx(1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["reversed meter", "no samples", "ragged", "nan"])
+def test_missing_or_garbled_current_fails(damage):
+    times = np.linspace(0, 100e-9, 1001)
+    current = np.full(times.size, 2e-3)
+    start, stop = 20e-9, 100e-9
+    if damage == "reversed meter":
+        current = -current
+    elif damage == "no samples":
+        start, stop = 200e-9, 300e-9
+    elif damage == "ragged":
+        current = current[:-1]
+    else:
+        current[500] = np.nan
+    with pytest.raises(ValueError):
+        supply_current(times, current, start, stop)
