@@ -6,7 +6,7 @@ MAIN_CONFIG := signoff/barso.toml
 OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png flow
+.PHONY: all venv rtl channel channel-commit lane lane-accuracy blocks eye sweeps test pytest signoff pending clean layout layout-png flow
 
 all: venv rtl channel layout
 
@@ -35,6 +35,12 @@ channel-commit: venv
 
 lane: all
 	signoff sim signoff/barso.toml lane --corner tt
+
+# the lane at tt with a 5 ps step cap and reltol 1e-3, against which the lane's own
+# settings are judged; it takes hours of one core, so CI never runs it
+lane-accuracy: all
+	signoff sim signoff/barso.toml lane --corner tt -D lane_step_ps=5 -D lane_reltol=1e-3 \
+		--out build/signoff/barso.sim.lane_accuracy
 
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt

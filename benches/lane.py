@@ -12,11 +12,13 @@ sys.path.insert(0, str(ROOT))
 from benches import farend  # noqa: E402
 from benches.acquire import acquire  # noqa: E402
 from benches.blocks import RING_MAX_STEP_S, margin_comparison, pulse_response, ring_points  # noqa: E402
-from benches.measure import (compare_bits, crossing_delay, crossings, decision_delay,  # noqa: E402
-                             energy_per_bit, error_pct, eye, far_end_timing, mean_rate, offset_ppm,
-                             phase_steps, read_columns)
-from benches.spice import (RING_RESET_S, SPEED, BenchError, cells, corner,  # noqa: E402,F401
-                           SIMULATIONS_AT_ONCE, log_trouble, rising_edges, run_ngspice, slice_lines, subcircuits)
+from benches.measure import (capture_margins, compare_bits, crossing_delay, crossings,  # noqa: E402
+                             decision_delay, decision_time, energy_per_bit, error_pct, eye, far_end_timing,
+                             mean_rate, offset_ppm, phase_steps, rate_drift_ppm, read_columns, supply_current)
+from benches.retiming import changes  # noqa: E402
+from benches.spice import (RELTOL, RING_RESET_S, BenchError, cells, corner,  # noqa: E402,F401
+                           SIMULATIONS_AT_ONCE, log_trouble, rising_edges, run_ngspice, slice_lines, speed,
+                           subcircuits)
 from model.ring import ring_model  # noqa: E402
 
 UI = 1e-9
@@ -29,28 +31,50 @@ SETTLE_S = 6e-9
 # the first run finds the ring's rate and phase under data at 0 ppm
 PROBE_STOP_S = 60e-9
 PROBE_FROM_S = 20e-9
+# the ring settles about 30 ns after its release, and its rate is read from here on
+SETTLED_FROM_S = 40e-9
+DRIFT_SPAN_S = 40e-9
 # a sampler's output is read this long after its clock edge
 DECIDED_S = 1e-9
 DECISION_REACH_S = 0.3e-9
+ALIGN_BIT = 135
 # data faster than the ring at tt and fast, slower at slow, so both the
 # picker's 9-bit and 7-bit windows run on transistor samples
 FAR_END_PPM = {"tt": 300.0, "slow": -300.0, "fast": 300.0}
 VVP = ROOT / "build" / "rtl" / "rx_cosim.vvp"
 CHANNEL = ROOT / "build" / "channel" / "channel.spice"
+SAMPLERS = 20
+BLOCKS = ("ctle", "samplers", "ring", "dac", "bias", "retimer")
+SIGNALS = ("difference", "sum", "vctrl", "ckl", "supply") + tuple(f"current_{block}" for block in BLOCKS)
+PROBES = (["v(xslice.outp)-v(xslice.outn)", "v(xslice.outp)+v(xslice.outn)", "v(xslice.vctrl)", "v(ckl)", "i(vsup)"]
+          + [f"i(v.xslice.vsupply_{block})" for block in BLOCKS]
+          + [f"v(xslice.ph{k})" for k in range(SAMPLERS)]
+          + [f"v(xslice.q{k})" for k in range(SAMPLERS)]
+          + [f"v(s{k})" for k in range(SAMPLERS)])
+# only what the record needs is kept, or a run at a fine step holds every node
+SAVED = (["v(xslice.outp)", "v(xslice.outn)", "v(xslice.vctrl)", "v(ckl)", "i(vsup)"]
+         + PROBES[5:])
 
 
 def sent_bits():
     return farend.prbs7(SEED, int(LANE_STOP_S / UI) + 8)
 
 
-def read_lane(path, count=23):
-    """Columns of a lane waveform file, by default time, eye, supply current and 20 clocks."""
-    columns = read_columns(path, count)
+def read_lane(path):
+    """A lane record by signal: the waveforms in SIGNALS, and phases, decided and retimed with one row a sampler."""
+    columns = read_columns(path, 1 + len(PROBES))
     # event-driven steps repeat time points; keep the first of each
-    return columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    columns = columns[:, np.concatenate([[True], np.diff(columns[0]) > 0])]
+    record = {"time": columns[0]}
+    record.update(zip(SIGNALS, columns[1:1 + len(SIGNALS)]))
+    first = 1 + len(SIGNALS)
+    for group in ("phases", "decided", "retimed"):
+        record[group] = columns[first:first + SAMPLERS]
+        first += SAMPLERS
+    return record
 
 
-def lane_deck(where, include, pick, far_lines, stop, probes):
+def lane_deck(where, include, pick, far_lines, stop, accuracy):
     vdd = where["vdd"]
     # d_cosim takes vector bits most significant first: din = {rst_n, ckl, s[19:0]}
     samples = " ".join(f"s{k}" for k in reversed(range(20)))
@@ -72,84 +96,141 @@ def lane_deck(where, include, pick, far_lines, stop, probes):
         " rise_delay=1e-12 fall_delay=1e-12)",
         f"adecoder [drstn dckl {bridged}] [{outputs}] decoder",
         f'.model decoder d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
-        SPEED, ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran 5p {stop} 0 {RING_MAX_STEP_S:.3g}",
-        f"wrdata lane.txt {probes}",
+        speed(accuracy["reltol"]), ".control", "set num_threads=1", "set wr_singlescale",
+        f"save {' '.join(SAVED)}",
+        f"tran 5p {stop} 0 {accuracy['step']:.3g}",
+        f"wrdata lane.txt {' '.join(PROBES)}",
         ".endc",
     ]
     return body
 
 
-def ring_under_data(where, include, pick, bits):
+def ring_under_data(where, include, pick, bits, accuracy):
     """The ring's rate, the data's delay and a decision instant of sampler 2, from a short run at 0 ppm."""
     folder = where["dir"] / "probe"
     far_lines, bit_edges = farend.spice_lines(bits, ppm=0.0, start=0.0, nodes=("fp", "fn"))
-    clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
-    decided = " ".join(f"v(xslice.q{k})" for k in range(20))
-    probes = f"v(xslice.outp)-v(xslice.outn) {clocks} {decided} v(xslice.outp)+v(xslice.outn)"
-    run_ngspice(folder, "barso lane probe", lane_deck(where, include, pick, far_lines, PROBE_STOP_S, probes))
-    columns = read_lane(folder / "lane.txt", 43)
-    times, difference = columns[0], columns[1]
+    run_ngspice(folder, "barso lane probe", lane_deck(where, include, pick, far_lines, PROBE_STOP_S, accuracy))
+    record = read_lane(folder / "lane.txt")
+    times, difference = record["time"], record["difference"]
     vdd = where["vdd"]
-    edges = [rising_edges(times, columns[2 + k], vdd / 2, after=PROBE_FROM_S) for k in range(20)]
+    edges = [rising_edges(times, wave, vdd / 2, after=PROBE_FROM_S) for wave in record["phases"]]
     edges = [rises[rises < times[-1] - DECIDED_S] for rises in edges]
     if min(rises.size for rises in edges) < 3:
         raise BenchError("a phase holds too few edges in the probe run")
-    levels = [np.interp(rises + DECIDED_S, times, columns[22 + k]) > vdd / 2 for k, rises in enumerate(edges)]
+    levels = [np.interp(rises + DECIDED_S, times, wave) > vdd / 2 for rises, wave in zip(edges, record["decided"])]
 
     ring_hz = mean_rate(edges[0])
     guess = eye(times, difference, bit_edges, bits, UI)["delay"]
     delay = crossing_delay(times, difference, bit_edges, bits, guess, UI)
     decision = decision_delay(*crossings(times, difference), edges, levels, DECISION_REACH_S)
-    late = times >= PROBE_FROM_S
-    level = np.trapezoid(columns[42][late], times[late]) / (times[late][-1] - times[late][0]) / 2
-    return {"ring_hz": ring_hz, "boundary": float(edges[2][0]) + decision, "delay": delay, "decision": decision,
-            "ctle_level": level}
+    return {"ring_hz": ring_hz, "boundary": float(edges[2][0]) + decision, "delay": delay, "decision": decision}
 
 
-def lane(where, include, pick, whole, ppm, probe):
+def ring_at_offset(where, include, pick, ppm, probe, accuracy):
+    """The ring's settled rate and the boundary near the aligned bit, from a whole lane run at the far end's offset.
+
+    The data pulls the ring by up to about 100 ppm as its crossings move
+    against the sampler clocks, so the rate is read under the same far end
+    and over the same span as the lane's own.
+    """
+    folder = where["dir"] / "trial"
+    ui, start = far_end_timing(probe["ring_hz"], probe["boundary"], probe["delay"], ppm, align_bit=ALIGN_BIT)
+    far_lines, _ = farend.spice_lines(sent_bits(), start=start, ui=ui, nodes=("fp", "fn"))
+    run_ngspice(folder, "barso lane trial", lane_deck(where, include, pick, far_lines, LANE_STOP_S, accuracy))
+    record = read_lane(folder / "lane.txt")
+    rises = [rising_edges(record["time"], wave, where["vdd"] / 2, after=SETTLE_S) for wave in record["phases"]]
+    ring_hz = settled_rate(rises)
+    aligned = start + ALIGN_BIT * ui + probe["delay"]
+    boundary = rises[2][int(np.argmin(np.abs(rises[2] - aligned)))]
+    return {**probe, "ring_hz": ring_hz, "boundary": float(boundary) + probe["decision"],
+            "data_faster_ppm": offset_ppm(ui, ring_hz)}
+
+
+def settled_rate(edges):
+    """Mean rate of the phases' rising edges from SETTLED_FROM_S on."""
+    return float(np.mean([mean_rate(rises, after=SETTLED_FROM_S) for rises in edges]))
+
+
+def lane(where, include, pick, whole, ppm, probe, accuracy):
     folder = where["dir"] / "lane"
-    vdd = where["vdd"]
     bits = sent_bits()
-    ui, start = far_end_timing(probe["ring_hz"], probe["boundary"], probe["delay"], ppm)
+    ui, start = far_end_timing(probe["ring_hz"], probe["boundary"], probe["delay"], ppm, align_bit=ALIGN_BIT)
     far_lines, bit_edges = farend.spice_lines(bits, start=start, ui=ui, nodes=("fp", "fn"))
-    clocks = " ".join(f"v(xslice.ph{k})" for k in range(20))
-    probes = f"v(xslice.outp)-v(xslice.outn) i(vsup) {clocks}"
-    run_ngspice(folder, "barso lane", lane_deck(where, include, pick, far_lines, LANE_STOP_S, probes))
+    run_ngspice(folder, "barso lane", lane_deck(where, include, pick, far_lines, LANE_STOP_S, accuracy))
 
     decoded = read_words(folder / "words.txt")
     result = compare_bits(bits, decoded)
     windows = read_windows(folder / "windows.txt")
-    columns = read_lane(folder / "lane.txt")
-    times, difference, supply = columns[0], columns[1], columns[2]
-    opening = eye(times, difference, bit_edges, bits, ui)
-    rises = [rising_edges(times, wave, vdd / 2, after=SETTLE_S) for wave in columns[3:]]
-    if rises[0].size < 3:
-        raise BenchError("ph0 holds too few edges to give the ring's period")
-    period = float(np.median(np.diff(rises[0])))
-    step_min, step_max = phase_steps(rises, period)
-    data_faster = offset_ppm(ui, mean_rate(rises[0], after=PROBE_FROM_S))
-    figures = {
-        "ring_mhz": 1e-6 / period,
+    record = read_lane(folder / "lane.txt")
+    figures = lane_figures(record, where["vdd"], ui, bits, bit_edges, whole)
+    figures.update({
         "errors": result["errors"],
         "bits": result["bits"],
         "alignment": result["offset"],
+        "far_end_ppm": ppm,
+        "windows_7": windows[7],
+        "windows_8": windows[8],
+        "windows_9": windows[9],
+    })
+    return figures, (record["time"], record["difference"], bits, bit_edges)
+
+
+def lane_figures(record, vdd, ui, bits, bit_edges, whole=True):
+    """Figures of a lane record: eye, ring, far end, sampler and retiming timing, control voltage and currents."""
+    times, difference = record["time"], record["difference"]
+    level = vdd / 2
+    opening = eye(times, difference, bit_edges, bits, ui)
+    rises = [rising_edges(times, wave, level, after=SETTLE_S) for wave in record["phases"]]
+    if min(edges.size for edges in rises) < 3:
+        raise BenchError("a phase holds too few edges to give the ring's period")
+    period = float(np.median(np.diff(rises[0])))
+    step_min, step_max = phase_steps(rises, period)
+    data_faster = offset_ppm(ui, settled_rate(rises))
+
+    decision, sampler = decision_time(rises, [changes(times, wave, level, after=SETTLE_S)
+                                              for wave in record["decided"]], period)
+    captures = rising_edges(times, record["ckl"], level, after=SETTLE_S + period)
+    captures = captures[captures < times[-1] - period]
+    setup, hold = capture_margins(captures, [changes(times, wave, level, after=SETTLE_S)
+                                             for wave in record["retimed"]], period)
+    end = times[-1] - period
+    drift = rate_drift_ppm(rises, SETTLED_FROM_S, end, DRIFT_SPAN_S)
+    early = (times >= SETTLED_FROM_S) & (times <= SETTLED_FROM_S + DRIFT_SPAN_S)
+    late = (times >= end - DRIFT_SPAN_S) & (times <= end)
+    compared = times >= LOGIC_RESET_S
+    figures = {
+        "ring_mhz": 1e-6 / period,
         "eye_height_mv": opening["height"] * 1e3,
         "eye_width_ui": opening["width"],
         "clock_step_min_ps": step_min * 1e12,
         "clock_step_max_ps": step_max * 1e12,
-        "far_end_ppm": ppm,
         "data_faster_ppm": data_faster,
         "data_slower_ppm": -data_faster,
-        "windows_7": windows[7],
-        "windows_8": windows[8],
-        "windows_9": windows[9],
+        "decision_time_ps": decision * 1e12,
+        "decision_time_sampler": sampler,
+        "capture_setup_ps": setup * 1e12,
+        "capture_hold_ps": hold * 1e12,
+        "ring_drift_ppm": drift,
+        "vctrl_v": float(np.mean(record["vctrl"][late])),
+        "vctrl_drift_mv": float(np.mean(record["vctrl"][late]) - np.mean(record["vctrl"][early])) * 1e3,
+        "ctle_level_v": np.trapezoid(record["sum"][compared], times[compared]) / 2 / np.ptp(times[compared]),
     }
-    # stand-ins draw nothing from vsup
+    # stand-ins draw nothing from the supply
     if whole:
-        energy = energy_per_bit(times, supply, vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
+        total = 0.0
+        for block in BLOCKS:
+            current = supply_current(times, record[f"current_{block}"], LOGIC_RESET_S, LANE_STOP_S)
+            figures[f"current_{block}_ma"] = current * 1e3
+            total += current
+        # ngspice's supply current flows into its positive node, so it reads negative
+        delivered = supply_current(times, -record["supply"], LOGIC_RESET_S, LANE_STOP_S)
+        # the term and the filter have no meter and draw nothing, so a gap is a block off its meter
+        if abs(total - delivered) > 1e-3 * delivered:
+            raise BenchError(f"block currents add up to {total * 1e3:.4g} mA, the supply gives {delivered * 1e3:.4g} mA")
+        figures["current_total_ma"] = total * 1e3
+        energy = energy_per_bit(times, record["supply"], vdd, 1 / UI, LOGIC_RESET_S, LANE_STOP_S)
         figures["energy_pj_per_bit"] = energy * 1e12
-    return figures, (times, difference, bits, bit_edges)
+    return figures
 
 
 def read_windows(path):
@@ -188,7 +269,11 @@ def main():
     parser.add_argument("mode", choices=["lane"])
     parser.add_argument("--stand-ins", default="",
                         help="comma-separated blocks to replace by behavioural stand-ins, or all")
+    parser.add_argument("--step-cap-ps", type=float, default=RING_MAX_STEP_S * 1e12,
+                        help="largest transient step of the probe and the lane")
+    parser.add_argument("--reltol", type=float, default=RELTOL)
     args = parser.parse_args()
+    accuracy = {"step": args.step_cap_ps * 1e-12, "reltol": args.reltol}
 
     where = corner()
     stand_ins = [name for name in args.stand_ins.lower().split(",") if name]
@@ -211,11 +296,14 @@ def main():
     figures = {"band": pick["band"], "code": pick["code"], "ring_model_mhz": pick["ring_hz"] / 1e6}
 
     ppm = FAR_END_PPM.get(where["name"], FAR_END_PPM["tt"])
-    probe = ring_under_data(where, include, pick, sent_bits())
-    lane_figures, record = lane(where, include, pick, not stand_ins, ppm, probe)
+    probe = ring_under_data(where, include, pick, sent_bits(), accuracy)
+    trial = ring_at_offset(where, include, pick, ppm, probe, accuracy)
+    found_in_lane, record = lane(where, include, pick, not stand_ins, ppm, trial, accuracy)
     figures["decision_ps"] = probe["decision"] * 1e12
-    figures["ctle_level_v"] = probe["ctle_level"]
-    figures.update(lane_figures)
+    figures["probe_ring_mhz"] = probe["ring_hz"] * 1e-6
+    figures["trial_ring_mhz"] = trial["ring_hz"] * 1e-6
+    figures["trial_data_faster_ppm"] = trial["data_faster_ppm"]
+    figures.update(found_in_lane)
     figures["ring_model_error_pct"] = error_pct(figures["ring_mhz"], figures["ring_model_mhz"])
     figures.update(margin_comparison(found, *record))
     for name, value in figures.items():

@@ -7,7 +7,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 # reltol of 3e-3 and KLU take a lane corner from about 7 to 3.5 CPU seconds a ns
-SPEED = ".option reltol=3e-3 klu"
+RELTOL = 3e-3
+SPEED = f".option reltol={RELTOL:g} klu"
 SOURCE_OHMS = 1e3
 EDGE_S = 100e-12
 # far end's common mode and source resistance, for decks with quiet pads
@@ -29,6 +30,10 @@ KIT_PARAMETER_WARNINGS = (
 
 class BenchError(RuntimeError):
     pass
+
+
+def speed(reltol=RELTOL):
+    return f".option reltol={reltol:g} klu"
 
 
 def ring_wires():

@@ -22,8 +22,8 @@ def main():
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    columns = lane.read_lane(args.run / "lane.txt")
-    times, difference = columns[0], columns[1]
+    record = lane.read_lane(args.run / "lane.txt")
+    times, difference = record["time"], record["difference"]
     bits = lane.sent_bits()
     ui, launch = farend.timing_in_deck((args.run / "deck.sp").read_text())
     _, edges = farend.spice_lines(bits, start=launch, ui=ui)
