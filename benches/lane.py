@@ -129,9 +129,10 @@ def ring_under_data(where, include, pick, bits, accuracy):
 def ring_at_offset(where, include, pick, ppm, probe, accuracy):
     """The ring's settled rate and the boundary near the aligned bit, from a whole lane run at the far end's offset.
 
-    The data pulls the ring by up to about 100 ppm as its crossings move
-    against the sampler clocks, so the rate is read under the same far end
-    and over the same span as the lane's own.
+    At the lane's 20 ps step the simulated ring's rate moves by up to about
+    100 ppm with the place of the data crossings against the sampler clocks,
+    an error of the time grid, so the rate is read under the same far end and
+    over the same span as the lane's own.
     """
     folder = where["dir"] / "trial"
     ui, start = far_end_timing(probe["ring_hz"], probe["boundary"], probe["delay"], ppm, align_bit=ALIGN_BIT)

@@ -20,3 +20,21 @@ fast      +300 ppm   +328 ppm            2 / 19 / 2
 ========  =========  ==================  ======================
 
 The data's offset against the ring is measured again over the lane's own record and printed as data_faster_ppm. The rows on it ask for 200 ppm in the set direction, and the rows on the window counts ask for one 9 bit window where the data is faster (tt and fast) and one 7 bit window where it is slower (slow).
+
+Ring rate under the lane's step
+-------------------------------
+
+With the DAC code held, the ring in the lane ran 70 to 100 ppm slower than the probe had read it, so the far end set to +300 ppm at tt came out at +372 ppm in the CI run of 396ba3c. The probe read the ring from 20 to 60 ns, and a slow settling of the ring was first suspected. A probe of 200 ns, read from 120 ns on, did not help. At tt it gave +395 ppm against the lane's ring read over the same span (run 1 in the table below). Its record showed that the ring had settled about 30 ns after its release and then held its rate within 40 ppm at 0 ppm of data, with vctrl flat to the microvolt. In the lane, however, the rate fell by about 110 ppm as the data crossings moved onto the sampler clock edges, where the lane places them on purpose so that the picker wraps.
+
+The run at a 5 ps step cap and reltol 1e-3 (note "Lane figures at a finer step") shows the cause. There the ring's rate in 40 ns windows held within 2 ppm from 70 ns to the end, in the probe and in the lane alike, at every position of the crossings. The pull is therefore an error of the 20 ps step cap, which sets the ring's period on the simulator's time grid (note "Ring table and the transient step"). The far end's edges and the samplers' decisions change that grid where they fall, so the rate of the simulated ring depends on where the data crosses. It is not a property of the circuit, and the drift of about 200 ppm that was read with the code held includes it.
+
+The lane now sets its far end from a trial run. The 60 ns probe places a first far end at the set offset, and a trial of the lane's whole length runs with it. The ring's rate over the trial from 40 ns on then sets the unit interval of the lane. The ph2 edge of the trial nearest the crossing of bit 135, with the decision instant added, places it. The lane's far end then moves against the ring as the trial's did, and its offset is measured over the same span. The trial adds 280 ns of simulation, and the lane at tt took 24.8 minutes against 17.
+
+=====  ==================================  ==================  ==================
+Run    Far end set from                    Offset in the lane  7 / 8 / 9 windows
+=====  ==================================  ==================  ==================
+1      200 ns probe, 120 ns to the end     +395.1 ppm          2 / 21 / 3
+2      trial at the set offset             +300.5 ppm          3 / 19 / 4
+=====  ==================================  ==================  ==================
+
+Both runs are `signoff sim signoff/barso.toml lane --corner tt` on the extracted ring and the schematic of every other block, with 0 errors in 168 bits. The trial of run 2 itself read +391.8 ppm, which is what the probe alone would have given.
