@@ -7,7 +7,7 @@ OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 # the package comes first, because Icarus needs it before its use
 RTL := rtl/ring_limit_pkg.sv $(filter-out rtl/ring_limit_pkg.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all venv rtl channel channel-commit lane blocks eye sweeps test pytest signoff pending clean layout layout-png flow
+.PHONY: all venv rtl channel channel-commit lane lane-accuracy blocks eye sweeps test pytest signoff pending clean layout layout-png flow
 
 all: venv rtl channel layout
 
@@ -36,6 +36,12 @@ channel-commit: venv
 
 lane: all
 	signoff sim signoff/barso.toml lane --corner tt
+
+# the lane at tt with a 5 ps step cap and reltol 1e-3, against which the lane's own
+# settings are judged; it takes hours of one core, so CI never runs it
+lane-accuracy: all
+	signoff sim signoff/barso.toml lane --corner tt -D lane_step_ps=5 -D lane_reltol=1e-3 \
+		--out build/signoff/barso.sim.lane_accuracy
 
 blocks: all
 	signoff sim signoff/barso.toml blocks --corner tt
