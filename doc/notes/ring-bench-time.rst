@@ -70,8 +70,10 @@ the top) therefore run in a deck without the retimer, and the codes around
 250 MHz run in the bench deck, where the phase steps and the ring current are
 read. The code nearest 250 MHz runs again in the bench deck when it came from
 the first three. The retimer is the last instance of the bench deck, so under
-mismatch both decks draw the same devices for every other block, which sample
-1 confirmed. The slice deck is unchanged, but its two runs moved by up to
+mismatch both decks draw the same devices for every other block. In run
+ring_after_sample (commit 31afba9) samples 1 and 2 at tt kept the bands and
+codes of ring_limit_run, their mid codes moved by -0.005 and -0.008 % and
+their smallest phase steps by 0 and -0.16 ps (182.51 and 167.84 ps). The slice deck is unchanged, but its two runs moved by up to
 0.007 %, because their first stops follow the mid codes' frequencies.
 
 The same settings run to the same simulated time, so the saving is the cost
