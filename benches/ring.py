@@ -442,7 +442,7 @@ def search(run, whole_slice=True):
     runs = {MID_CODE: mids[band]}
     runs.update(zip((0, max(CODES)), run("frequency", ends)))
     codes = {code: result["hz"] for code, result in runs.items()}
-    whole = set()
+    in_bench = set()
     pick, bracketed = nearest_code(codes)
     for attempt in range(3):
         if bracketed:
@@ -452,12 +452,12 @@ def search(run, whole_slice=True):
             step = 1 if codes[pick] < TARGET_HZ else -1
             wanted = [pick + step]
         runs.update(zip(wanted, run("bench", [(band, code, code_guess(mid_hz[band], code)) for code in wanted])))
-        whole.update(wanted)
+        in_bench.update(wanted)
         codes = {code: result["hz"] for code, result in runs.items()}
         pick, bracketed = nearest_code(codes)
     if not bracketed:
         raise BenchError("no code brackets 250 MHz after three batches")
-    if pick not in whole:
+    if pick not in in_bench:
         runs[pick] = run("bench", [(band, pick, 1 / codes[pick])])[0]
         codes[pick] = runs[pick]["hz"]
 
