@@ -1,9 +1,7 @@
-# ckl at the top of acquisition's code search. The highest mid code that the
-# band search stops at is 336.3 MHz (tt, -40 C, 1.89 V, ring bench of the CI
-# run of ddcc10f), so 2.95 ns leaves 0.02 ns under its 2.97 ns period.
+# ckl at the ring's monitored limit of 345 MHz
 # The power run sets ckl_period to the 4 ns lock rate before reading this.
 if {![info exists ckl_period]} {
-  set ckl_period 2.95
+  set ckl_period 2.90
 }
 set ref_period 40.0
 
@@ -41,11 +39,6 @@ set_timing_derate -late 1.05
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
   -group [get_clocks [list ckl clk_half word_clock]]
-
-# The window changes only on the ckl edges between two 125 MHz edges (the
-# deserialiser's load), never on an edge that the 125 MHz clock passes, so its
-# hold check moves one ckl period on.
-set_multicycle_path -hold 1 -start -from [get_cells *deserialiser.window*] -to [get_clocks clk_half]
 
 # The 125 MHz reset synchronisers take reset_n as an asynchronous clear, and
 # their own two stages time its release.

@@ -66,6 +66,8 @@ module rx_logic (
     deserialiser deserialiser (
         .clk          (ckl),
         .rst_n        (reset_n),
+        .half_clock   (clk_half),
+        .half_rst_n   (half_reset_n),
         .samples      (samples),
         .clk_half     (half_phase),
         .window       (window),
