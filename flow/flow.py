@@ -21,7 +21,7 @@ CORNERS = {
 TYPICAL = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CLOCK_GROUPS = ("ckl", "clk_half", "ref_clk")
 BIT_RATE = 1e9
-MAX_CORES = 4
+MAX_CORES = 3
 ACTIVITY_SCOPE = "activity_bench/bench/dut"
 
 
@@ -287,11 +287,12 @@ def main():
     figures["activity_register_share"] = tagged_value(text, "register_outputs_annotated") \
         / tagged_value(text, "register_outputs")
     power_w = total_power_w(text)
-    figures["logic_power_uw"] = power_w * 1e6
+    figures["logic_power_mw"] = power_w * 1e3
     figures["logic_energy_pj_per_bit"] = power_w / BIT_RATE * 1e12
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["flow_minutes"] = (time.monotonic() - start) / 60
+    figures["flow_cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     figures["flow_peak_memory_mb"] = usage.ru_maxrss / 1024
     figures["flow_cores"] = cores
     for name, value in figures.items():
