@@ -1,7 +1,11 @@
-# ckl at the ring's monitored limit of 345 MHz
-# The power run sets ckl_period to the 4 ns lock rate before reading this.
-if {![info exists ckl_period]} {
-  set ckl_period 2.90
+# clock periods
+# ckl is timed at the ring's monitored limit and the ring counter at the
+# highest rate the ring reaches at all, both from flow/ring_limit.tcl. The
+# power run sets lock_period to the 4 ns lock rate before reading this, and
+# times no ring counter clock.
+source $::env(BARSO_ROOT)/flow/ring_limit.tcl
+if {[info exists lock_period]} {
+  set ckl_period $lock_period
 }
 set ref_period 40.0
 
@@ -15,12 +19,46 @@ set half_pins [get_pins -quiet *half_gate*/GCLK]
 if {[llength $half_pins] != 1} {
   error "the clock gate of the 125 MHz domain is missing"
 }
-create_generated_clock -name clk_half -source [get_ports ckl] -edges {1 2 5} $half_pins
+create_generated_clock -name clk_half -source [get_ports ckl] -master_clock ckl \
+  -edges {1 2 5} $half_pins
 
 # the 125 MHz clock also leaves the block as word_clock
-create_generated_clock -name word_clock -source $half_pins -divide_by 1 [get_ports word_clock]
+create_generated_clock -name word_clock -source $half_pins -master_clock clk_half \
+  -divide_by 1 [get_ports word_clock]
 
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+# The ring counter keeps counting while acquisition's search and any override
+# run the ring above ckl_period, so its own paths are timed again on a clock
+# at the ring's top rate. Every other ckl register is held in reset whenever
+# the ring may pass the monitored limit, so this clock ends at the counter.
+# A second clock on the port stops the tree builder (CTS-0114), so it is
+# created once the tree is built.
+set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+if {$tree_built && ![info exists lock_period]} {
+  create_clock -name ckl_ring -period [expr {1000.0 / $ring_top_mhz}] -add [get_ports ckl]
+  set ring_cells [get_cells ring_counter.*]
+  if {![llength $ring_cells]} {
+    error "the ring counter's registers are missing"
+  }
+  set other_cells [get_cells -of_objects $half_pins]
+  foreach cell [all_registers] {
+    if {![string match {ring_counter.*} [get_full_name $cell]]} {
+      lappend other_cells $cell
+    }
+  }
+  set_false_path -from [get_clocks ckl_ring] -to [get_clocks {ckl clk_half word_clock ref_clk}]
+  set_false_path -from [get_clocks {ckl clk_half word_clock ref_clk}] -to [get_clocks ckl_ring]
+  set_false_path -from [get_clocks ckl_ring] -to $other_cells
+  set_false_path -from $other_cells -to [get_clocks ckl_ring]
+}
+
+# The ring count's upper bits change only on the edges after its toggle
+# stage is high, so their increment has two ckl periods. Each bit's hold mux
+# is the same cell as the single-cycle path from the toggle stage.
+set ring_upper [get_cells ring_counter.upper*]
+set_multicycle_path -setup 2 -from $ring_upper -to $ring_upper
+set_multicycle_path -hold 1 -from $ring_upper -to $ring_upper
+
+if {$tree_built} {
   set_propagated_clock [all_clocks]
 }
 

@@ -3,7 +3,7 @@ read_db $::env(FINAL_ODB)
 set ::clock_tree_built 1
 
 # ckl at its 250 MHz rate in lock
-set ckl_period 4.0
+set lock_period 4.0
 source $::env(BARSO_ROOT)/flow/constraint.sdc
 read_spef $::env(FINAL_SPEF)
 
