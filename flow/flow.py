@@ -19,7 +19,7 @@ CORNERS = {
     "fast": LIBERTY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 TYPICAL = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-CLOCK_GROUPS = ("ckl", "clk_half", "ref_clk")
+CLOCK_GROUPS = ("ckl", "ckl_ring", "clk_half", "ref_clk")
 BIT_RATE = 1e9
 MAX_CORES = 3
 ACTIVITY_SCOPE = "activity_bench/bench/dut"
@@ -272,6 +272,7 @@ def main():
         figures[f"setup_slack_{corner}_ns"] = worst_slack(text, "max")
         figures[f"hold_slack_{corner}_ns"] = worst_slack(text, "min")
         figures["ckl_period_ns"] = tagged_value(text, "ckl_period_ns")
+        figures["ring_counter_period_ns"] = tagged_value(text, "ring_counter_period_ns")
 
     figures["route_violations"] = route_violations(read_report(logs / "5_2_route.log"))
 

@@ -10,3 +10,4 @@ report_checks -path_delay min -group_path_count 1 -format end -digits 4
 report_checks -path_delay max -digits 4
 report_checks -path_delay min -digits 4
 puts "ckl_period_ns = [get_property [get_clocks ckl] period]"
+puts "ring_counter_period_ns = [get_property [get_clocks ckl_ring] period]"

@@ -23,8 +23,13 @@ def test_worst_setup_and_hold():
 
 def test_group_slacks_keep_each_group():
     slacks = flow.group_slacks(case("timing_slow.txt"), "max")
-    assert slacks == pytest.approx({"asynchronous": 0.9801, "ckl": -0.2425,
+    assert slacks == pytest.approx({"asynchronous": 0.9801, "ckl": -0.2425, "ckl_ring": 0.15,
                                     "clk_half": 0.38, "ref_clk": 27.726})
+
+
+def test_ring_counter_clock_is_judged():
+    text = case("timing_slow.txt").replace("1.9166    0.1500 (MET)", "2.5166   -0.4500 (VIOLATED)")
+    assert flow.worst_slack(text, "max") == pytest.approx(-0.45)
 
 
 @pytest.mark.parametrize("order", [(0.25, -0.75), (-0.75, 0.25)])
@@ -42,9 +47,10 @@ def test_swapped_sign_is_caught():
         flow.worst_slack(text, "max")
 
 
-def test_missing_clock_group_fails():
-    text = case("timing_slow.txt").replace("group clk_half", "group other")
-    with pytest.raises(FlowError, match="clk_half"):
+@pytest.mark.parametrize("group", ["clk_half", "ckl_ring"])
+def test_missing_clock_group_fails(group):
+    text = case("timing_slow.txt").replace(f"group {group}\n", "group other\n")
+    with pytest.raises(FlowError, match=group):
         flow.worst_slack(text, "max")
 
 
