@@ -59,7 +59,7 @@ First review
      - The lane's energy covers only transistors while the budget counted the logic, leaving 1 % margin.
      - minor
      - Transistor energy from the lane, logic power from the flow, both and their sum in the datasheet.
-     - Row energy of the lane bench at tt (stretch). The flow bench prints the logic's power at typical with the logic bench's activity (logic_power_uw, no row), and the datasheet gives both figures and their sum.
+     - Row energy of the lane bench at tt (stretch). The flow bench prints the logic's power at typical with the logic bench's activity (logic_power_mw, row logic_power of at most 10 mW), and the datasheet gives both figures and their sum.
 
 Second review
 -------------

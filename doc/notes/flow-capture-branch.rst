@@ -17,7 +17,8 @@ The capture registers leave their leaves of ckl's tree for one clkbuf_16 on
 the port's own net, placed at their centroid, and leaf buffers left with no
 sink are removed. Their latency at slow fell to 0.35 ns, and the hold slack
 of s[19:0] after the tree to +0.87 ns at slow (build/try_a, clock tree step,
-estimated wires).
+estimated wires). In the routed design of run flow_i the latency is 0.23 ns
+and the hold slack +0.94 ns at slow, with extracted wires.
 
 ``insert_buffer`` of OpenROAD 26Q2 crashes with signal 11 in
 ``dbBlock::makeNewName`` when it is given no ``-buffer_name``, so every call

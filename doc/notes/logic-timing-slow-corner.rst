@@ -97,3 +97,60 @@ the main tree's. Routing and antenna violations were 0 in every run. The
 configuration of flow_f is kept, and the CI run of commit 396ba3c gave its
 figures again. setup_slack_slow and hold_slack_slow stay in signoff/pending
 with these best figures.
+
+Window on the shared edge and a capture branch
+----------------------------------------------
+
+The two fixes that this note's runs pointed to were then built (Design review
+of the slice architecture, section Review of the routed logic, finding 39).
+The window is taken on the 125 MHz clock itself, on the ckl edges that the
+clock gate passes, so the detector's first stage has a whole 125 MHz period
+and the window needs neither a hold mux nor a timing exception. Its 40 data
+inputs cross from ckl, and the flow puts delay cells in front of them, and of
+every other register whose hold at slow falls short of the 0.3 ns repair
+margin, before the stock repair (Hold repair with two corners loaded). The
+capture registers of s[19:0] leave ckl's tree for a buffer of their own on
+the port's net, so their clock arrives 0.23 ns after the port at slow in the
+routed design of flow_i instead of about 1.3 ns (Capture registers on a branch
+of their own). In that design the detector's first stage meets setup at slow
+by 0.62 ns, the capture of s[19:0] meets hold by 0.94 ns and the window's
+inputs by 0.53 ns.
+
+From run flow_i on, ckl is timed at the 2.89 ns of flow/ring_limit.tcl, the
+125 MHz domain at twice it, and the ring counter again on a clock of its own
+at that file's ring_top_mhz (650 MHz, 1.54 ns), with its upper count bits over
+two ckl periods. Both runs below are whole runs of the flow script on three
+threads, on this machine shared with other work, in this branch's build
+folder.
+
+==============================  ======  ======  ======  ======  =======  =====  ====
+Run (folder, change)            Setup   Hold    Setup   Hold    Route,   Power  Wall
+                                slow,   slow,   fast,   fast,   antenna  mW     min
+                                ns      ns      ns      ns
+==============================  ======  ======  ======  ======  =======  =====  ====
+flow_h, window on the 125 MHz   -0.25   +0.30   +0.69   +0.03   0, 0     33.3   19.0
+clock, capture branch, hold
+cells at slow
+flow_i, as flow_h with the      -1.52   +0.28   +0.56   +0.11   0, 0     23.1   28.4
+search on the reference clock,
+the ring counter timed at
+650 MHz and gated registers
+==============================  ======  ======  ======  ======  =======  =====  ====
+
+Both hold rows are met. flow_i took 59.4 CPU minutes with a peak of 1.23 GB.
+Its setup misses at slow lie in two places, and neither is the detector's
+first stage:
+
+- The ring counter misses by 1.52 ns at 650 MHz and by 0.17 ns at ckl.
+  Synthesis folds the toggle stage into the increment of the upper bits as
+  its carry-in, so the path from ``ring_counter.toggle`` to ``upper[11]`` is a
+  12-bit carry chain of one ckl period (Ring counter at the ring's top rate).
+- The detector's second stage misses by 0.94 ns, from ``counts_qq`` through
+  a ripple of five maj3 cells in the margin sums to ``phase``. The same stage
+  missed by 0.25 ns in flow_h before the gated registers were merged, and by
+  0.20 ns in the floorplan of flow_i's netlist with ideal clocks, so it is
+  the logic's own depth and not the placement (Detector's second stage at
+  slow).
+
+setup_slack_slow stays in signoff/pending with the figure of flow_i, and
+logic_power with 23.1 mW against its 10 mW.
