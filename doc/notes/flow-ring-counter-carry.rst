@@ -13,8 +13,11 @@ through a chain of and3 and nand3 cells to ``upper[11]``, one ckl period
 long, because toggle changes on every edge. The two-period exception on the
 upper bits cannot reach it.
 
-The increment must be formed from the upper bits alone, with the toggle stage
-only choosing whether it is loaded, for example by keeping ``upper + 1`` in a
-register of its own that is loaded on the edges where the toggle stage is
-low. The counter is held below a single carry chain of one ckl period in no
-other way.
+A ``keep`` on the incremented value does not stop it: the counter
+synthesised alone by Yosys with the flow's ABC script still starts its worst
+path at the toggle stage, and misses by 0.87 ns at 650 MHz at slow with ideal
+wires (OpenSTA, ss_100C_1v60, 5 % derate). The increment gets its two ckl
+periods only where no signal of one period enters it. The upper bits can be
+clocked instead through the kit's clock gate on the edges after which the
+toggle stage is high, as the 125 MHz domain is, so that the increment is a
+path of that gated clock with no exception and no enable mux.
