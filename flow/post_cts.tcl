@@ -60,7 +60,7 @@ estimate_parasitics -placement
 # 125 MHz tree below it, so the 125 MHz registers see their clock later than
 # the ckl registers. ckl is not delayed to match, because the samples s[19:0]
 # are captured on it within a window of about 1.6 ns around the ckl port's
-# edge. Hold repair delays the paths from ckl into the 125 MHz domain instead.
+# edge. The paths from ckl into the 125 MHz domain are delayed instead.
 proc clock_latency {clock} {
   sta::redirect_string_begin
   report_clock_latency -clock [get_clocks $clock]
@@ -75,8 +75,8 @@ puts "clock latency after the tree: ckl [clock_latency ckl] ns, clk_half [clock_
 # hold at slow
 # With both corners loaded, hold repair gives the 125 MHz clock the slow
 # corner's latency up to the gate at the fast corner too. It then sees misses
-# on every path into the 125 MHz domain that no corner has (the window's by
-# about 0.5 ns), and stops short of the real ones. Delay cells therefore go
+# on every path into the 125 MHz domain that no corner has (by about
+# 0.6 ns), and stops short of the real ones. Delay cells therefore go
 # in front of each register whose hold at slow falls short of the repair
 # margin first, sized at slow, as far as its setup at slow allows.
 proc slow_slack {kind pin} {
