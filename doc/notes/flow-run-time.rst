@@ -34,3 +34,10 @@ cores, so the bench allows 45 minutes.
 In the CI run of commit 396ba3c, with every timing change of the logic in
 it, the flow bench took 19.1 minutes of wall time beside the other benches and
 39 CPU minutes, 26 of them in detailed routing, with a peak of 1.16 GB. Its time-out is 60 minutes.
+
+The flow now runs on three threads. On the merged logic of run flow_i (with
+acquisition's search on the reference clock and the gated status and counting
+registers), the flow bench took 28.4 minutes of wall time and 59.4 CPU minutes
+with a peak of 1.23 GB, on this machine while three other sessions ran their
+own benches. Taken as the quiet figure, 1.5 times it under CI's load and three
+times that give the bench's time-out of 130 minutes.
