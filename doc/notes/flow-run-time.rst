@@ -38,6 +38,6 @@ it, the flow bench took 19.1 minutes of wall time beside the other benches and
 The flow now runs on three threads. On the merged logic of run flow_i (with
 acquisition's search on the reference clock and the gated status and counting
 registers), the flow bench took 28.4 minutes of wall time and 59.4 CPU minutes
-with a peak of 1.23 GB, on this machine with other simulations running
-beside it (load average 4 to 8). Taken as the quiet figure, 1.5 times it under CI's load and three
-times that give the bench's time-out of 130 minutes.
+with a peak of 1.23 GB, on this machine with other simulations running beside
+it (load average 4 to 8). Taken as the quiet figure, 1.5 times it under CI's
+load and three times that give the bench's time-out of 130 minutes.
