@@ -44,3 +44,7 @@ crossings are built for the skew:
   the constraints leave untimed, so hold repair does not slow reset_n's tree;
 - the gate's enable comes from its own register, because reset_n's tree was
   too slow for the gate's setup by 0.48 ns.
+
+The window has since moved onto the 125 MHz clock itself, and the capture
+registers onto a clock buffer of their own (Hold repair with two corners
+loaded, Capture registers on a branch of their own).

@@ -33,3 +33,7 @@ Both misses are fanout. Before, ``clk_half`` itself drove 64 pins. After,
 ``load`` drives 43 (the window, ``primed`` and ``window_valid``), and its output
 takes 2.03 ns before a single mux in front of each register. The flow buffers
 that net.
+
+The window has since moved onto the 125 MHz clock, which loads it on the ckl
+edges that the clock gate passes, so ``load`` and the hold mux are gone (Hold
+repair with two corners loaded).
