@@ -122,7 +122,10 @@ foreach name [short_hold_pins $margin] {
     if {$setup eq "" || $setup < $cost} {
       break
     }
-    insert_buffer -buffer_cell $cell -load_pins $pin -buffer_name slow_hold -net_name slow_hold
+    # The net is named apart from its buffer, because OpenSTA reads a SPEF
+    # node of a net named as an instance (slow_hold832:14) as that instance's
+    # pin and drops its coupling.
+    insert_buffer -buffer_cell $cell -load_pins $pin -buffer_name slow_hold -net_name slow_hold_net
     incr delay_cells
   }
 }
