@@ -41,3 +41,6 @@ registers), the flow bench took 28.4 minutes of wall time and 59.4 CPU minutes
 with a peak of 1.23 GB, on this machine with other simulations running beside
 it (load average 4 to 8). Taken as the quiet figure, 1.5 times it under CI's
 load and three times that give the bench's time-out of 130 minutes.
+
+The final run on the merged logic, flow_k, took 21.6 minutes of wall time and
+52.4 CPU minutes with a peak of 1.16 GB.

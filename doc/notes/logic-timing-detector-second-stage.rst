@@ -9,7 +9,8 @@ the 6.40 ns, 3.5 ns is a ripple of five maj3
 cells in the margin sums (``margin_two``, ``margin_three``) and 1.7 ns the
 one-hot choice with the check that replaces a phase that is not one-hot. In
 flow_h, before that check was merged, the logic after the ripple took 1.2 ns
-and the stage missed by 0.25 ns.
+and the stage missed by 0.25 ns. In the final run flow_k, with three maj3
+cells in its worst ripple, it misses by 0.35 ns.
 
 The floorplan of the same netlist with ideal clocks and no wires already
 misses by 0.20 ns at slow (build/try_d), and ABC gave the same design area

@@ -135,22 +135,32 @@ flow_i, as flow_h with the      -1.52   +0.28   +0.56   +0.11   0, 0     23.1   
 search on the reference clock,
 the ring counter timed at
 650 MHz and gated registers
+barso.sim.flow, flow_i through  -1.52   +0.28   +0.56   +0.11   0, 0     23.1   23.5
+signoff sim
+flow_k, delay cells' nets       -1.42   +0.23   +0.60   +0.10   0, 0     23.9   21.6
+named apart from them
 ==============================  ======  ======  ======  ======  =======  =====  ====
 
-Both hold rows are met. flow_i took 59.4 CPU minutes with a peak of 1.23 GB.
-Its setup misses at slow lie in two places, and neither is the detector's
-first stage:
+The run through ``signoff sim signoff/barso.toml flow`` left its folder in
+build/signoff/barso.sim.flow/spec/flow/tt. Up to that run, each delay cell
+placed at slow shared its name with its net, and OpenSTA dropped the coupling
+of 341 SPEF nodes on those nets (flow/post_cts.tcl names them apart). flow_k,
+with the names apart, is the final run on the merged logic. It took 52.4 CPU
+minutes with a peak of 1.16 GB. Both hold rows are met in every run. The
+setup misses at slow lie in two places, and neither is the detector's first
+stage:
 
-- The ring counter misses by 1.52 ns at 650 MHz and by 0.17 ns at ckl.
-  Synthesis folds the toggle stage into the increment of the upper bits as
-  its carry-in, so the path from ``ring_counter.toggle`` to ``upper[11]`` is a
-  12-bit carry chain of one ckl period (Ring counter at the ring's top rate).
-- The detector's second stage misses by 0.94 ns, from ``counts_qq`` through
-  a ripple of five maj3 cells in the margin sums to ``phase``. The same stage
-  missed by 0.25 ns in flow_h before the gated registers were merged, and by
-  0.20 ns in the floorplan of flow_i's netlist with ideal clocks, so it is
-  the logic's own depth and not the placement (Detector's second stage at
-  slow).
+- The ring counter misses by 1.42 ns at 650 MHz and by 0.07 ns at ckl in
+  flow_k (1.52 ns and 0.17 ns in flow_i). Synthesis folds the toggle stage
+  into the increment of the upper bits as its carry-in, so the path from
+  ``ring_counter.toggle`` to the upper bits is a 12-bit carry chain of one
+  ckl period (Ring counter at the ring's top rate).
+- The detector's second stage misses by 0.35 ns in flow_k and by 0.94 ns in
+  flow_i, from ``counts_qq`` through a ripple of maj3 cells in the margin
+  sums to ``phase`` (five in flow_i, three in flow_k). The same stage missed by 0.25 ns in flow_h before
+  the gated registers were merged, and by 0.20 ns in the floorplan of
+  flow_i's netlist with ideal clocks, so it is the logic's own depth and not
+  the placement (Detector's second stage at slow).
 
-setup_slack_slow stays in signoff/pending with the figure of flow_i, and
-logic_power with 23.1 mW against its 10 mW.
+setup_slack_slow stays in signoff/pending with the figure of flow_k, and
+logic_power with 23.9 mW against its 10 mW.

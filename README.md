@@ -44,8 +44,8 @@ The sign-off verdict of a configuration is the last line that `signoff run` prin
 
 | Row | Meaning |
 |---|---|
-| barso:spec:setup_slack_slow | worst setup slack of the logic at the flow's slow corner with a 5% derate, -1.52 ns in run flow_i, on the ring counter at the ring's top rate and on the detector's second stage, both in the RTL (note "Logic timing at the slow corner") |
-| barso:spec:logic_power | the logic's power at typical with the logic bench's activity, 23.1 mW in run flow_i against the 10 mW of its row |
+| barso:spec:setup_slack_slow | worst setup slack of the logic at the flow's slow corner with a 5% derate, -1.42 ns in run flow_k, on the ring counter at the ring's top rate and on the detector's second stage, both in the RTL (note "Logic timing at the slow corner") |
+| barso:spec:logic_power | the logic's power at typical with the logic bench's activity, 23.9 mW in run flow_k against the 10 mW of its row |
 | ring_band_budget | two rules of the plan's ring budget (f(31)/f(0) of the kept band at least 1.55, and at least 1.22 times the largest band step), out of reach after five recorded changes to the ring, with best figures of 1.53 and 1.14 (note "Ring band budget"). The tuning rows that these rules protect are met. |
 | ci_time | the whole CI run took 34.2 minutes on 8 cores against the specification's aim of 30, and would take about 130 minutes on 2 cores |
 | mode_1g25 | the 1.25 Gb/s mode with a second ring band and a 10-bit word, later work |
