@@ -19,9 +19,9 @@ CORNERS = {
     "fast": LIBERTY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 TYPICAL = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-CLOCK_GROUPS = ("ckl", "clk_half", "ref_clk")
+CLOCK_GROUPS = ("ckl", "ckl_ring", "clk_half", "ref_clk")
 BIT_RATE = 1e9
-MAX_CORES = 4
+MAX_CORES = 3
 ACTIVITY_SCOPE = "activity_bench/bench/dut"
 
 
@@ -272,6 +272,7 @@ def main():
         figures[f"setup_slack_{corner}_ns"] = worst_slack(text, "max")
         figures[f"hold_slack_{corner}_ns"] = worst_slack(text, "min")
         figures["ckl_period_ns"] = tagged_value(text, "ckl_period_ns")
+        figures["ring_counter_period_ns"] = tagged_value(text, "ring_counter_period_ns")
 
     figures["route_violations"] = route_violations(read_report(logs / "5_2_route.log"))
 
@@ -286,11 +287,12 @@ def main():
     figures["activity_register_share"] = tagged_value(text, "register_outputs_annotated") \
         / tagged_value(text, "register_outputs")
     power_w = total_power_w(text)
-    figures["logic_power_uw"] = power_w * 1e6
+    figures["logic_power_mw"] = power_w * 1e3
     figures["logic_energy_pj_per_bit"] = power_w / BIT_RATE * 1e12
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["flow_minutes"] = (time.monotonic() - start) / 60
+    figures["flow_cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     figures["flow_peak_memory_mb"] = usage.ru_maxrss / 1024
     figures["flow_cores"] = cores
     for name, value in figures.items():
