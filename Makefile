@@ -37,9 +37,11 @@ lane: all
 	signoff sim signoff/barso.toml lane --corner tt
 
 # the lane at tt with a 5 ps step cap and reltol 1e-3, against which the lane's own
-# settings are judged; it takes hours of one core, so CI never runs it
+# settings are judged. It takes over an hour of one core, so CI never runs it, and
+# its configuration doubles the lane's time-out.
 lane-accuracy: all
-	signoff sim signoff/barso.toml lane --corner tt -D lane_step_ps=5 -D lane_reltol=1e-3 \
+	printf 'include = "signoff/barso.toml"\npatience = 2\n' > build/lane_accuracy.toml
+	signoff sim build/lane_accuracy.toml lane --corner tt -D lane_step_ps=5 -D lane_reltol=1e-3 \
 		--out build/signoff/barso.sim.lane_accuracy
 
 blocks: all

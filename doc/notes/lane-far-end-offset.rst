@@ -24,17 +24,22 @@ The data's offset against the ring is measured again over the lane's own record 
 Ring rate under the lane's step
 -------------------------------
 
-With the DAC code held, the ring in the lane ran 70 to 100 ppm slower than the probe had read it, so the far end set to +300 ppm at tt came out at +372 ppm in the CI run of 396ba3c. The probe read the ring from 20 to 60 ns, and a slow settling of the ring was first suspected. A probe of 200 ns, read from 120 ns on, did not help. At tt it gave +395 ppm against the lane's ring read over the same span (run 1 in the table below). Its record showed that the ring had settled about 30 ns after its release and then held its rate within 40 ppm at 0 ppm of data, with vctrl flat to the microvolt. In the lane, however, the rate fell by about 110 ppm as the data crossings moved onto the sampler clock edges, where the lane places them on purpose so that the picker wraps.
+With the DAC code held, the ring in the lane ran 70 to 100 ppm slower than the probe had read it, so the far end set to +300 ppm at tt came out at +372 ppm in the CI run of 396ba3c. Two errors add up here.
 
-The run at a 5 ps step cap and reltol 1e-3 (note "Lane figures at a finer step") shows the cause. There the ring's rate in 40 ns windows held within 2 ppm from 70 ns to the end, in the probe and in the lane alike, at every position of the crossings. The pull is therefore an error of the 20 ps step cap, which sets the ring's period on the simulator's time grid (note "Ring table and the transient step"). The far end's edges and the samplers' decisions change that grid where they fall, so the rate of the simulated ring depends on where the data crosses. It is not a property of the circuit, and the drift of about 200 ppm that was read with the code held includes it.
+The probe read the ring from 20 to 60 ns, while the ring was still settling from its release at 2 ns. Over that span its rate lay 92 to 107 ppm above its rate from 40 ns on, at the lane's own step and at a 5 ps step alike, and from 40 to 80 ns it lay within 3 ppm of it at 5 ps. vctrl held to the microvolt, so the settling is the ring's own and not the filter's.
 
-The lane now sets its far end from a trial run. The 60 ns probe places a first far end at the set offset, and a trial of the lane's whole length runs with it. The ring's rate over the trial from 40 ns on then sets the unit interval of the lane. The ph2 edge of the trial nearest the crossing of bit 135, with the decision instant added, places it. The lane's far end then moves against the ring as the trial's did, and its offset is measured over the same span. The trial adds 280 ns of simulation, and the lane at tt took 24.8 minutes against 17.
+The second error belongs to the lane's 20 ps step cap. At a 5 ps cap and reltol 1e-3 (note "Lane figures at a finer step") the ring's rate in 40 ns windows held within 2 ppm from 70 ns to the end of the record, wherever the data crossed. At 20 ps it fell by about 110 ppm over the lane's record as the data crossings moved onto the sampler clock edges, where the lane places them so that the picker wraps, while the probe's crossings lay elsewhere. The step cap sets the ring's period on the simulator's time grid (note "Ring table and the transient step"), and the far end's edges and the samplers' decisions change that grid where they fall. This pull is not a property of the circuit. The drift of about 200 ppm that was read with the code held is the sum of the two errors.
 
-=====  ==================================  ==================  ==================
-Run    Far end set from                    Offset in the lane  7 / 8 / 9 windows
-=====  ==================================  ==================  ==================
-1      200 ns probe, 120 ns to the end     +395.1 ppm          2 / 21 / 3
-2      trial at the set offset             +300.5 ppm          3 / 19 / 4
-=====  ==================================  ==================  ==================
+A probe of 200 ns read from 120 ns on removed the first error only. At 5 ps it set the far end at +301.0 ppm, and at 20 ps at +395.1 ppm. The lane now sets its far end from a trial run instead. The 60 ns probe places a first far end at the set offset, a trial of the lane's whole length runs with it, and the ring's rate over the trial from 40 ns on sets the unit interval of the lane. The ph2 edge of the trial nearest the crossing of bit 135, with the decision instant added, places it. The lane's far end then moves against the ring as the trial's did, and its offset is measured over the same span, from 40 ns on. The trial adds 280 ns of simulation, and the lane at tt took 24.8 minutes beside one other simulation, against 17 minutes in the CI run of 396ba3c.
 
-Both runs are `signoff sim signoff/barso.toml lane --corner tt` on the extracted ring and the schematic of every other block, with 0 errors in 168 bits. The trial of run 2 itself read +391.8 ppm, which is what the probe alone would have given.
+======================================  ======  ==================  ==================
+Far end set from                        Step    Offset in the lane  7 / 8 / 9 windows
+======================================  ======  ==================  ==================
+60 ns probe, 20 to 60 ns (trial)        20 ps   +391.8 ppm          2 / 21 / 3
+60 ns probe, 20 to 60 ns (trial)        5 ps    +395.7 ppm          1 / 23 / 2
+200 ns probe, 120 ns to the end         20 ps   +395.1 ppm          2 / 21 / 3
+200 ns probe, 120 ns to the end         5 ps    +301.0 ppm          2 / 21 / 3
+trial at the set offset                 20 ps   +300.5 ppm          3 / 19 / 4
+======================================  ======  ==================  ==================
+
+Every row is a run of `signoff sim signoff/barso.toml lane --corner tt` on the extracted ring and the schematic of every other block. The trials' offsets were read from their own records with the lane's measurement, and their window counts from their decoders. The 5 ps run of the present bench was stopped by the lane's time-out of the time, 60 minutes, in its lane after its trial. Every run, the trials included, decoded 168 bits with 0 errors.

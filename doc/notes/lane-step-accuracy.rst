@@ -32,4 +32,6 @@ The errors, the picker's windows, the eye, the margin and its agreement with the
 
 Three figures move. The decision instant under data is 9 ps later at the finer step, because at 20 ps an instant about 40 ps after the clock edge is resolved only to about one step. The far end is placed against this instant, with 0.035 UI of drift either side, so the picker's windows came out the same. The worst decision time is one near-metastable event and falls on another sampler in each run, while the median and the 90th percentile (223.2 and 222.5 ps) agree within 1 ps. Its row allows 2000 ps, so the lane's figure serves that row, but the worst to a few tens of picoseconds is not a figure of the 20 ps step.
 
-The ring moves most. At 5 ps it runs 0.080 % faster, as the ring table found at 10 ps (note "Ring table and the transient step"), and its rate held within 2 ppm in 40 ns windows from 70 ns to the end. At 20 ps it fell by about 110 ppm as the data crossings moved onto the sampler clock edges. The lane's offset and drift figures at its own step are therefore figures of the simulator's grid, and the far end is now set from a trial run at the lane's own step for that reason (note "Far end placed against the ring's decision instants"). The drift row was not added, because no limit follows from the circuit for an error of the grid.
+The ring moves most. At 5 ps it runs 0.080 % faster, as the ring table found at 10 ps (note "Ring table and the transient step"), and its rate held within 2 ppm in 40 ns windows from 70 ns to the end. At 20 ps it fell by about 110 ppm as the data crossings moved onto the sampler clock edges. The drift in the table is read from 20 ns, where the ring is still settling from its release at both steps, and the bench now reads it from 40 ns. From there the trial of the present bench gave -3 ppm at 5 ps and -95 ppm at 20 ps, and the lane at tt gave -91 ppm. The lane's offset and drift figures at its own step are therefore figures of the simulator's grid, and the far end is now set from a trial run at the lane's own step for that reason (note "Far end placed against the ring's decision instants"). No row holds the drift, because no limit follows from the circuit for an error of the grid.
+
+The accuracy run of the present bench, with its trial run, was stopped by the lane's time-out of the time (60 minutes) during its lane, so `make lane-accuracy` now runs the lane under a configuration in build/ that includes the slice's and doubles its time-outs (patience = 2). Its trial was complete, and against the trial of the lane at tt at its own settings it gave 0 errors in 168 bits in both, eye heights of 509.33 and 509.42 mV, setup and hold at the capture edge of 948.9 and 897.5 ps against 946.4 and 897.6 ps, worst decision times of 298.4 and 292.1 ps, and 7.629 pJ/bit in both.
