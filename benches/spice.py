@@ -186,13 +186,18 @@ def log_trouble(text):
     """The first line of an ngspice log that voids the run, or None.
 
     ngspice skips an element line it cannot read with only a warning, so
-    warnings fail a run. Two kinds pass: a failed gmin step, after which
-    ngspice goes on to source stepping (an operating point that still fails is
-    an error), and the kit's parameter-check warnings, exactly as printed.
+    warnings fail a run. Three kinds pass: a failed gmin step, after which
+    ngspice goes on to source stepping, a failed source step that ngspice's
+    transient operating point then completes (an operating point that still
+    fails is an error), and the kit's parameter-check warnings, exactly as
+    printed.
     """
-    for line in text.splitlines():
-        line = line.strip()
+    lines = [line.strip() for line in text.splitlines()]
+    for index, line in enumerate(lines):
         if re.search(r"gmin stepping failed", line, re.IGNORECASE):
+            continue
+        if line == "Warning: source stepping failed" and lines[index + 1:index + 3] == [
+                "Note: Transient op started", "Note: Transient op finished successfully"]:
             continue
         if any(re.fullmatch(pattern, line) for pattern in KIT_PARAMETER_WARNINGS):
             continue

@@ -57,6 +57,19 @@ def test_clean_log_passes():
     assert log_trouble(log) is None
 
 
+def test_source_stepping_completed_by_the_transient_operating_point_passes():
+    log = "Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n" \
+          "Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 10\n"
+    assert log_trouble(log) is None
+
+
+@pytest.mark.parametrize("after", ["", "Note: Transient op started\n", "Note: Transient op started\nError: op failed\n",
+                                   "Note: Starting source stepping\nNote: Transient op finished successfully\n"])
+def test_source_stepping_failure_without_a_transient_operating_point_fails(after):
+    assert log_trouble(f"Note: Starting source stepping\nWarning: source stepping failed\n{after}") == \
+        "Warning: source stepping failed"
+
+
 @pytest.mark.parametrize("line", [
     "Warning: unknown subckt: xfoo a b nothing",
     "Error: no such vector v(ph0)",
