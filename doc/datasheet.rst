@@ -128,7 +128,7 @@ The source of each figure is marked in the last column, followed by the bench th
 
 Note that signoff's own results table marks every row of the slice as met on the schematic, also where the ring is its extraction. Its run notes name the blocks that were simulated from their SPICE netlists, and the ring is never among them.
 
-The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. It then holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 280 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 160 to 176 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
+The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. A trial of the lane's whole length with the far end at the set offset then gives the ring's rate from 40 ns on, which sets the far end of the lane itself (note "Far end placed against the ring's decision instants"). The lane holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 280 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 160 to 176 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -146,18 +146,18 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 0 in 160
      - 0 in at least 127
      - extracted, lane
-   * - Far end against the held ring, set and measured
-     - +300, +372 ppm
-     - -300, -262 ppm
-     - +300, +325 ppm
+   * - Far end against the held ring, set and measured from 40 ns
+     - +300, +300.5 ppm
+     - -300, -303.3 ppm
+     - +300, +306.5 ppm
      - at least 200 ppm in the set direction (own row)
-     - extracted, lane
+     - extracted, lane at e2f3ced
    * - Picker windows of 7, 8 and 9 bits
-     - 2, 21, 3
-     - 2, 23, 2
+     - 3, 19, 4
+     - 2, 24, 1
      - 2, 22, 2
      - a 9 at tt and fast, a 7 at slow (own row)
-     - extracted and RTL, lane
+     - extracted and RTL, lane at e2f3ced
    * - Band and code from acquisition on the ring model
      - 2, 11
      - 2, 13
@@ -200,6 +200,24 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 9.3 pJ/bit
      - at most 20 pJ/bit at tt (stretch)
      - extracted, lane
+   * - Worst sampler decision time, clock edge to output at half the supply, over the lane's record
+     - 295 ps (sampler 7)
+     - 407 ps (sampler 17)
+     - 221 ps (sampler 7)
+     - at most 2000 ps (own row)
+     - extracted, lane at e2f3ced
+   * - Setup and hold of s[19:0] at the rising ckl edge of the slice port, over the lane's record
+     - 946, 897 ps
+     - 784, 1002 ps
+     - 1069, 829 ps
+     - at least 0 (own row)
+     - extracted, lane at e2f3ced
+   * - Ring drift with the code held, 40 to 80 ns against the last 40 ns, at the lane's 20 ps step
+     - -91 ppm
+     - +67 ppm
+     - +39 ppm
+     - none, an error of the time grid (note "Lane figures at a finer step")
+     - extracted, lane at e2f3ced
    * - CTLE output level with quiet pads
      - 1.195 V
      - 1.144 V
@@ -449,6 +467,60 @@ The lane's figure covers the transistor blocks only (termination, CTLE, samplers
      - 
 
 The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone, which it meets. The sum is more than twice that, and the logic draws about 20 mA against the 3.5 mA that the plan's budget gives it. The flow's power report puts a third of it in the clock trees and a third in the 1,400 flip-flops, most of which the timing work for the slow corner added, so the logic's energy is the slice's largest open item after its timing. The figure is an estimate of the flow's power analysis with the activity described above.
+
+Each block's supply runs through a zero-volt meter of its own in the slice top (circuits/rx_slice.spice), and the lane prints each block's mean current from the logic's reset release to the end of its record (20 to 280 ns), the span of the energy figure. The termination and the filter draw from no supply. The currents below come from runs of `signoff sim signoff/barso.toml lane`, one corner each, with the extracted ring and the schematic of every other block, of the bench at commit e2f3ced (fast at dd83188, whose change to the log check moves no figure). The rows of the lane marked e2f3ced in Results come from the same runs. The budget is that of the architecture at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 27
+
+   * - Block
+     - tt
+     - slow
+     - fast
+     - Budget at typical
+   * - CTLE
+     - 2.048 mA
+     - 1.623 mA
+     - 2.613 mA
+     - 2 mA
+   * - Samplers, 20
+     - 0.363 mA
+     - 0.376 mA
+     - 0.352 mA
+     - 1 mA
+   * - Ring with its phase and tap buffers
+     - 1.487 mA
+     - 1.450 mA
+     - 1.557 mA
+     - 3 mA
+   * - DAC
+     - 0.101 mA
+     - 0.105 mA
+     - 0.103 mA
+     - 0.3 mA with the bias
+   * - Bias
+     - 0.184 mA
+     - 0.164 mA
+     - 0.217 mA
+     - 0.3 mA with the DAC
+   * - Retimer, 20 latches
+     - 0.055 mA
+     - 0.053 mA
+     - 0.058 mA
+     - 0.2 mA
+   * - Total
+     - 4.238 mA
+     - 3.772 mA
+     - 4.901 mA
+     - 10 mA with the logic
+   * - Energy of the transistor blocks
+     - 7.63 pJ/bit
+     - 6.45 pJ/bit
+     - 9.26 pJ/bit
+     - 20 pJ/bit (stretch)
+
+At tt the CTLE draws 2.05 mA against its 2 mA, and every other block stays within its budget. The block currents add up to the supply's current within 0.1 % at every corner, which the lane checks.
 
 Layout
 ------
