@@ -74,41 +74,25 @@ Faults met on the way are in the notes beside this file. Three belonged to the b
 CI time
 -------
 
-`bash .ci/run` ran whole in a fresh clone of commit 396ba3c, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 2054 s of wall time (34.2 minutes) and used 15269 s of CPU time (4.24 hours, user and system time of every process it waited for), against the 30 minutes that the specification aims at. The slice's configuration took 1868 s for its specification rows and 154 s for its three faults, and the ring's configuration (DRC 334 s, its own rows 500 s) and pytest (200 s) ran beside it. The run of ddcc10f, before the flow bench, took 29.97 minutes and 3.65 CPU hours. The flow bench added 39 CPU minutes (detailed routing 26 of them) and the lane's longer record about 6. No run on a 2-core machine was made. The same CPU time spread over two cores comes to about 130 minutes, over CI's limit of 120 minutes, so CI would not land on such a machine.
+`bash .ci/run` ran whole in a fresh clone of commit 2d15ba9, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 2770 s of wall time (46.2 minutes) and used 20278 s of CPU time (5.63 hours, user and system time of every process it waited for), against the 30 minutes that the specification aims at and the plan's 3 CPU hours. The slice's configuration took 2653 s for its specification rows and 75 s for its three faults, and the ring's configuration (DRC 273 s, its own rows 682 s) and pytest (253 s, 850 tests) ran beside it. The run of 396ba3c took 34.2 minutes and 4.24 CPU hours. The same CPU time spread over two cores comes to about 170 minutes, over CI's limit of 120 minutes, so CI would not land on such a machine, and no run on a 2-core machine was made.
 
-Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of 396ba3c, from its first file to its last, with every core busy, so it is close to the run's CPU time, except for the flow, which runs four threads.
+Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of 2d15ba9, from its first file to its last, with every core busy and the flow's three threads beside them, so it is close to the run's CPU time, except for the flow (48.9 CPU minutes).
 
-=========  ====  ===========  ==============
-Bench      Runs  Sum of runs  Longest run
-=========  ====  ===========  ==============
-ring       20    116 min      7.9 min
-lane       3     51 min       19.2 min
-flow       1     19 min       19.1 min
-blocks     3     20 min       7.3 min
-offset     22    16 min       0.9 min
-startup    15    8 min        0.9 min
-frontend   15    4 min        0.4 min
-logic      1     3.9 min      3.9 min
-eye        3     1 min        0.4 min
-=========  ====  ===========  ==============
+=========  ====  ===========  ===========  ========
+Bench      Runs  Sum of runs  Longest run  Time-out
+=========  ====  ===========  ===========  ========
+ring       20    137 min      15.4 min     48 min
+lane       3     109 min      44.1 min     140 min
+flow       1     26 min       25.8 min     130 min
+blocks     3     38 min       18.9 min     57 min
+offset     22    18 min       1.4 min      30 min
+startup    15    13 min       1.2 min      30 min
+frontend   15    3 min        0.3 min      2 min
+logic      1     2.6 min      2.6 min      18 min
+eye        3     1.2 min      0.4 min      2 min
+phases     3     19 min       7.8 min      24 min
+=========  ====  ===========  ===========  ========
 
-The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and the front-end bench's fifteen its three corners and twelve crossings. Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so in this run two runs of each of the ring, start-up and front-end benches repeated others, about 15 CPU minutes in all, with the same figures. Benches share no results, so these runs stay.
+The phases bench is the ring configuration's. Every time-out is at least three times the longest run above, and the offset and start-up benches keep signoff's default of 30 minutes. The time-outs of the blocks and phases benches were raised to that after this run, which none of them reached.
 
-Every bench's time-out is at least three times its longest run in the table above scaled by 1.5 for CI's load, because the review's fresh-clone run, with other simulations beside CI, took the ring configuration's phases bench past its 5 minutes at every corner. Where a later run on this machine was longer, that run was taken. The offset and start-up benches keep signoff's default of 30 minutes, more than three times either.
-
-=========  ===========  ================  ========
-Bench      Longest run  Scaled by 1.5     Time-out
-=========  ===========  ================  ========
-ring       10.5 min     15.8 min          48 min
-lane       19.2 min     28.8 min          87 min
-flow       19.1 min     28.7 min          86 min
-blocks     7.3 min      11.0 min          33 min
-offset     0.9 min      1.4 min           30 min
-startup    0.9 min      1.4 min           30 min
-frontend   0.4 min      0.6 min           2 min
-logic      3.9 min      5.9 min           18 min
-eye        0.4 min      0.6 min           2 min
-phases     4.7 min      7.1 min           22 min
-=========  ===========  ================  ========
-
-The ring bench's longest run is the point at tt, -40 °C, 1.89 V of run ring_limit_run, three points at once beside other simulations, which also prints the bound and top settings. The frequency deck later took 19 % off the bench's CPU time at tt (note "Ring bench run time"). The phases bench's run is run phases_tt at tt beside other simulations, 198 CPU seconds. In the CI run of 396ba3c the ring configuration's own rows took 500 s for its three corners.
+The lane is the largest item and grew most: each corner now runs the 60 ns probe, a trial of the whole record at the set offset, whose settled rate sets the far end, and the lane itself, and it saves the sampler outputs, s[19:0] and each block's current (note "Far end placed against the ring's decision instants"). The ring bench's twenty runs are its three corners, twelve crossings and five mismatch samples, and it now also runs the bound and top settings; its frequency deck without the retimer took 19 % off its CPU time at tt (note "Ring bench run time"). Signoff runs a corner again where it equals a crossing (slow is ss at 125 °C and 1.71 V, fast is ff at -40 °C and 1.89 V), so two runs of each of the ring, start-up and front-end benches repeat others. Benches share no results, so these runs stay.

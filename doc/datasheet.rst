@@ -111,14 +111,14 @@ Enable, restart, the loop shift of the FIFO-to-DAC loop (3 by default), the band
 Training
 --------
 
-The logic holds ring_reset while the enable bit of the CONTROL register is clear (it is set by reset) and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The search runs in the reference domain on counts handed over from a small ring counter on ckl, and every other ckl register is held in reset until it ends, because the band mids run the ring above the frequency at which the logic is timed. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error. The loop's correction moves the DAC code at most 3 codes from the base code, and the ring counter keeps counting as a frequency monitor: a count above the limit of rtl/ring_limit_pkg.sv in any window of 128 reference cycles after the search holds the ckl logic in reset and ends in FAIL with cause ring_fast, whether a band and code override, a drift or a runaway loop took the ring there.
+The logic holds ring_reset while the enable bit of the CONTROL register is clear (it is set by reset) and releases it from the reference clock domain, because the reset stops the ring and with it ckl. Frequency acquisition then counts ring cycles over 128 reference cycles at the mid code of each band from the slowest upwards, keeps the first band above 250 MHz or the band below it, whichever lies nearer in ratio, and searches the DAC code to the nearest. The search runs in the reference domain on counts handed over from a small ring counter on ckl, and every other ckl register is held in reset until it ends, because the band mids run the ring above the frequency at which the logic is timed. The FIFO loop then takes over (TRACK), its correction is folded into the base code while the FIFO is centred at fill 32 (CENTRE), and the PRBS7 checker confirms lock (PRBS_LOCK). In LOCKED the base code follows the loop's correction averaged over 32 µs, so slow drift of temperature and supply builds no standing fill error. The loop's correction moves the DAC code at most 3 codes from the base code, and the ring counter keeps counting as a frequency monitor: a count above the limit of rtl/ring_limit_pkg.sv (344 MHz) in any window of 16 reference cycles (640 ns) after the search holds the ckl logic in reset and ends in FAIL with cause ring_fast, whether a band and code override, a drift or a runaway loop took the ring there.
 
 Every step has a time-out. A transition watchdog runs in every state after acquisition. It judges each window of 40 samples with the previous window's last sample, and calls it idle when it holds no transition, two or more runs of one or two samples, transitions on fine phases that fit in no three adjacent phases, or picked bits that are all equal. An idle window adds one to the watchdog's count and any other window takes one away, and a count of 16 windows (32 ring cycles) ends in FAIL with cause no_transitions. The base code holds while the count is above zero. A FIFO overflow or underflow in LOCKED is counted, re-centres the FIFO and returns to PRBS_LOCK, and three within one spread period end in FAIL with cause fifo.
 
 Results
 -------
 
-Every figure in this section comes from the CI run of commit 396ba3c in a fresh clone (`bash .ci/run`, 34.2 minutes on 8 cores), unless a row names another run. The slice's configuration ended in SIGNOFF OPEN, with only setup_slack_slow and hold_slack_slow of the logic's flow failing, both in signoff/pending, and the ring's configuration ended in SIGNOFF PASS. The circuits and the ring's layout script are those of the CI run of ddcc10f, which gave the same figures for every bench but the lane, the logic bench and the loop's phase margin.
+Every figure in this section comes from the CI run of commit 2d15ba9 in a fresh clone (`bash .ci/run`, 46.2 minutes on 8 cores), unless a row names another run. The slice's configuration ended in SIGNOFF OPEN, with only setup_slack_slow and logic_power of the logic's flow and the rows of the 1.25 Gb/s mode failing, all in signoff/pending, and the ring's configuration ended in SIGNOFF OPEN, with only the mode's phase_step_error_1g25 failing. The circuits are those of the CI run of 396ba3c, and every bench but the lane, the ring, the logic bench and the flow gave the same figures in both runs. The ring bench now runs the settings that only need a frequency without the retimer, which moved its phase steps by at most 0.4 ps.
 
 The source of each figure is marked in the last column, followed by the bench that printed it.
 
@@ -128,7 +128,7 @@ The source of each figure is marked in the last column, followed by the bench th
 
 Note that signoff's own results table marks every row of the slice as met on the schematic, also where the ring is its extraction. Its run notes name the blocks that were simulated from their SPICE netlists, and the ring is never among them.
 
-The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. A trial of the lane's whole length with the far end at the set offset then gives the ring's rate from 40 ns on, which sets the far end of the lane itself (note "Far end placed against the ring's decision instants"). The lane holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 280 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 160 to 176 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
+The lane run first reads the ring's rate, the data's delay and the samplers' decision instant from 60 ns of the whole slice. A trial of the lane's whole length with the far end at the set offset then gives the ring's rate from 40 ns on, which sets the far end of the lane itself (note "Far end placed against the ring's decision instants"). The lane holds the DAC code that the logic's acquisition found on the ring model of its corner, simulates 280 ns of the whole transistor slice with the channel and a far end sending a seeded PRBS7 at four bits a ring cycle times 1 plus 300 ppm (tt, fast) or 1 minus 300 ppm (slow), decodes the retimed samples through the receive logic in d_cosim, and compares 152 to 160 bits at each corner. A run of that length shows that the lane carries data. It proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -141,38 +141,38 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - Limit
      - Source, bench
    * - PRBS7 errors in bits compared
-     - 0 in 168
-     - 0 in 176
      - 0 in 160
+     - 0 in 160
+     - 0 in 152
      - 0 in at least 127
      - extracted, lane
    * - Far end against the held ring, set and measured from 40 ns
      - +300, +300.5 ppm
-     - -300, -303.3 ppm
+     - -300, -298.6 ppm
      - +300, +306.5 ppm
      - at least 200 ppm in the set direction (own row)
-     - extracted, lane at e2f3ced
+     - extracted, lane
    * - Picker windows of 7, 8 and 9 bits
-     - 3, 19, 4
-     - 2, 24, 1
-     - 2, 22, 2
+     - 3, 18, 4
+     - 2, 22, 1
+     - 2, 21, 2
      - a 9 at tt and fast, a 7 at slow (own row)
-     - extracted and RTL, lane at e2f3ced
+     - extracted and RTL, lane
    * - Band and code from acquisition on the ring model
      - 2, 11
-     - 2, 13
+     - 2, 12
      - 1, 20
      -
      - extracted and RTL, lane
    * - Ring held in the lane against the model's table
      - 249.92 against 250.27 MHz (0.14 %)
-     - 251.64 against 252.00 MHz (0.14 %)
-     - 248.66 against 248.92 MHz (0.11 %)
+     - 248.01 against 248.34 MHz (0.13 %)
+     - 248.66 against 248.95 MHz (0.11 %)
      - within 0.75 % (own row)
      - extracted and model, lane
    * - Eye height at the sampler inputs
-     - 509 mV
-     - 543 mV
+     - 510 mV
+     - 551 mV
      - 396 mV
      - at least 140 mV at slow
      - extracted, lane
@@ -184,7 +184,7 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - extracted, lane
    * - Sampling margin, lane against model
      - 234, 253 mV (7.4 %)
-     - 233, 258 mV (9.8 %)
+     - 233, 262 mV (10.8 %)
      - 159, 178 mV (10.5 %)
      - within 20 %
      - extracted and model, lane
@@ -195,29 +195,29 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - at least 1.0 V (own row)
      - extracted, lane
    * - Energy of the transistor blocks
-     - 7.6 pJ/bit
-     - 6.4 pJ/bit
-     - 9.3 pJ/bit
+     - 7.63 pJ/bit
+     - 6.41 pJ/bit
+     - 9.26 pJ/bit
      - at most 20 pJ/bit at tt (stretch)
      - extracted, lane
    * - Worst sampler decision time, clock edge to output at half the supply, over the lane's record
      - 295 ps (sampler 7)
-     - 407 ps (sampler 17)
+     - 390 ps (sampler 7)
      - 221 ps (sampler 7)
      - at most 2000 ps (own row)
-     - extracted, lane at e2f3ced
+     - extracted, lane
    * - Setup and hold of s[19:0] at the rising ckl edge of the slice port, over the lane's record
      - 946, 897 ps
-     - 784, 1002 ps
+     - 805, 1011 ps
      - 1069, 829 ps
      - at least 0 (own row)
-     - extracted, lane at e2f3ced
+     - extracted, lane
    * - Ring drift with the code held, 40 to 80 ns against the last 40 ns, at the lane's 20 ps step
      - -91 ppm
-     - +67 ppm
+     - +44 ppm
      - +39 ppm
      - none, an error of the time grid (note "Lane figures at a finer step")
-     - extracted, lane at e2f3ced
+     - extracted, lane
    * - CTLE output level with quiet pads
      - 1.195 V
      - 1.144 V
@@ -279,13 +279,13 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      -
      - extracted, ring
    * - Adjacent phase steps at 250 MHz
-     - 187.5 to 208.2 ps
+     - 187.8 to 208.0 ps
      - 185.0 to 206.1 ps
-     - 190.3 to 210.5 ps
+     - 190.7 to 210.5 ps
      - 160 to 240 ps
      - extracted, ring
    * - Adjacent phase steps, 5 mismatch samples
-     - 168.0 to 229.9 ps
+     - 167.8 to 229.9 ps
      -
      -
      - 160 to 240 ps
@@ -362,7 +362,7 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 34 to 36
      - 8 to 55 (own row)
      - model, blocks
-   * - Loop phase margin with 72 ns of logic latency
+   * - Loop phase margin with 72 ns of logic latency (the re-clocked logic measures 72 to 76 ns, which costs 0.2 to 0.4 degrees more, note "loop_dac timing at the slow corner", section Latency on the re-clocked logic)
      - 48 deg
      - 50 deg
      - 55 deg
@@ -392,8 +392,14 @@ The logic bench runs the RTL in Icarus with a model of the analog side in the lo
    * - A ring that never starts ends in FAIL with cause ring
      - flagged
      - flagged (own row)
+   * - A band and code override above the monitor's limit ends in FAIL with cause ring_fast
+     - flagged
+     - flagged (own row)
+   * - The ring model drifting 4 % in LOCKED takes the DAC code to the clamp, 3 codes from the base code, and stays locked
+     - held, ring at most 253.6 MHz
+     - held (own row)
    * - Latency from pad to word with the FIFO centred
-     - 87.4 ns
+     - 97.4 ns
      - at most 100 ns
    * - Output bits unknown after reset (Icarus)
      - 0
@@ -408,7 +414,7 @@ The logic bench runs the RTL in Icarus with a model of the analog side in the lo
 Receive logic through the flow
 ------------------------------
 
-The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.py, bench flow) with the slow corner ss, 100 °C, 1.60 V and the fast corner ff, -40 °C, 1.95 V, which bound the slice's 1.71 to 1.89 V and -40 to 125 °C from the kit's views, and a 5 % derate. ckl is timed at 2.95 ns, under the 2.97 ns period of the highest band mid that acquisition's band search stops at (336.3 MHz, tt, -40 °C, 1.89 V, ring bench), and the 125 MHz domain is its gated clock at 5.90 ns. The reference clock is asynchronous. The input delays of s[19:0] come from the retiming window of the blocks bench at slow and fast (flow/retiming_window.tcl). Each corner is timed alone on the routed design with its extracted parasitics.
+The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.py, bench flow) with the slow corner ss, 100 °C, 1.60 V and the fast corner ff, -40 °C, 1.95 V, which bound the slice's 1.71 to 1.89 V and -40 to 125 °C from the kit's views, and a 5 % derate. ckl is timed at 2.90 ns, the period of the frequency monitor's 344 MHz limit, and the 125 MHz domain is its gated clock at twice that. The ring counter, which runs during the search and as the monitor, is timed again on a clock of its own at the ring's top rate of 527 MHz (band 3, code 31 at ff, 125 °C, 1.89 V), with its upper count bits over two ckl periods. Both figures come from flow/ring_limit.tcl, which flow/ring_limit.py generates from the ring table recorded from the ring bench's 20 points (flow/ring_table.csv). The reference clock is asynchronous. The input delays of s[19:0] come from the retiming window of the blocks bench at slow and fast (flow/retiming_window.tcl). The window of 40 samples is taken on the 125 MHz clock itself, and the capture registers of s[19:0] hang on a clock buffer of their own on the ckl port's net, so their clock arrives about 0.2 ns after the port. Each corner is timed alone on the routed design with its extracted parasitics. The figures come from the flow bench of the CI run of commit 2d15ba9.
 
 .. list-table::
    :header-rows: 1
@@ -418,16 +424,16 @@ The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.p
      - Result
      - Limit
    * - Worst setup slack, slow corner
-     - -0.45 ns
+     - -1.08 ns
      - at least 0
    * - Worst hold slack, slow corner
-     - -0.10 ns
+     - +0.32 ns
      - at least 0
    * - Worst setup slack, fast corner
-     - +0.97 ns
+     - +0.64 ns
      - at least 0
    * - Worst hold slack, fast corner
-     - +0.06 ns
+     - +0.07 ns
      - at least 0
    * - Detailed-route DRC violations
      - 0
@@ -436,13 +442,13 @@ The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.p
      - 0
      - 0
    * - Cells, core area
-     - 7680, 199656 µm²
+     - 8080, 195397 µm²
      -
    * - Power at typical (tt, 25 °C, 1.80 V) with the logic bench's activity
-     - 35.6 mW
-     -
+     - 23.8 mW
+     - at most 10 mW (own row)
 
-The slow corner misses setup on the detector's first stage, which takes the deserialiser's window one ckl period plus the clock skew after it is loaded, and hold on the capture of s[19:0], whose clock arrives about 1.3 ns after the ckl port. Both rows stay in signoff/pending with their best figures after eight recorded runs of the flow (note "Logic timing at the slow corner", which gives each run). The power is an estimate: the activity of the nominal case after lock annotates 84 % of the register outputs and 5 % of all pins, and OpenSTA propagates it through the rest.
+The slow corner misses setup in two places, both in the RTL (note "Logic timing at the slow corner", which gives every flow run). Synthesis folds the ring counter's toggle stage into the increment of its upper bits as the carry-in, so a 12-bit carry chain must settle in one period of the top rate, which the two-period exception on the upper bits does not cover. The detector's second stage ripples through five majority cells in its margin sums to the phase register. Hold is met at both corners. The power is an estimate of the flow's power analysis with the activity of the nominal case after lock, which OpenSTA propagates through the pins that it does not annotate.
 
 Energy
 ------
@@ -459,14 +465,14 @@ The lane's figure covers the transistor blocks only (termination, CTLE, samplers
    * - Transistor blocks of the lane
      - 7.63 pJ/bit
      - extracted, lane
-   * - Receive logic, 35.6 mW at 1 Gb/s
-     - 35.6 pJ/bit
+   * - Receive logic, 23.8 mW at 1 Gb/s
+     - 23.8 pJ/bit
      - routed layout with extracted wires at typical, flow, activity of the logic bench's nominal case
    * - Slice, sum of the two
-     - 43.2 pJ/bit
+     - 31.5 pJ/bit
      - 
 
-The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone, which it meets. The sum is more than twice that, and the logic draws about 20 mA against the 3.5 mA that the plan's budget gives it. The flow's power report puts a third of it in the clock trees and a third in the 1,400 flip-flops, most of which the timing work for the slow corner added, so the logic's energy is the slice's largest open item after its timing. The figure is an estimate of the flow's power analysis with the activity described above.
+The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone, which it meets. With the logic the slice takes 31.5 pJ/bit. The logic's own row of at most 10 mW is not met. Moving acquisition's search to the reference clock took 312 flip-flops off ckl, and clock gates on the status snapshot, the checker's counts and lock search and the FIFO's entries stop about 420 flip-flops while they hold, which brought the logic from 35.6 mW (CI run of 396ba3c) to the figure above. The figures in this paragraph are estimates of the flow's power analysis with the activity described above.
 
 Each block's supply runs through a zero-volt meter of its own in the slice top (circuits/rx_slice.spice), and the lane prints each block's mean current from the logic's reset release to the end of its record (20 to 280 ns), the span of the energy figure. The termination and the filter draw from no supply. The currents below come from runs of `signoff sim signoff/barso.toml lane`, one corner each, with the extracted ring and the schematic of every other block, of the bench at commit e2f3ced (fast at dd83188, whose change to the log check moves no figure). The rows of the lane marked e2f3ced in Results come from the same runs. The budget is that of the architecture at typical.
 
@@ -537,14 +543,15 @@ Not met or not built
 
 These rows stand in signoff/pending.
 
-- The logic misses setup by 0.45 ns and hold by 0.10 ns at the flow's slow corner (section Receive logic through the flow). The fast corner, routing and antennas are met.
-- The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work.
-- The whole CI run took 34.2 minutes and 4.24 CPU hours on 8 cores against the 30 minutes that the specification aims at. The flow bench adds about 40 CPU minutes to it, most of them in detailed routing.
+- The logic misses setup at the flow's slow corner by 1.08 ns, on the ring counter at the ring's top rate and on the detector's second stage (section Receive logic through the flow). Hold at both corners, setup at the fast corner, routing and antennas are met.
+- The logic's power at typical is 23.8 mW against the 10 mW of its own row (section Energy).
+- The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work. Its locked rows are listed one by one as not built.
+- The whole CI run took 46.2 minutes and 5.63 CPU hours on 8 cores against the 30 minutes and about 3 CPU hours that the specification and the plan aim at (Lane bring-up, section CI time).
 
 The ring misses two rules of its budget in the plan, out of reach after five recorded changes to the ring (note "Ring band budget"). f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and it is 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22. The tuning rows that these rules protect are met.
 
-The smallest adjacent phase step under mismatch is met at 168.0 ps. The ring is the one that gave 156.3 ps in sample 3 after three recorded attempts (note "Phase steps of the extracted ring under mismatch"), and the row passes now because the bias block gained the devices of the CTLE's reference, so signoff's seeded draws fall on other dies. Five samples cannot tell the two sets apart, and the die of the earlier sample 3 would still miss.
+The smallest adjacent phase step under mismatch is met at 167.8 ps (168.0 ps before the ring bench's frequency deck). The ring is the one that gave 156.3 ps in sample 3 after three recorded attempts (note "Phase steps of the extracted ring under mismatch"), and the row passes now because the bias block gained the devices of the CTLE's reference, so signoff's seeded draws fall on other dies. Five samples cannot tell the two sets apart, and the die of the earlier sample 3 would still miss.
 
-Two cases of the logic bench are listed misses. Bimodal jitter of 0.4 UI gives 34 slips. A 5 % step of the far-end frequency passed in this run, and has given one FIFO event before the loop relocked in others, so it stays listed. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.
+Two cases of the logic bench are listed misses. Bimodal jitter of 0.4 UI gives 27 slips. A 5 % step of the far-end frequency gave one FIFO event before the loop relocked in this run, and has passed in others, so it stays listed. The listed misses of pytest are a stream with 0.3 UIpp of jitter at 1/24 of the bit rate and -1.5 % offset, which moves the edge by more than the 2/5 UI per window that the blind picker resolves, and nine of the watchdog sweep's 6000 idle lines (1000 draws of sampler offsets at three shared offsets, with and without noise). Each of these lines holds one run of three to five opposite samples a ring cycle and reads as the data 1110 repeated.
 
 The passives crossed against the devices, and the lane at ff, 125 °C, 1.71 V, were run by hand only, outside CI (notes "Front end with passives crossed against devices", "Ring tuning over corners and crossings" and "Start-up across corners and crossings").

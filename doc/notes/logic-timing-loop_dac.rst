@@ -112,3 +112,37 @@ higher and the fill settled near 27.5 instead of 35.5. The DAC code stayed at
 17 and 18 in both runs, and in LOCKED the average correction of about half a
 code never steps the base code back. Both fills lie within 12 UI of the
 centre.
+
+Latency on the re-clocked logic
+-------------------------------
+
+An Icarus testbench of rx_top at commit a9c8ae1, kept out of the repository,
+skips acquisition by forcing logic_rst_n high and the acquired code to 16, sets
+a shift of 0 through the register port, so that a change of one in the fill
+moves the DAC code by one, and sends PRBS7 at 1 Gb/s, five samples a bit, until
+the lane is LOCKED. It then steps the data by 400 ps, forward and back 40 times
+at different places in the window, so that the picked phase crosses the wrap
+and the fill moves by one. The latency runs from the ckl edge that launches
+the first changed sample, one ckl period before capture takes it, to the change
+of dac_code at the port. The same testbench on the RTL of 5d69112, which first
+held the loop's input stages and the detector's third stage together, checks
+the model's figure; there acquisition ran in training, so its done flag is
+forced as well.
+
+===============================  ==============  ==============
+Quantity                         5d69112         a9c8ae1
+===============================  ==============  ==============
+Samples (s) to fill              44 to 48 ns     48 to 52 ns
+Fill to dac_code                 24 ns           24 ns
+Samples (s) to dac_code          68 to 72 ns     72 to 76 ns
+===============================  ==============  ==============
+
+The lower figure is for a sample in the later half of the 8 ns window. The
+added 4 ns come from the window, which is now loaded on a 125 MHz edge and read
+by the detector's first stage on the next one, where it was loaded on the ckl
+edge between two 125 MHz edges; the clamp adds no cycle. The worst case, 76 ns,
+is 4 ns above the model's LOGIC_LATENCY of 72 ns, which costs 0.2 to 0.4
+degrees of phase margin at a unity-gain frequency of 150 to 300 kHz. When the
+first changed sample falls late in its window, the detector moves its phase one
+window later and dac_code changes 8 ns later still; that delay depends on the
+data, not on the pipeline, and the table leaves it out.
