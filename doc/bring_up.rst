@@ -74,9 +74,11 @@ Faults met on the way are in the notes beside this file. Three belonged to the b
 CI time
 -------
 
-`bash .ci/run` ran whole in a fresh clone of commit 2d15ba9, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 2770 s of wall time (46.2 minutes) and used 20278 s of CPU time (5.63 hours, user and system time of every process it waited for), against the 30 minutes that the specification aims at and the plan's 3 CPU hours. The slice's configuration took 2653 s for its specification rows and 75 s for its three faults, and the ring's configuration (DRC 273 s, its own rows 682 s) and pytest (253 s, 850 tests) ran beside it. The run of 396ba3c took 34.2 minutes and 4.24 CPU hours. The same CPU time spread over two cores comes to about 170 minutes, over CI's limit of 120 minutes, so CI would not land on such a machine, and no run on a 2-core machine was made.
+`bash .ci/run` ran whole in a fresh clone of commit 0e3bee1, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine with nothing else running. It ended with exit code 0 in 1491 s of wall time (24.8 minutes) and used 10885 s of CPU time (3.02 hours), within the 30 minutes that the specification aims at and about the plan's 3 CPU hours. Spread over two cores that CPU time comes to about 91 minutes, under CI's limit of 120 minutes, but no run on a 2-core machine was made. The slice's configuration took 1391 s for its specification rows and 73 s for its faults, the ring's configuration 290 s for its rows, and pytest 159 s. Every figure equalled that of the run of 2d15ba9 below, which differs from 0e3bee1 only in documents and time-outs.
 
-Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the run of 2d15ba9, from its first file to its last, with every core busy and the flow's three threads beside them, so it is close to the run's CPU time, except for the flow (48.9 CPU minutes).
+The run of 2d15ba9 was made with other simulations on the machine and shows what CI costs under load. It ran in a fresh clone of commit 2d15ba9, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 2770 s of wall time (46.2 minutes) and used 20278 s of CPU time (5.63 hours, user and system time of every process it waited for), so the same simulations took nearly twice the CPU time beside other work. The slice's configuration took 2653 s for its specification rows and 75 s for its three faults, and the ring's configuration (DRC 273 s, its own rows 682 s) and pytest (253 s, 850 tests) ran beside it. The run of 396ba3c took 34.2 minutes and 4.24 CPU hours. On a 2-core machine as loaded as that, CI would pass its limit of 120 minutes.
+
+Each bench runs one ngspice process at a time, because each process holds the kit's models in up to 2 GB and signoff runs a bench on every core. The wall time of each run below was taken from its run folder in the loaded run of 2d15ba9, which sets the time-outs, from its first file to its last, with every core busy and the flow's three threads beside them, so it is close to the run's CPU time, except for the flow (48.9 CPU minutes).
 
 =========  ====  ===========  ===========  ========
 Bench      Runs  Sum of runs  Longest run  Time-out

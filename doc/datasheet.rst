@@ -546,7 +546,6 @@ These rows stand in signoff/pending.
 - The logic misses setup at the flow's slow corner by 1.08 ns, on the ring counter at the ring's top rate and on the detector's second stage (section Receive logic through the flow). Hold at both corners, setup at the fast corner, routing and antennas are met.
 - The logic's power at typical is 23.8 mW against the 10 mW of its own row (section Energy).
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work. Its locked rows are listed one by one as not built.
-- The whole CI run took 46.2 minutes and 5.63 CPU hours on 8 cores against the 30 minutes and about 3 CPU hours that the specification and the plan aim at (Lane bring-up, section CI time).
 
 The ring misses two rules of its budget in the plan, out of reach after five recorded changes to the ring (note "Ring band budget"). f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and it is 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22. The tuning rows that these rules protect are met.
 

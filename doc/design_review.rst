@@ -302,7 +302,7 @@ The slice with the logic through the stock flow was read and run outside CI: a f
      - CI took 4.24 CPU hours, and the mode adds 2 to 3 more. Timing ckl from the ring table inside the flow bench would need the ring bench's results, which benches do not share.
      - no work lands in time
      - The flow reads the recorded ring table through its generated constraint file. The ring bench runs the settings that only need a frequency without the retimer (19 % less CPU at tt), and the flow routes a smaller logic.
-     - The fresh-clone CI run of 2d15ba9 took 46.2 minutes and 5.63 CPU hours (Lane bring-up, section CI time), more than before, because the lane now runs a trial of its whole record to set the far end and saves far more signals. Not met, listed as ci_time in signoff/pending.
+     - The fresh-clone CI run of 0e3bee1 took 24.8 minutes and 3.02 CPU hours on an otherwise idle 8-core machine, and that of 2d15ba9 46.2 minutes and 5.63 CPU hours beside other simulations (Lane bring-up, section CI time). The lane is the largest item, because it now runs a trial of its whole record to set the far end. The mode's 2 to 3 CPU hours do not fit yet, and no run on a 2-core machine was made.
    * - 43
      - phase_step_min_mismatch passes at 168.0 ps by the draw of signoff's seeds, and a few per cent of dies would miss 160 ps.
      - yield of a binding row
