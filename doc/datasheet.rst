@@ -362,7 +362,7 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
      - 34 to 36
      - 8 to 55 (own row)
      - model, blocks
-   * - Loop phase margin with 72 ns of logic latency (the re-clocked logic measures 72 to 76 ns, which costs 0.2 to 0.4 degrees more, note "loop_dac timing at the slow corner", section Latency on the re-clocked logic)
+   * - Loop phase margin with 76 ns of logic latency, the worst that the re-clocked logic measures (note "loop_dac timing at the slow corner", section Latency on the re-clocked logic)
      - 48 deg
      - 50 deg
      - 55 deg

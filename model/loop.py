@@ -33,7 +33,7 @@ FILL_CENTRE = 32
 FILL_LOW = 8
 FILL_HIGH = 55
 SPREAD_CYCLES = 4096
-LOGIC_LATENCY = 72e-9       # s, samples to DAC code, worst window alignment of the RTL
+LOGIC_LATENCY = 76e-9       # s, samples to DAC code, worst window alignment of the RTL
 
 
 @dataclass

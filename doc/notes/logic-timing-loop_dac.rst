@@ -141,8 +141,10 @@ The lower figure is for a sample in the later half of the 8 ns window. The
 added 4 ns come from the window, which is now loaded on a 125 MHz edge and read
 by the detector's first stage on the next one, where it was loaded on the ckl
 edge between two 125 MHz edges; the clamp adds no cycle. The worst case, 76 ns,
-is 4 ns above the model's LOGIC_LATENCY of 72 ns, which costs 0.2 to 0.4
-degrees of phase margin at a unity-gain frequency of 150 to 300 kHz. When the
+was 4 ns above the model's LOGIC_LATENCY of 72 ns, so the model now takes
+76 ns. On the blocks runs of the CI run of 2d15ba9 that costs 0.36 to 0.49
+degrees of phase margin (model function only): 47.3 degrees at tt, 50.1 at
+slow and 54.2 at fast, against the 45 of the row. When the
 first changed sample falls late in its window, the detector moves its phase one
 window later and dac_code changes 8 ns later still; that delay depends on the
 data, not on the pipeline, and the table leaves it out.
