@@ -21,21 +21,31 @@ module ring_counter (
 
     assign reset_n = reset_sync[1];
 
-    // The toggle stage is the count's lowest bit. The upper bits change only
-    // on the edges where it is high, so their increment may take two ckl
-    // periods (a multicycle path of 2 from upper to upper).
+    // The toggle stage is the count's lowest bit. The upper bits count on the
+    // edges after which it is high, through a clock gate, so their increment
+    // is a path of the gated clock (two ckl periods) and toggle never enters
+    // it as a carry.
     logic        toggle;
+    logic        upper_clock;
     logic [11:0] upper;
 
     always_ff @(posedge ckl or negedge reset_n)
-        if (!reset_n) begin
+        if (!reset_n)
             toggle <= 1'b0;
-            upper  <= '0;
-        end else begin
+        else
             toggle <= !toggle;
-            if (toggle)
-                upper <= upper + 12'd1;
-        end
+
+    clock_gate upper_gate (
+        .clk    (ckl),
+        .enable (toggle),
+        .gated  (upper_clock)
+    );
+
+    always_ff @(posedge upper_clock or negedge reset_n)
+        if (!reset_n)
+            upper <= '0;
+        else
+            upper <= upper + 12'd1;
 
     // ckl divided by 64
     assign heartbeat = upper[4];
