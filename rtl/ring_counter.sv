@@ -50,20 +50,31 @@ module ring_counter (
     // ckl divided by 64
     assign heartbeat = upper[4];
 
-    // snapshot for the reference domain, held until the next request
+    // Snapshot for the reference domain, held until the next request. Its
+    // registers load through a clock gate, because a load enable would fan
+    // out to thirteen multiplexers inside one period at the ring's top rate.
     logic [1:0] request_sync;
+    logic       snapshot_clock;
 
     always_ff @(posedge ckl or negedge reset_n)
         if (!reset_n) begin
             request_sync <= '0;
             acknowledge  <= 1'b0;
-            count        <= '0;
         end else begin
             request_sync <= {request_sync[0], request};
-            if (request_sync[1] != acknowledge) begin
-                acknowledge <= request_sync[1];
-                count       <= {upper, toggle};
-            end
+            acknowledge  <= request_sync[1];
         end
+
+    clock_gate snapshot_gate (
+        .clk    (ckl),
+        .enable (request_sync[1] != acknowledge),
+        .gated  (snapshot_clock)
+    );
+
+    always_ff @(posedge snapshot_clock or negedge reset_n)
+        if (!reset_n)
+            count <= '0;
+        else
+            count <= {upper, toggle};
 
 endmodule
