@@ -26,6 +26,16 @@ create_generated_clock -name clk_half -source [get_ports ckl] -master_clock ckl 
 create_generated_clock -name word_clock -source $half_pins -master_clock clk_half \
   -divide_by 1 [get_ports word_clock]
 
+# The ring count's upper bits are clocked through a gate that passes the edges
+# after which its toggle stage is high, so their increment has two ckl periods.
+# Which of the two parities it passes is of no account to their paths.
+set upper_pins [get_pins -quiet *ring_counter.upper_gate*/GCLK]
+if {[llength $upper_pins] != 1} {
+  error "the clock gate of the ring counter's upper bits is missing"
+}
+create_generated_clock -name ring_upper -source [get_ports ckl] -master_clock ckl \
+  -edges {1 2 5} $upper_pins
+
 # The ring counter keeps counting while acquisition's search and any override
 # run the ring above ckl_period, so its own paths are timed again on a clock
 # at the ring's top rate. Every other ckl register is held in reset whenever
@@ -35,6 +45,8 @@ create_generated_clock -name word_clock -source $half_pins -master_clock clk_hal
 set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 if {$tree_built && ![info exists lock_period]} {
   create_clock -name ckl_ring -period [expr {1000.0 / $ring_top_mhz}] -add [get_ports ckl]
+  create_generated_clock -name ckl_ring_upper -source [get_ports ckl] -master_clock ckl_ring \
+    -edges {1 2 5} -add $upper_pins
   set ring_cells [get_cells ring_counter.*]
   if {![llength $ring_cells]} {
     error "the ring counter's registers are missing"
@@ -45,18 +57,13 @@ if {$tree_built && ![info exists lock_period]} {
       lappend other_cells $cell
     }
   }
-  set_false_path -from [get_clocks ckl_ring] -to [get_clocks {ckl clk_half word_clock ref_clk}]
-  set_false_path -from [get_clocks {ckl clk_half word_clock ref_clk}] -to [get_clocks ckl_ring]
-  set_false_path -from [get_clocks ckl_ring] -to $other_cells
-  set_false_path -from $other_cells -to [get_clocks ckl_ring]
+  set ring_clocks [get_clocks {ckl_ring ckl_ring_upper}]
+  set slow_clocks [get_clocks {ckl ring_upper clk_half word_clock ref_clk}]
+  set_false_path -from $ring_clocks -to $slow_clocks
+  set_false_path -from $slow_clocks -to $ring_clocks
+  set_false_path -from $ring_clocks -to $other_cells
+  set_false_path -from $other_cells -to $ring_clocks
 }
-
-# The ring count's upper bits change only on the edges after its toggle
-# stage is high, so their increment has two ckl periods. Each bit's hold mux
-# is the same cell as the single-cycle path from the toggle stage.
-set ring_upper [get_cells ring_counter.upper*]
-set_multicycle_path -setup 2 -from $ring_upper -to $ring_upper
-set_multicycle_path -hold 1 -from $ring_upper -to $ring_upper
 
 if {$tree_built} {
   set_propagated_clock [all_clocks]
@@ -76,7 +83,7 @@ set_timing_derate -late 1.05
 # set_max_delay on the same paths.
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
-  -group [get_clocks [list ckl clk_half word_clock]]
+  -group [get_clocks [list ckl ring_upper clk_half word_clock]]
 
 # The 125 MHz reset synchronisers take reset_n as an asynchronous clear, and
 # their own two stages time its release.

@@ -72,26 +72,36 @@ module fine_phase (
     // It beats stage k - 1 when the counts on its left, weighed 1, 3, 4, 4
     // outwards as far as the frame reaches, are the lighter (a tie goes to the
     // centre), and the estimate is the number of stages that beat their
-    // predecessor. The sides are summed here for every boundary, at most three
-    // terms each, and compared once the frame is known. The far sums lie
-    // between 64 and 136 with an offset of 128, so they are kept less 64.
+    // predecessor. No compare depends on the frame, so all four of every frame
+    // are formed here and only chosen once the frame is known. Each is the
+    // sign of a weighted sum of five counts.
     logic [3:0] count [5];
-    logic [3:0] count_inverted [5];
-    logic [5:0] left_two [5];
-    logic [5:0] right_two [5];
-    logic [6:0] left_far [5];
-    logic [6:0] right_far [5];
+    logic [8:0] balance [5][4];
+    logic [4:1] nearer [5];
 
-    for (genvar b = 0; b < 5; b++) begin : sides
-        assign count[b]          = counts_q[4 * b +: 4];
-        assign count_inverted[b] = ~count[b];
+    for (genvar n = 0; n < 5; n++) begin : counts_of_phase
+        assign count[n] = counts_q[4 * n +: 4];
+    end
 
-        assign left_two[b]  = 6'(count[(b + 4) % 5]) + 6'(3 * count[(b + 3) % 5]);
-        assign right_two[b] = 6'(count[b]) + 6'(3 * count[(b + 1) % 5]);
-        assign left_far[b]  = 7'(count[(b + 4) % 5]) - 7'd56 + 7'(4 * count_inverted[(b + 2) % 5])
-                            + 7'(4 * count_inverted[(b + 3) % 5]);
-        assign right_far[b] = 7'(count[b]) - 7'd56 + 7'(4 * count_inverted[(b + 1) % 5])
-                            + 7'(4 * count_inverted[(b + 2) % 5]);
+    for (genvar f = 0; f < 5; f++) begin : compares
+        localparam int Before = (f + 4) % 5;
+        localparam int Far    = (f + 3) % 5;
+        localparam int After  = (f + 1) % 5;
+        localparam int Next   = (f + 2) % 5;
+
+        assign balance[f][0] = 9'(count[Far]) - 9'(count[Before]) - 9'(3 * count[f])
+                             - 9'(4 * count[After]) - 9'(4 * count[Next]);
+        assign balance[f][1] = 9'(count[f]) + 9'(3 * count[After]) + 9'(4 * count[Next])
+                             - 9'(count[Before]) - 9'(3 * count[Far]);
+        assign balance[f][2] = 9'(count[f]) + 9'(3 * count[Before]) + 9'(4 * count[Far])
+                             - 9'(count[After]) - 9'(3 * count[Next]);
+        assign balance[f][3] = 9'(count[After]) + 9'(3 * count[f]) + 9'(4 * count[Far])
+                             + 9'(4 * count[Before]) - 9'(count[Next]);
+
+        assign nearer[f][1] = balance[f][0][8] || balance[f][0] == '0;
+        assign nearer[f][2] = !balance[f][1][8];
+        assign nearer[f][3] = balance[f][2][8];
+        assign nearer[f][4] = balance[f][3][8];
     end
 
     // The first window after reset has no previous phase, and a frame that
@@ -140,31 +150,17 @@ module fine_phase (
             largest_q    <= largest;
         end
 
-    // the sums reset to those of a window without transitions
-    logic [5:0]  left_two_q [5];
-    logic [5:0]  right_two_q [5];
-    logic [6:0]  left_far_q [5];
-    logic [6:0]  right_far_q [5];
-    logic [19:0] counts_qq;
-    logic        moving_q;
+    // the compares reset to those of a window without transitions
+    logic [4:1] nearer_q [5];
+    logic       moving_q;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            for (int b = 0; b < 5; b++) begin
-                left_two_q[b]  <= '0;
-                right_two_q[b] <= '0;
-                left_far_q[b]  <= 7'd64;
-                right_far_q[b] <= 7'd64;
-            end
-            counts_qq <= '0;
+            for (int f = 0; f < 5; f++)
+                nearer_q[f] <= 4'b0011;
         end else begin
-            for (int b = 0; b < 5; b++) begin
-                left_two_q[b]  <= left_two[b];
-                right_two_q[b] <= right_two[b];
-                left_far_q[b]  <= left_far[b];
-                right_far_q[b] <= right_far[b];
-            end
-            counts_qq <= counts_q;
+            for (int f = 0; f < 5; f++)
+                nearer_q[f] <= nearer[f];
         end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -179,25 +175,11 @@ module fine_phase (
         end
 
     // estimate in every frame, back in absolute phase as (k + f - 2) mod 5
-    logic [3:0] count_held [5];
-    logic [4:1] nearer [5];
     logic [5:0] stages [5];
-    logic [7:0] margin_two [5];
-    logic [7:0] margin_three [5];
     logic [4:0] estimate [5];
 
     for (genvar f = 0; f < 5; f++) begin : frames
-        assign count_held[f]   = counts_qq[4 * f +: 4];
-        assign margin_two[f]   = 8'(right_two_q[f]) + 8'(4 * count_held[(f + 2) % 5]) - 8'(left_two_q[f]);
-        assign margin_three[f] = 8'(left_two_q[(f + 1) % 5]) + 8'(4 * count_held[(f + 3) % 5])
-                               - 8'(right_two_q[(f + 1) % 5]);
-
-        assign nearer[f][1] = left_far_q[(f + 4) % 5] <= {1'b1, right_two_q[(f + 4) % 5]};
-        assign nearer[f][2] = !margin_two[f][7];
-        assign nearer[f][3] = margin_three[f][7];
-        assign nearer[f][4] = {1'b1, left_two_q[(f + 2) % 5]} < right_far_q[(f + 2) % 5];
-
-        assign stages[f] = {1'b0, nearer[f], 1'b1};
+        assign stages[f] = {1'b0, nearer_q[f], 1'b1};
         for (genvar k = 0; k < 5; k++) begin : stage
             assign estimate[f][(k + f + 3) % 5] = stages[f][k] && !stages[f][k + 1];
         end
