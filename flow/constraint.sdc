@@ -26,16 +26,6 @@ create_generated_clock -name clk_half -source [get_ports ckl] -master_clock ckl 
 create_generated_clock -name word_clock -source $half_pins -master_clock clk_half \
   -divide_by 1 [get_ports word_clock]
 
-# The ring count's upper bits are clocked through a gate that passes the edges
-# after which its toggle stage is high, so their increment has two ckl periods.
-# Which of the two parities it passes is of no account to their paths.
-set upper_pins [get_pins -quiet *ring_counter.upper_gate*/GCLK]
-if {[llength $upper_pins] != 1} {
-  error "the clock gate of the ring counter's upper bits is missing"
-}
-create_generated_clock -name ring_upper -source [get_ports ckl] -master_clock ckl \
-  -edges {1 2 5} $upper_pins
-
 # The ring counter keeps counting while acquisition's search and any override
 # run the ring above ckl_period, so its own paths are timed again on a clock
 # at the ring's top rate. Every other ckl register is held in reset whenever
@@ -43,6 +33,21 @@ create_generated_clock -name ring_upper -source [get_ports ckl] -master_clock ck
 # A second clock on the port stops the tree builder (CTS-0114), so it is
 # created once the tree is built.
 set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+
+# The ring count's upper bits are clocked through a gate that passes the edges
+# after which its toggle stage is high, so their increment has two ckl periods.
+# Which of the two parities it passes is of no account to their paths. The
+# clock is created once the tree is built, because the tree builder takes a
+# clock created on the gate for a root of its own and does not balance it
+# against the snapshot registers, which take the upper bits in one period.
+set upper_pins [get_pins -quiet *ring_counter.upper_gate*/GCLK]
+if {[llength $upper_pins] != 1} {
+  error "the clock gate of the ring counter's upper bits is missing"
+}
+if {$tree_built} {
+  create_generated_clock -name ring_upper -source [get_ports ckl] -master_clock ckl \
+    -edges {1 2 5} $upper_pins
+}
 if {$tree_built && ![info exists lock_period]} {
   create_clock -name ckl_ring -period [expr {1000.0 / $ring_top_mhz}] -add [get_ports ckl]
   create_generated_clock -name ckl_ring_upper -source [get_ports ckl] -master_clock ckl_ring \
@@ -83,7 +88,17 @@ set_timing_derate -late 1.05
 # set_max_delay on the same paths.
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
-  -group [get_clocks [list ckl ring_upper clk_half word_clock]]
+  -group [get_clocks [list ckl clk_half word_clock]]
+
+if {$tree_built} {
+  set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks ring_upper]
+}
+
+# The ring counter's gated registers pass no clock edge at the release of its
+# reset: the toggle stage is then low, so the upper bits' gate opens two edges
+# later, and the snapshot gate stays shut until a request has passed its
+# synchroniser. Their removal checks are therefore not timed.
+set_false_path -hold -to [get_pins -quiet {ring_counter.upper*/RESET_B ring_counter.count*/RESET_B}]
 
 # The 125 MHz reset synchronisers take reset_n as an asynchronous clear, and
 # their own two stages time its release.

@@ -50,6 +50,7 @@ module fine_phase (
     end
 
     logic [19:0] counts_q;
+    (* keep *) logic [19:0] counts_compare_q;
     logic [39:0] window_q [2];
     logic [1:0]  valid_q;
 
@@ -59,11 +60,13 @@ module fine_phase (
         if (!rst_n) begin
             last_sample <= 1'b0;
             counts_q    <= '0;
+            counts_compare_q <= '0;
             window_q[0] <= '0;
             valid_q[0]  <= 1'b0;
         end else begin
             last_sample <= window[39];
             counts_q    <= window_valid ? counts : '0;
+            counts_compare_q <= window_valid ? counts : '0;
             window_q[0] <= window;
             valid_q[0]  <= window_valid;
         end
@@ -72,36 +75,193 @@ module fine_phase (
     // It beats stage k - 1 when the counts on its left, weighed 1, 3, 4, 4
     // outwards as far as the frame reaches, are the lighter (a tie goes to the
     // centre), and the estimate is the number of stages that beat their
-    // predecessor. No compare depends on the frame, so all four of every frame
-    // are formed here and only chosen once the frame is known. Each is the
-    // sign of a weighted sum of five counts.
+    // predecessor. No compare depends on the frame, so every frame's compares
+    // are formed before the frame is known and only chosen by it.
+    //
+    // The two inner compares on boundary b weigh lean = c[b] - c[b-1] +
+    // 3 (c[b+1] - c[b-2]) against plus and minus four times c[b+2]. Lean is
+    // summed here and kept in quarters, and the third stage compares them with
+    // the count. The two outer compares weigh the far counts by 3 and 4
+    // against one count of at most 8, so they are decided outright once that
+    // weight reaches 8, and are otherwise a compare of two counts with a
+    // weight of at most 7.
+    //
+    // Synthesis maps every carry to a majority cell and ripples the sums
+    // through them, which leaves too little of the period at the slow corner.
+    // The carries of lean's sums are therefore the kit's and-or cells, placed
+    // as a carry-save step and a prefix tree.
     logic [3:0] count [5];
-    logic [8:0] balance [5][4];
-    logic [4:1] nearer [5];
+    logic [4:0] triple [5];
+    logic [5:0] triple_inverted [5];
+    logic [5:0] triple_inverted_up [5];
+    logic [4:0] quarter [5];
+    logic [4:0] quarter_up [5];
+    logic [1:0] outer [5];
+
+    // 3 c, for a count of at most 8, as a table
+    function automatic logic [4:0] times_three(input logic [3:0] value);
+        case (value)
+            4'd0:    return 5'd0;
+            4'd1:    return 5'd3;
+            4'd2:    return 5'd6;
+            4'd3:    return 5'd9;
+            4'd4:    return 5'd12;
+            4'd5:    return 5'd15;
+            4'd6:    return 5'd18;
+            4'd7:    return 5'd21;
+            4'd8:    return 5'd24;
+            default: return 5'd0;
+        endcase
+    endfunction
 
     for (genvar n = 0; n < 5; n++) begin : counts_of_phase
-        assign count[n] = counts_q[4 * n +: 4];
+        assign count[n]              = counts_compare_q[4 * n +: 4];
+        assign triple[n]             = times_three(count[n]);
+        assign triple_inverted[n]    = 6'd45 - 6'(times_three(count[n]));
+        assign triple_inverted_up[n] = 6'd48 - 6'(times_three(count[n]));
     end
 
-    for (genvar f = 0; f < 5; f++) begin : compares
+    // lean + 60 and lean + 63, from the counts subtracted as 15 - c
+    for (genvar b = 0; b < 5; b++) begin : leans
+        logic [3:0] first, second;
+        logic [4:0] third;
+        logic [5:0] fourth [2];
+        logic [3:0] half, carry;
+        logic [4:0] sum;
+
+        assign first     = count[b];
+        assign second    = ~count[(b + 4) % 5];
+        assign third     = triple[(b + 1) % 5];
+        assign fourth[0] = triple_inverted[(b + 3) % 5];
+        assign fourth[1] = triple_inverted_up[(b + 3) % 5];
+
+        // first carry-save step, columns 0 to 3
+        for (genvar i = 0; i < 4; i++) begin : first_step
+            assign half[i] = first[i] ^ second[i];
+            assign sum[i]  = half[i] ^ third[i];
+`ifdef SYNTHESIS
+            sky130_fd_sc_hd__a22o_1 carry_cell (
+                .A1 (first[i]),
+                .A2 (second[i]),
+                .B1 (third[i]),
+                .B2 (half[i]),
+                .X  (carry[i])
+            );
+`else
+            assign carry[i] = (first[i] & second[i]) | (third[i] & half[i]);
+`endif
+        end
+        assign sum[4] = third[4];
+
+        // second step and a prefix adder, once for each offset
+        for (genvar a = 0; a < 2; a++) begin : adders
+            logic [5:0] row, half_second, carry_second;
+            logic [5:0] generate_bits [4];
+            logic [5:0] propagate_bits [4];
+            logic [6:0] total;
+
+            assign row[0]          = sum[0] ^ fourth[a][0];
+            assign carry_second[0] = sum[0] & fourth[a][0];
+            for (genvar i = 1; i < 5; i++) begin : second_step
+                assign half_second[i] = sum[i] ^ carry[i - 1];
+                assign row[i]         = half_second[i] ^ fourth[a][i];
+`ifdef SYNTHESIS
+                sky130_fd_sc_hd__a22o_1 carry_cell (
+                    .A1 (sum[i]),
+                    .A2 (carry[i - 1]),
+                    .B1 (fourth[a][i]),
+                    .B2 (half_second[i]),
+                    .X  (carry_second[i])
+                );
+`else
+                assign carry_second[i] = (sum[i] & carry[i - 1]) | (fourth[a][i] & half_second[i]);
+`endif
+            end
+            assign row[5]          = fourth[a][5];
+            assign half_second[0]  = 1'b0;
+            assign half_second[5]  = 1'b0;
+            assign carry_second[5] = 1'b0;
+
+            assign generate_bits[0]  = row & {carry_second[4:0], 1'b0};
+            assign propagate_bits[0] = row ^ {carry_second[4:0], 1'b0};
+            for (genvar level = 1; level < 4; level++) begin : prefix
+                localparam int Span = 1 << (level - 1);
+                for (genvar i = 0; i < 6; i++) begin : bits
+                    if (i >= Span) begin : combined
+`ifdef SYNTHESIS
+                        sky130_fd_sc_hd__a21o_1 merge_cell (
+                            .A1 (propagate_bits[level - 1][i]),
+                            .A2 (generate_bits[level - 1][i - Span]),
+                            .B1 (generate_bits[level - 1][i]),
+                            .X  (generate_bits[level][i])
+                        );
+`else
+                        assign generate_bits[level][i] = generate_bits[level - 1][i]
+                            | (propagate_bits[level - 1][i] & generate_bits[level - 1][i - Span]);
+`endif
+                        assign propagate_bits[level][i] = propagate_bits[level - 1][i]
+                                                        & propagate_bits[level - 1][i - Span];
+                    end else begin : passed
+                        assign generate_bits[level][i]  = generate_bits[level - 1][i];
+                        assign propagate_bits[level][i] = propagate_bits[level - 1][i];
+                    end
+                end
+            end
+            assign total = {generate_bits[3][5], propagate_bits[0] ^ {generate_bits[3][4:0], 1'b0}};
+
+            if (a == 0) begin : floor_quarter
+                assign quarter[b] = total[6:2];
+            end else begin : ceiling_quarter
+                assign quarter_up[b] = total[6:2];
+            end
+        end
+    end
+
+    // index of the light weights 0, 3, 4, 6 and 7 from 3 c + 4 o
+    function automatic int weight_index(input logic [1:0] centre, input logic outer_count);
+        case ({outer_count, centre})
+            3'b000:  return 0;
+            3'b001:  return 1;
+            3'b100:  return 2;
+            3'b010:  return 3;
+            3'b101:  return 4;
+            default: return 0;
+        endcase
+    endfunction
+
+    for (genvar f = 0; f < 5; f++) begin : outer_compares
         localparam int Before = (f + 4) % 5;
         localparam int Far    = (f + 3) % 5;
         localparam int After  = (f + 1) % 5;
         localparam int Next   = (f + 2) % 5;
 
-        assign balance[f][0] = 9'(count[Far]) - 9'(count[Before]) - 9'(3 * count[f])
-                             - 9'(4 * count[After]) - 9'(4 * count[Next]);
-        assign balance[f][1] = 9'(count[f]) + 9'(3 * count[After]) + 9'(4 * count[Next])
-                             - 9'(count[Before]) - 9'(3 * count[Far]);
-        assign balance[f][2] = 9'(count[f]) + 9'(3 * count[Before]) + 9'(4 * count[Far])
-                             - 9'(count[After]) - 9'(3 * count[Next]);
-        assign balance[f][3] = 9'(count[After]) + 9'(3 * count[f]) + 9'(4 * count[Far])
-                             + 9'(4 * count[Before]) - 9'(count[Next]);
+        logic       right_one, right_two, right_heavy;
+        logic       left_one, left_two, left_heavy;
+        logic [4:0] right_within, left_within;
 
-        assign nearer[f][1] = balance[f][0][8] || balance[f][0] == '0;
-        assign nearer[f][2] = !balance[f][1][8];
-        assign nearer[f][3] = balance[f][2][8];
-        assign nearer[f][4] = balance[f][3][8];
+        assign right_one   = count[After] != '0 || count[Next] != '0;
+        assign right_two   = count[After] > 4'd1 || count[Next] > 4'd1
+                           || (count[After] != '0 && count[Next] != '0);
+        assign right_heavy = count[f] > 4'd2 || right_two || (count[f] == 4'd2 && right_one);
+
+        assign left_one    = count[Before] != '0 || count[Far] != '0;
+        assign left_two    = count[Before] > 4'd1 || count[Far] > 4'd1
+                           || (count[Before] != '0 && count[Far] != '0);
+        assign left_heavy  = count[f] > 4'd2 || left_two || (count[f] == 4'd2 && left_one);
+
+        // c[f-2] <= c[f-1] + w and c[f+2] > c[f+1] + w for each weight w the
+        // light case leaves (0, 3, 4, 6 or 7), chosen by the weight
+        for (genvar w = 0; w < 5; w++) begin : weights
+            localparam int Weight = w == 0 ? 0 : w == 1 ? 3 : w == 2 ? 4 : w == 3 ? 6 : 7;
+
+            assign right_within[w] = 5'(count[Far]) <= 5'(count[Before]) + 5'(Weight);
+            assign left_within[w]  = 5'(count[Next]) > 5'(count[After]) + 5'(Weight);
+        end
+
+        // c[f-2] <= c[f-1] + 3 c[f] + 4 (c[f+1] + c[f+2])
+        assign outer[f][0] = right_heavy || right_within[weight_index(count[f][1:0], right_one)];
+        // c[f+2] > c[f+1] + 3 c[f] + 4 (c[f-1] + c[f-2])
+        assign outer[f][1] = !left_heavy && left_within[weight_index(count[f][1:0], left_one)];
     end
 
     // The first window after reset has no previous phase, and a frame that
@@ -150,17 +310,28 @@ module fine_phase (
             largest_q    <= largest;
         end
 
-    // the compares reset to those of a window without transitions
-    logic [4:1] nearer_q [5];
-    logic       moving_q;
+    // reset to a window without transitions
+    logic [4:0]  quarter_q [5];
+    logic [4:0]  quarter_up_q [5];
+    logic [1:0]  outer_q [5];
+    logic [19:0] counts_qq;
+    logic        moving_q;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            for (int f = 0; f < 5; f++)
-                nearer_q[f] <= 4'b0011;
+            for (int b = 0; b < 5; b++) begin
+                quarter_q[b]    <= 5'd15;
+                quarter_up_q[b] <= 5'd15;
+                outer_q[b]      <= 2'b01;
+            end
+            counts_qq <= '0;
         end else begin
-            for (int f = 0; f < 5; f++)
-                nearer_q[f] <= nearer[f];
+            for (int b = 0; b < 5; b++) begin
+                quarter_q[b]    <= quarter[b];
+                quarter_up_q[b] <= quarter_up[b];
+                outer_q[b]      <= outer[b];
+            end
+            counts_qq <= counts_q;
         end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -174,12 +345,28 @@ module fine_phase (
             valid_q[1]  <= valid_q[0];
         end
 
-    // estimate in every frame, back in absolute phase as (k + f - 2) mod 5
+    // Inner compares, lean + 4 c[f+2] >= 0 and lean > 4 c[f+3], with lean
+    // held as q = floor(lean / 4) + 15 and u = ceil(lean / 4) + 15, so each is
+    // a compare of two counts: q >= 15 - c[f+2] and u >= 16 + c[f+3]. The
+    // estimate in every frame is back in absolute phase as (k + f - 2) mod 5.
+    logic [3:0] count_held [5];
+    logic [4:1] nearer [5];
     logic [5:0] stages [5];
     logic [4:0] estimate [5];
 
+    for (genvar n = 0; n < 5; n++) begin : held
+        assign count_held[n] = counts_qq[4 * n +: 4];
+    end
+
     for (genvar f = 0; f < 5; f++) begin : frames
-        assign stages[f] = {1'b0, nearer_q[f], 1'b1};
+        localparam int After = (f + 1) % 5;
+
+        assign nearer[f][1] = outer_q[f][0];
+        assign nearer[f][2] = quarter_q[f][4] || count_held[(f + 2) % 5] >= ~quarter_q[f][3:0];
+        assign nearer[f][3] = quarter_up_q[After][4] && quarter_up_q[After][3:0] >= count_held[(f + 3) % 5];
+        assign nearer[f][4] = outer_q[f][1];
+
+        assign stages[f] = {1'b0, nearer[f], 1'b1};
         for (genvar k = 0; k < 5; k++) begin : stage
             assign estimate[f][(k + f + 3) % 5] = stages[f][k] && !stages[f][k + 1];
         end
