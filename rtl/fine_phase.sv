@@ -88,8 +88,8 @@ module fine_phase (
     //
     // Synthesis maps every carry to a majority cell and ripples the sums
     // through them, which leaves too little of the period at the slow corner.
-    // The carries of lean's sums are therefore the kit's and-or cells, placed
-    // as a carry-save step and a prefix tree.
+    // Lean's sums are therefore built from the kit's exclusive-or and and-or
+    // cells, as two carry-save steps and a carry tree of two levels.
     logic [3:0] count [5];
     logic [4:0] triple [5];
     logic [5:0] triple_inverted [5];
@@ -137,9 +137,9 @@ module fine_phase (
 
         // first carry-save step, columns 0 to 3
         for (genvar i = 0; i < 4; i++) begin : first_step
-            assign half[i] = first[i] ^ second[i];
-            assign sum[i]  = half[i] ^ third[i];
 `ifdef SYNTHESIS
+            sky130_fd_sc_hd__xor2_1 half_cell (.A(first[i]), .B(second[i]), .X(half[i]));
+            sky130_fd_sc_hd__xor2_1 sum_cell (.A(half[i]), .B(third[i]), .X(sum[i]));
             sky130_fd_sc_hd__a22o_1 carry_cell (
                 .A1 (first[i]),
                 .A2 (second[i]),
@@ -148,24 +148,27 @@ module fine_phase (
                 .X  (carry[i])
             );
 `else
+            assign half[i]  = first[i] ^ second[i];
+            assign sum[i]   = half[i] ^ third[i];
             assign carry[i] = (first[i] & second[i]) | (third[i] & half[i]);
 `endif
         end
         assign sum[4] = third[4];
 
-        // second step and a prefix adder, once for each offset
+        // second step and a sparse prefix adder, once for each offset; the
+        // sum's lowest two bits only carry into bit 2
         for (genvar a = 0; a < 2; a++) begin : adders
-            logic [5:0] row, half_second, carry_second;
-            logic [5:0] generate_bits [4];
-            logic [5:0] propagate_bits [4];
-            logic [6:0] total;
+            logic [5:0] row, half_second, carry_second, other;
+            logic [5:0] generate_bits, propagate_bits;
+            logic       pair_propagate, low_group, high_group, high_propagate, carry_pair;
+            logic [6:2] carry_in, total;
 
             assign row[0]          = sum[0] ^ fourth[a][0];
             assign carry_second[0] = sum[0] & fourth[a][0];
             for (genvar i = 1; i < 5; i++) begin : second_step
-                assign half_second[i] = sum[i] ^ carry[i - 1];
-                assign row[i]         = half_second[i] ^ fourth[a][i];
 `ifdef SYNTHESIS
+                sky130_fd_sc_hd__xor2_1 half_cell (.A(sum[i]), .B(carry[i - 1]), .X(half_second[i]));
+                sky130_fd_sc_hd__xor2_1 row_cell (.A(half_second[i]), .B(fourth[a][i]), .X(row[i]));
                 sky130_fd_sc_hd__a22o_1 carry_cell (
                     .A1 (sum[i]),
                     .A2 (carry[i - 1]),
@@ -174,6 +177,8 @@ module fine_phase (
                     .X  (carry_second[i])
                 );
 `else
+                assign half_second[i]  = sum[i] ^ carry[i - 1];
+                assign row[i]          = half_second[i] ^ fourth[a][i];
                 assign carry_second[i] = (sum[i] & carry[i - 1]) | (fourth[a][i] & half_second[i]);
 `endif
             end
@@ -182,37 +187,69 @@ module fine_phase (
             assign half_second[5]  = 1'b0;
             assign carry_second[5] = 1'b0;
 
-            assign generate_bits[0]  = row & {carry_second[4:0], 1'b0};
-            assign propagate_bits[0] = row ^ {carry_second[4:0], 1'b0};
-            for (genvar level = 1; level < 4; level++) begin : prefix
-                localparam int Span = 1 << (level - 1);
-                for (genvar i = 0; i < 6; i++) begin : bits
-                    if (i >= Span) begin : combined
+            assign other          = {carry_second[4:0], 1'b0};
+            assign generate_bits  = row & other;
+            assign propagate_bits = row ^ other;
+            assign pair_propagate = propagate_bits[5] & propagate_bits[4];
+            assign high_propagate = propagate_bits[5] & propagate_bits[4] & propagate_bits[3];
+
+            // carries into bits 2 to 6, none into bit 1 because other[0] is 0
+            assign carry_in[2] = generate_bits[1];
 `ifdef SYNTHESIS
-                        sky130_fd_sc_hd__a21o_1 merge_cell (
-                            .A1 (propagate_bits[level - 1][i]),
-                            .A2 (generate_bits[level - 1][i - Span]),
-                            .B1 (generate_bits[level - 1][i]),
-                            .X  (generate_bits[level][i])
-                        );
+            sky130_fd_sc_hd__a21o_1 low_cell (
+                .A1 (propagate_bits[2]),
+                .A2 (generate_bits[1]),
+                .B1 (generate_bits[2]),
+                .X  (low_group)
+            );
+            sky130_fd_sc_hd__a21o_1 third_cell (
+                .A1 (propagate_bits[4]),
+                .A2 (generate_bits[3]),
+                .B1 (generate_bits[4]),
+                .X  (carry_pair)
+            );
+            sky130_fd_sc_hd__a221o_1 high_cell (
+                .A1 (propagate_bits[5]),
+                .A2 (generate_bits[4]),
+                .B1 (pair_propagate),
+                .B2 (generate_bits[3]),
+                .C1 (generate_bits[5]),
+                .X  (high_group)
+            );
+            sky130_fd_sc_hd__a21o_1 fourth_cell (
+                .A1 (propagate_bits[3]),
+                .A2 (low_group),
+                .B1 (generate_bits[3]),
+                .X  (carry_in[4])
+            );
+            sky130_fd_sc_hd__a21o_1 fifth_cell (
+                .A1 (propagate_bits[4] & propagate_bits[3]),
+                .A2 (low_group),
+                .B1 (carry_pair),
+                .X  (carry_in[5])
+            );
+            sky130_fd_sc_hd__a21o_1 sixth_cell (
+                .A1 (high_propagate),
+                .A2 (low_group),
+                .B1 (high_group),
+                .X  (carry_in[6])
+            );
 `else
-                        assign generate_bits[level][i] = generate_bits[level - 1][i]
-                            | (propagate_bits[level - 1][i] & generate_bits[level - 1][i - Span]);
+            assign low_group   = generate_bits[2] | (propagate_bits[2] & generate_bits[1]);
+            assign carry_pair  = generate_bits[4] | (propagate_bits[4] & generate_bits[3]);
+            assign high_group  = generate_bits[5] | (propagate_bits[5] & generate_bits[4])
+                               | (pair_propagate & generate_bits[3]);
+            assign carry_in[4] = generate_bits[3] | (propagate_bits[3] & low_group);
+            assign carry_in[5] = carry_pair | (propagate_bits[4] & propagate_bits[3] & low_group);
+            assign carry_in[6] = high_group | (high_propagate & low_group);
 `endif
-                        assign propagate_bits[level][i] = propagate_bits[level - 1][i]
-                                                        & propagate_bits[level - 1][i - Span];
-                    end else begin : passed
-                        assign generate_bits[level][i]  = generate_bits[level - 1][i];
-                        assign propagate_bits[level][i] = propagate_bits[level - 1][i];
-                    end
-                end
-            end
-            assign total = {generate_bits[3][5], propagate_bits[0] ^ {generate_bits[3][4:0], 1'b0}};
+            assign carry_in[3] = low_group;
+            assign total       = {carry_in[6], propagate_bits[5:2] ^ carry_in[5:2]};
 
             if (a == 0) begin : floor_quarter
-                assign quarter[b] = total[6:2];
+                assign quarter[b] = total;
             end else begin : ceiling_quarter
-                assign quarter_up[b] = total[6:2];
+                assign quarter_up[b] = total;
             end
         end
     end
