@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 from benches.logic import BenchError, compile_model, write_table  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "ring_limit_pkg.sv", ROOT / "rtl" / "ring_counter.sv",
-           ROOT / "rtl" / "freq_acq.sv", ROOT / "benches" / "sv" / "acquire_bench.sv",
-           ROOT / "benches" / "sv" / "ring_model.sv"]
+           ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "freq_acq.sv",
+           ROOT / "benches" / "sv" / "acquire_bench.sv", ROOT / "benches" / "sv" / "ring_model.sv"]
 
 
 class AcquisitionError(BenchError):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def counter(tmp_path_factory):
     build = tmp_path_factory.mktemp("ring_counter")
     program = compile_bench(build, ROOT / "tests" / "tb" / "tb_ring_counter.sv",
-                            [ROOT / "rtl" / "ring_counter.sv"])
+                            [ROOT / "rtl" / "ring_counter.sv", ROOT / "rtl" / "clock_gate.sv"])
 
     def run(half_period_ns, requests, interval):
         output = run_bench(program, f"+half_period={half_period_ns}", f"+requests={requests}",
