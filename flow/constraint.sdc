@@ -34,24 +34,29 @@ create_generated_clock -name word_clock -source $half_pins -master_clock clk_hal
 # created once the tree is built.
 set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 
-# The ring count's upper bits are clocked through a gate that passes the edges
-# after which its toggle stage is high, so their increment has two ckl periods.
-# Which of the two parities it passes is of no account to their paths. The
-# clock is created once the tree is built, because the tree builder takes a
-# clock created on the gate for a root of its own and does not balance it
-# against the snapshot registers, which take the upper bits in one period.
+# The ring counter's upper bits are clocked through a gate that passes the
+# edges after which its toggle stage is high, so their increment has two ckl
+# periods (which parity it passes is of no account to their paths), and its
+# snapshot through a gate that passes single edges. Both get clocks of their
+# own, as the 125 MHz clock does, so that the tree builder takes each gate for
+# a root. A gate on ckl without one makes it build a tree for the gates above
+# the register tree, which put the 125 MHz tree 2 ns later.
 set upper_pins [get_pins -quiet *ring_counter.upper_gate*/GCLK]
-if {[llength $upper_pins] != 1} {
-  error "the clock gate of the ring counter's upper bits is missing"
+set snapshot_pins [get_pins -quiet *ring_counter.snapshot_gate*/GCLK]
+if {[llength $upper_pins] != 1 || [llength $snapshot_pins] != 1} {
+  error "a clock gate of the ring counter is missing"
 }
-if {$tree_built} {
-  create_generated_clock -name ring_upper -source [get_ports ckl] -master_clock ckl \
-    -edges {1 2 5} $upper_pins
-}
+create_generated_clock -name ring_upper -source [get_ports ckl] -master_clock ckl \
+  -edges {1 2 5} $upper_pins
+create_generated_clock -name ring_snapshot -source [get_ports ckl] -master_clock ckl \
+  -divide_by 1 $snapshot_pins
+
 if {$tree_built && ![info exists lock_period]} {
   create_clock -name ckl_ring -period [expr {1000.0 / $ring_top_mhz}] -add [get_ports ckl]
   create_generated_clock -name ckl_ring_upper -source [get_ports ckl] -master_clock ckl_ring \
     -edges {1 2 5} -add $upper_pins
+  create_generated_clock -name ckl_ring_snapshot -source [get_ports ckl] -master_clock ckl_ring \
+    -divide_by 1 -add $snapshot_pins
   set ring_cells [get_cells ring_counter.*]
   if {![llength $ring_cells]} {
     error "the ring counter's registers are missing"
@@ -62,8 +67,8 @@ if {$tree_built && ![info exists lock_period]} {
       lappend other_cells $cell
     }
   }
-  set ring_clocks [get_clocks {ckl_ring ckl_ring_upper}]
-  set slow_clocks [get_clocks {ckl ring_upper clk_half word_clock ref_clk}]
+  set ring_clocks [get_clocks {ckl_ring ckl_ring_upper ckl_ring_snapshot}]
+  set slow_clocks [get_clocks {ckl ring_upper ring_snapshot clk_half word_clock ref_clk}]
   set_false_path -from $ring_clocks -to $slow_clocks
   set_false_path -from $slow_clocks -to $ring_clocks
   set_false_path -from $ring_clocks -to $other_cells
@@ -88,11 +93,7 @@ set_timing_derate -late 1.05
 # set_max_delay on the same paths.
 set_clock_groups -asynchronous \
   -group [get_clocks ref_clk] \
-  -group [get_clocks [list ckl clk_half word_clock]]
-
-if {$tree_built} {
-  set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks ring_upper]
-}
+  -group [get_clocks [list ckl ring_upper ring_snapshot clk_half word_clock]]
 
 # The ring counter's gated registers pass no clock edge at the release of its
 # reset: the toggle stage is then low, so the upper bits' gate opens two edges

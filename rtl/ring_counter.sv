@@ -53,21 +53,27 @@ module ring_counter (
     // Snapshot for the reference domain, held until the next request. Its
     // registers load through a clock gate, because a load enable would fan
     // out to thirteen multiplexers inside one period at the ring's top rate.
+    // The gate's enable is a register of its own: a request is due on the
+    // edge after its synchroniser's two stages differ, which is the edge on
+    // which the last stage differs from the acknowledge.
     logic [1:0] request_sync;
+    logic       due;
     logic       snapshot_clock;
 
     always_ff @(posedge ckl or negedge reset_n)
         if (!reset_n) begin
             request_sync <= '0;
             acknowledge  <= 1'b0;
+            due          <= 1'b0;
         end else begin
             request_sync <= {request_sync[0], request};
             acknowledge  <= request_sync[1];
+            due          <= request_sync[0] != request_sync[1];
         end
 
     clock_gate snapshot_gate (
         .clk    (ckl),
-        .enable (request_sync[1] != acknowledge),
+        .enable (due),
         .gated  (snapshot_clock)
     );
 
