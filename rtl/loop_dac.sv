@@ -65,8 +65,6 @@ module loop_dac #(
     // correction are registered as they arrive and the correction again,
     // clamped, a cycle later, and every control is delayed to match, so a fold
     // still meets the fill of the cycle in which the FIFO was re-centred.
-    logic [5:0]        fill_q;
-    logic [7:0]        shift_select;
     logic [9:0]        controls_early;
     logic [9:0]        controls;
     logic signed [6:0] next_applied;
@@ -84,21 +82,41 @@ module loop_dac #(
     assign {load_q, load_code_q, track_q, fold_q, follow_q, hold_q} = controls;
     assign {fold_early, follow_early, hold_early} = controls_early[2:0];
 
-    always_ff @(posedge clk or negedge rst_n)
+    // The controls and the correction hold still for long stretches in lock,
+    // so each pair of stages is clocked only when an input or its first stage
+    // differs from the stage after it.
+    logic control_clock;
+    logic applied_clock;
+
+    clock_gate control_gate (
+        .clk    (clk),
+        .enable ({load, load_code, track, fold, follow, hold} != controls_early
+                 || controls_early != controls),
+        .gated  (control_clock)
+    );
+
+    clock_gate applied_gate (
+        .clk    (clk),
+        .enable (correction != next_applied || clamped(next_applied) != applied),
+        .gated  (applied_clock)
+    );
+
+    always_ff @(posedge control_clock or negedge rst_n)
         if (!rst_n) begin
-            fill_q         <= 6'd32;
-            shift_select   <= one_hot(3'd3);
             controls_early <= '0;
             controls       <= '0;
-            next_applied   <= '0;
-            applied        <= '0;
         end else begin
-            fill_q         <= fill;
-            shift_select   <= one_hot(shift);
             controls_early <= {load, load_code, track, fold, follow, hold};
             controls       <= controls_early;
-            next_applied   <= correction;
-            applied        <= clamped(next_applied);
+        end
+
+    always_ff @(posedge applied_clock or negedge rst_n)
+        if (!rst_n) begin
+            next_applied <= '0;
+            applied      <= '0;
+        end else begin
+            next_applied <= correction;
+            applied      <= clamped(next_applied);
         end
 
     // clamped code
@@ -213,21 +231,39 @@ module loop_dac #(
                   | ({14{!carry_up && !carry_down}} & sum_high);
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    // The codes move only on a load, a fold, a period end or a new clamped
+    // code, the high part of the sum only with a carry, and the period count
+    // above its low three bits only when they wrap, so each is clocked then
+    // and on a restart.
+    logic       code_clock;
+    logic       high_clock;
+    logic       period_clock;
+    logic [2:0] period_low;
+    logic [9:0] period_high;
+
+    clock_gate code_gate (
+        .clk    (clk),
+        .enable (load_q || fold_q || (follow_q && period_end) || (track_q && next_code != dac_code)),
+        .gated  (code_clock)
+    );
+
+    clock_gate high_gate (
+        .clk    (clk),
+        .enable (restart || carry_up || carry_down),
+        .gated  (high_clock)
+    );
+
+    clock_gate period_gate (
+        .clk    (clk),
+        .enable (restart || &period_low),
+        .gated  (period_clock)
+    );
+
+    always_ff @(posedge code_clock or negedge rst_n)
         if (!rst_n) begin
-            base_code     <= 5'd16;
-            dac_code      <= 5'd16;
-            loaded        <= 1'b0;
-            period_cycles <= '0;
-            period_last   <= SpreadCycles == 1;
-            restart       <= 1'b1;
-            sum_high      <= '0;
-            sum_low       <= '0;
-            low_total     <= '0;
-            carry_up      <= 1'b0;
-            carry_down    <= 1'b0;
-            reach_up      <= high_up('0, '0);
-            reach_down    <= high_down('0, '0);
+            base_code <= 5'd16;
+            dac_code  <= 5'd16;
+            loaded    <= 1'b0;
         end else begin
             if (load_q)
                 base_code <= load_code_q;
@@ -245,7 +281,51 @@ module loop_dac #(
                 dac_code <= load_code_q;
             else if (track_q)
                 dac_code <= next_code;
+        end
 
+    logic [12:0] next_period;
+
+    always_comb
+        if (restart)
+            next_period = '0;
+        else if (hold_q)
+            next_period = period_cycles;
+        else
+            next_period = period_cycles + 13'd1;
+
+    assign period_cycles = {period_high, period_low};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            period_low <= '0;
+        else
+            period_low <= next_period[2:0];
+
+    always_ff @(posedge period_clock or negedge rst_n)
+        if (!rst_n)
+            period_high <= '0;
+        else
+            period_high <= next_period[12:3];
+
+    always_ff @(posedge high_clock or negedge rst_n)
+        if (!rst_n)
+            sum_high <= '0;
+        else if (restart)
+            sum_high <= '0;
+        else
+            sum_high <= next_high;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            period_last <= SpreadCycles == 1;
+            restart     <= 1'b1;
+            sum_low     <= '0;
+            low_total   <= '0;
+            carry_up    <= 1'b0;
+            carry_down  <= 1'b0;
+            reach_up    <= high_up('0, '0);
+            reach_down  <= high_down('0, '0);
+        end else begin
             // restart is registered from the early controls because it reaches
             // every bit of the sums
             period_last <= next_last;
@@ -260,20 +340,15 @@ module loop_dac #(
                 low_total <= running_total;
 
             if (restart) begin
-                period_cycles <= '0;
-                sum_high      <= '0;
-                carry_up      <= 1'b0;
-                carry_down    <= 1'b0;
-                reach_up      <= high_up('0, '0);
-                reach_down    <= high_down('0, '0);
+                carry_up   <= 1'b0;
+                carry_down <= 1'b0;
+                reach_up   <= high_up('0, '0);
+                reach_down <= high_down('0, '0);
             end else begin
-                sum_high   <= next_high;
                 carry_up   <= next_up;
                 carry_down <= next_down;
                 reach_up   <= high_up(sum_high, offset);
                 reach_down <= high_down(sum_high, offset);
-                if (!hold_q)
-                    period_cycles <= period_cycles + 13'd1;
             end
         end
 

@@ -135,15 +135,11 @@ module prbs7_check (
     // word stage
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            previous          <= '0;
-            run_length        <= '0;
-            taken             <= 1'b0;
-            taken_errors_low  <= '0;
-            taken_errors_high <= '0;
+            previous   <= '0;
+            run_length <= '0;
+            taken      <= 1'b0;
         end else begin
-            taken             <= word_valid && !restart && !clear;
-            taken_errors_low  <= errors_low;
-            taken_errors_high <= errors_high;
+            taken      <= word_valid && !restart && !clear;
             if (restart)
                 run_length <= '0;
             else if (word_valid && !clear) begin
@@ -288,7 +284,6 @@ module prbs7_check (
             tally_lock    <= 1'b0;
             tally_locked  <= 1'b0;
             tally_checked <= 1'b0;
-            tally_errors  <= '0;
             error_pending <= 1'b0;
         end else begin
             searching     <= restart || !locked_before;
@@ -297,9 +292,33 @@ module prbs7_check (
             tally_lock    <= taken && !restart && lock_ready;
             tally_locked  <= locked_before;
             tally_checked <= locked_before || lock_ready;
-            tally_errors  <= locked_before ? 9'(1) << errors_total : 9'(1) << errors_after_finish;
             error_pending <= taken && (locked_before ? errors_total != '0
                                                      : lock_ready && errors_after_finish != '0);
+        end
+
+    // Without bit errors the word's error counts and their one-hot sum hold
+    // still, so they are clocked only when one of them would change.
+    logic [8:0] next_tally_errors;
+    logic       errors_clock;
+
+    assign next_tally_errors = locked_before ? 9'(1) << errors_total : 9'(1) << errors_after_finish;
+
+    clock_gate errors_gate (
+        .clk    (clk),
+        .enable ({errors_low, errors_high} != {taken_errors_low, taken_errors_high}
+                 || next_tally_errors != tally_errors),
+        .gated  (errors_clock)
+    );
+
+    always_ff @(posedge errors_clock or negedge rst_n)
+        if (!rst_n) begin
+            taken_errors_low  <= '0;
+            taken_errors_high <= '0;
+            tally_errors      <= '0;
+        end else begin
+            taken_errors_low  <= errors_low;
+            taken_errors_high <= errors_high;
+            tally_errors      <= next_tally_errors;
         end
 
     // A restart, the first edge after the search's clock was stopped, or a

@@ -65,8 +65,15 @@ module training #(
     // picked bits reach the FIFO. A FIFO read from an empty pipeline would
     // otherwise pull the fill and the DAC code down.
     logic [$clog2(PrimeCycles + 1)-1:0] prime_cycles;
+    logic                               prime_clock;
 
-    always_ff @(posedge clk or negedge rst_n)
+    clock_gate prime_gate (
+        .clk    (clk),
+        .enable (prime_cycles != '0),
+        .gated  (prime_clock)
+    );
+
+    always_ff @(posedge prime_clock or negedge rst_n)
         if (!rst_n)
             prime_cycles <= PrimeCycles;
         else if (prime_cycles != '0)
@@ -154,30 +161,64 @@ module training #(
         end
     end
 
+    // The step count above its low three bits moves only when they wrap or
+    // on a clear, and the FIFO error run only while it runs or on a counted
+    // error, so both are clocked then.
+    logic [2:0]  step_low;
+    logic [9:0]  step_high;
+    logic [12:0] next_step;
+    logic        step_clock;
+    logic        fifo_clock;
+
+    assign step_cycles = {step_high, step_low};
+
+    always_comb
+        if (step_clear)
+            next_step = '0;
+        else if (step_cycles != '1)
+            next_step = step_cycles + 13'd1;
+        else
+            next_step = step_cycles;
+
+    clock_gate step_gate (
+        .clk    (clk),
+        .enable (step_clear || &step_low),
+        .gated  (step_clock)
+    );
+
+    clock_gate fifo_gate (
+        .clk    (clk),
+        .enable (fifo_run != 2'd0 || fifo_count),
+        .gated  (fifo_clock)
+    );
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state       <= Track;
-            cause       <= CauseNone;
-            step_cycles <= '0;
-            step_zero   <= 1'b1;
-            track_end   <= TrackCycles == 1;
-            centre_end  <= CentreCycles == 1;
-            lock_end    <= LockTimeout == 1;
+            state      <= Track;
+            cause      <= CauseNone;
+            step_low   <= '0;
+            step_zero  <= 1'b1;
+            track_end  <= TrackCycles == 1;
+            centre_end <= CentreCycles == 1;
+            lock_end   <= LockTimeout == 1;
         end else begin
-            state       <= next_state;
-            cause       <= next_cause;
-            step_zero   <= step_clear;
-            track_end   <= reaches(step_cycles, step_clear, TrackCycles - 1);
-            centre_end  <= reaches(step_cycles, step_clear, CentreCycles - 1);
-            lock_end    <= reaches(step_cycles, step_clear, LockTimeout - 1);
-            if (step_clear)
-                step_cycles <= '0;
-            else if (step_cycles != '1)
-                step_cycles <= step_cycles + 13'd1;
+            state      <= next_state;
+            cause      <= next_cause;
+            step_zero  <= step_clear;
+            track_end  <= reaches(step_cycles, step_clear, TrackCycles - 1);
+            centre_end <= reaches(step_cycles, step_clear, CentreCycles - 1);
+            lock_end   <= reaches(step_cycles, step_clear, LockTimeout - 1);
+            step_low   <= next_step[2:0];
         end
 
+    always_ff @(posedge step_clock or negedge rst_n)
+        if (!rst_n)
+            step_high <= '0;
+        else
+            step_high <= next_step[12:3];
+
     // three FIFO errors within one spread period fail the lane
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge fifo_clock or negedge rst_n)
         if (!rst_n) begin
             fifo_run    <= '0;
             fifo_window <= '0;

@@ -1,0 +1,67 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tests.icarus import compile_bench, run_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests" / "tb" / "tb_gated_equivalence.sv"
+FAULTS = ROOT / "tests" / "faults"
+MODULES = ("loop_dac", "training", "watchdog", "prbs7_check")
+
+# the ungated modules, as merged before their registers were clock-gated
+BEFORE = "be4218f"
+
+
+def before_sources(folder):
+    sources = []
+    for name in MODULES:
+        result = subprocess.run(["git", "-C", str(ROOT), "show", f"{BEFORE}:rtl/{name}.sv"],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        text, renamed = re.subn(rf"^module {name}\b", f"module {name}_before", result.stdout,
+                                flags=re.M)
+        assert renamed == 1, f"{name} of {BEFORE} holds no module header"
+        path = folder / f"{name}_before.sv"
+        path.write_text(text)
+        sources.append(path)
+    return sources
+
+
+def gated_sources(folder, fault=None):
+    rtl = folder / "rtl"
+    rtl.mkdir()
+    for name in MODULES + ("clock_gate",):
+        shutil.copy(ROOT / "rtl" / f"{name}.sv", rtl)
+    if fault:
+        result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(FAULTS / fault)],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return sorted(rtl.glob("*.sv"))
+
+
+def run(folder, cycles, fault=None):
+    sources = gated_sources(folder, fault) + before_sources(folder)
+    program = compile_bench(folder, BENCH, sources)
+    output = run_bench(program, f"+cycles={cycles}", timeout=1200)
+    summary = [line for line in output if line.startswith("cycles ")]
+    coverage = [line for line in output if line.startswith("coverage ")]
+    assert len(summary) == 1 and len(coverage) == 1, "testbench output is truncated"
+    figures = dict(zip(*[iter(summary[0].split() + coverage[0].split()[1:])] * 2))
+    return {name: int(value) for name, value in figures.items()}
+
+
+def test_gated_modules_match_the_ungated_ones(tmp_path):
+    figures = run(tmp_path, 200000)
+    assert figures["cycles"] == 200000
+    assert figures["mismatches"] == 0
+    for name in ("locks", "expiries", "base_steps", "locked_cycles", "resets"):
+        assert figures[name] > 0, f"the stimulus never reached {name}"
+
+
+@pytest.mark.parametrize("fault", ["loop_dac_period_gate.patch", "prbs7_errors_gate.patch"])
+def test_planted_gate_fault_is_found(tmp_path, fault):
+    assert run(tmp_path, 30000, fault)["mismatches"] > 0
