@@ -1,5 +1,6 @@
 import argparse
 import collections
+import os
 import re
 import subprocess
 import sys
@@ -125,6 +126,116 @@ def power_script(netlist, activity):
     ])
 
 
+def routed_script(flow_folder, listing):
+    """Power of each instance of a flow run's routed design at tt, as layout.tcl takes it."""
+    results = flow_folder / "results" / "sky130hd" / "barso" / "base"
+    activity = flow_folder / "activity" / "activity.vcd"
+    return "\n".join([
+        f"read_liberty {TYPICAL}",
+        f"read_db {results / '6_final.odb'}",
+        "set ::clock_tree_built 1",
+        f"set lock_period {CKL_PERIOD_NS}",
+        f"source {ROOT / 'flow' / 'constraint.sdc'}",
+        f"read_spef {results / '6_final.spef'}",
+        "proc annotate_net {name density duty} {",
+        "  set net [sta::find_net $name]",
+        "  if {$net eq \"NULL\" || $net eq \"\"} { return }",
+        "  set pins [get_pins -quiet -of_objects $net -filter \"direction==output\"]",
+        "  if {[llength $pins]} { set_power_activity -pins $pins -density $density -duty $duty }",
+        "}",
+        f"read_vcd -scope {flow.ACTIVITY_SCOPE} {activity}",
+        f"source {activity.with_suffix('.tcl')}",
+        f"set listing [open {listing} w]",
+        "foreach cell [get_cells *] {",
+        "  set name [get_full_name $cell]",
+        "  set gated [get_pins -quiet $name/GCLK]",
+        "  set net [expr {[llength $gated] ? [get_full_name [get_nets -of_objects $gated]] : \"-\"}]",
+        "  puts $listing \"cell $name [get_property $cell ref_name] $net\"",
+        "}",
+        "close $listing",
+        "report_power -digits 6 -instances [get_cells *]",
+        "report_power -digits 6",
+        "",
+    ])
+
+
+def tree_root(name):
+    """Root net of a clock tree buffer or dummy load from its name
+    (clkbuf_3_7__f_net65_regs, clkload12, clknet_leaf_4_ckl_regs)."""
+    root = re.sub(r"^(clkbuf|clknet)_", "", name)
+    root = re.sub(r"^((\d+|leaf|f|regs|)_)*", "", root)
+    return re.sub(r"_regs$", "", root)
+
+
+def routed_groups(listing, report):
+    """Power in W and cell count of each group of the routed design: flip-flops
+    by module, clock tree buffers by the clock they carry, clock gates and dummy
+    loads, buffers by the step that placed them, and the remaining datapath."""
+    cells, gates = {}, {}
+    for line in listing.splitlines():
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != "cell":
+            raise PowerError(f"unparsed cell line: {line!r}")
+        _, name, master, gated = fields
+        cells[name] = master.removeprefix("sky130_fd_sc_hd__")
+        if gated != "-":
+            gates[gated] = "clk_half" if name.endswith("half_gate.latch_gate") \
+                else name.removesuffix(".latch_gate")
+    total, rows = instance_power(report)
+    groups = collections.defaultdict(lambda: [0, 0.0])
+    for escaped, power in rows.items():
+        name = escaped.replace("\\", "")
+        if name not in cells:
+            raise PowerError(f"{name} has power but is not in the cell listing")
+        cell = cells[name]
+        if re.match(r"(fill|tapvpwrvgnd|decap)", cell):
+            continue
+        if name.startswith("clkbuf_") or name == "capture_clock_buffer":
+            root = "capture branch" if name == "capture_clock_buffer" else tree_root(name)
+            group = f"clock tree {gates.get(root, root)}"
+        elif name.startswith("clkload"):
+            group = "clock dummy loads"
+        elif cell.startswith("dlclkp"):
+            group = "clock gates"
+        elif re.match(r"(df|edf|sdf)", cell):
+            parts = name.split(".")
+            module = parts[1] if parts[0] == "rx_logic" and len(parts) > 2 \
+                else parts[0] if len(parts) > 1 else "rx_top"
+            group = f"flip-flops {module}"
+        elif name.startswith("place"):
+            group = "placement buffers"
+        elif name.startswith(("hold", "slow_hold")):
+            group = "hold buffers"
+        elif name.startswith(("input", "output")):
+            group = "port buffers"
+        elif name.startswith(("rebuffer", "split", "wire")):
+            group = "repair buffers"
+        else:
+            group = "datapath"
+        groups[group][0] += 1
+        groups[group][1] += power
+    counted = sum(power for _, power in groups.values())
+    if abs(counted - total) > 1e-3 * total:
+        raise PowerError(f"the groups add up to {counted:.6g} W against a total of {total:.6g} W")
+    return total, {group: tuple(value) for group, value in groups.items()}
+
+
+def routed(flow_folder, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    listing = folder / "cells.txt"
+    script = folder / "routed.tcl"
+    script.write_text(routed_script(flow_folder.resolve(), listing))
+    log = folder / "routed.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                 str(script)], stdout=output, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, BARSO_ROOT=str(ROOT)), timeout=1800)
+    text = flow.read_report(log)
+    if result.returncode != 0 or re.search(r"^\[?ERROR", text, re.M):
+        raise PowerError(f"openroad failed, see {log}")
+    return routed_groups(flow.read_report(listing), text)
+
+
 def estimate(folder, root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = synthesise(folder, root)
@@ -151,7 +262,16 @@ def main():
     parser = argparse.ArgumentParser(description="flip-flops by module and a relative power "
                                      "estimate of the receive logic at tt, ideal clocks, no wires")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "power")
-    folder = parser.parse_args().folder.resolve()
+    parser.add_argument("--routed", type=Path, help="a flow run's folder, whose routed design "
+                        "is broken down by group instead")
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+    if arguments.routed:
+        total, groups = routed(arguments.routed, folder)
+        for group, (count, power) in sorted(groups.items(), key=lambda row: -row[1][1]):
+            print(f"routed_mw {group} = {power * 1e3:.3f} ({count} cells)")
+        print(f"routed_mw total = {total * 1e3:.3f}")
+        return
     flops, total, rows, share = estimate(folder)
     for module, clocks in sorted(flops.items()):
         listed = ", ".join(f"{clock} {count}" for clock, count in sorted(clocks.items()))
