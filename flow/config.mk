@@ -24,13 +24,21 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ADDER_MAP_FILE =
 
 # floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.70
 export OR_SEED = 7
 
 # repair
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.3
+
+# clock trees
+# Left to itself the tree builder uses clkbuf_16 at every level, and its leaf
+# buffers each drove about ten flip-flops. Fewer, smaller leaf buffers draw
+# less at 125 MHz.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE = 30
+export CTS_CLUSTER_DIAMETER = 60
 
 # clock and tie hooks
 export SKIP_CTS_REPAIR_TIMING = 1
