@@ -36,8 +36,16 @@ module prbs7_check (
     logic [2:0]      errors_low;
     logic [2:0]      errors_high;
     logic [7:0]      clean_through;
+    logic [7:0]      search_word;
+    logic [7:0]      search_error;
 
-    assign stream = {word, previous};
+    // The lock search's clock stops once locked, so its figures read a word
+    // and errors held at zero then, and hold still. A restart clears
+    // run_length on the edge that starts the search again.
+    logic searching;
+
+    assign stream      = {word, previous};
+    assign search_word = word & {8{searching}};
 
     always_comb begin
         logic [2:0] ones;
@@ -47,19 +55,20 @@ module prbs7_check (
         // x^7 + x^6 + 1 against the previous seven bits
         for (int i = 0; i < 8; i++)
             error[i] = stream[i + 7] ^ stream[i + 1] ^ stream[i];
+        search_error = error & {8{searching}};
 
         // a leading run continues the last word's run of run_length bits
-        leading[0] = word[0] == previous[6];
+        leading[0] = search_word[0] == previous[6];
         for (int i = 1; i < 8; i++)
-            leading[i] = leading[i - 1] && word[i] == word[i - 1];
+            leading[i] = leading[i - 1] && search_word[i] == search_word[i - 1];
         for (int i = 0; i < 7; i++)
-            bad[i] = error[i] || (leading[i] && run_length >= 4'(LongestRun - i));
+            bad[i] = search_error[i] || (leading[i] && run_length >= 4'(LongestRun - i));
         // eight equal bits are a long run by themselves
-        bad[7] = error[7] || word == 8'h00 || word == 8'hff;
+        bad[7] = search_error[7] || search_word == 8'h00 || search_word == 8'hff;
 
         trailing = 4'd1;
         for (int i = 6; i >= 0; i--)
-            if (word[i] == word[7] && trailing == 4'(7 - i))
+            if (search_word[i] == search_word[7] && trailing == 4'(7 - i))
                 trailing = trailing + 4'd1;
 
         // counts within each nibble, because chains over the whole word miss
@@ -67,7 +76,7 @@ module prbs7_check (
         for (int n = 0; n < 8; n += 4) begin
             ones = '0;
             for (int k = 0; k < 4; k++) begin
-                ones = ones + 3'(word[n + k]);
+                ones = ones + 3'(search_word[n + k]);
                 nibble_ones_through[n + k] = ones;
             end
             ones   = '0;
@@ -75,9 +84,12 @@ module prbs7_check (
             for (int k = 3; k >= 0; k--) begin
                 nibble_ones_after[n + k]   = 2'(ones);
                 nibble_errors_after[n + k] = 2'(errors);
-                ones   = ones + 3'(word[n + k]);
-                errors = errors + 3'(error[n + k]);
+                ones   = ones + 3'(search_word[n + k]);
+                errors = errors + 3'(search_error[n + k]);
             end
+            errors = '0;
+            for (int k = 0; k < 4; k++)
+                errors = errors + 3'(error[n + k]);
             if (n == 0)
                 errors_low = errors;
             else
@@ -122,7 +134,6 @@ module prbs7_check (
     // nothing reads it until a restart. A restart that finds its clock
     // stopped takes effect on the next edge, through resume, when the words in
     // flight are dropped in any case.
-    logic searching;
     logic resume;
     logic search_clock;
 
