@@ -307,8 +307,11 @@ module prbs7_check (
                                                      : lock_ready && errors_after_finish != '0);
         end
 
-    // Without bit errors the word's error counts and their one-hot sum hold
-    // still, so they are clocked only when one of them would change.
+    // Once locked and without bit errors the word's error counts stay zero and
+    // their one-hot sum one, so they are clocked only before lock, on a word
+    // with errors, or while a count or the sum has not settled there. The
+    // enable is formed from the error bits and registers rather than from the
+    // next values, whose compare misses the gate's setup.
     logic [8:0] next_tally_errors;
     logic       errors_clock;
 
@@ -316,8 +319,8 @@ module prbs7_check (
 
     clock_gate errors_gate (
         .clk    (clk),
-        .enable ({errors_low, errors_high} != {taken_errors_low, taken_errors_high}
-                 || next_tally_errors != tally_errors),
+        .enable (!locked_before || error != '0 || taken_errors_low != '0
+                 || taken_errors_high != '0 || tally_errors != 9'd1),
         .gated  (errors_clock)
     );
 

@@ -66,41 +66,19 @@ module watchdog #(
     logic [3:0] valid_q;
     logic       window_idle;
 
-    // In data the run marks and the early idle flags stay clear, so they are
-    // clocked only when one of them would change.
-    logic       next_quiet;
-    logic [9:0] next_groups;
-    logic [2:0] next_early;
-    logic       marks_clock;
-
-    assign next_quiet  = window == {40{last_sample}};
-    assign next_groups = short_run_groups(window, last_sample);
-    assign next_early  = {early_idle[1:0], runs_idle(groups_q, quiet_q) || spread_idle(transition_counts)};
-
-    clock_gate marks_gate (
-        .clk    (clk),
-        .enable ({next_quiet, next_groups, next_early} != {quiet_q, groups_q, early_idle}),
-        .gated  (marks_clock)
-    );
-
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             last_sample <= 1'b0;
+            quiet_q     <= 1'b0;
+            groups_q    <= '0;
+            early_idle  <= '0;
             valid_q     <= '0;
         end else begin
             last_sample <= window[39];
+            quiet_q     <= window == {40{last_sample}};
+            groups_q    <= short_run_groups(window, last_sample);
+            early_idle  <= {early_idle[1:0], runs_idle(groups_q, quiet_q) || spread_idle(transition_counts)};
             valid_q     <= {valid_q[2:0], window_valid};
-        end
-
-    always_ff @(posedge marks_clock or negedge rst_n)
-        if (!rst_n) begin
-            quiet_q    <= 1'b0;
-            groups_q   <= '0;
-            early_idle <= '0;
-        end else begin
-            quiet_q    <= next_quiet;
-            groups_q   <= next_groups;
-            early_idle <= next_early;
         end
 
     assign window_idle = early_idle[2] || picks_idle(bits, count);
