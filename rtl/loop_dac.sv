@@ -82,9 +82,10 @@ module loop_dac #(
     assign {load_q, load_code_q, track_q, fold_q, follow_q, hold_q} = controls;
     assign {fold_early, follow_early, hold_early} = controls_early[2:0];
 
-    // The controls and the correction hold still for long stretches in lock,
-    // so each pair of stages is clocked only when an input or its first stage
-    // differs from the stage after it.
+    // The controls and the clamped correction hold still for long stretches in
+    // lock, so they are clocked only when a stage would change. The rounded
+    // correction itself is taken on every edge, because a compare behind the
+    // rounding misses the gate's setup at slow.
     logic control_clock;
     logic applied_clock;
 
@@ -97,7 +98,7 @@ module loop_dac #(
 
     clock_gate applied_gate (
         .clk    (clk),
-        .enable (correction != next_applied || clamped(next_applied) != applied),
+        .enable (clamped(next_applied) != applied),
         .gated  (applied_clock)
     );
 
@@ -110,14 +111,17 @@ module loop_dac #(
             controls       <= controls_early;
         end
 
-    always_ff @(posedge applied_clock or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
             next_applied <= '0;
-            applied      <= '0;
-        end else begin
+        else
             next_applied <= correction;
-            applied      <= clamped(next_applied);
-        end
+
+    always_ff @(posedge applied_clock or negedge rst_n)
+        if (!rst_n)
+            applied <= '0;
+        else
+            applied <= clamped(next_applied);
 
     // clamped code
     logic signed [7:0] sum_code;

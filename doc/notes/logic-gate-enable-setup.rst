@@ -1,0 +1,38 @@
+Clock gate enables formed from next values
+==========================================
+
+The first flow run with the gated loop, training, watchdog and checker
+(run a2 in Power of the receive logic, section Attempts) gave a worst setup
+slack at the slow corner of -1.62 ns against -1.05 ns without them. Two gates
+missed their setup:
+
+=================================  ============  ==========================================
+Gate                               Slack, slow   Enable
+=================================  ============  ==========================================
+watchdog.marks_gate                -1.62 ns      next run marks differ from the registered ones
+prbs7_check.errors_gate            -1.02 ns      next error counts and one-hot sum differ from the registered ones
+=================================  ============  ==========================================
+
+Cause
+-----
+
+Both enables compared each register's next value with its present one, so the
+enable came after the whole next-state logic (the watchdog's short-run marks of
+the 40-sample window, the checker's error counts and their sum) and a compare.
+The gate's latch is clocked at the root of its own subtree, about 1.1 ns
+earlier than the registers that launch those paths on the 125 MHz tree, so a
+gate check has about a nanosecond less than a register on the same path.
+
+Fix
+---
+
+The watchdog's run marks and early idle flags are clocked every cycle again.
+The checker's error stage is enabled before lock, on a word with error bits, or
+while either error count is not zero or the one-hot sum is not one. These are
+the error bits and registers, a few gates deep, and the enable is high in every
+cycle in which the stage would change. In run a2b every gate meets its setup
+at slow, the closest (loop_dac.applied_gate, whose enable follows the rounded
+correction of the fill) by the margin given in the attempts.
+
+An enable is therefore kept to registers and a few gates, and a gate whose
+enable needs the next value of a deep function is not used.
