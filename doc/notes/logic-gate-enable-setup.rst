@@ -4,7 +4,7 @@ Clock gate enables formed from next values
 The first flow run with the gated loop, training, watchdog and checker
 (run a2 in Power of the receive logic, section Attempts) gave a worst setup
 slack at the slow corner of -1.62 ns against -1.05 ns without them. Two gates
-missed their setup:
+missed their setup.
 
 =================================  ============  ==========================================
 Gate                               Slack, slow   Enable
@@ -30,9 +30,17 @@ The watchdog's run marks and early idle flags are clocked every cycle again.
 The checker's error stage is enabled before lock, on a word with error bits, or
 while either error count is not zero or the one-hot sum is not one. These are
 the error bits and registers, a few gates deep, and the enable is high in every
-cycle in which the stage would change. In run a2b every gate meets its setup
-at slow, the closest (loop_dac.applied_gate, whose enable follows the rounded
-correction of the fill) by the margin given in the attempts.
+cycle in which the stage would change.
+
+With these two fixed (run a2b) the worst setup slack at slow returned to the
+ring counter, but a check of every gate found a third below the group's worst:
+loop_dac.applied_gate at -0.11 ns. Its enable compared the rounded correction
+of the fill with its first stage. That first stage now takes the correction on
+every edge, and only the clamped stage is gated, on its own next value, which
+is a clamp of a register. The gate checks of the final run are listed in Power
+of the receive logic, section Attempts.
 
 An enable is therefore kept to registers and a few gates, and a gate whose
-enable needs the next value of a deep function is not used.
+enable needs the next value of a deep function is not used. The flow prints only
+the worst slack of each clock, so each gate's check is read from the routed
+design at slow as well.

@@ -50,6 +50,50 @@ Gates
      - each of the eight entries
      - FIFO written and the write pointer on this entry or the one before
      - 25 %
+   * - prbs7_check.errors_gate
+     - error counts of the word and their one-hot sum
+     - not locked, error bits in the word, an error count not zero, or the sum not one
+     - 0 %
+   * - loop_dac.control_gate
+     - both stages of the delayed controls
+     - the controls differ from the first stage, or the first stage from the second
+     - 0 %
+   * - loop_dac.applied_gate
+     - clamped correction
+     - the clamp of the rounded correction differs from it
+     - 1.4 %
+   * - loop_dac.code_gate
+     - base code, DAC code, ``loaded``
+     - load, fold, a period end while following, or a new clamped code while tracking
+     - 1.4 %
+   * - loop_dac.high_gate
+     - high part of the averaged correction
+     - restart, or a carry either way
+     - 1.0 %
+   * - loop_dac.period_gate
+     - period count above its low three bits
+     - restart, or the low three bits all ones
+     - 12.6 %
+   * - training.step_gate
+     - step count above its low three bits
+     - step clear, or the low three bits all ones
+     - 12.4 %
+   * - training.prime_gate
+     - priming count
+     - the count not zero
+     - 0 %
+   * - training.fifo_gate
+     - FIFO error run, its window and the event count
+     - a run in progress, or a FIFO error counted
+     - 0 %
+   * - watchdog.count_gate
+     - idle count and ``expired``
+     - disabled with either not zero, or a valid window that is idle or finds the count not zero
+     - 0 %
+   * - deserialiser.early_gate
+     - first half of the window, on ckl
+     - ``half_enable`` low, the ckl edges that the 125 MHz gate stops
+     - 50 % of ckl edges
 
 The last column is the share of cycles with the gate open in the locked stretch
 of the logic bench's nominal case. Every enable is a register or a few gates
