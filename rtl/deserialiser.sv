@@ -3,7 +3,6 @@ module deserialiser (
     input  logic        rst_n,
     input  logic        half_clock,
     input  logic        half_rst_n,
-    input  logic        load_early,
     input  logic [19:0] samples,
     output logic        clk_half,
     output logic [39:0] window,
@@ -20,17 +19,7 @@ module deserialiser (
         else
             clk_half <= ~clk_half;
 
-    // The first half of the window is read only by the 125 MHz edge after
-    // it, so it is clocked only on the edges that the 125 MHz gate stops.
-    logic early_clock;
-
-    clock_gate early_gate (
-        .clk    (clk),
-        .enable (load_early),
-        .gated  (early_clock)
-    );
-
-    always_ff @(posedge early_clock or negedge rst_n)
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             early <= '0;
         else

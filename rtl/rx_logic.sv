@@ -62,14 +62,12 @@ module rx_logic (
     // phase is low, the edges on which a divided clock would rise, and
     // stops in reset as the divider did
     logic half_phase;
-    logic half_enable;
 
     deserialiser deserialiser (
         .clk          (ckl),
         .rst_n        (reset_n),
         .half_clock   (clk_half),
         .half_rst_n   (half_reset_n),
-        .load_early   (!half_enable),
         .samples      (samples),
         .clk_half     (half_phase),
         .window       (window),
@@ -79,6 +77,8 @@ module rx_logic (
     // The gate's enable is a register of its own, set for the next edge when
     // reset_n will then be high and the divider low, because reset_n's tree
     // is too slow for the gate's setup.
+    logic half_enable;
+
     always_ff @(posedge ckl or negedge rst_n)
         if (!rst_n)
             half_enable <= 1'b0;

@@ -12,7 +12,7 @@ BENCH = ROOT / "tests" / "tb" / "tb_gated_equivalence.sv"
 RX_BENCH = ROOT / "tests" / "tb" / "tb_rx_logic_equivalence.sv"
 FAULTS = ROOT / "tests" / "faults"
 MODULES = ("loop_dac", "training", "watchdog", "prbs7_check")
-# rx_logic's own modules, of which the deserialiser and the checker changed
+# rx_logic's own modules, of which the checker changed
 RX_MODULES = ("rx_logic", "deserialiser", "prbs7_check", "capture", "fine_phase", "downsampler",
               "elastic_fifo")
 
@@ -79,8 +79,7 @@ def test_planted_gate_fault_is_found(tmp_path, fault):
 
 def run_rx_logic(folder, cycles, fault=None):
     sources = gated_sources(folder, fault, RX_MODULES)
-    sources += [renamed(folder, "rx_logic", ("deserialiser", "prbs7_check")),
-                renamed(folder, "deserialiser"), renamed(folder, "prbs7_check")]
+    sources += [renamed(folder, "rx_logic", ("prbs7_check",)), renamed(folder, "prbs7_check")]
     program = compile_bench(folder, RX_BENCH, sources)
     output = run_bench(program, f"+cycles={cycles}", timeout=1200)
     summary = [line for line in output if line.startswith(("cycles ", "coverage "))]
@@ -97,5 +96,5 @@ def test_rx_logic_matches_the_ungated_one(tmp_path):
         assert figures[name] > 0, f"the stimulus never reached {name}"
 
 
-def test_planted_early_edge_fault_is_found(tmp_path):
-    assert run_rx_logic(tmp_path, 5000, "deserialiser_early_edges.patch")["mismatches"] > 0
+def test_planted_fault_is_found_in_rx_logic(tmp_path):
+    assert run_rx_logic(tmp_path, 30000, "prbs7_errors_gate.patch")["mismatches"] > 0

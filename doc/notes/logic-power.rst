@@ -90,10 +90,6 @@ Gates
      - idle count and ``expired``
      - disabled with either not zero, or a valid window that is idle or finds the count not zero
      - 0 %
-   * - deserialiser.early_gate
-     - first half of the window, on ckl
-     - ``half_enable`` low, the ckl edges that the 125 MHz gate stops
-     - 50 % of ckl edges
 
 The last column is the share of cycles with the gate open in the locked stretch
 of the logic bench's nominal case. Every enable is a register or a few gates

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
-// rx_logic beside its version with the ungated deserialiser and checker
-// (rx_logic_before), on the same samples, compared after every ckl edge and
-// on every falling edge.
+// rx_logic beside its version with the ungated checker (rx_logic_before),
+// on the same samples, compared after every ckl edge and on every falling
+// edge.
 module tb_rx_logic_equivalence;
 
     logic        ckl = 1'b0;
