@@ -25,7 +25,8 @@ Cause
 
 The tree builder takes each clock gate on ckl for a macro sink. With two of
 them (the 125 MHz gate and the new one) it built a tree of its own for the
-gates, and the 125 MHz domain's latency after the tree rose by 1.8 ns. The
+gates ("ckl" for macros, 2 sinks, in the clock tree log), and the 125 MHz
+domain's latency after the tree was 1.8 ns longer than in run a2b. The
 paths from the first half-window and the capture registers into the window
 then need about 3 ns of hold delay, and the delay cells that the post-CTS hook
 places at slow stop where the setup at slow runs out (window[2] took two
