@@ -115,6 +115,14 @@ The inverted copy then had no load left to share and was removed, which cost
 between 64 and 136. They are kept less 64 in seven bits instead of eight. The
 low three bits of the bit count are constant and are no longer registers.
 
+Operand isolation
+-----------------
+
+Once locked, the checker's lock search is not clocked, and its word figures
+read the word and its error bits through an AND with ``searching``, so they
+hold still with it. The gate and the AND take the same register in the same
+cycle.
+
 Exits from any value
 --------------------
 
@@ -272,3 +280,225 @@ The logic bench (RTL in Icarus, tt) gave the same figures before and after:
 lock_failures 0, register_failures 0, reset_unknowns 0, latency_ns 87.37,
 training_us 53.72, fill 26 to 29, slips_bimodal_0p4ui 34 (listed miss) and 0
 in the other slip cases, and each failure flagged once.
+
+tests/test_gated_equivalence.py runs loop_dac, training, watchdog and
+prbs7_check beside their versions of commit be4218f, renamed with the suffix
+_before in the test's own folder, and compares every output on every cycle.
+The stimulus runs for 200,000 cycles with random controls and fill, FIFO errors,
+idle, noisy and data windows, PRBS7 words with bit errors, restarts, clears and
+asynchronous resets, on two parameter sets of the loop and the training, and the
+test requires checker locks, watchdog expiries, steps of the base code and
+cycles in LOCKED to occur. A second testbench runs rx_logic beside the version
+with the ungated checker for 150,000 ckl cycles of five-times oversampled PRBS7
+data with slips, drift, bit errors, idle lines, re-centres and resets. Neither
+found a difference. Two planted faults (tests/faults/loop_dac_period_gate.patch
+and prbs7_errors_gate.patch) are found by the first testbench, and the second
+by the rx_logic testbench as well.
+
+The logic bench on the final RTL printed the same lines, case by case, as in
+the CI run of 0e3bee1: lock_failures 0, register_failures 0, reset_unknowns 0,
+latency_ns 97.4, training_us 53.68, fill 26 to 29, slips_bimodal_0p4ui 27
+(listed miss) and 0 in the other slip cases, and each failure flagged once.
+tests/test_state_exit.py and tests/test_state_exits.py pass.
+
+Attempts
+--------
+
+The flow bench put the routed logic at 23.85 mW in the CI run of commit
+0e3bee1, against the 10 mW of its row. Three changes were each measured by a
+whole flow run (``make flow`` with SIGNOFF_DIR set to build/attempts/RUN, three
+cores). Each run records the nominal case's activity from its own RTL. Every run
+below ended with 0 routing and 0 antenna violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - logic_power_mw
+     - Setup, slow
+     - Hold, slow
+     - Setup, fast
+     - Hold, fast
+     - Minutes
+   * - CI of 0e3bee1
+     - none
+     - 23.85
+     - -1.076 ns
+     - +0.318 ns
+     - +0.639 ns
+     - +0.067 ns
+     - 17.2
+   * - a1
+     - floorplan and clock trees
+     - 21.80
+     - -1.054 ns
+     - +0.330 ns
+     - +0.700 ns
+     - +0.141 ns
+     - 16.6
+   * - a2
+     - a1 and the clock gates, first cut
+     - 21.04
+     - -1.617 ns
+     - +0.309 ns
+     - +0.649 ns
+     - +0.112 ns
+     - 17.3
+   * - a2b
+     - a2 with two enables taken from registers
+     - 20.25
+     - -1.091 ns
+     - +0.254 ns
+     - +0.640 ns
+     - +0.038 ns
+     - 13.8
+   * - a3
+     - a2b, the checker's operand isolation and a gated first half-window
+     - 20.64
+     - -1.059 ns
+     - -0.540 ns
+     - +0.660 ns
+     - -0.280 ns
+     - 22.8
+   * - a3b
+     - a3 without the half-window gate, the loop's correction gate as finally kept
+     - 20.11
+     - -1.111 ns
+     - +0.213 ns
+     - +0.577 ns
+     - +0.120 ns
+     - 16.4
+
+The worst setup slack at slow lies on the ring counter in every run but a2
+(note "Ring counter at the ring's top rate"), and its spread of a few tens of
+picoseconds between runs comes from placement. The worst hold at the fast
+corner lies on the paths from the capture registers into the window, whose
+delay cells are sized at slow (note "Hold repair with two corners loaded").
+
+Attempt 1, floorplan and clock trees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CORE_UTILIZATION went from 35 to 50 and PLACE_DENSITY from 0.55 to 0.70, which
+shrank the core from 195,400 to 136,100 µm². Left to itself the tree builder
+used clkbuf_16 at every level, and each of its 60 leaf buffers on the 125 MHz
+tree drew about 57 µW. CTS_BUF_LIST now offers clkbuf_4 and clkbuf_8, with
+CTS_CLUSTER_SIZE 30 and CTS_CLUSTER_DIAMETER 60 µm. The buffer's limit on its
+load still split the 580 sinks of the 125 MHz tree into 47 clusters. The change
+is kept. Its own run took 16.6 minutes against 17.2 for the CI run.
+
+Attempt 2, clock gates
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop, training, watchdog and checker registers that clocked every cycle
+without need were put behind kit clock gates (the gates from
+prbs7_check.errors_gate down to watchdog.count_gate in the table of gates). In
+run a2 the watchdog's run marks and the checker's error stage had enables that
+compared next values, and missed setup at slow (note "Clock gate enables formed
+from next values"). Run a2b has them fixed. A check of every gate on a2b found
+the loop's correction gate at -0.11 ns, below the 125 MHz clock's worst, so that
+gate now takes only the clamped correction, with the rounded one on every edge.
+In these four modules the flip-flops that clock every 125 MHz cycle went from
+213 to 96 (loop_dac 93 to 35, training 51 to 13, watchdog 25 to 19 and
+prbs7_check 44 to 29).
+
+Attempt 3, operand isolation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once locked, the checker's lock search is not clocked, but its word figures
+(the ones and error counts through and after each bit, the run and the clean
+bits) still followed every word. They now read the word and its error bits
+through an AND with ``searching``, so they hold still while the search's clock
+is stopped. The gate and the AND take the same register in the same cycle, so
+the search sees the word whenever its clock runs. A restart clears
+``run_length`` on the edge that starts the search again, so its value while
+not searching is never read. The estimate puts the checker at 0.48 mW against
+0.55 mW before, a saving below the spread between flow runs.
+
+Run a3 also clocked the deserialiser's first half-window only on the ckl edges
+that the 125 MHz gate stops. The second gate on ckl made the 125 MHz latency
+1.8 ns longer and broke hold at both corners (note "First half-window on a
+gated ckl"), so that gate was removed and run a3b is the change as kept.
+
+Breakdown
+~~~~~~~~~
+
+``scripts/logic_power.py --routed RUN`` reads each run's 6_final.odb and SPEF
+at tt_025C_1v80 with that run's activity, as the flow bench does, and groups
+report_power -instances by cell. Flip-flops go by module, clock buffers by the
+clock they carry, buffers by the step that placed them, and every other cell is
+datapath. Figures are in mW, from the routed design with the flow's extracted
+SPEF, with the cell count in parentheses.
+
+==================================  ============  ============  ============  ============
+Group                               CI 0e3bee1    a1            a2b           a3b
+==================================  ============  ============  ============  ============
+flip-flops fine_phase               3.11 (297)    3.16 (297)    3.10 (297)    3.18 (297)
+flip-flops capture, deserialiser    1.03 (82)     1.03 (82)     1.07 (82)     1.07 (82)
+flip-flops loop_dac                 0.73 (93)     0.73 (93)     0.25 (93)     0.30 (93)
+flip-flops training                 0.40 (51)     0.40 (51)     0.12 (51)     0.12 (51)
+flip-flops watchdog                 0.18 (23)     0.18 (23)     0.13 (23)     0.13 (23)
+flip-flops prbs7_check              0.39 (177)    0.39 (177)    0.27 (177)    0.26 (177)
+flip-flops elastic_fifo             0.51 (95)     0.51 (95)     0.52 (95)     0.51 (95)
+flip-flops ring_counter             0.34 (31)     0.34 (31)     0.33 (31)     0.34 (31)
+flip-flops, other modules           0.52 (394)    0.51 (394)    0.51 (394)    0.51 (394)
+clock tree, 125 MHz                 4.64 (75)     3.11 (57)     2.63 (53)     2.47 (45)
+clock tree, ckl and capture         0.98 (13)     0.67 (13)     0.64 (13)     0.71 (13)
+clock tree, ref_clk                 0.17 (20)     0.12 (20)     0.12 (20)     0.11 (20)
+gated clock trees                   0.24 (60)     0.16 (60)     0.17 (90)     0.17 (90)
+clock gates                         0.13 (15)     0.12 (15)     0.18 (25)     0.17 (25)
+dummy loads of the trees            0.72 (106)    0.44 (91)     0.41 (92)     0.50 (87)
+datapath                            7.14 (5700)   7.25 (5699)   7.18 (5774)   7.12 (5843)
+placement buffers                   1.78 (426)    1.53 (376)    1.65 (416)    1.42 (403)
+hold buffers and delay cells        0.63 (329)    0.77 (356)    0.72 (332)    0.72 (348)
+port and repair buffers             0.20 (93)     0.38 (127)    0.23 (119)    0.31 (128)
+Total                               23.85         21.80         20.25         20.11
+==================================  ============  ============  ============  ============
+
+Where the power remains
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Run a3b draws 20.11 mW against the row's 10 mW, so the row is out of reach with
+these changes. Of it, 6.4 mW is in the flip-flops, 4.1 mW in the clock trees,
+their gates and dummy loads, 7.1 mW in the datapath and 2.5 mW in buffers and
+delay cells. A flip-flop that clocks on every 125 MHz cycle costs about 5 µW
+at its clock pin and about as much again in the 125 MHz tree (2.47 mW for
+about 490 sinks), so each one is worth about 10 µW before its data moves.
+
+The detector holds 297 of the 1,243 flip-flops, 275 of them on every cycle,
+and its counts and partial sums are most of the datapath. The estimate without
+wires puts fine_phase at 3.16 of 7.53 mW, and no other module above 0.95 mW
+(elastic_fifo). The 250 MHz side (the capture registers, the deserialiser's
+first half-window, the ring counter, the ckl tree and the capture branch)
+draws about 1.7 mW. It carries the samples or the frequency monitor on every
+edge, and a second gate on ckl was tried and removed (note "First half-window
+on a gated ckl").
+
+Reaching 10 mW would take about half of what is left. The changes still open
+and their expected shares are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Expected saving
+     - Cycle-exact
+   * - the detector's second stage with about 130 fewer flip-flops
+     - about 1.3 mW of flip-flops and tree, and part of its datapath
+     - yes
+   * - the trees without dummy loads
+     - up to 0.5 mW
+     - yes
+   * - a detector that evaluates every other window
+     - about half of the detector's flip-flops and datapath, 2 to 3 mW
+     - no, the loop's latency and gain change
+   * - the window datapath (detector, picker, FIFO) at a quarter of the
+       window rate, or on bytes rather than samples
+     - most of the remaining datapath
+     - no, a different receive architecture
+
+The first two leave about 18 mW. Even with a detector at half rate the logic
+would draw about 15 mW, so the row's 10 mW needs the receive datapath itself
+to change, which the architecture's budget of about 700 flip-flops and 2 mW of
+data assumed and the present logic (1,243 flip-flops, about 7 mW of data) does
+not meet.
