@@ -37,8 +37,11 @@ ring counter, but a check of every gate found a third below the group's worst:
 loop_dac.applied_gate at -0.11 ns. Its enable compared the rounded correction
 of the fill with its first stage. That first stage now takes the correction on
 every edge, and only the clamped stage is gated, on its own next value, which
-is a clamp of a register. The gate checks of the final run are listed in Power
-of the receive logic, section Attempts.
+is a clamp of a register. In run a4 (OpenSTA report_checks to each gate's GATE
+pin on the routed design at ss_100C_1v60) every gate meets its setup. The
+closest is loop_dac.control_gate at +0.02 ns, whose enable compares the
+training's controls and the watchdog's hold with their first stage, and the
+next are the FIFO's entry gates at +0.22 ns.
 
 An enable is therefore kept to registers and a few gates, and a gate whose
 enable needs the next value of a deep function is not used. The flow prints only

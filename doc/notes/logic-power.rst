@@ -369,6 +369,14 @@ below ended with 0 routing and 0 antenna violations.
      - +0.577 ns
      - +0.120 ns
      - 16.4
+   * - a4
+     - a3b at 55 % utilisation and 0.75 density, trees without dummy loads
+     - 19.53
+     - -1.118 ns
+     - +0.255 ns
+     - +0.675 ns
+     - +0.149 ns
+     - 19.8
 
 The worst setup slack at slow lies on the ring counter in every run but a2
 (note "Ring counter at the ring's top rate"), and its spread of a few tens of
@@ -384,8 +392,14 @@ shrank the core from 195,400 to 136,100 µm². Left to itself the tree builder
 used clkbuf_16 at every level, and each of its 60 leaf buffers on the 125 MHz
 tree drew about 57 µW. CTS_BUF_LIST now offers clkbuf_4 and clkbuf_8, with
 CTS_CLUSTER_SIZE 30 and CTS_CLUSTER_DIAMETER 60 µm. The buffer's limit on its
-load still split the 580 sinks of the 125 MHz tree into 47 clusters. The change
-is kept. Its own run took 16.6 minutes against 17.2 for the CI run.
+load still split the 580 sinks of the 125 MHz tree into 47 clusters. Its own
+run took 16.6 minutes against 17.2 for the CI run.
+
+Run a4 took the floorplan to CORE_UTILIZATION 55 and PLACE_DENSITY 0.75 (core
+125,700 µm²) and left out the dummy loads that the tree builder adds to balance
+its leaves (``-dont_use_dummy_load``). The stock script passes no option for
+that, so CTS_ARGS gives the whole argument list. The dummy loads drew 0.50 mW in
+run a3b. Both changes are kept, and a4 is the configuration as committed.
 
 Attempt 2, clock gates
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -430,47 +444,48 @@ clock they carry, buffers by the step that placed them, and every other cell is
 datapath. Figures are in mW, from the routed design with the flow's extracted
 SPEF, with the cell count in parentheses.
 
-==================================  ============  ============  ============  ============
-Group                               CI 0e3bee1    a1            a2b           a3b
-==================================  ============  ============  ============  ============
-flip-flops fine_phase               3.11 (297)    3.16 (297)    3.10 (297)    3.18 (297)
-flip-flops capture, deserialiser    1.03 (82)     1.03 (82)     1.07 (82)     1.07 (82)
-flip-flops loop_dac                 0.73 (93)     0.73 (93)     0.25 (93)     0.30 (93)
-flip-flops training                 0.40 (51)     0.40 (51)     0.12 (51)     0.12 (51)
-flip-flops watchdog                 0.18 (23)     0.18 (23)     0.13 (23)     0.13 (23)
-flip-flops prbs7_check              0.39 (177)    0.39 (177)    0.27 (177)    0.26 (177)
-flip-flops elastic_fifo             0.51 (95)     0.51 (95)     0.52 (95)     0.51 (95)
-flip-flops ring_counter             0.34 (31)     0.34 (31)     0.33 (31)     0.34 (31)
-flip-flops, other modules           0.52 (394)    0.51 (394)    0.51 (394)    0.51 (394)
-clock tree, 125 MHz                 4.64 (75)     3.11 (57)     2.63 (53)     2.47 (45)
-clock tree, ckl and capture         0.98 (13)     0.67 (13)     0.64 (13)     0.71 (13)
-clock tree, ref_clk                 0.17 (20)     0.12 (20)     0.12 (20)     0.11 (20)
-gated clock trees                   0.24 (60)     0.16 (60)     0.17 (90)     0.17 (90)
-clock gates                         0.13 (15)     0.12 (15)     0.18 (25)     0.17 (25)
-dummy loads of the trees            0.72 (106)    0.44 (91)     0.41 (92)     0.50 (87)
-datapath                            7.14 (5700)   7.25 (5699)   7.18 (5774)   7.12 (5843)
-placement buffers                   1.78 (426)    1.53 (376)    1.65 (416)    1.42 (403)
-hold buffers and delay cells        0.63 (329)    0.77 (356)    0.72 (332)    0.72 (348)
-port and repair buffers             0.20 (93)     0.38 (127)    0.23 (119)    0.31 (128)
-Total                               23.85         21.80         20.25         20.11
-==================================  ============  ============  ============  ============
+==================================  ============  ============  ============  ============  ============
+Group                               CI 0e3bee1    a1            a2b           a3b           a4
+==================================  ============  ============  ============  ============  ============
+flip-flops fine_phase               3.11 (297)    3.16 (297)    3.10 (297)    3.18 (297)    3.16 (297)
+flip-flops capture, deserialiser    1.03 (82)     1.03 (82)     1.07 (82)     1.07 (82)     1.09 (82)
+flip-flops loop_dac                 0.73 (93)     0.73 (93)     0.25 (93)     0.30 (93)     0.30 (93)
+flip-flops training                 0.40 (51)     0.40 (51)     0.12 (51)     0.12 (51)     0.12 (51)
+flip-flops watchdog                 0.18 (23)     0.18 (23)     0.13 (23)     0.13 (23)     0.13 (23)
+flip-flops prbs7_check              0.39 (177)    0.39 (177)    0.27 (177)    0.26 (177)    0.26 (177)
+flip-flops elastic_fifo             0.51 (95)     0.51 (95)     0.52 (95)     0.51 (95)     0.52 (95)
+flip-flops ring_counter             0.34 (31)     0.34 (31)     0.33 (31)     0.34 (31)     0.34 (31)
+flip-flops, other modules           0.52 (394)    0.51 (394)    0.51 (394)    0.51 (394)    0.51 (394)
+clock tree, 125 MHz                 4.64 (75)     3.11 (57)     2.63 (53)     2.47 (45)     2.08 (46)
+clock tree, ckl and capture         0.98 (13)     0.67 (13)     0.64 (13)     0.71 (13)     0.64 (13)
+clock tree, ref_clk                 0.17 (20)     0.12 (20)     0.12 (20)     0.11 (20)     0.10 (20)
+gated clock trees                   0.24 (60)     0.16 (60)     0.17 (90)     0.17 (90)     0.17 (90)
+clock gates                         0.13 (15)     0.12 (15)     0.18 (25)     0.17 (25)     0.17 (25)
+dummy loads of the trees            0.72 (106)    0.44 (91)     0.41 (92)     0.50 (87)     0.00 (0)
+datapath                            7.14 (5700)   7.25 (5699)   7.18 (5774)   7.12 (5843)   7.40 (5843)
+placement buffers                   1.78 (426)    1.53 (376)    1.65 (416)    1.42 (403)    1.46 (419)
+hold buffers and delay cells        0.63 (329)    0.77 (356)    0.72 (332)    0.72 (348)    0.79 (331)
+port and repair buffers             0.20 (93)     0.38 (127)    0.23 (119)    0.31 (128)    0.30 (128)
+Total                               23.85         21.80         20.25         20.11         19.53
+==================================  ============  ============  ============  ============  ============
 
 Where the power remains
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Run a3b draws 20.11 mW against the row's 10 mW, so the row is out of reach with
-these changes. Of it, 6.4 mW is in the flip-flops, 4.1 mW in the clock trees,
-their gates and dummy loads, 7.1 mW in the datapath and 2.5 mW in buffers and
-delay cells. A flip-flop that clocks on every 125 MHz cycle costs about 5 µW
-at its clock pin and about as much again in the 125 MHz tree (2.47 mW for
-about 490 sinks), so each one is worth about 10 µW before its data moves.
+Run a4 draws 19.53 mW against the row's 10 mW, so the row is out of reach with
+these changes. Of it, 6.4 mW is in the flip-flops, 3.2 mW in the clock trees
+and their gates, 7.4 mW in the datapath and 2.6 mW in buffers and delay cells.
+A flip-flop that clocks on every 125 MHz cycle costs about 5 µW at its clock
+pin and about 4 µW in the 125 MHz tree (2.08 mW for about 490 sinks), so each
+one is worth about 9 µW before its data moves.
 
 The detector holds 297 of the 1,243 flip-flops, 275 of them on every cycle,
-and its counts and partial sums are most of the datapath. The estimate without
-wires puts fine_phase at 3.16 of 7.53 mW, and no other module above 0.95 mW
+and its counts and partial sums are most of the datapath. The estimate of
+``scripts/logic_power.py`` on the final RTL (no wires or trees) puts fine_phase
+at 3.16 of 7.53 mW, and no other module above 0.95 mW
 (elastic_fifo). The 250 MHz side (the capture registers, the deserialiser's
 first half-window, the ring counter, the ckl tree and the capture branch)
-draws about 1.7 mW. It carries the samples or the frequency monitor on every
+draws about 1.6 mW. It carries the samples or the frequency monitor on every
 edge, and a second gate on ckl was tried and removed (note "First half-window
 on a gated ckl").
 
@@ -484,10 +499,7 @@ and their expected shares are these.
      - Expected saving
      - Cycle-exact
    * - the detector's second stage with about 130 fewer flip-flops
-     - about 1.3 mW of flip-flops and tree, and part of its datapath
-     - yes
-   * - the trees without dummy loads
-     - up to 0.5 mW
+     - about 1.2 mW of flip-flops and tree, and part of its datapath
      - yes
    * - a detector that evaluates every other window
      - about half of the detector's flip-flops and datapath, 2 to 3 mW
@@ -497,8 +509,7 @@ and their expected shares are these.
      - most of the remaining datapath
      - no, a different receive architecture
 
-The first two leave about 18 mW. Even with a detector at half rate the logic
+The first leaves about 18 mW. Even with a detector at half rate the logic
 would draw about 15 mW, so the row's 10 mW needs the receive datapath itself
-to change, which the architecture's budget of about 700 flip-flops and 2 mW of
-data assumed and the present logic (1,243 flip-flops, about 7 mW of data) does
-not meet.
+to change. The architecture's budget assumed about 700 flip-flops and 2 mW of
+data, against 1,243 flip-flops and about 7 mW of data in the present logic.
