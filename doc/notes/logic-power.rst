@@ -390,8 +390,9 @@ Attempt 1, floorplan and clock trees
 CORE_UTILIZATION went from 35 to 50 and PLACE_DENSITY from 0.55 to 0.70, which
 shrank the core from 195,400 to 136,100 µm². Left to itself the tree builder
 used clkbuf_16 at every level, and each of its 60 leaf buffers on the 125 MHz
-tree drew about 57 µW. CTS_BUF_LIST now offers clkbuf_4 and clkbuf_8, with
-CTS_CLUSTER_SIZE 30 and CTS_CLUSTER_DIAMETER 60 µm. The buffer's limit on its
+tree drew about 57 µW. The tree builder is now offered clkbuf_4 and clkbuf_8,
+with clusters of up to 30 sinks within 60 µm (CTS_BUF_LIST, CTS_CLUSTER_SIZE
+and CTS_CLUSTER_DIAMETER in run a1, part of CTS_ARGS since run a4). The buffer's limit on its
 load still split the 580 sinks of the 125 MHz tree into 47 clusters. Its own
 run took 16.6 minutes against 17.2 for the CI run.
 
