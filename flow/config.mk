@@ -35,10 +35,9 @@ export HOLD_SLACK_MARGIN = 0.3
 # clock trees
 # Left to itself the tree builder uses clkbuf_16 at every level, and its leaf
 # buffers each drove about ten flip-flops. Fewer, smaller leaf buffers draw
-# less at 125 MHz.
-# The dummy loads that balance the leaves drew about 0.4 mW. The stock
-# script passes no option to leave them out, so the whole argument list is
-# given here.
+# less at 125 MHz. The dummy loads that balance the leaves drew about 0.5 mW,
+# and the stock script passes no option to leave them out, so the whole
+# argument list is given here.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
   -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
   -sink_clustering_size 30 -sink_clustering_max_diameter 60
