@@ -83,10 +83,19 @@ module watchdog #(
 
     assign window_idle = early_idle[2] || picks_idle(bits, count);
 
-    // idle windows count up, others count down
+    // idle windows count up, others count down, and the count is clocked only
+    // when it or expired can change
     logic [CountWidth-1:0] idle_windows;
+    logic                  count_clock;
 
-    always_ff @(posedge clk or negedge rst_n)
+    clock_gate count_gate (
+        .clk    (clk),
+        .enable (enable ? valid_q[3] && (window_idle || idle_windows != '0)
+                        : idle_windows != '0 || expired),
+        .gated  (count_clock)
+    );
+
+    always_ff @(posedge count_clock or negedge rst_n)
         if (!rst_n) begin
             idle_windows <= '0;
             expired      <= 1'b0;
