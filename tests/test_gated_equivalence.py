@@ -16,22 +16,22 @@ MODULES = ("loop_dac", "training", "watchdog", "prbs7_check")
 RX_MODULES = ("rx_logic", "deserialiser", "prbs7_check", "capture", "fine_phase", "downsampler",
               "elastic_fifo")
 
-# the ungated modules, as merged before their registers were clock-gated
-BEFORE = "be4218f"
+# the ungated modules of be4218f, as written by tests/reference_rtl.py
+BEFORE = ROOT / "tests" / "cases" / "rtl_before"
 
 
 def renamed(folder, name, instances=()):
-    """The module of the ungated commit as name_before, instantiating the named
-    modules' ungated versions."""
-    result = subprocess.run(["git", "-C", str(ROOT), "show", f"{BEFORE}:rtl/{name}.sv"],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    text, count = re.subn(rf"^module {name}\b", f"module {name}_before", result.stdout, flags=re.M)
-    assert count == 1, f"{name} of {BEFORE} holds no module header"
+    """The ungated module as name_before, instantiating the named modules'
+    ungated versions."""
+    source = BEFORE / f"{name}_before.sv"
+    assert source.exists(), f"{source} is missing"
+    text = source.read_text()
+    assert re.search(rf"^module {name}_before\b", text, flags=re.M), \
+        f"{source.name} holds no module {name}_before"
     for instance in instances:
         text, count = re.subn(rf"^(\s+){instance} {instance} \(", rf"\1{instance}_before {instance} (",
                               text, flags=re.M)
-        assert count == 1, f"{name} of {BEFORE} holds no instance of {instance}"
+        assert count == 1, f"{source.name} holds no instance of {instance}"
     path = folder / f"{name}_before.sv"
     path.write_text(text)
     return path
