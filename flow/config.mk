@@ -24,8 +24,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ADDER_MAP_FILE =
 
 # floorplan
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY = 0.75
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.70
 export OR_SEED = 7
 
 # repair
@@ -35,12 +35,10 @@ export HOLD_SLACK_MARGIN = 0.3
 # clock trees
 # Left to itself the tree builder uses clkbuf_16 at every level, and its leaf
 # buffers each drove about ten flip-flops. Fewer, smaller leaf buffers draw
-# less at 125 MHz. The dummy loads that balance the leaves drew about 0.5 mW,
-# and the stock script passes no option to leave them out, so the whole
-# argument list is given here.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
-  -sink_clustering_size 30 -sink_clustering_max_diameter 60
+# less at 125 MHz.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE = 30
+export CTS_CLUSTER_DIAMETER = 60
 
 # clock and tie hooks
 export SKIP_CTS_REPAIR_TIMING = 1

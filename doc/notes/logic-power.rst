@@ -392,7 +392,7 @@ shrank the core from 195,400 to 136,100 µm². Left to itself the tree builder
 used clkbuf_16 at every level, and each of its 60 leaf buffers on the 125 MHz
 tree drew about 57 µW. The tree builder is now offered clkbuf_4 and clkbuf_8,
 with clusters of up to 30 sinks within 60 µm (CTS_BUF_LIST, CTS_CLUSTER_SIZE
-and CTS_CLUSTER_DIAMETER in run a1, part of CTS_ARGS since run a4). The buffer's limit on its
+and CTS_CLUSTER_DIAMETER). The buffer's limit on its
 load still split the 580 sinks of the 125 MHz tree into 47 clusters. Its own
 run took 16.6 minutes against 17.2 for the CI run.
 
@@ -400,7 +400,8 @@ Run a4 took the floorplan to CORE_UTILIZATION 55 and PLACE_DENSITY 0.75 (core
 125,700 µm²) and left out the dummy loads that the tree builder adds to balance
 its leaves (``-dont_use_dummy_load``). The stock script passes no option for
 that, so CTS_ARGS gives the whole argument list. The dummy loads drew 0.50 mW in
-run a3b. Both changes are kept, and a4 is the configuration as committed.
+run a3b. With the detector's new second stage this floorplan missed setup at
+slow (run flow_intA below), so the committed configuration is that of run a1.
 
 Attempt 2, clock gates
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -470,28 +471,91 @@ port and repair buffers             0.20 (93)     0.38 (127)    0.23 (119)    0.
 Total                               23.85         21.80         20.25         20.11         19.53
 ==================================  ============  ============  ============  ============  ============
 
+With the detector's second stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's second stage was then rebuilt for setup at slow (note
+"Detector's second stage at slow"), and the ring counter's upper bits and
+snapshot moved behind clock gates (note "Ring counter at the ring's top
+rate"). Both were merged with the gates of attempt 2 and the isolation of
+attempt 3, and the merged RTL went through the flow with two floorplans.
+Each is a whole flow run on three cores, in build/ of the main tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Floorplan
+     - logic_power_mw
+     - Setup, slow
+     - Hold, slow
+     - Setup, fast
+     - Hold, fast
+     - Minutes
+   * - flow_int1
+     - a1
+     - 14.79
+     - +0.013 ns
+     - +0.289 ns
+     - +0.664 ns
+     - +0.085 ns
+     - 14.5
+   * - flow_intA
+     - a4
+     - 13.66
+     - -0.138 ns
+     - +0.297 ns
+     - +0.682 ns
+     - +0.102 ns
+     - 23.8
+   * - flow_intB
+     - a4, setup repair margin 0.2 ns
+     - 14.03
+     - +0.056 ns
+     - -0.028 ns
+     - +0.662 ns
+     - -0.078 ns
+     - 31.5
+
+In flow_intA the detector's second stage (``quarter_up_q``) misses by 0.14 ns
+at slow, and a wider setup repair margin in flow_intB buys setup with hold at
+both corners. The floorplan of a1 is therefore kept. Its worst setup path at
+slow runs from the FIFO's read pointer to ``word`` (+0.013 ns), and the
+detector's second stage is not far behind, so both are thin.
+
+==================================  ============  ============  ============
+Group                               a4            flow_int1     flow_intA
+==================================  ============  ============  ============
+flip-flops fine_phase               3.16 (297)    2.08 (252)    2.07 (252)
+flip-flops ring_counter             0.34 (31)     0.16 (32)     0.16 (32)
+flip-flops, other modules           2.93 (915)    2.93 (915)    2.92 (915)
+clock tree, 125 MHz                 2.08 (46)     2.52 (51)     1.97 (45)
+other clock trees and gates         1.08 (148)    1.38 (241)    1.04 (153)
+datapath                            7.40 (5843)   3.82 (5897)   3.80 (5898)
+buffers and delay cells             2.55 (878)    1.91 (1012)   1.70 (945)
+Total                               19.53         14.79         13.66
+==================================  ============  ============  ============
+
+The new second stage halves the datapath's power, because the side sums of the
+five frames no longer switch with every window, and takes 45 flip-flops out of
+the detector.
+
 Where the power remains
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Run a4 draws 19.53 mW against the row's 10 mW, so the row is out of reach with
-these changes. Of it, 6.4 mW is in the flip-flops, 3.2 mW in the clock trees
-and their gates, 7.4 mW in the datapath and 2.6 mW in buffers and delay cells.
-A flip-flop that clocks on every 125 MHz cycle costs about 5 µW at its clock
-pin and about 4 µW in the 125 MHz tree (2.08 mW for about 490 sinks), so each
-one is worth about 9 µW before its data moves.
+Run flow_int1 draws 14.79 mW against the row's 10 mW, so the row is out of
+reach after the three attempts and the detector's new second stage. Of it, 5.2
+mW is in the flip-flops, 3.9 mW in the clock trees, their gates and dummy
+loads, 3.8 mW in the datapath and 1.9 mW in buffers and delay cells. A
+flip-flop that clocks on every 125 MHz cycle costs about 5 µW at its clock pin
+and about 4 µW in the 125 MHz tree, so each one is worth about 9 µW before its
+data moves. The 250 MHz side (the capture registers, the deserialiser's first
+half-window, the ring counter, the ckl tree and the capture branch) draws about
+1.7 mW, and carries the samples or the frequency monitor on every edge.
 
-The detector holds 297 of the 1,243 flip-flops, 275 of them on every cycle,
-and its counts and partial sums are most of the datapath. The estimate of
-``scripts/logic_power.py`` on the final RTL (no wires or trees) puts fine_phase
-at 3.16 of 7.53 mW, and no other module above 0.95 mW
-(elastic_fifo). The 250 MHz side (the capture registers, the deserialiser's
-first half-window, the ring counter, the ckl tree and the capture branch)
-draws about 1.6 mW. It carries the samples or the frequency monitor on every
-edge, and a second gate on ckl was tried and removed (note "First half-window
-on a gated ckl").
-
-Reaching 10 mW would take about half of what is left. The changes still open
-and their expected shares are these.
+Reaching 10 mW would take about a third of what is left, and no cycle-exact
+change remains that is worth that much. The detector still holds 252
+flip-flops, 120 of them the window's three-stage delay line to the picker.
 
 .. list-table::
    :header-rows: 1
@@ -499,18 +563,22 @@ and their expected shares are these.
    * - Change
      - Expected saving
      - Cycle-exact
-   * - the detector's second stage with about 130 fewer flip-flops
-     - about 1.2 mW of flip-flops and tree, and part of its datapath
+   * - the floorplan of a4 with setup met in the detector's second stage
+     - about 1.1 mW
      - yes
+   * - the picker fed by the phase of an earlier window, without the
+       window's delay line
+     - about 1.2 mW, and 24 ns of latency
+     - no, the picked phase lags the data by three windows
    * - a detector that evaluates every other window
-     - about half of the detector's flip-flops and datapath, 2 to 3 mW
+     - about half of the detector's flip-flops and datapath, 1.5 to 2 mW
      - no, the loop's latency and gain change
    * - the window datapath (detector, picker, FIFO) at a quarter of the
        window rate, or on bytes rather than samples
      - most of the remaining datapath
      - no, a different receive architecture
 
-The first leaves about 18 mW. Even with a detector at half rate the logic
-would draw about 15 mW, so the row's 10 mW needs the receive datapath itself
-to change. The architecture's budget assumed about 700 flip-flops and 2 mW of
-data, against 1,243 flip-flops and about 7 mW of data in the present logic.
+Even with the first three the logic would draw about 10.5 to 11 mW, so the
+row's 10 mW needs the receive datapath itself to change. The architecture's
+budget assumed about 700 flip-flops and 2 mW of data, against 1,199
+flip-flops and about 3.8 mW of data in the present logic.
