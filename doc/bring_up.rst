@@ -74,7 +74,9 @@ Faults met on the way are in the notes beside this file. Three belonged to the b
 CI time
 -------
 
-`bash .ci/run` ran whole in a fresh clone of commit 0e3bee1, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine with nothing else running. It ended with exit code 0 in 1491 s of wall time (24.8 minutes) and used 10885 s of CPU time (3.02 hours), within the 30 minutes that the specification aims at and about the plan's 3 CPU hours. Spread over two cores that CPU time comes to about 91 minutes, under CI's limit of 120 minutes, but no run on a 2-core machine was made. The slice's configuration took 1391 s for its specification rows and 73 s for its faults, the ring's configuration 290 s for its rows, and pytest 159 s. Every figure equalled that of the run of 2d15ba9 below, which differs from 0e3bee1 only in documents and time-outs.
+`bash .ci/run` ran whole in a fresh clone of commit c5a8aa5, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine with about two minutes of other work beside it. It ended with exit code 0 in 2165 s of wall time (36.1 minutes) and used 16384 s of CPU time (4.55 hours), above the 30 minutes that the specification aims at and the plan's 3 CPU hours, so ci_time stands in signoff/pending. Spread over two cores that CPU time comes to about 137 minutes, over CI's limit of 120 minutes. The slice's configuration took 2028 s for its specification rows and 95 s for its faults, the ring's configuration 543 s for its rows, and pytest 907 s for 880 tests, of which the new side-by-side tests of the re-clocked RTL against its earlier modules (tests/test_cycle_exact.py, tests/test_gated_equivalence.py) take about 400 s alone. The longest chain was the lane at fast, 33.7 minutes with its trial run, and the flow took 21.4 minutes. Every figure of the lane, ring, logic, offset, start-up and front-end benches equalled that of the run of 2d15ba9, so the same simulations took about 1.5 times the wall and CPU time of the run of 0e3bee1 below. The new tests add about 12 CPU minutes, which does not explain it, and no other cause was found. Every bench stayed within a third of its time-out.
+
+The run of 0e3bee1 was made in a fresh clone of that commit, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine with nothing else running. It ended with exit code 0 in 1491 s of wall time (24.8 minutes) and used 10885 s of CPU time (3.02 hours), within the 30 minutes that the specification aims at and about the plan's 3 CPU hours. Spread over two cores that CPU time comes to about 91 minutes, under CI's limit of 120 minutes, but no run on a 2-core machine was made. The slice's configuration took 1391 s for its specification rows and 73 s for its faults, the ring's configuration 290 s for its rows, and pytest 159 s. Every figure equalled that of the run of 2d15ba9 below, which differs from 0e3bee1 only in documents and time-outs.
 
 The run of 2d15ba9 was made with other simulations on the machine and shows what CI costs under load. It ran in a fresh clone of commit 2d15ba9, with a copy of the shared documents beside it, an empty HOME and CI=true, on an 8-core machine. It ended with exit code 0 in 2770 s of wall time (46.2 minutes) and used 20278 s of CPU time (5.63 hours, user and system time of every process it waited for), so the same simulations took nearly twice the CPU time beside other work. The slice's configuration took 2653 s for its specification rows and 75 s for its three faults, and the ring's configuration (DRC 273 s, its own rows 682 s) and pytest (253 s, 850 tests) ran beside it. The run of 396ba3c took 34.2 minutes and 4.24 CPU hours. On a 2-core machine as loaded as that, CI would pass its limit of 120 minutes.
 

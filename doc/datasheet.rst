@@ -118,7 +118,7 @@ Every step has a time-out. A transition watchdog runs in every state after acqui
 Results
 -------
 
-Every figure in this section comes from the CI run of commit 2d15ba9 in a fresh clone (`bash .ci/run`, 46.2 minutes on 8 cores), unless a row names another run. The slice's configuration ended in SIGNOFF OPEN, with only setup_slack_slow and logic_power of the logic's flow and the rows of the 1.25 Gb/s mode failing, all in signoff/pending, and the ring's configuration ended in SIGNOFF OPEN, with only the mode's phase_step_error_1g25 failing. The circuits are those of the CI run of 396ba3c, and every bench but the lane, the ring, the logic bench and the flow gave the same figures in both runs. The ring bench now runs the settings that only need a frequency without the retimer, which moved its phase steps by at most 0.4 ps.
+Every figure in this section comes from the CI run of commit c5a8aa5 in a fresh clone (`bash .ci/run`, 36.1 minutes on 8 cores), unless a row names another run. The slice's configuration ended in SIGNOFF OPEN, with only logic_power of the logic's flow and the rows of the 1.25 Gb/s mode failing, all in signoff/pending, and the ring's configuration ended in SIGNOFF OPEN, with only the mode's phase_step_error_1g25 failing. The circuits are those of the CI run of 396ba3c. The lane, ring, logic, offset, start-up and front-end benches gave the same figures as in the CI run of 2d15ba9, because the re-clocked RTL is cycle-exact with the one before it, and the blocks bench's loop figures moved with the loop model's logic latency of 76 ns. The ring bench now runs the settings that only need a frequency without the retimer, which moved its phase steps by at most 0.4 ps.
 
 The source of each figure is marked in the last column, followed by the bench that printed it.
 
@@ -353,19 +353,19 @@ The lane run first reads the ring's rate, the data's delay and the samplers' dec
    * - Jitter tolerance at 10 kHz with down-spread and +300 ppm
      - 1255 UIpp
      - 965 UIpp
-     - 1139 UIpp
+     - 1110 UIpp
      - at least 4 UIpp (16 stretch)
      - model, blocks (1e-12 estimate)
    * - Settled FIFO fill with down-spread and +300 ppm
-     - 27 to 29
+     - 27 to 30
      - 34 to 36
-     - 34 to 36
+     - 33 to 36
      - 8 to 55 (own row)
      - model, blocks
    * - Loop phase margin with 76 ns of logic latency, the worst that the re-clocked logic measures (note "loop_dac timing at the slow corner", section Latency on the re-clocked logic)
-     - 48 deg
+     - 47 deg
      - 50 deg
-     - 55 deg
+     - 54 deg
      - at least 45 deg (own row)
      - model, blocks
 
@@ -414,7 +414,7 @@ The logic bench runs the RTL in Icarus with a model of the analog side in the lo
 Receive logic through the flow
 ------------------------------
 
-The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.py, bench flow) with the slow corner ss, 100 °C, 1.60 V and the fast corner ff, -40 °C, 1.95 V, which bound the slice's 1.71 to 1.89 V and -40 to 125 °C from the kit's views, and a 5 % derate. ckl is timed at 2.90 ns, the period of the frequency monitor's 344 MHz limit, and the 125 MHz domain is its gated clock at twice that. The ring counter, which runs during the search and as the monitor, is timed again on a clock of its own at the ring's top rate of 527 MHz (band 3, code 31 at ff, 125 °C, 1.89 V), with its upper count bits over two ckl periods. Both figures come from flow/ring_limit.tcl, which flow/ring_limit.py generates from the ring table recorded from the ring bench's 20 points (flow/ring_table.csv). The reference clock is asynchronous. The input delays of s[19:0] come from the retiming window of the blocks bench at slow and fast (flow/retiming_window.tcl). The window of 40 samples is taken on the 125 MHz clock itself, and the capture registers of s[19:0] hang on a clock buffer of their own on the ckl port's net, so their clock arrives about 0.2 ns after the port. Each corner is timed alone on the routed design with its extracted parasitics. The figures come from the flow bench of the CI run of commit 2d15ba9.
+The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.py, bench flow) with the slow corner ss, 100 °C, 1.60 V and the fast corner ff, -40 °C, 1.95 V, which bound the slice's 1.71 to 1.89 V and -40 to 125 °C from the kit's views, and a 5 % derate. ckl is timed at 2.90 ns, the period of the frequency monitor's 344 MHz limit, and the 125 MHz domain is its gated clock at twice that. The ring counter, which runs during the search and as the monitor, is timed again on a clock of its own at the ring's top rate of 527 MHz (band 3, code 31 at ff, 125 °C, 1.89 V). Its upper count bits and its snapshot are clocked through kit clock gates, each timed on a clock of its own, so the upper bits' increment has two ckl periods with no timing exception. Both figures come from flow/ring_limit.tcl, which flow/ring_limit.py generates from the ring table recorded from the ring bench's 20 points (flow/ring_table.csv). The reference clock is asynchronous. The input delays of s[19:0] come from the retiming window of the blocks bench at slow and fast (flow/retiming_window.tcl). The window of 40 samples is taken on the 125 MHz clock itself, and the capture registers of s[19:0] hang on a clock buffer of their own on the ckl port's net, so their clock arrives about 0.2 ns after the port. Each corner is timed alone on the routed design with its extracted parasitics. The figures come from the flow bench of the CI run of commit c5a8aa5, which repeated those of the hand run flow_int1 exactly.
 
 .. list-table::
    :header-rows: 1
@@ -424,16 +424,16 @@ The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.p
      - Result
      - Limit
    * - Worst setup slack, slow corner
-     - -1.08 ns
+     - +0.013 ns
      - at least 0
    * - Worst hold slack, slow corner
-     - +0.32 ns
+     - +0.29 ns
      - at least 0
    * - Worst setup slack, fast corner
-     - +0.64 ns
+     - +0.66 ns
      - at least 0
    * - Worst hold slack, fast corner
-     - +0.07 ns
+     - +0.09 ns
      - at least 0
    * - Detailed-route DRC violations
      - 0
@@ -442,13 +442,13 @@ The receive logic goes through the stock OpenROAD flow for sky130hd (flow/flow.p
      - 0
      - 0
    * - Cells, core area
-     - 8080, 195397 µm²
+     - 8400, 138002 µm²
      -
    * - Power at typical (tt, 25 °C, 1.80 V) with the logic bench's activity
-     - 23.8 mW
+     - 14.8 mW
      - at most 10 mW (own row)
 
-The slow corner misses setup in two places, both in the RTL (note "Logic timing at the slow corner", which gives every flow run). Synthesis folds the ring counter's toggle stage into the increment of its upper bits as the carry-in, so a 12-bit carry chain must settle in one period of the top rate, which the two-period exception on the upper bits does not cover. The detector's second stage ripples through five majority cells in its margin sums to the phase register. Hold is met at both corners. The power is an estimate of the flow's power analysis with the activity of the nominal case after lock, which OpenSTA propagates through the pins that it does not annotate.
+Every slack is met (note "Logic timing at the slow corner", which gives every flow run). The setup margin at slow is thin: the worst path runs from the FIFO's read pointer to ``word`` (+0.013 ns), followed by the deserialiser's first half-window (+0.11 ns) and the detector's second stage (+0.19 ns). A denser floorplan, which would save about 1.1 mW, missed by 0.14 ns in the detector's second stage (note "Power of the receive logic"). The power is an estimate of the flow's power analysis with the activity of the nominal case after lock, which OpenSTA propagates through the pins that it does not annotate.
 
 Energy
 ------
@@ -465,14 +465,14 @@ The lane's figure covers the transistor blocks only (termination, CTLE, samplers
    * - Transistor blocks of the lane
      - 7.63 pJ/bit
      - extracted, lane
-   * - Receive logic, 23.8 mW at 1 Gb/s
-     - 23.8 pJ/bit
+   * - Receive logic, 14.8 mW at 1 Gb/s
+     - 14.8 pJ/bit
      - routed layout with extracted wires at typical, flow, activity of the logic bench's nominal case
    * - Slice, sum of the two
-     - 31.5 pJ/bit
+     - 22.4 pJ/bit
      - 
 
-The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone, which it meets. With the logic the slice takes 31.5 pJ/bit. The logic's own row of at most 10 mW is not met. Moving acquisition's search to the reference clock took 312 flip-flops off ckl, and clock gates on the status snapshot, the checker's counts and lock search and the FIFO's entries stop about 420 flip-flops while they hold, which brought the logic from 35.6 mW (CI run of 396ba3c) to the figure above. The figures in this paragraph are estimates of the flow's power analysis with the activity described above.
+The specification's stretch row allows 20 pJ/bit at typical on transistors, and its locked row judges the lane's figure alone, which it meets. With the logic the slice takes 22.4 pJ/bit. The logic's own row of at most 10 mW is not met, and after three recorded attempts it is out of reach without a different receive datapath (note "Power of the receive logic", section Attempts). Moving acquisition's search to the reference clock took 312 flip-flops off ckl, and clock gates on the status snapshot, the checker's counts and lock search, the FIFO's entries, the ring counter and the loop, training, watchdog and checker registers stop about 560 flip-flops while they hold. With the detector's new second stage, a denser floorplan and clock trees of smaller buffers, the logic came from 35.6 mW (CI run of 396ba3c) and 23.8 mW (CI run of 2d15ba9) to the figure above. Of the 14.8 mW, 5.2 mW is in 1,199 flip-flops, 3.9 mW in the clock trees and gates, 3.8 mW in the datapath and 1.9 mW in buffers and delay cells. The figures in this paragraph are estimates of the flow's power analysis with the activity described above.
 
 Each block's supply runs through a zero-volt meter of its own in the slice top (circuits/rx_slice.spice), and the lane prints each block's mean current from the logic's reset release to the end of its record (20 to 280 ns), the span of the energy figure. The termination and the filter draw from no supply. The currents below come from runs of `signoff sim signoff/barso.toml lane`, one corner each, with the extracted ring and the schematic of every other block, of the bench at commit e2f3ced (fast at dd83188, whose change to the log check moves no figure). The rows of the lane marked e2f3ced in Results come from the same runs. The budget is that of the architecture at typical.
 
@@ -536,15 +536,15 @@ The ring is drawn in Magic Tcl from the kit's device generators (layout/ring.tcl
 Spread-spectrum tracking
 ------------------------
 
-The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a model estimate at 1e-12 with the assumptions given above. All 66 points pass. The sweep is a model run made by hand on that run's folder, and its tables and command are in Spread-spectrum sweeps. At +300 ppm it gave the same figures as the blocks bench of that run. The sweep used the loop model's logic latency of 48 ns at the time and has not been run since the latency became 72 ns.
+The loop model was swept over the far end's spread rate (20 to 40 kHz at +300 ppm) and offset (-2000 to +2000 ppm at 30 and 33 kHz) with the 5000 ppm down-spread applied at every point, on the blocks runs of the CI run of commit ddcc10f at tt, slow and fast. At every corner and point the settled fill stayed within 27 to 36, which leaves 19 bits to either end of the usable fill, and the least jitter tolerance at 10 kHz was 945 UIpp (slow, +1000 ppm), a model estimate at 1e-12 with the assumptions given above. All 66 points pass. The sweep is a model run made by hand on that run's folder, and its tables and command are in Spread-spectrum sweeps. At +300 ppm it gave the same figures as the blocks bench of that run. The sweep used the loop model's logic latency of 48 ns at the time and has not been run since the latency became 76 ns.
 
 Not met or not built
 --------------------
 
 These rows stand in signoff/pending.
 
-- The logic misses setup at the flow's slow corner by 1.08 ns, on the ring counter at the ring's top rate and on the detector's second stage (section Receive logic through the flow). Hold at both corners, setup at the fast corner, routing and antennas are met.
-- The logic's power at typical is 23.8 mW against the 10 mW of its own row (section Energy).
+- The logic's power at typical is 14.8 mW against the 10 mW of its own row, out of reach after three recorded attempts without a receive datapath that does less work a window (section Energy, note "Power of the receive logic").
+- The whole CI run took 36.1 minutes and 4.55 CPU hours on 8 cores, above the 30 minutes aimed at, and its CPU time would take about 137 minutes on a 2-core machine, beyond CI's 120 minutes (Lane bring-up, section CI time).
 - The 1.25 Gb/s mode, with a second band of ring tuning and a 10-bit word, is later work. Its locked rows are listed one by one as not built.
 
 The ring misses two rules of its budget in the plan, out of reach after five recorded changes to the ring (note "Ring band budget"). f(31)/f(0) of the kept band is 1.53 at slow against 1.55, and it is 1.14 times the largest band step at ss, -40 °C, 1.71 V against 1.22. The tuning rows that these rules protect are met.

@@ -271,8 +271,8 @@ The slice with the logic through the stock flow was read and run outside CI: a f
    * - 36
      - The routed logic holds 1,446 flip-flops that all clock every cycle (343 of them in acquisition, which clock at the ring rate through tracking), and the flow puts it at 35.6 mW at typical, more than four times the analog lane, so the slice takes 43.2 pJ/bit against the 20 pJ/bit stretch.
      - energy, set by the logic
-     - Acquisition's search on the reference clock with only the ring counter on ckl, status and counting registers clock-gated (the register block's snapshot and shadow, the checker's counts and lock search, the FIFO's entries), and the detector's sums narrowed.
-     - Row logic_power of the flow bench (at most 10 mW at typical with the logic bench's activity), not met: 23.8 mW in the CI run of 2d15ba9 against 35.6 mW before, listed in signoff/pending with the breakdown of run flow_i (note "Power of the receive logic"). The datasheet's section Energy gives the lane, the logic and their sum, 31.5 pJ/bit at tt.
+     - Acquisition's search on the reference clock with only the ring counter on ckl, status and counting registers clock-gated (the register block's snapshot and shadow, the checker's counts and lock search, the FIFO's entries, the ring counter's upper bits and snapshot, the loop's, training's, watchdog's and checker's counters), the detector's second stage rebuilt with 45 fewer flip-flops, and a denser floorplan with clock trees of smaller buffers.
+     - Row logic_power of the flow bench (at most 10 mW at typical with the logic bench's activity), not met: 14.8 mW in the CI run of c5a8aa5 against 23.8 mW in that of 2d15ba9 and 35.6 mW before. It is listed in signoff/pending as out of reach after three recorded attempts, each a whole flow run, with the breakdown of each and what is left (note "Power of the receive logic", section Attempts). The datasheet's section Energy gives the lane, the logic and their sum, 22.4 pJ/bit at tt.
    * - 37
      - After acquisition the loop could take the ring to code 31 of the kept band (345 to 375 MHz at some crossings), above the frequency that the flow times, and a band and code override passed any clamp.
      - the logic runs outside its timed frequency
@@ -287,7 +287,7 @@ The slice with the logic through the stock flow was read and run outside CI: a f
      - setup_slack_slow (-0.45 ns) and hold_slack_slow (-0.10 ns) stood in pending after eight runs of one design, while the slow-corner note named their fixes.
      - binding rows listed as out of reach while reachable
      - The window taken on the 125 MHz clock itself, so the detector's first stage has a whole 125 MHz period, with delay cells ahead of every register short of hold margin at slow, and the capture registers of s[19:0] on a clock buffer of their own on the ckl port's net.
-     - The flow bench's four slack rows. In the CI run of 2d15ba9 hold is met at slow (+0.32 ns) and fast (+0.07 ns) and setup at fast (+0.64 ns), and hold_slack_slow has left signoff/pending. setup_slack_slow misses by 1.08 ns on the ring counter at the ring's top rate of 527 MHz, whose toggle stage synthesis folds into the carry of the upper bits, and by 0.16 ns on the detector's second stage, both in the RTL, and stays in signoff/pending with no recorded attempt at either yet (notes "Ring counter at the ring's top rate" and "Detector's second stage at slow").
+     - The flow bench's four slack rows, all met in the CI run of c5a8aa5: setup +0.013 ns and hold +0.29 ns at slow, setup +0.66 ns and hold +0.09 ns at fast, with 0 routing and 0 antenna violations. The ring counter's upper bits are clocked through a gate that its toggle stage opens, and the detector's second stage was rebuilt, both cycle-exact with the RTL before them (tests/test_cycle_exact.py, notes "Ring counter at the ring's top rate" and "Detector's second stage at slow"). setup_slack_slow and hold_slack_slow have left signoff/pending. The setup margin at slow is thin, on the FIFO's read path and the detector's second stage (note "Logic timing at the slow corner").
    * - 40
      - The 1.25 Gb/s mode's second band needs code 31 at 350.6 MHz at every crossing, and the present stage reaches 288 MHz at ss, -40 °C, 1.71 V.
      - the mode cannot be built on the present stage
@@ -302,7 +302,7 @@ The slice with the logic through the stock flow was read and run outside CI: a f
      - CI took 4.24 CPU hours, and the mode adds 2 to 3 more. Timing ckl from the ring table inside the flow bench would need the ring bench's results, which benches do not share.
      - no work lands in time
      - The flow reads the recorded ring table through its generated constraint file. The ring bench runs the settings that only need a frequency without the retimer (19 % less CPU at tt), and the flow routes a smaller logic.
-     - The fresh-clone CI run of 0e3bee1 took 24.8 minutes and 3.02 CPU hours on an otherwise idle 8-core machine, and that of 2d15ba9 46.2 minutes and 5.63 CPU hours beside other simulations (Lane bring-up, section CI time). The lane is the largest item, because it now runs a trial of its whole record to set the far end. The mode's 2 to 3 CPU hours do not fit yet, and no run on a 2-core machine was made.
+     - The fresh-clone CI run of 0e3bee1 took 24.8 minutes and 3.02 CPU hours on an otherwise idle 8-core machine, that of 2d15ba9 46.2 minutes and 5.63 CPU hours beside other simulations, and that of c5a8aa5 36.1 minutes and 4.55 CPU hours with the same simulations and a longer pytest (Lane bring-up, section CI time), so ci_time stands in signoff/pending. The flow routes the smaller logic in 21.4 minutes against 25.8. The lane is the largest item, because it now runs a trial of its whole record to set the far end. The mode's 2 to 3 CPU hours do not fit yet, and no run on a 2-core machine was made.
    * - 43
      - phase_step_min_mismatch passes at 168.0 ps by the draw of signoff's seeds, and a few per cent of dies would miss 160 ps.
      - yield of a binding row
@@ -327,4 +327,4 @@ The slice with the logic through the stock flow was read and run outside CI: a f
      - A fresh-clone CI run took 71 minutes with other work on the machine, and the ring configuration's phases bench passed its 5-minute limit at every corner.
      - no work lands when the machine is busy
      - Every bench's time-out at least three times its longest run under CI's load (the longest run of the last CI run scaled by 1.5, or a longer loaded run where one was made).
-     - The time-outs of signoff/barso.toml and signoff/ring.toml against the longest runs of the fresh-clone CI run of 2d15ba9 (Lane bring-up, section CI time). No bench reached its limit in that run, and the blocks and phases benches' limits were raised to three times their runs after it.
+     - The time-outs of signoff/barso.toml and signoff/ring.toml against the longest runs of the fresh-clone CI run of 2d15ba9 (Lane bring-up, section CI time). No bench reached its limit in that run, and the blocks and phases benches' limits were raised to three times their runs after it. In the run of c5a8aa5 every bench stayed within a third of its limit.

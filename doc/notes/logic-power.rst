@@ -479,7 +479,7 @@ The detector's second stage was then rebuilt for setup at slow (note
 snapshot moved behind clock gates (note "Ring counter at the ring's top
 rate"). Both were merged with the gates of attempt 2 and the isolation of
 attempt 3, and the merged RTL went through the flow with two floorplans.
-Each is a whole flow run on three cores, in build/ of the main tree.
+Each is a whole flow run on three cores. The CI run of commit c5a8aa5 repeated the figures of flow_int1 exactly.
 
 .. list-table::
    :header-rows: 1
@@ -579,6 +579,11 @@ flip-flops, 120 of them the window's three-stage delay line to the picker.
      - no, a different receive architecture
 
 Even with the first three the logic would draw about 10.5 to 11 mW, so the
-row's 10 mW needs the receive datapath itself to change. The architecture's
-budget assumed about 700 flip-flops and 2 mW of data, against 1,199
-flip-flops and about 3.8 mW of data in the present logic.
+row's 10 mW needs the receive datapath itself to change. The flip-flop counts
+of the architecture's budget are met: of the logic's 1,212 flip-flops in
+Yosys's netlist (1,199 in the routed design), 425 clock on every 125 MHz cycle,
+51 on every ckl cycle, 174 run on the reference clock and 562 sit behind
+gates, against about 600, 60 and the rest in the budget. The budget's own
+terms, 65 fJ a flip-flop cycle, trees about as much again and about 2 mW of
+data, add up to about 14 mW for those counts, so its 10 mW line holds only if
+the trees and the datapath cost far less than the budget itself assumes.

@@ -54,3 +54,11 @@ flow_t2 and by 0.19 ns in flow_t3, where its sums from ``quarter_q`` are the
 worst setup path of the whole logic (the runs are listed in Ring counter at
 the ring's top rate). The third stage is no longer among the paths within
 0.3 ns of failing.
+
+With the clock gates and floorplan of the power note's attempts merged, the
+second stage meets setup at slow in flow_int1 by 0.19 ns (``quarter_q``),
+behind the FIFO's word at +0.013 ns and the largest count's copy at +0.16 ns,
+and misses by 0.14 ns in the denser floorplan of
+flow_intA (Power of the receive logic, section With the detector's second
+stage). Its margin is thin in every run, so a denser floorplan needs this
+stage split again first.

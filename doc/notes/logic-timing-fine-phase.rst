@@ -38,6 +38,11 @@ before.
        frame
      - phase, acquired
 
+The second and third cycles have since been divided differently (Detector's
+second stage at slow): the second registers one shared sum a boundary and the
+outer compares in place of the side sums, and the third compares them with the
+held counts. The table gives the first form.
+
 The frame is the phase that the previous window sets in the same cycle, so
 every frame is compared and the frame only selects the result. The weights
 (1, 3, 4 and 4 from the boundary outwards) and the tie rules are those of the

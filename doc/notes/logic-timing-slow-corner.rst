@@ -164,3 +164,34 @@ stage:
 
 setup_slack_slow stays in signoff/pending with the figure of flow_k, and
 logic_power with 23.9 mW against its 10 mW.
+
+Setup met
+---------
+
+Both misses were then removed in the RTL. The ring counter's upper bits are
+clocked through a kit clock gate that the toggle stage opens, so their
+increment is a path of a gated clock of two ckl periods with no exception
+(Ring counter at the ring's top rate). The detector's second stage registers
+one shared sum a boundary in quarters, built from kit cells, and the two outer
+compares, and its third stage compares these with the held counts (Detector's
+second stage at slow). Both changes are cycle-exact with the RTL they replace.
+
+==============================  ======  ======  ======  ======  =======  =====  ====
+Run (folder, change)            Setup   Hold    Setup   Hold    Route,   Power  Wall
+                                slow,   slow,   fast,   fast,   antenna  mW     min
+                                ns      ns      ns      ns
+==============================  ======  ======  ======  ======  =======  =====  ====
+flow_t3, counter and detector   +0.19   +0.28   +0.68   +0.06   0, 0     18.0   17.7
+flow_int1, with the clock       +0.01   +0.29   +0.66   +0.09   0, 0     14.8   14.5
+gates and floorplan of the
+power note's attempts
+==============================  ======  ======  ======  ======  =======  =====  ====
+
+In flow_int1 the worst setup path at slow runs from the FIFO's read pointer
+through the entry multiplexer to ``word`` (+0.013 ns). The next are the
+deserialiser's first half-window on ckl (+0.11 ns), the detector's copy of the
+counts for the largest count (+0.16 ns) and its second stage (+0.19 ns). The denser floorplan of the power note's run a4
+missed by 0.14 ns in the detector's second stage (Power of the receive logic,
+section With the detector's second stage), so flow_int1's configuration is the
+one committed, and the CI run of commit c5a8aa5 repeated its figures exactly.
+setup_slack_slow leaves signoff/pending.

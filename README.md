@@ -16,7 +16,7 @@ BARSO is a 1.0 Gb/s NRZ receiver slice on SKY130 (sky130A) for a host-link port.
 
 ## Results
 
-The table gives the headline figures of the CI run of commit 2d15ba9 in a fresh clone, which the CI run of 0e3bee1 repeated, at the three locked corners (tt, slow: ss at 125 °C and 1.71 V with high passives, fast: ff at -40 °C and 1.89 V with low passives). In the source column, extracted means the ring is its Magic extraction and every other block its schematic, and model means an estimate of the lane model built from block simulations at the same corner. The datasheet (BARSO receiver slice) gives every figure with its bench, and the crossings of temperature and supply.
+The table gives the headline figures of the CI run of commit c5a8aa5 in a fresh clone at the three locked corners (tt, slow: ss at 125 °C and 1.71 V with high passives, fast: ff at -40 °C and 1.89 V with low passives). In the source column, extracted means the ring is its Magic extraction and every other block its schematic, and model means an estimate of the lane model built from block simulations at the same corner. The datasheet (BARSO receiver slice) gives every figure with its bench, and the crossings of temperature and supply.
 
 | Figure | tt | slow | fast | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -26,14 +26,14 @@ The table gives the headline figures of the CI run of commit 2d15ba9 in a fresh 
 | Adjacent phase steps at 250 MHz | 187.8 to 208.0 ps | 185.0 to 206.1 ps | 190.7 to 210.5 ps | 160 to 240 ps | extracted, ring |
 | Adjacent phase steps, 5 mismatch samples | 167.8 to 229.9 ps | | | 160 to 240 ps | extracted, ring |
 | Sampler offset, worst of 20, 10 mismatch samples | 20.8 mV | | | at most 45 mV | schematic, offset |
-| Jitter tolerance at 10 kHz, down-spread and +300 ppm | 1255 UIpp | 965 UIpp | 1139 UIpp | at least 4 UIpp | model, blocks (1e-12 estimate, 0.02 UI rms random jitter) |
+| Jitter tolerance at 10 kHz, down-spread and +300 ppm | 1255 UIpp | 965 UIpp | 1110 UIpp | at least 4 UIpp | model, blocks (1e-12 estimate, 0.02 UI rms random jitter) |
 | Latency from pad to word, FIFO centred | 97.4 ns | | | at most 100 ns | RTL on the model, logic |
 | Energy of the lane's transistor blocks | 7.63 pJ/bit | 6.41 pJ/bit | 9.26 pJ/bit | 20 pJ/bit at tt (stretch) | extracted, lane |
-| Energy of the receive logic at typical | 23.8 pJ/bit (23.8 mW) | | | 10 mW (own row) | routed logic, flow |
-| Setup and hold slack, flow's slow corner | setup -1.08 ns, hold +0.32 ns | | | at least 0 | routed logic, flow |
-| Setup and hold slack, flow's fast corner | setup +0.64 ns, hold +0.07 ns | | | at least 0 | routed logic, flow |
+| Energy of the receive logic at typical | 14.8 pJ/bit (14.8 mW) | | | 10 mW (own row) | routed logic, flow |
+| Setup and hold slack, flow's slow corner | setup +0.013 ns, hold +0.29 ns | | | at least 0 | routed logic, flow |
+| Setup and hold slack, flow's fast corner | setup +0.66 ns, hold +0.09 ns | | | at least 0 | routed logic, flow |
 
-A transistor run of under 200 bits shows that the lane carries data and proves no error rate. The logic's energy is the flow's power estimate at typical with the activity of the logic bench's nominal case, and the slice takes the sum of the two energies at tt, 31.5 pJ/bit. The rows not met are listed under Use.
+A transistor run of under 200 bits shows that the lane carries data and proves no error rate. The logic's energy is the flow's power estimate at typical with the activity of the logic bench's nominal case, and the slice takes the sum of the two energies at tt, 22.4 pJ/bit. The rows not met are listed under Use.
 
 ## Training
 
@@ -51,8 +51,8 @@ Two commands run the project from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment in build/venv from requirements.txt, the RTL for d_cosim (build/rtl/rx_cosim.vvp), the channel (build/channel/channel.spice) and the ring's layout (build/layout/ring.gds, drawn again on every call), then runs the lane bench at tt through `signoff sim`. The bench measures the ring at the corner, runs the logic's acquisition on its model and simulates the whole transistor lane, prints its figures and leaves its runs in build/signoff/barso.sim.lane/. The bench first reads the ring from a 60 ns probe and sets the far end from a trial of the whole record, and the lane run at tt took 34 minutes in the CI run of 2d15ba9. |
-| `bash .ci/run` | the CI command. It installs make and python3-venv with apt-get, checks that ngspice, iverilog, vvp, magic, netgen, klayout, yosys, openroad and signoff are on the PATH, and runs `make test`. That builds the same as `make lane`, then runs pytest and `signoff run` on each configuration in signoff/ at once, prints their logs and signoff/pending, and fails if pytest or any configuration fails. It took 24.8 minutes and 3.02 CPU hours on 8 cores for commit 0e3bee1 on an otherwise idle machine, and 46.2 minutes for commit 2d15ba9 beside other simulations (Lane bring-up, section CI time). |
+| `make lane` | builds the Python environment in build/venv from requirements.txt, the RTL for d_cosim (build/rtl/rx_cosim.vvp), the channel (build/channel/channel.spice) and the ring's layout (build/layout/ring.gds, drawn again on every call), then runs the lane bench at tt through `signoff sim`. The bench measures the ring at the corner, runs the logic's acquisition on its model and simulates the whole transistor lane, prints its figures and leaves its runs in build/signoff/barso.sim.lane/. The bench first reads the ring from a 60 ns probe and sets the far end from a trial of the whole record, and the lane run at tt took 24 minutes in the CI run of c5a8aa5. |
+| `bash .ci/run` | the CI command. It installs make and python3-venv with apt-get, checks that ngspice, iverilog, vvp, magic, netgen, klayout, yosys, openroad and signoff are on the PATH, and runs `make test`. That builds the same as `make lane`, then runs pytest and `signoff run` on each configuration in signoff/ at once, prints their logs and signoff/pending, and fails if pytest or any configuration fails. It took 36.1 minutes and 4.55 CPU hours on 8 cores for commit c5a8aa5, with about two minutes of other work beside it, above the 30 minutes aimed at, against 24.8 minutes and 3.02 CPU hours for commit 0e3bee1 (Lane bring-up, section CI time). |
 | `make flow` | runs the receive logic through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks at the slow and fast corners, routing and antenna violations and its power at typical |
 
 On a fresh machine `bash .ci/run` does all of its own set-up, but it needs root and a package mirror for apt-get. `make lane` installs no system package, so make and python3-venv must be installed first (running `bash .ci/run` once does it).
@@ -63,8 +63,8 @@ The sign-off verdict of a configuration is the last line that `signoff run` prin
 
 | Row | Meaning |
 |---|---|
-| barso:spec:setup_slack_slow | worst setup slack of the logic at the flow's slow corner with a 5% derate, -1.08 ns in the CI run of 2d15ba9, on the ring counter at the ring's top rate and on the detector's second stage, both in the RTL (note "Logic timing at the slow corner") |
-| barso:spec:logic_power | the logic's power at typical with the logic bench's activity, 23.8 mW in the CI run of 2d15ba9 against the 10 mW of its row |
+| barso:spec:logic_power | the logic's power at typical with the logic bench's activity, 14.8 mW in the CI run of c5a8aa5 against the 10 mW of its row, out of reach after three recorded attempts (note "Power of the receive logic", section Attempts) |
+| ci_time | the whole CI run within 30 minutes on 8 cores, 36.1 minutes and 4.55 CPU hours in a fresh clone of c5a8aa5 (Lane bring-up, section CI time) |
 | ring_band_budget | two rules of the plan's ring budget (f(31)/f(0) of the kept band at least 1.55, and at least 1.22 times the largest band step), out of reach after five recorded changes to the ring, with best figures of 1.53 and 1.14 (note "Ring band budget"). The tuning rows that these rules protect are met. |
 | mode_1g25 | the 1.25 Gb/s mode with a second ring band and a 10-bit word, later work. Each of its locked rows is listed under its own key (barso:spec:..._1g25, ring:spec:phase_step_error_1g25) as not built, and energy_1g25 stands for its stretch row, which signoff prints as not measured |
 
