@@ -126,25 +126,11 @@ def power_script(netlist, activity):
     ])
 
 
-def routed_script(flow_folder, listing):
-    """Power of each instance of a flow run's routed design at tt, as layout.tcl takes it."""
-    results = flow_folder / "results" / "sky130hd" / "barso" / "base"
-    activity = flow_folder / "activity" / "activity.vcd"
+def routed_script(listing):
+    """Power of each instance of a flow run's routed design at tt, loaded and
+    annotated by the flow's own power set-up."""
     return "\n".join([
-        f"read_liberty {TYPICAL}",
-        f"read_db {results / '6_final.odb'}",
-        "set ::clock_tree_built 1",
-        f"set lock_period {CKL_PERIOD_NS}",
-        f"source {ROOT / 'flow' / 'constraint.sdc'}",
-        f"read_spef {results / '6_final.spef'}",
-        "proc annotate_net {name density duty} {",
-        "  set net [sta::find_net $name]",
-        "  if {$net eq \"NULL\" || $net eq \"\"} { return }",
-        "  set pins [get_pins -quiet -of_objects $net -filter \"direction==output\"]",
-        "  if {[llength $pins]} { set_power_activity -pins $pins -density $density -duty $duty }",
-        "}",
-        f"read_vcd -scope {flow.ACTIVITY_SCOPE} {activity}",
-        f"source {activity.with_suffix('.tcl')}",
+        f"source {ROOT / 'flow' / 'power_setup.tcl'}",
         f"set listing [open {listing} w]",
         "foreach cell [get_cells *] {",
         "  set name [get_full_name $cell]",
@@ -157,6 +143,15 @@ def routed_script(flow_folder, listing):
         "report_power -digits 6",
         "",
     ])
+
+
+def routed_environment(flow_folder):
+    results = flow_folder / "results" / "sky130hd" / "barso" / "base"
+    activity = flow_folder / "activity" / "activity.vcd"
+    return dict(os.environ, BARSO_ROOT=str(ROOT), CORNER_LIBERTY=str(TYPICAL),
+                FINAL_ODB=str(results / "6_final.odb"), FINAL_SPEF=str(results / "6_final.spef"),
+                ACTIVITY_SCOPE=flow.ACTIVITY_SCOPE, ACTIVITY_VCD=str(activity),
+                ACTIVITY_TCL=str(activity.with_suffix(".tcl")))
 
 
 def tree_root(name):
@@ -224,12 +219,12 @@ def routed(flow_folder, folder):
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "cells.txt"
     script = folder / "routed.tcl"
-    script.write_text(routed_script(flow_folder.resolve(), listing))
+    script.write_text(routed_script(listing))
     log = folder / "routed.log"
     with open(log, "w") as output:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                                  str(script)], stdout=output, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, BARSO_ROOT=str(ROOT)), timeout=1800)
+                                env=routed_environment(flow_folder.resolve()), timeout=1800)
     text = flow.read_report(log)
     if result.returncode != 0 or re.search(r"^\[?ERROR", text, re.M):
         raise PowerError(f"openroad failed, see {log}")
